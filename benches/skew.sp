@@ -1,0 +1,100 @@
+* Edge skew of nand2_1 and aoi21_1 at 6 fF
+*
+* Each instance drives one arc in one sensitising side state, and has its own
+* input sources. The switching input is a straight ramp from 0 to vdd in 83.33 ps
+* (50 ps from 20 % to 80 %), rising at 0.2 ns and falling at 1.5833 ns, so the
+* output first falls (tphl) and then rises (tplh). Delays are taken at vdd/2.
+* An arc takes each edge at its slowest side state. Its skew is
+* abs(tplh - tphl) over the mean of the two, in percent.
+
+.param vdd=1.8
+.param ramp=83.333p
+.param cload=6f
+
+* supply
+vsupply vpwr 0 {vdd}
+
+* nand2_1, arc A, B = 1
+vnand2_1_a_s1_a nand2_1_a_s1_a 0 pulse(0 {vdd} 0.2n {ramp} {ramp} 1.3n 10n)
+vnand2_1_a_s1_b nand2_1_a_s1_b 0 {vdd}
+xnand2_1_a_s1 nand2_1_a_s1_a nand2_1_a_s1_b 0 0 vpwr vpwr nand2_1_a_s1_y nand2_1
+cnand2_1_a_s1 nand2_1_a_s1_y 0 {cload}
+.meas tran nand2_1_a_s1_tphl trig v(nand2_1_a_s1_a) val={vdd/2} rise=1 targ v(nand2_1_a_s1_y) val={vdd/2} fall=1
+.meas tran nand2_1_a_s1_tplh trig v(nand2_1_a_s1_a) val={vdd/2} fall=1 targ v(nand2_1_a_s1_y) val={vdd/2} rise=1
+
+* nand2_1, arc B, A = 1
+vnand2_1_b_s1_a nand2_1_b_s1_a 0 {vdd}
+vnand2_1_b_s1_b nand2_1_b_s1_b 0 pulse(0 {vdd} 0.2n {ramp} {ramp} 1.3n 10n)
+xnand2_1_b_s1 nand2_1_b_s1_a nand2_1_b_s1_b 0 0 vpwr vpwr nand2_1_b_s1_y nand2_1
+cnand2_1_b_s1 nand2_1_b_s1_y 0 {cload}
+.meas tran nand2_1_b_s1_tphl trig v(nand2_1_b_s1_b) val={vdd/2} rise=1 targ v(nand2_1_b_s1_y) val={vdd/2} fall=1
+.meas tran nand2_1_b_s1_tplh trig v(nand2_1_b_s1_b) val={vdd/2} fall=1 targ v(nand2_1_b_s1_y) val={vdd/2} rise=1
+
+* nand2_1 arcs and worst skew
+.meas tran nand2_1_a_tphl param='nand2_1_a_s1_tphl'
+.meas tran nand2_1_a_tplh param='nand2_1_a_s1_tplh'
+.meas tran nand2_1_a_skew_pct param='200*abs(nand2_1_a_tplh-nand2_1_a_tphl)/(nand2_1_a_tplh+nand2_1_a_tphl)'
+.meas tran nand2_1_b_tphl param='nand2_1_b_s1_tphl'
+.meas tran nand2_1_b_tplh param='nand2_1_b_s1_tplh'
+.meas tran nand2_1_b_skew_pct param='200*abs(nand2_1_b_tplh-nand2_1_b_tphl)/(nand2_1_b_tplh+nand2_1_b_tphl)'
+.meas tran nand2_1_worst_pct param='max(nand2_1_a_skew_pct,nand2_1_b_skew_pct)'
+
+* aoi21_1, arc A1, A2 = 1 and B1 = 0
+vaoi21_1_a1_s10_a1 aoi21_1_a1_s10_a1 0 pulse(0 {vdd} 0.2n {ramp} {ramp} 1.3n 10n)
+vaoi21_1_a1_s10_a2 aoi21_1_a1_s10_a2 0 {vdd}
+vaoi21_1_a1_s10_b1 aoi21_1_a1_s10_b1 0 0
+xaoi21_1_a1_s10 aoi21_1_a1_s10_a1 aoi21_1_a1_s10_a2 aoi21_1_a1_s10_b1 0 0 vpwr vpwr aoi21_1_a1_s10_y aoi21_1
+caoi21_1_a1_s10 aoi21_1_a1_s10_y 0 {cload}
+.meas tran aoi21_1_a1_s10_tphl trig v(aoi21_1_a1_s10_a1) val={vdd/2} rise=1 targ v(aoi21_1_a1_s10_y) val={vdd/2} fall=1
+.meas tran aoi21_1_a1_s10_tplh trig v(aoi21_1_a1_s10_a1) val={vdd/2} fall=1 targ v(aoi21_1_a1_s10_y) val={vdd/2} rise=1
+
+* aoi21_1, arc A2, A1 = 1 and B1 = 0
+vaoi21_1_a2_s10_a1 aoi21_1_a2_s10_a1 0 {vdd}
+vaoi21_1_a2_s10_a2 aoi21_1_a2_s10_a2 0 pulse(0 {vdd} 0.2n {ramp} {ramp} 1.3n 10n)
+vaoi21_1_a2_s10_b1 aoi21_1_a2_s10_b1 0 0
+xaoi21_1_a2_s10 aoi21_1_a2_s10_a1 aoi21_1_a2_s10_a2 aoi21_1_a2_s10_b1 0 0 vpwr vpwr aoi21_1_a2_s10_y aoi21_1
+caoi21_1_a2_s10 aoi21_1_a2_s10_y 0 {cload}
+.meas tran aoi21_1_a2_s10_tphl trig v(aoi21_1_a2_s10_a2) val={vdd/2} rise=1 targ v(aoi21_1_a2_s10_y) val={vdd/2} fall=1
+.meas tran aoi21_1_a2_s10_tplh trig v(aoi21_1_a2_s10_a2) val={vdd/2} fall=1 targ v(aoi21_1_a2_s10_y) val={vdd/2} rise=1
+
+* aoi21_1, arc B1, A1 = 0 and A2 = 0
+vaoi21_1_b1_s00_a1 aoi21_1_b1_s00_a1 0 0
+vaoi21_1_b1_s00_a2 aoi21_1_b1_s00_a2 0 0
+vaoi21_1_b1_s00_b1 aoi21_1_b1_s00_b1 0 pulse(0 {vdd} 0.2n {ramp} {ramp} 1.3n 10n)
+xaoi21_1_b1_s00 aoi21_1_b1_s00_a1 aoi21_1_b1_s00_a2 aoi21_1_b1_s00_b1 0 0 vpwr vpwr aoi21_1_b1_s00_y aoi21_1
+caoi21_1_b1_s00 aoi21_1_b1_s00_y 0 {cload}
+.meas tran aoi21_1_b1_s00_tphl trig v(aoi21_1_b1_s00_b1) val={vdd/2} rise=1 targ v(aoi21_1_b1_s00_y) val={vdd/2} fall=1
+.meas tran aoi21_1_b1_s00_tplh trig v(aoi21_1_b1_s00_b1) val={vdd/2} fall=1 targ v(aoi21_1_b1_s00_y) val={vdd/2} rise=1
+
+* aoi21_1, arc B1, A1 = 0 and A2 = 1
+vaoi21_1_b1_s01_a1 aoi21_1_b1_s01_a1 0 0
+vaoi21_1_b1_s01_a2 aoi21_1_b1_s01_a2 0 {vdd}
+vaoi21_1_b1_s01_b1 aoi21_1_b1_s01_b1 0 pulse(0 {vdd} 0.2n {ramp} {ramp} 1.3n 10n)
+xaoi21_1_b1_s01 aoi21_1_b1_s01_a1 aoi21_1_b1_s01_a2 aoi21_1_b1_s01_b1 0 0 vpwr vpwr aoi21_1_b1_s01_y aoi21_1
+caoi21_1_b1_s01 aoi21_1_b1_s01_y 0 {cload}
+.meas tran aoi21_1_b1_s01_tphl trig v(aoi21_1_b1_s01_b1) val={vdd/2} rise=1 targ v(aoi21_1_b1_s01_y) val={vdd/2} fall=1
+.meas tran aoi21_1_b1_s01_tplh trig v(aoi21_1_b1_s01_b1) val={vdd/2} fall=1 targ v(aoi21_1_b1_s01_y) val={vdd/2} rise=1
+
+* aoi21_1, arc B1, A1 = 1 and A2 = 0
+vaoi21_1_b1_s10_a1 aoi21_1_b1_s10_a1 0 {vdd}
+vaoi21_1_b1_s10_a2 aoi21_1_b1_s10_a2 0 0
+vaoi21_1_b1_s10_b1 aoi21_1_b1_s10_b1 0 pulse(0 {vdd} 0.2n {ramp} {ramp} 1.3n 10n)
+xaoi21_1_b1_s10 aoi21_1_b1_s10_a1 aoi21_1_b1_s10_a2 aoi21_1_b1_s10_b1 0 0 vpwr vpwr aoi21_1_b1_s10_y aoi21_1
+caoi21_1_b1_s10 aoi21_1_b1_s10_y 0 {cload}
+.meas tran aoi21_1_b1_s10_tphl trig v(aoi21_1_b1_s10_b1) val={vdd/2} rise=1 targ v(aoi21_1_b1_s10_y) val={vdd/2} fall=1
+.meas tran aoi21_1_b1_s10_tplh trig v(aoi21_1_b1_s10_b1) val={vdd/2} fall=1 targ v(aoi21_1_b1_s10_y) val={vdd/2} rise=1
+
+* aoi21_1 arcs and worst skew
+.meas tran aoi21_1_a1_tphl param='aoi21_1_a1_s10_tphl'
+.meas tran aoi21_1_a1_tplh param='aoi21_1_a1_s10_tplh'
+.meas tran aoi21_1_a1_skew_pct param='200*abs(aoi21_1_a1_tplh-aoi21_1_a1_tphl)/(aoi21_1_a1_tplh+aoi21_1_a1_tphl)'
+.meas tran aoi21_1_a2_tphl param='aoi21_1_a2_s10_tphl'
+.meas tran aoi21_1_a2_tplh param='aoi21_1_a2_s10_tplh'
+.meas tran aoi21_1_a2_skew_pct param='200*abs(aoi21_1_a2_tplh-aoi21_1_a2_tphl)/(aoi21_1_a2_tplh+aoi21_1_a2_tphl)'
+.meas tran aoi21_1_b1_tphl param='max(max(aoi21_1_b1_s00_tphl,aoi21_1_b1_s01_tphl),aoi21_1_b1_s10_tphl)'
+.meas tran aoi21_1_b1_tplh param='max(max(aoi21_1_b1_s00_tplh,aoi21_1_b1_s01_tplh),aoi21_1_b1_s10_tplh)'
+.meas tran aoi21_1_b1_skew_pct param='200*abs(aoi21_1_b1_tplh-aoi21_1_b1_tphl)/(aoi21_1_b1_tplh+aoi21_1_b1_tphl)'
+.meas tran aoi21_1_worst_pct param='max(max(aoi21_1_a1_skew_pct,aoi21_1_a2_skew_pct),aoi21_1_b1_skew_pct)'
+
+.tran 1p 2.8n
+.end

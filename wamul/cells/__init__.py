@@ -1,0 +1,43 @@
+# Cell layout sources
+
+import importlib
+from pathlib import Path
+
+from .catalog import CATALOG, entry, ports
+from .cdl import CdlError, read_cdl
+
+LAYOUTS = ("nand2_1", "aoi21_1")
+
+
+class SizeError(ValueError):
+    pass
+
+
+def check_sizes(name, transistors, sizes):
+    """Hold the CDL's total widths to the finger plan that the layout draws."""
+    totals = {}
+    for transistor in transistors:
+        key = (transistor.gate, transistor.kind)
+        totals[key] = totals.get(key, 0.0) + transistor.width
+    for net, plan in sizes.items():
+        for kind in ("n", "p"):
+            fingers, width = plan["f" + kind], plan["w" + kind]
+            if abs(totals.get((net, kind), 0.0) - fingers * width) > 1e-6:
+                raise SizeError(f"{name}: the CDL gives {kind}-channel {net} {totals.get((net, kind), 0.0):.3f} um, "
+                                f"the layout draws {fingers} x {width:.3f} um")
+
+
+def build(name, root="."):
+    cell = entry(name)
+    if name not in LAYOUTS:
+        raise SizeError(f"{name}: no layout source yet (built: {', '.join(LAYOUTS)})")
+    transistors = read_cdl(Path(root) / "cells" / f"{name}.cdl", name, ports(name))
+    if len(transistors) != cell.transistors:
+        raise CdlError(f"{name}: the CDL holds {len(transistors)} transistors, not {cell.transistors}")
+    from .sizes import SIZES
+    check_sizes(name, transistors, SIZES[name])
+    source = importlib.import_module(f"{__name__}.{name}")
+    return source.build(SIZES[name])
+
+
+__all__ = ["CATALOG", "LAYOUTS", "build", "entry", "ports"]

@@ -1,0 +1,100 @@
+# aoi21_1 layout
+
+from .devices import CONTACT, HEIGHT, Gate, diffusion, gate_lines, pin, round_grid, template
+
+SITES = 11
+FIRST, PITCH = 0.415, 0.42
+PAD = (0.995, 1.325)
+LANDING = (1.075, 1.325)
+Y_STRAP = (1.495, 1.665)
+N1_STRAP = (0.47, 0.76)
+P1_STRAP = (1.94, 2.23)
+
+# p row: A1 x3, B1 x4, A2 x3 on one diffusion, alternating VPWR and p1 under the
+# A fingers and p1 and Y under B1; the n devices sit under some of the same columns.
+P_ORDER = ["A1"] * 3 + ["B1"] * 4 + ["A2"] * 3
+P_NETS = ["VPWR", "p1", "VPWR", "p1", "Y", "p1", "Y", "p1", "VPWR", "p1", "VPWR"]
+N_ISLANDS = [([0, 1], ["n1", "Y", "n1"]), ([4], ["VGND", "Y"]), ([8, 9], ["n1", "VGND", "n1"])]
+
+
+def column(index):
+    return round_grid(FIRST + index * PITCH)
+
+
+def build(sizes):
+    for net, count in (("A1", 3), ("A2", 3), ("B1", 4)):
+        if sizes[net]["fp"] != count:
+            raise ValueError(f"aoi21_1: the layout draws {count} p fingers on {net}, not {sizes[net]['fp']}")
+    for net, count in (("A1", 2), ("A2", 2), ("B1", 1)):
+        if sizes[net]["fn"] != count:
+            raise ValueError(f"aoi21_1: the layout draws {count} n fingers on {net}, not {sizes[net]['fn']}")
+    cell = template("aoi21_1", SITES)
+
+    # draw the p row with contacts packed to the top, clear of the Y strap
+    p_gates = [Gate(net, column(index), sizes[net]["wn"], sizes[net]["wp"]) for index, net in enumerate(P_ORDER)]
+    placements = [True if net == "Y" else ("top", 1) if net == "p1" else ("top", 2) for net in P_NETS]
+    p_regions = diffusion(cell, "p", p_gates, placements)
+
+    # draw the n islands under their columns
+    n_regions = []
+    for columns, nets in N_ISLANDS:
+        gates = [Gate(P_ORDER[index], column(index), sizes[P_ORDER[index]]["wn"], 0) for index in columns]
+        regions = diffusion(cell, "n", gates, [True] * len(nets))
+        n_regions += list(zip(nets, regions))
+
+    # draw gate lines, full height where a column has an n device
+    n_columns = {index for columns, _ in N_ISLANDS for index in columns}
+    gate_lines(cell, [column(index) for index in range(len(P_ORDER))],
+               ["full" if index in n_columns else "p" for index in range(len(P_ORDER))])
+
+    # join each input's fingers with a poly bar and land it on li1
+    bars = {"A1": (0, 2), "B1": (3, 6), "A2": (7, 9)}
+    landings = {"A1": (1.035, 0.955, 1.285, 2), "B1": (2.715, 2.635, 3.08, 6), "A2": (3.83, 3.75, 4.08, 8)}
+    for net, (first, last) in bars.items():
+        cell.rect("poly", column(first), PAD[0], column(last) + 0.15, PAD[1])
+        contact_x, x1, x2, track = landings[net]
+        cell.rect("licon1", contact_x, LANDING[0], contact_x + CONTACT, LANDING[0] + CONTACT)
+        cell.rect("li1", x1, LANDING[0], x2, LANDING[1])
+        pin(cell, net, track, 3)
+
+    # tie VPWR to its rail and gather p1 on a met1 strap
+    for net, region in zip(P_NETS, p_regions):
+        x, y = region.contacts[0]
+        if net == "VPWR":
+            cell.rect("li1", x, y - 0.08, x + CONTACT, HEIGHT)
+        elif net == "p1":
+            top = region.contacts[-1][1] + CONTACT
+            cell.rect("li1", x - 0.08, P1_STRAP[0] + 0.06, x + CONTACT + 0.08, top)
+            via(cell, x, P1_STRAP[0] + 0.06)
+    cell.rect("met1", p_regions[1].contacts[0][0] - 0.03, P1_STRAP[0], p_regions[9].contacts[0][0] + CONTACT + 0.03, P1_STRAP[1])
+
+    # tie VGND to its rail and gather n1 on a met1 strap
+    n1 = [region for net, region in n_regions if net == "n1"]
+    for net, region in n_regions:
+        x, y = region.contacts[0]
+        if net == "VGND":
+            cell.rect("li1", x, 0.0, x + CONTACT, y + CONTACT + 0.08)
+        elif net == "n1":
+            cell.rect("li1", x, y - 0.08, x + CONTACT, N1_STRAP[0] + 0.06 + CONTACT)
+            via(cell, x, N1_STRAP[0] + 0.06)
+    cell.rect("met1", n1[0].contacts[0][0] - 0.03, N1_STRAP[0], n1[-1].contacts[0][0] + CONTACT + 0.03, N1_STRAP[1])
+
+    # bring Y up from both n islands to the strap under the p row
+    y_up = [region for net, region in n_regions if net == "Y"]
+    for region in y_up:
+        x, y = region.contacts[0]
+        cell.rect("li1", x - 0.01, y - 0.08, x + CONTACT, Y_STRAP[1])
+    for net, region in zip(P_NETS, p_regions):
+        if net == "Y":
+            x = region.contacts[0][0]
+            cell.rect("li1", x, Y_STRAP[0], x + CONTACT, region.contacts[-1][1] + CONTACT + 0.08)
+    left = y_up[0].contacts[0][0] - 0.01
+    right = max(region.contacts[0][0] for net, region in zip(P_NETS, p_regions) if net == "Y") + CONTACT
+    cell.rect("li1", left, Y_STRAP[0], right, Y_STRAP[1])
+    pin(cell, "Y", 1, 1)
+    return cell
+
+
+def via(cell, x, y):
+    """Drop an mcon from li1 to met1 at (x, y)."""
+    cell.rect("mcon", x, y, x + CONTACT, y + CONTACT)

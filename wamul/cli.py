@@ -1,0 +1,102 @@
+# wamul command line
+
+import argparse
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+from .cells import build, entry
+from .geometry.gds import write_gds
+from .geometry.mag import write_mag
+from .views.lef import write_lef
+from .views.verilog import write_model
+
+KIT = "sky130A"
+DRAWN_CHECKS = "drc,abutment,lvs,pex,lef,original"
+
+
+class UsageError(ValueError):
+    pass
+
+
+def check_kit(kit):
+    if kit != KIT:
+        raise UsageError(f"unknown PDK '{kit}': wamul draws for {KIT} only")
+
+
+def command_cell(arguments):
+    check_kit(arguments.pdk)
+    out = Path(arguments.out)
+
+    # draw and check every cell before any file is written
+    cells = []
+    for name in arguments.cells:
+        print(f"wamul cell: drawing {name}", flush=True)
+        cell = build(name, arguments.root)
+        cell.check()
+        cells.append(cell)
+
+    for cell in cells:
+        name = cell.name
+        command = f"wamul cell {name}"
+        for folder in (out, out / "lef", out / "verilog"):
+            folder.mkdir(parents=True, exist_ok=True)
+        write_gds([cell], out / f"{name}.gds")
+        write_mag(cell, out / f"{name}.mag")
+        directions = {pin: "INPUT" for pin in entry(name).inputs}
+        directions.update({pin: "OUTPUT" for pin in entry(name).outputs})
+        write_lef([cell], {name: directions}, out / "lef" / f"{name}.lef", command)
+        write_model(name, out / "verilog" / f"{name}.v", command)
+        print(f"wamul cell: {name} is {cell.width / 1000:.2f} by {cell.height / 1000:.2f} um, "
+              f"wrote {out}/{name}.gds, .mag, lef/{name}.lef and verilog/{name}.v", flush=True)
+    return 0
+
+
+def command_check(arguments):
+    for name in arguments.cells:
+        entry(name)
+    command = ["signoff", "run", arguments.config, "--only", DRAWN_CHECKS]
+    print("wamul check: " + " ".join(command), flush=True)
+    return subprocess.run(command).returncode
+
+
+def command_size(arguments):
+    from .char import sizing
+    return sizing.main(arguments.rest)
+
+
+def parser():
+    top = argparse.ArgumentParser(prog="wamul", description="Draw, check and characterise the wamul cells.")
+    commands = top.add_subparsers(dest="command", required=True)
+
+    cell = commands.add_parser("cell", help="draw cells and write GDS, .mag, LEF and Verilog")
+    cell.add_argument("cells", nargs="+")
+    cell.add_argument("--out", default="build")
+    cell.add_argument("--root", default=".", help="project folder holding cells/CELL.cdl")
+    cell.add_argument("--pdk", default=os.environ.get("PDK", KIT))
+    cell.set_defaults(run=command_cell)
+
+    check = commands.add_parser("check", help="run signoff's drawn checks")
+    check.add_argument("cells", nargs="*")
+    check.add_argument("--config", default="signoff/wamul.toml")
+    check.set_defaults(run=command_check)
+
+    size = commands.add_parser("size", help="schematic sizing study", add_help=False)
+    size.add_argument("rest", nargs=argparse.REMAINDER)
+    size.set_defaults(run=command_size)
+    return top
+
+
+def main(argv=None):
+    arguments = parser().parse_args(argv)
+    try:
+        return arguments.run(arguments)
+    except (ValueError, KeyError, OSError) as error:
+        message = error.args[0] if isinstance(error, KeyError) and error.args else error
+        print(f"wamul {arguments.command}: error: {message}", file=sys.stderr)
+        return 1
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,83 @@
+# nand2_1
+
+nand2_1 is a two-input NAND gate, Y = !(A&B), with 4 transistors. Two n-channel devices in series pull Y low, with A next to Y and B next to VGND. Two p-channel devices (pfet_01v8_hvt) in parallel pull Y high. The schematic is in `cells/nand2_1.cdl`, and its port order is A B VGND VNB VPB VPWR Y.
+
+| A | B | Y |
+|---|---|---|
+| 0 | 0 | 1 |
+| 0 | 1 | 1 |
+| 1 | 0 | 1 |
+| 1 | 1 | 0 |
+
+## Sizing study
+
+The sizes balance the rising and the falling delay of each arc. The study simulates the schematic at tt (1.80 V, 25 C) with the models of `libs.tech/combined/sky130.lib.spice`. The switching input is a straight ramp of 50 ps from 20 % to 80 %, Y carries 6 fF, and delays are taken at 50 % of VDD. The skew of an arc is abs(tplh - tphl) as a percentage of the mean of the two. Each of tplh and tphl is taken at the arc's slowest side state, which for nand2_1 is the only sensitising one (the other input at 1). The specification allows at most 10 % on every arc. The schematic is held to 5 % or less, because the extracted layout adds capacitance that moves the figure.
+
+You can repeat the study from the project's root, in the project's Python environment:
+
+```
+wamul size nand2_1
+```
+
+This command made every figure on this page. It writes each ngspice run to its own folder under `build/sizing/nand2_1/` and prints the table of candidates. The decks are built from `benches/skew.sp`, the testbench that signoff runs on the extracted netlist, so the study and the bench take the same measurement. On the schematic, `signoff sim signoff/wamul.toml skew --corner tt --schematic` prints 4.70301 % for `nand2_1_worst_pct`, as the study does.
+
+### Candidates
+
+An input can have a different finger count on its n-channel side (fn) and its p-channel side (fp), and it takes max(fn, fp) poly columns. The two n-channel devices form a series stack, so they share fn. For nand2_1 every candidate keeps fn = fp = 1 on both inputs (2 columns), because one finger a side already meets the aim, and the n-channel fingers of the stack share one width. Sizes are given as fingers x finger width in um, and delays in ps. The width column is the sum of all gate widths, and the sites column is the estimated cell width (columns plus one).
+
+| # | A, B n | A p | B p | columns | sites | width | A tplh | A tphl | A skew % | B tplh | B tphl | B skew % | worst % |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| 0 | 1 x 0.42 | 1 x 0.80 | 1 x 0.90 | 2 | 3 | 2.54 | 90.4 | 82.4 | 9.17 | 88.8 | 84.6 | 4.78 | 9.17 |
+| 1 | 1 x 0.42 | 1 x 0.80 | 1 x 1.00 | 2 | 3 | 2.64 | 90.6 | 82.7 | 9.11 | 82.9 | 85.3 | 2.80 | 9.11 |
+| 2 | 1 x 0.42 | 1 x 0.90 | 1 x 0.90 | 2 | 3 | 2.64 | 83.6 | 83.1 | 0.63 | 89.0 | 84.9 | 4.70 | 4.70 |
+| 3 | 1 x 0.42 | 1 x 0.90 | 1 x 1.00 | 2 | 3 | 2.74 | 83.8 | 83.3 | 0.56 | 83.1 | 85.6 | 2.89 | 2.89 |
+| 4 | 1 x 0.42 | 1 x 1.00 | 1 x 0.90 | 2 | 3 | 2.74 | 78.3 | 83.7 | 6.71 | 89.2 | 85.1 | 4.63 | 6.71 |
+| 5 | 1 x 0.42 | 1 x 1.00 | 1 x 1.00 | 2 | 3 | 2.84 | 78.5 | 84.0 | 6.79 | 83.3 | 85.8 | 2.97 | 6.79 |
+| 6 | 1 x 0.45 | 1 x 0.80 | 1 x 0.90 | 2 | 3 | 2.60 | 90.6 | 78.2 | 14.73 | 89.5 | 80.4 | 10.64 | 14.73 |
+| 7 | 1 x 0.45 | 1 x 0.80 | 1 x 1.00 | 2 | 3 | 2.70 | 90.9 | 78.4 | 14.67 | 83.6 | 81.1 | 3.05 | 14.67 |
+| 8 | 1 x 0.45 | 1 x 0.90 | 1 x 0.90 | 2 | 3 | 2.70 | 83.9 | 78.8 | 6.20 | 89.7 | 80.7 | 10.57 | 10.57 |
+| 9 | 1 x 0.45 | 1 x 0.90 | 1 x 1.00 | 2 | 3 | 2.80 | 84.1 | 79.0 | 6.14 | 83.7 | 81.3 | 2.97 | 6.14 |
+| 10 | 1 x 0.45 | 1 x 1.00 | 1 x 0.90 | 2 | 3 | 2.80 | 78.5 | 79.4 | 1.13 | 89.9 | 80.9 | 10.50 | 10.50 |
+| 11 | 1 x 0.45 | 1 x 1.00 | 1 x 1.00 | 2 | 3 | 2.90 | 78.7 | 79.6 | 1.20 | 83.9 | 81.5 | 2.89 | 2.89 |
+| 12 | 1 x 0.50 | 1 x 0.80 | 1 x 0.90 | 2 | 3 | 2.70 | 91.1 | 72.7 | 22.44 | 90.6 | 75.0 | 18.84 | 22.44 |
+| 13 | 1 x 0.50 | 1 x 0.80 | 1 x 1.00 | 2 | 3 | 2.80 | 91.3 | 72.9 | 22.39 | 84.6 | 75.6 | 11.26 | 22.39 |
+| 14 | 1 x 0.50 | 1 x 0.90 | 1 x 0.90 | 2 | 3 | 2.80 | 84.3 | 73.3 | 13.97 | 90.8 | 75.2 | 18.77 | 18.77 |
+| 15 | 1 x 0.50 | 1 x 0.90 | 1 x 1.00 | 2 | 3 | 2.90 | 84.5 | 73.5 | 13.91 | 84.8 | 75.8 | 11.19 | 13.91 |
+| 16 | 1 x 0.50 | 1 x 1.00 | 1 x 0.90 | 2 | 3 | 2.90 | 78.9 | 73.8 | 6.65 | 91.0 | 75.4 | 18.71 | 18.71 |
+| 17 | 1 x 0.50 | 1 x 1.00 | 1 x 1.00 | 2 | 3 | 3.00 | 79.1 | 74.0 | 6.59 | 84.9 | 76.0 | 11.12 | 11.12 |
+| 18 | 1 x 0.65 | 1 x 0.80 | 1 x 0.90 | 2 | 3 | 3.00 | 92.3 | 59.1 | 43.82 | 94.0 | 61.3 | 42.08 | 43.82 |
+| 19 | 1 x 0.65 | 1 x 0.80 | 1 x 1.00 | 2 | 3 | 3.10 | 92.5 | 59.3 | 43.80 | 87.6 | 61.7 | 34.68 | 43.80 |
+| 20 | 1 x 0.65 | 1 x 0.90 | 1 x 0.90 | 2 | 3 | 3.10 | 85.4 | 59.5 | 35.63 | 94.2 | 61.5 | 42.04 | 42.04 |
+| 21 | 1 x 0.65 | 1 x 0.90 | 1 x 1.00 | 2 | 3 | 3.20 | 85.5 | 59.7 | 35.60 | 87.8 | 61.9 | 34.63 | 35.60 |
+| 22 | 1 x 0.65 | 1 x 1.00 | 1 x 0.90 | 2 | 3 | 3.20 | 79.9 | 59.9 | 28.51 | 94.4 | 61.6 | 41.99 | 41.99 |
+| 23 | 1 x 0.65 | 1 x 1.00 | 1 x 1.00 | 2 | 3 | 3.30 | 80.0 | 60.1 | 28.47 | 88.0 | 62.0 | 34.58 | 34.58 |
+
+The hvt p-channel device is the weak one, so the stack must stay near the narrowest n-channel finger. At 0.65 um, the kit's width, every arc shows 28 % to 44 % skew, with the fall as the faster edge. The B arc rises slower than the A arc at equal p widths, because its rise also charges the stack node through A.
+
+The study ranks the candidates at 5 % or less by estimated sites and then by total gate width, and takes the first one that stays within 10 % in the margin runs below. That is candidate 2.
+
+### Chosen size
+
+| input | fn | wn (um) | fp | wp (um) | n total (um) | p total (um) |
+|---|---|---|---|---|---|---|
+| A | 1 | 0.42 | 1 | 0.90 | 0.42 | 0.90 |
+| B | 1 | 0.42 | 1 | 0.90 | 0.42 | 0.90 |
+
+| arc | side state | tplh (ps) | tphl (ps) | skew (%) |
+|---|---|---|---|---|
+| A to Y | B = 1 | 83.6 | 83.1 | 0.63 |
+| B to Y | A = 1 | 89.0 | 84.9 | 4.70 |
+
+The worst skew on the schematic is 4.70 %. The cell takes 2 poly columns and needs no diffusion break, which is an estimated 3 sites (1.38 um) wide, the same as sky130_fd_sc_hd__nand2_1. The skew target therefore costs no area on this cell. The finger counts and widths that the layout source reads are in `wamul/cells/sizes.py`.
+
+### Margin
+
+The schematic figure leaves 5.3 points to the 10 % limit. The schematic carries no diffusion or wiring capacitance, so the study also runs the chosen size with extra capacitance on Y and on the stack node n1. Every device has one finger, so the netlist with one device per finger is the same as the schematic and gives the same figures.
+
+| extra on Y (fF) | extra on n1 (fF) | A skew (%) | B skew (%) | worst (%) |
+|---|---|---|---|---|
+| 0 | 0 | 0.63 | 4.70 | 4.70 |
+| 1 | 0.5 | 0.52 | 2.92 | 2.92 |
+| 2 | 1 | 0.44 | 1.67 | 1.67 |
+
+Added load lengthens the fall more than the rise, because the series stack is the weaker drive. The B arc falls faster than it rises on the schematic, so extraction should bring its skew down rather than up. Note that the figure that signoff judges is the one on the extracted netlist.
