@@ -1,14 +1,14 @@
 # aoi21_1 layout
 
-from .devices import CONTACT, HEIGHT, Gate, diffusion, gate_lines, pin, round_grid, template
+from .devices import CONTACT, HEIGHT, Gate, diffusion, gate_lines, pin, round_grid, strap, template
 
 SITES = 11
 FIRST, PITCH = 0.415, 0.42
 PAD = (0.995, 1.325)
 LANDING = (1.075, 1.325)
 Y_STRAP = (1.495, 1.665)
-N1_STRAP = (0.47, 0.76)
-P1_STRAP = (1.94, 2.23)
+N1_STRAP = 0.615
+P1_STRAP = 2.085
 
 # p row: A1 x3, B1 x4, A2 x3 on one diffusion, alternating VPWR and p1 under the
 # A fingers and p1 and Y under B1; the n devices sit under some of the same columns.
@@ -64,20 +64,17 @@ def build(sizes):
             cell.rect("li1", x, y - 0.08, x + CONTACT, HEIGHT)
         elif net == "p1":
             top = region.contacts[-1][1] + CONTACT
-            cell.rect("li1", x - 0.08, P1_STRAP[0] + 0.06, x + CONTACT + 0.08, top)
-            via(cell, x, P1_STRAP[0] + 0.06)
-    cell.rect("met1", p_regions[1].contacts[0][0] - 0.03, P1_STRAP[0], p_regions[9].contacts[0][0] + CONTACT + 0.03, P1_STRAP[1])
+            cell.rect("li1", x - 0.08, P1_STRAP - CONTACT / 2, x + CONTACT + 0.08, top)
+    strap(cell, [region for net, region in zip(P_NETS, p_regions) if net == "p1"], P1_STRAP)
 
     # tie VGND to its rail and gather n1 on a met1 strap
-    n1 = [region for net, region in n_regions if net == "n1"]
     for net, region in n_regions:
         x, y = region.contacts[0]
         if net == "VGND":
             cell.rect("li1", x, 0.0, x + CONTACT, y + CONTACT + 0.08)
         elif net == "n1":
-            cell.rect("li1", x, y - 0.08, x + CONTACT, N1_STRAP[0] + 0.06 + CONTACT)
-            via(cell, x, N1_STRAP[0] + 0.06)
-    cell.rect("met1", n1[0].contacts[0][0] - 0.03, N1_STRAP[0], n1[-1].contacts[0][0] + CONTACT + 0.03, N1_STRAP[1])
+            cell.rect("li1", x, y - 0.08, x + CONTACT, N1_STRAP + CONTACT / 2)
+    strap(cell, [region for net, region in n_regions if net == "n1"], N1_STRAP)
 
     # bring Y up from both n islands to the strap under the p row
     y_up = [region for net, region in n_regions if net == "Y"]
@@ -93,8 +90,3 @@ def build(sizes):
     cell.rect("li1", left, Y_STRAP[0], right, Y_STRAP[1])
     pin(cell, "Y", 1, 1)
     return cell
-
-
-def via(cell, x, y):
-    """Drop an mcon from li1 to met1 at (x, y)."""
-    cell.rect("mcon", x, y, x + CONTACT, y + CONTACT)

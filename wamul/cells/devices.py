@@ -238,3 +238,54 @@ def pin(cell, net, track, row):
     half = CONTACT / 2
     cell.rect("li1.pin", x - half, y - half, x + half, y + half)
     cell.label("li1.label", net, x - half, y - half, x + half, y + half, port=cell.port(net))
+
+
+def strap(cell, regions, y, layer="met1"):
+    """Join the contact stacks of several regions with one wire at height y.
+
+    On met1 each region gets an mcon at y and the wire runs over everything
+    between; on li1 the wire must not cross another net's li1."""
+    half = CONTACT / 2
+    xs = [region.contacts[0][0] for region in regions]
+    if layer == "met1":
+        for x in xs:
+            cell.rect("mcon", x, y - half, x + CONTACT, y + half)
+        cell.rect("met1", min(xs) - 0.03, y - half - 0.06, max(xs) + CONTACT + 0.03, y + half + 0.06)
+        return
+    cell.rect("li1", min(xs), y - half, max(xs) + CONTACT, y + half)
+
+
+def folded_stack(cell, side, x, stack, width, fingers, strap_y, outer, rail):
+    """Draw a series stack folded into parallel copies, mirrored so that they share rail regions.
+
+    stack names the gates from the outer node to the rail; outer and rail name those nodes.
+    The internal nodes of every copy are strapped so that LVS merges the copies."""
+    if fingers < 1:
+        raise ValueError("a folded stack needs at least one finger")
+    order = []
+    for copy in range(fingers):
+        order += list(stack) if copy % 2 == 0 else list(reversed(stack))
+    nets = [outer]
+    for copy in range(fingers):
+        inner = [f"{outer}_{stack[index]}" for index in range(len(stack) - 1)]
+        path = inner + [rail] if copy % 2 == 0 else list(reversed(inner)) + [outer]
+        nets += path
+    gates = [Gate(net, round_grid(x + index * 0.42), width if side == "n" else 0,
+                  width if side == "p" else 0) for index, net in enumerate(order)]
+    regions = diffusion(cell, side, gates, [True] * len(nets))
+    by_net = {}
+    for net, region in zip(nets, regions):
+        by_net.setdefault(net, []).append(region)
+
+    # strap each internal node across the copies
+    for net, group in by_net.items():
+        if net not in (outer, rail):
+            for region in group:
+                x0, y0 = region.contacts[0]
+                top = region.contacts[-1][1] + CONTACT
+                low = min(y0 - 0.08, strap_y - CONTACT / 2)
+                high = max(top + 0.08, strap_y + CONTACT / 2)
+                cell.rect("li1", x0, low, x0 + CONTACT, high)
+            if len(group) > 1:
+                strap(cell, group, strap_y)
+    return gates, by_net
