@@ -9,7 +9,7 @@ from pathlib import Path
 
 import pytest
 
-from wamul.cells.devices import CONTACT, PAD_Y, folded_stack, gate_lines, template
+from wamul.cells.devices import CONTACT, PAD_Y, Gate, diffusion, folded_stack, gate_lines, template
 from wamul.geometry.gds import write_gds
 from wamul.geometry.shapes import RuleError
 
@@ -99,3 +99,25 @@ def test_folded_stack_refuses_narrow_finger(say):
     with pytest.raises(RuleError, match="model.w"):
         folded_stack(cell, "n", 0.415, ["A", "B"], 0.41, 2, 0.62, "Y", "VGND")
     say("a folded stack of 0.41 um fingers is refused with model.w")
+
+
+def two_gates(gap, contacted):
+    cell = template("nand2_1", 5)
+    gates = [Gate("A", 0.415, 0.42, 0.42), Gate("B", round(0.565 + gap, 3), 0.42, 0.42)]
+    return diffusion(cell, "n", gates, [True, contacted, True])
+
+
+def test_contacted_region_width(say):
+    with pytest.raises(RuleError, match="^licon.11a"):
+        two_gates(0.265, True)
+    say("licon.11a: a contacted region of 0.265 um between gates is refused")
+    two_gates(0.27, True)
+    say("licon.11a: a contacted region of 0.27 um between gates is accepted")
+
+
+def test_source_drain_length(say):
+    with pytest.raises(RuleError, match="^poly.7"):
+        two_gates(0.245, False)
+    say("poly.7: 0.245 um of diffusion between gates is refused")
+    two_gates(0.25, False)
+    say("poly.7: 0.25 um of diffusion between gates is accepted")

@@ -9,7 +9,7 @@ from wamul.geometry.layers import LayerError
 from wamul.geometry.rules import RULE_LIST
 from wamul.geometry.shapes import GRID_NM, Cell, RuleError, nm
 
-CORE_KINDS = ("width", "exact", "spacing", "enclosure", "separation", "area")
+CORE_KINDS = ("width", "exact", "spacing", "enclosure", "separation", "area", "endcap")
 KNOWN_KINDS = CORE_KINDS + ("device",)
 
 # room in nm on the sides that a case leaves free
@@ -234,6 +234,22 @@ def test_area(say, rule):
     width, length = exact_area(rule)
     refused(say, rule, f"{rule.layer} {width} x {length - GRID_NM} nm", [(rule.layer, (0, 0, width, length - GRID_NM))])
     accepted(say, rule, f"{rule.layer} {width} x {length} nm", [(rule.layer, (0, 0, width, length))])
+
+
+# check the poly endcap past a gate
+
+def gate(rule, endcap):
+    """An upright poly line across a diffusion, running past it by endcap nm."""
+    diff = (0, 500, 600, 920)
+    poly = (225, 500 - endcap, 375, 920 + endcap)
+    return [("diff", diff), (rule.layer, poly)]
+
+
+@pytest.mark.parametrize("rule", rules_of("endcap"), ids=lambda rule: rule.name)
+def test_endcap(say, rule):
+    endcap = nm(rule.value)
+    refused(say, rule, f"{rule.layer} {endcap - GRID_NM} nm past {rule.other}", gate(rule, endcap - GRID_NM))
+    accepted(say, rule, f"{rule.layer} {endcap} nm past {rule.other}", gate(rule, endcap))
 
 
 # check the finger width

@@ -263,7 +263,20 @@ def _area(cell, rule):
             raise RuleError(f"{rule.name}: {rule.text} {value / 1e6:.4f} um2 under {rule.value} um2 at {min(group)}")
 
 
+def _endcap(cell, rule):
+    # Gates are drawn upright, so the poly must run past the diffusion above and below.
+    limit = nm(rule.value)
+    for poly in cell.boxes(rule.layer):
+        crossed = [diff for diff in cell.boxes(rule.other) if poly.overlaps(diff)]
+        if not crossed:
+            continue
+        low, high = min(diff.y1 for diff in crossed), max(diff.y2 for diff in crossed)
+        if poly.y1 > low - limit or poly.y2 < high + limit:
+            raise RuleError(f"{rule.name}: {rule.text} under {rule.value} um at {poly}")
+
+
 _RELATIONAL = {
+    "endcap": _endcap,
     "spacing": _spacing,
     "enclosure": _enclosure,
     "separation": _separation,

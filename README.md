@@ -24,6 +24,10 @@ make test       # installs the Python environment, draws every built cell, runs 
 
 Every generator writes under `build/`. Run `make views` before you commit a change that moves a view, because signoff's rebuilt check compares each committed view with its fresh copy.
 
+## Corners
+
+CI builds the tt and ss corners (`signoff/corners_base.toml`) and compares their committed views with fresh ones. A library of a corner that CI does not build, such as ff, cannot be compared that way, so each cell group of every committed Liberty file must carry the hash of the extracted netlist it was characterised from, and a test in CI must compare those hashes with the netlists it has just extracted. Neither the Liberty files nor that test exist yet, and the pending list says so.
+
 ## Layout
 
 | path | contents |

@@ -124,3 +124,21 @@ The extracted netlist will have one device per finger, and the models are binned
 | one per finger | 2 | 1 | 89.9 | 96.4 | 6.96 | 2.75 | 0.80 | 6.96 |
 
 The two 0.42 um fingers of the A1-A2 stack are weaker than the single device of the schematic, so the A1 fall slows and the A1 arc rises to 8.23 %. This is within the limit but leaves less margin than the schematic suggests, so you should expect the extracted figure nearer to this one. Note that the figure that signoff judges is the one on the extracted netlist.
+
+## Layout
+
+The layout source is `wamul/cells/aoi21_1.py`. The cell is 11 sites (5.06 um by 2.72 um, 13.76 um²) wide. sky130_fd_sc_hd__a21oi_1 is 4 sites (1.84 um, 5.00 um²), so the skew target costs 7 sites, 2.75 times the kit cell's area.
+
+The p row is one diffusion under all ten columns, in the order A1 A1 A1 B1 B1 B1 B1 A2 A2 A2. Each input's fingers are joined by one poly bar in the middle band, so every input has one contact and one pin on the track at y = 1.19 um. The n devices form three islands under columns 1 and 2 (A1), 5 (B1) and 9 and 10 (A2). The folded A1-A2 stack is split between the two outer islands, and its node n1 is strapped on met1 along the n row. The node p1 is strapped on met1 along the p row, because the VPWR ties to the rail would cut an li1 strap. Y gathers on an li1 strap under the p row, which takes the drains of both n islands up through the middle band. The met1 straps appear as obstructions in the LEF.
+
+## Skew after extraction
+
+signoff runs `benches/skew.sp` on the netlist that `signoff extract` writes (Magic, wiring capacitance only) at tt. The figures below come from `signoff run signoff/wamul.toml`, read from `build/signoff/wamul/spec/skew/tt/run.log`.
+
+| arc | tplh (ps) | tphl (ps) | skew (%) |
+|---|---|---|---|
+| A1 to Y | 90.2 | 97.4 | 7.65 |
+| A2 to Y | 100.6 | 104.3 | 3.65 |
+| B1 to Y | 80.7 | 80.8 | 0.09 |
+
+The worst arc is A1 at 7.65 %, within the specification's 10 %. As the study expected from the per-finger netlist, the A1 fall through the two 0.42 um stack fingers is the slow edge.

@@ -81,3 +81,18 @@ The schematic figure leaves 5.3 points to the 10 % limit. The schematic carries 
 | 2 | 1 | 0.44 | 1.67 | 1.67 |
 
 Added load lengthens the fall more than the rise, because the series stack is the weaker drive. The B arc falls faster than it rises on the schematic, so extraction should bring its skew down rather than up. Note that the figure that signoff judges is the one on the extracted netlist.
+
+## Layout
+
+The layout source is `wamul/cells/nand2_1.py`. The cell is 3 sites (1.38 um by 2.72 um, 3.75 um²) wide, the same as sky130_fd_sc_hd__nand2_1. A sits in the left column and B in the right one, each landed on li1 in the middle band with its pin on the track at y = 1.19 um. The Y pin is on the n-side drain at y = 0.51 um, and the drains join through the li1 neck between the two input landings.
+
+## Skew after extraction
+
+signoff runs `benches/skew.sp` on the netlist that `signoff extract` writes (Magic, wiring capacitance only) at tt. The figures below come from `signoff run signoff/wamul.toml`, read from `build/signoff/wamul/spec/skew/tt/run.log`.
+
+| arc | tplh (ps) | tphl (ps) | skew (%) |
+|---|---|---|---|
+| A to Y | 90.8 | 90.8 | 0.01 |
+| B to Y | 96.9 | 93.5 | 3.58 |
+
+The worst arc is B at 3.58 %, within the specification's 10 %.
