@@ -16,14 +16,6 @@ WAMUL = Path(sys.executable).parent / "wamul"
 POLLS = 60
 
 
-@pytest.fixture
-def say(capsys):
-    """Print a progress line past pytest's capture."""
-    def emit(message):
-        with capsys.disabled():
-            print(message, flush=True)
-    return emit
-
 
 def run(arguments, folder):
     """Run the installed wamul script in folder and return its exit code and output."""

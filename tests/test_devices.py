@@ -1,11 +1,7 @@
 # Device generators through Magic's extraction
 
-import os
 import re
-import shutil
-import subprocess
 from collections import Counter
-from pathlib import Path
 
 import pytest
 
@@ -13,15 +9,8 @@ from wamul.cells.devices import CONTACT, PAD_Y, Gate, diffusion, folded_stack, g
 from wamul.geometry.gds import write_gds
 from wamul.geometry.shapes import RuleError
 
-POLLS = 120
+from magic_batch import run_script
 
-
-@pytest.fixture
-def say(capsys):
-    def emit(message):
-        with capsys.disabled():
-            print(message, flush=True)
-    return emit
 
 
 def folded_cell():
@@ -41,23 +30,8 @@ def folded_cell():
 
 
 def extract(gds, folder):
-    rcfile = Path(os.environ["PDK_ROOT"]) / "sky130A" / "libs.tech" / "magic" / "sky130A.magicrc"
-    assert shutil.which("magic") and rcfile.is_file(), "Magic or its sky130A start-up file is missing"
-    script = folder / "extract.tcl"
-    script.write_text(f"gds read {gds}\nload nand2_1\nextract all\next2spice lvs\next2spice -o folded.spice\nquit -noprompt\n")
-    with open(folder / "magic.log", "w") as log:
-        process = subprocess.Popen(["magic", "-dnull", "-noconsole", "-rcfile", str(rcfile), script.name],
-                                   cwd=folder, stdin=subprocess.DEVNULL, stdout=log, stderr=subprocess.STDOUT)
-        for _ in range(POLLS):
-            try:
-                process.wait(timeout=1)
-                break
-            except subprocess.TimeoutExpired:
-                continue
-        else:
-            process.kill()
-            pytest.fail(f"Magic still ran after {POLLS} polls")
-    assert process.returncode == 0, (folder / "magic.log").read_text()
+    script = f"gds read {gds}\nload nand2_1\nextract all\next2spice lvs\next2spice -o folded.spice\nquit -noprompt\n"
+    run_script(script, folder, "folded stack")
     netlist = folder / "folded.spice"
     assert netlist.is_file(), "Magic wrote no netlist"
     return netlist.read_text()

@@ -1,9 +1,6 @@
 # .mag views through Magic's GDS writer
 
 import functools
-import os
-import shutil
-import subprocess
 from pathlib import Path
 
 import gdstk
@@ -15,8 +12,9 @@ from wamul.geometry.layers import LayerError
 from wamul.geometry.mag import write_mag
 from wamul.geometry.shapes import Box, Cell
 
+from magic_batch import run_script
+
 ROOT = Path(__file__).resolve().parents[1]
-POLLS = 120
 
 # Layers that Magic writes back as drawn
 KEPT = {
@@ -34,52 +32,16 @@ REGROWN = {
 PINS = {"nwell.pin": (64, 16), "pwell.pin": (122, 16), "li1.pin": (67, 16), "met1.pin": (68, 16), "met2.pin": (69, 16)}
 
 
-@pytest.fixture
-def say(capsys):
-    """Print a progress line past pytest's capture."""
-    def emit(message):
-        with capsys.disabled():
-            print(message, flush=True)
-    return emit
-
 
 @functools.cache
 def built(name):
     return build(name, ROOT)
 
 
-def magic_command():
-    magic = shutil.which("magic")
-    assert magic, "magic is not on PATH"
-    assert "PDK_ROOT" in os.environ, "PDK_ROOT is not set"
-    rcfile = Path(os.environ["PDK_ROOT"]) / "sky130A" / "libs.tech" / "magic" / "sky130A.magicrc"
-    assert rcfile.is_file(), f"no Magic start-up file at {rcfile}"
-    return [magic, "-dnull", "-noconsole", "-rcfile", str(rcfile)]
-
-
 def run_magic(name, folder):
-    """Load the .mag in Magic, write its GDS and return the path of that GDS."""
-    script = folder / "write_gds.tcl"
+    """Load the .mag in Magic, write its GDS and return that GDS and Magic's log."""
     output = folder / f"{name}.magic.gds"
-    script.write_text(f"load {name}\ngds write {output.name}\nquit -noprompt\n")
-    log_path = folder / "magic.log"
-
-    # wait a fixed number of one-second polls, then stop Magic
-    with open(log_path, "w") as log:
-        process = subprocess.Popen(magic_command() + [script.name], cwd=folder, stdin=subprocess.DEVNULL,
-                                   stdout=log, stderr=subprocess.STDOUT)
-        for _ in range(POLLS):
-            try:
-                process.wait(timeout=1)
-                break
-            except subprocess.TimeoutExpired:
-                continue
-        else:
-            process.kill()
-            process.wait()
-            pytest.fail(f"{name}: Magic still ran after {POLLS} polls, log in {log_path}")
-    log = log_path.read_text()
-    assert process.returncode == 0, f"{name}: Magic exited with {process.returncode}:\n{log}"
+    log = run_script(f"load {name}\ngds write {output.name}\nquit -noprompt\n", folder, name)
     assert output.is_file(), f"{name}: Magic wrote no {output.name}:\n{log}"
     return output, log
 

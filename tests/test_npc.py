@@ -11,14 +11,6 @@ from wamul.geometry.shapes import covered
 ROOT = Path(__file__).resolve().parents[1]
 
 
-@pytest.fixture
-def say(capsys):
-    """Print a progress line past pytest's capture."""
-    def emit(message):
-        with capsys.disabled():
-            print(message, flush=True)
-    return emit
-
 
 @functools.cache
 def built(name):

@@ -29,14 +29,6 @@ WHERE_SUPPORT = {
 }
 
 
-@pytest.fixture
-def say(capsys):
-    """Print a progress line past pytest's capture."""
-    def emit(message):
-        with capsys.disabled():
-            print(message, flush=True)
-    return emit
-
 
 def rules_of(kind):
     return [rule for rule in RULE_LIST if rule.kind == kind]
