@@ -16,7 +16,6 @@ WAMUL = Path(sys.executable).parent / "wamul"
 POLLS = 60
 
 
-
 def run(arguments, folder):
     """Run the installed wamul script in folder and return its exit code and output."""
     assert WAMUL.is_file(), f"no wamul script beside {sys.executable}"
@@ -122,3 +121,14 @@ def test_unknown_layer(say, monkeypatch, capsys, tmp_path):
     say(f"wamul cell {LAYOUTS[0]} drawing metal9: output folder holds {len(files)} entries {files}")
     assert not files
 
+
+
+# pass signoff's verdict on unchanged
+
+def test_check_passes_signoff_exit_code(say, tmp_path):
+    config = tmp_path / "nokit.toml"
+    config.write_text('kind = "cells"\nkit = "nokit"\n')
+    code, stdout, stderr = run(["check", "--config", str(config)], tmp_path)
+    say(f"wamul check on a configuration with kit nokit: exit {code}")
+    assert code == 2, stdout + stderr
+    assert "signoff run" in stdout
