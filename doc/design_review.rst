@@ -43,7 +43,7 @@ First review
    * - DR6
      - Single fingers do not reach a 10 % rise and fall match, and folded stacks without straps leave separate internal nodes that LVS does not merge.
      - serious
-     - A sizing study on the schematic fixes widths and fingers per cell before layout, with independent finger counts on the n and p side. Folded stacks strap their internal nodes, on li1 where the row has room and on met1 where an li1 strap would cross another net (aoi21_1's n1 and p1).
+     - A sizing study on the schematic fixes widths and fingers per cell before layout, with independent finger counts on the n and p side. Folded stacks strap their internal nodes on met1 rather than li1, because an li1 strap would cross the ties of the regions in between to a rail (aoi21_1's n1 and p1).
      - ``wamul size`` and ``tests/test_sizing.py``; ``tests/test_devices.py`` extracts a folded stack with Magic and finds its internal nodes merged; the skew bench on the extracted netlists through the locked spec rows (nand2_1 3.58 %, aoi21_1 7.65 %).
    * - DR7
      - A plain loop over all batches characterises the library in 15 to 22 minutes on 2 cores, past its 20 minute budget.

@@ -1,9 +1,9 @@
 # aoi21_1 layout
 
-from .devices import CONTACT, HEIGHT, Gate, diffusion, gate_lines, pin, round_grid, strap, template
+from .devices import CONTACT, HEIGHT, PITCH, Gate, diffusion, gate_lines, pin, round_grid, strap, template
 
 SITES = 11
-FIRST, PITCH = 0.415, 0.42
+FIRST = 0.415
 PAD = (0.995, 1.325)
 LANDING = (1.075, 1.325)
 Y_STRAP = (1.495, 1.665)

@@ -16,11 +16,17 @@ PAD_Y = 1.16
 TRACK_X0, TRACK_PITCH_X = 0.23, 0.46
 TRACK_Y0, TRACK_PITCH_Y = 0.17, 0.34
 N_MAX, P_MAX = 0.65, 1.00
+CONTACT = value("licon.1")
+
+# Diffusion contacts stay one li1 space and one li.5 margin clear of the
+# input landings, which fill the middle band from 1.075 to 1.325 um.
 N_CONTACT_TOP = 0.825
 P_CONTACT_BOTTOM = 1.575
-CONTACT = value("licon.1")
-END_REGION = 0.26
-GAP = 0.27
+
+# contacted source or drain at the end of a row and between two gates
+END_REGION = round(value("licon.5a") + CONTACT + value("licon.11a"), 3)
+GAP = round(2 * value("licon.11a") + CONTACT, 3)
+PITCH = round(value("poly.1a") + GAP, 3)
 
 
 def round_grid(x):
@@ -134,7 +140,7 @@ def diffusion(cell, side, gates, contacted):
     for index, region in enumerate(regions):
         neighbour_widths = [widths[j] for j in (index - 1, index) if 0 <= j < len(widths)]
         if len(set(neighbour_widths)) > 1:
-            _stepped_region(cell, region, gates, index, widths)
+            _stepped_region(cell, region, index, widths)
         else:
             cell.rect("diff", region.x1, region.y1, region.x2, region.y2)
 
@@ -145,7 +151,7 @@ def diffusion(cell, side, gates, contacted):
     return regions
 
 
-def _stepped_region(cell, region, gates, index, widths):
+def _stepped_region(cell, region, index, widths):
     # Keep the step back from the narrower gate so that its poly does not run beside the wider diffusion.
     left_width, right_width = widths[index - 1], widths[index]
     step = value("poly.4")
@@ -240,19 +246,16 @@ def pin(cell, net, track, row):
     cell.label("li1.label", net, x - half, y - half, x + half, y + half, port=cell.port(net))
 
 
-def strap(cell, regions, y, layer="met1"):
-    """Join the contact stacks of several regions with one wire at height y.
+def strap(cell, regions, y):
+    """Join the contact stacks of several regions on met1 at height y.
 
-    On met1 each region gets an mcon at y and the wire runs over everything
-    between; on li1 the wire must not cross another net's li1."""
+    An li1 strap would cross the ties of the regions in between to a rail, so the
+    strap drops an mcon on each region and runs over them on met1."""
     half = CONTACT / 2
     xs = [region.contacts[0][0] for region in regions]
-    if layer == "met1":
-        for x in xs:
-            cell.rect("mcon", x, y - half, x + CONTACT, y + half)
-        cell.rect("met1", min(xs) - 0.03, y - half - 0.06, max(xs) + CONTACT + 0.03, y + half + 0.06)
-        return
-    cell.rect("li1", min(xs), y - half, max(xs) + CONTACT, y + half)
+    for x in xs:
+        cell.rect("mcon", x, y - half, x + CONTACT, y + half)
+    cell.rect("met1", min(xs) - 0.03, y - half - 0.06, max(xs) + CONTACT + 0.03, y + half + 0.06)
 
 
 def folded_stack(cell, side, x, stack, width, fingers, strap_y, outer, rail):
@@ -270,7 +273,7 @@ def folded_stack(cell, side, x, stack, width, fingers, strap_y, outer, rail):
         inner = [f"{outer}_{stack[index]}" for index in range(len(stack) - 1)]
         path = inner + [rail] if copy % 2 == 0 else list(reversed(inner)) + [outer]
         nets += path
-    gates = [Gate(net, round_grid(x + index * 0.42), width if side == "n" else 0,
+    gates = [Gate(net, round_grid(x + index * PITCH), width if side == "n" else 0,
                   width if side == "p" else 0) for index, net in enumerate(order)]
     regions = diffusion(cell, side, gates, [True] * len(nets))
     by_net = {}
