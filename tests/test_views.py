@@ -49,7 +49,7 @@ def pins(lines):
     return areas
 
 
-# Gate areas by hand: L = 0.15 um times the n and p widths that each input drives.
+# Expected gate areas, written out as L = 0.15 um times the n and p widths that each input drives
 GATE_AREA = {
     "nand2_1": {"A": 0.15 * (0.42 + 0.90), "B": 0.15 * (0.42 + 0.90)},
     "aoi21_1": {"A1": 0.15 * (2 * 0.42 + 3 * 1.00), "A2": 0.15 * (2 * 0.42 + 3 * 1.00), "B1": 0.15 * (0.42 + 4 * 0.90)},
@@ -57,12 +57,12 @@ GATE_AREA = {
 
 
 @pytest.mark.parametrize("name", sorted(GATE_AREA))
-def test_gate_area_by_hand(say, name):
+def test_gate_area_from_widths(say, name):
     directions = {pin: "INPUT" for pin in GATE_AREA[name]}
     directions["Y"] = "OUTPUT"
     areas = pins(macro(build(name, ROOT), directions))
     for pin, expected in GATE_AREA[name].items():
-        say(f"{name} {pin}: ANTENNAGATEAREA {areas[pin]:.6f} um2, {expected:.6f} um2 by hand")
+        say(f"{name} {pin}: ANTENNAGATEAREA {areas[pin]:.6f} um2, {expected:.6f} um2 expected from the widths")
         assert areas[pin] == pytest.approx(expected, abs=1e-6)
 
 
