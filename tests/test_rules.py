@@ -278,3 +278,29 @@ def test_off_grid(say, coordinates):
     say(f"grid: met1 at {coordinates} refused: {message}")
     assert message.startswith("grid:")
     assert not cell.shapes
+
+
+# draw paths
+
+def test_path_segments(say):
+    cell = Cell("case")
+    boxes = cell.path("li1", [(0, 0), (1.0, 0), (1.0, 0.68)], 0.17)
+    say(f"path: li1 L of two segments drawn as {[str(box) for box in boxes]}")
+    assert [(box.x1, box.y1, box.x2, box.y2) for box in boxes] == [(-85, -85, 1085, 85), (915, -85, 1085, 765)]
+    cell.check()
+
+
+def test_path_refused(say):
+    cell = Cell("case")
+    with pytest.raises(RuleError) as caught:
+        cell.path("li1", [(0, 0), (1.0, 0)], 0.16)
+    say(f"path: li1 0.16 um wide refused: {caught.value}")
+    assert str(caught.value).startswith("li.1:")
+    with pytest.raises(RuleError) as caught:
+        cell.path("li1", [(0, 0), (1.0, 0.5)], 0.17)
+    say(f"path: slanted segment refused: {caught.value}")
+    assert "not upright or level" in str(caught.value)
+    with pytest.raises(RuleError) as caught:
+        cell.path("li1", [(0, 0)], 0.17)
+    say(f"path: single point refused: {caught.value}")
+    assert not cell.shapes

@@ -1,11 +1,10 @@
 # aoi21_1 layout
 
-from .devices import CONTACT, HEIGHT, PITCH, Gate, diffusion, gate_lines, pin, round_grid, strap, template
+from .devices import (CONTACT, HEIGHT, PITCH, Gate, diffusion, gate_lines, pin, poly_contact, round_grid, strap,
+                      template)
 
 SITES = 11
 FIRST = 0.415
-PAD = (0.995, 1.325)
-LANDING = (1.075, 1.325)
 Y_STRAP = (1.495, 1.665)
 N1_STRAP = 0.615
 P1_STRAP = 2.085
@@ -51,10 +50,8 @@ def build(sizes):
     bars = {"A1": (0, 2), "B1": (3, 6), "A2": (7, 9)}
     landings = {"A1": (1.035, 0.955, 1.285, 2), "B1": (2.715, 2.635, 3.08, 6), "A2": (3.83, 3.75, 4.08, 8)}
     for net, (first, last) in bars.items():
-        cell.rect("poly", column(first), PAD[0], column(last) + 0.15, PAD[1])
         contact_x, x1, x2, track = landings[net]
-        cell.rect("licon1", contact_x, LANDING[0], contact_x + CONTACT, LANDING[0] + CONTACT)
-        cell.rect("li1", x1, LANDING[0], x2, LANDING[1])
+        poly_contact(cell, [column(index) for index in range(first, last + 1)], contact_x, (x1, x2))
         pin(cell, net, track, 3)
 
     # tie VPWR to its rail and gather p1 on a met1 strap

@@ -18,6 +18,9 @@ TRACK_Y0, TRACK_PITCH_Y = 0.17, 0.34
 N_MAX, P_MAX = 0.65, 1.00
 CONTACT = value("licon.1")
 
+# input landings on li1 in the middle band
+LANDING = (1.075, 1.325)
+
 # Diffusion contacts stay one li1 space and one li.5 margin clear of the
 # input landings, which fill the middle band from 1.075 to 1.325 um.
 N_CONTACT_TOP = 0.825
@@ -219,15 +222,19 @@ def gate_lines(cell, xs, extents=None):
         cell.rect("poly", x, round_grid(bottom), x + length, round_grid(top))
 
 
-def poly_contact(cell, gate_x, contact_x):
-    """Draw a poly contact in the middle band, its pad joined to the gate at gate_x."""
+def poly_contact(cell, gate_xs, contact_x, landing):
+    """Draw a poly contact in the middle band with its li1 landing.
+
+    The pad joins the gates at gate_xs, and the landing runs from landing[0] to landing[1]."""
     length = value("poly.1a")
     side = value("licon.8")
     end = RULES["licon.8"].pair
-    x1 = min(gate_x, contact_x - side)
-    x2 = max(gate_x + length, contact_x + CONTACT + side)
+    x1 = min(min(gate_xs), contact_x - side)
+    x2 = max(max(gate_xs) + length, contact_x + CONTACT + side)
     cell.rect("poly", x1, PAD_Y - CONTACT / 2 - end, x2, PAD_Y + CONTACT / 2 + end)
-    return cell.rect("licon1", contact_x, PAD_Y - CONTACT / 2, contact_x + CONTACT, PAD_Y + CONTACT / 2)
+    contact = cell.rect("licon1", contact_x, PAD_Y - CONTACT / 2, contact_x + CONTACT, PAD_Y + CONTACT / 2)
+    cell.rect("li1", landing[0], LANDING[0], landing[1], LANDING[1])
+    return contact
 
 
 def track_x(index):

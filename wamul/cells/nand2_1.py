@@ -21,10 +21,8 @@ def build(sizes):
     gate_lines(cell, [GATE_A, GATE_B])
 
     # land the inputs on li1 in the middle band
-    poly_contact(cell, GATE_A, 0.18)
-    poly_contact(cell, GATE_B, 1.03)
-    cell.rect("li1", 0.095, 1.075, 0.43, 1.325)
-    cell.rect("li1", 0.95, 1.075, 1.285, 1.325)
+    poly_contact(cell, [GATE_A], 0.18, (0.095, 0.43))
+    poly_contact(cell, [GATE_B], 1.03, (0.95, 1.285))
 
     # tie the sources to the rails
     strap(cell, n_right, 0.0)

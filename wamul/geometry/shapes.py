@@ -159,6 +159,19 @@ class Cell:
         self.shapes.setdefault(layer_name, []).append(box)
         return box
 
+    def path(self, layer_name, points, width):
+        """Draw a Manhattan path as one rectangle per segment, each run half the width past its ends."""
+        if len(points) < 2:
+            raise RuleError(f"{layer_name}: a path needs two points or more")
+        half = width / 2
+        boxes = []
+        for (x1, y1), (x2, y2) in zip(points, points[1:]):
+            if x1 != x2 and y1 != y2:
+                raise RuleError(f"{layer_name}: path segment ({x1}, {y1}) to ({x2}, {y2}) is not upright or level")
+            boxes.append(self.rect(layer_name, min(x1, x2) - half, min(y1, y2) - half,
+                                   max(x1, x2) + half, max(y1, y2) + half))
+        return boxes
+
     def label(self, layer_name, text, x1, y1, x2=None, y2=None, port=None):
         layer(layer_name)
         if layer_name not in PURPOSE_OF:
