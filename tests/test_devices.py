@@ -12,7 +12,6 @@ from wamul.geometry.shapes import RuleError
 from magic_batch import run_script
 
 
-
 def folded_cell():
     """A two-input n stack folded twice, its four gates tied to one poly bar."""
     cell = template("nand2_1", 5)

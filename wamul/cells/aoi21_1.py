@@ -1,7 +1,7 @@
 # aoi21_1 layout
 
 from .devices import (CONTACT, HEIGHT, PITCH, Gate, diffusion, gate_lines, pin, poly_contact, round_grid, strap,
-                      template)
+                      template, tie_to_rail)
 
 SITES = 11
 FIRST = 0.415
@@ -56,9 +56,9 @@ def build(sizes):
 
     # tie VPWR to its rail and gather p1 on a met1 strap
     for net, region in zip(P_NETS, p_regions):
-        x, y = region.contacts[0]
+        x = region.contacts[0][0]
         if net == "VPWR":
-            cell.rect("li1", x, y - 0.08, x + CONTACT, HEIGHT)
+            tie_to_rail(cell, region, HEIGHT)
         elif net == "p1":
             top = region.contacts[-1][1] + CONTACT
             cell.rect("li1", x - 0.08, P1_STRAP - CONTACT / 2, x + CONTACT + 0.08, top)
@@ -68,7 +68,7 @@ def build(sizes):
     for net, region in n_regions:
         x, y = region.contacts[0]
         if net == "VGND":
-            cell.rect("li1", x, 0.0, x + CONTACT, y + CONTACT + 0.08)
+            tie_to_rail(cell, region, 0.0)
         elif net == "n1":
             cell.rect("li1", x, y - 0.08, x + CONTACT, N1_STRAP + CONTACT / 2)
     strap(cell, [region for net, region in n_regions if net == "n1"], N1_STRAP)

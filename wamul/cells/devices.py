@@ -253,6 +253,15 @@ def pin(cell, net, track, row):
     cell.label("li1.label", net, x - half, y - half, x + half, y + half, port=cell.port(net))
 
 
+def tie_to_rail(cell, region, rail):
+    """Run li1 from a region's contacts to the rail at height rail."""
+    x = region.contacts[0][0]
+    if rail == 0.0:
+        cell.rect("li1", x, rail, x + CONTACT, region.contacts[-1][1] + CONTACT + 0.08)
+    else:
+        cell.rect("li1", x, region.contacts[0][1] - 0.08, x + CONTACT, rail)
+
+
 def strap(cell, regions, y):
     """Join the contact stacks of several regions on met1 at height y.
 

@@ -1,6 +1,6 @@
 # nand2_1 layout
 
-from .devices import CONTACT, HEIGHT, Gate, diffusion, gate_lines, pin, poly_contact, template
+from .devices import CONTACT, HEIGHT, Gate, diffusion, gate_lines, pin, poly_contact, template, tie_to_rail
 
 SITES = 3
 GATE_A, GATE_B = 0.415, 0.835
@@ -25,9 +25,9 @@ def build(sizes):
     poly_contact(cell, [GATE_B], 1.03, (0.95, 1.285))
 
     # tie the sources to the rails
-    strap(cell, n_right, 0.0)
-    strap(cell, p_left, HEIGHT)
-    strap(cell, p_right, HEIGHT)
+    tie_to_rail(cell, n_right, 0.0)
+    tie_to_rail(cell, p_left, HEIGHT)
+    tie_to_rail(cell, p_right, HEIGHT)
 
     # join the drains into Y through the neck between the inputs
     x = p_middle.contacts[0][0]
@@ -44,11 +44,3 @@ def build(sizes):
     pin(cell, "Y", 1, 1)
     return cell
 
-
-def strap(cell, region, rail):
-    """Run li1 from a region's contacts to a rail."""
-    x = region.contacts[0][0]
-    if rail == 0.0:
-        cell.rect("li1", x, rail, x + CONTACT, region.contacts[-1][1] + CONTACT + 0.08)
-    else:
-        cell.rect("li1", x, region.contacts[0][1] - 0.08, x + CONTACT, rail)
