@@ -2,11 +2,16 @@
 
 PYTHON ?= python3
 VENV = .venv
-WAMUL = $(VENV)/bin/wamul
+# Run the package from this folder, not through the installed script, so that a patched
+# copy of the project (signoff's faults) runs its own sources.
+WAMUL = $(VENV)/bin/python -m wamul.cli
 CELLS = nand2_1 aoi21_1
 corners ?= base
+CHAR_CORNERS_base = tt,ss
+CHAR_CORNERS_all = tt,ss,ff
+CHAR_CORNERS = $(CHAR_CORNERS_$(corners))
 
-.PHONY: all setup cells views signoff check test clean
+.PHONY: all setup cells char benchmark lib views signoff check test clean
 
 all: signoff
 
@@ -20,13 +25,29 @@ $(VENV)/installed: pyproject.toml
 cells: setup
 	$(WAMUL) cell $(CELLS) --out build
 
+# characterise from the extracted netlists; this runs ngspice
+char: cells
+	$(WAMUL) char $(CELLS) --corners $(CHAR_CORNERS) --out build
+
+# the same, timed, with a projection of the whole release
+benchmark: cells
+	$(VENV)/bin/python benches/char_benchmark.py --out build
+
+# merge the views and write the Verilog models; no ngspice
+lib: cells
+	$(WAMUL) lib --build build --corners $(CHAR_CORNERS)
+
 # copy the views to commit; CI never runs this
-views: cells
-	mkdir -p lef verilog
+views: lib
+	mkdir -p lef liberty verilog
 	cp build/lef/*.lef lef/
 	cp build/verilog/*.v verilog/
+	for corner in $(subst $(comma), ,$(CHAR_CORNERS)); do \
+	    mkdir -p liberty/$$corner && cp build/liberty/$$corner/*.lib liberty/$$corner/ && \
+	    cp build/liberty/wamul_$$corner.lib liberty/ ; \
+	done
 
-signoff: cells
+signoff: char lib
 	signoff run signoff/wamul.toml -D corners=$(corners)
 
 check: cells
@@ -37,3 +58,5 @@ test: cells
 
 clean:
 	rm -rf build
+
+comma := ,

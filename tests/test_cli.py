@@ -62,8 +62,11 @@ def test_cell_writes_views(say, name, tmp_path):
     assert code == 0, stderr
     files = written(out)
     say(f"wamul cell {name}: wrote {files}")
-    for view in (f"{name}.gds", f"{name}.mag", f"lef/{name}.lef", f"verilog/{name}.v"):
+    for view in (f"{name}.gds", f"{name}.mag", f"lef/{name}.lef"):
         assert view in files, f"wamul cell {name} wrote no {view}"
+
+    # leave the Verilog model to make lib, its one writer
+    assert not [path for path in files if path.startswith("verilog")], f"wamul cell {name} wrote a Verilog model"
 
 
 # refuse bad input

@@ -10,7 +10,6 @@ from .cells import build, entry
 from .geometry.gds import write_gds
 from .geometry.mag import write_mag
 from .views.lef import write_lef
-from .views.verilog import write_model
 
 KIT = "sky130A"
 DRAWN_CHECKS = "drc,abutment,lvs,pex,lef,original"
@@ -40,16 +39,15 @@ def command_cell(arguments):
     for cell in cells:
         name = cell.name
         command = f"wamul cell {name}"
-        for folder in (out, out / "lef", out / "verilog"):
+        for folder in (out, out / "lef"):
             folder.mkdir(parents=True, exist_ok=True)
         write_gds([cell], out / f"{name}.gds")
         write_mag(cell, out / f"{name}.mag")
         directions = {pin: "INPUT" for pin in entry(name).inputs}
         directions.update({pin: "OUTPUT" for pin in entry(name).outputs})
         write_lef([cell], {name: directions}, out / "lef" / f"{name}.lef", command)
-        write_model(name, out / "verilog" / f"{name}.v", command)
         print(f"wamul cell: {name} is {cell.width / 1000:.2f} by {cell.height / 1000:.2f} um, "
-              f"wrote {out}/{name}.gds, .mag, lef/{name}.lef and verilog/{name}.v", flush=True)
+              f"wrote {out}/{name}.gds, .mag and lef/{name}.lef", flush=True)
     return 0
 
 
@@ -59,6 +57,12 @@ def command_check(arguments):
     command = ["signoff", "run", arguments.config, "--only", DRAWN_CHECKS]
     print("wamul check: " + " ".join(command), flush=True)
     return subprocess.run(command).returncode
+
+
+def command_char(arguments):
+    from .char import run
+    check_kit(arguments.pdk)
+    return run.main(arguments)
 
 
 def command_size(arguments):
@@ -82,6 +86,19 @@ def parser():
     check.add_argument("--config", default="signoff/wamul.toml")
     check.set_defaults(run=command_check)
 
+    char = commands.add_parser("char", help="characterise cells into Liberty")
+    char.add_argument("cells", nargs="+")
+    char.add_argument("--corners", default="tt,ss", help="comma-separated corners (tt, ss, ff)")
+    char.add_argument("--out", default=".", help="folder whose liberty/ receives the Liberty (default: the project's)")
+    char.add_argument("--runs", default="build/char", help="folder of the ngspice runs")
+    char.add_argument("--config", default="signoff/wamul.toml", help="signoff configuration for the extraction")
+    char.add_argument("--root", default=".", help="project folder")
+    char.add_argument("--workers", type=int, default=0, help="ngspice processes at once (default: one per core)")
+    char.add_argument("--pdk", default=os.environ.get("PDK", KIT))
+    char.set_defaults(run=command_char)
+
+    commands.add_parser("lib", help="merge the views into one LEF, Liberty and Verilog library", add_help=False)
+
     size = commands.add_parser("size", help="schematic sizing study", add_help=False)
     size.add_argument("rest", nargs=argparse.REMAINDER)
     size.set_defaults(run=command_size)
@@ -89,6 +106,13 @@ def parser():
 
 
 def main(argv=None):
+    argv = sys.argv[1:] if argv is None else list(argv)
+
+    # hand the library merge its own options
+    if argv[:1] == ["lib"]:
+        from .views import library
+        return library.main(argv[1:])
+
     arguments = parser().parse_args(argv)
     try:
         return arguments.run(arguments)

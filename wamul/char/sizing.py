@@ -4,15 +4,16 @@ from __future__ import annotations
 
 import argparse
 import itertools
-import os
 import re
 import shutil
-import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
 from typing import Callable
+
+from . import ngspice
+from .ngspice import SpiceError, measures, model_library
 
 ROOT = Path(__file__).resolve().parents[2]
 BENCH = ROOT / "benches" / "skew.sp"
@@ -30,19 +31,10 @@ ALLOWANCE_TRIES = 3
 AIM_PCT = 5.0
 LIMIT_PCT = 10.0
 
-# The same start-up settings as signoff gives ngspice, so that both print the same figures.
-SPICEINIT = """set num_threads=1
-set ng_nomodcheck
-set norefvalue
-set numdgt=10
-set ngbehavior=hsa
-"""
-
 EDGES = ("tplh", "tphl")
 
 
-class SizingError(RuntimeError):
-    pass
+SizingError = SpiceError
 
 
 @dataclass(frozen=True)
@@ -296,15 +288,6 @@ def subcircuit(cell: Cell, sizes: dict[str, Size], name: str | None = None, per_
     return "\n".join(lines) + "\n"
 
 
-def model_library() -> Path:
-    if "PDK_ROOT" not in os.environ:
-        raise SizingError("PDK_ROOT is not set, so the sky130A models can't be found")
-    path = Path(os.environ["PDK_ROOT"], "sky130A", "libs.tech", "combined", "sky130.lib.spice")
-    if not path.is_file():
-        raise SizingError(f"no model library at {path}")
-    return path
-
-
 def bench_lines(text: str) -> list[str]:
     """The deck's cards, without the title, comments, .end and continuation breaks."""
     lines = text.split("\n")[1:]
@@ -354,47 +337,6 @@ def deck(bench: str, entries: list[tuple[str, str, str]]) -> str:
     parts += [card for card in shared if card.lower().startswith(".tran")]
     parts += [f".param vdd={VDD}", ".end"]
     return "\n".join(parts) + "\n"
-
-
-# Output parsing
-
-_VALUE = re.compile(r"^(\w+)\s*=\s*(\S+)(.*)$")
-_FAILED = re.compile(r"^(?:Error: measure\s+(\S+)|\.meas\w*\s+\w+\s+(\S+).*failed!)", re.I)
-_FOLLOW_ON = re.compile(r"^(Netlist line no\.|Undefined parameter|Expression err|Cannot compute substitute)")
-_ERROR = re.compile(r"^\s*((Error|ERROR|Fatal|FATAL)\b|error:)|simulation\(s\) aborted|Timestep too small|"
-                    r"could not find a valid modelname|Unable to open|^Too (few|many) parameters")
-
-
-def measures(text: str) -> tuple[dict[str, float], set[str]]:
-    """The values printed under 'Measurements for Transient Analysis', and the names that failed.
-    A line there that is neither raises SizingError."""
-    values: dict[str, float] = {}
-    failed: set[str] = set()
-    lines = text.split("\n")
-    starts = [index for index, line in enumerate(lines) if line.strip() == "Measurements for Transient Analysis"]
-    if not starts:
-        raise SizingError("ngspice printed no transient measures")
-    for line in lines[starts[-1] + 1:]:
-        stripped = line.strip()
-        if not stripped or _FOLLOW_ON.match(stripped):
-            continue
-        if stripped.startswith("Total analysis time") or stripped.startswith("Total elapsed time"):
-            break
-        if failure := _FAILED.match(stripped):
-            failed.add((failure[1] or failure[2]).lower())
-            continue
-        match = _VALUE.match(stripped)
-        if not match:
-            raise SizingError(f"unreadable measure line {stripped!r}")
-        name, value = match[1].lower(), match[2]
-        if value.lower() == "failed":
-            failed.add(name)
-            continue
-        try:
-            values[name] = float(value)
-        except ValueError:
-            raise SizingError(f"unreadable value in measure line {stripped!r}") from None
-    return values, failed
 
 
 def owner(name: str, entries: list[tuple[str, str, str]]) -> str:
@@ -457,27 +399,11 @@ def results(text: str, entries: list[tuple[str, str, str]], sizes: list[dict]) -
 def simulate(folder: Path, entries: list[tuple[str, str, str]], sizes: list[dict], bench: str | None = None) -> list[Result]:
     """Run one deck of the given subcircuits in its own folder, and read back every entry's arcs."""
     where = ", ".join(f"{cell} ({alias}) arcs {'/'.join(CELLS[cell].inputs)}" for cell, alias, _ in entries)
-    if shutil.which("ngspice") is None:
-        raise SizingError(f"{where}: ngspice is not on the PATH")
-
-    # write the deck and its start-up file
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / ".spiceinit").write_text(SPICEINIT)
-    (folder / "deck.sp").write_text(deck(bench if bench is not None else BENCH.read_text(), entries))
-
-    # Point ngspice at this folder's start-up file, since it otherwise reads the one in HOME.
-    environment = os.environ | {"SPICE_USERINIT_DIR": str(folder), "OMP_NUM_THREADS": "1"}
-    done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, env=environment,
-                          stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
-    (folder / "run.log").write_text(done.stdout)
-
-    # refuse a failed run before reading its figures
-    if done.returncode != 0:
-        raise SizingError(f"{where}: ngspice exited with {done.returncode}; see {folder / 'run.log'}")
-    errors = [line.strip() for line in done.stdout.split("\n") if _ERROR.search(line) and not _FAILED.match(line.strip())]
-    if errors:
-        raise SizingError(f"{where}: ngspice reported '{errors[0]}'; see {folder / 'run.log'}")
-    return results(done.stdout, entries, sizes)
+    try:
+        log = ngspice.run(folder, deck(bench if bench is not None else BENCH.read_text(), entries))
+    except SpiceError as error:
+        raise SizingError(f"{where}: {error}") from None
+    return results(log, entries, sizes)
 
 
 def study(cell_name: str, out: Path, candidates: list[dict] | None = None) -> list[Result]:

@@ -1,0 +1,479 @@
+# Liberty characterisation
+
+from __future__ import annotations
+
+import itertools
+import os
+import shutil
+import subprocess
+import time
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from ..cells.catalog import entry, ports
+from . import ngspice
+from .ngspice import SpiceError
+
+
+class CharacterisationError(SpiceError):
+    pass
+
+
+@dataclass(frozen=True)
+class Corner:
+    name: str
+    process: str
+    vdd: float
+    temp: float
+
+
+CORNERS = {
+    "tt": Corner("tt", "tt", 1.80, 25.0),
+    "ss": Corner("ss", "ss", 1.60, 100.0),
+    "ff": Corner("ff", "ff", 1.95, -40.0),
+}
+
+# Input slews (20 % to 80 %, ns) and loads of a drive-1 cell (pF). Both are denser near the
+# origin, where the tables bend, and both hold the skew point of 50 ps and 6 fF.
+SLEWS = (0.01, 0.025, 0.05, 0.1, 0.25, 0.6, 1.5)
+LOADS = (0.0005, 0.002, 0.006, 0.012, 0.025, 0.05, 0.1)
+SKEW_POINT = (0.05, 0.006)
+NEAR = 0.05
+
+SLEW_LOW, SLEW_HIGH = 0.2, 0.8
+START_NS = 0.5
+SETTLE_NS = 8.0
+EDGES = ("rise", "fall")
+
+# ngspice's own step control lets the step grow to 50 ps and misplaces the 20 % and 80 %
+# crossings of fast edges by up to 25 %. A dummy source with a corner every 1 ps after an
+# edge, spaced at 5 % of the time since the edge later on, forces time points where the
+# outputs move. Against a 1 ps step this stays within 1.1 ps and 0.5 % on nand2_1.
+STEP_PS = 1.0
+LARGEST_STEP_PS = 200.0
+TICK_SHARE = 0.05
+
+
+@dataclass(frozen=True)
+class Arc:
+    """One timing group: an input, an output and a sense, with the side states that give it."""
+    cell: str
+    pin: str
+    output: str
+    sense: str
+    states: tuple[tuple[tuple[str, int], ...], ...]
+    outputs: tuple[str, ...]
+
+    @property
+    def label(self) -> str:
+        return f"{self.pin}->{self.output} {self.sense}"
+
+
+@dataclass
+class Point:
+    delay: dict[str, float]
+    slew: dict[str, float]
+    energy: dict[str, float]
+    charge: dict[str, float]
+
+
+@dataclass
+class ArcResult:
+    arc: Arc
+    slews: tuple[float, ...]
+    loads: tuple[float, ...]
+    delay: dict[str, list[list[float]]]
+    slew: dict[str, list[list[float]]]
+    energy: dict[str, list[list[float]]]
+    chosen: dict[str, list[list[str]]]
+
+
+@dataclass
+class CellResult:
+    cell: str
+    corner: Corner
+    area: float
+    arcs: list[ArcResult]
+    capacitance: dict[str, tuple[float, float]]
+    leakage: dict[str, float]
+    batches: int = 0
+    seconds: float = 0.0
+    notes: list[str] = field(default_factory=list)
+
+
+# Functions and side states
+
+def evaluate(expression: str, levels: dict[str, int]) -> int:
+    """Value of a Liberty function such as '!((A1&A2)|B1)' at the given input levels."""
+    text = expression.replace("!", " not ").replace("&", " and ").replace("|", " or ")
+    return int(bool(eval(text, {"__builtins__": {}}, dict(levels))))
+
+
+def state_label(state: tuple[tuple[str, int], ...]) -> str:
+    return "s" + "".join(str(level) for _, level in state) if state else "s"
+
+
+def when(state: tuple[tuple[str, int], ...]) -> str:
+    return "&".join(pin if level else f"!{pin}" for pin, level in state)
+
+
+def arcs(cell: str, inputs: tuple[str, ...] | None = None, functions: dict[str, str] | None = None) -> list[Arc]:
+    """Every timing group of a cell, in pin order, each with its sensitising side states. The
+    inputs and functions come from the catalog unless given, as they are for kit cells."""
+    found = []
+    if inputs is None or functions is None:
+        cell_entry = entry(cell)
+        inputs, functions = cell_entry.inputs, cell_entry.function
+    if not functions:
+        raise CharacterisationError(f"{cell}: the catalog gives no function to characterise")
+    outputs = tuple(functions)
+    for output in outputs:
+        function = functions[output]
+        for pin in inputs:
+            others = [name for name in inputs if name != pin]
+            senses: dict[str, list] = {"negative_unate": [], "positive_unate": []}
+            for levels in itertools.product((0, 1), repeat=len(others)):
+                state = tuple(zip(others, levels))
+                low = evaluate(function, dict(state) | {pin: 0})
+                high = evaluate(function, dict(state) | {pin: 1})
+                if low != high:
+                    senses["positive_unate" if high else "negative_unate"].append(state)
+            for sense, states in senses.items():
+                if states:
+                    found.append(Arc(cell, pin, output, sense, tuple(states), outputs))
+    return found
+
+
+def drive(cell: str) -> int:
+    suffix = cell.rsplit("_", 1)[-1]
+    return int(suffix) if suffix.isdigit() else 1
+
+
+def loads(cell: str) -> tuple[float, ...]:
+    return tuple(round(load * drive(cell), 6) for load in LOADS)
+
+
+def probe_points(cell: str) -> list[tuple[float, float]]:
+    """The table corners and the skew point."""
+    cell_loads = loads(cell)
+    corners = [(slew, load) for slew in (SLEWS[0], SLEWS[-1]) for load in (cell_loads[0], cell_loads[-1])]
+    return corners + [(SKEW_POINT[0], SKEW_POINT[1] * drive(cell))]
+
+
+def grid_points(cell: str) -> list[tuple[float, float]]:
+    return [(slew, load) for slew in SLEWS for load in loads(cell)]
+
+
+# Decks
+
+def netlist_ports(path: Path, cell: str) -> list[str]:
+    try:
+        text = path.read_text()
+    except OSError:
+        raise CharacterisationError(f"{cell}: no extracted netlist at {path}") from None
+    for line in text.splitlines():
+        fields = line.split()
+        if len(fields) > 1 and fields[0].lower() == ".subckt" and fields[1] == cell:
+            return fields[2:]
+    raise CharacterisationError(f"{cell}: {path} has no .subckt {cell}")
+
+
+def window(slews: list[float]) -> tuple[float, float, float]:
+    """Start of the first input edge, start of the second and the end of the run, in ns."""
+    ramp = max(slews) / (SLEW_HIGH - SLEW_LOW)
+    second = START_NS + ramp + SETTLE_NS
+    return START_NS, second, second + ramp + SETTLE_NS
+
+
+def ticks(edges: list[float], end: float) -> list[float]:
+    """Times (ns) of the forced time points after each input edge."""
+    found = []
+    for start, stop in zip(edges, edges[1:] + [end]):
+        time_ns = start
+        while time_ns < stop:
+            found.append(round(time_ns, 6))
+            time_ns += max(STEP_PS * 1e-3, TICK_SHARE * (time_ns - start))
+    return sorted(set(found))
+
+
+def transient(edges: list[float], end: float) -> list[str]:
+    corners = " ".join(f"{time_ns:g}n 0" for time_ns in ticks(edges, end))
+    return [f"vtick tick 0 pwl(0 0 {corners})", f".tran {STEP_PS:g}p {end:g}n 0 {LARGEST_STEP_PS:g}p"]
+
+
+def arc_deck(arc: Arc, state, points, corner: Corner, netlist: Path) -> str:
+    """One transient with a copy of the cell for each point, each with its own input edge, supply
+    and load. The input rises at the first edge and falls at the second."""
+    vdd = corner.vdd
+    order = netlist_ports(netlist, arc.cell)
+    levels = dict(state)
+    first, second, end = window([slew for slew, _ in points])
+    output_first = "rise" if arc.sense == "positive_unate" else "fall"
+    output_second = "fall" if output_first == "rise" else "rise"
+    lines = [
+        f"* wamul char {arc.cell} {corner.name} {arc.label} side {state_label(state)}",
+        *ngspice.model_section(corner.process),
+        f".include {netlist}",
+        f".temp {corner.temp:g}",
+        f"vhigh high 0 {vdd:g}",
+    ]
+    for index, (slew, load) in enumerate(points):
+        ramp = slew / (SLEW_HIGH - SLEW_LOW)
+        nodes = {"VPWR": f"vdd{index}", "VPB": f"vdd{index}", "VGND": "0", "VNB": "0", arc.pin: f"in{index}"}
+        nodes |= {pin: ("high" if level else "0") for pin, level in levels.items()}
+        for output in arc.outputs:
+            nodes[output] = f"out{index}" if output == arc.output else f"other{index}_{output}"
+        missing = [port for port in order if port not in nodes]
+        if missing:
+            raise CharacterisationError(f"{arc.cell}: the netlist has ports {' '.join(missing)} that the catalog lacks")
+        lines += [
+            f"* point {index}: slew {slew:g} ns, load {load:g} pF",
+            f"vdd{index} vdd{index} 0 {vdd:g}",
+            f"vin{index} in{index} 0 pwl(0 0 {first:g}n 0 {first + ramp:.6g}n {vdd:g} {second:g}n {vdd:g} "
+            f"{second + ramp:.6g}n 0)",
+            f"x{index} {' '.join(nodes[port] for port in order)} {arc.cell}",
+            f"cload{index} out{index} 0 {load:g}p",
+        ]
+        half, low, high = 0.5 * vdd, SLEW_LOW * vdd, SLEW_HIGH * vdd
+        for edge, direction, start, stop in (("first", output_first, first, second), ("second", output_second, second, end)):
+            trigger = "rise" if edge == "first" else "fall"
+            delay = f"td={start - 0.001:g}n"
+            lines.append(f".meas tran p{index}_{direction}_delay trig v(in{index}) val={half:g} {trigger}=1 {delay} "
+                         f"targ v(out{index}) val={half:g} {direction}=1 {delay}")
+            if direction == "rise":
+                lines.append(f".meas tran p{index}_rise_slew trig v(out{index}) val={low:g} rise=1 {delay} "
+                             f"targ v(out{index}) val={high:g} rise=1 {delay}")
+            else:
+                lines.append(f".meas tran p{index}_fall_slew trig v(out{index}) val={high:g} fall=1 {delay} "
+                             f"targ v(out{index}) val={low:g} fall=1 {delay}")
+            lines += [
+                f".meas tran p{index}_{direction}_supply integ i(vdd{index}) from={start:g}n to={stop:g}n",
+                f".meas tran p{index}_{edge}_input integ i(vin{index}) from={start:g}n to={stop:g}n",
+                f".meas tran p{index}_{edge}_settled find v(out{index}) at={stop:g}n",
+                f".meas tran p{index}_{edge}_leak find i(vdd{index}) at={stop:g}n",
+            ]
+        lines.append(f".meas tran p{index}_start_leak find i(vdd{index}) at={first - 0.01:g}n")
+    lines += [*transient([first, second], end), ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def read_points(log: str, arc: Arc, state, points, corner: Corner) -> list[Point]:
+    """Delays, slews, energies and input charges of each point of one run."""
+    values, failed = ngspice.measures(log)
+    first, second, end = window([slew for slew, _ in points])
+    output_first = "rise" if arc.sense == "positive_unate" else "fall"
+    vdd = corner.vdd
+    found = []
+    for index, (slew, load) in enumerate(points):
+        def value(name: str) -> float:
+            key = f"p{index}_{name}"
+            if key in failed or key not in values:
+                raise CharacterisationError(f"the measure {key} found nothing (slew {slew:g} ns, load {load:g} pF)")
+            return values[key]
+
+        # refuse an output that has not reached its rail before the next edge
+        for edge, direction in (("first", output_first), ("second", "fall" if output_first == "rise" else "rise")):
+            settled = value(f"{edge}_settled")
+            target = vdd if direction == "rise" else 0.0
+            if abs(settled - target) > 0.05 * vdd:
+                raise CharacterisationError(f"the output is at {settled:.3f} V, not at its rail, {SETTLE_NS:g} ns "
+                                            f"after the {edge} edge (slew {slew:g} ns, load {load:g} pF)")
+
+        # subtract leakage and, where the output rises, the load's C V^2
+        leak = {"first": -0.5 * (value("start_leak") + value("first_leak")),
+                "second": -0.5 * (value("first_leak") + value("second_leak"))}
+        span = {"first": second - first, "second": end - second}
+        delay, edge_slew, energy, charge = {}, {}, {}, {}
+        for edge, direction in (("first", output_first), ("second", "fall" if output_first == "rise" else "rise")):
+            delay[direction] = value(f"{direction}_delay")
+            edge_slew[direction] = value(f"{direction}_slew")
+            if delay[direction] <= 0 or edge_slew[direction] <= 0:
+                raise CharacterisationError(f"{direction} delay {delay[direction]:g} s or slew {edge_slew[direction]:g} s "
+                                            f"is not positive (slew {slew:g} ns, load {load:g} pF)")
+            supplied = -value(f"{direction}_supply") * vdd
+            leakage = leak[edge] * vdd * span[edge] * 1e-9
+            stored = load * 1e-12 * vdd * vdd if direction == "rise" else 0.0
+            energy[direction] = supplied - leakage - stored
+            input_charge = value(f"{edge}_input")
+            charge["rise" if edge == "first" else "fall"] = -input_charge if edge == "first" else input_charge
+        found.append(Point(delay, edge_slew, energy, charge))
+    return found
+
+
+def leakage_deck(cell: str, corner: Corner, netlist: Path) -> tuple[str, list[dict[str, int]]]:
+    cell_entry = entry(cell)
+    order = netlist_ports(netlist, cell)
+    vectors = [dict(zip(cell_entry.inputs, levels)) for levels in itertools.product((0, 1), repeat=len(cell_entry.inputs))]
+    lines = [f"* wamul char {cell} {corner.name} leakage", *ngspice.model_section(corner.process),
+             f".include {netlist}", f".temp {corner.temp:g}", f"vhigh high 0 {corner.vdd:g}"]
+    for index, vector in enumerate(vectors):
+        nodes = {"VPWR": f"vdd{index}", "VPB": f"vdd{index}", "VGND": "0", "VNB": "0"}
+        nodes |= {pin: ("high" if level else "0") for pin, level in vector.items()}
+        nodes |= {output: f"out{index}_{output}" for output in cell_entry.outputs}
+        lines += [f"vdd{index} vdd{index} 0 {corner.vdd:g}", f"x{index} {' '.join(nodes[port] for port in order)} {cell}",
+                  f".meas tran leak{index} find i(vdd{index}) at=2n"]
+    lines += [".tran 10p 2n", ".end"]
+    return "\n".join(lines) + "\n", vectors
+
+
+def simulate(arc: Arc, state, points, corner: Corner, netlist: Path, folder: Path) -> list[Point]:
+    """One transient of the arc in one side state over the given points, in its own folder."""
+    log = ngspice.run(folder, arc_deck(arc, state, points, corner, netlist))
+    return read_points(log, arc, state, points, corner)
+
+
+# Run plan
+
+@dataclass(frozen=True)
+class Batch:
+    arc: Arc | None
+    state: tuple
+    points: tuple
+    kind: str
+
+    def name(self) -> str:
+        if self.arc is None:
+            return "leakage"
+        return f"{self.arc.pin}_{self.arc.output}_{self.arc.sense.split('_')[0]}_{state_label(self.state)}_{self.kind}"
+
+
+def near_states(probes: dict[tuple, list[Point]]) -> list[tuple]:
+    """States that are the slowest, or within NEAR of the slowest, for some edge at some probe point."""
+    kept = []
+    count = len(next(iter(probes.values())))
+    for index in range(count):
+        for edge in EDGES:
+            delays = {state: points[index].delay[edge] for state, points in probes.items()}
+            slowest = max(delays.values())
+            for state, value in delays.items():
+                if value >= (1.0 - NEAR) * slowest and state not in kept:
+                    kept.append(state)
+    return [state for state in probes if state in kept]
+
+
+def combine(arc: Arc, grids: dict[tuple, list[Point]], slews, cell_loads) -> ArcResult:
+    """Each table point from the slowest state at that point, for each output edge."""
+    tables = {what: {edge: [] for edge in EDGES} for what in ("delay", "slew", "energy", "chosen")}
+    for row, _ in enumerate(slews):
+        rows = {what: {edge: [] for edge in EDGES} for what in tables}
+        for column, _ in enumerate(cell_loads):
+            index = row * len(cell_loads) + column
+            for edge in EDGES:
+                state = max(grids, key=lambda key: grids[key][index].delay[edge])
+                point = grids[state][index]
+                rows["delay"][edge].append(point.delay[edge])
+                rows["slew"][edge].append(point.slew[edge])
+                rows["energy"][edge].append(point.energy[edge])
+                rows["chosen"][edge].append(state_label(state))
+        for what in tables:
+            for edge in EDGES:
+                tables[what][edge].append(rows[what][edge])
+    return ArcResult(arc, tuple(slews), tuple(cell_loads), tables["delay"], tables["slew"], tables["energy"],
+                     tables["chosen"])
+
+
+def workers() -> int:
+    return len(os.sched_getaffinity(0))
+
+
+class Runner:
+    """Runs batches in a pool, one ngspice process each, in a run folder of its own."""
+
+    def __init__(self, cell: str, corner: Corner, netlist: Path, folder: Path, pool: ThreadPoolExecutor, say):
+        self.cell, self.corner, self.netlist, self.folder, self.pool, self.say = cell, corner, netlist, folder, pool, say
+        self.count = 0
+
+    def where(self, batch: Batch) -> str:
+        if batch.arc is None:
+            return f"{self.cell} {self.corner.name} leakage"
+        return f"{self.cell} {self.corner.name} arc {batch.arc.label} side {state_label(batch.state)}"
+
+    def run(self, batch: Batch):
+        started = time.monotonic()
+        try:
+            if batch.arc is None:
+                deck, vectors = leakage_deck(self.cell, self.corner, self.netlist)
+                log = ngspice.run(self.folder / batch.name(), deck)
+                values, failed = ngspice.measures(log)
+                result = {}
+                for index, vector in enumerate(vectors):
+                    key = f"leak{index}"
+                    if key in failed or key not in values:
+                        raise CharacterisationError(f"the measure {key} found nothing")
+                    result[when(tuple(vector.items()))] = -values[key] * self.corner.vdd * 1e9
+            else:
+                result = simulate(batch.arc, batch.state, batch.points, self.corner, self.netlist,
+                                  self.folder / batch.name())
+        except SpiceError as error:
+            raise CharacterisationError(f"{self.where(batch)}: {error}") from None
+        self.count += 1
+        self.say(f"wamul char: {self.where(batch)}, {batch.kind}, {len(batch.points) or 'all'} points "
+                 f"in {time.monotonic() - started:.1f} s")
+        return result
+
+    def map(self, batches: list[Batch]) -> list:
+        return list(self.pool.map(self.run, batches))
+
+
+def characterise(cell: str, corner: Corner, netlist: Path, folder: Path, area: float,
+                 pool: ThreadPoolExecutor, say=print) -> CellResult:
+    """Every arc of one cell at one corner, by the run plan: each side state at the probes,
+    and the slowest states, with those within NEAR of them, over the whole grid."""
+    started = time.monotonic()
+    if not netlist.is_file():
+        raise CharacterisationError(f"{cell} {corner.name}: no extracted netlist at {netlist}")
+    if folder.exists():
+        shutil.rmtree(folder)
+    runner = Runner(cell, corner, netlist, folder, pool, say)
+    cell_arcs = arcs(cell)
+    grid = tuple(grid_points(cell))
+    probes = tuple(probe_points(cell))
+
+    # probe every side state of arcs with more than one
+    probe_batches = [Batch(arc, state, probes, "probe") for arc in cell_arcs if len(arc.states) > 1 for state in arc.states]
+    probe_results = dict(zip(probe_batches, runner.map(probe_batches)))
+
+    # run the slowest states over the grid, with leakage alongside
+    chosen = {}
+    for arc in cell_arcs:
+        if len(arc.states) == 1:
+            chosen[arc] = list(arc.states)
+        else:
+            chosen[arc] = near_states({batch.state: points for batch, points in probe_results.items() if batch.arc == arc})
+    grid_batches = [Batch(arc, state, grid, "grid") for arc in cell_arcs for state in chosen[arc]]
+    results = runner.map(grid_batches + [Batch(None, (), (), "leakage")])
+    leakage = results.pop()
+    grids = dict(zip(grid_batches, results))
+
+    # take the slowest state at each point
+    arc_results = []
+    for arc in cell_arcs:
+        arc_grids = {batch.state: points for batch, points in grids.items() if batch.arc == arc}
+        arc_results.append(combine(arc, arc_grids, SLEWS, loads(cell)))
+
+    # take pin capacitance at the skew point, the larger of its rise and fall over every state run
+    skew_index = grid.index((SKEW_POINT[0], SKEW_POINT[1] * drive(cell)))
+    capacitance: dict[str, tuple[float, float]] = {}
+    for batch, points in grids.items():
+        point = points[skew_index]
+        rise, fall = (point.charge[edge] / corner.vdd for edge in EDGES)
+        old = capacitance.get(batch.arc.pin, (0.0, 0.0))
+        capacitance[batch.arc.pin] = (max(old[0], rise), max(old[1], fall))
+
+    return CellResult(cell, corner, area, arc_results, capacitance, leakage, runner.count,
+                      time.monotonic() - started)
+
+
+def extract(cell: str, config: str, root: Path) -> Path:
+    """Have signoff write the extracted netlist that its own checks simulate."""
+    if shutil.which("signoff") is None:
+        raise CharacterisationError(f"{cell}: signoff is not on the PATH, so the netlist can't be extracted")
+    command = ["signoff", "extract", config, cell]
+    done = subprocess.run(command, cwd=root, stdin=subprocess.DEVNULL, stdout=subprocess.PIPE,
+                          stderr=subprocess.STDOUT, text=True)
+    path = root / "build" / "extracted" / f"{cell}.spice"
+    if done.returncode != 0 or not path.is_file():
+        tail = done.stdout.strip().splitlines()[-3:]
+        raise CharacterisationError(f"{cell}: {' '.join(command)} failed with {done.returncode}: {' | '.join(tail)}")
+    return path

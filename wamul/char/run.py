@@ -1,0 +1,99 @@
+# wamul char
+
+from __future__ import annotations
+
+import sys
+import time
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+from ..cells import LAYOUTS, build, entry
+from . import liberty
+from .characterise import CORNERS, SKEW_POINT, SLEWS, CharacterisationError, characterise, drive, extract, loads, workers
+from .ngspice import SpiceError
+
+
+def say(message: str) -> None:
+    print(message, flush=True)
+
+
+def skew_lines(result) -> list[str]:
+    """Rise and fall of every arc at the skew point."""
+    lines = []
+    row = SLEWS.index(SKEW_POINT[0])
+    column = loads(result.cell).index(round(SKEW_POINT[1] * drive(result.cell), 6))
+    for arc in result.arcs:
+        rise, fall = arc.delay["rise"][row][column], arc.delay["fall"][row][column]
+        skew = 200 * abs(rise - fall) / (rise + fall)
+        lines.append(f"wamul char: {result.cell} {result.corner.name} {arc.arc.label}: rise {rise * 1e12:.1f} ps, "
+                     f"fall {fall * 1e12:.1f} ps, skew {skew:.2f} % at {SKEW_POINT[0] * 1e3:g} ps and "
+                     f"{SKEW_POINT[1] * drive(result.cell) * 1e3:g} fF")
+    return lines
+
+
+def main(arguments) -> int:
+    root = Path(arguments.root).resolve()
+    out = Path(arguments.out)
+    out = out if out.is_absolute() else root / out
+    runs = Path(arguments.runs)
+    runs = runs if runs.is_absolute() else root / runs
+    corners = [name.strip() for name in arguments.corners.split(",") if name.strip()]
+    folder = out / "liberty"
+    try:
+        # check the request before anything is removed
+        unknown = [name for name in corners if name not in CORNERS]
+        if unknown or not corners:
+            raise CharacterisationError(f"unknown corner {', '.join(unknown) or '(none)'}; known: {', '.join(CORNERS)}")
+        for name in arguments.cells:
+            entry(name)
+            if name not in LAYOUTS:
+                raise CharacterisationError(f"{name}: no layout source yet (built: {', '.join(LAYOUTS)})")
+
+        # remove the old Liberty so that a failed run leaves none
+        for corner in corners:
+            for name in arguments.cells:
+                (folder / corner / f"{name}.lib").unlink(missing_ok=True)
+
+        # extract and measure the area once per cell
+        netlists, areas = {}, {}
+        for name in arguments.cells:
+            say(f"wamul char: signoff extract {arguments.config} {name}")
+            netlists[name] = extract(name, arguments.config, root)
+            cell = build(name, root)
+            areas[name] = cell.width * cell.height / 1e6
+
+        # run every cell and corner on one pool of ngspice processes
+        count = arguments.workers or workers()
+        say(f"wamul char: {len(arguments.cells)} cells at {', '.join(corners)} on {count} ngspice processes at once")
+        started = time.monotonic()
+        jobs = [(name, corner) for name in arguments.cells for corner in corners]
+        with ThreadPoolExecutor(max_workers=count) as pool, ThreadPoolExecutor(max_workers=len(jobs)) as chains:
+            futures = {job: chains.submit(characterise, job[0], CORNERS[job[1]], netlists[job[0]],
+                                          runs / job[0] / job[1], areas[job[0]], pool, say) for job in jobs}
+            results = {job: future.result() for job, future in futures.items()}
+
+        # write each cell's Liberty and refresh the merged libraries
+        for (name, corner), result in results.items():
+            path = folder / corner / f"{name}.lib"
+            liberty.write_cell(result, path, f"wamul char {name}")
+            for line in skew_lines(result):
+                say(line)
+            say(f"wamul char: {name} {corner}: {result.batches} batches in {result.seconds:.1f} s, wrote {path}")
+        for corner in corners:
+            say(f"wamul char: wrote {liberty.merge(folder, corner)}")
+        batches = sum(result.batches for result in results.values())
+        say(f"wamul char: {batches} batches in {time.monotonic() - started:.1f} s on {count} processes")
+        return 0
+    except (SpiceError, ValueError, KeyError, OSError) as error:
+        # leave no Liberty of the cells asked for, and drop their groups from the merged files
+        for corner in corners:
+            for name in arguments.cells:
+                (folder / corner / f"{name}.lib").unlink(missing_ok=True)
+            if corner in CORNERS and (folder / corner).is_dir():
+                try:
+                    liberty.merge(folder, corner)
+                except (ValueError, OSError):
+                    (folder / f"{liberty.LIBRARY}_{corner}.lib").unlink(missing_ok=True)
+        message = error.args[0] if isinstance(error, KeyError) and error.args else error
+        print(f"wamul char: error: {message}", file=sys.stderr, flush=True)
+        return 1
