@@ -33,8 +33,8 @@ First review
    * - DR4
      - A width change committed without re-characterising passes a rebuilt check that compares a view regenerated in place with itself.
      - serious
-     - Every generator writes under ``build/``. ``make views`` copies into ``lef/`` and ``verilog/``, and [[rebuilt]] pairs each committed file with its build copy. CI never writes the committed views.
-     - [[rebuilt]] for LEF and Verilog. The Liberty pairs and the fault entry that changes a width of nand2_1 without re-characterising come with the characteriser and are on the pending list.
+     - Every generator writes under ``build/``. ``make views`` copies into ``lef/``, ``liberty/`` and ``verilog/``, and [[rebuilt]] pairs each committed file with its build copy. CI never writes the committed views.
+     - [[rebuilt]] for LEF, Liberty (merged and per cell, tt and ss) and Verilog. The fault entry rebuilt_width narrows the A p-channel device of nand2_1 from 0.90 to 0.80 um in the layout source and the CDL, rebuilds that cell's views with ``make char lib``, and is caught by rebuilt on the committed Liberty.
    * - DR5
      - An nfet of 0.36 um at L 0.15 um stops ngspice with "could not find a valid modelname", and Magic names a narrower device special_nfet_01v8, which has no model.
      - serious
@@ -48,8 +48,8 @@ First review
    * - DR7
      - A plain loop over all batches characterises the library in 15 to 22 minutes on 2 cores, past its 20 minute budget.
      - serious
-     - Side states are probed at the table corners and the skew point, and only the slowest states run over the whole grid.
-     - Not built yet: the characteriser and its benchmark (pending).
+     - Side states are probed at the table corners and the skew point, and only the slowest states run over the whole grid. Decks load the corner's section of the model library as its include lines, because ngspice takes about 8 s to read the file through a .lib card and 0.3 s this way.
+     - ``benches/char_benchmark.py``, which CI runs as its characterisation step, times nand2_1 and aoi21_1 at tt and ss and projects the release from its batch counts. ``tests/test_characterise.py`` holds the choice of the slowest states.
    * - DR8
      - The kit's own Liberty differs from a re-simulation of its extracted layout, so a comparison on it misjudges the library by 6 % to 10 %.
      - serious
@@ -75,6 +75,31 @@ First review
      - minor
      - One entry per check.
      - ``signoff run`` in CI reads the configuration.
+
+Review of the approximate adders and the block
+----------------------------------------------
+
+Of this review, the findings on the characteriser and the views are covered here. The others stand with the parts they concern.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - DR15
+     - ``wamul char ama1_1 --corners tt,ss``, as the specification writes it, left ``liberty/`` unchanged, because the plan sent its output to ``build/`` only.
+     - serious
+     - Without ``--out`` the characteriser writes ``liberty/`` and extracts first. CI and the Makefile pass ``--out build``.
+     - ``tests/test_char_cli.py`` runs the command without and with ``--out`` and lists the files written.
+   * - DR19
+     - Two commands wrote ``build/verilog/CELL.v``, one without and one with a specify block, so rebuilt depended on which ran last.
+     - minor
+     - ``make lib`` alone writes the Verilog models. ``wamul cell`` writes the layout and LEF only.
+     - ``tests/test_cli.py`` finds no Verilog among the files that ``wamul cell`` writes, and [[rebuilt]] pairs ``verilog/*.v`` with ``build/verilog/*.v``.
 
 Second review
 -------------

@@ -167,6 +167,8 @@ def cell_text(path: Path) -> tuple[str, str]:
                 break
     if end is None:
         raise LibertyError(f"{path}: the group of cell {match[1]} is not closed")
+    if text[end:].split() != ["}"]:
+        raise LibertyError(f"{path}: the library's closing brace must follow the group of cell {match[1]} alone")
     return match[1], text[match.start():end]
 
 

@@ -39,8 +39,9 @@ def main(arguments) -> int:
     runs = runs if runs.is_absolute() else root / runs
     corners = [name.strip() for name in arguments.corners.split(",") if name.strip()]
     folder = out / "liberty"
+
+    # refuse a bad request before any file is touched
     try:
-        # check the request before anything is removed
         unknown = [name for name in corners if name not in CORNERS]
         if unknown or not corners:
             raise CharacterisationError(f"unknown corner {', '.join(unknown) or '(none)'}; known: {', '.join(CORNERS)}")
@@ -48,7 +49,12 @@ def main(arguments) -> int:
             entry(name)
             if name not in LAYOUTS:
                 raise CharacterisationError(f"{name}: no layout source yet (built: {', '.join(LAYOUTS)})")
+    except (CharacterisationError, KeyError) as error:
+        message = error.args[0] if isinstance(error, KeyError) and error.args else error
+        print(f"wamul char: error: {message}", file=sys.stderr, flush=True)
+        return 1
 
+    try:
         # remove the old Liberty so that a failed run leaves none
         for corner in corners:
             for name in arguments.cells:
@@ -89,7 +95,7 @@ def main(arguments) -> int:
         for corner in corners:
             for name in arguments.cells:
                 (folder / corner / f"{name}.lib").unlink(missing_ok=True)
-            if corner in CORNERS and (folder / corner).is_dir():
+            if (folder / corner).is_dir():
                 try:
                     liberty.merge(folder, corner)
                 except (ValueError, OSError):

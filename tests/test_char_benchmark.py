@@ -1,0 +1,175 @@
+# Characterisation benchmark figures
+
+import importlib.util
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+SAMPLE = Path(__file__).resolve().parent / "cases" / "char_benchmark_output.txt"
+
+
+def load():
+    # register the module before running it, because dataclasses look their module up by name
+    spec = importlib.util.spec_from_file_location("char_benchmark", ROOT / "benches" / "char_benchmark.py")
+    module = importlib.util.module_from_spec(spec)
+    sys.modules["char_benchmark"] = module
+    spec.loader.exec_module(module)
+    return module
+
+
+bench = load()
+
+
+def sample():
+    return SAMPLE.read_text().splitlines()
+
+
+def test_sample_output_parses(say):
+    run = bench.parse(sample())
+    say(f"sample: {run.processes} processes, {len(run.batches)} batches, summaries {run.summaries}")
+    assert run.processes == 8
+    assert run.total == (23, 85.2)
+    assert run.summaries == {("nand2_1", "tt"): (3, 8.1), ("nand2_1", "ss"): (3, 7.6),
+                             ("aoi21_1", "tt"): (8, 47.3), ("aoi21_1", "ss"): (9, 85.2)}
+
+    # count each kind and add up the batch seconds
+    expected = {("nand2_1", "tt"): (0, 2, 1, 15.0), ("nand2_1", "ss"): (0, 2, 1, 14.0),
+                ("aoi21_1", "tt"): (3, 4, 1, 169.5), ("aoi21_1", "ss"): (3, 5, 1, 211.3)}
+    for (cell, corner), (probes, grids, leakage, seconds) in expected.items():
+        found = (*(len(run.of(cell, corner, kind)) for kind in ("probe", "grid", "leakage")),
+                 sum(batch.seconds for batch in run.of(cell, corner)))
+        say(f"{cell} {corner}: probe, grid, leakage and seconds {found}")
+        assert found[:3] == (probes, grids, leakage)
+        assert found[3] == pytest.approx(seconds)
+
+    batch = run.of("aoi21_1", "tt", "probe")[1]
+    assert (batch.arc, batch.side, batch.seconds) == ("B1->Y negative_unate", "s01", 1.9)
+
+
+@pytest.mark.parametrize("old, new", [
+    ("nand2_1 tt arc A->Y negative_unate side s1, grid, 49 points in 7.0 s",
+     "nand2_1 tt arc A->Y negative_unate side s1, grid, 49 points in 7,0 s"),
+    ("aoi21_1 tt arc A1->Y negative_unate side s10,", "aoi21_1 tt arc A1 to Y negative_unate side s10,"),
+    ("nand2_1 tt: 3 batches in 8.1 s", "nand2_1 tt: three batches in 8.1 s"),
+    ("on 8 ngspice processes at once", "on eight ngspice processes at once"),
+    ("23 batches in 85.2 s on 8 processes", "23 batches in 85.2 s on 8 cpus"),
+])
+def test_garbled_line_fails(say, old, new):
+    text = SAMPLE.read_text()
+    assert text.count(old) == 1, f"the sample lacks {old!r}"
+    with pytest.raises(bench.BenchmarkError, match="can't be read") as caught:
+        bench.parse(text.replace(old, new).splitlines())
+    say(f"garbled {new!r}: {caught.value}")
+
+
+@pytest.mark.parametrize("dropped, message", [
+    ("wamul char: aoi21_1 ss: 9 batches", "no summary line for aoi21_1 ss"),
+    ("wamul char: 2 cells at tt, ss", "ngspice processes at once"),
+    ("wamul char: 23 batches in", "closing line"),
+    ("wamul char: nand2_1 ss arc B->Y", "2 batch lines, but the summary gives 3"),
+])
+def test_missing_line_fails(say, dropped, message):
+    lines = sample()
+    kept = [line for line in lines if not line.startswith(dropped)]
+    assert len(kept) == len(lines) - 1, f"the sample has no single line {dropped!r}"
+    with pytest.raises(bench.BenchmarkError, match=message) as caught:
+        bench.parse(kept)
+    say(f"without {dropped!r}: {caught.value}")
+
+
+def test_request_mismatch_fails(say):
+    with pytest.raises(bench.BenchmarkError, match="ran 2 cells at tt, ss, not 2 at tt$") as caught:
+        bench.parse(sample(), corners=("tt",))
+    say(f"tt alone: {caught.value}")
+
+
+def test_aoi21_batches_from_its_function(say):
+    states = {arc.pin: len(arc.states) for arc in bench.arcs("aoi21_1")}
+    plan, basis = bench.release_plan("aoi21_1")
+    say(f"aoi21_1: side states {states}, {basis} {plan}")
+    assert states == {"A1": 1, "A2": 1, "B1": 3}
+    assert (plan.probes, plan.grid_low, plan.grid_high, plan.leakage) == (3, 3, 5, 1)
+    assert plan.probe_share == pytest.approx(5 / 49)
+
+
+def test_adder_estimate_and_nand2(say):
+    # three inputs, SUM binate in each, COUT positive unate in each, two states per arc
+    plan, basis = bench.release_plan("ama4_1")
+    say(f"ama4_1: {basis} {plan}")
+    assert basis == "full adder estimate"
+    assert (plan.probes, plan.grid_low, plan.grid_high, plan.leakage) == (18, 9, 18, 1)
+
+    plan, basis = bench.release_plan("nand2_1")
+    say(f"nand2_1: {basis} {plan}")
+    assert (plan.probes, plan.grid_low, plan.grid_high, plan.leakage) == (0, 2, 2, 1)
+
+
+def test_fit_from_sample(say):
+    model = bench.fit(bench.parse(sample()), {"nand2_1": 4, "aoi21_1": 15}, {"nand2_1": 4, "aoi21_1": 6})
+    say(f"fit: {model}")
+
+    # leakage 0.5 and 1.0 at both corners
+    assert model.startup == pytest.approx({"tt": 0.75, "ss": 0.75})
+
+    # tt grids add to 177.0 s over 2 x 4 + 4 x 15 devices, ss grids to 218.5 s over 2 x 4 + 5 x 15
+    assert model.per_device["tt"] == pytest.approx((177.0 - 6 * 0.75) / 68)
+    assert model.per_device["ss"] == pytest.approx((218.5 - 7 * 0.75) / 83)
+
+    # B1 keeps two of three states at tt and all three at ss
+    assert model.kept == pytest.approx({"tt": 0.5, "ss": 1.0})
+    assert model.fingers == pytest.approx(1.9)
+
+
+def test_fit_without_a_probed_arc_fails(say):
+    with pytest.raises(bench.BenchmarkError, match="share kept is unknown") as caught:
+        bench.fit(bench.parse(sample()), {"nand2_1": 4}, {"nand2_1": 4})
+    say(f"nand2_1 alone: {caught.value}")
+
+
+def test_tiny_projection(say):
+    run = bench.parse(sample())
+    model = bench.Model(startup={"tt": 1.0, "ss": 2.0}, per_device={"tt": 0.49, "ss": 0.98},
+                        kept={"tt": 0.5, "ss": 0.0}, fingers=2.0)
+    plan = bench.Plan(probes=2, grid_low=1, grid_high=2, probe_share=5 / 49)
+    projection = bench.project(run, model, {"nand2_1": 4}, {"maji_1": (5, plan, "catalog function")})
+    for item in projection.estimates:
+        say(f"{item.cell} {item.corner} {item.basis}: {item.devices} devices, {item.low:.2f} to {item.high:.2f} "
+            f"core-seconds, projected {item.seconds:.2f}")
+
+    # 10 devices; tt probe 1 + 0.5, grid 1 + 4.9, leakage 1; ss probe 2 + 1, grid 2 + 9.8, leakage 2
+    tt_low, tt_mid, tt_high = 2 * 1.5 + 5.9 + 1, 2 * 1.5 + 1.5 * 5.9 + 1, 2 * 1.5 + 2 * 5.9 + 1
+    ss_low, ss_high = 2 * 3 + 11.8 + 2, 2 * 3 + 2 * 11.8 + 2
+    measured = 15.0 + 14.0
+    assert projection.core_seconds("low") == pytest.approx(measured + tt_low + ss_low)
+    assert projection.core_seconds("seconds") == pytest.approx(measured + tt_mid + ss_low)
+    assert projection.core_seconds("high") == pytest.approx(measured + tt_high + ss_high)
+    assert projection.core_seconds("seconds") == pytest.approx(61.65)
+    assert projection.minutes("seconds") == pytest.approx(61.65 / 2 / 60)
+    assert projection.minutes("high", cores=4) == pytest.approx(76.4 / 4 / 60)
+
+
+def test_budget_line(say):
+    cases = {19.99: "budget: MET", 20.0: "budget: MET", 20.01: "budget: MISSED by 0.1 min",
+             20.3: "budget: MISSED by 0.3 min", 171.85: "budget: MISSED by 151.9 min"}
+    for minutes, expected in cases.items():
+        line = bench.budget_line(minutes)
+        say(f"{minutes} min: {line}")
+        assert line == expected
+
+
+def test_device_count(say, tmp_path):
+    netlist = tmp_path / "cell.spice"
+    netlist.write_text("* cell\n.subckt cell A VGND VNB VPB VPWR Y\nX0 Y A VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15\n"
+                       "X1 Y A VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.9 l=0.15\nCw0 A Y 1e-17\n.ends cell\n")
+    assert bench.count_devices(netlist) == 2
+    say(f"{netlist.name}: 2 devices")
+
+    # refuse a netlist without devices and a missing one
+    empty = tmp_path / "empty.spice"
+    empty.write_text("* empty\n.subckt empty A Y\nCw0 A Y 1e-17\n.ends empty\n")
+    for path, message in ((empty, "holds no devices"), (tmp_path / "absent.spice", "no extracted netlist")):
+        with pytest.raises(bench.BenchmarkError, match=message) as caught:
+            bench.count_devices(path)
+        say(f"{path.name}: {caught.value}")

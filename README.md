@@ -4,10 +4,10 @@ wamul draws, checks and characterises the transistor-level cells of one block on
 
 ## Getting started
 
-You need a machine with sky130A under `$PDK_ROOT`, Magic, Netgen, ngspice, KLayout and the sign-off tool `signoff` on the path. Two commands do all the set-up on a fresh machine.
+You need a machine with sky130A under `$PDK_ROOT`, Magic, Netgen, ngspice, KLayout, Icarus Verilog and the sign-off tool `signoff` on the path. Two commands do all the set-up on a fresh machine.
 
 ```
-make signoff    # installs the Python environment, draws every built cell, runs signoff
+make signoff    # installs the Python environment, draws and characterises every built cell, runs signoff
 make test       # installs the Python environment, draws every built cell, runs the tests
 ```
 
@@ -17,16 +17,38 @@ make test       # installs the Python environment, draws every built cell, runs 
 
 | command | what it does |
 |---|---|
-| `wamul cell CELL --out build` | draws CELL from `wamul/cells/CELL.py` and `cells/CELL.cdl`, writes `build/CELL.gds`, `build/CELL.mag`, `build/lef/CELL.lef` and `build/verilog/CELL.v` |
+| `wamul cell CELL --out build` | draws CELL from `wamul/cells/CELL.py` and `cells/CELL.cdl`, writes `build/CELL.gds`, `build/CELL.mag` and `build/lef/CELL.lef` |
+| `wamul char CELL --corners tt,ss --out build` | has `signoff extract` write `build/extracted/CELL.spice`, simulates it at each corner and writes `build/liberty/CORNER/CELL.lib` and the merged `build/liberty/wamul_CORNER.lib`; without `--out` it writes `liberty/` |
+| `wamul lib --build build` | merges the views into `build/lef/wamul.lef`, `build/liberty/wamul_CORNER.lib` and `build/verilog/wamul.v`, and writes each cell's Verilog model with a specify block taken from the tt Liberty |
 | `wamul check` | runs signoff's drawn checks (drc, abutment, lvs, pex, lef, original) and passes its verdict on unchanged |
 | `wamul size CELL` | runs the schematic sizing study of CELL at tt |
-| `make views` | copies the LEF and Verilog views from `build/` into `lef/` and `verilog/` for commit |
+| `make char`, `make lib` | the two commands above for every built cell, writing under `build/` |
+| `make benchmark` | `make char` timed, with the core count and a projection of the whole release |
+| `make views` | copies the LEF, Liberty and Verilog views from `build/` into `lef/`, `liberty/` and `verilog/` for commit |
 
-Every generator writes under `build/`. Run `make views` before you commit a change that moves a view, because signoff's rebuilt check compares each committed view with its fresh copy.
+Every generator writes under `build/`, and each file has one writer: `wamul cell` the layout and LEF, `wamul char` the Liberty, and `make lib` the Verilog models and merged files. Run `make char views` before you commit a change that moves a view, because signoff's rebuilt check compares each committed view with its fresh copy. CI characterises every built cell from scratch.
+
+## Characterisation
+
+`wamul char` simulates the netlist that `signoff extract` writes, the one that signoff's own checks simulate, with the models of the corner's section of `libs.tech/combined/sky130.lib.spice`.
+
+| item | setting |
+|---|---|
+| corners | tt (1.80 V, 25 C) and ss (1.60 V, 100 C); ff (1.95 V, -40 C) on request |
+| thresholds | 50 % for delay, 20 % to 80 % for slew, slew derate 1.0 |
+| input edge | a straight ramp of the slew divided by 0.6 |
+| input slews | 0.01, 0.025, 0.05, 0.1, 0.25, 0.6 and 1.5 ns |
+| loads of a drive-1 cell | 0.0005, 0.002, 0.006, 0.012, 0.025, 0.05 and 0.1 pF, scaled by the drive |
+| timing groups | one per input, output and sense; each point is the slowest side state that gives that sense |
+| pin capacitance | charge over swing at 50 ps and 6 fF, the larger of rise and fall over the side states |
+| leakage | every input state, and the cell value as their mean |
+| internal energy | supply charge times VDD, less leakage and less the load's C·VDD² where the output rises |
+
+Every side state is first simulated at the four corners of the table and at the skew point (50 ps, 6 fF). Only the slowest state, with any state within 5 % of it at a probe point, is simulated over the whole grid. One ngspice process, single-threaded and in a run folder of its own under `build/char/`, runs one batch: one cell, corner, arc and side state, with a copy of the cell for each table point in one transient. A pool runs one process per core. The Verilog models take their specify delays from the tt tables at 50 ps and 6 fF, which are grid points.
 
 ## Corners
 
-CI builds the tt and ss corners (`signoff/corners_base.toml`) and compares their committed views with fresh ones. A library of a corner that CI does not build, such as ff, cannot be compared that way, so each cell group of every committed Liberty file must carry the hash of the extracted netlist it was characterised from, and a test in CI must compare those hashes with the netlists it has just extracted. Neither the Liberty files nor that test exist yet, and the pending list says so.
+CI builds the tt and ss corners (`signoff/corners_base.toml`) and compares their committed views with fresh ones. A library of a corner that CI does not build, such as ff, cannot be compared that way, so each cell group of every committed Liberty file must carry the hash of the extracted netlist it was characterised from, and a test in CI must compare those hashes with the netlists it has just extracted. Neither the ff library nor that test exists yet, and the pending list says so.
 
 ## Layout
 
@@ -34,11 +56,11 @@ CI builds the tt and ss corners (`signoff/corners_base.toml`) and compares their
 |---|---|
 | `wamul/geometry/` | layer and rule tables, shapes, GDS and .mag writers |
 | `wamul/cells/` | device generators and one layout source per cell |
-| `wamul/views/` | LEF and Verilog writers |
-| `wamul/char/` | sizing study |
+| `wamul/views/` | LEF and Verilog writers, Liberty reader, library merge |
+| `wamul/char/` | characteriser, Liberty writer, sizing study |
 | `cells/` | hand-written CDL, one file per cell |
-| `lef/`, `verilog/` | committed views |
+| `lef/`, `liberty/`, `verilog/` | committed views |
 | `signoff/` | sign-off configuration, locked limits and the pending list |
-| `benches/` | SPICE testbenches |
+| `benches/` | SPICE testbenches and the characterisation benchmark |
 | `doc/` | datasheets and the design review |
-| `tests/` | tests, with their own inputs in `tests/cases/` |
+| `tests/` | tests, with their own inputs in `tests/cases/` and fault patches in `tests/faults/` |
