@@ -199,7 +199,8 @@ def ticks(edges: list[float], end: float) -> list[float]:
 
 def transient(edges: list[float], end: float) -> list[str]:
     corners = " ".join(f"{time_ns:g}n 0" for time_ns in ticks(edges, end))
-    return [f"vtick tick 0 pwl(0 0 {corners})", f".tran {STEP_PS:g}p {end:g}n 0 {LARGEST_STEP_PS:g}p"]
+    # Run 10 ps past the last measure, so that rounding never puts it beyond the final point.
+    return [f"vtick tick 0 pwl(0 0 {corners})", f".tran {STEP_PS:g}p {end + 0.01:g}n 0 {LARGEST_STEP_PS:g}p"]
 
 
 def arc_deck(arc: Arc, state, points, corner: Corner, netlist: Path) -> str:

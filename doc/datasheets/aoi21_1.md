@@ -1,6 +1,6 @@
 # aoi21_1
 
-aoi21_1 is an AND-OR-invert gate, Y = !((A1&A2)|B1), with 6 transistors. On the n-channel side, A1 and A2 in series (A1 next to Y) pull Y low in parallel with B1. On the p-channel side (pfet_01v8_hvt), A1 and A2 in parallel feed the node p1 from VPWR, and B1 connects p1 to Y. The schematic is in `cells/aoi21_1.cdl`, and its port order is A1 A2 B1 VGND VNB VPB VPWR Y.
+aoi21_1 is an AND-OR-invert gate, Y = !((A1&A2)|B1), with 6 transistors in the schematic. On the n-channel side, A1 and A2 in series (A1 next to Y) pull Y low in parallel with B1. On the p-channel side (pfet_01v8_hvt), A1 and A2 in parallel feed the node p1 from VPWR, and B1 connects p1 to Y. You can find the schematic in `cells/aoi21_1.cdl`. Its port order is A1 A2 B1 VGND VNB VPB VPWR Y.
 
 | A1 | A2 | B1 | Y |
 |---|---|---|---|
@@ -9,6 +9,13 @@ aoi21_1 is an AND-OR-invert gate, Y = !((A1&A2)|B1), with 6 transistors. On the 
 | 1 | 0 | 0 | 1 |
 | 1 | 1 | 0 | 0 |
 | x | x | 1 | 0 |
+
+aoi21_1 balances its rise and fall at the cost of area. It is 11 sites wide against the 4 sites of sky130_fd_sc_hd__a21oi_1, so you must plan 7 more sites per instance than for the kit cell. The widths and areas below are those of the generated tables in Characterised figures. The layout draws the 6 transistors as 15 fingers, and the kit cell's count is that of its extracted netlist.
+
+| cell | transistors | width (sites) | width (um) | area (um²) |
+|---|---|---|---|---|
+| aoi21_1 | 6 | 11 | 5.06 | 13.76 |
+| sky130_fd_sc_hd__a21oi_1 | 6 | 4 | 1.84 | 5.00 |
 
 ## Sizing study
 
@@ -20,7 +27,7 @@ You can repeat the study from the project's root, in the project's Python enviro
 wamul size aoi21_1
 ```
 
-This command made every figure on this page. It writes each ngspice run to its own folder under `build/sizing/aoi21_1/` and prints the table of candidates. The decks are built from `benches/skew.sp`, the testbench that signoff runs on the extracted netlist, so the study and the bench take the same measurement. On the schematic, `signoff sim signoff/wamul.toml skew --corner tt --schematic` prints 4.78709 % for `aoi21_1_worst_pct`, as the study does.
+This command made every figure in this section. It writes each ngspice run to its own folder under `build/sizing/aoi21_1/` and prints the table of candidates. The decks are built from `benches/skew.sp`, the testbench that signoff runs on the extracted netlist, so the study and the bench take the same measurement. On the schematic, `signoff sim signoff/wamul.toml skew --corner tt --schematic` prints 4.78709 % for `aoi21_1_worst_pct`, as the study does.
 
 ### Candidates
 
@@ -142,3 +149,61 @@ signoff runs `benches/skew.sp` on the netlist that `signoff extract` writes (Mag
 | B1 to Y | 80.7 | 80.8 | 0.09 |
 
 The worst arc is A1 at 7.65 %, within the specification's 10 %. As the study expected from the per-finger netlist, the A1 fall through the two 0.42 um stack fingers is the slow edge.
+
+## Characterised figures
+
+The tables below are generated. wamul datasheet printed them in the run
+
+```
+.venv/bin/python -m wamul.char.datasheet aoi21_1 --build build --extract
+```
+
+from the Liberty that `.venv/bin/wamul char nand2_1 aoi21_1 --corners tt,ss --out build` had written into `build/liberty/`. The `--extract` option had signoff write the kit cell's netlist first (`signoff extract signoff/wamul.toml sky130_fd_sc_hd__a21oi_1`). The kit cell runs on the same testbench as aoi21_1, so you can compare the two cells row by row. To refresh the tables, run both commands again and replace the generated part, from its heading to the end of the page, with the new output.
+
+At tt the worst arc in the Liberty is A1 at 5.90 %. The falls match signoff's skew bench after extraction, but the rises of A1 and A2 are 1.6 ps and 1.5 ps slower than the bench's (91.8 ps against 90.2 ps on A1), so the Liberty's A1 skew is lower than the 7.65 % that signoff judges. The rise depends on how long the input was high before it falls. While Y is low, p1 follows it down through B1's p-channel device, and it sinks further the longer it stays there. The skew bench lowers the input 1.38 ns after raising it, and wamul char 10.58 ns after. A single-point run of the wamul char testbench (`simulate()` at 50 ps and 6 fF on the A1 arc, with the settling time set to 1.3 ns and to 8 ns) gave an A1 rise of 90.2 ps and 91.6 ps, with the fall at 97.4 ps in both. The Liberty therefore holds the settled and slower rise. The figure held to the specification's 10 % is the skew bench's. At ss (1.60 V, 100 C) every arc falls slower than it rises, and the skew grows to 14 % to 28 %. The specification sets the skew target at tt only, so you should expect this spread in a slow-corner timing run.
+
+The kit cell rises 2.3 to 3.5 times as slowly as it falls, with 78 % to 111 % skew at tt. Its rise is 1.9 to 2.1 times that of aoi21_1 on every arc, while its fall takes 75 % to 78 % of the aoi21_1 fall on the A arcs and 61 % on B1. aoi21_1 pays for this with about twice the input capacitance of the kit cell and 1.9 to 2.4 times its switching energy.
+
+### aoi21_1 and sky130_fd_sc_hd__a21oi_1
+
+Generated by wamul datasheet (`python -m wamul.char.datasheet aoi21_1 --build build --extract`) from build/liberty/tt/aoi21_1.lib, build/liberty/ss/aoi21_1.lib and the kit's extracted netlist build/extracted/sky130_fd_sc_hd__a21oi_1.spice. Run the command again rather than edit these tables. The kit cell's figures come from the testbench of wamul char, one run per side state at 50 ps and 6 fF, and never from the kit's Liberty.
+
+| cell | width (sites) | width (um) | area (um²) |
+|---|---|---|---|
+| aoi21_1 | 11 | 5.06 | 13.76 |
+| sky130_fd_sc_hd__a21oi_1 | 4 | 1.84 | 5.00 |
+
+Delays are taken at 50 ps input slew (20 % to 80 %) and 6 fF load. Each edge is taken at its slowest side state. The energy is the internal energy of the rising and the falling output edge together.
+
+| arc | corner | cell | rise (ps) | fall (ps) | skew (%) | energy (fJ) |
+|---|---|---|---|---|---|---|
+| A1 to Y | tt | aoi21_1 | 91.8 | 97.4 | 5.90 | 30.63 |
+| A1 to Y | tt | sky130_fd_sc_hd__a21oi_1 | 173.8 | 76.4 | 77.89 | 12.85 |
+| A1 to Y | ss | aoi21_1 | 126.3 | 167.8 | 28.20 | 25.18 |
+| A1 to Y | ss | sky130_fd_sc_hd__a21oi_1 | 248.0 | 118.2 | 70.87 | 10.68 |
+| A2 to Y | tt | aoi21_1 | 102.1 | 104.3 | 2.11 | 35.78 |
+| A2 to Y | tt | sky130_fd_sc_hd__a21oi_1 | 191.8 | 78.7 | 83.64 | 15.44 |
+| A2 to Y | ss | aoi21_1 | 140.0 | 181.8 | 25.99 | 29.06 |
+| A2 to Y | ss | sky130_fd_sc_hd__a21oi_1 | 273.5 | 124.1 | 75.16 | 12.69 |
+| B1 to Y | tt | aoi21_1 | 80.7 | 80.8 | 0.10 | 20.71 |
+| B1 to Y | tt | sky130_fd_sc_hd__a21oi_1 | 171.4 | 48.9 | 111.23 | 10.83 |
+| B1 to Y | ss | aoi21_1 | 109.9 | 126.9 | 14.36 | 17.04 |
+| B1 to Y | ss | sky130_fd_sc_hd__a21oi_1 | 245.6 | 67.1 | 114.14 | 9.01 |
+
+Input capacitance is the larger of the rising and the falling input's charge divided by VDD, taken over the simulated side states.
+
+| pin | corner | aoi21_1 (fF) | sky130_fd_sc_hd__a21oi_1 (fF) |
+|---|---|---|---|
+| A1 | tt | 5.18 | 2.61 |
+| A1 | ss | 5.09 | 2.55 |
+| A2 | tt | 4.98 | 2.37 |
+| A2 | ss | 4.89 | 2.33 |
+| B1 | tt | 5.48 | 2.57 |
+| B1 | ss | 5.39 | 2.51 |
+
+Leakage of aoi21_1 is the mean over every input state. The kit cell's leakage is not simulated.
+
+| corner | leakage (pW) |
+|---|---|
+| tt | 21.38 |
+| ss | 19.06 |
