@@ -68,7 +68,6 @@ class Plan:
     probes: int
     grid_low: int
     grid_high: int
-    probe_share: float
     leakage: int = 1
 
 
@@ -76,6 +75,7 @@ class Plan:
 class Model:
     startup: dict[str, float]
     per_device: dict[str, float]
+    probe_per_device: dict[str, float]
     kept: dict[str, float]
     fingers: float
 
@@ -189,29 +189,28 @@ def count_devices(path: Path) -> int:
 
 # Batch counts
 
-def batch_plan(cell_arcs, probe_share: float) -> Plan:
-    """Probe batches of every state of each arc with more than one, and grid batches between
-    one per arc and every state kept."""
-    probes = sum(len(arc.states) for arc in cell_arcs if len(arc.states) > 1)
-    return Plan(probes, len(cell_arcs), sum(len(arc.states) for arc in cell_arcs), probe_share)
+def batch_plan(cell_arcs) -> Plan:
+    """Probe batches of every side state of every arc, and grid batches between one per arc and
+    every state kept."""
+    states = sum(len(arc.states) for arc in cell_arcs)
+    return Plan(states, len(cell_arcs), states)
 
 
 def release_plan(name: str) -> tuple[Plan, str]:
     cell = entry(name)
-    share = len(probe_points(name)) / len(grid_points(name))
     if cell.function:
-        return batch_plan(arcs(name), share), "catalog function"
+        return batch_plan(arcs(name)), "catalog function"
     if name in ADDERS:
-        return batch_plan(arcs(name, cell.inputs, ADDER_FUNCTIONS), share), "full adder estimate"
+        return batch_plan(arcs(name, cell.inputs, ADDER_FUNCTIONS)), "full adder estimate"
     raise BenchmarkError(f"{name}: the catalog gives no function and no estimate is set")
 
 
 # Cost model
 
 def fit(run: Run, devices: dict[str, int], transistors: dict[str, int], corners=CORNERS) -> Model:
-    """Start-up from the leakage batches, seconds per device from the grid batches, and the share
-    of probed side states that the run kept."""
-    startup, per_device, kept = {}, {}, {}
+    """Start-up from the leakage batches, seconds per device from the grid and from the probe
+    batches, and the share of probed side states that the run kept."""
+    startup, per_device, probe_per_device, kept = {}, {}, {}, {}
     for corner in corners:
         leakage = [batch.seconds for cell in devices for batch in run.of(cell, corner, "leakage")]
         if not leakage:
@@ -226,6 +225,15 @@ def fit(run: Run, devices: dict[str, int], transistors: dict[str, int], corners=
         if excess <= 0:
             raise BenchmarkError(f"the grid batches at {corner} took no longer than the start-up")
         per_device[corner] = excess / sum(count for _, count in grids)
+
+        # fit the probes' rate the same way
+        probes = [(batch, devices[cell]) for cell in devices for batch in run.of(cell, corner, "probe")]
+        if not probes:
+            raise BenchmarkError(f"no probe batch at {corner}")
+        excess = sum(batch.seconds - startup[corner] for batch, _ in probes)
+        if excess <= 0:
+            raise BenchmarkError(f"the probe batches at {corner} took no longer than the start-up")
+        probe_per_device[corner] = excess / sum(count for _, count in probes)
 
         # count the states kept past one per arc
         extra = choices = 0
@@ -242,13 +250,13 @@ def fit(run: Run, devices: dict[str, int], transistors: dict[str, int], corners=
         kept[corner] = extra / choices
 
     fingers = sum(devices.values()) / sum(transistors.values())
-    return Model(startup, per_device, kept, fingers)
+    return Model(startup, per_device, probe_per_device, kept, fingers)
 
 
 def estimate(model: Model, corner: str, devices: float, plan: Plan, grid: float) -> float:
-    start, rate = model.startup[corner], model.per_device[corner]
-    probe = start + plan.probe_share * rate * devices
-    return plan.probes * probe + grid * (start + rate * devices) + plan.leakage * start
+    start = model.startup[corner]
+    probe = start + model.probe_per_device[corner] * devices
+    return plan.probes * probe + grid * (start + model.per_device[corner] * devices) + plan.leakage * start
 
 
 def project(run: Run, model: Model, measured: dict[str, int], release: dict[str, tuple[int, Plan, str]],
@@ -260,7 +268,7 @@ def project(run: Run, model: Model, measured: dict[str, int], release: dict[str,
         for cell, count in measured.items():
             seconds = sum(batch.seconds for batch in run.of(cell, corner))
             grid = len(run.of(cell, corner, "grid"))
-            plan = Plan(len(run.of(cell, corner, "probe")), grid, grid, 0.0, len(run.of(cell, corner, "leakage")))
+            plan = Plan(len(run.of(cell, corner, "probe")), grid, grid, len(run.of(cell, corner, "leakage")))
             projection.estimates.append(Estimate(cell, corner, "measured", count, plan, seconds, seconds, seconds))
         for cell, (transistors, plan, basis) in release.items():
             devices = transistors * model.fingers
@@ -304,12 +312,14 @@ def report_run(run: Run, wall: float, cores: int) -> None:
 def report_model(model: Model, devices: dict[str, int], transistors: dict[str, int], corners=CORNERS) -> None:
     probes, grid = len(probe_points(CELLS[0])), len(grid_points(CELLS[0]))
     say("char_benchmark: model: a batch costs the ngspice start-up plus a rate per extracted device, fitted per "
-        f"corner. A probe batch runs {probes} of the {grid} grid points, so it pays {probes}/{grid} of a grid "
-        "batch's device share. A leakage batch costs the start-up alone.")
+        f"corner and apart for probe batches ({probes} points in one transient) and grid batches ({grid} points, "
+        "each in a transient of its own). A leakage batch costs the start-up alone.")
     say("char_benchmark: start-up, the mean leakage batch: "
         + ", ".join(f"{corner} {model.startup[corner]:.2f} s" for corner in corners))
     say("char_benchmark: grid batch seconds per extracted device above the start-up: "
         + ", ".join(f"{corner} {model.per_device[corner]:.3f} s" for corner in corners))
+    say("char_benchmark: probe batch seconds per extracted device above the start-up: "
+        + ", ".join(f"{corner} {model.probe_per_device[corner]:.3f} s" for corner in corners))
     say("char_benchmark: share of probed side states kept past one per arc: "
         + ", ".join(f"{corner} {model.kept[corner]:.2f}" for corner in corners)
         + " (the projection uses it, the bounds use none and all)")

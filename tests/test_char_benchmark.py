@@ -30,13 +30,13 @@ def test_sample_output_parses(say):
     run = bench.parse(sample())
     say(f"sample: {run.processes} processes, {len(run.batches)} batches, summaries {run.summaries}")
     assert run.processes == 8
-    assert run.total == (23, 85.2)
-    assert run.summaries == {("nand2_1", "tt"): (3, 8.1), ("nand2_1", "ss"): (3, 7.6),
-                             ("aoi21_1", "tt"): (8, 47.3), ("aoi21_1", "ss"): (9, 85.2)}
+    assert run.total == (31, 11.3)
+    assert run.summaries == {("nand2_1", "tt"): (5, 3.1), ("nand2_1", "ss"): (5, 3.0),
+                             ("aoi21_1", "tt"): (10, 8.1), ("aoi21_1", "ss"): (11, 11.3)}
 
     # count each kind and add up the batch seconds
-    expected = {("nand2_1", "tt"): (0, 2, 1, 15.0), ("nand2_1", "ss"): (0, 2, 1, 14.0),
-                ("aoi21_1", "tt"): (3, 4, 1, 169.5), ("aoi21_1", "ss"): (3, 5, 1, 211.3)}
+    expected = {("nand2_1", "tt"): (2, 2, 1, 5.8), ("nand2_1", "ss"): (2, 2, 1, 5.8),
+                ("aoi21_1", "tt"): (5, 4, 1, 27.4), ("aoi21_1", "ss"): (5, 5, 1, 31.2)}
     for (cell, corner), (probes, grids, leakage, seconds) in expected.items():
         found = (*(len(run.of(cell, corner, kind)) for kind in ("probe", "grid", "leakage")),
                  sum(batch.seconds for batch in run.of(cell, corner)))
@@ -49,12 +49,12 @@ def test_sample_output_parses(say):
 
 
 @pytest.mark.parametrize("old, new", [
-    ("nand2_1 tt arc A->Y negative_unate side s1, grid, 49 points in 7.0 s",
-     "nand2_1 tt arc A->Y negative_unate side s1, grid, 49 points in 7,0 s"),
-    ("aoi21_1 tt arc A1->Y negative_unate side s10,", "aoi21_1 tt arc A1 to Y negative_unate side s10,"),
-    ("nand2_1 tt: 3 batches in 8.1 s", "nand2_1 tt: three batches in 8.1 s"),
+    ("nand2_1 tt arc A->Y negative_unate side s1, grid, 49 points in 1.5 s",
+     "nand2_1 tt arc A->Y negative_unate side s1, grid, 49 points in 1,5 s"),
+    ("aoi21_1 tt arc A1->Y negative_unate side s10, grid", "aoi21_1 tt arc A1 to Y negative_unate side s10, grid"),
+    ("nand2_1 tt: 5 batches in 3.1 s", "nand2_1 tt: five batches in 3.1 s"),
     ("on 8 ngspice processes at once", "on eight ngspice processes at once"),
-    ("23 batches in 85.2 s on 8 processes", "23 batches in 85.2 s on 8 cpus"),
+    ("31 batches in 11.3 s on 8 processes", "31 batches in 11.3 s on 8 cpus"),
 ])
 def test_garbled_line_fails(say, old, new):
     text = SAMPLE.read_text()
@@ -65,10 +65,10 @@ def test_garbled_line_fails(say, old, new):
 
 
 @pytest.mark.parametrize("dropped, message", [
-    ("wamul char: aoi21_1 ss: 9 batches", "no summary line for aoi21_1 ss"),
+    ("wamul char: aoi21_1 ss: 11 batches", "no summary line for aoi21_1 ss"),
     ("wamul char: 2 cells at tt, ss", "ngspice processes at once"),
-    ("wamul char: 23 batches in", "closing line"),
-    ("wamul char: nand2_1 ss arc B->Y", "2 batch lines, but the summary gives 3"),
+    ("wamul char: 31 batches in", "closing line"),
+    ("wamul char: nand2_1 ss arc B->Y negative_unate side s1, grid", "4 batch lines, but the summary gives 5"),
 ])
 def test_missing_line_fails(say, dropped, message):
     lines = sample()
@@ -90,8 +90,7 @@ def test_aoi21_batches_from_its_function(say):
     plan, basis = bench.release_plan("aoi21_1")
     say(f"aoi21_1: side states {states}, {basis} {plan}")
     assert states == {"A1": 1, "A2": 1, "B1": 3}
-    assert (plan.probes, plan.grid_low, plan.grid_high, plan.leakage) == (3, 3, 5, 1)
-    assert plan.probe_share == pytest.approx(5 / 49)
+    assert (plan.probes, plan.grid_low, plan.grid_high, plan.leakage) == (5, 3, 5, 1)
 
 
 def test_adder_estimate_and_nand2(say):
@@ -103,7 +102,7 @@ def test_adder_estimate_and_nand2(say):
 
     plan, basis = bench.release_plan("nand2_1")
     say(f"nand2_1: {basis} {plan}")
-    assert (plan.probes, plan.grid_low, plan.grid_high, plan.leakage) == (0, 2, 2, 1)
+    assert (plan.probes, plan.grid_low, plan.grid_high, plan.leakage) == (2, 2, 2, 1)
 
 
 def test_fit_from_sample(say):
@@ -113,9 +112,13 @@ def test_fit_from_sample(say):
     # leakage 0.5 and 1.0 at both corners
     assert model.startup == pytest.approx({"tt": 0.75, "ss": 0.75})
 
-    # tt grids add to 177.0 s over 2 x 4 + 4 x 15 devices, ss grids to 218.5 s over 2 x 4 + 5 x 15
-    assert model.per_device["tt"] == pytest.approx((177.0 - 6 * 0.75) / 68)
-    assert model.per_device["ss"] == pytest.approx((218.5 - 7 * 0.75) / 83)
+    # tt grids add to 19.3 s over 2 x 4 + 4 x 15 devices, ss grids to 23.4 s over 2 x 4 + 5 x 15
+    assert model.per_device["tt"] == pytest.approx((19.3 - 6 * 0.75) / 68)
+    assert model.per_device["ss"] == pytest.approx((23.4 - 7 * 0.75) / 83)
+
+    # probes of every state, 2 x 4 + 5 x 15 devices: 12.4 s at tt and 12.1 s at ss
+    assert model.probe_per_device["tt"] == pytest.approx((12.4 - 7 * 0.75) / 83)
+    assert model.probe_per_device["ss"] == pytest.approx((12.1 - 7 * 0.75) / 83)
 
     # B1 keeps two of three states at tt and all three at ss
     assert model.kept == pytest.approx({"tt": 0.5, "ss": 1.0})
@@ -131,8 +134,8 @@ def test_fit_without_a_probed_arc_fails(say):
 def test_tiny_projection(say):
     run = bench.parse(sample())
     model = bench.Model(startup={"tt": 1.0, "ss": 2.0}, per_device={"tt": 0.49, "ss": 0.98},
-                        kept={"tt": 0.5, "ss": 0.0}, fingers=2.0)
-    plan = bench.Plan(probes=2, grid_low=1, grid_high=2, probe_share=5 / 49)
+                        probe_per_device={"tt": 0.05, "ss": 0.1}, kept={"tt": 0.5, "ss": 0.0}, fingers=2.0)
+    plan = bench.Plan(probes=2, grid_low=1, grid_high=2)
     projection = bench.project(run, model, {"nand2_1": 4}, {"maji_1": (5, plan, "catalog function")})
     for item in projection.estimates:
         say(f"{item.cell} {item.corner} {item.basis}: {item.devices} devices, {item.low:.2f} to {item.high:.2f} "
@@ -141,13 +144,13 @@ def test_tiny_projection(say):
     # 10 devices; tt probe 1 + 0.5, grid 1 + 4.9, leakage 1; ss probe 2 + 1, grid 2 + 9.8, leakage 2
     tt_low, tt_mid, tt_high = 2 * 1.5 + 5.9 + 1, 2 * 1.5 + 1.5 * 5.9 + 1, 2 * 1.5 + 2 * 5.9 + 1
     ss_low, ss_high = 2 * 3 + 11.8 + 2, 2 * 3 + 2 * 11.8 + 2
-    measured = 15.0 + 14.0
+    measured = 5.8 + 5.8
     assert projection.core_seconds("low") == pytest.approx(measured + tt_low + ss_low)
     assert projection.core_seconds("seconds") == pytest.approx(measured + tt_mid + ss_low)
     assert projection.core_seconds("high") == pytest.approx(measured + tt_high + ss_high)
-    assert projection.core_seconds("seconds") == pytest.approx(61.65)
-    assert projection.minutes("seconds") == pytest.approx(61.65 / 2 / 60)
-    assert projection.minutes("high", cores=4) == pytest.approx(76.4 / 4 / 60)
+    assert projection.core_seconds("seconds") == pytest.approx(44.25)
+    assert projection.minutes("seconds") == pytest.approx(44.25 / 2 / 60)
+    assert projection.minutes("high", cores=4) == pytest.approx(59.0 / 4 / 60)
 
 
 def test_budget_line(say):

@@ -138,8 +138,11 @@ GARBLED_VALUE = ("#!/bin/sh\necho '  Measurements for Transient Analysis'\necho\
                  "echo 'p0_first_settled    =  1.8x+00'\necho\necho 'Total analysis time (seconds) = 0.01'\n")
 
 # Print a plausible value for every measure of the deck, except one in the arc named by
-# FAKE_ARC, which is printed as failed, reported on stderr as ngspice does or left out,
-# as FAKE_MODE says.
+# FAKE_ARC, which is printed as failed, reported as ngspice does or left out, as FAKE_MODE
+# says. Shared decks (.meas) get the measures section of a batch run. Grid decks (.control)
+# get one line per measure, with every output edge 50 ps after the input's midpoint and
+# 50 ps from 20 % to 80 %, which the probes of the same fake predict. FAKE_OUTSIDE names a
+# point of the grid whose edges come 1 ns late, outside its window.
 MEASURING = """#!{python}
 import os
 import re
@@ -148,30 +151,62 @@ import sys
 deck = open(sys.argv[-1]).read()
 vdd = float(re.search(r"(?m)^vhigh high 0 (\\S+)", deck)[1])
 target = os.environ["FAKE_ARC"] in deck.splitlines()[0]
+outside = os.environ.get("FAKE_OUTSIDE", "")
+
+
+def value_of(name, line):
+    if name.endswith("first_settled"):
+        return 0.0
+    if name.endswith("second_settled"):
+        return vdd
+    if name.endswith(("delay", "slew")):
+        return 50e-12
+    if name.endswith("supply"):
+        return -1e-14
+    if name.endswith("input"):
+        return 2e-15
+    if re.search(r"_at\\d\\d$", name):
+        after = float(re.search(r"td=(\\S+)n", line)[1]) + 0.001
+        ramp = edges[1] - edges[0]
+        middle = after + ramp / 2 + 0.05 + (1.0 if name.split("_")[0] == outside else 0.0)
+        shift = {{"20": -0.025, "50": 0.0, "80": 0.025}}[name[-2:]]
+        shift = -shift if "_fall_" in name else shift
+        return (middle + shift) * 1e-9
+    return -1e-12
+
+
+def failed(name, control):
+    mode = os.environ["FAKE_MODE"]
+    if mode == "failed" and not control:
+        print(f"{{name:<20}}=  failed")
+    elif mode in ("error", "failed"):
+        print(f"Error: measure  {{name}}  trig(TARG) : out of interval", file=sys.stderr)
+        print(f" {{'meas' if control else '.meas'}} tran {{name}} when v(out0)=0.9 failed!", file=sys.stderr)
+
+
+if ".control" in deck:
+    edges = []
+    for line in deck.splitlines():
+        if line.startswith("alter @vin0[pwl]"):
+            numbers = [float(word[:-1]) for word in line.split() if word.endswith("n")]
+            edges = numbers[:2]
+        match = re.match(r"meas tran (\\w+)", line)
+        if not match:
+            continue
+        name = match[1]
+        if target and name == os.environ["FAKE_MEASURE"]:
+            failed(name, True)
+            continue
+        print(f"{{name:<20}}=  {{value_of(name, line):e}}")
+    sys.exit(0)
+
 print("  Measurements for Transient Analysis")
 print()
 for name in re.findall(r"(?m)^\\.meas tran (\\w+)", deck):
     if target and name == os.environ["FAKE_MEASURE"]:
-        mode = os.environ["FAKE_MODE"]
-        if mode == "failed":
-            print(f"{{name:<20}}=  failed")
-        elif mode == "error":
-            print(f"Error: measure  {{name}}  trig(TARG) : out of interval", file=sys.stderr)
-            print(f" .meas tran {{name}} trig v(in0) val=0.9 rise=1 failed!", file=sys.stderr)
+        failed(name, False)
         continue
-    if name.endswith("first_settled"):
-        value = 0.0
-    elif name.endswith("second_settled"):
-        value = vdd
-    elif name.endswith(("delay", "slew")):
-        value = 50e-12
-    elif name.endswith("supply"):
-        value = -1e-14
-    elif name.endswith("input"):
-        value = 2e-15
-    else:
-        value = -1e-12
-    print(f"{{name:<20}}=  {{value:e}}")
+    print(f"{{name:<20}}=  {{value_of(name, ''):e}}")
 print()
 print("Total analysis time (seconds) = 0.01")
 """.format(python=sys.executable)
@@ -183,11 +218,15 @@ CASES_OF_FAILURE = [
     pytest.param(GARBLED_LINE, {}, r"nand2_1 tt arc A->Y .*unreadable measure line", id="garbled line"),
     pytest.param(GARBLED_VALUE, {}, r"nand2_1 tt arc A->Y .*unreadable value", id="garbled value"),
     pytest.param(MEASURING, {"FAKE_ARC": "B->Y", "FAKE_MEASURE": "p3_fall_delay", "FAKE_MODE": "failed"},
-                 r"nand2_1 tt arc B->Y .*p3_fall_delay found nothing", id="measure failed"),
-    pytest.param(MEASURING, {"FAKE_ARC": "B->Y", "FAKE_MEASURE": "p5_rise_slew", "FAKE_MODE": "error"},
-                 r"nand2_1 tt arc B->Y .*p5_rise_slew found nothing", id="measure error"),
+                 r"nand2_1 tt arc B->Y .*p3_fall_delay found nothing", id="probe measure failed"),
+    pytest.param(MEASURING, {"FAKE_ARC": "B->Y", "FAKE_MEASURE": "p4_rise_slew", "FAKE_MODE": "error"},
+                 r"nand2_1 tt arc B->Y .*p4_rise_slew found nothing", id="probe measure error"),
     pytest.param(MEASURING, {"FAKE_ARC": "A->Y", "FAKE_MEASURE": "p0_rise_delay", "FAKE_MODE": "missing"},
-                 r"nand2_1 tt arc A->Y .*p0_rise_delay found nothing", id="measure missing"),
+                 r"nand2_1 tt arc A->Y .*p0_rise_delay found nothing", id="probe measure missing"),
+    pytest.param(MEASURING, {"FAKE_ARC": "B->Y", "FAKE_MEASURE": "p5_rise_at50", "FAKE_MODE": "error"},
+                 r"nand2_1 tt arc B->Y .*p5_rise_at50 found nothing", id="grid measure error"),
+    pytest.param(MEASURING, {"FAKE_ARC": "A->Y", "FAKE_MEASURE": "p48_fall_supply", "FAKE_MODE": "missing"},
+                 r"nand2_1 tt arc A->Y .*p48_fall_supply found nothing", id="grid measure missing"),
 ]
 
 
@@ -437,3 +476,96 @@ def test_simulate_matches_a_plain_deck(tmp_path, say):
     assert tplh > 2 * tphl
     assert abs(slow.delay["rise"] - tplh) < abs(slow.delay["rise"] - tphl)
     assert abs(slow.delay["fall"] - tphl) < abs(slow.delay["fall"] - tplh)
+
+
+# Grid runs placed by the probes
+
+ARC_A = next(arc for arc in char.arcs("nand2_1") if arc.pin == "A")
+
+
+def corner_probes() -> dict:
+    """Probes at the four table corners with unequal rise and fall, in ps."""
+    return {(0.01, 0.0005): point(20, 10, (30, 15)), (0.01, 0.1): point(820, 410, (1200, 600)),
+            (1.5, 0.0005): point(300, 150, (200, 100)), (1.5, 0.1): point(1500, 750, (1250, 620)),
+            (0.05, 0.006): point(90, 45)}
+
+
+def test_guess_is_bilinear_between_the_corners(say):
+    across, down = (0.6 - 0.01) / 1.49, (0.025 - 0.0005) / 0.0995
+    rise = (20 * (1 - across) * (1 - down) + 820 * (1 - across) * down + 300 * across * (1 - down)
+            + 1500 * across * down) * PS
+    delay, slew = char.guess(corner_probes(), 0.6, 0.025)
+    say(f"guess at 0.6 ns and 25 fF: rise {delay['rise'] / PS:.2f} ps against {rise / PS:.2f} ps worked out here, "
+        f"fall {delay['fall'] / PS:.2f} ps")
+    assert delay["rise"] == pytest.approx(rise, rel=1e-12, abs=0)
+    assert delay["fall"] == pytest.approx(rise / 2, rel=1e-12, abs=0)
+    assert slew["rise"] > slew["fall"] > 0
+
+    # refuse probes that leave out a corner
+    probes = corner_probes()
+    del probes[(1.5, 0.1)]
+    with pytest.raises(CharacterisationError, match="do not span the table"):
+        char.guess(probes, 0.6, 0.025)
+
+
+def test_schedule_windows_hold_the_predicted_edges(say):
+    delay = {"rise": 300 * PS, "fall": 100 * PS}
+    slew = {"rise": 240 * PS, "fall": 60 * PS}
+    plan = char.schedule(ARC_A, 0.6, 0.025, delay, slew)
+    ramp = 0.6 / 0.6
+    say(f"nand2_1 A at 0.6 ns and 25 fF: edges {plan.edges}, end {plan.end:g} ns, windows {plan.windows}, "
+        f"{len(plan.ticks)} forced points")
+
+    # the falling output follows the rising input, and the windows are padded as set
+    for number, (direction, edge) in enumerate(zip(("fall", "rise"), plan.edges)):
+        crossing = edge + ramp / 2 + delay[direction] * 1e9
+        half = char.WINDOW_SLEWS * slew[direction] * 1e9 + char.WINDOW_DELAY * delay[direction] * 1e9
+        assert plan.windows[number] == pytest.approx((max(edge, crossing - half), crossing + half), abs=1e-9)
+        inside = [tick for tick in plan.ticks if plan.windows[number][0] <= tick <= plan.windows[number][1] + 1e-6]
+        spacing = slew[direction] * 1e9 / char.FINE_TICKS
+        assert len(inside) >= (plan.windows[number][1] - plan.windows[number][0]) / spacing
+    assert plan.edges[1] - plan.edges[0] >= ramp + char.SETTLE_NS
+    assert plan.end - plan.edges[1] >= ramp + char.SETTLE_NS
+
+
+def grid_log(schedule, times: dict) -> str:
+    """Control-mode measure lines of one point, with the given crossing times in ns."""
+    lines = []
+    for edge, direction in zip(("first", "second"), ("fall", "rise")):
+        for share in ("20", "50", "80"):
+            lines.append(f"p0_{direction}_at{share}    =  {times[direction][share] * 1e-9:e}")
+        lines += [f"p0_{direction}_supply  =  -1.000000e-14", f"p0_{edge}_input  =  2.000000e-15",
+                  f"p0_{edge}_settled  =  {0.0 if direction == 'fall' else 1.8:e}", f"p0_{edge}_leak  =  -1.0e-12"]
+    lines.append("p0_start_leak  =  -1.0e-12")
+    return "\n".join(lines) + "\n"
+
+
+@pytest.mark.parametrize("offset, inside", [(-0.001, True), (0.001, False)], ids=["just inside", "just past"])
+def test_crossing_past_its_window_runs_again(offset, inside, say):
+    plan = char.schedule(ARC_A, 0.05, 0.006, {"rise": 90 * PS, "fall": 90 * PS}, {"rise": 80 * PS, "fall": 80 * PS})
+    low, high = plan.windows[1]
+    times = {"fall": {"20": plan.windows[0][0] + 0.05, "50": plan.windows[0][0] + 0.08, "80": plan.windows[0][0] + 0.03},
+             "rise": {"20": high - 0.1, "50": high - 0.05, "80": high + offset}}
+    found, = char.read_grid(grid_log(plan, times), ARC_A, [plan], CORNERS["tt"])
+    say(f"rise window ends at {high:g} ns, 80 % crossing at {high + offset:g} ns: "
+        f"{'kept' if found else 'run again'}")
+    assert (found is not None) == inside
+    if inside:
+        assert found.slew["rise"] == pytest.approx(0.1e-9 + offset * 1e-9, rel=1e-9, abs=0)
+
+
+def test_point_outside_its_window_is_run_again(tmp_path, monkeypatch, say):
+    say("a grid point whose edges leave their windows is run again in a shared transient")
+    settings = {"FAKE_ARC": "no such arc", "FAKE_MEASURE": "none", "FAKE_MODE": "failed", "FAKE_OUTSIDE": "p7"}
+    netlist = fake_ngspice(tmp_path, MEASURING, settings, monkeypatch)
+    lines = []
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        result = char.characterise("nand2_1", CORNERS["tt"], netlist, tmp_path / "runs", 4.3792, pool, lines.append)
+    for line in lines:
+        say(f"  {line}")
+    again = [line for line in lines if "ran again" in line]
+    assert len(again) == 2 and all("1 of 49 points" in line for line in again)
+    assert (tmp_path / "runs" / "A_Y_negative_s1_grid" / "again" / "deck.sp").is_file()
+    row, column = divmod(7, len(char.loads("nand2_1")))
+    for arc in result.arcs:
+        assert arc.delay["rise"][row][column] == pytest.approx(50 * PS, rel=1e-9, abs=0)

@@ -4,6 +4,7 @@ from __future__ import annotations
 
 import itertools
 import os
+import re
 import shutil
 import subprocess
 import time
@@ -302,6 +303,187 @@ def read_points(log: str, arc: Arc, state, points, corner: Corner) -> list[Point
     return found
 
 
+# Grid runs
+
+# A grid batch runs every point as a transient of its own in one ngspice process, with forced
+# time points only where the probes place its output edges. This takes four to five times fewer
+# device evaluations than one transient shared by all points, where the fastest edge sets the
+# step for every copy. A point whose crossings fall outside its windows is run again in a
+# shared transient.
+FINE_TICKS = 6
+WINDOW_SLEWS = 2.0
+WINDOW_DELAY = 0.35
+MEASURE_NAME = re.compile(r"p\d+_\w+", re.I)
+
+
+@dataclass(frozen=True)
+class Schedule:
+    """Input edges, end and fine windows (ns) of one point's own transient."""
+    slew: float
+    load: float
+    edges: tuple[float, float]
+    end: float
+    windows: tuple[tuple[float, float], tuple[float, float]]
+    ticks: tuple[float, ...]
+
+
+def directions(arc: Arc) -> tuple[str, str]:
+    """The output edges that follow the rising and then the falling input."""
+    return ("rise", "fall") if arc.sense == "positive_unate" else ("fall", "rise")
+
+
+def guess(probes: dict[tuple[float, float], Point], slew: float, load: float) -> tuple[dict, dict]:
+    """Delay and slew (s) of each output edge, bilinear between the four probed table corners."""
+    slews = sorted({key[0] for key in probes})
+    loads_probed = sorted({key[1] for key in probes})
+    low_slew, high_slew, low_load, high_load = slews[0], slews[-1], loads_probed[0], loads_probed[-1]
+    corners = [(low_slew, low_load), (low_slew, high_load), (high_slew, low_load), (high_slew, high_load)]
+    if any(corner not in probes for corner in corners) or low_slew == high_slew or low_load == high_load:
+        raise CharacterisationError(f"the probes {sorted(probes)} do not span the table")
+    across = (slew - low_slew) / (high_slew - low_slew)
+    down = (load - low_load) / (high_load - low_load)
+    weights = [(1 - across) * (1 - down), (1 - across) * down, across * (1 - down), across * down]
+    delay = {edge: sum(weight * probes[corner].delay[edge] for weight, corner in zip(weights, corners)) for edge in EDGES}
+    edge_slew = {edge: sum(weight * probes[corner].slew[edge] for weight, corner in zip(weights, corners))
+                 for edge in EDGES}
+    return delay, edge_slew
+
+
+def schedule(arc: Arc, slew: float, load: float, delay: dict, edge_slew: dict) -> Schedule:
+    """Edges at least SETTLE_NS apart, as in a shared transient, and a window around each
+    predicted output edge, padded by slews and by a share of the delay, with forced points."""
+    ramp = slew / (SLEW_HIGH - SLEW_LOW)
+    edges, windows, ticks = [], [], []
+    start = START_NS
+    for direction in directions(arc):
+        predicted, width = delay[direction] * 1e9, edge_slew[direction] * 1e9
+        crossing = start + ramp / 2 + predicted
+        half = WINDOW_SLEWS * width + WINDOW_DELAY * predicted
+        low, high = max(start, crossing - half), crossing + half
+        spacing = max(STEP_PS * 1e-3, width / FINE_TICKS)
+        count = int((high - low) / spacing) + 1
+        ticks += [round(low + index * spacing, 6) for index in range(count + 1)]
+        edges.append(start)
+        windows.append((low, high))
+        start = max(start + ramp + SETTLE_NS, high)
+    return Schedule(slew, load, tuple(edges), start, tuple(windows), tuple(sorted(set(ticks))))
+
+
+def grid_deck(arc: Arc, state, schedules: list[Schedule], corner: Corner, netlist: Path) -> str:
+    """One copy of the cell, altered and run once for each point in a .control block."""
+    vdd = corner.vdd
+    order = netlist_ports(netlist, arc.cell)
+    nodes = {"VPWR": "vdd0", "VPB": "vdd0", "VGND": "0", "VNB": "0", arc.pin: "in0"}
+    nodes |= {pin: ("high" if level else "0") for pin, level in dict(state).items()}
+    nodes |= {output: "out0" if output == arc.output else f"other0_{output}" for output in arc.outputs}
+    missing = [port for port in order if port not in nodes]
+    if missing:
+        raise CharacterisationError(f"{arc.cell}: the netlist has ports {' '.join(missing)} that the catalog lacks")
+    half, low, high = 0.5 * vdd, SLEW_LOW * vdd, SLEW_HIGH * vdd
+    lines = [
+        f"* wamul char {arc.cell} {corner.name} {arc.label} side {state_label(state)}, one transient per point",
+        *ngspice.model_section(corner.process),
+        f".include {netlist}",
+        f".temp {corner.temp:g}",
+        f"vhigh high 0 {vdd:g}",
+        f"vdd0 vdd0 0 {vdd:g}",
+        "vin0 in0 0 pwl(0 0 1n 0)",
+        f"x0 {' '.join(nodes[port] for port in order)} {arc.cell}",
+        "cload0 out0 0 1f",
+        "vtick tick 0 pwl(0 0 1n 0)",
+        ".control",
+    ]
+    for index, plan in enumerate(schedules):
+        ramp = plan.slew / (SLEW_HIGH - SLEW_LOW)
+        first, second = plan.edges
+        corners = " ".join(f"{time_ns:g}n 0" for time_ns in plan.ticks)
+        lines += [
+            f"* point {index}: slew {plan.slew:g} ns, load {plan.load:g} pF",
+            f"alter cload0 = {plan.load:g}p",
+            f"alter @vin0[pwl] = [ 0 0 {first:g}n 0 {first + ramp:.6g}n {vdd:g} {second:.6g}n {vdd:g} "
+            f"{second + ramp:.6g}n 0 ]",
+            f"alter @vtick[pwl] = [ 0 0 {corners} ]",
+            f"tran {STEP_PS:g}p {plan.end + 0.01:.6g}n 0 {LARGEST_STEP_PS:g}p",
+        ]
+        for edge, direction, start, stop in (("first", directions(arc)[0], first, second),
+                                             ("second", directions(arc)[1], second, plan.end)):
+            after = f"td={start - 0.001:.6g}n"
+            for share, level in (("20", low), ("50", half), ("80", high)):
+                lines.append(f"meas tran p{index}_{direction}_at{share} when v(out0)={level:g} {direction}=1 {after}")
+            lines += [
+                f"meas tran p{index}_{direction}_supply integ i(vdd0) from={start:.6g}n to={stop:.6g}n",
+                f"meas tran p{index}_{edge}_input integ i(vin0) from={start:.6g}n to={stop:.6g}n",
+                f"meas tran p{index}_{edge}_settled find v(out0) at={stop:.6g}n",
+                f"meas tran p{index}_{edge}_leak find i(vdd0) at={stop:.6g}n",
+            ]
+        lines += [f"meas tran p{index}_start_leak find i(vdd0) at={first - 0.01:.6g}n", "destroy all"]
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def read_grid(log: str, arc: Arc, schedules: list[Schedule], corner: Corner) -> list[Point | None]:
+    """Each point's figures, or None where a crossing fell outside its window."""
+    values, failed = ngspice.control_measures(log, MEASURE_NAME)
+    vdd = corner.vdd
+    found: list[Point | None] = []
+    for index, plan in enumerate(schedules):
+        def value(name: str) -> float:
+            key = f"p{index}_{name}"
+            if key in failed or key not in values:
+                raise CharacterisationError(f"the measure {key} found nothing (slew {plan.slew:g} ns, "
+                                            f"load {plan.load:g} pF)")
+            return values[key]
+
+        ramp = plan.slew / (SLEW_HIGH - SLEW_LOW)
+        spans = (plan.edges[1] - plan.edges[0], plan.end - plan.edges[1])
+        leaks = (-0.5 * (value("start_leak") + value("first_leak")), -0.5 * (value("first_leak") + value("second_leak")))
+        delay, edge_slew, energy, charge = {}, {}, {}, {}
+        inside = True
+        for number, (edge, direction) in enumerate(zip(("first", "second"), directions(arc))):
+            # refuse an output that has not reached its rail before the next edge
+            settled = value(f"{edge}_settled")
+            target = vdd if direction == "rise" else 0.0
+            if abs(settled - target) > 0.05 * vdd:
+                raise CharacterisationError(f"the output is at {settled:.3f} V, not at its rail, before the "
+                                            f"{'next' if edge == 'first' else 'end'} edge (slew {plan.slew:g} ns, "
+                                            f"load {plan.load:g} pF)")
+
+            # take delay and slew from the crossings, which must lie in the fine window
+            times = [value(f"{direction}_at{share}") for share in ("20", "50", "80")]
+            low, high = plan.windows[number]
+            inside = inside and all(low * 1e-9 <= time_s <= high * 1e-9 for time_s in times)
+            delay[direction] = times[1] - (plan.edges[number] + ramp / 2) * 1e-9
+            edge_slew[direction] = abs(times[2] - times[0])
+            if delay[direction] <= 0 or edge_slew[direction] <= 0:
+                raise CharacterisationError(f"{direction} delay {delay[direction]:g} s or slew {edge_slew[direction]:g} s "
+                                            f"is not positive (slew {plan.slew:g} ns, load {plan.load:g} pF)")
+
+            # subtract leakage and, where the output rises, the load's C V^2
+            supplied = -value(f"{direction}_supply") * vdd
+            leakage = leaks[number] * vdd * spans[number] * 1e-9
+            stored = plan.load * 1e-12 * vdd * vdd if direction == "rise" else 0.0
+            energy[direction] = supplied - leakage - stored
+            input_charge = value(f"{edge}_input")
+            charge["rise" if edge == "first" else "fall"] = -input_charge if edge == "first" else input_charge
+        found.append(Point(delay, edge_slew, energy, charge) if inside else None)
+    return found
+
+
+def simulate_grid(arc: Arc, state, points, probes: dict[tuple[float, float], Point], corner: Corner,
+                  netlist: Path, folder: Path) -> tuple[list[Point], int]:
+    """The points each in a transient of their own, and those whose crossings left their windows
+    again in one shared transient. Also returns how many were run again."""
+    schedules = [schedule(arc, slew, load, *guess(probes, slew, load)) for slew, load in points]
+    log = ngspice.run(folder, grid_deck(arc, state, schedules, corner, netlist))
+    found = read_grid(log, arc, schedules, corner)
+    again = [index for index, point in enumerate(found) if point is None]
+    if again:
+        redone = simulate(arc, state, [points[index] for index in again], corner, netlist, folder / "again")
+        for index, point in zip(again, redone):
+            found[index] = point
+    return found, len(again)
+
+
 def leakage_deck(cell: str, corner: Corner, netlist: Path) -> tuple[str, list[dict[str, int]]]:
     cell_entry = entry(cell)
     order = netlist_ports(netlist, cell)
@@ -332,6 +514,7 @@ class Batch:
     state: tuple
     points: tuple
     kind: str
+    probes: dict = field(default_factory=dict, compare=False)
 
     def name(self) -> str:
         if self.arc is None:
@@ -403,6 +586,9 @@ class Runner:
                     if key in failed or key not in values:
                         raise CharacterisationError(f"the measure {key} found nothing")
                     result[when(tuple(vector.items()))] = -values[key] * self.corner.vdd * 1e9
+            elif batch.kind == "grid":
+                result, again = simulate_grid(batch.arc, batch.state, batch.points, batch.probes, self.corner,
+                                              self.netlist, self.folder / batch.name())
             else:
                 result = simulate(batch.arc, batch.state, batch.points, self.corner, self.netlist,
                                   self.folder / batch.name())
@@ -411,6 +597,9 @@ class Runner:
         self.count += 1
         self.say(f"wamul char: {self.where(batch)}, {batch.kind}, {len(batch.points) or 'all'} points "
                  f"in {time.monotonic() - started:.1f} s")
+        if batch.kind == "grid" and again:
+            self.say(f"wamul char: {self.where(batch)}: {again} of {len(batch.points)} points left their windows "
+                     f"and ran again in a shared transient")
         return result
 
     def map(self, batches: list[Batch]) -> list:
@@ -420,7 +609,8 @@ class Runner:
 def characterise(cell: str, corner: Corner, netlist: Path, folder: Path, area: float,
                  pool: ThreadPoolExecutor, say=print) -> CellResult:
     """Every arc of one cell at one corner, by the run plan: each side state at the probes,
-    and the slowest states, with those within NEAR of them, over the whole grid."""
+    and the slowest states, with those within NEAR of them, over the whole grid, each point
+    in a transient of its own placed by the probes."""
     started = time.monotonic()
     if not netlist.is_file():
         raise CharacterisationError(f"{cell} {corner.name}: no extracted netlist at {netlist}")
@@ -431,18 +621,15 @@ def characterise(cell: str, corner: Corner, netlist: Path, folder: Path, area: f
     grid = tuple(grid_points(cell))
     probes = tuple(probe_points(cell))
 
-    # probe every side state of arcs with more than one
-    probe_batches = [Batch(arc, state, probes, "probe") for arc in cell_arcs if len(arc.states) > 1 for state in arc.states]
+    # probe every side state, which also places the edges of the grid runs
+    probe_batches = [Batch(arc, state, probes, "probe") for arc in cell_arcs for state in arc.states]
     probe_results = dict(zip(probe_batches, runner.map(probe_batches)))
 
     # run the slowest states over the grid, with leakage alongside
-    chosen = {}
-    for arc in cell_arcs:
-        if len(arc.states) == 1:
-            chosen[arc] = list(arc.states)
-        else:
-            chosen[arc] = near_states({batch.state: points for batch, points in probe_results.items() if batch.arc == arc})
-    grid_batches = [Batch(arc, state, grid, "grid") for arc in cell_arcs for state in chosen[arc]]
+    chosen = {arc: near_states({batch.state: points for batch, points in probe_results.items() if batch.arc == arc})
+              for arc in cell_arcs}
+    grid_batches = [Batch(arc, state, grid, "grid", dict(zip(probes, probe_results[Batch(arc, state, probes, "probe")])))
+                    for arc in cell_arcs for state in chosen[arc]]
     results = runner.map(grid_batches + [Batch(None, (), (), "leakage")])
     leakage = results.pop()
     grids = dict(zip(grid_batches, results))

@@ -100,6 +100,32 @@ def measures(text: str) -> tuple[dict[str, float], set[str]]:
     return values, failed
 
 
+_CONTROL_FAILED = re.compile(r"^\s*(?:Error: measure\s+(\S+)|meas\w*\s+\w+\s+(\S+).*failed!)", re.I)
+
+
+def control_measures(text: str, names: re.Pattern) -> tuple[dict[str, float], set[str]]:
+    """Values of the measures that a .control block printed, for names that match the pattern,
+    and the names that failed. A matching line whose value can't be read raises SpiceError."""
+    values: dict[str, float] = {}
+    failed: set[str] = set()
+    for line in text.split("\n"):
+        stripped = line.strip()
+        if failure := _CONTROL_FAILED.match(stripped):
+            failed.add((failure[1] or failure[2]).lower())
+            continue
+        fields = stripped.split(None, 1)
+        if not fields or not names.fullmatch(fields[0]):
+            continue
+        match = _VALUE.match(stripped)
+        if not match:
+            raise SpiceError(f"unreadable measure line {stripped!r}")
+        try:
+            values[match[1].lower()] = float(match[2])
+        except ValueError:
+            raise SpiceError(f"unreadable value in measure line {stripped!r}") from None
+    return values, failed
+
+
 def run(folder: Path, deck: str) -> str:
     """Run one deck single-threaded in its own folder and return the log. A non-zero exit or an
     error line in the log raises SpiceError."""
