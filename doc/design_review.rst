@@ -48,8 +48,8 @@ First review
    * - DR7
      - A plain loop over all batches characterises the library in 15 to 22 minutes on 2 cores, past its 20 minute budget.
      - serious
-     - Side states are probed at the table corners and the skew point, and only the slowest states run over the whole grid. Decks load the corner's section of the model library as its include lines, because ngspice takes about 8 s to read the file through a .lib card and 0.3 s this way.
-     - ``benches/char_benchmark.py``, which CI runs as its characterisation step, times nand2_1 and aoi21_1 at tt and ss and projects the release from its batch counts. ``tests/test_characterise.py`` holds the choice of the slowest states.
+     - Side states are probed at the table corners and the skew point, and only the slowest states run over the whole grid. Each grid point runs in a transient of its own, with time points forced around the output edges that the probes predict, and a point whose crossings leave that window runs again in a shared transient. Decks load the corner's section of the model library as its include lines, because ngspice takes about 8 s to read the file through a .lib card and 0.3 s this way.
+     - ``benches/char_benchmark.py``, which CI runs as its characterisation step, times nand2_1 and aoi21_1 at tt and ss and projects the release from its batch counts. ``tests/test_characterise.py`` holds the choice of the slowest states, the placement of the windows and the rerun of a point that leaves its window.
    * - DR8
      - The kit's own Liberty differs from a re-simulation of its extracted layout, so a comparison on it misjudges the library by 6 % to 10 %.
      - serious

@@ -44,7 +44,9 @@ Every generator writes under `build/`, and each file has one writer: `wamul cell
 | leakage | every input state, and the cell value as their mean |
 | internal energy | supply charge times VDD, less leakage and less the load's C·VDD² where the output rises |
 
-Every side state is first simulated at the four corners of the table and at the skew point (50 ps, 6 fF). Only the slowest state, with any state within 5 % of it at a probe point, is simulated over the whole grid. One ngspice process, single-threaded and in a run folder of its own under `build/char/`, runs one batch: one cell, corner, arc and side state, with a copy of the cell for each table point in one transient. A pool runs one process per core. The Verilog models take their specify delays from the tt tables at 50 ps and 6 fF, which are grid points.
+Every side state is first simulated at the four corners of the table and at the skew point (50 ps, 6 fF), with a copy of the cell for each of these probe points in one transient. Only the slowest state, with any state within 5 % of it at a probe point, is simulated over the whole grid. There each point runs as a transient of its own, and the probes place its output edges by bilinear interpolation between the table corners. Time points are forced only inside a window around each predicted edge, because one transient shared by all 49 points steps every copy at the pace of the fastest edge, which took five to ten times as long. A point whose 20 %, 50 % or 80 % crossing falls outside its window is simulated again in a shared transient, and `wamul char` says so.
+
+One ngspice process, single-threaded and in a run folder of its own under `build/char/`, runs one batch: one cell, corner, arc and side state, at the probe points or over the grid. A pool runs one process per core. The decks load the corner's section of the model library as its include lines, because ngspice takes about 8 s to read the file through a `.lib` card. The Verilog models take their specify delays from the tt tables at 50 ps and 6 fF, which are grid points.
 
 ## Corners
 

@@ -158,9 +158,9 @@ The tables below are generated. wamul datasheet printed them in the run
 .venv/bin/python -m wamul.char.datasheet aoi21_1 --build build --extract
 ```
 
-from the Liberty that `.venv/bin/wamul char nand2_1 aoi21_1 --corners tt,ss --out build` had written into `build/liberty/`. The `--extract` option had signoff write the kit cell's netlist first (`signoff extract signoff/wamul.toml sky130_fd_sc_hd__a21oi_1`). The kit cell runs on the same testbench as aoi21_1, so you can compare the two cells row by row. To refresh the tables, run both commands again and replace the generated part, from its heading to the end of the page, with the new output.
+from the Liberty that `python benches/char_benchmark.py --out build` had written into `build/liberty/`, through its run of `wamul char nand2_1 aoi21_1 --corners tt,ss --out build` on 2 cores. The `--extract` option had signoff write the kit cell's netlist first (`signoff extract signoff/wamul.toml sky130_fd_sc_hd__a21oi_1`). The kit cell runs on the same testbench as aoi21_1, so you can compare the two cells row by row. To refresh the tables, run both commands again and replace the generated part, from its heading to the end of the page, with the new output.
 
-At tt the worst arc in the Liberty is A1 at 5.90 %. The falls match signoff's skew bench after extraction, but the rises of A1 and A2 are 1.6 ps and 1.5 ps slower than the bench's (91.8 ps against 90.2 ps on A1), so the Liberty's A1 skew is lower than the 7.65 % that signoff judges. The rise depends on how long the input was high before it falls. While Y is low, p1 follows it down through B1's p-channel device, and it sinks further the longer it stays there. The skew bench lowers the input 1.38 ns after raising it, and wamul char 10.58 ns after. A single-point run of the wamul char testbench (`simulate()` at 50 ps and 6 fF on the A1 arc, with the settling time set to 1.3 ns and to 8 ns) gave an A1 rise of 90.2 ps and 91.6 ps, with the fall at 97.4 ps in both. The Liberty therefore holds the settled and slower rise. The figure held to the specification's 10 % is the skew bench's. At ss (1.60 V, 100 C) every arc falls slower than it rises, and the skew grows to 14 % to 28 %. The specification sets the skew target at tt only, so you should expect this spread in a slow-corner timing run.
+At tt the worst arc in the Liberty is A1 at 6.01 %. The falls match signoff's skew bench after extraction within 0.1 ps, but the rises of A1 and A2 are 1.4 ps and 1.3 ps slower than the bench's (91.6 ps against 90.2 ps on A1), so the Liberty's A1 skew is lower than the 7.65 % that signoff judges. The rise depends on how long the input was high before it falls. While Y is low, p1 follows it down through B1's p-channel device, and it sinks further the longer it stays there. The skew bench lowers the input 1.38 ns after raising it, and wamul char 8.08 ns after. A single-point run of the wamul char testbench (`simulate()` at 50 ps and 6 fF on the A1 arc, with the settling time set to 1.3 ns and to 8 ns) gave an A1 rise of 90.2 ps and 91.6 ps, with the fall at 97.4 ps in both. The Liberty therefore holds the settled and slower rise. The figure held to the specification's 10 % is the skew bench's. At ss (1.60 V, 100 C) every arc falls slower than it rises, and the skew grows to 14 % to 28 %. The specification sets the skew target at tt only, so you should expect this spread in a slow-corner timing run.
 
 The kit cell rises 2.3 to 3.5 times as slowly as it falls, with 78 % to 111 % skew at tt. Its rise is 1.9 to 2.1 times that of aoi21_1 on every arc, while its fall takes 75 % to 78 % of the aoi21_1 fall on the A arcs and 61 % on B1. aoi21_1 pays for this with about twice the input capacitance of the kit cell and 1.9 to 2.4 times its switching energy.
 
@@ -177,29 +177,29 @@ Delays are taken at 50 ps input slew (20 % to 80 %) and 6 fF load. Each edge is 
 
 | arc | corner | cell | rise (ps) | fall (ps) | skew (%) | energy (fJ) |
 |---|---|---|---|---|---|---|
-| A1 to Y | tt | aoi21_1 | 91.8 | 97.4 | 5.90 | 30.63 |
+| A1 to Y | tt | aoi21_1 | 91.6 | 97.3 | 6.01 | 30.53 |
 | A1 to Y | tt | sky130_fd_sc_hd__a21oi_1 | 173.8 | 76.4 | 77.89 | 12.85 |
-| A1 to Y | ss | aoi21_1 | 126.3 | 167.8 | 28.20 | 25.18 |
+| A1 to Y | ss | aoi21_1 | 126.0 | 167.6 | 28.38 | 25.08 |
 | A1 to Y | ss | sky130_fd_sc_hd__a21oi_1 | 248.0 | 118.2 | 70.87 | 10.68 |
-| A2 to Y | tt | aoi21_1 | 102.1 | 104.3 | 2.11 | 35.78 |
+| A2 to Y | tt | aoi21_1 | 101.9 | 104.3 | 2.29 | 35.65 |
 | A2 to Y | tt | sky130_fd_sc_hd__a21oi_1 | 191.8 | 78.7 | 83.64 | 15.44 |
-| A2 to Y | ss | aoi21_1 | 140.0 | 181.8 | 25.99 | 29.06 |
+| A2 to Y | ss | aoi21_1 | 139.6 | 181.7 | 26.19 | 28.95 |
 | A2 to Y | ss | sky130_fd_sc_hd__a21oi_1 | 273.5 | 124.1 | 75.16 | 12.69 |
-| B1 to Y | tt | aoi21_1 | 80.7 | 80.8 | 0.10 | 20.71 |
+| B1 to Y | tt | aoi21_1 | 80.6 | 80.8 | 0.17 | 20.69 |
 | B1 to Y | tt | sky130_fd_sc_hd__a21oi_1 | 171.4 | 48.9 | 111.23 | 10.83 |
-| B1 to Y | ss | aoi21_1 | 109.9 | 126.9 | 14.36 | 17.04 |
+| B1 to Y | ss | aoi21_1 | 109.7 | 126.7 | 14.37 | 17.02 |
 | B1 to Y | ss | sky130_fd_sc_hd__a21oi_1 | 245.6 | 67.1 | 114.14 | 9.01 |
 
 Input capacitance is the larger of the rising and the falling input's charge divided by VDD, taken over the simulated side states.
 
 | pin | corner | aoi21_1 (fF) | sky130_fd_sc_hd__a21oi_1 (fF) |
 |---|---|---|---|
-| A1 | tt | 5.18 | 2.61 |
-| A1 | ss | 5.09 | 2.55 |
-| A2 | tt | 4.98 | 2.37 |
-| A2 | ss | 4.89 | 2.33 |
-| B1 | tt | 5.48 | 2.57 |
-| B1 | ss | 5.39 | 2.51 |
+| A1 | tt | 5.16 | 2.61 |
+| A1 | ss | 5.05 | 2.55 |
+| A2 | tt | 4.96 | 2.37 |
+| A2 | ss | 4.84 | 2.33 |
+| B1 | tt | 5.46 | 2.57 |
+| B1 | ss | 5.37 | 2.51 |
 
 Leakage of aoi21_1 is the mean over every input state. The kit cell's leakage is not simulated.
 
