@@ -12,7 +12,7 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from ..cells.catalog import entry, ports
+from ..cells.catalog import entry
 from . import ngspice
 from .ngspice import SpiceError
 
@@ -50,7 +50,7 @@ EDGES = ("rise", "fall")
 # ngspice's own step control lets the step grow to 50 ps and misplaces the 20 % and 80 %
 # crossings of fast edges by up to 25 %. A dummy source with a corner every 1 ps after an
 # edge, spaced at 5 % of the time since the edge later on, forces time points where the
-# outputs move. Against a 1 ps step this stays within 1.1 ps and 0.5 % on nand2_1.
+# outputs move. Against a 1 ps step this stays within 1.1 ps and 0.6 % on nand2_1.
 STEP_PS = 1.0
 LARGEST_STEP_PS = 200.0
 TICK_SHARE = 0.05
@@ -100,7 +100,6 @@ class CellResult:
     leakage: dict[str, float]
     batches: int = 0
     seconds: float = 0.0
-    notes: list[str] = field(default_factory=list)
 
 
 # Functions and side states
@@ -180,6 +179,18 @@ def netlist_ports(path: Path, cell: str) -> list[str]:
     raise CharacterisationError(f"{cell}: {path} has no .subckt {cell}")
 
 
+def instance_nodes(arc: Arc, levels: dict[str, int], order: list[str], index: int) -> dict[str, str]:
+    """The node on each port of copy number index: its own supply, input and load, with the
+    side inputs on the rails."""
+    nodes = {"VPWR": f"vdd{index}", "VPB": f"vdd{index}", "VGND": "0", "VNB": "0", arc.pin: f"in{index}"}
+    nodes |= {pin: ("high" if level else "0") for pin, level in levels.items()}
+    nodes |= {output: f"out{index}" if output == arc.output else f"other{index}_{output}" for output in arc.outputs}
+    missing = [port for port in order if port not in nodes]
+    if missing:
+        raise CharacterisationError(f"{arc.cell}: the netlist has ports {' '.join(missing)} that the catalog lacks")
+    return nodes
+
+
 def window(slews: list[float]) -> tuple[float, float, float]:
     """Start of the first input edge, start of the second and the end of the run, in ns."""
     ramp = max(slews) / (SLEW_HIGH - SLEW_LOW)
@@ -222,13 +233,7 @@ def arc_deck(arc: Arc, state, points, corner: Corner, netlist: Path) -> str:
     ]
     for index, (slew, load) in enumerate(points):
         ramp = slew / (SLEW_HIGH - SLEW_LOW)
-        nodes = {"VPWR": f"vdd{index}", "VPB": f"vdd{index}", "VGND": "0", "VNB": "0", arc.pin: f"in{index}"}
-        nodes |= {pin: ("high" if level else "0") for pin, level in levels.items()}
-        for output in arc.outputs:
-            nodes[output] = f"out{index}" if output == arc.output else f"other{index}_{output}"
-        missing = [port for port in order if port not in nodes]
-        if missing:
-            raise CharacterisationError(f"{arc.cell}: the netlist has ports {' '.join(missing)} that the catalog lacks")
+        nodes = instance_nodes(arc, levels, order, index)
         lines += [
             f"* point {index}: slew {slew:g} ns, load {load:g} pF",
             f"vdd{index} vdd{index} 0 {vdd:g}",
@@ -373,12 +378,7 @@ def grid_deck(arc: Arc, state, schedules: list[Schedule], corner: Corner, netlis
     """One copy of the cell, altered and run once for each point in a .control block."""
     vdd = corner.vdd
     order = netlist_ports(netlist, arc.cell)
-    nodes = {"VPWR": "vdd0", "VPB": "vdd0", "VGND": "0", "VNB": "0", arc.pin: "in0"}
-    nodes |= {pin: ("high" if level else "0") for pin, level in dict(state).items()}
-    nodes |= {output: "out0" if output == arc.output else f"other0_{output}" for output in arc.outputs}
-    missing = [port for port in order if port not in nodes]
-    if missing:
-        raise CharacterisationError(f"{arc.cell}: the netlist has ports {' '.join(missing)} that the catalog lacks")
+    nodes = instance_nodes(arc, dict(state), order, 0)
     half, low, high = 0.5 * vdd, SLEW_LOW * vdd, SLEW_HIGH * vdd
     lines = [
         f"* wamul char {arc.cell} {corner.name} {arc.label} side {state_label(state)}, one transient per point",
