@@ -96,6 +96,14 @@ def test_kit_b1_against_kit_liberty(say, kit_netlists, tmp_path):
     assert not within(2 * figures.capacitance["B1"], capacitance), "a doubled capacitance would pass the bound"
     assert not within(2 * ours.energy, energy), "a doubled energy would pass the bound"
 
+    # compare the mean leakage over every input state the same way
+    states = [float(group.attributes["value"]) for group in find_cell(library, A21OI).subgroups("leakage_power")]
+    leakage = sum(states) / len(states) * 1e-9
+    say(f"mean leakage: bench {figures.leakage * 1e12:.3f} pW, kit Liberty {leakage * 1e12:.3f} pW over {len(states)} states")
+    assert len(states) == 8
+    assert within(figures.leakage, leakage)
+    assert not within(2 * figures.leakage, leakage), "a doubled leakage would pass the bound"
+
 
 # refusals
 

@@ -484,20 +484,40 @@ def simulate_grid(arc: Arc, state, points, probes: dict[tuple[float, float], Poi
     return found, len(again)
 
 
-def leakage_deck(cell: str, corner: Corner, netlist: Path) -> tuple[str, list[dict[str, int]]]:
-    cell_entry = entry(cell)
+def leakage_deck(cell: str, corner: Corner, netlist: Path, inputs: tuple[str, ...] | None = None,
+                 outputs: tuple[str, ...] | None = None) -> tuple[str, list[dict[str, int]]]:
+    """A copy of the cell for every input state, each with its own supply. The pins come from the
+    catalog unless given, as they are for kit cells."""
+    if inputs is None or outputs is None:
+        inputs, outputs = entry(cell).inputs, entry(cell).outputs
     order = netlist_ports(netlist, cell)
-    vectors = [dict(zip(cell_entry.inputs, levels)) for levels in itertools.product((0, 1), repeat=len(cell_entry.inputs))]
+    vectors = [dict(zip(inputs, levels)) for levels in itertools.product((0, 1), repeat=len(inputs))]
     lines = [f"* wamul char {cell} {corner.name} leakage", *ngspice.model_section(corner.process),
              f".include {netlist}", f".temp {corner.temp:g}", f"vhigh high 0 {corner.vdd:g}"]
     for index, vector in enumerate(vectors):
         nodes = {"VPWR": f"vdd{index}", "VPB": f"vdd{index}", "VGND": "0", "VNB": "0"}
         nodes |= {pin: ("high" if level else "0") for pin, level in vector.items()}
-        nodes |= {output: f"out{index}_{output}" for output in cell_entry.outputs}
+        nodes |= {output: f"out{index}_{output}" for output in outputs}
         lines += [f"vdd{index} vdd{index} 0 {corner.vdd:g}", f"x{index} {' '.join(nodes[port] for port in order)} {cell}",
                   f".meas tran leak{index} find i(vdd{index}) at=2n"]
-    lines += [".tran 10p 2n", ".end"]
+    # Lower gmin, because at its default of 1e-12 S the conductance that ngspice puts across
+    # every junction carries up to 400 times the devices' own leakage.
+    lines += [".option gmin=1e-15", ".tran 10p 2n", ".end"]
     return "\n".join(lines) + "\n", vectors
+
+
+def simulate_leakage(cell: str, corner: Corner, netlist: Path, folder: Path, inputs: tuple[str, ...] | None = None,
+                     outputs: tuple[str, ...] | None = None) -> dict[str, float]:
+    """Leakage power (nW) of every input state, keyed by its Liberty condition."""
+    deck, vectors = leakage_deck(cell, corner, netlist, inputs, outputs)
+    values, failed = ngspice.measures(ngspice.run(folder, deck))
+    found = {}
+    for index, vector in enumerate(vectors):
+        key = f"leak{index}"
+        if key in failed or key not in values:
+            raise CharacterisationError(f"the measure {key} found nothing")
+        found[when(tuple(vector.items()))] = -values[key] * corner.vdd * 1e9
+    return found
 
 
 def simulate(arc: Arc, state, points, corner: Corner, netlist: Path, folder: Path) -> list[Point]:
@@ -577,15 +597,7 @@ class Runner:
         started = time.monotonic()
         try:
             if batch.arc is None:
-                deck, vectors = leakage_deck(self.cell, self.corner, self.netlist)
-                log = ngspice.run(self.folder / batch.name(), deck)
-                values, failed = ngspice.measures(log)
-                result = {}
-                for index, vector in enumerate(vectors):
-                    key = f"leak{index}"
-                    if key in failed or key not in values:
-                        raise CharacterisationError(f"the measure {key} found nothing")
-                    result[when(tuple(vector.items()))] = -values[key] * self.corner.vdd * 1e9
+                result = simulate_leakage(self.cell, self.corner, self.netlist, self.folder / batch.name())
             elif batch.kind == "grid":
                 result, again = simulate_grid(batch.arc, batch.state, batch.points, batch.probes, self.corner,
                                               self.netlist, self.folder / batch.name())

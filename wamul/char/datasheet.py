@@ -13,6 +13,7 @@ from pathlib import Path
 from ..cells.catalog import entry
 from ..views import liberty_reader
 from .characterise import (CORNERS, EDGES, SKEW_POINT, CharacterisationError, Corner, arcs, extract, simulate,
+                           simulate_leakage,
                            state_label, workers)
 from .ngspice import SpiceError
 
@@ -199,7 +200,16 @@ def kit_figures(kit: str, corner: Corner, netlist: Path, folder: Path, pool: Thr
     for (arc, _), point in points.items():
         largest = max(point.charge[edge] for edge in EDGES) / corner.vdd
         capacitance[arc.pin] = max(capacitance.get(arc.pin, 0.0), largest)
-    return Figures(kit, corner.name, found, capacitance)
+
+    # take leakage as the mean over every input state, as the Liberty does
+    started = time.monotonic()
+    try:
+        states = simulate_leakage(kit, corner, netlist, folder / "leakage", cell.inputs, tuple(cell.function))
+    except SpiceError as error:
+        raise CharacterisationError(f"{kit} {corner.name} leakage: {error}") from None
+    report(f"{kit} {corner.name} leakage in {time.monotonic() - started:.1f} s")
+    leakage = sum(states.values()) / len(states) * 1e-9
+    return Figures(kit, corner.name, found, capacitance, leakage)
 
 
 # Markdown
@@ -259,9 +269,10 @@ def render(cell: str, kit: str, area: float, ours: dict[str, Figures], theirs: d
     lines += table(["pin", "corner", f"{cell} (fF)", f"{kit} (fF)"], rows)
 
     # leakage
-    lines += ["", f"Leakage of {cell} is the mean over every input state. The kit cell's leakage is not simulated.",
-              ""]
-    lines += table(["corner", "leakage (pW)"], [[corner, f"{ours[corner].leakage * 1e12:.2f}"] for corner in corners])
+    lines += ["", "Leakage is the mean over every input state.", ""]
+    lines += table(["corner", f"{cell} (pW)", f"{kit} (pW)"],
+                   [[corner, f"{ours[corner].leakage * 1e12:.2f}", f"{theirs[corner].leakage * 1e12:.2f}"]
+                    for corner in corners])
     return "\n".join(lines) + "\n"
 
 

@@ -41,7 +41,7 @@ Every generator writes under `build/`, and each file has one writer: `wamul cell
 | loads of a drive-1 cell | 0.0005, 0.002, 0.006, 0.012, 0.025, 0.05 and 0.1 pF, scaled by the drive |
 | timing groups | one per input, output and sense; each point is the slowest side state that gives that sense |
 | pin capacitance | charge over swing at 50 ps and 6 fF, the larger of rise and fall over the side states |
-| leakage | every input state, and the cell value as their mean |
+| leakage | every input state at a gmin of 1e-15 S, and the cell value as their mean |
 | internal energy | supply charge times VDD, less leakage and less the load's C·VDD² where the output rises |
 
 Every side state is first simulated at the four corners of the table and at the skew point (50 ps, 6 fF), with a copy of the cell for each of these probe points in one transient. Only the slowest state, with any state within 5 % of it at a probe point, is simulated over the whole grid. There each point runs as a transient of its own, and the probes place its output edges by bilinear interpolation between the table corners. Time points are forced only inside a window around each predicted edge, because one transient shared by all 49 points steps every copy at the pace of the fastest edge, which took five to ten times as long. A point whose 20 %, 50 % or 80 % crossing falls outside its window is simulated again in a shared transient, and `wamul char` says so.

@@ -162,7 +162,7 @@ from the Liberty that `python benches/char_benchmark.py --out build` had written
 
 At tt the worst arc in the Liberty is A1 at 6.01 %. The falls match signoff's skew bench after extraction within 0.1 ps, but the rises of A1 and A2 are 1.4 ps and 1.3 ps slower than the bench's (91.6 ps against 90.2 ps on A1), so the Liberty's A1 skew is lower than the 7.65 % that signoff judges. The rise depends on how long the input was high before it falls. While Y is low, p1 follows it down through B1's p-channel device, and it sinks further the longer it stays there. The skew bench lowers the input 1.38 ns after raising it, and wamul char 8.08 ns after. A single-point run of the wamul char testbench (`simulate()` at 50 ps and 6 fF on the A1 arc, with the settling time set to 1.3 ns and to 8 ns) gave an A1 rise of 90.2 ps and 91.6 ps, with the fall at 97.4 ps in both. The Liberty therefore holds the settled and slower rise. The figure held to the specification's 10 % is the skew bench's. At ss (1.60 V, 100 C) every arc falls slower than it rises, and the skew grows to 14 % to 28 %. The specification sets the skew target at tt only, so you should expect this spread in a slow-corner timing run.
 
-The kit cell rises 2.3 to 3.5 times as slowly as it falls, with 78 % to 111 % skew at tt. Its rise is 1.9 to 2.1 times that of aoi21_1 on every arc, while its fall takes 75 % to 78 % of the aoi21_1 fall on the A arcs and 61 % on B1. aoi21_1 pays for this with about twice the input capacitance of the kit cell and 1.9 to 2.4 times its switching energy.
+The kit cell rises 2.3 to 3.5 times as slowly as it falls, with 78 % to 111 % skew at tt. Its rise is 1.9 to 2.1 times that of aoi21_1 on every arc, while its fall takes 75 % to 78 % of the aoi21_1 fall on the A arcs and 61 % on B1. aoi21_1 pays for this with about twice the input capacitance of the kit cell and 1.9 to 2.4 times its switching energy. Its wider devices also leak 3.6 times as much at tt (5.49 pW against 1.51 pW), while at ss the two cells leak about the same.
 
 ### aoi21_1 and sky130_fd_sc_hd__a21oi_1
 
@@ -201,9 +201,9 @@ Input capacitance is the larger of the rising and the falling input's charge div
 | B1 | tt | 5.46 | 2.57 |
 | B1 | ss | 5.37 | 2.51 |
 
-Leakage of aoi21_1 is the mean over every input state. The kit cell's leakage is not simulated.
+Leakage is the mean over every input state.
 
-| corner | leakage (pW) |
-|---|---|
-| tt | 21.38 |
-| ss | 19.06 |
+| corner | aoi21_1 (pW) | sky130_fd_sc_hd__a21oi_1 (pW) |
+|---|---|---|
+| tt | 5.49 | 1.51 |
+| ss | 6.39 | 6.44 |
