@@ -112,7 +112,7 @@ The tables below are generated. wamul datasheet printed them in the run
 .venv/bin/python -m wamul.char.datasheet nand2_1 --build build --extract
 ```
 
-from the Liberty that `python benches/char_benchmark.py --out build` had written into `build/liberty/`, through its run of `wamul char nand2_1 aoi21_1 --corners tt,ss --out build` on 2 cores. The `--extract` option had signoff write the kit cell's netlist first (`signoff extract signoff/wamul.toml sky130_fd_sc_hd__nand2_1`). The kit cell runs on the same testbench as nand2_1, so you can compare the two cells row by row. To refresh the tables, run both commands again and replace the generated part, from its heading to the end of the page, with the new output.
+from the Liberty that `wamul char nand2_1 aoi21_1 --corners tt,ss --out build` had written into `build/liberty/`. The `--extract` option had signoff write the kit cell's netlist first (`signoff extract signoff/wamul.toml sky130_fd_sc_hd__nand2_1`). The kit cell runs on the same testbench as nand2_1, so you can compare the two cells row by row. To refresh the tables, run both commands again and replace the generated part, from its heading to the end of the page, with the new output.
 
 At tt the Liberty gives the delays of signoff's skew bench after extraction at 50 ps and 6 fF within 0.1 ps (90.8 ps both ways on A, 96.8 ps and 93.5 ps on B, where the bench gives 96.9 ps and 93.5 ps). At ss (1.60 V, 100 C) every arc falls slower than it rises, and the skew grows to 23 % to 25 %. The specification sets the skew target at tt only, so you should expect this spread in a slow-corner timing run. The kit cell falls faster than it rises on both arcs and shows 29 % to 34 % skew at tt. Its devices are wider (0.65 um n-channel and 1.00 um p-channel, against 0.42 um and 0.90 um in nand2_1), so each of its inputs presents about 0.44 fF more, and it takes about 1.2 to 1.3 times the switching energy. nand2_1 leaks about as much as the kit cell at tt (1.37 pW against 1.45 pW) and about half as much at ss.
 
