@@ -207,6 +207,17 @@ def release_plan(name: str) -> tuple[Plan, str]:
 
 # Cost model
 
+def rate(run: Run, devices: dict[str, int], corner: str, kind: str, startup: float) -> float:
+    """Seconds per extracted device that the batches of one kind took above the start-up."""
+    batches = [(batch, devices[cell]) for cell in devices for batch in run.of(cell, corner, kind)]
+    if not batches:
+        raise BenchmarkError(f"no {kind} batch at {corner}")
+    excess = sum(batch.seconds - startup for batch, _ in batches)
+    if excess <= 0:
+        raise BenchmarkError(f"the {kind} batches at {corner} took no longer than the start-up")
+    return excess / sum(count for _, count in batches)
+
+
 def fit(run: Run, devices: dict[str, int], transistors: dict[str, int], corners=CORNERS) -> Model:
     """Start-up from the leakage batches, seconds per device from the grid and from the probe
     batches, and the share of probed side states that the run kept."""
@@ -217,23 +228,9 @@ def fit(run: Run, devices: dict[str, int], transistors: dict[str, int], corners=
             raise BenchmarkError(f"no leakage batch at {corner}, so the start-up is unknown")
         startup[corner] = sum(leakage) / len(leakage)
 
-        # fit the rate to the grid batches' time above the start-up
-        grids = [(batch, devices[cell]) for cell in devices for batch in run.of(cell, corner, "grid")]
-        if not grids:
-            raise BenchmarkError(f"no grid batch at {corner}")
-        excess = sum(batch.seconds - startup[corner] for batch, _ in grids)
-        if excess <= 0:
-            raise BenchmarkError(f"the grid batches at {corner} took no longer than the start-up")
-        per_device[corner] = excess / sum(count for _, count in grids)
-
-        # fit the probes' rate the same way
-        probes = [(batch, devices[cell]) for cell in devices for batch in run.of(cell, corner, "probe")]
-        if not probes:
-            raise BenchmarkError(f"no probe batch at {corner}")
-        excess = sum(batch.seconds - startup[corner] for batch, _ in probes)
-        if excess <= 0:
-            raise BenchmarkError(f"the probe batches at {corner} took no longer than the start-up")
-        probe_per_device[corner] = excess / sum(count for _, count in probes)
+        # fit each kind's rate to its batches' time above the start-up
+        per_device[corner] = rate(run, devices, corner, "grid", startup[corner])
+        probe_per_device[corner] = rate(run, devices, corner, "probe", startup[corner])
 
         # count the states kept past one per arc
         extra = choices = 0
