@@ -317,10 +317,10 @@ def test_fake_ngspice_without_a_failure_writes_liberty(tmp_path, monkeypatch, ca
 
 # Unknown names in the request
 
-def wamul_char(tmp_path: Path, *words) -> subprocess.CompletedProcess:
+def wamul_char(polled, tmp_path: Path, *words) -> subprocess.CompletedProcess:
     command = [str(ROOT / ".venv" / "bin" / "wamul"), "char", *words, "--out", str(tmp_path / "out"),
                "--runs", str(tmp_path / "runs"), "--root", str(ROOT)]
-    return subprocess.run(command, stdin=subprocess.DEVNULL, capture_output=True, text=True, timeout=60)
+    return polled(command)
 
 
 CORNER_LIST = "unknown corner xx; known: tt, ss, ff"
@@ -333,12 +333,12 @@ CELL_LIST = f"unknown cell 'nocell' (known: {', '.join(CATALOG)})"
     (["nocell", "--corners", "tt"], CELL_LIST),
     (["nand2_1", "nocell", "--corners", "tt"], CELL_LIST),
 ], ids=["corner xx", "corners tt and xx", "cell nocell", "cells nand2_1 and nocell"])
-def test_unknown_name_fails_before_anything_is_removed(words, known, tmp_path, say):
+def test_unknown_name_fails_before_anything_is_removed(words, known, tmp_path, say, polled):
     say(f"wamul char {' '.join(words)} fails with the known names and leaves the old Liberty as it was")
     folder = old_liberty(tmp_path / "out", ("nand2_1", "aoi21_1"))
     before = {path: path.read_bytes() for path in folder.rglob("*") if path.is_file()}
 
-    done = wamul_char(tmp_path, *words)
+    done = wamul_char(polled, tmp_path, *words)
     say(f"  exit {done.returncode}: {done.stderr.strip()}")
     assert done.returncode != 0
     assert known in done.stderr
@@ -438,7 +438,7 @@ def reference_deck(points, vdd: float) -> str:
     return "\n".join(lines) + "\n"
 
 
-def test_simulate_matches_a_plain_deck(tmp_path, say):
+def test_simulate_matches_a_plain_deck(tmp_path, say, polled):
     say("nand2_1 arc A at tt: simulate() against a plain 1 ps transient of the same netlist")
     corner = CORNERS["tt"]
     arc = next(arc for arc in char.arcs("nand2_1") if arc.pin == "A")
@@ -454,8 +454,7 @@ def test_simulate_matches_a_plain_deck(tmp_path, say):
     folder = tmp_path / "reference"
     folder.mkdir()
     (folder / "reference.sp").write_text(reference_deck(points, corner.vdd))
-    done = subprocess.run(["ngspice", "-b", "reference.sp"], cwd=folder, stdin=subprocess.DEVNULL,
-                          capture_output=True, text=True, timeout=60)
+    done = polled(["ngspice", "-b", "reference.sp"], cwd=folder)
     assert done.returncode == 0, done.stdout[-2000:] + done.stderr[-2000:]
     values, failed = ngspice.measures(done.stdout)
     assert not failed, failed

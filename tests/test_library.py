@@ -193,7 +193,7 @@ def test_merged_verilog_compiles(say, capsys, tmp_path, merge):
         assert result.returncode == 0, result.stderr
 
 
-def test_specify_delays_in_simulation(say, capsys, tmp_path, merge):
+def test_specify_delays_in_simulation(say, capsys, tmp_path, merge, polled):
     iverilog = shutil.which("iverilog")
     assert iverilog, "iverilog is not on PATH"
     build = build_folder(tmp_path, ("nand2_1",))
@@ -224,7 +224,7 @@ def test_specify_delays_in_simulation(say, capsys, tmp_path, merge):
     assert compiled.returncode == 0, compiled.stderr
     vvp = shutil.which("vvp")
     assert vvp, "vvp is not on PATH"
-    result = subprocess.run([vvp, "-n", str(program)], capture_output=True, text=True, timeout=60)
+    result = polled([vvp, "-n", str(program)])
     edges = dict(re.findall(r"^(rise|fall) ([\d.]+)$", result.stdout, re.M))
     say(f"nand2_1 A to Y in simulation: {edges}, specify {TINY_DELAYS[('A', 'Y')]}")
     assert (float(edges["rise"]), float(edges["fall"])) == TINY_DELAYS[("A", "Y")]
