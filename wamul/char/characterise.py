@@ -311,10 +311,9 @@ def read_points(log: str, arc: Arc, state, points, corner: Corner) -> list[Point
 # Grid runs
 
 # A grid batch runs every point as a transient of its own in one ngspice process, with forced
-# time points only where the probes place its output edges. This takes four to five times fewer
-# device evaluations than one transient shared by all points, where the fastest edge sets the
-# step for every copy. A point whose crossings fall outside its windows is run again in a
-# shared transient.
+# time points only where the probes place its output edges. One transient shared by all points
+# steps every copy at the pace of the fastest edge and took five to ten times as long. A point
+# whose crossings fall outside its windows is run again in a shared transient.
 FINE_TICKS = 6
 WINDOW_SLEWS = 2.0
 WINDOW_DELAY = 0.35
