@@ -145,6 +145,11 @@ def arcs(cell: str, inputs: tuple[str, ...] | None = None, functions: dict[str, 
     return found
 
 
+def directions(arc: Arc) -> tuple[str, str]:
+    """The output edges that follow the rising and then the falling input."""
+    return ("rise", "fall") if arc.sense == "positive_unate" else ("fall", "rise")
+
+
 def drive(cell: str) -> int:
     suffix = cell.rsplit("_", 1)[-1]
     return int(suffix) if suffix.isdigit() else 1
@@ -222,8 +227,7 @@ def arc_deck(arc: Arc, state, points, corner: Corner, netlist: Path) -> str:
     order = netlist_ports(netlist, arc.cell)
     levels = dict(state)
     first, second, end = window([slew for slew, _ in points])
-    output_first = "rise" if arc.sense == "positive_unate" else "fall"
-    output_second = "fall" if output_first == "rise" else "rise"
+    output_first, output_second = directions(arc)
     lines = [
         f"* wamul char {arc.cell} {corner.name} {arc.label} side {state_label(state)}",
         *ngspice.model_section(corner.process),
@@ -265,11 +269,25 @@ def arc_deck(arc: Arc, state, points, corner: Corner, netlist: Path) -> str:
     return "\n".join(lines) + "\n"
 
 
+def check_settled(settled: float, direction: str, vdd: float, where: str) -> None:
+    """Refuse an output that has not reached its rail before the next edge."""
+    target = vdd if direction == "rise" else 0.0
+    if abs(settled - target) > 0.05 * vdd:
+        raise CharacterisationError(f"the output is at {settled:.3f} V, not at its rail, {where}")
+
+
+def edge_energy(supply_charge: float, leak_current: float, span_ns: float, load: float, direction: str,
+                vdd: float) -> float:
+    """Energy (J) drawn from the supply over an edge's span, less leakage and, where the output
+    rises, the load's C V^2."""
+    stored = load * 1e-12 * vdd * vdd if direction == "rise" else 0.0
+    return -supply_charge * vdd - leak_current * vdd * span_ns * 1e-9 - stored
+
+
 def read_points(log: str, arc: Arc, state, points, corner: Corner) -> list[Point]:
     """Delays, slews, energies and input charges of each point of one run."""
     values, failed = ngspice.measures(log)
     first, second, end = window([slew for slew, _ in points])
-    output_first = "rise" if arc.sense == "positive_unate" else "fall"
     vdd = corner.vdd
     found = []
     for index, (slew, load) in enumerate(points):
@@ -279,29 +297,21 @@ def read_points(log: str, arc: Arc, state, points, corner: Corner) -> list[Point
                 raise CharacterisationError(f"the measure {key} found nothing (slew {slew:g} ns, load {load:g} pF)")
             return values[key]
 
-        # refuse an output that has not reached its rail before the next edge
-        for edge, direction in (("first", output_first), ("second", "fall" if output_first == "rise" else "rise")):
-            settled = value(f"{edge}_settled")
-            target = vdd if direction == "rise" else 0.0
-            if abs(settled - target) > 0.05 * vdd:
-                raise CharacterisationError(f"the output is at {settled:.3f} V, not at its rail, {SETTLE_NS:g} ns "
-                                            f"after the {edge} edge (slew {slew:g} ns, load {load:g} pF)")
+        for edge, direction in zip(("first", "second"), directions(arc)):
+            check_settled(value(f"{edge}_settled"), direction, vdd,
+                          f"{SETTLE_NS:g} ns after the {edge} edge (slew {slew:g} ns, load {load:g} pF)")
 
-        # subtract leakage and, where the output rises, the load's C V^2
         leak = {"first": -0.5 * (value("start_leak") + value("first_leak")),
                 "second": -0.5 * (value("first_leak") + value("second_leak"))}
         span = {"first": second - first, "second": end - second}
         delay, edge_slew, energy, charge = {}, {}, {}, {}
-        for edge, direction in (("first", output_first), ("second", "fall" if output_first == "rise" else "rise")):
+        for edge, direction in zip(("first", "second"), directions(arc)):
             delay[direction] = value(f"{direction}_delay")
             edge_slew[direction] = value(f"{direction}_slew")
             if delay[direction] <= 0 or edge_slew[direction] <= 0:
                 raise CharacterisationError(f"{direction} delay {delay[direction]:g} s or slew {edge_slew[direction]:g} s "
                                             f"is not positive (slew {slew:g} ns, load {load:g} pF)")
-            supplied = -value(f"{direction}_supply") * vdd
-            leakage = leak[edge] * vdd * span[edge] * 1e-9
-            stored = load * 1e-12 * vdd * vdd if direction == "rise" else 0.0
-            energy[direction] = supplied - leakage - stored
+            energy[direction] = edge_energy(value(f"{direction}_supply"), leak[edge], span[edge], load, direction, vdd)
             input_charge = value(f"{edge}_input")
             charge["rise" if edge == "first" else "fall"] = -input_charge if edge == "first" else input_charge
         found.append(Point(delay, edge_slew, energy, charge))
@@ -329,11 +339,6 @@ class Schedule:
     end: float
     windows: tuple[tuple[float, float], tuple[float, float]]
     ticks: tuple[float, ...]
-
-
-def directions(arc: Arc) -> tuple[str, str]:
-    """The output edges that follow the rising and then the falling input."""
-    return ("rise", "fall") if arc.sense == "positive_unate" else ("fall", "rise")
 
 
 def guess(probes: dict[tuple[float, float], Point], slew: float, load: float) -> tuple[dict, dict]:
@@ -439,13 +444,9 @@ def read_grid(log: str, arc: Arc, schedules: list[Schedule], corner: Corner) -> 
         delay, edge_slew, energy, charge = {}, {}, {}, {}
         inside = True
         for number, (edge, direction) in enumerate(zip(("first", "second"), directions(arc))):
-            # refuse an output that has not reached its rail before the next edge
-            settled = value(f"{edge}_settled")
-            target = vdd if direction == "rise" else 0.0
-            if abs(settled - target) > 0.05 * vdd:
-                raise CharacterisationError(f"the output is at {settled:.3f} V, not at its rail, before the "
-                                            f"{'next' if edge == 'first' else 'end'} edge (slew {plan.slew:g} ns, "
-                                            f"load {plan.load:g} pF)")
+            check_settled(value(f"{edge}_settled"), direction, vdd,
+                          f"before the {'next' if edge == 'first' else 'end'} edge (slew {plan.slew:g} ns, "
+                          f"load {plan.load:g} pF)")
 
             # take delay and slew from the crossings, which must lie in the fine window
             times = [value(f"{direction}_at{share}") for share in ("20", "50", "80")]
@@ -457,11 +458,8 @@ def read_grid(log: str, arc: Arc, schedules: list[Schedule], corner: Corner) -> 
                 raise CharacterisationError(f"{direction} delay {delay[direction]:g} s or slew {edge_slew[direction]:g} s "
                                             f"is not positive (slew {plan.slew:g} ns, load {plan.load:g} pF)")
 
-            # subtract leakage and, where the output rises, the load's C V^2
-            supplied = -value(f"{direction}_supply") * vdd
-            leakage = leaks[number] * vdd * spans[number] * 1e-9
-            stored = plan.load * 1e-12 * vdd * vdd if direction == "rise" else 0.0
-            energy[direction] = supplied - leakage - stored
+            energy[direction] = edge_energy(value(f"{direction}_supply"), leaks[number], spans[number], plan.load,
+                                            direction, vdd)
             input_charge = value(f"{edge}_input")
             charge["rise" if edge == "first" else "fall"] = -input_charge if edge == "first" else input_charge
         found.append(Point(delay, edge_slew, energy, charge) if inside else None)

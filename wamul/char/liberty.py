@@ -6,7 +6,7 @@ import re
 from pathlib import Path
 
 from ..cells.catalog import CATALOG, entry
-from .characterise import SLEW_HIGH, SLEW_LOW, CellResult, Corner
+from .characterise import CORNERS, SLEW_HIGH, SLEW_LOW, CellResult, Corner
 
 LIBRARY = "wamul"
 TEMPLATE = "delay_template"
@@ -175,7 +175,6 @@ def cell_text(path: Path) -> tuple[str, str]:
 def merge(folder: Path, corner: str, command: str = "wamul char and make lib (wamul lib)") -> Path | None:
     """Write folder/wamul_CORNER.lib from the one-cell libraries in folder/CORNER, in catalog order.
     With no cell there, any old merged file is removed."""
-    from .characterise import CORNERS
     target = folder / f"{LIBRARY}_{corner}.lib"
     groups = {}
     for path in sorted((folder / corner).glob("*.lib")):

@@ -7,7 +7,6 @@ from ..char.characterise import SKEW_POINT, drive
 from .liberty_reader import LibertyError, check_units, find_cell, grid_value, output_pins, timings
 
 
-
 def verilog_expression(function):
     return function.replace("!", "~").replace("&", " & ").replace("|", " | ")
 
