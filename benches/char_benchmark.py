@@ -17,15 +17,10 @@ from wamul.cells.catalog import CATALOG, entry
 from wamul.char.characterise import arcs, grid_points, probe_points
 
 ROOT = Path(__file__).resolve().parents[1]
-CELLS = ("nand2_1", "aoi21_1")
+CELLS = tuple(name for name, cell in CATALOG.items() if cell.built)
 CORNERS = ("tt", "ss")
 RELEASE_CORES = 2
 BUDGET_MIN = 20.0
-
-# The adders have no catalog function until their truth tables are transcribed, so all four
-# are counted as a plain full adder.
-ADDERS = ("mfa_1", "mfa_2", "ama1_1", "ama4_1")
-ADDER_FUNCTIONS = {"COUT": "(A&B)|(A&CIN)|(B&CIN)", "SUM": "(A&!B&!CIN)|(!A&B&!CIN)|(!A&!B&CIN)|(A&B&CIN)"}
 
 NUMBER = r"\d+(?:\.\d+)?"
 START = re.compile(r"wamul char: (\d+) cells at (\w+(?:, \w+)*) on (\d+) ngspice processes at once")
@@ -109,9 +104,10 @@ def say(message: str = "") -> None:
 
 # Reading wamul char's output
 
-def parse(lines: list[str], cells=CELLS, corners=CORNERS) -> Run:
+def parse(lines: list[str], cells=None, corners=CORNERS) -> Run:
     """Batch and summary figures of one wamul char run. A line that starts like one of its
     figure lines but does not read as one raises BenchmarkError."""
+    cells = CELLS if cells is None else cells
     starts, batches, summaries, totals = [], [], {}, []
     for number, raw in enumerate(lines, 1):
         line = raw.strip()
@@ -198,11 +194,9 @@ def batch_plan(cell_arcs) -> Plan:
 
 def release_plan(name: str) -> tuple[Plan, str]:
     cell = entry(name)
-    if cell.function:
-        return batch_plan(arcs(name)), "catalog function"
-    if name in ADDERS:
-        return batch_plan(arcs(name, cell.inputs, ADDER_FUNCTIONS)), "full adder estimate"
-    raise BenchmarkError(f"{name}: the catalog gives no function and no estimate is set")
+    if not cell.function:
+        raise BenchmarkError(f"{name}: the catalog gives no function")
+    return batch_plan(arcs(name)), "catalog function"
 
 
 # Cost model
@@ -323,8 +317,6 @@ def report_model(model: Model, devices: dict[str, int], transistors: dict[str, i
     say(f"char_benchmark: unbuilt cells are taken as catalog transistors x {model.fingers:.2f} devices, the mean "
         f"fingers per transistor of the built cells ({sum(devices.values())} devices over "
         f"{sum(transistors.values())} transistors)")
-    say(f"char_benchmark: {', '.join(ADDERS)} have no function in the catalog yet, so their batches are estimated "
-        f"as a full adder with SUM = {ADDER_FUNCTIONS['SUM']} and COUT = {ADDER_FUNCTIONS['COUT']}")
 
 
 def report_projection(projection: Projection, corners=CORNERS) -> None:

@@ -22,6 +22,12 @@ def load():
 bench = load()
 
 
+@pytest.fixture(autouse=True)
+def sample_cells(monkeypatch):
+    # The sample run characterised the first two cells, before mfa_1 was built.
+    monkeypatch.setattr(bench, "CELLS", ("nand2_1", "aoi21_1"))
+
+
 def sample():
     return SAMPLE.read_text().splitlines()
 
@@ -93,12 +99,19 @@ def test_aoi21_batches_from_its_function(say):
     assert (plan.probes, plan.grid_low, plan.grid_high, plan.leakage) == (5, 3, 5, 1)
 
 
-def test_adder_estimate_and_nand2(say):
-    # three inputs, SUM binate in each, COUT positive unate in each, two states per arc
+def test_adder_batches_from_table_functions_and_nand2(say):
+    # exact adder: COUT positive unate in each input, SUM binate in each, two side states per arc
+    plan, basis = bench.release_plan("mfa_1")
+    say(f"mfa_1: {basis} {plan}")
+    assert basis == "catalog function"
+    assert (plan.probes, plan.grid_low, plan.grid_high, plan.leakage) == (18, 9, 18, 1)
+
+    # AMA4: COUT = A over four side states. SUM = CIN&(!A|B) is negative unate in A (side state B, CIN = 0, 1),
+    # positive in B (A, CIN = 1, 1) and positive in CIN (A, B = 00, 01, 11)
     plan, basis = bench.release_plan("ama4_1")
     say(f"ama4_1: {basis} {plan}")
-    assert basis == "full adder estimate"
-    assert (plan.probes, plan.grid_low, plan.grid_high, plan.leakage) == (18, 9, 18, 1)
+    assert basis == "catalog function"
+    assert (plan.probes, plan.grid_low, plan.grid_high, plan.leakage) == (9, 4, 9, 1)
 
     plan, basis = bench.release_plan("nand2_1")
     say(f"nand2_1: {basis} {plan}")

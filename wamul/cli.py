@@ -9,6 +9,9 @@ from pathlib import Path
 from .cells import build, entry
 from .geometry.gds import write_gds
 from .geometry.mag import write_mag
+from .model.array import VARIANTS
+from .model.metrics import DEFAULT_SAMPLES, DEFAULT_SEED
+from .model.tables import TABLE_FILE
 from .views.lef import write_lef
 
 KIT = "sky130A"
@@ -70,6 +73,11 @@ def command_size(arguments):
     return sizing.main(arguments.rest)
 
 
+def command_metrics(arguments):
+    from .model import metrics
+    return metrics.main(arguments)
+
+
 def parser():
     top = argparse.ArgumentParser(prog="wamul", description="Draw, check and characterise the wamul cells.")
     commands = top.add_subparsers(dest="command", required=True)
@@ -99,7 +107,17 @@ def parser():
 
     commands.add_parser("lib", help="merge the views into one LEF, Liberty and Verilog library", add_help=False)
 
-    size = commands.add_parser("size", help="schematic sizing study", add_help=False)
+    metrics = commands.add_parser("metrics", help="error metrics of an array variant from the Python model")
+    metrics.add_argument("variant", type=str.lower, choices=list(VARIANTS), help="array variant of Table 3")
+    pairs = metrics.add_mutually_exclusive_group()
+    pairs.add_argument("--exhaustive", action="store_true", help="every one of the 65536 operand pairs")
+    pairs.add_argument("--samples", type=int, default=DEFAULT_SAMPLES,
+                       help=f"operand pairs drawn at random (default: {DEFAULT_SAMPLES})")
+    metrics.add_argument("--seed", type=int, default=DEFAULT_SEED, help=f"seed of the draw (default: {DEFAULT_SEED})")
+    metrics.add_argument("--tables", default=str(TABLE_FILE), help="truth-table file (default: the package's)")
+    metrics.set_defaults(run=command_metrics)
+
+    size = commands.add_parser("size", help="sizing study at tt", add_help=False)
     size.add_argument("rest", nargs=argparse.REMAINDER)
     size.set_defaults(run=command_size)
     return top
@@ -108,10 +126,13 @@ def parser():
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else list(argv)
 
-    # hand the library merge its own options
+    # hand the library merge and the sizing study their own options
     if argv[:1] == ["lib"]:
         from .views import library
         return library.main(argv[1:])
+    if argv[:1] == ["size"]:
+        from .char import sizing
+        return sizing.main(argv[1:])
 
     arguments = parser().parse_args(argv)
     try:

@@ -2,6 +2,8 @@
 
 from dataclasses import dataclass
 
+from ..model.tables import functions, read_tables
+
 
 @dataclass(frozen=True)
 class Entry:
@@ -16,16 +18,19 @@ class Entry:
 
 SUPPLY_PORTS = ("VGND", "VNB", "VPB", "VPWR")
 
-# Adder functions come from the transcribed truth tables once those cells are built.
+# Derive the adder functions from the transcribed truth tables
+TABLES = read_tables()
+EXACT, AMA1, AMA4 = (functions(TABLES[name]) for name in ("exact", "ama1", "ama4"))
+
 CATALOG = {
     entry.name: entry
     for entry in (
-        Entry("mfa_1", ("A", "B", "CIN"), ("COUT", "SUM"), {}, 28, "sky130_fd_sc_hd__fa_1", False),
-        Entry("ama1_1", ("A", "B", "CIN"), ("COUT", "SUM"), {}, 20, "sky130_fd_sc_hd__fa_1", False),
-        Entry("ama4_1", ("A", "B", "CIN"), ("COUT", "SUM"), {}, 15, "sky130_fd_sc_hd__fa_1", False),
+        Entry("mfa_1", ("A", "B", "CIN"), ("COUT", "SUM"), dict(EXACT), 28, "sky130_fd_sc_hd__fa_1", True),
+        Entry("ama1_1", ("A", "B", "CIN"), ("COUT", "SUM"), dict(AMA1), 20, "sky130_fd_sc_hd__fa_1", False),
+        Entry("ama4_1", ("A", "B", "CIN"), ("COUT", "SUM"), dict(AMA4), 15, "sky130_fd_sc_hd__fa_1", False),
         Entry("nand2_1", ("A", "B"), ("Y",), {"Y": "!(A&B)"}, 4, "sky130_fd_sc_hd__nand2_1", True),
         Entry("aoi21_1", ("A1", "A2", "B1"), ("Y",), {"Y": "!((A1&A2)|B1)"}, 6, "sky130_fd_sc_hd__a21oi_1", True),
-        Entry("mfa_2", ("A", "B", "CIN"), ("COUT", "SUM"), {}, 28, "sky130_fd_sc_hd__fa_2", False),
+        Entry("mfa_2", ("A", "B", "CIN"), ("COUT", "SUM"), dict(EXACT), 28, "sky130_fd_sc_hd__fa_2", False),
         Entry("nand2_2", ("A", "B"), ("Y",), {"Y": "!(A&B)"}, 4, "sky130_fd_sc_hd__nand2_2", False),
         Entry("nor2_1", ("A", "B"), ("Y",), {"Y": "!(A|B)"}, 4, "sky130_fd_sc_hd__nor2_1", False),
         Entry("oai21_1", ("A1", "A2", "B1"), ("Y",), {"Y": "!((A1|A2)&B1)"}, 6, "sky130_fd_sc_hd__o21ai_1", False),
