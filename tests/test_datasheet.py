@@ -18,6 +18,7 @@ KIT_LIBERTY = Path("sky130A", "libs.ref", "sky130_fd_sc_hd", "lib", "sky130_fd_s
 CONFIG = "signoff/wamul.toml"
 NAND2 = "sky130_fd_sc_hd__nand2_1"
 A21OI = "sky130_fd_sc_hd__a21oi_1"
+FA = "sky130_fd_sc_hd__fa_1"
 
 # The kit's tables differ by 5 % to 30 % from a re-simulation of its extracted layout, while a
 # wrong edge or a doubled delay is off by a factor of 2 or more on the B1 arc.
@@ -26,7 +27,7 @@ BOUND = 1.4
 
 @pytest.fixture(scope="module")
 def kit_netlists():
-    return {kit: extract(kit, CONFIG, ROOT) for kit in (NAND2, A21OI)}
+    return {kit: extract(kit, CONFIG, ROOT) for kit in (NAND2, A21OI, FA)}
 
 
 @pytest.fixture
@@ -103,6 +104,45 @@ def test_kit_b1_against_kit_liberty(say, kit_netlists, tmp_path):
     assert len(states) == 8
     assert within(figures.leakage, leakage)
     assert not within(2 * figures.leakage, leakage), "a doubled leakage would pass the bound"
+
+
+def test_kit_fa1_sum_senses_against_kit_liberty(say, kit_netlists, tmp_path):
+    assert "PDK_ROOT" in os.environ, "PDK_ROOT is not set"
+    library = read_liberty(Path(os.environ["PDK_ROOT"]) / KIT_LIBERTY)
+    group = find_cell(library, FA)
+    pin, = [found for found in output_pins(group) if found.name == "SUM"]
+
+    # look up both senses of A to SUM and the energy group of A
+    table = {}
+    for timing in timings(pin):
+        if timing.related_pins == ("A",):
+            table[timing.timing_sense] = {edge: table_value(timing.tables[f"cell_{edge}"], *SKEW_POINT) * 1e-9
+                                          for edge in ("rise", "fall")}
+    power, = [found for found in pin.subgroups("internal_power") if found.attributes.get("related_pin") == "A"]
+    energy = sum(table_value(liberty_table(found), *SKEW_POINT)
+                 for found in power.groups if found.type in ("rise_power", "fall_power")) * 1e-12
+    say(f"kit Liberty A to SUM: {table}, energy {energy * 1e15:.2f} fJ")
+    assert set(table) == {"positive_unate", "negative_unate"}
+
+    # simulate the kit cell and compare each sense and edge, with a swap of either caught
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        figures = datasheet.kit_figures(FA, CORNERS["tt"], kit_netlists[FA], tmp_path / "runs", pool, say)
+    found = {arc.sense: arc for arc in figures.arcs if (arc.pin, arc.output) == ("A", "SUM")}
+    assert set(found) == set(table)
+    for sense, arc in found.items():
+        other = "negative_unate" if sense == "positive_unate" else "positive_unate"
+        say(f"bench A to SUM {sense}: rise {arc.rise * 1e12:.1f} ps, fall {arc.fall * 1e12:.1f} ps, "
+            f"energy {arc.energy * 1e15:.2f} fJ")
+        assert within(arc.rise, table[sense]["rise"]) and within(arc.fall, table[sense]["fall"])
+        assert not within(arc.rise, table[sense]["fall"]), "a swapped edge would pass the bound"
+        assert not within(arc.rise, table[other]["rise"]), "a swapped sense would pass the bound"
+
+    # The kit shares one event's energy between COUT and SUM, while the bench gives each output
+    # the whole supply energy of the event, as signoff's arcs check does, so only the delays
+    # are held to the kit's tables here. Both senses carry the one energy group of A.
+    say(f"A to SUM energy: bench {found['positive_unate'].energy * 1e15:.2f} fJ for both senses, kit Liberty "
+        f"{energy * 1e15:.2f} fJ (another convention, not compared)")
+    assert found["positive_unate"].energy == found["negative_unate"].energy
 
 
 # refusals

@@ -45,6 +45,10 @@ NEAR = 0.05
 SLEW_LOW, SLEW_HIGH = 0.2, 0.8
 START_NS = 0.5
 SETTLE_NS = 8.0
+# Leakage is the mean supply current over the last quiet stretch before each input edge.
+# A single sample at the edge itself can catch the edge's first step, and a sample after
+# long trapezoidal steps can catch ringing; either once read as microamps on mfa_1.
+LEAK_NS = 1.0
 EDGES = ("rise", "fall")
 
 # ngspice's own step control lets the step grow to 50 ps and misplaces the 20 % and 80 %
@@ -262,9 +266,9 @@ def arc_deck(arc: Arc, state, points, corner: Corner, netlist: Path) -> str:
                 f".meas tran p{index}_{direction}_supply integ i(vdd{index}) from={start:g}n to={stop:g}n",
                 f".meas tran p{index}_{edge}_input integ i(vin{index}) from={start:g}n to={stop:g}n",
                 f".meas tran p{index}_{edge}_settled find v(out{index}) at={stop:g}n",
-                f".meas tran p{index}_{edge}_leak find i(vdd{index}) at={stop:g}n",
+                f".meas tran p{index}_{edge}_leak avg i(vdd{index}) from={stop - LEAK_NS:g}n to={stop - 0.01:g}n",
             ]
-        lines.append(f".meas tran p{index}_start_leak find i(vdd{index}) at={first - 0.01:g}n")
+        lines.append(f".meas tran p{index}_start_leak avg i(vdd{index}) from={first - 0.4:g}n to={first - 0.01:g}n")
     lines += [*transient([first, second], end), ".end"]
     return "\n".join(lines) + "\n"
 
@@ -418,9 +422,10 @@ def grid_deck(arc: Arc, state, schedules: list[Schedule], corner: Corner, netlis
                 f"meas tran p{index}_{direction}_supply integ i(vdd0) from={start:.6g}n to={stop:.6g}n",
                 f"meas tran p{index}_{edge}_input integ i(vin0) from={start:.6g}n to={stop:.6g}n",
                 f"meas tran p{index}_{edge}_settled find v(out0) at={stop:.6g}n",
-                f"meas tran p{index}_{edge}_leak find i(vdd0) at={stop:.6g}n",
+                f"meas tran p{index}_{edge}_leak avg i(vdd0) from={stop - LEAK_NS:.6g}n to={stop - 0.01:.6g}n",
             ]
-        lines += [f"meas tran p{index}_start_leak find i(vdd0) at={first - 0.01:.6g}n", "destroy all"]
+        lines += [f"meas tran p{index}_start_leak avg i(vdd0) from={first - 0.4:.6g}n to={first - 0.01:.6g}n",
+                  "destroy all"]
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
 

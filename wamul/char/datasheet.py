@@ -10,7 +10,7 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
-from ..cells.catalog import entry
+from ..cells.catalog import EXACT, entry
 from ..views import liberty_reader
 from .characterise import (CORNERS, EDGES, SKEW_POINT, CharacterisationError, Corner, arcs, extract, simulate,
                            simulate_leakage,
@@ -34,6 +34,7 @@ class KitCell:
 KIT = {
     "sky130_fd_sc_hd__nand2_1": KitCell(("A", "B"), {"Y": "!(A&B)"}, 1.38),
     "sky130_fd_sc_hd__a21oi_1": KitCell(("A1", "A2", "B1"), {"Y": "!((A1&A2)|B1)"}, 1.84),
+    "sky130_fd_sc_hd__fa_1": KitCell(("A", "B", "CIN"), dict(EXACT), 7.36),
 }
 
 
@@ -44,10 +45,11 @@ class ArcFigures:
     rise: float
     fall: float
     energy: float
+    sense: str = ""
 
     @property
     def label(self) -> str:
-        return f"{self.pin} to {self.output}"
+        return f"{self.pin} to {self.output}" + (f" ({self.sense.split('_')[0]})" if self.sense else "")
 
     @property
     def skew(self) -> float:
@@ -136,7 +138,8 @@ def our_figures(cell: str, corner: Corner, build: Path) -> tuple[Figures, float]
                                      f"{', '.join(missing + ([] if related in energies else ['internal_power']))}")
             rise = liberty_reader.grid_value(timing.tables["cell_rise"], slew, load) * 1e-9
             fall = liberty_reader.grid_value(timing.tables["cell_fall"], slew, load) * 1e-9
-            found.append(ArcFigures(related, pin.name, rise, fall, energies[related]))
+            found.append(ArcFigures(related, pin.name, rise, fall, energies[related], timing.timing_sense))
+    senses(found)
     if not found:
         raise DatasheetError(f"{path}: cell {cell} has no timing arc")
 
@@ -152,6 +155,13 @@ def our_figures(cell: str, corner: Corner, build: Path) -> tuple[Figures, float]
             raise DatasheetError(f"{group.where}: cell {cell} has no {name}")
     leakage = float(group.attributes["cell_leakage_power"]) * 1e-9
     return Figures(cell, corner.name, found, capacitance, leakage), float(group.attributes["area"])
+
+
+def senses(found: list[ArcFigures]) -> None:
+    """Drop the sense from the label of an arc that is the only one of its pin and output."""
+    for arc in found:
+        if sum((other.pin, other.output) == (arc.pin, arc.output) for other in found) == 1:
+            arc.sense = ""
 
 
 # The kit cell on the bench
@@ -188,12 +198,20 @@ def kit_figures(kit: str, corner: Corner, netlist: Path, folder: Path, pool: Thr
     points = dict(zip(jobs, pool.map(run, jobs)))
 
     # take each edge from the slowest state
-    found = []
+    found, energies = [], {}
     for arc in kit_arcs:
         slowest = {edge: max((points[arc, state] for state in arc.states), key=lambda point: point.delay[edge])
                    for edge in EDGES}
         found.append(ArcFigures(arc.pin, arc.output, slowest["rise"].delay["rise"], slowest["fall"].delay["fall"],
-                                slowest["rise"].energy["rise"] + slowest["fall"].energy["fall"]))
+                                0.0, arc.sense))
+        pair = energies.setdefault((arc.pin, arc.output), {edge: 0.0 for edge in EDGES})
+        for edge in EDGES:
+            pair[edge] = max(pair[edge], slowest[edge].energy[edge])
+
+    # give both senses of a pin the larger energy of each edge, as our Liberty's one group does
+    for arc in found:
+        arc.energy = sum(energies[arc.pin, arc.output].values())
+    senses(found)
 
     # take the larger input charge over every state and edge
     capacitance = {}
@@ -248,7 +266,8 @@ def render(cell: str, kit: str, area: float, ours: dict[str, Figures], theirs: d
     for index, arc in enumerate(ours[corners[0]].arcs):
         for corner in corners:
             for figures in (ours[corner], theirs[corner]):
-                matched = [other for other in figures.arcs if (other.pin, other.output) == (arc.pin, arc.output)]
+                matched = [other for other in figures.arcs
+                           if (other.pin, other.output, other.sense) == (arc.pin, arc.output, arc.sense)]
                 if len(matched) != 1:
                     raise DatasheetError(f"{figures.cell} {corner}: {len(matched) or 'no'} arcs {arc.label}")
                 found = matched[0]

@@ -95,6 +95,20 @@ def table(kind: str, template: str, slews, loads, values, scale: float, indent: 
     return lines
 
 
+def larger_energy(result: CellResult, output: str, arcs: list, edge: str) -> list:
+    """Energy of one output edge from one input, the larger of its senses at each point.
+
+    A pin that reaches a non-unate output in both senses gets one internal_power group, as
+    the kit's adders have it, so the group keeps the worse of the two."""
+    first = arcs[0]
+    for arc in arcs[1:]:
+        if list(arc.slews) != list(first.slews) or list(arc.loads) != list(first.loads):
+            raise LibertyError(f"{result.cell} {result.corner.name}: the {arc.arc.sense} and {first.arc.sense} "
+                               f"tables of {arc.arc.pin}->{output} have different indexes")
+    return [[max(arc.energy[edge][row][column] for arc in arcs) for column in range(len(first.loads))]
+            for row in range(len(first.slews))]
+
+
 def cell_group(result: CellResult) -> list[str]:
     """The cell's group, in the library's units: ns, pF, pJ and nW."""
     cell_entry = entry(result.cell)
@@ -131,10 +145,13 @@ def cell_group(result: CellResult) -> list[str]:
             lines += table("cell_fall", TEMPLATE, arc.slews, arc.loads, arc.delay["fall"], 1e9, "        ")
             lines += table("fall_transition", TEMPLATE, arc.slews, arc.loads, arc.slew["fall"], 1e9, "        ")
             lines.append("      }")
-        for arc in arcs:
-            lines += ["      internal_power () {", f'        related_pin : "{arc.arc.pin}";']
-            lines += table("rise_power", POWER_TEMPLATE, arc.slews, arc.loads, arc.energy["rise"], 1e12, "        ")
-            lines += table("fall_power", POWER_TEMPLATE, arc.slews, arc.loads, arc.energy["fall"], 1e12, "        ")
+        for pin in dict.fromkeys(arc.arc.pin for arc in arcs):
+            same = [arc for arc in arcs if arc.arc.pin == pin]
+            first = same[0]
+            lines += ["      internal_power () {", f'        related_pin : "{pin}";']
+            for edge in ("rise", "fall"):
+                energy = larger_energy(result, output, same, edge)
+                lines += table(f"{edge}_power", POWER_TEMPLATE, first.slews, first.loads, energy, 1e12, "        ")
             lines.append("      }")
         lines.append("    }")
     lines.append("  }")
