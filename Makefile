@@ -5,13 +5,13 @@ VENV = .venv
 # Run the package from this folder, not through the installed script, so that a patched
 # copy of the project (signoff's faults) runs its own sources.
 WAMUL = $(VENV)/bin/python -m wamul.cli
-CELLS = nand2_1 aoi21_1
+CELLS = nand2_1 aoi21_1 mfa_1
 corners ?= base
 CHAR_CORNERS_base = tt,ss
 CHAR_CORNERS_all = tt,ss,ff
 CHAR_CORNERS = $(CHAR_CORNERS_$(corners))
 
-.PHONY: all setup cells char benchmark lib views signoff check test clean
+.PHONY: all setup cells char benchmark metrics-benchmark lib views signoff check test clean
 
 all: signoff
 
@@ -32,6 +32,10 @@ char: cells
 # the same, timed, with a projection of the whole release
 benchmark: cells
 	$(VENV)/bin/python benches/char_benchmark.py --out build
+
+# time the exhaustive error metrics on one core
+metrics-benchmark: setup
+	$(VENV)/bin/python benches/metrics_benchmark.py
 
 # merge the views and write the Verilog models; no ngspice
 lib: cells

@@ -1,11 +1,17 @@
-* Edge skew of nand2_1 and aoi21_1 at 6 fF
+* Edge skew of nand2_1, aoi21_1 and mfa_1 at 6 fF
 *
 * Each instance drives one arc in one sensitising side state, and has its own
 * input sources. The switching input is a straight ramp from 0 to vdd in 83.33 ps
-* (50 ps from 20 % to 80 %), rising at 0.2 ns and falling at 1.5833 ns, so the
-* output first falls (tphl) and then rises (tplh). Delays are taken at vdd/2.
-* An arc takes each edge at its slowest side state. Its skew is
-* abs(tplh - tphl) over the mean of the two, in percent.
+* (50 ps from 20 % to 80 %), rising at 0.2 ns and falling at 1.5833 ns. Delays are
+* taken at vdd/2. tplh is the delay to the rising output and tphl to the falling
+* one, whichever input edge causes it. An arc takes each edge at its slowest side
+* state. Its skew is abs(tplh - tphl) over the mean of the two, in percent.
+*
+* nand2_1 and aoi21_1 are negative unate, so their output first falls and then
+* rises. mfa_1 has one arc per input, output and sense. COUT follows each input
+* where the other two differ. SUM follows the input where the other two are equal
+* (positive sense) and opposes it where they differ (negative sense). Both outputs
+* of every mfa_1 instance carry {cload}.
 
 .param vdd=1.8
 .param ramp=83.333p
@@ -95,6 +101,216 @@ caoi21_1_b1_s10 aoi21_1_b1_s10_y 0 {cload}
 .meas tran aoi21_1_b1_tplh param='max(max(aoi21_1_b1_s00_tplh,aoi21_1_b1_s01_tplh),aoi21_1_b1_s10_tplh)'
 .meas tran aoi21_1_b1_skew_pct param='200*abs(aoi21_1_b1_tplh-aoi21_1_b1_tphl)/(aoi21_1_b1_tplh+aoi21_1_b1_tphl)'
 .meas tran aoi21_1_worst_pct param='max(max(aoi21_1_a1_skew_pct,aoi21_1_a2_skew_pct),aoi21_1_b1_skew_pct)'
+
+* mfa_1, arc A to COUT, B = 0 and CIN = 1
+vmfa_1_a_cout_s01_a mfa_1_a_cout_s01_a 0 pulse(0 {vdd} 0.2n {ramp} {ramp} 1.3n 10n)
+vmfa_1_a_cout_s01_b mfa_1_a_cout_s01_b 0 0
+vmfa_1_a_cout_s01_cin mfa_1_a_cout_s01_cin 0 {vdd}
+xmfa_1_a_cout_s01 mfa_1_a_cout_s01_a mfa_1_a_cout_s01_b mfa_1_a_cout_s01_cin 0 0 vpwr vpwr mfa_1_a_cout_s01_cout mfa_1_a_cout_s01_sum mfa_1
+cmfa_1_a_cout_s01_cout mfa_1_a_cout_s01_cout 0 {cload}
+cmfa_1_a_cout_s01_sum mfa_1_a_cout_s01_sum 0 {cload}
+.meas tran mfa_1_a_cout_s01_tplh trig v(mfa_1_a_cout_s01_a) val={vdd/2} rise=1 targ v(mfa_1_a_cout_s01_cout) val={vdd/2} rise=1
+.meas tran mfa_1_a_cout_s01_tphl trig v(mfa_1_a_cout_s01_a) val={vdd/2} fall=1 targ v(mfa_1_a_cout_s01_cout) val={vdd/2} fall=1
+
+* mfa_1, arc A to COUT, B = 1 and CIN = 0
+vmfa_1_a_cout_s10_a mfa_1_a_cout_s10_a 0 pulse(0 {vdd} 0.2n {ramp} {ramp} 1.3n 10n)
+vmfa_1_a_cout_s10_b mfa_1_a_cout_s10_b 0 {vdd}
+vmfa_1_a_cout_s10_cin mfa_1_a_cout_s10_cin 0 0
+xmfa_1_a_cout_s10 mfa_1_a_cout_s10_a mfa_1_a_cout_s10_b mfa_1_a_cout_s10_cin 0 0 vpwr vpwr mfa_1_a_cout_s10_cout mfa_1_a_cout_s10_sum mfa_1
+cmfa_1_a_cout_s10_cout mfa_1_a_cout_s10_cout 0 {cload}
+cmfa_1_a_cout_s10_sum mfa_1_a_cout_s10_sum 0 {cload}
+.meas tran mfa_1_a_cout_s10_tplh trig v(mfa_1_a_cout_s10_a) val={vdd/2} rise=1 targ v(mfa_1_a_cout_s10_cout) val={vdd/2} rise=1
+.meas tran mfa_1_a_cout_s10_tphl trig v(mfa_1_a_cout_s10_a) val={vdd/2} fall=1 targ v(mfa_1_a_cout_s10_cout) val={vdd/2} fall=1
+
+* mfa_1, arc A to SUM positive sense, B = 0 and CIN = 0
+vmfa_1_a_sum_pos_s00_a mfa_1_a_sum_pos_s00_a 0 pulse(0 {vdd} 0.2n {ramp} {ramp} 1.3n 10n)
+vmfa_1_a_sum_pos_s00_b mfa_1_a_sum_pos_s00_b 0 0
+vmfa_1_a_sum_pos_s00_cin mfa_1_a_sum_pos_s00_cin 0 0
+xmfa_1_a_sum_pos_s00 mfa_1_a_sum_pos_s00_a mfa_1_a_sum_pos_s00_b mfa_1_a_sum_pos_s00_cin 0 0 vpwr vpwr mfa_1_a_sum_pos_s00_cout mfa_1_a_sum_pos_s00_sum mfa_1
+cmfa_1_a_sum_pos_s00_cout mfa_1_a_sum_pos_s00_cout 0 {cload}
+cmfa_1_a_sum_pos_s00_sum mfa_1_a_sum_pos_s00_sum 0 {cload}
+.meas tran mfa_1_a_sum_pos_s00_tplh trig v(mfa_1_a_sum_pos_s00_a) val={vdd/2} rise=1 targ v(mfa_1_a_sum_pos_s00_sum) val={vdd/2} rise=1
+.meas tran mfa_1_a_sum_pos_s00_tphl trig v(mfa_1_a_sum_pos_s00_a) val={vdd/2} fall=1 targ v(mfa_1_a_sum_pos_s00_sum) val={vdd/2} fall=1
+
+* mfa_1, arc A to SUM positive sense, B = 1 and CIN = 1
+vmfa_1_a_sum_pos_s11_a mfa_1_a_sum_pos_s11_a 0 pulse(0 {vdd} 0.2n {ramp} {ramp} 1.3n 10n)
+vmfa_1_a_sum_pos_s11_b mfa_1_a_sum_pos_s11_b 0 {vdd}
+vmfa_1_a_sum_pos_s11_cin mfa_1_a_sum_pos_s11_cin 0 {vdd}
+xmfa_1_a_sum_pos_s11 mfa_1_a_sum_pos_s11_a mfa_1_a_sum_pos_s11_b mfa_1_a_sum_pos_s11_cin 0 0 vpwr vpwr mfa_1_a_sum_pos_s11_cout mfa_1_a_sum_pos_s11_sum mfa_1
+cmfa_1_a_sum_pos_s11_cout mfa_1_a_sum_pos_s11_cout 0 {cload}
+cmfa_1_a_sum_pos_s11_sum mfa_1_a_sum_pos_s11_sum 0 {cload}
+.meas tran mfa_1_a_sum_pos_s11_tplh trig v(mfa_1_a_sum_pos_s11_a) val={vdd/2} rise=1 targ v(mfa_1_a_sum_pos_s11_sum) val={vdd/2} rise=1
+.meas tran mfa_1_a_sum_pos_s11_tphl trig v(mfa_1_a_sum_pos_s11_a) val={vdd/2} fall=1 targ v(mfa_1_a_sum_pos_s11_sum) val={vdd/2} fall=1
+
+* mfa_1, arc A to SUM negative sense, B = 0 and CIN = 1
+vmfa_1_a_sum_neg_s01_a mfa_1_a_sum_neg_s01_a 0 pulse(0 {vdd} 0.2n {ramp} {ramp} 1.3n 10n)
+vmfa_1_a_sum_neg_s01_b mfa_1_a_sum_neg_s01_b 0 0
+vmfa_1_a_sum_neg_s01_cin mfa_1_a_sum_neg_s01_cin 0 {vdd}
+xmfa_1_a_sum_neg_s01 mfa_1_a_sum_neg_s01_a mfa_1_a_sum_neg_s01_b mfa_1_a_sum_neg_s01_cin 0 0 vpwr vpwr mfa_1_a_sum_neg_s01_cout mfa_1_a_sum_neg_s01_sum mfa_1
+cmfa_1_a_sum_neg_s01_cout mfa_1_a_sum_neg_s01_cout 0 {cload}
+cmfa_1_a_sum_neg_s01_sum mfa_1_a_sum_neg_s01_sum 0 {cload}
+.meas tran mfa_1_a_sum_neg_s01_tphl trig v(mfa_1_a_sum_neg_s01_a) val={vdd/2} rise=1 targ v(mfa_1_a_sum_neg_s01_sum) val={vdd/2} fall=1
+.meas tran mfa_1_a_sum_neg_s01_tplh trig v(mfa_1_a_sum_neg_s01_a) val={vdd/2} fall=1 targ v(mfa_1_a_sum_neg_s01_sum) val={vdd/2} rise=1
+
+* mfa_1, arc A to SUM negative sense, B = 1 and CIN = 0
+vmfa_1_a_sum_neg_s10_a mfa_1_a_sum_neg_s10_a 0 pulse(0 {vdd} 0.2n {ramp} {ramp} 1.3n 10n)
+vmfa_1_a_sum_neg_s10_b mfa_1_a_sum_neg_s10_b 0 {vdd}
+vmfa_1_a_sum_neg_s10_cin mfa_1_a_sum_neg_s10_cin 0 0
+xmfa_1_a_sum_neg_s10 mfa_1_a_sum_neg_s10_a mfa_1_a_sum_neg_s10_b mfa_1_a_sum_neg_s10_cin 0 0 vpwr vpwr mfa_1_a_sum_neg_s10_cout mfa_1_a_sum_neg_s10_sum mfa_1
+cmfa_1_a_sum_neg_s10_cout mfa_1_a_sum_neg_s10_cout 0 {cload}
+cmfa_1_a_sum_neg_s10_sum mfa_1_a_sum_neg_s10_sum 0 {cload}
+.meas tran mfa_1_a_sum_neg_s10_tphl trig v(mfa_1_a_sum_neg_s10_a) val={vdd/2} rise=1 targ v(mfa_1_a_sum_neg_s10_sum) val={vdd/2} fall=1
+.meas tran mfa_1_a_sum_neg_s10_tplh trig v(mfa_1_a_sum_neg_s10_a) val={vdd/2} fall=1 targ v(mfa_1_a_sum_neg_s10_sum) val={vdd/2} rise=1
+
+* mfa_1, arc B to COUT, A = 0 and CIN = 1
+vmfa_1_b_cout_s01_a mfa_1_b_cout_s01_a 0 0
+vmfa_1_b_cout_s01_b mfa_1_b_cout_s01_b 0 pulse(0 {vdd} 0.2n {ramp} {ramp} 1.3n 10n)
+vmfa_1_b_cout_s01_cin mfa_1_b_cout_s01_cin 0 {vdd}
+xmfa_1_b_cout_s01 mfa_1_b_cout_s01_a mfa_1_b_cout_s01_b mfa_1_b_cout_s01_cin 0 0 vpwr vpwr mfa_1_b_cout_s01_cout mfa_1_b_cout_s01_sum mfa_1
+cmfa_1_b_cout_s01_cout mfa_1_b_cout_s01_cout 0 {cload}
+cmfa_1_b_cout_s01_sum mfa_1_b_cout_s01_sum 0 {cload}
+.meas tran mfa_1_b_cout_s01_tplh trig v(mfa_1_b_cout_s01_b) val={vdd/2} rise=1 targ v(mfa_1_b_cout_s01_cout) val={vdd/2} rise=1
+.meas tran mfa_1_b_cout_s01_tphl trig v(mfa_1_b_cout_s01_b) val={vdd/2} fall=1 targ v(mfa_1_b_cout_s01_cout) val={vdd/2} fall=1
+
+* mfa_1, arc B to COUT, A = 1 and CIN = 0
+vmfa_1_b_cout_s10_a mfa_1_b_cout_s10_a 0 {vdd}
+vmfa_1_b_cout_s10_b mfa_1_b_cout_s10_b 0 pulse(0 {vdd} 0.2n {ramp} {ramp} 1.3n 10n)
+vmfa_1_b_cout_s10_cin mfa_1_b_cout_s10_cin 0 0
+xmfa_1_b_cout_s10 mfa_1_b_cout_s10_a mfa_1_b_cout_s10_b mfa_1_b_cout_s10_cin 0 0 vpwr vpwr mfa_1_b_cout_s10_cout mfa_1_b_cout_s10_sum mfa_1
+cmfa_1_b_cout_s10_cout mfa_1_b_cout_s10_cout 0 {cload}
+cmfa_1_b_cout_s10_sum mfa_1_b_cout_s10_sum 0 {cload}
+.meas tran mfa_1_b_cout_s10_tplh trig v(mfa_1_b_cout_s10_b) val={vdd/2} rise=1 targ v(mfa_1_b_cout_s10_cout) val={vdd/2} rise=1
+.meas tran mfa_1_b_cout_s10_tphl trig v(mfa_1_b_cout_s10_b) val={vdd/2} fall=1 targ v(mfa_1_b_cout_s10_cout) val={vdd/2} fall=1
+
+* mfa_1, arc B to SUM positive sense, A = 0 and CIN = 0
+vmfa_1_b_sum_pos_s00_a mfa_1_b_sum_pos_s00_a 0 0
+vmfa_1_b_sum_pos_s00_b mfa_1_b_sum_pos_s00_b 0 pulse(0 {vdd} 0.2n {ramp} {ramp} 1.3n 10n)
+vmfa_1_b_sum_pos_s00_cin mfa_1_b_sum_pos_s00_cin 0 0
+xmfa_1_b_sum_pos_s00 mfa_1_b_sum_pos_s00_a mfa_1_b_sum_pos_s00_b mfa_1_b_sum_pos_s00_cin 0 0 vpwr vpwr mfa_1_b_sum_pos_s00_cout mfa_1_b_sum_pos_s00_sum mfa_1
+cmfa_1_b_sum_pos_s00_cout mfa_1_b_sum_pos_s00_cout 0 {cload}
+cmfa_1_b_sum_pos_s00_sum mfa_1_b_sum_pos_s00_sum 0 {cload}
+.meas tran mfa_1_b_sum_pos_s00_tplh trig v(mfa_1_b_sum_pos_s00_b) val={vdd/2} rise=1 targ v(mfa_1_b_sum_pos_s00_sum) val={vdd/2} rise=1
+.meas tran mfa_1_b_sum_pos_s00_tphl trig v(mfa_1_b_sum_pos_s00_b) val={vdd/2} fall=1 targ v(mfa_1_b_sum_pos_s00_sum) val={vdd/2} fall=1
+
+* mfa_1, arc B to SUM positive sense, A = 1 and CIN = 1
+vmfa_1_b_sum_pos_s11_a mfa_1_b_sum_pos_s11_a 0 {vdd}
+vmfa_1_b_sum_pos_s11_b mfa_1_b_sum_pos_s11_b 0 pulse(0 {vdd} 0.2n {ramp} {ramp} 1.3n 10n)
+vmfa_1_b_sum_pos_s11_cin mfa_1_b_sum_pos_s11_cin 0 {vdd}
+xmfa_1_b_sum_pos_s11 mfa_1_b_sum_pos_s11_a mfa_1_b_sum_pos_s11_b mfa_1_b_sum_pos_s11_cin 0 0 vpwr vpwr mfa_1_b_sum_pos_s11_cout mfa_1_b_sum_pos_s11_sum mfa_1
+cmfa_1_b_sum_pos_s11_cout mfa_1_b_sum_pos_s11_cout 0 {cload}
+cmfa_1_b_sum_pos_s11_sum mfa_1_b_sum_pos_s11_sum 0 {cload}
+.meas tran mfa_1_b_sum_pos_s11_tplh trig v(mfa_1_b_sum_pos_s11_b) val={vdd/2} rise=1 targ v(mfa_1_b_sum_pos_s11_sum) val={vdd/2} rise=1
+.meas tran mfa_1_b_sum_pos_s11_tphl trig v(mfa_1_b_sum_pos_s11_b) val={vdd/2} fall=1 targ v(mfa_1_b_sum_pos_s11_sum) val={vdd/2} fall=1
+
+* mfa_1, arc B to SUM negative sense, A = 0 and CIN = 1
+vmfa_1_b_sum_neg_s01_a mfa_1_b_sum_neg_s01_a 0 0
+vmfa_1_b_sum_neg_s01_b mfa_1_b_sum_neg_s01_b 0 pulse(0 {vdd} 0.2n {ramp} {ramp} 1.3n 10n)
+vmfa_1_b_sum_neg_s01_cin mfa_1_b_sum_neg_s01_cin 0 {vdd}
+xmfa_1_b_sum_neg_s01 mfa_1_b_sum_neg_s01_a mfa_1_b_sum_neg_s01_b mfa_1_b_sum_neg_s01_cin 0 0 vpwr vpwr mfa_1_b_sum_neg_s01_cout mfa_1_b_sum_neg_s01_sum mfa_1
+cmfa_1_b_sum_neg_s01_cout mfa_1_b_sum_neg_s01_cout 0 {cload}
+cmfa_1_b_sum_neg_s01_sum mfa_1_b_sum_neg_s01_sum 0 {cload}
+.meas tran mfa_1_b_sum_neg_s01_tphl trig v(mfa_1_b_sum_neg_s01_b) val={vdd/2} rise=1 targ v(mfa_1_b_sum_neg_s01_sum) val={vdd/2} fall=1
+.meas tran mfa_1_b_sum_neg_s01_tplh trig v(mfa_1_b_sum_neg_s01_b) val={vdd/2} fall=1 targ v(mfa_1_b_sum_neg_s01_sum) val={vdd/2} rise=1
+
+* mfa_1, arc B to SUM negative sense, A = 1 and CIN = 0
+vmfa_1_b_sum_neg_s10_a mfa_1_b_sum_neg_s10_a 0 {vdd}
+vmfa_1_b_sum_neg_s10_b mfa_1_b_sum_neg_s10_b 0 pulse(0 {vdd} 0.2n {ramp} {ramp} 1.3n 10n)
+vmfa_1_b_sum_neg_s10_cin mfa_1_b_sum_neg_s10_cin 0 0
+xmfa_1_b_sum_neg_s10 mfa_1_b_sum_neg_s10_a mfa_1_b_sum_neg_s10_b mfa_1_b_sum_neg_s10_cin 0 0 vpwr vpwr mfa_1_b_sum_neg_s10_cout mfa_1_b_sum_neg_s10_sum mfa_1
+cmfa_1_b_sum_neg_s10_cout mfa_1_b_sum_neg_s10_cout 0 {cload}
+cmfa_1_b_sum_neg_s10_sum mfa_1_b_sum_neg_s10_sum 0 {cload}
+.meas tran mfa_1_b_sum_neg_s10_tphl trig v(mfa_1_b_sum_neg_s10_b) val={vdd/2} rise=1 targ v(mfa_1_b_sum_neg_s10_sum) val={vdd/2} fall=1
+.meas tran mfa_1_b_sum_neg_s10_tplh trig v(mfa_1_b_sum_neg_s10_b) val={vdd/2} fall=1 targ v(mfa_1_b_sum_neg_s10_sum) val={vdd/2} rise=1
+
+* mfa_1, arc CIN to COUT, A = 0 and B = 1
+vmfa_1_cin_cout_s01_a mfa_1_cin_cout_s01_a 0 0
+vmfa_1_cin_cout_s01_b mfa_1_cin_cout_s01_b 0 {vdd}
+vmfa_1_cin_cout_s01_cin mfa_1_cin_cout_s01_cin 0 pulse(0 {vdd} 0.2n {ramp} {ramp} 1.3n 10n)
+xmfa_1_cin_cout_s01 mfa_1_cin_cout_s01_a mfa_1_cin_cout_s01_b mfa_1_cin_cout_s01_cin 0 0 vpwr vpwr mfa_1_cin_cout_s01_cout mfa_1_cin_cout_s01_sum mfa_1
+cmfa_1_cin_cout_s01_cout mfa_1_cin_cout_s01_cout 0 {cload}
+cmfa_1_cin_cout_s01_sum mfa_1_cin_cout_s01_sum 0 {cload}
+.meas tran mfa_1_cin_cout_s01_tplh trig v(mfa_1_cin_cout_s01_cin) val={vdd/2} rise=1 targ v(mfa_1_cin_cout_s01_cout) val={vdd/2} rise=1
+.meas tran mfa_1_cin_cout_s01_tphl trig v(mfa_1_cin_cout_s01_cin) val={vdd/2} fall=1 targ v(mfa_1_cin_cout_s01_cout) val={vdd/2} fall=1
+
+* mfa_1, arc CIN to COUT, A = 1 and B = 0
+vmfa_1_cin_cout_s10_a mfa_1_cin_cout_s10_a 0 {vdd}
+vmfa_1_cin_cout_s10_b mfa_1_cin_cout_s10_b 0 0
+vmfa_1_cin_cout_s10_cin mfa_1_cin_cout_s10_cin 0 pulse(0 {vdd} 0.2n {ramp} {ramp} 1.3n 10n)
+xmfa_1_cin_cout_s10 mfa_1_cin_cout_s10_a mfa_1_cin_cout_s10_b mfa_1_cin_cout_s10_cin 0 0 vpwr vpwr mfa_1_cin_cout_s10_cout mfa_1_cin_cout_s10_sum mfa_1
+cmfa_1_cin_cout_s10_cout mfa_1_cin_cout_s10_cout 0 {cload}
+cmfa_1_cin_cout_s10_sum mfa_1_cin_cout_s10_sum 0 {cload}
+.meas tran mfa_1_cin_cout_s10_tplh trig v(mfa_1_cin_cout_s10_cin) val={vdd/2} rise=1 targ v(mfa_1_cin_cout_s10_cout) val={vdd/2} rise=1
+.meas tran mfa_1_cin_cout_s10_tphl trig v(mfa_1_cin_cout_s10_cin) val={vdd/2} fall=1 targ v(mfa_1_cin_cout_s10_cout) val={vdd/2} fall=1
+
+* mfa_1, arc CIN to SUM positive sense, A = 0 and B = 0
+vmfa_1_cin_sum_pos_s00_a mfa_1_cin_sum_pos_s00_a 0 0
+vmfa_1_cin_sum_pos_s00_b mfa_1_cin_sum_pos_s00_b 0 0
+vmfa_1_cin_sum_pos_s00_cin mfa_1_cin_sum_pos_s00_cin 0 pulse(0 {vdd} 0.2n {ramp} {ramp} 1.3n 10n)
+xmfa_1_cin_sum_pos_s00 mfa_1_cin_sum_pos_s00_a mfa_1_cin_sum_pos_s00_b mfa_1_cin_sum_pos_s00_cin 0 0 vpwr vpwr mfa_1_cin_sum_pos_s00_cout mfa_1_cin_sum_pos_s00_sum mfa_1
+cmfa_1_cin_sum_pos_s00_cout mfa_1_cin_sum_pos_s00_cout 0 {cload}
+cmfa_1_cin_sum_pos_s00_sum mfa_1_cin_sum_pos_s00_sum 0 {cload}
+.meas tran mfa_1_cin_sum_pos_s00_tplh trig v(mfa_1_cin_sum_pos_s00_cin) val={vdd/2} rise=1 targ v(mfa_1_cin_sum_pos_s00_sum) val={vdd/2} rise=1
+.meas tran mfa_1_cin_sum_pos_s00_tphl trig v(mfa_1_cin_sum_pos_s00_cin) val={vdd/2} fall=1 targ v(mfa_1_cin_sum_pos_s00_sum) val={vdd/2} fall=1
+
+* mfa_1, arc CIN to SUM positive sense, A = 1 and B = 1
+vmfa_1_cin_sum_pos_s11_a mfa_1_cin_sum_pos_s11_a 0 {vdd}
+vmfa_1_cin_sum_pos_s11_b mfa_1_cin_sum_pos_s11_b 0 {vdd}
+vmfa_1_cin_sum_pos_s11_cin mfa_1_cin_sum_pos_s11_cin 0 pulse(0 {vdd} 0.2n {ramp} {ramp} 1.3n 10n)
+xmfa_1_cin_sum_pos_s11 mfa_1_cin_sum_pos_s11_a mfa_1_cin_sum_pos_s11_b mfa_1_cin_sum_pos_s11_cin 0 0 vpwr vpwr mfa_1_cin_sum_pos_s11_cout mfa_1_cin_sum_pos_s11_sum mfa_1
+cmfa_1_cin_sum_pos_s11_cout mfa_1_cin_sum_pos_s11_cout 0 {cload}
+cmfa_1_cin_sum_pos_s11_sum mfa_1_cin_sum_pos_s11_sum 0 {cload}
+.meas tran mfa_1_cin_sum_pos_s11_tplh trig v(mfa_1_cin_sum_pos_s11_cin) val={vdd/2} rise=1 targ v(mfa_1_cin_sum_pos_s11_sum) val={vdd/2} rise=1
+.meas tran mfa_1_cin_sum_pos_s11_tphl trig v(mfa_1_cin_sum_pos_s11_cin) val={vdd/2} fall=1 targ v(mfa_1_cin_sum_pos_s11_sum) val={vdd/2} fall=1
+
+* mfa_1, arc CIN to SUM negative sense, A = 0 and B = 1
+vmfa_1_cin_sum_neg_s01_a mfa_1_cin_sum_neg_s01_a 0 0
+vmfa_1_cin_sum_neg_s01_b mfa_1_cin_sum_neg_s01_b 0 {vdd}
+vmfa_1_cin_sum_neg_s01_cin mfa_1_cin_sum_neg_s01_cin 0 pulse(0 {vdd} 0.2n {ramp} {ramp} 1.3n 10n)
+xmfa_1_cin_sum_neg_s01 mfa_1_cin_sum_neg_s01_a mfa_1_cin_sum_neg_s01_b mfa_1_cin_sum_neg_s01_cin 0 0 vpwr vpwr mfa_1_cin_sum_neg_s01_cout mfa_1_cin_sum_neg_s01_sum mfa_1
+cmfa_1_cin_sum_neg_s01_cout mfa_1_cin_sum_neg_s01_cout 0 {cload}
+cmfa_1_cin_sum_neg_s01_sum mfa_1_cin_sum_neg_s01_sum 0 {cload}
+.meas tran mfa_1_cin_sum_neg_s01_tphl trig v(mfa_1_cin_sum_neg_s01_cin) val={vdd/2} rise=1 targ v(mfa_1_cin_sum_neg_s01_sum) val={vdd/2} fall=1
+.meas tran mfa_1_cin_sum_neg_s01_tplh trig v(mfa_1_cin_sum_neg_s01_cin) val={vdd/2} fall=1 targ v(mfa_1_cin_sum_neg_s01_sum) val={vdd/2} rise=1
+
+* mfa_1, arc CIN to SUM negative sense, A = 1 and B = 0
+vmfa_1_cin_sum_neg_s10_a mfa_1_cin_sum_neg_s10_a 0 {vdd}
+vmfa_1_cin_sum_neg_s10_b mfa_1_cin_sum_neg_s10_b 0 0
+vmfa_1_cin_sum_neg_s10_cin mfa_1_cin_sum_neg_s10_cin 0 pulse(0 {vdd} 0.2n {ramp} {ramp} 1.3n 10n)
+xmfa_1_cin_sum_neg_s10 mfa_1_cin_sum_neg_s10_a mfa_1_cin_sum_neg_s10_b mfa_1_cin_sum_neg_s10_cin 0 0 vpwr vpwr mfa_1_cin_sum_neg_s10_cout mfa_1_cin_sum_neg_s10_sum mfa_1
+cmfa_1_cin_sum_neg_s10_cout mfa_1_cin_sum_neg_s10_cout 0 {cload}
+cmfa_1_cin_sum_neg_s10_sum mfa_1_cin_sum_neg_s10_sum 0 {cload}
+.meas tran mfa_1_cin_sum_neg_s10_tphl trig v(mfa_1_cin_sum_neg_s10_cin) val={vdd/2} rise=1 targ v(mfa_1_cin_sum_neg_s10_sum) val={vdd/2} fall=1
+.meas tran mfa_1_cin_sum_neg_s10_tplh trig v(mfa_1_cin_sum_neg_s10_cin) val={vdd/2} fall=1 targ v(mfa_1_cin_sum_neg_s10_sum) val={vdd/2} rise=1
+
+* mfa_1 arcs and worst skew
+.meas tran mfa_1_a_cout_tplh param='max(mfa_1_a_cout_s01_tplh,mfa_1_a_cout_s10_tplh)'
+.meas tran mfa_1_a_cout_tphl param='max(mfa_1_a_cout_s01_tphl,mfa_1_a_cout_s10_tphl)'
+.meas tran mfa_1_a_cout_skew_pct param='200*abs(mfa_1_a_cout_tplh-mfa_1_a_cout_tphl)/(mfa_1_a_cout_tplh+mfa_1_a_cout_tphl)'
+.meas tran mfa_1_a_sum_pos_tplh param='max(mfa_1_a_sum_pos_s00_tplh,mfa_1_a_sum_pos_s11_tplh)'
+.meas tran mfa_1_a_sum_pos_tphl param='max(mfa_1_a_sum_pos_s00_tphl,mfa_1_a_sum_pos_s11_tphl)'
+.meas tran mfa_1_a_sum_pos_skew_pct param='200*abs(mfa_1_a_sum_pos_tplh-mfa_1_a_sum_pos_tphl)/(mfa_1_a_sum_pos_tplh+mfa_1_a_sum_pos_tphl)'
+.meas tran mfa_1_a_sum_neg_tplh param='max(mfa_1_a_sum_neg_s01_tplh,mfa_1_a_sum_neg_s10_tplh)'
+.meas tran mfa_1_a_sum_neg_tphl param='max(mfa_1_a_sum_neg_s01_tphl,mfa_1_a_sum_neg_s10_tphl)'
+.meas tran mfa_1_a_sum_neg_skew_pct param='200*abs(mfa_1_a_sum_neg_tplh-mfa_1_a_sum_neg_tphl)/(mfa_1_a_sum_neg_tplh+mfa_1_a_sum_neg_tphl)'
+.meas tran mfa_1_b_cout_tplh param='max(mfa_1_b_cout_s01_tplh,mfa_1_b_cout_s10_tplh)'
+.meas tran mfa_1_b_cout_tphl param='max(mfa_1_b_cout_s01_tphl,mfa_1_b_cout_s10_tphl)'
+.meas tran mfa_1_b_cout_skew_pct param='200*abs(mfa_1_b_cout_tplh-mfa_1_b_cout_tphl)/(mfa_1_b_cout_tplh+mfa_1_b_cout_tphl)'
+.meas tran mfa_1_b_sum_pos_tplh param='max(mfa_1_b_sum_pos_s00_tplh,mfa_1_b_sum_pos_s11_tplh)'
+.meas tran mfa_1_b_sum_pos_tphl param='max(mfa_1_b_sum_pos_s00_tphl,mfa_1_b_sum_pos_s11_tphl)'
+.meas tran mfa_1_b_sum_pos_skew_pct param='200*abs(mfa_1_b_sum_pos_tplh-mfa_1_b_sum_pos_tphl)/(mfa_1_b_sum_pos_tplh+mfa_1_b_sum_pos_tphl)'
+.meas tran mfa_1_b_sum_neg_tplh param='max(mfa_1_b_sum_neg_s01_tplh,mfa_1_b_sum_neg_s10_tplh)'
+.meas tran mfa_1_b_sum_neg_tphl param='max(mfa_1_b_sum_neg_s01_tphl,mfa_1_b_sum_neg_s10_tphl)'
+.meas tran mfa_1_b_sum_neg_skew_pct param='200*abs(mfa_1_b_sum_neg_tplh-mfa_1_b_sum_neg_tphl)/(mfa_1_b_sum_neg_tplh+mfa_1_b_sum_neg_tphl)'
+.meas tran mfa_1_cin_cout_tplh param='max(mfa_1_cin_cout_s01_tplh,mfa_1_cin_cout_s10_tplh)'
+.meas tran mfa_1_cin_cout_tphl param='max(mfa_1_cin_cout_s01_tphl,mfa_1_cin_cout_s10_tphl)'
+.meas tran mfa_1_cin_cout_skew_pct param='200*abs(mfa_1_cin_cout_tplh-mfa_1_cin_cout_tphl)/(mfa_1_cin_cout_tplh+mfa_1_cin_cout_tphl)'
+.meas tran mfa_1_cin_sum_pos_tplh param='max(mfa_1_cin_sum_pos_s00_tplh,mfa_1_cin_sum_pos_s11_tplh)'
+.meas tran mfa_1_cin_sum_pos_tphl param='max(mfa_1_cin_sum_pos_s00_tphl,mfa_1_cin_sum_pos_s11_tphl)'
+.meas tran mfa_1_cin_sum_pos_skew_pct param='200*abs(mfa_1_cin_sum_pos_tplh-mfa_1_cin_sum_pos_tphl)/(mfa_1_cin_sum_pos_tplh+mfa_1_cin_sum_pos_tphl)'
+.meas tran mfa_1_cin_sum_neg_tplh param='max(mfa_1_cin_sum_neg_s01_tplh,mfa_1_cin_sum_neg_s10_tplh)'
+.meas tran mfa_1_cin_sum_neg_tphl param='max(mfa_1_cin_sum_neg_s01_tphl,mfa_1_cin_sum_neg_s10_tphl)'
+.meas tran mfa_1_cin_sum_neg_skew_pct param='200*abs(mfa_1_cin_sum_neg_tplh-mfa_1_cin_sum_neg_tphl)/(mfa_1_cin_sum_neg_tplh+mfa_1_cin_sum_neg_tphl)'
+.meas tran mfa_1_worst_pct param='max(max(max(max(max(max(max(max(mfa_1_a_cout_skew_pct,mfa_1_a_sum_pos_skew_pct),mfa_1_a_sum_neg_skew_pct),mfa_1_b_cout_skew_pct),mfa_1_b_sum_pos_skew_pct),mfa_1_b_sum_neg_skew_pct),mfa_1_cin_cout_skew_pct),mfa_1_cin_sum_pos_skew_pct),mfa_1_cin_sum_neg_skew_pct)'
 
 .tran 1p 2.8n
 .end

@@ -59,7 +59,7 @@ First review
      - Several single-bit flips of a transcribed truth table leave the count of wrong rows unchanged, and the model and the logic simulation read the same file.
      - serious
      - Two fault entries, one through ``make lib`` failing logic and one through the table test, which counts SUM and COUT errors apart.
-     - Not built yet: the truth tables and both faults (pending).
+     - ``tests/test_tables.py`` pins every row of the exact, AMA1 and AMA4 tables, counts the wrong rows and the SUM and COUT errors apart, and holds AMA4's COUT equal to A. It enumerates the row flips that keep the count of wrong rows (8 of one bit and 2 of both bits) and runs each of the 10 as a case that the SUM and COUT counts catch. ``tests/test_adder_views.py`` evaluates the catalog's Liberty functions against the tables and simulates the Verilog models in Icarus over every row. The two fault entries are not built yet (pending).
    * - DR10
      - ``make corners-all`` writes ff Liberty that no signoff run reads.
      - serious
@@ -69,7 +69,7 @@ First review
      - MRED divided by all 65536 pairs reads 8.71e-2 and 3.34e-2 instead of 8.77e-2 and 3.37e-2 over the 65025 pairs with a non-zero product.
      - minor
      - The figures divide by the non-zero products.
-     - Not built yet: the metrics and their hand-computed case with a zero operand (pending).
+     - ``tests/test_model.py`` has a hand-computed case with a zero operand, where MRED is 0.015 over the non-zero products and would be 0.01 over all pairs. Its exhaustive EM1 and EM4 runs give MRED 8.77e-2 and 3.37e-2, and 8.71e-2 and 3.34e-2 when divided by all pairs.
    * - DR12
      - One [[fault]] with a list in ``fails`` is refused by ``signoff validate``.
      - minor
@@ -120,3 +120,58 @@ These cases were found by reading the plan and the specification.
      - serious
      - Each cell group of every committed Liberty file will carry the hash of the extracted netlist it was characterised from, and a project test in CI will compare the hashes of every committed library, ff included, with the netlists just extracted.
      - Not built yet: no Liberty exists. The case stands in the pending list until the characteriser writes the hash and its test runs in CI.
+
+Review of the two-pass sizing study
+-----------------------------------
+
+A sizing study of mfa_1 on the plain schematic picked sizes that read 4.7 % on the schematic and 11.8 % on the extracted layout, because the schematic carries neither junction areas nor wiring. The study was therefore changed to run in passes: the first on the plain schematic, each later one on the schematic annotated with the junction areas and wiring capacitors of the previous pick's drawn and extracted layout. One reviewer, who had no part in the change, worked cases through it on drawn and extracted variants of mfa_1. Its findings and what was done about them:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - SZ1
+     - The annotation copied ad and pd onto the schematic's drain without looking at which way round the layout wrote the device. Magic writes 14 of the 28 devices the other way round, so SUM carried 0.222 um² of junction instead of 0.476 um², and the annotated copy read up to 1.36 points off the extracted one at the same widths.
+     - serious
+     - Each drawn finger is turned round to the schematic's drain and source before its areas and perimeters are added.
+     - ``tests/test_parasitics.py``: a device written source first with unequal ad and as, and the committed mfa_1 drawn and annotated side by side on the skew bench, equal within 0.05 points on every arc.
+   * - SZ2
+     - The annotation scaled from whatever netlist it was given, so a layout of another plan (a width or a finger count apart) was accepted.
+     - serious
+     - A later pass draws and extracts the previous pick itself, and the annotation refuses a layout whose fingers of any transistor differ from the plan it was drawn from by more than 0.005 um or in count.
+     - ``tests/test_parasitics.py`` refuses a netlist one width and one finger count away from its plan.
+   * - SZ3
+     - With the pick written to the CDL between passes, a later run from a clean clone would annotate from the wrong layout and could not reproduce the committed tables.
+     - serious
+     - ``wamul size mfa_1`` runs every pass, and draws and extracts between them in its own project folder under ``build/sizing``. The tables give each netlist's sha256.
+     - ``tests/test_sizing.py`` runs a pass with the search and the simulator stubbed and finds that it draws the previous pick, annotates from that drawing and reports the gap on either arc. A failing extraction stops the study.
+   * - SZ4
+     - The allowances of 2 fF and 1 fF sat on top of the real parasitics, and the pick check built plain netlists.
+     - minor
+     - Later passes drop the allowances and annotate both the search and the check decks.
+     - ``tests/test_sizing.py`` (the stubbed pass) sees the check run on the annotated netlist.
+   * - SZ5
+     - A change of finger count moves columns and wiring that the annotation of the old layout cannot know.
+     - minor
+     - The search keeps finger counts, and the annotation refuses a plan of other finger counts (SZ2).
+     - As SZ2.
+   * - SZ6
+     - Large width moves between passes scale the annotation far from the drawn widths, and the change had no rule for a bench figure that disagrees with the pass's prediction.
+     - minor
+     - A later pass starts from the previous pick. Its pick is drawn, extracted and run on the bench, and the study repeats from that drawing until every arc agrees within 0.5 points, at most four passes in all.
+     - The pass tables of the study, and the stubbed pass in ``tests/test_sizing.py``.
+   * - SZ7
+     - The study wrote the hand-written CDL and the size table, so those files had two writers.
+     - minor
+     - The study writes under ``build/sizing`` only and prints the schematic and the size entry to copy by hand.
+     - The committed CDL and size table are held to each other by ``wamul cell`` (``check_sizes``).
+   * - SZ8
+     - After a routing-only edit to the layout source, CI re-runs the bench, but the study's figures in the datasheet describe the old wiring.
+     - minor
+     - ``tests/test_parasitics.py`` holds the drawn layout's worst skew on the bench to the figure of the datasheet within 0.01 points, so a layout edit that moves it fails until the study is run again.
+     - That test. The hash of the netlist is given in the study's tables but not compared in CI.

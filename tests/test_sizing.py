@@ -89,10 +89,10 @@ def test_side_states_and_bench_agree():
     assert sizing.side_states(sizing.CELLS["aoi21_1"], "A1") == ["10"]
     assert sizing.side_states(sizing.CELLS["nand2_1"], "A") == ["1"]
     for name, cell in sizing.CELLS.items():
-        for pin in cell.inputs:
-            for state in sizing.side_states(cell, pin):
+        for arc in sizing.timing_arcs(cell):
+            for state in arc.states:
                 for edge in sizing.EDGES:
-                    assert f".meas tran {name}_{pin.lower()}_s{state}_{edge} " in bench
+                    assert f".meas tran {name}_{arc.name}_s{state}_{edge} " in bench
 
 
 def test_garbled_line_raises():
@@ -361,3 +361,437 @@ def test_per_finger_netlist_splits_every_device():
         assert {device[5] for name, device in devices.items() if name.startswith("XMP3")} == {0.90}
         assert {device[5] for name, device in devices.items() if name.startswith("XMN1")} == {0.42}
         assert len(devices) == 2 * a_n + 1 + 2 * a_p + 4
+
+
+# mfa_1, sized per device
+
+MFA = sizing.CELLS["mfa_1"]
+MFA_ENTRY = [("mfa_1", "mfa_1", "")]
+
+
+def mfa_values(delays: dict[str, tuple[float, float]]) -> dict[str, float | str]:
+    """Measures of every mfa_1 side state, 100 ps both ways unless given as (tplh, tphl),
+    with the worst skew that the bench would print."""
+    values: dict[str, float | str] = {}
+    worst = 0.0
+    for arc in sizing.timing_arcs(MFA):
+        edges = {"tplh": [], "tphl": []}
+        for state in arc.states:
+            tplh, tphl = delays.get(f"{arc.name}_s{state}", (100e-12, 100e-12))
+            values[f"mfa_1_{arc.name}_s{state}_tplh"] = tplh
+            values[f"mfa_1_{arc.name}_s{state}_tphl"] = tphl
+            edges["tplh"].append(tplh)
+            edges["tphl"].append(tphl)
+        tplh, tphl = max(edges["tplh"]), max(edges["tphl"])
+        worst = max(worst, 200 * abs(tplh - tphl) / (tplh + tphl))
+    values["mfa_1_worst_pct"] = worst
+    return values
+
+
+def mfa_plan(**changes) -> dict[str, dict]:
+    plan = {name: dict(size) for name, size in SIZES["mfa_1"].items()}
+    for name, change in changes.items():
+        plan[name] = plan[name] | change
+    return plan
+
+
+def test_mfa_has_nine_arcs_of_two_side_states():
+    print("mfa_1: one arc per input and output, two for SUM, each with the side states of its sense")
+    arcs = sizing.timing_arcs(MFA)
+    assert [arc.name for arc in arcs] == [f"{pin}_{output}" for pin in ("a", "b", "cin")
+                                         for output in ("cout", "sum_pos", "sum_neg")]
+    for arc in arcs:
+        print(f"  {arc.label}: {arc.sense}, side states {', '.join(arc.states)}")
+        if arc.output == "COUT":
+            assert (arc.sense, arc.states) == ("positive", ("01", "10"))
+        elif arc.name.endswith("_pos"):
+            assert (arc.sense, arc.states) == ("positive", ("00", "11"))
+        else:
+            assert (arc.sense, arc.states) == ("negative", ("01", "10"))
+    assert sizing.side_states(MFA, "CIN", "SUM") == ["00", "01", "10", "11"]
+    assert sizing.side_states(MFA, "CIN", "COUT") == ["01", "10"]
+
+
+def test_mfa_bench_measures_each_sense_on_the_right_edges():
+    print("mfa_1: positive sense times tplh from the rising input, negative sense from the falling input")
+    bench = sizing.BENCH.read_text().lower()
+    for arc in sizing.timing_arcs(MFA):
+        for state in arc.states:
+            instance = f"mfa_1_{arc.name}_s{state}"
+            pin, output = arc.pin.lower(), arc.output.lower()
+            rising = "rise" if arc.sense == "positive" else "fall"
+            falling = "fall" if arc.sense == "positive" else "rise"
+            assert (f".meas tran {instance}_tplh trig v({instance}_{pin}) val={{vdd/2}} {rising}=1 "
+                    f"targ v({instance}_{output}) val={{vdd/2}} rise=1") in bench
+            assert (f".meas tran {instance}_tphl trig v({instance}_{pin}) val={{vdd/2}} {falling}=1 "
+                    f"targ v({instance}_{output}) val={{vdd/2}} fall=1") in bench
+            assert f"c{instance}_cout {instance}_cout 0 {{cload}}" in bench
+            assert f"c{instance}_sum {instance}_sum 0 {{cload}}" in bench
+
+
+def test_mfa_slowest_side_state_per_edge_in_either_order():
+    print("mfa_1: each edge of B to SUM (negative sense) is taken at its own slower side state")
+    delays = {"b_sum_neg_s01": (130e-12, 90e-12), "b_sum_neg_s10": (110e-12, 120e-12)}
+    for order in (1, -1):
+        values = mfa_values(delays)
+        text = log({name: values[name] for name in list(values)[::order]})
+        [result] = sizing.results(text, MFA_ENTRY, [{}])
+        arc = next(arc for arc in result.arcs if arc.title == "B to SUM negative sense")
+        assert (arc.tplh_state, arc.tplh, arc.tphl_state, arc.tphl) == ("01", 130e-12, "10", 120e-12)
+        assert arc.skew_pct == pytest.approx(200 * 10 / 250, abs=1e-9)
+        assert result.worst_pct == pytest.approx(8.0, abs=1e-9)
+
+    # the same two states with their values exchanged
+    delays = {"b_sum_neg_s01": (110e-12, 120e-12), "b_sum_neg_s10": (130e-12, 90e-12)}
+    [result] = sizing.results(log(mfa_values(delays)), MFA_ENTRY, [{}])
+    arc = next(arc for arc in result.arcs if arc.title == "B to SUM negative sense")
+    assert (arc.tplh_state, arc.tphl_state) == ("10", "01")
+
+
+@pytest.mark.parametrize("measure, value, message", [
+    ("mfa_1_b_sum_neg_s10_tphl", "1.2x-10", r"mfa_1 \(mfa_1\) arc B to SUM negative sense"),
+    ("mfa_1_cin_sum_pos_s00_tplh", None, r"mfa_1 \(mfa_1\) arc CIN to SUM positive sense, side state 00.*missing"),
+    ("mfa_1_a_cout_s01_tphl", "failed", r"mfa_1 \(mfa_1\) arc A to COUT, side state 01.*failed"),
+    ("mfa_1_a_sum_pos_s11_tplh", -1e-12, r"arc A to SUM positive sense, side state 11.*not a delay"),
+])
+def test_mfa_garbled_or_missing_measure_names_the_arc(measure, value, message):
+    print(f"mfa_1: {measure} as {value!r} is refused, naming the arc")
+    values = mfa_values({})
+    if value is None:
+        del values[measure]
+    else:
+        values[measure] = value
+    with pytest.raises(SizingError, match=message):
+        sizing.results(log(values), MFA_ENTRY, [{}])
+
+
+@pytest.mark.parametrize("device, change, message", [
+    ("XMN3", {"w": 0.41}, "XMN3: w must be 0.42 to 0.55 um"),
+    ("XMN3", {"w": 0.56}, "XMN3: w must be 0.42 to 0.55 um"),
+    ("XMP3", {"w": 0.41}, "XMP3: w must be 0.42 to 0.80 um"),
+    ("XMP3", {"w": 0.81}, "XMP3: w must be 0.42 to 0.80 um"),
+    ("XMN9", {"f": 2}, "XMN9: f must be a whole number from 1 to 1"),
+    ("XMP12", {"f": 2}, "XMP12: f must be a whole number from 1 to 1"),
+    ("XMN13", {"w": 0.41}, "XMN13: w must be 0.42 to 0.65 um"),
+    ("XMN13", {"w": 0.66}, "XMN13: w must be 0.42 to 0.65 um"),
+    ("XMN14", {"f": 3}, "XMN14: f must be a whole number from 1 to 2"),
+    ("XMN14", {"f": 0}, "XMN14: f must be a whole number from 1 to 2"),
+    ("XMP14", {"w": 0.41}, "XMP14: w must be 0.42 to 1.00 um"),
+    ("XMP14", {"w": 1.01}, "XMP14: w must be 0.42 to 1.00 um"),
+    ("XMP13", {"f": 4}, "XMP13: f must be a whole number from 1 to 3"),
+    ("XMP13", {"f": True}, "XMP13: f must be a whole number"),
+    ("XMP13", {"w": "0.5"}, "XMP13: w must be 0.42 to 1.00 um"),
+    ("XMN10", {"w": 0.455}, "XMN10: w must be a multiple of 0.01 um"),
+    ("XMN7", {"w": 0.43}, "XMN6, XMN7, XMN8 are one series stack"),
+    ("XMP2", {"w": 0.79}, "XMP1, XMP2 are one series stack"),
+])
+def test_mfa_size_past_each_limit_is_refused(device, change, message):
+    print(f"mfa_1: {device} with {change} is refused with '{message}'")
+    plan = mfa_plan(**{device: change})
+    with pytest.raises(SizingError, match=re.escape(message)):
+        sizing.plan_sizes("mfa_1", plan)
+
+
+def test_mfa_sizes_at_each_limit_are_accepted():
+    print("mfa_1: every device at its lowest and highest width and count is accepted")
+    for level in ("low", "high"):
+        plan = {}
+        for name, limit in MFA.limits.items():
+            plan[name] = {"f": 1 if level == "low" else limit.fingers, "w": getattr(limit, level)}
+        sizes = sizing.plan_sizes("mfa_1", plan)
+        assert sizing.extra_fingers(sizes) == (0 if level == "low" else 6)
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda plan: {name: plan[name] for name in plan if name != "XMP9"}, "sizes lack XMP9"),
+    (lambda plan: plan | {"XMP15": plan["XMP9"]}, "unknown devices XMP15"),
+    (lambda plan: plan | {"XMP9": {"f": 1, "w": 0.5, "extra": 1}}, "exactly the keys f and w"),
+    (lambda plan: plan | {"XMP9": {"fp": 1, "wp": 0.5}}, "exactly the keys f and w"),
+    (lambda plan: plan | {"XMP9": [1, 0.5]}, "exactly the keys f and w"),
+])
+def test_mfa_missing_or_garbled_plan_is_refused(change, message):
+    print(f"mfa_1: a broken plan is refused with '{message}'")
+    with pytest.raises(SizingError, match=re.escape(message)):
+        sizing.plan_sizes("mfa_1", change(mfa_plan()))
+
+
+def test_mfa_cdl_follows_the_device_plan():
+    print("mfa_1: the CDL has the 28 devices of the study, each of fingers x finger width")
+    from wamul.cells.cdl import read_cdl
+
+    path = ROOT / "cells" / "mfa_1.cdl"
+    text = path.read_text()
+    assert text.startswith("* ")
+    transistors = read_cdl(path, "mfa_1", MFA.ports)
+    assert [device.name for device in transistors] == [device[0] for device in MFA.devices]
+    for device, (name, drain, gate, source, side) in zip(transistors, MFA.devices):
+        plan = SIZES["mfa_1"][name]
+        assert (device.drain, device.gate, device.source, device.kind) == (drain, gate, source, side)
+        assert device.body == ("VNB" if side == "n" else "VPB")
+        assert device.width == pytest.approx(plan["f"] * plan["w"], abs=1e-6)
+        assert device.length == pytest.approx(sizing.LENGTH)
+
+    sizes = sizing.plan_sizes("mfa_1", SIZES["mfa_1"])
+    assert cdl_devices(sizing.subcircuit(MFA, sizes)) == cdl_devices(text)
+
+
+def test_mfa_per_finger_netlist_splits_the_inverters():
+    print("mfa_1: a two-finger inverter is two devices of the finger width, and one of the total in the CDL view")
+    plan = mfa_plan(XMP14={"f": 2, "w": 0.60}, XMN13={"f": 2, "w": 0.42})
+    sizes = sizing.plan_sizes("mfa_1", plan)
+    split = cdl_devices(sizing.subcircuit(MFA, sizes, per_finger=True))
+    whole = cdl_devices(sizing.subcircuit(MFA, sizes))
+    assert [split[name][5] for name in ("XMP14F0", "XMP14F1", "XMN13F0", "XMN13F1")] == [0.6, 0.6, 0.42, 0.42]
+    assert "XMP14F2" not in split and len(split) == 30
+    assert (whole["XMP14"][5], whole["XMN13"][5]) == (1.2, 0.84)
+
+
+def fake_candidate(point, round_index, delays_plain, delays_loaded):
+    """A search candidate of a one-arc cell whose two side states have the given (tplh, tphl)."""
+    def result(delays):
+        states = tuple((state, tplh, tphl) for state, (tplh, tphl) in delays.items())
+        tplh_state = max(delays, key=lambda state: delays[state][0])
+        tphl_state = max(delays, key=lambda state: delays[state][1])
+        return sizing.Result("mfa_1", {}, (sizing.Arc("A", delays[tplh_state][0], tplh_state, delays[tphl_state][1],
+                                                      tphl_state, states, "A to COUT"),), 0.0)
+    return sizing.Candidate(round_index, "probe", point, result(delays_plain), result(delays_loaded))
+
+
+def test_search_model_finds_the_balanced_width_within_its_box():
+    print("a fitted model of one arc finds the width where rise and fall meet, and stays in its trust region")
+    # tplh rises 1 ps and tphl falls 1 ps per hundredth of a micrometre of the one free width
+    base = fake_candidate((50,), 0, {"01": (90e-12, 130e-12), "10": (80e-12, 120e-12)},
+                          {"01": (95e-12, 135e-12), "10": (85e-12, 125e-12)})
+    probe = fake_candidate((54,), 0, {"01": (94e-12, 126e-12), "10": (84e-12, 116e-12)},
+                           {"01": (99e-12, 131e-12), "10": (89e-12, 121e-12)})
+    model = sizing.fit(base, [probe])
+    assert model.figure((50,)) == pytest.approx(200 * 40 / 220, rel=1e-9)
+    assert model.figure((70,)) == pytest.approx(0.0, abs=1e-9)
+
+    rng = sizing.random.Random(1)
+    assert sizing.minimise(model, [(42, 100)], [1], 1.0, 0.0, rng) == (70,)
+    assert sizing.minimise(model, [(42, 100)], [1], 0.1, 0.0, rng) == (56,)
+    assert sizing.minimise(model, [(42, 65)], [1], 1.0, 0.0, rng) == (65,)
+
+
+def test_search_deck_caps_the_time_step():
+    print("a search deck runs KLU with a 5 ps cap, and a bench whose .tran it can't read is refused")
+    sizes = sizing.plan_sizes("nand2_1", SIZES["nand2_1"])
+    entries = [("nand2_1", "nand2_1_k0", sizing.subcircuit(sizing.CELLS["nand2_1"], sizes, "nand2_1_k0"))]
+    bench = sizing.BENCH.read_text()
+    text = sizing.deck(bench, entries, search=True)
+    assert ".option klu" in text and ".tran 1p 2.8n 0 5p" in text
+    plain = sizing.deck(bench, entries)
+    assert ".option klu" not in plain and ".tran 1p 2.8n\n" in plain
+    assert not any(line.lower().startswith(".lib") for line in plain.splitlines())
+    with pytest.raises(SizingError, match="can't cap its time step"):
+        sizing.deck(bench.replace(".tran 1p 2.8n", ".tran 1p 2.8n 0 1p"), entries, search=True)
+
+
+def test_kit_netlist_with_other_ports_is_refused(tmp_path, monkeypatch):
+    print("the kit cell is refused when PDK_ROOT is unset or its ports differ from mfa_1's")
+    monkeypatch.delenv("PDK_ROOT", raising=False)
+    with pytest.raises(SizingError, match="PDK_ROOT is not set"):
+        sizing.kit_result("mfa_1", tmp_path / "kit")
+
+    spice = tmp_path / "sky130A" / "libs.ref" / "sky130_fd_sc_hd" / "spice" / "sky130_fd_sc_hd.spice"
+    spice.parent.mkdir(parents=True)
+    spice.write_text(".subckt sky130_fd_sc_hd__fa_1 A B CIN VGND VNB VPB VPWR SUM COUT\n.ends\n")
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    with pytest.raises(SizingError, match="no .subckt sky130_fd_sc_hd__fa_1 with the ports"):
+        sizing.kit_result("mfa_1", tmp_path / "kit")
+
+
+PLAIN_DECK = """* mfa_1 B arcs, written out by hand
+{models}
+.option seed=1
+.temp 25
+.param vdd=1.8
+{cell}
+vdd vpwr 0 1.8
+* B rises at 0.2 ns and falls at 1.5833 ns, CIN then A are held at the side state
+{instances}
+.tran 1p 2.8n
+.end
+"""
+
+
+@pytest.fixture(scope="module")
+def start_point_runs(tmp_path_factory):
+    """The study's deck and a plain deck of the B arcs, both on the search's start point."""
+    folder = tmp_path_factory.mktemp("start_point")
+    point, fingers = sizing.start_point(MFA)
+    sizes = sizing.point_sizes(MFA, point, fingers)
+
+    # one instance per B arc and side state, both outputs loaded with 6 fF
+    instances = []
+    for name, output, state, high in (("cout", "COUT", "01", True), ("cout", "COUT", "10", True),
+                                      ("pos", "SUM", "00", True), ("pos", "SUM", "11", True),
+                                      ("neg", "SUM", "01", False), ("neg", "SUM", "10", False)):
+        label = f"{name}{state}"
+        a, cin = ("1.8" if level == "1" else "0" for level in state)
+        instances += [f"va{label} a{label} 0 {a}", f"vc{label} c{label} 0 {cin}",
+                      f"vb{label} b{label} 0 pwl(0 0 0.2n 0 283.333p 1.8 1.583333n 1.8 1.666666n 0)",
+                      f"x{label} a{label} b{label} c{label} 0 0 vpwr vpwr cout{label} sum{label} plain",
+                      f"cc{label} cout{label} 0 6f", f"cs{label} sum{label} 0 6f"]
+        target = f"{output.lower()}{label}"
+        up, down = ("rise", "fall") if high else ("fall", "rise")
+        instances += [f".meas tran {label}_tplh trig v(b{label}) val=0.9 {up}=1 targ v({target}) val=0.9 rise=1",
+                      f".meas tran {label}_tphl trig v(b{label}) val=0.9 {down}=1 targ v({target}) val=0.9 fall=1"]
+    text = PLAIN_DECK.format(models="\n".join(sizing.model_section("tt")), cell=sizing.subcircuit(MFA, sizes, "plain"),
+                             instances="\n".join(instances))
+
+    # run both decks at once
+    entries = [("mfa_1", "mfa_1_k0", sizing.subcircuit(MFA, sizes, "mfa_1_k0"))]
+    with sizing.ThreadPoolExecutor(max_workers=2) as pool:
+        study = pool.submit(sizing.simulate, folder / "study", entries, [sizes])
+        plain = pool.submit(sizing.ngspice.run, folder / "plain", text)
+        [result], (values, failed) = study.result(), sizing.measures(plain.result())
+    return result, values, failed
+
+
+def plain_deck_arcs(start_point_runs):
+    """(title, study arc, plain tplh, plain tphl) of each B arc."""
+    result, values, failed = start_point_runs
+    assert not failed
+    arcs = {arc.title: arc for arc in result.arcs}
+    found = []
+    for title, name in (("B to COUT", "cout"), ("B to SUM positive sense", "pos"), ("B to SUM negative sense", "neg")):
+        arc = arcs[title]
+        tplh = max(values[f"{name}{state}_tplh"] for state, _, _ in arc.states)
+        tphl = max(values[f"{name}{state}_tphl"] for state, _, _ in arc.states)
+        skew = 200 * abs(tplh - tphl) / (tplh + tphl)
+        print(f"  {title}: study {arc.tplh * 1e12:.2f}/{arc.tphl * 1e12:.2f} ps {arc.skew_pct:.3f} %, "
+              f"plain deck {tplh * 1e12:.2f}/{tphl * 1e12:.2f} ps {skew:.3f} %")
+        found.append((title, arc, tplh, tphl, skew))
+    return found
+
+
+@pytest.mark.xfail(strict=True, reason="the start point's B to SUM negative-sense edges differ by 8.6 ps, "
+                                       "under the 20 ps that this case assumed")
+def test_mfa_skew_matches_a_plain_deck(start_point_runs):
+    print("mfa_1: the study's B arcs on the start point against a plain deck of six instances")
+    for title, arc, tplh, tphl, skew in plain_deck_arcs(start_point_runs):
+        assert abs(tplh - tphl) > 20e-12
+        assert arc.tplh == pytest.approx(tplh, abs=0.05e-12)
+        assert arc.tphl == pytest.approx(tphl, abs=0.05e-12)
+        assert arc.skew_pct == pytest.approx(skew, abs=0.02)
+
+
+def test_mfa_edges_match_a_plain_deck(start_point_runs):
+    print("mfa_1: the study's B edges match a plain deck, and a swap would move each by 20 times the tolerance")
+    for title, arc, tplh, tphl, skew in plain_deck_arcs(start_point_runs):
+        assert abs(tplh - tphl) > 1e-12
+        assert arc.tplh == pytest.approx(tplh, abs=0.05e-12)
+        assert arc.tphl == pytest.approx(tphl, abs=0.05e-12)
+        assert arc.skew_pct == pytest.approx(skew, abs=0.02)
+
+
+def mfa_result(width: float, worst: float, loaded: float, fingers: int = 1) -> sizing.Result:
+    """An mfa_1 result with every device at one width, and one arc of the given skew."""
+    sizes = {name: sizing.Fingers(1, width) for name in MFA.limits}
+    sizes["XMP14"] = sizing.Fingers(fingers, width)
+    tplh = 100e-12 * (200 + worst) / (200 - worst)
+    arc = sizing.Arc("A", tplh, "01", 100e-12, "01", label="A to COUT")
+    return sizing.Result("mfa_1", sizes, (arc,), worst, loaded)
+
+
+def test_mfa_ranking_in_either_order():
+    print("mfa_1: within the aim fewer fingers and then less width go first, past it the lower figure")
+    loose_aim = mfa_result(0.45, 4.0, 9.0)
+    narrow_aim = mfa_result(0.50, 3.0, 4.9)
+    wide_aim = mfa_result(0.55, 1.0, 2.0)
+    folded = mfa_result(0.42, 4.0, 4.5, fingers=2)
+    low_past = mfa_result(0.55, 5.03, 5.07)
+    high_past = mfa_result(0.45, 5.5, 9.0)
+    over = mfa_result(0.42, 2.0, 10.5)
+    assert (narrow_aim.figure, low_past.figure, over.figure) == (4.9, 5.07, 10.5)
+    ranked = [loose_aim, narrow_aim, wide_aim, folded, low_past, high_past]
+    for order in (ranked + [over], [over] + ranked[::-1]):
+        assert sizing.ranking(order) == ranked
+
+
+def test_committed_mfa_run_matches_the_study(tmp_path):
+    # The committed sizes come from a pass on the layout's parasitics, so their plain figure is
+    # not held to a number. tests/test_parasitics.py holds the drawn figure to the datasheet's.
+    print("mfa_1: one bench run of the committed sizes, as the study builds them and as the committed CDL")
+    sizes = sizing.plan_sizes("mfa_1", SIZES["mfa_1"])
+    entries = [("mfa_1", "mfa_1_k0", sizing.subcircuit(MFA, sizes, "mfa_1_k0", per_finger=True)),
+               ("mfa_1", "mfa_1", (ROOT / "cells" / "mfa_1.cdl").read_text())]
+    with sizing.ThreadPoolExecutor(max_workers=2) as pool:
+        runs = [pool.submit(sizing.simulate, tmp_path / f"run{index}", [entry], [sizes])
+                for index, entry in enumerate(entries)]
+        [study], [committed] = (run.result() for run in runs)
+    print(f"study {study.worst_pct:.4f} %, committed CDL {committed.worst_pct:.4f} % on the plain schematic")
+    assert committed.worst_pct == pytest.approx(study.worst_pct, abs=1e-3)
+
+
+def two_arc_result(sizes, first, second):
+    """An mfa_1 result with two arcs of the given skews in percent."""
+    arcs = []
+    for title, skew in (("A to COUT", first), ("B to COUT", second)):
+        tplh = 100e-12 * (200 + skew) / (200 - skew)
+        arcs.append(sizing.Arc(title[0], tplh, "01", 100e-12, "01", label=title))
+    return sizing.Result("mfa_1", sizes, tuple(arcs), max(first, second))
+
+
+@pytest.mark.parametrize("drawn, gap", [((4.3, 2.0), 0.3), ((4.0, 2.6), 0.6)], ids=["first arc", "second arc"])
+def test_annotated_pass_draws_the_previous_pick(drawn, gap, monkeypatch, tmp_path):
+    print(f"mfa_1: a later pass annotates from the previous pick's drawing and measures the gap ({gap} points)")
+    previous_sizes = {name: sizing.Fingers(1, 0.45) for name in MFA.limits}
+    pick_sizes = {name: sizing.Fingers(1, 0.50) for name in MFA.limits}
+    previous = two_arc_result(previous_sizes, 6.0, 3.0)
+    pick = two_arc_result(pick_sizes, 4.0, 2.0)
+    netlist = tmp_path / "drawn.spice"
+    netlist.write_text("* drawn\n")
+    calls, seen = [], {}
+
+    def draw(name, sizes, folder):
+        calls.append(sizes)
+        return netlist
+
+    def search(name, folder, annotation, start):
+        seen.update(annotation=annotation, start=start)
+        candidate = sizing.Candidate(0, "trial", (0,), sizing.replace(pick, loaded_pct=pick.worst_pct), pick)
+        return [candidate], 1
+
+    def simulate(folder, entries, sizes, bench=None):
+        alias = entries[0][1]
+        return [pick if alias.endswith("_c0") else two_arc_result(sizes[0], *drawn)]
+
+    monkeypatch.setattr(sizing, "draw_and_extract", draw)
+    monkeypatch.setattr(sizing, "read_extracted", lambda path, name: "layout of the previous pick")
+    monkeypatch.setattr(sizing, "search", search)
+    monkeypatch.setattr(sizing, "annotated_subcircuit", lambda cell, sizes, name, annotation: f".subckt {name}\n.ends\n")
+    monkeypatch.setattr(sizing, "simulate", simulate)
+    lines, final, found_gap = sizing.annotated_pass("mfa_1", tmp_path, 2, previous)
+    print("\n".join(lines))
+
+    assert calls == [previous_sizes, pick_sizes]
+    assert seen == {"annotation": ("layout of the previous pick", sizing.drawn_plan(previous_sizes)),
+                    "start": previous_sizes}
+    assert final.sizes == pick_sizes
+    assert found_gap == pytest.approx(gap)
+    assert any(sizing.digest(netlist)[:16] in line for line in lines)
+
+
+def test_extraction_failure_stops_the_study(monkeypatch, tmp_path):
+    print("mfa_1: a drawing that signoff extract refuses stops the study with its output")
+    sizes = {name: sizing.Fingers(SIZES["mfa_1"][name]["f"], SIZES["mfa_1"][name]["w"]) for name in MFA.limits}
+
+    class Done:
+        returncode, stdout, stderr = 1, "FAIL  mfa_1: the layout does not match the schematic", ""
+
+    monkeypatch.setattr(sizing.subprocess, "run", lambda *args, **kwargs: Done())
+    with pytest.raises(SizingError, match="failed with 1: FAIL  mfa_1: the layout does not match") as caught:
+        sizing.draw_and_extract("mfa_1", sizes, tmp_path)
+    print(f"refused: {caught.value}")
+
+
+def test_cli_hands_size_its_own_options(capsys):
+    import wamul.cli
+    with pytest.raises(SystemExit) as caught:
+        wamul.cli.main(["size", "--help"])
+    text = capsys.readouterr().out
+    print(f"wamul size --help: exit {caught.value.code}, {text.splitlines()[0]}")
+    assert caught.value.code == 0 and "usage: wamul size" in text

@@ -2,6 +2,27 @@
 `timescale 1ns / 1ps
 
 `ifdef USE_POWER_PINS
+module mfa_1 (A, B, CIN, VGND, VNB, VPB, VPWR, COUT, SUM);
+  inout VGND, VNB, VPB, VPWR;
+`else
+module mfa_1 (A, B, CIN, COUT, SUM);
+`endif
+  input A, B, CIN;
+  output COUT, SUM;
+  assign COUT = (A & B) | (A & CIN) | (B & CIN);
+  assign SUM = (A & B & CIN) | (A & ~B & ~CIN) | (~A & B & ~CIN) | (~A & ~B & CIN);
+
+  specify
+    (A => COUT) = (0.276, 0.275);
+    (B => COUT) = (0.276, 0.280);
+    (CIN => COUT) = (0.265, 0.263);
+    (A => SUM) = (0.497, 0.474);
+    (B => SUM) = (0.500, 0.484);
+    (CIN => SUM) = (0.489, 0.475);
+  endspecify
+endmodule
+
+`ifdef USE_POWER_PINS
 module nand2_1 (A, B, VGND, VNB, VPB, VPWR, Y);
   inout VGND, VNB, VPB, VPWR;
 `else

@@ -6,7 +6,7 @@ from pathlib import Path
 from .catalog import CATALOG, entry, ports
 from .cdl import CdlError, read_cdl
 
-LAYOUTS = ("nand2_1", "aoi21_1")
+LAYOUTS = ("nand2_1", "aoi21_1", "mfa_1")
 
 
 class SizeError(ValueError):
@@ -15,6 +15,9 @@ class SizeError(ValueError):
 
 def check_sizes(name, transistors, sizes):
     """Hold the CDL's total widths to the finger plan that the layout draws."""
+    if all(key.startswith("X") for key in sizes):
+        check_device_sizes(name, transistors, sizes)
+        return
     totals = {}
     for transistor in transistors:
         key = (transistor.gate, transistor.kind)
@@ -25,6 +28,20 @@ def check_sizes(name, transistors, sizes):
             if abs(totals.get((net, kind), 0.0) - fingers * width) > 1e-6:
                 raise SizeError(f"{name}: the CDL gives {kind}-channel {net} {totals.get((net, kind), 0.0):.3f} um, "
                                 f"the layout draws {fingers} x {width:.3f} um")
+
+
+def check_device_sizes(name, transistors, sizes):
+    """The same for a cell sized per device: every CDL transistor has a plan of f fingers of w um."""
+    found = {transistor.name: transistor for transistor in transistors}
+    if set(found) != set(sizes):
+        missing = sorted(set(sizes) - set(found))
+        unknown = sorted(set(found) - set(sizes))
+        raise SizeError(f"{name}: the CDL lacks {', '.join(missing) or 'nothing'} and has no size for "
+                        f"{', '.join(unknown) or 'nothing'}")
+    for device, plan in sizes.items():
+        if abs(found[device].width - plan["f"] * plan["w"]) > 1e-6:
+            raise SizeError(f"{name}: the CDL gives {device} {found[device].width:.3f} um, "
+                            f"the layout draws {plan['f']} x {plan['w']:.3f} um")
 
 
 def build(name, root="."):

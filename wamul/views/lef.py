@@ -50,8 +50,9 @@ def macro(cell, directions):
     lines = [f"MACRO {cell.name}", "  CLASS CORE ;", f"  FOREIGN {cell.name} ;", "  ORIGIN 0.000 0.000 ;",
              f"  SIZE {width:.3f} BY {height:.3f} ;", "  SYMMETRY X Y R90 ;", "  SITE unithd ;"]
 
-    # write signal pins in name order, then the supplies
-    for name in sorted(set(named) | set(SUPPLIES)):
+    # write the pins in the schematic's port order
+    names = set(named) | set(SUPPLIES)
+    for name in [port for port in cell.ports if port in names] + sorted(names - set(cell.ports)):
         if name in SUPPLIES:
             use, layer = SUPPLIES[name]
             lines += [f"  PIN {name}", "    DIRECTION INOUT ;", f"    USE {use} ;"]

@@ -13,6 +13,16 @@ make test       # installs the Python environment, draws every built cell, runs 
 
 `signoff` is the project's sign-off tool and is not part of this repository. It judges the layouts, the schematics, the views and the benches. Only a run whose last line is `SIGNOFF PASS` is signed off. A last line of `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending` with its reason, so the library is not signed off yet.
 
+## Cells
+
+Three cells of release 1 are built. Each has a hand-written schematic in `cells/`, a layout source in `wamul/cells/` and a datasheet in `doc/datasheets/` that sets it beside its nearest kit cell. The others of the release stand in `signoff/pending`.
+
+| cell | function | transistors | width (sites) | kit cell (sites) |
+|---|---|---|---|---|
+| nand2_1 | Y = !(A&B) | 4 | 3 | sky130_fd_sc_hd__nand2_1 (3) |
+| aoi21_1 | Y = !((A1&A2)\|B1) | 6 | 11 | sky130_fd_sc_hd__a21oi_1 (4) |
+| mfa_1 | exact full adder, mirror topology (COUT = majority, SUM = A^B^CIN) | 28 | 19 | sky130_fd_sc_hd__fa_1 (16) |
+
 ## Commands
 
 | command | what it does |
@@ -21,9 +31,11 @@ make test       # installs the Python environment, draws every built cell, runs 
 | `wamul char CELL --corners tt,ss --out build` | has `signoff extract` write `build/extracted/CELL.spice`, simulates it at each corner and writes `build/liberty/CORNER/CELL.lib` and the merged `build/liberty/wamul_CORNER.lib`; without `--out` it writes `liberty/` |
 | `wamul lib --build build` | merges the views into `build/lef/wamul.lef`, `build/liberty/wamul_CORNER.lib` and `build/verilog/wamul.v`, and writes each cell's Verilog model with a specify block taken from the tt Liberty |
 | `wamul check` | runs signoff's drawn checks (drc, abutment, lvs, pex, lef, original) and passes its verdict on unchanged |
-| `wamul size CELL` | runs the schematic sizing study of CELL at tt |
+| `wamul size CELL` | runs the sizing study of CELL at tt; for mfa_1 it draws and extracts each pick and repeats the study on that layout's parasitics |
+| `wamul metrics VARIANT` | prints the error metrics of the array variant EE, EM1 or EM4 from the Python model |
 | `make char`, `make lib` | the two commands above for every built cell, writing under `build/` |
 | `make benchmark` | `make char` timed, with the core count and a projection of the whole release |
+| `make metrics-benchmark` | times `wamul metrics em1 --exhaustive` on one core against its 2 s bar |
 | `make views` | copies the LEF, Liberty and Verilog views from `build/` into `lef/`, `liberty/` and `verilog/` for commit |
 
 Every generator writes under `build/`, and each file has one writer: `wamul cell` the layout and LEF, `wamul char` the Liberty, and `make lib` the Verilog models and merged files. Run `make char views` before you commit a change that moves a view, because signoff's rebuilt check compares each committed view with its fresh copy. CI characterises every built cell from scratch.
@@ -43,10 +55,41 @@ Every generator writes under `build/`, and each file has one writer: `wamul cell
 | pin capacitance | charge over swing at 50 ps and 6 fF, the larger of rise and fall over the side states |
 | leakage | every input state at a gmin of 1e-15 S, and the cell value as their mean |
 | internal energy | supply charge times VDD, less leakage and less the load's C·VDD² where the output rises |
+| internal power groups | one per input and output. Where an input reaches SUM in both senses, each edge takes the larger energy of the two senses. The supply charge of an adder's edge covers both of its outputs |
+| leakage subtracted from an edge | the mean supply current over the last nanosecond before each input edge |
 
 Every side state is first simulated at the four corners of the table and at the skew point (50 ps, 6 fF), with a copy of the cell for each of these probe points in one transient. Only the slowest state, with any state within 5 % of it at a probe point, is simulated over the whole grid. There each point runs as a transient of its own, and the probes place its output edges by bilinear interpolation between the table corners. Time points are forced only inside a window around each predicted edge, because one transient shared by all 49 points steps every copy at the pace of the fastest edge, which took five to ten times as long. A point whose 20 %, 50 % or 80 % crossing falls outside its window is simulated again in a shared transient, and `wamul char` says so.
 
 One ngspice process, single-threaded and in a run folder of its own under `build/char/`, runs one batch: one cell, corner, arc and side state, at the probe points or over the grid. A pool runs one process per core. The decks load the corner's section of the model library as its include lines, because ngspice takes about 8 s to read the file through a `.lib` card. The Verilog models take their specify delays from the tt tables at 50 ps and 6 fF, which are grid points.
+
+## Error metrics
+
+`wamul metrics` runs the Python model of the 8x8 array and prints its error metrics beside the row of Table 3 of the Comparative Study of Approximate Multipliers (Section 4.1). The study's figures come from a 65 nm design and are printed as context, not as a target. EE is exact throughout, and EM1 and EM4 put AMA1 or AMA4 in the 21 full adders whose weight is 7 or less. The half adders stay exact.
+
+The adder functions come from `wamul/model/truth_tables.toml`, the transcription of Table 1 (Section 3). The catalog derives the Liberty and Verilog functions of mfa_1, mfa_2, ama1_1 and ama4_1 from the same file, so a wrong row shows up in the model and in the views at once. The file also states how many rows of each table are wrong and how many SUM and COUT outputs are wrong. `wamul metrics` refuses a table whose counts differ from these.
+
+| command | what it does |
+|---|---|
+| `wamul metrics VARIANT --exhaustive` | runs all 65536 operand pairs |
+| `wamul metrics VARIANT --samples N --seed S` | draws N pairs at random (4096 pairs and seed 1 by default) and says that it sampled |
+| `wamul metrics VARIANT --tables FILE` | reads the truth tables from FILE instead of the package's |
+
+| metric | definition |
+|---|---|
+| ER | share of operand pairs whose product is wrong |
+| MED | mean absolute error distance over all pairs |
+| NMED | MED divided by 255 x 255, the largest exact product |
+| MRED | mean relative error distance over the pairs whose exact product is not zero (65025 pairs in an exhaustive run) |
+
+`wamul metrics ee --exhaustive`, `wamul metrics em1 --exhaustive` and `wamul metrics em4 --exhaustive` printed these figures.
+
+| variant | ER | MED | NMED | MRED | Table 3 (65 nm): ER, MED, NMED, MRED |
+|---|---|---|---|---|---|
+| EE | 0 | 0 | 0 | 0 | 0, 0, 0, 0 |
+| EM1 | 0.961 | 247.4 | 3.80e-3 | 8.77e-2 | 0.970, 255, 3.93e-3, 8.55e-2 |
+| EM4 | 0.961 | 101.4 | 1.56e-3 | 3.37e-2 | 0.970, 111, 1.71e-3, 3.64e-2 |
+
+An unknown variant stops the command with exit code 2 and lists the known ones. A truth-table file that is missing or garbled stops it with exit code 1 and a message that names the file. `benches/metrics_benchmark.py` times the exhaustive EM1 run on one core and exits non-zero if it takes 2 s or more.
 
 ## Corners
 
@@ -60,6 +103,7 @@ CI builds the tt and ss corners (`signoff/corners_base.toml`) and compares their
 | `wamul/cells/` | device generators and one layout source per cell |
 | `wamul/views/` | LEF and Verilog writers, Liberty reader, library merge |
 | `wamul/char/` | characteriser, Liberty writer, sizing study |
+| `wamul/model/` | adder truth tables, array model and error metrics |
 | `cells/` | hand-written CDL, one file per cell |
 | `lef/`, `liberty/`, `verilog/` | committed views |
 | `signoff/` | sign-off configuration, locked limits and the pending list |

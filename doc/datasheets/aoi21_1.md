@@ -158,7 +158,7 @@ The tables below are generated. wamul datasheet printed them in the run
 .venv/bin/python -m wamul.char.datasheet aoi21_1 --build build --extract
 ```
 
-from the Liberty that `wamul char nand2_1 aoi21_1 --corners tt,ss --out build` had written into `build/liberty/`. The `--extract` option had signoff write the kit cell's netlist first (`signoff extract signoff/wamul.toml sky130_fd_sc_hd__a21oi_1`). The kit cell runs on the same testbench as aoi21_1, so you can compare the two cells row by row. To refresh the tables, run both commands again and replace the generated part, from its heading to the end of the page, with the new output.
+from the Liberty that `wamul char nand2_1 aoi21_1 mfa_1 --corners tt,ss --out build` (`make char`) had written into `build/liberty/`. The `--extract` option had signoff write the kit cell's netlist first (`signoff extract signoff/wamul.toml sky130_fd_sc_hd__a21oi_1`). The kit cell runs on the same testbench as aoi21_1, so you can compare the two cells row by row. To refresh the tables, run both commands again and replace the generated part, from its heading to the end of the page, with the new output.
 
 At tt the worst arc in the Liberty is A1 at 6.01 %. The falls match signoff's skew bench after extraction within 0.1 ps, but the rises of A1 and A2 are 1.4 ps and 1.3 ps slower than the bench's (91.6 ps against 90.2 ps on A1), so the Liberty's A1 skew is lower than the 7.65 % that signoff judges. The rise depends on how long the input was high before it falls. While Y is low, p1 follows it down through B1's p-channel device, and it sinks further the longer it stays there. The skew bench lowers the input 1.38 ns after raising it, and wamul char 8.08 ns after. A single-point run of the wamul char testbench (`simulate()` at 50 ps and 6 fF on the A1 arc, with the settling time set to 1.3 ns and to 8 ns) gave an A1 rise of 90.2 ps and 91.6 ps, with the fall at 97.4 ps in both. The Liberty therefore holds the settled and slower rise. The figure held to the specification's 10 % is the skew bench's. At ss (1.60 V, 100 C) every arc falls slower than it rises, and the skew grows to 14 % to 28 %. The specification sets the skew target at tt only, so you should expect this spread in a slow-corner timing run.
 
@@ -177,18 +177,18 @@ Delays are taken at 50 ps input slew (20 % to 80 %) and 6 fF load. Each edge is 
 
 | arc | corner | cell | rise (ps) | fall (ps) | skew (%) | energy (fJ) |
 |---|---|---|---|---|---|---|
-| A1 to Y | tt | aoi21_1 | 91.6 | 97.3 | 6.01 | 30.53 |
-| A1 to Y | tt | sky130_fd_sc_hd__a21oi_1 | 173.8 | 76.4 | 77.89 | 12.85 |
-| A1 to Y | ss | aoi21_1 | 126.0 | 167.6 | 28.38 | 25.08 |
-| A1 to Y | ss | sky130_fd_sc_hd__a21oi_1 | 248.0 | 118.2 | 70.87 | 10.68 |
-| A2 to Y | tt | aoi21_1 | 101.9 | 104.3 | 2.29 | 35.65 |
-| A2 to Y | tt | sky130_fd_sc_hd__a21oi_1 | 191.8 | 78.7 | 83.64 | 15.44 |
-| A2 to Y | ss | aoi21_1 | 139.6 | 181.7 | 26.19 | 28.95 |
-| A2 to Y | ss | sky130_fd_sc_hd__a21oi_1 | 273.5 | 124.1 | 75.16 | 12.69 |
+| A1 to Y | tt | aoi21_1 | 91.6 | 97.3 | 6.01 | 30.51 |
+| A1 to Y | tt | sky130_fd_sc_hd__a21oi_1 | 173.8 | 76.4 | 77.89 | 12.84 |
+| A1 to Y | ss | aoi21_1 | 126.0 | 167.6 | 28.38 | 25.07 |
+| A1 to Y | ss | sky130_fd_sc_hd__a21oi_1 | 248.0 | 118.2 | 70.87 | 10.67 |
+| A2 to Y | tt | aoi21_1 | 101.9 | 104.3 | 2.29 | 35.62 |
+| A2 to Y | tt | sky130_fd_sc_hd__a21oi_1 | 191.8 | 78.7 | 83.64 | 15.43 |
+| A2 to Y | ss | aoi21_1 | 139.6 | 181.7 | 26.19 | 28.93 |
+| A2 to Y | ss | sky130_fd_sc_hd__a21oi_1 | 273.5 | 124.1 | 75.16 | 12.67 |
 | B1 to Y | tt | aoi21_1 | 80.6 | 80.8 | 0.17 | 20.69 |
-| B1 to Y | tt | sky130_fd_sc_hd__a21oi_1 | 171.4 | 48.9 | 111.23 | 10.83 |
+| B1 to Y | tt | sky130_fd_sc_hd__a21oi_1 | 171.4 | 48.9 | 111.23 | 11.00 |
 | B1 to Y | ss | aoi21_1 | 109.7 | 126.7 | 14.37 | 17.02 |
-| B1 to Y | ss | sky130_fd_sc_hd__a21oi_1 | 245.6 | 67.1 | 114.14 | 9.01 |
+| B1 to Y | ss | sky130_fd_sc_hd__a21oi_1 | 245.6 | 67.1 | 114.14 | 9.00 |
 
 Input capacitance is the larger of the rising and the falling input's charge divided by VDD, taken over the simulated side states.
 

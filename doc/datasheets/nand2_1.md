@@ -112,7 +112,7 @@ The tables below are generated. wamul datasheet printed them in the run
 .venv/bin/python -m wamul.char.datasheet nand2_1 --build build --extract
 ```
 
-from the Liberty that `wamul char nand2_1 aoi21_1 --corners tt,ss --out build` had written into `build/liberty/`. The `--extract` option had signoff write the kit cell's netlist first (`signoff extract signoff/wamul.toml sky130_fd_sc_hd__nand2_1`). The kit cell runs on the same testbench as nand2_1, so you can compare the two cells row by row. To refresh the tables, run both commands again and replace the generated part, from its heading to the end of the page, with the new output.
+from the Liberty that `wamul char nand2_1 aoi21_1 mfa_1 --corners tt,ss --out build` (`make char`) had written into `build/liberty/`. The `--extract` option had signoff write the kit cell's netlist first (`signoff extract signoff/wamul.toml sky130_fd_sc_hd__nand2_1`). The kit cell runs on the same testbench as nand2_1, so you can compare the two cells row by row. To refresh the tables, run both commands again and replace the generated part, from its heading to the end of the page, with the new output.
 
 At tt the Liberty gives the delays of signoff's skew bench after extraction at 50 ps and 6 fF within 0.1 ps (90.8 ps both ways on A, 96.8 ps and 93.5 ps on B, where the bench gives 96.9 ps and 93.5 ps). At ss (1.60 V, 100 C) every arc falls slower than it rises, and the skew grows to 23 % to 25 %. The specification sets the skew target at tt only, so you should expect this spread in a slow-corner timing run. The kit cell falls faster than it rises on both arcs and shows 29 % to 34 % skew at tt. Its devices are wider (0.65 um n-channel and 1.00 um p-channel, against 0.42 um and 0.90 um in nand2_1), so each of its inputs presents about 0.44 fF more, and it takes about 1.2 to 1.3 times the switching energy. nand2_1 leaks about as much as the kit cell at tt (1.37 pW against 1.45 pW) and about half as much at ss.
 
@@ -134,7 +134,7 @@ Delays are taken at 50 ps input slew (20 % to 80 %) and 6 fF load. Each edge is 
 | A to Y | ss | nand2_1 | 120.2 | 153.8 | 24.57 | 5.36 |
 | A to Y | ss | sky130_fd_sc_hd__nand2_1 | 116.8 | 100.5 | 15.08 | 6.57 |
 | B to Y | tt | nand2_1 | 96.8 | 93.5 | 3.51 | 8.01 |
-| B to Y | tt | sky130_fd_sc_hd__nand2_1 | 97.0 | 68.7 | 34.19 | 10.40 |
+| B to Y | tt | sky130_fd_sc_hd__nand2_1 | 97.0 | 68.7 | 34.19 | 10.39 |
 | B to Y | ss | nand2_1 | 128.1 | 162.0 | 23.38 | 6.61 |
 | B to Y | ss | sky130_fd_sc_hd__nand2_1 | 128.6 | 106.9 | 18.42 | 8.64 |
 
