@@ -168,7 +168,7 @@ A sizing study of mfa_1 on the plain schematic picked sizes that read 4.7 % on t
    * - SZ7
      - The study wrote the hand-written CDL and the size table, so those files had two writers.
      - minor
-     - The study writes under ``build/sizing`` only and prints the schematic and the size entry to copy by hand.
+     - The study writes under ``build/sizing`` only and prints the schematic and the size entry, which you copy into the committed files.
      - The committed CDL and size table are held to each other by ``wamul cell`` (``check_sizes``).
    * - SZ8
      - After a routing-only edit to the layout source, CI re-runs the bench, but the study's figures in the datasheet describe the old wiring.

@@ -568,3 +568,20 @@ def test_point_outside_its_window_is_run_again(tmp_path, monkeypatch, say):
     row, column = divmod(7, len(char.loads("nand2_1")))
     for arc in result.arcs:
         assert arc.delay["rise"][row][column] == pytest.approx(50 * PS, rel=1e-9, abs=0)
+
+
+def test_leakage_is_averaged_before_each_input_edge(say):
+    # An edge's energy loses leakage times its span, so a leakage sample taken on an edge, or
+    # in a ringing step, once cost mfa_1 tens of fJ.
+    arc = next(arc for arc in char.arcs("nand2_1") if arc.pin == "A")
+    points = [(0.01, 0.0005), (1.5, 0.1)]
+    deck = char.arc_deck(arc, arc.states[0], points, CORNERS["tt"], NETLIST)
+    first, second, end = char.window([slew for slew, _ in points])
+    found = {name: (float(start), float(stop)) for name, start, stop in
+             re.findall(r"\.meas tran (p0_\w+_leak) avg i\(vdd0\) from=([\d.]+)n to=([\d.]+)n", deck)}
+    say(f"probe deck leakage windows of point 0: {found}, input edges at {first:g} and {second:g} ns, end {end:g} ns")
+    assert set(found) == {"p0_start_leak", "p0_first_leak", "p0_second_leak"}
+    for name, edge in (("p0_start_leak", first), ("p0_first_leak", second), ("p0_second_leak", end)):
+        start, stop = found[name]
+        assert stop == pytest.approx(edge - 0.01) and stop - start >= 0.39
+    assert "find i(vdd" not in deck

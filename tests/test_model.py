@@ -85,7 +85,7 @@ def test_operands_refused(say):
     assert products("em1", [(255, 255)]) == [65025]
 
 
-# Metrics by hand
+# Metrics worked out in the comments
 
 def test_hand_computed_metrics(say):
     # exact products 0, 12 and 100 against 2, 12 and 97: distances 2, 0 and 3

@@ -602,7 +602,7 @@ def test_kit_netlist_with_other_ports_is_refused(tmp_path, monkeypatch):
         sizing.kit_result("mfa_1", tmp_path / "kit")
 
 
-PLAIN_DECK = """* mfa_1 B arcs, written out by hand
+PLAIN_DECK = """* mfa_1 B arcs, written out card by card
 {models}
 .option seed=1
 .temp 25

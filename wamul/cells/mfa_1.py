@@ -80,7 +80,7 @@ class Region:
 
 
 class Break:
-    pass
+    """The diffusion break between the sum and the carry stage."""
 
 
 def inverter(gate, output, n_device, p_device, n_fingers, p_fingers):
@@ -119,7 +119,6 @@ def place(items, extra=None):
     extra = extra or {}
     columns = [item for item in items if isinstance(item, Column)]
     x = EDGE_GATE if items[0].strap else round_grid(EDGE_DIFF + END_REGION)
-    items[0].x1, items[0].x2 = 0.0, x
     previous = None
     for index, item in enumerate(items):
         if isinstance(item, Column):
@@ -260,10 +259,8 @@ def draw(items, sizes, extra):
             cell.rect("poly", centre - 0.135, PAD_LI[0], centre + 0.135, PAD_LI[1])
             cell.rect("licon1", centre - HALF, PAD[0], centre + HALF, PAD[1])
     for first, second in zip(columns, columns[1:]):
-        if first.gate == second.gate and first.gate in ("sumb", "coutb") and not (first.n and first.p and second.n
-                                                                                  and second.p and False):
-            if abs(second.x - first.right) < STRAP_REGION + 1e-6:
-                cell.rect("poly", first.x, PAD_LI[0], second.right, PAD_LI[1])
+        if first.gate == second.gate:
+            cell.rect("poly", first.x, PAD_LI[0], second.right, PAD_LI[1])
 
     # contact each region, tie the rails and drop the low and high straps onto met1
     low, high = {}, {}

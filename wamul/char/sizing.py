@@ -1158,7 +1158,7 @@ def device_study(name: str, out: Path) -> str:
                       f"from its annotated figure on some arc."]
 
     # sizes to copy into the schematic and the size table
-    lines += ["", "## Sizes to commit", "", f"Copy these into `cells/{name}.cdl` and `wamul/cells/sizes.py` by hand.", "",
+    lines += ["", "## Sizes to commit", "", f"Copy these into `cells/{name}.cdl` and `wamul/cells/sizes.py`, which the study never writes.", "",
               "```", *subcircuit(CELLS[name], final.sizes).rstrip("\n").split("\n"), "```", "", "```",
               f'    "{name}": {{', *(f'        "{device}": {{"f": {size["f"]}, "w": {size["w"]:.2f}}},'
                                    for device, size in drawn_plan(final.sizes).items()), "    },", "```"]
