@@ -1,6 +1,7 @@
 # Sizing study tests
 
 import re
+import subprocess
 from pathlib import Path
 
 import pytest
@@ -782,7 +783,7 @@ def test_extraction_failure_stops_the_study(monkeypatch, tmp_path):
     class Done:
         returncode, stdout, stderr = 1, "FAIL  mfa_1: the layout does not match the schematic", ""
 
-    monkeypatch.setattr(sizing.subprocess, "run", lambda *args, **kwargs: Done())
+    monkeypatch.setattr(subprocess, "run", lambda *args, **kwargs: Done())
     with pytest.raises(SizingError, match="failed with 1: FAIL  mfa_1: the layout does not match") as caught:
         sizing.draw_and_extract("mfa_1", sizes, tmp_path)
     print(f"refused: {caught.value}")

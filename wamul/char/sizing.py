@@ -11,13 +11,13 @@ import os
 import random
 import re
 import shutil
-import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field, replace
 from pathlib import Path
 from typing import Callable
 
+from ..model.tables import INPUTS, OUTPUTS, read_tables
 from . import ngspice
 from .ngspice import SpiceError, measures, model_section
 from .parasitics import Layout, annotate, read_extracted
@@ -132,9 +132,13 @@ class Result:
         return self.worst_pct if self.loaded_pct is None else max(self.worst_pct, self.loaded_pct)
 
 
+EXACT = read_tables()["exact"]
+
+
 def full_adder(level: dict) -> dict[str, bool]:
-    count = level["A"] + level["B"] + level["CIN"]
-    return {"COUT": count >= 2, "SUM": count % 2 == 1}
+    """The exact adder's outputs at the given input levels, from the transcribed truth table."""
+    outputs = EXACT.rows[tuple(int(level[pin]) for pin in INPUTS)]
+    return {pin: bool(value) for pin, value in zip(OUTPUTS, outputs)}
 
 
 # Each series stack of mfa_1 is listed from its output node down. LVS compares that order
@@ -982,7 +986,10 @@ def draw_and_extract(cell_name: str, sizes: dict, folder: Path) -> Path:
     own under folder, so that the project's build/ is left alone. Returns the netlist."""
     from ..cells import catalog
     from ..geometry.gds import write_gds
+    from .characterise import extract
     cell = CELLS[cell_name]
+    if tuple(catalog.ports(cell_name)) != cell.ports:
+        raise SizingError(f"{cell_name}: the study's ports {' '.join(cell.ports)} differ from the catalog's")
     drawing = importlib.import_module(f"wamul.cells.{cell_name}").build(drawn_plan(sizes))
     drawing.check()
 
@@ -997,20 +1004,9 @@ def draw_and_extract(cell_name: str, sizes: dict, folder: Path) -> Path:
         f"* {cell_name} at a pick of wamul size, drawn for its parasitics\n" + subcircuit(cell, sizes))
     for path in (ROOT / "signoff").glob("*.toml"):
         shutil.copy(path, root / "signoff")
-    if tuple(catalog.ports(cell_name)) != cell.ports:
-        raise SizingError(f"{cell_name}: the study's ports {' '.join(cell.ports)} differ from the catalog's")
 
     # extract as signoff's checks do
-    command = ["signoff", "extract", "signoff/wamul.toml", cell_name]
-    try:
-        done = subprocess.run(command, cwd=root, capture_output=True, text=True)
-    except OSError as error:
-        raise SizingError(f"{cell_name}: cannot run {' '.join(command)} ({error.strerror})") from None
-    netlist = root / "build" / "extracted" / f"{cell_name}.spice"
-    if done.returncode != 0 or not netlist.is_file():
-        tail = (done.stdout + done.stderr).strip().splitlines()[-3:]
-        raise SizingError(f"{cell_name}: {' '.join(command)} in {root} failed with {done.returncode}: {' | '.join(tail)}")
-    return netlist
+    return extract(cell_name, "signoff/wamul.toml", root)
 
 
 def digest(path: Path) -> str:
@@ -1158,7 +1154,8 @@ def device_study(name: str, out: Path) -> str:
                       f"from its annotated figure on some arc."]
 
     # sizes to copy into the schematic and the size table
-    lines += ["", "## Sizes to commit", "", f"Copy these into `cells/{name}.cdl` and `wamul/cells/sizes.py`, which the study never writes.", "",
+    lines += ["", "## Sizes to commit", "",
+              f"Copy these into `cells/{name}.cdl` and `wamul/cells/sizes.py`, which the study never writes.", "",
               "```", *subcircuit(CELLS[name], final.sizes).rstrip("\n").split("\n"), "```", "", "```",
               f'    "{name}": {{', *(f'        "{device}": {{"f": {size["f"]}, "w": {size["w"]:.2f}}},'
                                    for device, size in drawn_plan(final.sizes).items()), "    },", "```"]
