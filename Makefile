@@ -5,7 +5,7 @@ VENV = .venv
 # Run the package from this folder, not through the installed script, so that a patched
 # copy of the project (signoff's faults) runs its own sources.
 WAMUL = $(VENV)/bin/python -m wamul.cli
-CELLS = nand2_1 aoi21_1 mfa_1
+CELLS = nand2_1 aoi21_1 mfa_1 ama1_1 ama4_1
 corners ?= base
 CHAR_CORNERS_base = tt,ss
 CHAR_CORNERS_all = tt,ss,ff

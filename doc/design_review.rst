@@ -59,7 +59,7 @@ First review
      - Several single-bit flips of a transcribed truth table leave the count of wrong rows unchanged, and the model and the logic simulation read the same file.
      - serious
      - Two fault entries, one through ``make lib`` failing logic and one through the table test, which counts SUM and COUT errors apart.
-     - ``tests/test_tables.py`` pins every row of the exact, AMA1 and AMA4 tables, counts the wrong rows and the SUM and COUT errors apart, and holds AMA4's COUT equal to A. It enumerates the row flips that keep the count of wrong rows (8 of one bit and 2 of both bits) and runs each of the 10 as a case that the SUM and COUT counts catch. ``tests/test_adder_views.py`` evaluates the catalog's Liberty functions against the tables and simulates the Verilog models in Icarus over every row. The two fault entries are not built yet (pending).
+     - ``tests/test_tables.py`` pins every row of the exact, AMA1 and AMA4 tables, counts the wrong rows and the SUM and COUT errors apart, and holds AMA4's COUT equal to A. It enumerates the row flips that keep the count of wrong rows (8 of one bit and 2 of both bits) and runs each of the 10 as a case that the SUM and COUT counts catch. ``tests/test_adder_views.py`` evaluates the catalog's Liberty functions against the tables and simulates the Verilog models in Icarus over every row. signoff's faults check runs both fault entries in CI. ``truth_table_row_flip_logic`` flips COUT of AMA4 row 010, rebuilds with ``make lib views`` and is caught by logic on ama4_1, and ``truth_table_row_flip_count`` applies the same flip and is caught by the COUT count of the table test.
    * - DR10
      - ``make corners-all`` writes ff Liberty that no signoff run reads.
      - serious
@@ -79,7 +79,7 @@ First review
 Review of the approximate adders and the block
 ----------------------------------------------
 
-Of this review, the findings on the characteriser and the views are covered here. The others stand with the parts they concern.
+This review worked cases through the approximate adders with their faults and through the routed block. Each row gives the test or run of this repository that covers the finding, or the part not built yet that will bring it.
 
 .. list-table::
    :header-rows: 1
@@ -90,11 +90,36 @@ Of this review, the findings on the characteriser and the views are covered here
      - severity
      - fix
      - covered by
+   * - DR13
+     - The fault that flips an AMA4 row is built with ``make lib``, which writes only ``build/``. The logic check reads the committed ``verilog/ama4_1.v`` and ``liberty/``, which still hold the old row, so the flip is not caught.
+     - serious
+     - The fault's build is ``make lib views``, and ``make views`` copies ``liberty/`` as well as ``lef/`` and ``verilog/``. ``make lib`` writes the merged Liberty with each output's function taken from the table, so the flip reaches the Liberty without ngspice.
+     - signoff's faults check runs ``truth_table_row_flip_logic`` in CI and reports it caught. ``tests/test_merge_functions.py`` holds the merged function to the table.
+   * - DR14
+     - AMA1 and AMA4 are not self-dual. With a mirror pull-up, AMA1's carry stage fights at 010 and 101 and AMA4's sum stage floats there.
+     - serious
+     - Every AMA stage is fully complementary, with the pull-up the series-parallel dual of the pull-down. Inverted-polarity rows are allowed for exact adders only.
+     - ``tests/test_adder_schematics.py`` settles every CDL adder at switch level over all eight rows, finds no node driven both ways or floating, and matches the table. A case with a mirror carry stage in ``tests/cases/`` fights at exactly 010 and 101. signoff's logic check passes ama1_1 and ama4_1 at tt and ss in CI. The exhaustive Icarus proof of the routed block is not built yet (pending).
    * - DR15
      - ``wamul char ama1_1 --corners tt,ss``, as the specification writes it, left ``liberty/`` unchanged, because the plan sent its output to ``build/`` only.
      - serious
      - Without ``--out`` the characteriser writes ``liberty/`` and extracts first. CI and the Makefile pass ``--out build``.
      - ``tests/test_char_cli.py`` runs the command without and with ``--out`` and lists the files written.
+   * - DR16
+     - The flow's repair steps resize and swap cells, and dead-logic removal deletes a cell whose output reaches no port, so the routed block can lose or change library cells while routed DRC and LVS still pass.
+     - minor
+     - dont_touch on every library instance, every cell drives a used net, and a test compares the routed netlist's instance-to-cell map with the generated one.
+     - Not built yet: the routed block (pending).
+   * - DR17
+     - The plan counted about 90 characterisation batches for two corners, where it is 90 per corner.
+     - minor
+     - The text is corrected, and the benchmark prints the batches that it ran per cell.
+     - ``benches/char_benchmark.py`` in CI prints each cell's batches and projects the release from them. ``tests/test_char_benchmark.py`` holds its arithmetic.
+   * - DR18
+     - Kit buffers placed at the block's ports are timed from the kit's own Liberty at ss, which DR8 found 10 % to 20 % slow.
+     - minor
+     - The block report names the Liberty behind each cell of a path.
+     - Not built yet: the block timing report (pending).
    * - DR19
      - Two commands wrote ``build/verilog/CELL.v``, one without and one with a specify block, so rebuilt depended on which ran last.
      - minor

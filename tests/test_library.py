@@ -100,6 +100,17 @@ def test_specify_missing_arc(say, tmp_path):
     assert "cell nand2_1 pin Y has no cell_rise table from B" in str(caught.value)
 
 
+def test_model_of_a_newer_table_keeps_the_characterised_arcs(say, tmp_path):
+    # the catalog's function reads B as well, while the Liberty was characterised for !A alone
+    text = liberty("nand2_1", [("A", "negative_unate", 0.044, 0.029)], "!A")
+    path = tmp_path / "nand2_1.v"
+    write_model("nand2_1", path, library.COMMAND, parse_liberty(text, "stale function"))
+    model = path.read_text()
+    say(f"Liberty function !A, catalog !(A&B): specify {specify(path)}")
+    assert "assign Y = ~(A & B);" in model
+    assert specify(path) == {("A", "Y"): (0.044, 0.029)}
+
+
 # the merge
 
 AOI21_ARCS = [("A1", "negative_unate", 0.061, 0.034), ("A2", "negative_unate", 0.067, 0.039),

@@ -5,7 +5,7 @@ import re
 
 import pytest
 
-from wamul.cells import SizeError, check_sizes, mfa_1
+from wamul.cells import SizeError, check_sizes, mfa_1, row
 from wamul.cells.cdl import Transistor
 from wamul.char import characterise as char
 from wamul.char import liberty
@@ -112,3 +112,12 @@ def test_power_groups_with_different_indexes_fail(say):
     with pytest.raises(LibertyError, match="different indexes") as caught:
         liberty.cell_group(cell_result([positive, negative, arc_result("A", "COUT", "positive_unate", 1e-15, 1e-15)]))
     say(f"refused: {caught.value}")
+
+
+def test_output_pin_without_room_is_named(say):
+    def draw(items, sizes, extra):
+        raise row.PinError("mfa_1", "SUM")
+
+    with pytest.raises(row.PinError, match="li1 of SUM") as caught:
+        row.build("mfa_1", lambda sizes: [row.Column("sumb", "XMN14", "XMP14"), row.Region("SUM", "SUM")], draw, {})
+    say(f"no shift can move an output pin: {caught.value}")

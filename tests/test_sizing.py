@@ -796,3 +796,20 @@ def test_cli_hands_size_its_own_options(capsys):
     text = capsys.readouterr().out
     print(f"wamul size --help: exit {caught.value.code}, {text.splitlines()[0]}")
     assert caught.value.code == 0 and "usage: wamul size" in text
+
+
+@pytest.mark.parametrize("name", ["ama1_1", "ama4_1"])
+def test_ama_cdl_follows_the_device_plan(name):
+    from wamul.cells.cdl import read_cdl
+
+    cell = sizing.CELLS[name]
+    path = ROOT / "cells" / f"{name}.cdl"
+    transistors = read_cdl(path, name, cell.ports)
+    print(f"{name}: the CDL has the {len(cell.devices)} devices of the study, each of fingers x finger width")
+    assert [device.name for device in transistors] == [device[0] for device in cell.devices]
+    for device, (device_name, drain, gate, source, side) in zip(transistors, cell.devices):
+        plan = SIZES[name][device_name]
+        assert (device.drain, device.gate, device.source, device.kind) == (drain, gate, source, side)
+        assert device.width == pytest.approx(plan["f"] * plan["w"], abs=1e-6)
+    sizes = sizing.plan_sizes(name, SIZES[name])
+    assert cdl_devices(sizing.subcircuit(cell, sizes)) == cdl_devices(path.read_text())

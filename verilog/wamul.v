@@ -23,6 +23,46 @@ module mfa_1 (A, B, CIN, COUT, SUM);
 endmodule
 
 `ifdef USE_POWER_PINS
+module ama1_1 (A, B, CIN, VGND, VNB, VPB, VPWR, COUT, SUM);
+  inout VGND, VNB, VPB, VPWR;
+`else
+module ama1_1 (A, B, CIN, COUT, SUM);
+`endif
+  input A, B, CIN;
+  output COUT, SUM;
+  assign COUT = B | (A & CIN);
+  assign SUM = (A & B & CIN) | (~A & ~B & CIN);
+
+  specify
+    (A => COUT) = (0.213, 0.201);
+    (B => COUT) = (0.231, 0.246);
+    (CIN => COUT) = (0.218, 0.223);
+    (A => SUM) = (0.295, 0.296);
+    (B => SUM) = (0.321, 0.296);
+    (CIN => SUM) = (0.266, 0.268);
+  endspecify
+endmodule
+
+`ifdef USE_POWER_PINS
+module ama4_1 (A, B, CIN, VGND, VNB, VPB, VPWR, COUT, SUM);
+  inout VGND, VNB, VPB, VPWR;
+`else
+module ama4_1 (A, B, CIN, COUT, SUM);
+`endif
+  input A, B, CIN;
+  output COUT, SUM;
+  assign COUT = A;
+  assign SUM = (~A & CIN) | (B & CIN);
+
+  specify
+    (A => COUT) = (0.137, 0.137);
+    (A => SUM) = (0.303, 0.287);
+    (B => SUM) = (0.247, 0.234);
+    (CIN => SUM) = (0.247, 0.244);
+  endspecify
+endmodule
+
+`ifdef USE_POWER_PINS
 module nand2_1 (A, B, VGND, VNB, VPB, VPWR, Y);
   inout VGND, VNB, VPB, VPWR;
 `else

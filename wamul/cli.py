@@ -6,13 +6,21 @@ import subprocess
 import sys
 from pathlib import Path
 
-from .cells import build, entry
 from .geometry.gds import write_gds
 from .geometry.mag import write_mag
 from .model.array import VARIANTS
 from .model.metrics import DEFAULT_SAMPLES, DEFAULT_SEED
-from .model.tables import TABLE_FILE
+from .model.tables import TABLE_FILE, TableError
 from .views.lef import write_lef
+
+# The catalog reads the truth tables as it is imported. Keep its error for main to report in one
+# line, because every command depends on the catalog and a traceback hides the file at fault.
+try:
+    from .cells import build, entry
+except TableError as error:
+    table_error = error
+else:
+    table_error = None
 
 KIT = "sky130A"
 DRAWN_CHECKS = "drc,abutment,lvs,pex,lef,original"
@@ -125,6 +133,9 @@ def parser():
 
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else list(argv)
+    if table_error is not None:
+        print(f"wamul: error: {table_error}", file=sys.stderr)
+        return 1
 
     # hand the library merge and the sizing study their own options
     if argv[:1] == ["lib"]:

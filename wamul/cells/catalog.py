@@ -26,8 +26,8 @@ CATALOG = {
     entry.name: entry
     for entry in (
         Entry("mfa_1", ("A", "B", "CIN"), ("COUT", "SUM"), dict(EXACT), 28, "sky130_fd_sc_hd__fa_1", True),
-        Entry("ama1_1", ("A", "B", "CIN"), ("COUT", "SUM"), dict(AMA1), 20, "sky130_fd_sc_hd__fa_1", False),
-        Entry("ama4_1", ("A", "B", "CIN"), ("COUT", "SUM"), dict(AMA4), 15, "sky130_fd_sc_hd__fa_1", False),
+        Entry("ama1_1", ("A", "B", "CIN"), ("COUT", "SUM"), dict(AMA1), 20, "sky130_fd_sc_hd__fa_1", True),
+        Entry("ama4_1", ("A", "B", "CIN"), ("COUT", "SUM"), dict(AMA4), 15, "sky130_fd_sc_hd__fa_1", True),
         Entry("nand2_1", ("A", "B"), ("Y",), {"Y": "!(A&B)"}, 4, "sky130_fd_sc_hd__nand2_1", True),
         Entry("aoi21_1", ("A1", "A2", "B1"), ("Y",), {"Y": "!((A1&A2)|B1)"}, 6, "sky130_fd_sc_hd__a21oi_1", True),
         Entry("mfa_2", ("A", "B", "CIN"), ("COUT", "SUM"), dict(EXACT), 28, "sky130_fd_sc_hd__fa_2", False),

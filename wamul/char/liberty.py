@@ -167,21 +167,43 @@ def write_cell(result: CellResult, path: Path, command: str) -> None:
     partial.replace(path)
 
 
+PIN = re.compile(r'\bpin\s*\(\s*"?([^")\s]+)"?\s*\)\s*\{')
+DIRECTION = re.compile(r'\bdirection\s*:\s*"?(\w+)"?\s*;')
+FUNCTION = re.compile(r'\bfunction\s*:\s*("[^"]*"|[^;]*);')
+
+
+def closing(text: str, start: int) -> int | None:
+    """Index just past the brace that closes the group opened at text[start]."""
+    depth = 0
+    for index in range(start, len(text)):
+        if text[index] == "{":
+            depth += 1
+        elif text[index] == "}":
+            depth -= 1
+            if depth == 0:
+                return index + 1
+    return None
+
+
+def shallow(text: str, depth: int) -> str:
+    """The text with everything nested more than depth groups deep blanked, so that indexes still match."""
+    level, kept = 0, []
+    for char in text:
+        if char == "}":
+            level -= 1
+        kept.append(char if level <= depth or char in "{}\n" else " ")
+        if char == "{":
+            level += 1
+    return "".join(kept)
+
+
 def cell_text(path: Path) -> tuple[str, str]:
     """The cell's name and its group's text, taken from a one-cell library."""
     text = path.read_text()
     match = re.search(r'^  cell \("([^"]+)"\) \{$', text, re.M)
     if not match:
         raise LibertyError(f"{path}: no cell group")
-    depth, end = 0, None
-    for index in range(match.start(), len(text)):
-        if text[index] == "{":
-            depth += 1
-        elif text[index] == "}":
-            depth -= 1
-            if depth == 0:
-                end = index + 1
-                break
+    end = closing(text, match.end() - 1)
     if end is None:
         raise LibertyError(f"{path}: the group of cell {match[1]} is not closed")
     if text[end:].split() != ["}"]:
@@ -189,23 +211,58 @@ def cell_text(path: Path) -> tuple[str, str]:
     return match[1], text[match.start():end]
 
 
+def with_catalog_functions(path: Path, name: str, group: str) -> str:
+    """The cell group with the function of every output pin replaced by the catalog's."""
+    cell = entry(name)
+    edits, found = [], []
+    for match in PIN.finditer(shallow(group, 1)):
+        start = match.end() - 1
+        end = closing(group, start)
+        own = shallow(group[start + 1:end - 1], 0)
+        direction = DIRECTION.search(own)
+        if not direction or direction[1] != "output":
+            continue
+
+        # hold the pin to the catalog's outputs
+        pin = match[1]
+        if pin not in cell.outputs:
+            raise LibertyError(f"{path}: cell {name} has output pin {pin}, which the catalog does not list "
+                               f"(outputs: {', '.join(cell.outputs)})")
+        if pin in found:
+            raise LibertyError(f"{path}: cell {name} has output pin {pin} twice")
+        function = FUNCTION.search(own)
+        if not function:
+            raise LibertyError(f"{path}: cell {name} output pin {pin} has no function")
+        found.append(pin)
+        edits.append((start + 1 + function.start(), start + 1 + function.end(),
+                      f'function : "{cell.function[pin]}";'))
+
+    for start, end, replacement in reversed(edits):
+        group = group[:start] + replacement + group[end:]
+    return group
+
+
 def merge(folder: Path, corner: str, command: str = "wamul char and make lib (wamul lib)") -> Path | None:
     """Write folder/wamul_CORNER.lib from the one-cell libraries in folder/CORNER, in catalog order.
-    With no cell there, any old merged file is removed."""
+    With no cell there, any old merged file is removed.
+
+    Every output function is taken from the catalog, which derives the adders' functions from the truth
+    tables, so a table change reaches the merged file without characterising again. The one-cell
+    libraries keep the functions written when they were characterised."""
     target = folder / f"{LIBRARY}_{corner}.lib"
-    groups = {}
+    groups, paths = {}, {}
     for path in sorted((folder / corner).glob("*.lib")):
         name, text = cell_text(path)
         if name != path.stem:
             raise LibertyError(f"{path} holds cell {name}, not {path.stem}")
-        groups[name] = text
+        groups[name], paths[name] = text, path
     if not groups:
         target.unlink(missing_ok=True)
         return None
     unknown = sorted(set(groups) - set(CATALOG))
     if unknown:
         raise LibertyError(f"{folder / corner}: cells outside the catalog: {', '.join(unknown)}")
-    ordered = [groups[name] for name in CATALOG if name in groups]
+    ordered = [with_catalog_functions(paths[name], name, groups[name]) for name in CATALOG if name in groups]
     text = "\n".join(header(CORNERS[corner], command) + ordered + ["}"]) + "\n"
     partial = target.with_suffix(".lib.partial")
     partial.write_text(text)

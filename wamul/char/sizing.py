@@ -219,7 +219,81 @@ CELLS = {
     ),
 }
 
-# The kit cell that each per-device cell is compared with, read from the kit's netlist
+
+
+# The AMA stages are fully complementary, listed as in their CDL files.
+AMA1_DEVICES = (
+    ("XMN1", "coutb", "B", "VGND", "n"),
+    ("XMN2", "coutb", "A", "n1", "n"),
+    ("XMN3", "n1", "CIN", "VGND", "n"),
+    ("XMN4", "sumb", "A", "n2", "n"),
+    ("XMN5", "n2", "B", "n3", "n"),
+    ("XMN6", "n3", "CIN", "VGND", "n"),
+    ("XMN7", "sumb", "CIN", "n4", "n"),
+    ("XMN8", "n4", "coutb", "VGND", "n"),
+    ("XMN9", "COUT", "coutb", "VGND", "n"),
+    ("XMN10", "SUM", "sumb", "VGND", "n"),
+    ("XMP1", "p1", "B", "VPWR", "p"),
+    ("XMP2", "coutb", "A", "p1", "p"),
+    ("XMP3", "coutb", "CIN", "p1", "p"),
+    ("XMP4", "p2", "A", "VPWR", "p"),
+    ("XMP5", "p2", "B", "VPWR", "p"),
+    ("XMP6", "p2", "CIN", "VPWR", "p"),
+    ("XMP7", "sumb", "CIN", "p2", "p"),
+    ("XMP8", "sumb", "coutb", "p2", "p"),
+    ("XMP9", "COUT", "coutb", "VPWR", "p"),
+    ("XMP10", "SUM", "sumb", "VPWR", "p"),
+)
+AMA4_DEVICES = (
+    ("XMN1", "ab", "A", "VGND", "n"),
+    ("XMN2", "sumb", "CIN", "n1", "n"),
+    ("XMN3", "n1", "ab", "VGND", "n"),
+    ("XMN4", "sumb", "A", "n2", "n"),
+    ("XMN5", "n2", "B", "n3", "n"),
+    ("XMN6", "n3", "CIN", "VGND", "n"),
+    ("XMN7", "SUM", "sumb", "VGND", "n"),
+    ("XMN8", "COUT", "ab", "VGND", "n"),
+    ("XMP1", "ab", "A", "VPWR", "p"),
+    ("XMP2", "p1", "CIN", "VPWR", "p"),
+    ("XMP3", "p1", "ab", "VPWR", "p"),
+    ("XMP4", "sumb", "CIN", "p1", "p"),
+    ("XMP5", "sumb", "B", "p1", "p"),
+    ("XMP6", "SUM", "sumb", "VPWR", "p"),
+    ("XMP7", "COUT", "ab", "VPWR", "p"),
+)
+
+
+def approximate_adder(name: str, table: str, devices: tuple, inverters: tuple[str, ...],
+                      groups: tuple[tuple[str, ...], ...], inner: dict[str, Limit] | None = None,
+                      stage: dict[str, Limit] = STAGE) -> Cell:
+    """An AMA cell sized per device: stage devices single fingers, output inverters free to fold."""
+    rows = read_tables()[table].rows
+
+    def function(level: dict) -> dict[str, bool]:
+        outputs = rows[tuple(int(level[pin]) for pin in INPUTS)]
+        return {pin: bool(value) for pin, value in zip(OUTPUTS, outputs)}
+
+    inner = inner or {}
+    limits = {device: inner[device] if device in inner else (INVERTER if device in inverters else stage)[side]
+              for device, *_, side in devices}
+    return Cell(name, INPUTS, function, devices, outputs=("COUT", "SUM"), limits=limits, groups=groups)
+
+
+# ama4_1's input inverter drives three gates, so it may be wider than a stage device but stays one finger.
+AMA4_INNER = {"XMN1": Limit(1, 0.42, 0.65), "XMP1": Limit(1, 0.42, 1.00)}
+
+# Within mfa_1's stage limits ama1_1 stops near 12 %, with B to COUT falling slowly through its
+# series p stack at 0.80 um. Its layout draws single stage fingers up to the model's 0.65 and 1.00 um.
+WIDE_STAGE = {"n": Limit(1, 0.42, 0.65), "p": Limit(1, 0.42, 1.00)}
+
+CELLS["ama1_1"] = approximate_adder("ama1_1", "ama1", AMA1_DEVICES, ("XMN9", "XMN10", "XMP9", "XMP10"),
+                                    (("XMN2", "XMN3"), ("XMN4", "XMN5", "XMN6"), ("XMN7", "XMN8")), stage=WIDE_STAGE)
+CELLS["ama4_1"] = approximate_adder("ama4_1", "ama4", AMA4_DEVICES, ("XMN7", "XMN8", "XMP6", "XMP7"),
+                                    (("XMN2", "XMN3"), ("XMN4", "XMN5", "XMN6")), AMA4_INNER)
+
+# The kit cell that a per-device cell is compared with on its own bench section, read from the
+# kit's netlist. The AMA cells have none, because fa_1 does not switch in some of their side
+# states. Their datasheets set them beside fa_1 through the characteriser instead.
 KIT_CELLS = {"mfa_1": "sky130_fd_sc_hd__fa_1"}
 
 
@@ -1083,8 +1157,10 @@ def device_study(name: str, out: Path) -> str:
 
     choice = pick(found, check)
     chosen = choice.result
-    print(f"{name}: simulating {KIT_CELLS[name]} from the kit's netlist", flush=True)
-    kit = kit_result(name, out / name / "kit")
+    kit = None
+    if name in KIT_CELLS:
+        print(f"{name}: simulating {KIT_CELLS[name]} from the kit's netlist", flush=True)
+        kit = kit_result(name, out / name / "kit")
     plain = choice.steps[0][1]
     titles = [arc.title for arc in chosen.arcs]
 
@@ -1093,7 +1169,7 @@ def device_study(name: str, out: Path) -> str:
              f"The search ran {len(candidates)} candidates in {runs} ngspice runs, each candidate plain and with "
              f"{SEARCH_LOAD[0] * 1e15:g} fF on every output and {SEARCH_LOAD[1] * 1e15:g} fF on every internal node "
              f"(loaded), with the time step capped at {SEARCH_STEP[:-1]} ps. Checking the pick took {checks} more "
-             f"runs on the bench as written, and the kit cell one.", "", "## Candidates", ""]
+             f"runs on the bench as written{', and the kit cell one' if kit else ''}.", "", "## Candidates", ""]
     rows = []
     for index, candidate in enumerate(candidates):
         result = candidate.result
@@ -1161,6 +1237,8 @@ def device_study(name: str, out: Path) -> str:
                                    for device, size in drawn_plan(final.sizes).items()), "    },", "```"]
 
     # kit cell on the same bench
+    if kit is None:
+        return "\n".join(lines) + "\n"
     lines += ["", f"## {KIT_CELLS[name]}", "",
               f"The kit cell is included from {kit_netlist()} and runs on the same bench.", ""]
     lines += markdown(["arc", "tplh (ps)", "tplh side", "tphl (ps)", "tphl side", "skew (%)"],

@@ -91,6 +91,23 @@ def run(build, corners):
     modules = {name: module_lines(name, read_liberty(liberty / "tt" / f"{name}.lib")) for name in cells}
     lef = merged_lef({name: build / "lef" / f"{name}.lef" for name in cells})
 
+    # Merge the Liberty ahead of the other views, because the merge can still refuse a cell's
+    # output pins. On a refusal, remove every corner's merged file so that none is left stale.
+    targets = {corner: liberty / f"{LIBRARY}_{corner}.lib" for corner in corners}
+    for target in targets.values():
+        target.unlink(missing_ok=True)
+    try:
+        for corner, target in targets.items():
+            merge(liberty, corner)
+            if not target.is_file():
+                raise MergeError(f"the {corner} merge wrote no {target}")
+    except Exception:
+        for target in targets.values():
+            target.unlink(missing_ok=True)
+        raise
+    for target in targets.values():
+        say(f"wrote {target}")
+
     # write the merged LEF
     target = build / "lef" / f"{LIBRARY}.lef"
     target.write_text("\n".join(lef) + "\n")
@@ -105,14 +122,6 @@ def run(build, corners):
     write_verilog(verilog / f"{LIBRARY}.v", COMMAND, list(modules.values()))
     say(f"wrote {verilog / f'{LIBRARY}.v'}, models {', '.join(modules)}")
 
-    # merge each corner's Liberty
-    for corner in corners:
-        target = liberty / f"{LIBRARY}_{corner}.lib"
-        target.unlink(missing_ok=True)
-        merge(liberty, corner)
-        if not target.is_file():
-            raise MergeError(f"the {corner} merge wrote no {target}")
-        say(f"wrote {target}")
     return 0
 
 

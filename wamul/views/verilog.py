@@ -11,12 +11,15 @@ def verilog_expression(function):
     return function.replace("!", "~").replace("&", " & ").replace("|", " | ")
 
 
-def _required_inputs(cell, output):
-    function = cell.function.get(output)
+def timed_inputs(cell, pin):
+    """The inputs of the function that the Liberty gives the output pin, which its tables were
+    characterised for; all inputs where it gives none. The model's own function comes from the
+    catalog, which may be newer."""
+    function = pin.attributes.get("function", "").strip('"')
     if not function:
         return cell.inputs
     used = set(re.findall(r"[A-Za-z_]\w*", function))
-    return tuple(pin for pin in cell.inputs if pin in used)
+    return tuple(name for name in cell.inputs if name in used)
 
 
 def path_delays(name, library):
@@ -51,7 +54,7 @@ def path_delays(name, library):
                     found.setdefault((related, output), {}).setdefault(kind, []).append(value)
 
         # require an arc from every input of the function
-        for pin in _required_inputs(cell, output):
+        for pin in timed_inputs(cell, pins[output]):
             for kind in ("cell_rise", "cell_fall"):
                 if kind not in found.get((pin, output), {}):
                     raise LibertyError(f"{library.source}: cell {name} pin {output} has no {kind} table from {pin}")

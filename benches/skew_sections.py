@@ -1,0 +1,75 @@
+# Skew bench sections of the adders
+
+# Usage: python benches/skew_sections.py CELL ... prints one section per adder. The adder
+# sections of benches/skew.sp were written by it, and tests/test_skew_bench.py holds them to it.
+
+import sys
+
+from wamul.char.sizing import CELLS, timing_arcs
+
+
+def nested_max(names):
+    text = names[0]
+    for name in names[1:]:
+        text = f"max({text},{name})"
+    return text
+
+
+def side_words(others, state):
+    words = [f"{pin} = {level}" for pin, level in zip(others, state)]
+    return words[0] if len(words) == 1 else ", ".join(words[:-1]) + " and " + words[-1]
+
+
+def section(name):
+    cell = CELLS[name]
+    if cell.outputs != ("COUT", "SUM"):
+        raise SystemExit(f"skew_sections: {name} is not an adder")
+    lines = []
+    arcs = timing_arcs(cell)
+    for arc in arcs:
+        others = [pin for pin in cell.inputs if pin != arc.pin]
+        for state in arc.states:
+            instance = f"{name}_{arc.name}_s{state}"
+            levels = dict(zip(others, state))
+            lines.append(f"* {name}, arc {arc.label}, {side_words(others, state)}")
+
+            # one source per input, the switching one a ramp
+            for pin in cell.inputs:
+                node = f"{instance}_{pin.lower()}"
+                if pin == arc.pin:
+                    drive = "pulse(0 {vdd} 0.2n {ramp} {ramp} 1.3n 10n)"
+                else:
+                    drive = "{vdd}" if levels[pin] == "1" else "0"
+                lines.append(f"v{node} {node} 0 {drive}")
+            pins = " ".join(f"{instance}_{pin.lower()}" for pin in cell.inputs)
+            outputs = " ".join(f"{instance}_{pin.lower()}" for pin in cell.outputs)
+            lines.append(f"x{instance} {pins} 0 0 vpwr vpwr {outputs} {name}")
+            for pin in cell.outputs:
+                lines.append(f"c{instance}_{pin.lower()} {instance}_{pin.lower()} 0 {{cload}}")
+
+            # delays to each output edge
+            source, target = f"v({instance}_{arc.pin.lower()})", f"v({instance}_{arc.output.lower()})"
+            edges = [("tplh", "rise", "rise"), ("tphl", "fall", "fall")]
+            if arc.sense == "negative":
+                edges = [("tphl", "rise", "fall"), ("tplh", "fall", "rise")]
+            for edge, cause, effect in edges:
+                lines.append(f".meas tran {instance}_{edge} trig {source} val={{vdd/2}} {cause}=1 "
+                             f"targ {target} val={{vdd/2}} {effect}=1")
+            lines.append("")
+
+    # each edge at its slowest side state, then the worst arc
+    lines.append(f"* {name} arcs and worst skew")
+    for arc in arcs:
+        stem = f"{name}_{arc.name}"
+        for edge in ("tplh", "tphl"):
+            states = [f"{stem}_s{state}_{edge}" for state in arc.states]
+            lines.append(f".meas tran {stem}_{edge} param='{nested_max(states)}'")
+        lines.append(f".meas tran {stem}_skew_pct param='200*abs({stem}_tplh-{stem}_tphl)/({stem}_tplh+{stem}_tphl)'")
+    worst = nested_max([f"{name}_{arc.name}_skew_pct" for arc in arcs])
+    lines.append(f".meas tran {name}_worst_pct param='{worst}'")
+    return "\n".join(lines) + "\n"
+
+
+if __name__ == "__main__":
+    for argument in sys.argv[1:]:
+        print(section(argument))

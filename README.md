@@ -15,13 +15,15 @@ make test       # installs the Python environment, draws every built cell, runs 
 
 ## Cells
 
-Three cells of release 1 are built. Each has a hand-written schematic in `cells/`, a layout source in `wamul/cells/` and a datasheet in `doc/datasheets/` that sets it beside its nearest kit cell. The others of the release stand in `signoff/pending`.
+Five cells of release 1 are built. Each has a hand-written schematic in `cells/`, a layout source in `wamul/cells/` and a datasheet in `doc/datasheets/` that sets it beside its nearest kit cell. The others of the release stand in `signoff/pending`.
 
 | cell | function | transistors | width (sites) | kit cell (sites) |
 |---|---|---|---|---|
 | nand2_1 | Y = !(A&B) | 4 | 3 | sky130_fd_sc_hd__nand2_1 (3) |
 | aoi21_1 | Y = !((A1&A2)\|B1) | 6 | 11 | sky130_fd_sc_hd__a21oi_1 (4) |
 | mfa_1 | exact full adder, mirror topology (COUT = majority, SUM = A^B^CIN) | 28 | 19 | sky130_fd_sc_hd__fa_1 (16) |
+| ama1_1 | approximate full adder AMA1, fully complementary stages (COUT = B\|(A&CIN), SUM = CIN&!(A^B)) | 20 | 14 | sky130_fd_sc_hd__fa_1 (16) |
+| ama4_1 | approximate full adder AMA4, fully complementary stages (COUT = A, SUM = CIN&(!A\|B)) | 15 | 12 | sky130_fd_sc_hd__fa_1 (16) |
 
 ## Commands
 
@@ -31,7 +33,7 @@ Three cells of release 1 are built. Each has a hand-written schematic in `cells/
 | `wamul char CELL --corners tt,ss --out build` | has `signoff extract` write `build/extracted/CELL.spice`, simulates it at each corner and writes `build/liberty/CORNER/CELL.lib` and the merged `build/liberty/wamul_CORNER.lib`; without `--out` it writes `liberty/` |
 | `wamul lib --build build` | merges the views into `build/lef/wamul.lef`, `build/liberty/wamul_CORNER.lib` and `build/verilog/wamul.v`, and writes each cell's Verilog model with a specify block taken from the tt Liberty |
 | `wamul check` | runs signoff's drawn checks (drc, abutment, lvs, pex, lef, original) and passes its verdict on unchanged |
-| `wamul size CELL` | runs the sizing study of CELL at tt; for mfa_1 it draws and extracts each pick and repeats the study on that layout's parasitics |
+| `wamul size CELL` | runs the sizing study of CELL at tt; for the adders it draws and extracts each pick and repeats the study on that layout's parasitics |
 | `wamul metrics VARIANT` | prints the error metrics of the array variant EE, EM1 or EM4 from the Python model |
 | `make char`, `make lib` | the two commands above for every built cell, writing under `build/` |
 | `make benchmark` | `make char` timed, with the core count and a projection of the whole release |
@@ -90,6 +92,19 @@ The adder functions come from `wamul/model/truth_tables.toml`, the transcription
 | EM4 | 0.961 | 101.4 | 1.56e-3 | 3.37e-2 | 0.970, 111, 1.71e-3, 3.64e-2 |
 
 An unknown variant stops the command with exit code 2 and lists the known ones. A truth-table file that is missing or garbled stops it with exit code 1 and a message that names the file. `benches/metrics_benchmark.py` times the exhaustive EM1 run on one core and exits non-zero if it takes 2 s or more.
+
+## Planted faults
+
+signoff's faults check applies each patch of `tests/faults/` to a copy of the project, runs its build and expects a check that passed to fail. Every patch says in its first lines that it is a deliberate test bug.
+
+| fault | patch | build | must fail |
+|---|---|---|---|
+| rebuilt_width | nand2_1's A p-channel width narrowed in the layout source and the CDL | `make char lib CELLS=nand2_1` | rebuilt, because the committed Liberty is stale |
+| ama4_swap_a_cin | A and CIN of ama4_1 exchanged in its CDL and its layout source | `make cells` | logic, because COUT then follows CIN |
+| truth_table_row_flip_logic | COUT of AMA4 row 010 flipped in the truth table | `make lib views` | logic, because the regenerated Verilog and Liberty functions no longer match the transistors |
+| truth_table_row_flip_count | the same flip | none (the table test is the command) | the table test, which counts COUT errors apart from SUM errors |
+
+The row flip keeps the table at three wrong rows, because row 010 is already wrong in SUM. Only a count of each output's errors gives it away. `make lib` takes every output function of the merged Liberty from the truth tables, so this fault needs no ngspice.
 
 ## Corners
 
