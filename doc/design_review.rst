@@ -99,7 +99,7 @@ This review worked cases through the approximate adders with their faults and th
      - AMA1 and AMA4 are not self-dual. With a mirror pull-up, AMA1's carry stage fights at 010 and 101 and AMA4's sum stage floats there.
      - serious
      - Every AMA stage is fully complementary, with the pull-up the series-parallel dual of the pull-down. Inverted-polarity rows are allowed for exact adders only.
-     - ``tests/test_adder_schematics.py`` settles every CDL adder at switch level over all eight rows, finds no node driven both ways or floating, and matches the table. A case with a mirror carry stage in ``tests/cases/`` fights at exactly 010 and 101. signoff's logic check passes ama1_1 and ama4_1 at tt and ss in CI. The exhaustive Icarus proof of the routed block is not built yet (pending).
+     - ``tests/test_adder_schematics.py`` settles every CDL adder at switch level over all eight rows, finds no node driven both ways or floating, and matches the table. In ``tests/cases/``, ama1_1 with a mirror carry stage fights at exactly 010 and 101, and ama4_1 with a mirror sum stage leaves sumb floating at exactly 010 and 101. signoff's logic check passes ama1_1 and ama4_1 at tt and ss in CI. The exhaustive Icarus proof of the routed block is not built yet (pending).
    * - DR15
      - ``wamul char ama1_1 --corners tt,ss``, as the specification writes it, left ``liberty/`` unchanged, because the plan sent its output to ``build/`` only.
      - serious

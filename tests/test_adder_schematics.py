@@ -96,6 +96,18 @@ def test_mirror_carry_stage_fights_in_the_rows_that_break_self_duality(say):
     assert fights == ["010", "101"]
 
 
+def test_mirror_sum_stage_floats_in_the_rows_that_break_self_duality(say):
+    floats = []
+    transistors = read_cdl(CASES / "ama4_1_mirror_sum.cdl", "ama4_1", ports("ama4_1"))
+    for levels in itertools.product((0, 1), repeat=3):
+        try:
+            settle(transistors, dict(zip(("A", "B", "CIN"), levels)))
+        except Contention as contention:
+            floats.append("".join(map(str, levels)))
+            say(f"mirror sum stage: {contention}")
+    assert floats == ["010", "101"]
+
+
 def test_floating_output_is_refused(say):
     transistors = [transistor for transistor in read_cdl(ROOT / "cells" / "ama4_1.cdl", "ama4_1", ports("ama4_1"))
                    if transistor.name != "XMP4"]

@@ -17,7 +17,7 @@ COUT = B|(A&CIN) and SUM = CIN&!(A^B). The rows marked wrong differ from the exa
 
 Two of the eight rows are wrong, with two SUM errors and one COUT error. The Liberty functions and the Verilog model take these rows from `wamul/model/truth_tables.toml`, the transcription of Table 1.
 
-AMA1 is not self-dual. At A, B, CIN = 0, 1, 0 it gives SUM, COUT = 0, 1, and at the complement 1, 0, 1 it gives 0, 1 again, where a self-dual function would give 1, 0. A mirror carry stage, whose pull-up repeats the pull-down's structure, drives coutb both ways in exactly these two rows, so every stage is fully complementary, with the pull-up the series-parallel dual of the pull-down.
+AMA1 is not self-dual. At A, B, CIN = 0, 1, 0 it gives SUM, COUT = 0, 1, and at the complement 1, 0, 1 it gives 0, 1 again, where a self-dual function would give 1, 0. A mirror carry stage, whose pull-up repeats the pull-down's structure, drives coutb both ways in exactly these two rows, as `tests/test_adder_schematics.py` shows at switch level, so every stage is fully complementary, with the pull-up the series-parallel dual of the pull-down.
 
 | stage | output | n-channel network | p-channel network | transistors |
 |---|---|---|---|---|
@@ -93,7 +93,7 @@ Columns 1 to 4 hold the COUT inverter and the carry stage on one diffusion per r
 
 coutb leaves the carry stage from an n contact between columns 2 and 3 and a p contact between columns 3 and 4. sumb leaves the sum stage from a p contact between columns 5 and 6 and an n contact between columns 6 and 7. Each contact rises on li1 to a run just under the p contacts (y = 1.87 um), where coutb reaches columns 1 and 5 and sumb reaches column 10. The gate contact of column 5 is moved 0.10 um left, over the break, so that the end of coutb's run keeps 0.17 um of li1 spacing from sumb's contact beside it. p1 and p2 each appear in more than one region and are joined on met1 over their contacts. The inputs run on met1 lines across the cell as in mfa_1 (CIN at y = 0.865 um, A at 1.195 um and B at 1.53 um). The pins lie on li1 at the kit's track points.
 
-The cell is 14 sites (6.44 um by 2.72 um, 17.52 um²) wide, against 16 sites for sky130_fd_sc_hd__fa_1 and 19 for mfa_1.
+The cell is 14 sites (6.44 um by 2.72 um, 17.52 um²) wide (`wamul cell ama1_1 --out build`, and signoff's figure ama1_1.area_um2), against 16 sites for sky130_fd_sc_hd__fa_1 and 19 for mfa_1.
 
 ## Skew after extraction
 

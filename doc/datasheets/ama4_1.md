@@ -17,7 +17,7 @@ COUT is a driven copy of A, and SUM = CIN&(!A|B). The rows marked wrong differ f
 
 Three of the eight rows are wrong, with three SUM errors and two COUT errors. The Liberty functions and the Verilog model take these rows from `wamul/model/truth_tables.toml`, the transcription of Table 1.
 
-AMA4 is not self-dual. SUM is 0 at A, B, CIN = 0, 1, 0 and again 0 at the complement 1, 0, 1, where a self-dual function would give 1. A mirror pull-up that repeats the pull-down's structure would therefore leave sumb floating in some rows, so every stage is fully complementary, with the pull-up the series-parallel dual of the pull-down.
+AMA4 is not self-dual. SUM is 0 at A, B, CIN = 0, 1, 0 and again 0 at the complement 1, 0, 1, where a self-dual function would give 1. A mirror pull-up that repeats the pull-down's structure leaves sumb floating in exactly these two rows, as `tests/test_adder_schematics.py` shows at switch level, so every stage is fully complementary, with the pull-up the series-parallel dual of the pull-down.
 
 | stage | output | n-channel network | p-channel network | transistors |
 |---|---|---|---|---|
@@ -86,7 +86,7 @@ Columns 1 and 2 hold the two inverters around ab on one diffusion per row, and c
 
 The inputs run on met1 lines across the cell as in mfa_1 (CIN at y = 0.865 um, A at 1.195 um and B at 1.53 um). ab and sumb run on li1 just under the p contacts, ab from its region over the break to column 3 and to column 1, and sumb from the sum stage to column 8. p1 appears in two regions and is joined on met1 over its contacts. B has a single column, so its met1 landing is lengthened along its line to meet the met1 minimum area. The pins lie on li1 at the kit's track points.
 
-The cell is 12 sites (5.52 um by 2.72 um, 15.01 um²) wide, against 16 sites for sky130_fd_sc_hd__fa_1 and 19 for mfa_1.
+The cell is 12 sites (5.52 um by 2.72 um, 15.01 um²) wide (`wamul cell ama4_1 --out build`, and signoff's figure ama4_1.area_um2), against 16 sites for sky130_fd_sc_hd__fa_1 and 19 for mfa_1.
 
 ## Skew after extraction
 
