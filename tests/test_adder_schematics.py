@@ -84,28 +84,19 @@ def test_schematic_gives_its_table_rows(cell, say):
     assert found == {row: tuple(outputs) for row, outputs in table.items()}
 
 
-def test_mirror_carry_stage_fights_in_the_rows_that_break_self_duality(say):
-    fights = []
-    transistors = read_cdl(CASES / "ama1_1_mirror_carry.cdl", "ama1_1", ports("ama1_1"))
+@pytest.mark.parametrize("case, cell, found", [("ama1_1_mirror_carry.cdl", "ama1_1", "driven both ways"),
+                                                ("ama4_1_mirror_sum.cdl", "ama4_1", "floating")])
+def test_mirror_stage_fails_in_the_rows_that_break_self_duality(case, cell, found, say):
+    failing = []
+    transistors = read_cdl(CASES / case, cell, ports(cell))
     for levels in itertools.product((0, 1), repeat=3):
         try:
             settle(transistors, dict(zip(("A", "B", "CIN"), levels)))
         except Contention as contention:
-            fights.append("".join(map(str, levels)))
-            say(f"mirror carry stage: {contention}")
-    assert fights == ["010", "101"]
-
-
-def test_mirror_sum_stage_floats_in_the_rows_that_break_self_duality(say):
-    floats = []
-    transistors = read_cdl(CASES / "ama4_1_mirror_sum.cdl", "ama4_1", ports("ama4_1"))
-    for levels in itertools.product((0, 1), repeat=3):
-        try:
-            settle(transistors, dict(zip(("A", "B", "CIN"), levels)))
-        except Contention as contention:
-            floats.append("".join(map(str, levels)))
-            say(f"mirror sum stage: {contention}")
-    assert floats == ["010", "101"]
+            failing.append("".join(map(str, levels)))
+            say(f"{case}: {contention}")
+            assert found in str(contention)
+    assert failing == ["010", "101"]
 
 
 def test_floating_output_is_refused(say):

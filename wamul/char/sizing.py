@@ -132,13 +132,20 @@ class Result:
         return self.worst_pct if self.loaded_pct is None else max(self.worst_pct, self.loaded_pct)
 
 
-EXACT = read_tables()["exact"]
+TABLES = read_tables()
 
 
-def full_adder(level: dict) -> dict[str, bool]:
-    """The exact adder's outputs at the given input levels, from the transcribed truth table."""
-    outputs = EXACT.rows[tuple(int(level[pin]) for pin in INPUTS)]
-    return {pin: bool(value) for pin, value in zip(OUTPUTS, outputs)}
+def adder_function(table: str) -> Callable[[dict], dict[str, bool]]:
+    """An adder's outputs at the given input levels, from its transcribed truth table."""
+    rows = TABLES[table].rows
+
+    def function(level: dict) -> dict[str, bool]:
+        outputs = rows[tuple(int(level[pin]) for pin in INPUTS)]
+        return {pin: bool(value) for pin, value in zip(OUTPUTS, outputs)}
+    return function
+
+
+full_adder = adder_function("exact")
 
 
 # Each series stack of mfa_1 is listed from its output node down. LVS compares that order
@@ -220,7 +227,6 @@ CELLS = {
 }
 
 
-
 # The AMA stages are fully complementary, listed as in their CDL files.
 AMA1_DEVICES = (
     ("XMN1", "coutb", "B", "VGND", "n"),
@@ -267,16 +273,10 @@ def approximate_adder(name: str, table: str, devices: tuple, inverters: tuple[st
                       groups: tuple[tuple[str, ...], ...], inner: dict[str, Limit] | None = None,
                       stage: dict[str, Limit] = STAGE) -> Cell:
     """An AMA cell sized per device: stage devices single fingers, output inverters free to fold."""
-    rows = read_tables()[table].rows
-
-    def function(level: dict) -> dict[str, bool]:
-        outputs = rows[tuple(int(level[pin]) for pin in INPUTS)]
-        return {pin: bool(value) for pin, value in zip(OUTPUTS, outputs)}
-
     inner = inner or {}
     limits = {device: inner[device] if device in inner else (INVERTER if device in inverters else stage)[side]
               for device, *_, side in devices}
-    return Cell(name, INPUTS, function, devices, outputs=("COUT", "SUM"), limits=limits, groups=groups)
+    return Cell(name, INPUTS, adder_function(table), devices, outputs=("COUT", "SUM"), limits=limits, groups=groups)
 
 
 # ama4_1's input inverter drives three gates, so it may be wider than a stage device but stays one finger.
