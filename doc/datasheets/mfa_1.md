@@ -112,21 +112,21 @@ The cell is 19 sites (8.74 um by 2.72 um, 23.77 um²) wide. sky130_fd_sc_hd__fa_
 
 ## Skew after extraction
 
-signoff runs `benches/skew.sp` on the netlist that `signoff extract` writes at tt. The figures below come from `signoff run signoff/wamul.toml`, read from `build/signoff/wamul/spec/skew/tt/run.log`. They equal the drawn column of the study's pass 2 table.
+signoff runs `benches/skew.sp` on the netlist that `signoff extract` writes at tt. The figures below come from `signoff run signoff/wamul.toml`, read from `build/signoff/wamul/spec/skew/tt/run.log`. They agree with the drawn column of the study's pass 2 table within 0.01 points. The bench also holds the ama1_1 and ama4_1 instances, which share its transient, so its time steps and the last digit of some figures moved when they were added.
 
 | arc | tplh (ps) | tphl (ps) | skew (%) |
 |---|---|---|---|
 | A to COUT | 275.8 | 274.8 | 0.36 |
 | A to SUM positive sense | 350.8 | 353.1 | 0.66 |
-| A to SUM negative sense | 488.4 | 473.3 | 3.13 |
+| A to SUM negative sense | 488.4 | 473.3 | 3.14 |
 | B to COUT | 276.3 | 280.5 | 1.52 |
-| B to SUM positive sense | 354.9 | 352.6 | 0.62 |
-| B to SUM negative sense | 494.0 | 483.7 | 2.09 |
-| CIN to COUT | 265.2 | 261.7 | 1.34 |
+| B to SUM positive sense | 354.9 | 352.7 | 0.62 |
+| B to SUM negative sense | 494.0 | 483.7 | 2.10 |
+| CIN to COUT | 265.2 | 261.7 | 1.33 |
 | CIN to SUM positive sense | 362.2 | 365.0 | 0.78 |
 | CIN to SUM negative sense | 482.9 | 474.6 | 1.74 |
 
-The worst arc is A to SUM in negative sense at 3.13 %, within the specification's 10 %. `tests/test_parasitics.py` holds this figure to the drawn layout, so a change to the layout source that moves it fails until the study is run again.
+The worst arc is A to SUM in negative sense at 3.14 %, within the specification's 10 %. `tests/test_parasitics.py` holds this figure to the drawn layout, so a change to the layout source that moves it fails until the study is run again.
 
 ## Characterised figures
 
@@ -138,7 +138,7 @@ The tables below are generated. wamul datasheet printed them in the run
 
 from the Liberty that `wamul char nand2_1 aoi21_1 mfa_1 --corners tt,ss --out build` (`make char`) had written into `build/liberty/`. The `--extract` option had signoff write the kit cell's netlist first (`signoff extract signoff/wamul.toml sky130_fd_sc_hd__fa_1`). The kit cell runs on the same testbench as mfa_1. To refresh the tables, run both commands again and replace the generated part, from its heading to the end of the page, with the new output.
 
-At tt the Liberty's negative SUM arcs read a slower rise than the skew bench (497.1 ps against 488.4 ps on A), so the Liberty's worst arc is A to SUM in negative sense at 4.75 % against the bench's 3.13 %. As on aoi21_1, the rise depends on how long the inputs held their levels before the edge. The bench lowers the input 1.38 ns after raising it, and wamul char 8 ns after. The figure held to the specification's 10 % is the bench's. At ss (1.60 V, 100 C) the rises slow more than the falls, and B to COUT and the positive SUM arcs reach 10 % to 11.5 %. The specification sets the skew target at tt only.
+At tt the Liberty's negative SUM arcs read a slower rise than the skew bench (497.1 ps against 488.4 ps on A), so the Liberty's worst arc is A to SUM in negative sense at 4.75 % against the bench's 3.14 %. As on aoi21_1, the rise depends on how long the inputs held their levels before the edge. The bench lowers the input 1.38 ns after raising it, and wamul char 8 ns after. The figure held to the specification's 10 % is the bench's. At ss (1.60 V, 100 C) the rises slow more than the falls, and B to COUT and the positive SUM arcs reach 10 % to 11.5 %. The specification sets the skew target at tt only.
 
 The kit cell's COUT rises 2.2 to 2.3 times as fast as it falls at tt, with 75 % to 80 % skew, and its positive SUM arcs have 86 % to 87 %. On COUT and on the positive SUM arcs mfa_1 rises more slowly than the kit cell and falls faster. On the negative SUM arcs it rises faster and falls more slowly. Its slowest edge at tt (500.0 ps, SUM rising from B in negative sense) is 20 % faster than the kit cell's (625.2 ps, SUM rising from A in negative sense). Its energy per arc is 1.1 to 1.35 times the kit cell's, its input capacitance up to 1.3 times (B), and it leaks about as much at tt and 1.4 times as much at ss. For a two-output cell each arc's energy is the whole supply energy of the input edge, because the other output may switch too, and a pin that reaches SUM in both senses has one energy group.
 
