@@ -1,9 +1,9 @@
 # ama1_1 layout
 
 from . import row as row_layout
-from .devices import CONTACT, SITE, TRACK_X0, round_grid, template
-from .row import (HALF, J1, J2, N_LI, P_LI, REGION, STRAP_REGION, Break, Column, Drawing, Region, contact_regions,
-                  draw_diffusion, inner_runs, input_lines, land_gates, inverter, join_fingers, pin, place)
+from .devices import SITE, round_grid, template
+from .row import (REGION, STRAP_REGION, Break, Column, Drawing, Region, contact_regions, draw_diffusion, inner_runs,
+                  input_lines, inverter, join_fingers, land_gates, pin, place, rise_outputs)
 
 # Inputs run on met1 lines in the middle band, given by the centre of their mcons. The
 # inverted carry and sum rise on li1 from their contacts and join just under the p contacts.
@@ -84,22 +84,8 @@ def draw(items, sizes, extra):
                 if net is not None and net not in SERIES]
     contact_regions(drawing, contacts, high_straps=HIGH_STRAPS)
 
-    # run each stage output from its contact to J2, and each cell output up its region
-    outputs = {}
-    for item in regions:
-        for net in dict.fromkeys((item.n, item.p)):
-            if net not in STAGE_OUTPUTS + OUTPUTS:
-                continue
-            join = J2 if net in STAGE_OUTPUTS else J1
-            bottom = N_LI[0] if item.n == net else join[0]
-            top = P_LI[1] if item.p == net else join[1]
-            x1, x2 = item.contact, item.contact + CONTACT
-            if item.x1 == 0.0:
-                x1 = round_grid(TRACK_X0 - HALF)
-            if abs(item.x2 - width) < 1e-6:
-                x2 = round_grid(width - TRACK_X0 + HALF)
-            drawing.li1(net, x1, bottom, x2, top)
-            outputs.setdefault(net, []).append((x1, x2))
+    # run each stage output from its contacts to J2, and each cell output up its region
+    outputs = rise_outputs(drawing, regions, width, STAGE_OUTPUTS, OUTPUTS)
 
     # join inverter fingers, take the inputs to their lines and run coutb and sumb along J2
     join_fingers(drawing, outputs, OUTPUTS)

@@ -4,9 +4,9 @@ from dataclasses import replace
 
 from ..geometry.rules import value
 from . import row as row_layout
-from .devices import CONTACT, SITE, TRACK_X0, round_grid, template
-from .row import (HALF, J1, N_LI, P_LI, REGION, STRAP_REGION, Break, Column, Drawing, Region, contact_regions,
-                  draw_diffusion, inner_runs, input_lines, land_gates, inverter, join_fingers, pin, place)
+from .devices import CONTACT, SITE, round_grid, template
+from .row import (REGION, STRAP_REGION, Break, Column, Drawing, Region, contact_regions, draw_diffusion, inner_runs,
+                  input_lines, inverter, join_fingers, land_gates, pin, place, rise_outputs)
 
 # Inputs run on met1 lines in the middle band, one line each, given by the centre of their
 # mcons. The inverted A and the inverted sum run on li1 just under the p contacts, ab to the
@@ -101,24 +101,9 @@ def draw(items, sizes, extra):
     contact_regions(drawing, contacts, high_straps=HIGH_STRAPS)
 
     # run each output up its region from the n contact to the p contact
-    outputs = {}
-    for index, region in enumerate(items):
-        if not isinstance(region, Region) or not region.strap:
-            continue
-        net = region.n or region.p
-        bottom = N_LI[0] if region.n else J1[0]
-        top = P_LI[1] if region.p else J1[1]
-        x1, x2 = region.contact, region.contact + CONTACT
-        if region.x1 == 0.0:
-            x1 = round_grid(TRACK_X0 - HALF)
-        if abs(region.x2 - width) < 1e-6:
-            x2 = round_grid(width - TRACK_X0 + HALF)
-        if index in risers:
-            drawing.li1(net, x1, N_LI[0], x2, N_LI[1])
-            drawing.li1(net, x1, P_LI[0], x2, P_LI[1])
-            x1, x2 = risers[index], risers[index] + CONTACT
-        drawing.li1(net, x1, bottom, x2, top)
-        outputs.setdefault(net, []).append((x1, x2))
+    straps = [item for item in items if isinstance(item, Region) and item.strap]
+    outputs = rise_outputs(drawing, straps, width, ("ab", "sumb"), ("SUM", "COUT"),
+                           {id(items[index]): x for index, x in risers.items()})
 
     # join inverter fingers, take the inputs to their lines and run ab and sumb along J2
     join_fingers(drawing, outputs, ("SUM", "COUT"))

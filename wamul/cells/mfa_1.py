@@ -1,9 +1,9 @@
 # mfa_1 layout
 
 from . import row as row_layout
-from .devices import CONTACT, SITE, TRACK_X0, round_grid, template
-from .row import (HALF, J1, N_LI, P_LI, REGION, STRAP_REGION, Break, Column, Drawing, Region, contact_regions,
-                  draw_diffusion, inner_runs, input_lines, land_gates, inverter, join_fingers, pin, place)
+from .devices import SITE, round_grid, template
+from .row import (REGION, STRAP_REGION, Break, Column, Drawing, Region, contact_regions, draw_diffusion, inner_runs,
+                  input_lines, inverter, join_fingers, land_gates, pin, place, rise_outputs)
 
 # Inputs run on met1 lines in the middle band, one line each, given by the centre of their
 # mcons. The inverted carry and sum run on li1 just under the p contacts.
@@ -63,20 +63,8 @@ def draw(items, sizes, extra):
     contact_regions(drawing, contacts, LOW_STRAPS, HIGH_STRAPS)
 
     # run each output up its region from the n contact to the p contact
-    outputs = {}
-    for region in regions:
-        if not region.strap:
-            continue
-        net = region.n or region.p
-        bottom = N_LI[0] if region.n else J1[0]
-        top = P_LI[1] if region.p else J1[1]
-        x1, x2 = region.contact, region.contact + CONTACT
-        if region.x1 == 0.0:
-            x1 = round_grid(TRACK_X0 - HALF)
-        if abs(region.x2 - width) < 1e-6:
-            x2 = round_grid(width - TRACK_X0 + HALF)
-        drawing.li1(net, x1, bottom, x2, top)
-        outputs.setdefault(net, []).append((x1, x2))
+    outputs = rise_outputs(drawing, [region for region in regions if region.strap], width, ("sumb", "coutb"),
+                           ("SUM", "COUT"))
 
     # join inverter fingers, take the inputs to their lines and run coutb and sumb along J2
     join_fingers(drawing, outputs, ("SUM", "COUT"))

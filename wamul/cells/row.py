@@ -237,6 +237,35 @@ def pin(drawing, net, width, y):
     raise PinError(cell.name, net)
 
 
+def rise_outputs(drawing, regions, width, inner, outer, risers=None):
+    """Run li1 up each output's regions and return the spans, as {net: [(x1, x2)]}.
+
+    An outer output (SUM, COUT) rises from its n to its p contact, or to J1 where its region has
+    one side only. An inner output (coutb, sumb) rises from its contacts to J2, where inner_runs
+    joins it. risers maps a region's id to the x at which its li1 climbs instead of its contact."""
+    risers = risers or {}
+    outputs = {}
+    for region in regions:
+        for net in dict.fromkeys((region.n, region.p)):
+            if net not in inner + outer:
+                continue
+            join = J2 if net in inner else J1
+            bottom = N_LI[0] if region.n == net else join[0]
+            top = P_LI[1] if region.p == net else join[1]
+            x1, x2 = region.contact, region.contact + CONTACT
+            if region.x1 == 0.0:
+                x1 = round_grid(TRACK_X0 - HALF)
+            if abs(region.x2 - width) < 1e-6:
+                x2 = round_grid(width - TRACK_X0 + HALF)
+            if id(region) in risers:
+                drawing.li1(net, x1, N_LI[0], x2, N_LI[1])
+                drawing.li1(net, x1, P_LI[0], x2, P_LI[1])
+                x1, x2 = risers[id(region)], risers[id(region)] + CONTACT
+            drawing.li1(net, x1, bottom, x2, top)
+            outputs.setdefault(net, []).append((x1, x2))
+    return outputs
+
+
 def join_fingers(drawing, outputs, nets):
     """Join the output regions of a many-fingered inverter above the n contacts."""
     for net in nets:
