@@ -6,6 +6,9 @@ VENV = .venv
 # copy of the project (signoff's faults) runs its own sources.
 WAMUL = $(VENV)/bin/python -m wamul.cli
 CELLS = nand2_1 aoi21_1 mfa_1 ama1_1 ama4_1
+# ngspice processes at once; empty means one per core that this process may run on
+WORKERS ?=
+WORKER_OPTION = $(if $(WORKERS),--workers $(WORKERS))
 corners ?= base
 CHAR_CORNERS_base = tt,ss
 CHAR_CORNERS_all = tt,ss,ff
@@ -27,11 +30,11 @@ cells: setup
 
 # characterise from the extracted netlists; this runs ngspice
 char: cells
-	$(WAMUL) char $(CELLS) --corners $(CHAR_CORNERS) --out build
+	$(WAMUL) char $(CELLS) --corners $(CHAR_CORNERS) --out build $(WORKER_OPTION)
 
 # the same, timed, with a projection of the whole release
 benchmark: cells
-	$(VENV)/bin/python benches/char_benchmark.py --out build
+	$(VENV)/bin/python benches/char_benchmark.py --out build $(WORKER_OPTION)
 
 # time the exhaustive error metrics on one core
 metrics-benchmark: setup

@@ -15,6 +15,7 @@ from pathlib import Path
 
 from wamul.cells.catalog import CATALOG, entry
 from wamul.char.characterise import arcs, grid_points, probe_points
+from wamul.progress import say as write_line
 
 ROOT = Path(__file__).resolve().parents[1]
 CELLS = tuple(name for name, cell in CATALOG.items() if cell.built)
@@ -99,7 +100,7 @@ class Projection:
 
 
 def say(message: str = "") -> None:
-    print(message, flush=True)
+    write_line(message)
 
 
 # Reading wamul char's output
@@ -340,11 +341,13 @@ def report_projection(projection: Projection, corners=CORNERS) -> None:
 
 # Benchmark
 
-def characterise(out: str) -> tuple[list[str], float]:
+def characterise(out: str, workers: int = 0) -> tuple[list[str], float]:
     wamul = Path(sys.executable).parent / "wamul"
     if not wamul.is_file():
         raise BenchmarkError(f"no wamul script beside {sys.executable}; run make setup")
     command = [str(wamul), "char", *CELLS, "--corners", ",".join(CORNERS), "--out", out]
+    if workers:
+        command += ["--workers", str(workers)]
     say(f"char_benchmark: {' '.join(command)}")
 
     # stream the output while keeping it for the figures
@@ -353,7 +356,7 @@ def characterise(out: str) -> tuple[list[str], float]:
     process = subprocess.Popen(command, cwd=ROOT, stdin=subprocess.DEVNULL, stdout=subprocess.PIPE,
                                stderr=subprocess.STDOUT, text=True, bufsize=1)
     for line in process.stdout:
-        print(line, end="", flush=True)
+        write_line(line, end="")
         lines.append(line)
     code = process.wait()
     wall = time.monotonic() - started
@@ -365,9 +368,13 @@ def characterise(out: str) -> tuple[list[str], float]:
 def main(argv=None) -> int:
     parser = argparse.ArgumentParser(description="Time wamul char and project the release's characterisation.")
     parser.add_argument("--out", default="build", help="folder handed to wamul char --out")
+    parser.add_argument("--workers", type=int, default=0,
+                        help="ngspice processes at once, handed to wamul char (default: one per core)")
     arguments = parser.parse_args(argv)
+    if arguments.workers < 0:
+        parser.error("--workers must be 0 (one per core) or more")
     try:
-        lines, wall = characterise(arguments.out)
+        lines, wall = characterise(arguments.out, arguments.workers)
         run = parse(lines)
 
         # count the devices that this run extracted
@@ -387,7 +394,7 @@ def main(argv=None) -> int:
         report_projection(project(run, model, devices, release))
         return 0
     except BenchmarkError as error:
-        print(f"char_benchmark: error: {error}", file=sys.stderr, flush=True)
+        write_line(f"char_benchmark: error: {error}", sys.stderr)
         return 1
 
 

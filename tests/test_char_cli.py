@@ -114,3 +114,11 @@ def test_skew_line_reads_the_skew_point(say):
     say(line)
     assert "rise 110.0 ps, fall 90.0 ps, skew 20.00 %" in line
     assert characterise.SKEW_POINT == (0.05, 0.006)
+
+
+def test_negative_worker_count_is_refused(say, project):
+    before = listing(project)
+    code = run.main(namespace(project, workers=-1))
+    say(f"wamul char nand2_1 --workers -1: exit {code}")
+    assert code == 1
+    assert changes(before, listing(project)) == []

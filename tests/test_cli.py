@@ -131,7 +131,7 @@ def test_unknown_layer(say, monkeypatch, capsys, tmp_path):
 def test_check_passes_signoff_exit_code(say, tmp_path):
     config = tmp_path / "nokit.toml"
     config.write_text('kind = "cells"\nkit = "nokit"\n')
-    code, stdout, stderr = run(["check", "--config", str(config)], tmp_path)
+    code, stdout, stderr = run(["check", "--config", str(config), "--root", str(ROOT)], tmp_path)
     say(f"wamul check on a configuration with kit nokit: exit {code}")
     assert code == 2, stdout + stderr
     assert "signoff run" in stdout

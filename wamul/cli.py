@@ -2,7 +2,6 @@
 
 import argparse
 import os
-import subprocess
 import sys
 from pathlib import Path
 
@@ -11,6 +10,7 @@ from .geometry.mag import write_mag
 from .model.array import VARIANTS
 from .model.metrics import DEFAULT_SAMPLES, DEFAULT_SEED
 from .model.tables import TABLE_FILE, TableError
+from .progress import say
 from .views.lef import write_lef
 
 # The catalog reads the truth tables as it is imported. Keep its error for main to report in one
@@ -23,7 +23,6 @@ else:
     table_error = None
 
 KIT = "sky130A"
-DRAWN_CHECKS = "drc,abutment,lvs,pex,lef,original"
 
 
 class UsageError(ValueError):
@@ -35,18 +34,16 @@ def check_kit(kit):
         raise UsageError(f"unknown PDK '{kit}': wamul draws for {KIT} only")
 
 
-def command_cell(arguments):
-    check_kit(arguments.pdk)
-    out = Path(arguments.out)
-
-    # draw and check every cell before any file is written
+def draw(names, out, root="."):
+    """Draw and check every cell before any file is written, then write GDS, .mag and LEF."""
     cells = []
-    for name in arguments.cells:
-        print(f"wamul cell: drawing {name}", flush=True)
-        cell = build(name, arguments.root)
+    for name in names:
+        say(f"wamul cell: drawing {name}")
+        cell = build(name, root)
         cell.check()
         cells.append(cell)
 
+    out = Path(out)
     for cell in cells:
         name = cell.name
         command = f"wamul cell {name}"
@@ -57,17 +54,19 @@ def command_cell(arguments):
         directions = {pin: "INPUT" for pin in entry(name).inputs}
         directions.update({pin: "OUTPUT" for pin in entry(name).outputs})
         write_lef([cell], {name: directions}, out / "lef" / f"{name}.lef", command)
-        print(f"wamul cell: {name} is {cell.width / 1000:.2f} by {cell.height / 1000:.2f} um, "
-              f"wrote {out}/{name}.gds, .mag and lef/{name}.lef", flush=True)
+        say(f"wamul cell: {name} is {cell.width / 1000:.2f} by {cell.height / 1000:.2f} um, "
+            f"wrote {out}/{name}.gds, .mag and lef/{name}.lef")
+
+
+def command_cell(arguments):
+    check_kit(arguments.pdk)
+    draw(arguments.cells, arguments.out, arguments.root)
     return 0
 
 
 def command_check(arguments):
-    for name in arguments.cells:
-        entry(name)
-    command = ["signoff", "run", arguments.config, "--only", DRAWN_CHECKS]
-    print("wamul check: " + " ".join(command), flush=True)
-    return subprocess.run(command).returncode
+    from . import check
+    return check.main(arguments, draw)
 
 
 def command_char(arguments):
@@ -100,6 +99,7 @@ def parser():
     check = commands.add_parser("check", help="run signoff's drawn checks")
     check.add_argument("cells", nargs="*")
     check.add_argument("--config", default="signoff/wamul.toml")
+    check.add_argument("--root", default=".", help="project folder")
     check.set_defaults(run=command_check)
 
     char = commands.add_parser("char", help="characterise cells into Liberty")
@@ -134,7 +134,7 @@ def parser():
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else list(argv)
     if table_error is not None:
-        print(f"wamul: error: {table_error}", file=sys.stderr)
+        say(f"wamul: error: {table_error}", sys.stderr)
         return 1
 
     # hand the library merge and the sizing study their own options
@@ -150,7 +150,7 @@ def main(argv=None):
         return arguments.run(arguments)
     except (ValueError, KeyError, OSError) as error:
         message = error.args[0] if isinstance(error, KeyError) and error.args else error
-        print(f"wamul {arguments.command}: error: {message}", file=sys.stderr)
+        say(f"wamul {arguments.command}: error: {message}", sys.stderr)
         return 1
 
 

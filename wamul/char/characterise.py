@@ -13,6 +13,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from ..cells.catalog import entry
+from ..progress import say as say_line
 from . import ngspice
 from .ngspice import SpiceError
 
@@ -621,7 +622,7 @@ class Runner:
 
 
 def characterise(cell: str, corner: Corner, netlist: Path, folder: Path, area: float,
-                 pool: ThreadPoolExecutor, say=print) -> CellResult:
+                 pool: ThreadPoolExecutor, say=say_line) -> CellResult:
     """Every arc of one cell at one corner, by the run plan: each side state at the probes,
     and the slowest states, with those within NEAR of them, over the whole grid, each point
     in a transient of its own placed by the probes."""

@@ -10,6 +10,7 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
+from .. import progress
 from ..cells.catalog import EXACT, entry
 from ..views import liberty_reader
 from .characterise import (CORNERS, EDGES, SKEW_POINT, CharacterisationError, Corner, arcs, extract, simulate,
@@ -70,7 +71,7 @@ class DatasheetError(ValueError):
 
 
 def say(message: str) -> None:
-    print(f"wamul datasheet: {message}", file=sys.stderr, flush=True)
+    progress.say(f"wamul datasheet: {message}", sys.stderr)
 
 
 def kit_of(cell: str) -> str:
@@ -380,11 +381,11 @@ def main(argv=None) -> int:
                 sources.append(shown(netlists[kit]))
                 pages.append(render(cell, kit, areas[names[0]], ours, theirs, command, sources, beside))
         say(f"{len(pages)} of {len(pages)} cells done in {time.monotonic() - started:.1f} s")
-        print("\n".join(pages), end="", flush=True)
+        progress.say("\n".join(pages), end="")
         return 0
     except (SpiceError, ValueError, KeyError, OSError) as error:
         message = error.args[0] if isinstance(error, KeyError) and error.args else error
-        print(f"{PROG}: error: {message}", file=sys.stderr, flush=True)
+        progress.say(f"{PROG}: error: {message}", sys.stderr)
         return 1
 
 

@@ -8,13 +8,10 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from ..cells import LAYOUTS, build, entry
+from ..progress import say
 from . import liberty
 from .characterise import CORNERS, SKEW_POINT, SLEWS, CharacterisationError, characterise, drive, extract, loads, workers
 from .ngspice import SpiceError
-
-
-def say(message: str) -> None:
-    print(message, flush=True)
 
 
 def skew_lines(result) -> list[str]:
@@ -42,6 +39,8 @@ def main(arguments) -> int:
 
     # refuse a bad request before any file is touched
     try:
+        if arguments.workers < 0:
+            raise CharacterisationError(f"--workers {arguments.workers}: give 0 (one per core) or more")
         unknown = [name for name in corners if name not in CORNERS]
         if unknown or not corners:
             raise CharacterisationError(f"unknown corner {', '.join(unknown) or '(none)'}; known: {', '.join(CORNERS)}")
@@ -51,7 +50,7 @@ def main(arguments) -> int:
                 raise CharacterisationError(f"{name}: no layout source yet (built: {', '.join(LAYOUTS)})")
     except (CharacterisationError, KeyError) as error:
         message = error.args[0] if isinstance(error, KeyError) and error.args else error
-        print(f"wamul char: error: {message}", file=sys.stderr, flush=True)
+        say(f"wamul char: error: {message}", sys.stderr)
         return 1
 
     try:
@@ -101,5 +100,5 @@ def main(arguments) -> int:
                 except (ValueError, OSError):
                     (folder / f"{liberty.LIBRARY}_{corner}.lib").unlink(missing_ok=True)
         message = error.args[0] if isinstance(error, KeyError) and error.args else error
-        print(f"wamul char: error: {message}", file=sys.stderr, flush=True)
+        say(f"wamul char: error: {message}", sys.stderr)
         return 1

@@ -18,6 +18,7 @@ from pathlib import Path
 from typing import Callable
 
 from ..model.tables import INPUTS, OUTPUTS, read_tables
+from ..progress import say
 from . import ngspice
 from .ngspice import SpiceError, measures, model_section
 from .parasitics import Layout, annotate, read_extracted
@@ -702,8 +703,8 @@ def study(cell_name: str, out: Path, candidates: list[dict] | None = None) -> li
         entries = [(cell_name, alias, subcircuit(cell, sizes, alias)) for alias, sizes in zip(aliases, batch)]
         found = simulate(folder / f"run{index}", entries, batch, bench)
         best = min(result.worst_pct for result in found)
-        print(f"{cell_name}: run {index + 1} of {len(batches)} done, candidates {first} to {first + len(batch) - 1}, "
-              f"lowest worst skew {best:.2f} %", flush=True)
+        say(f"{cell_name}: run {index + 1} of {len(batches)} done, candidates {first} to {first + len(batch) - 1}, "
+            f"lowest worst skew {best:.2f} %")
         return found
 
     with ThreadPoolExecutor(max_workers=PARALLEL_RUNS) as pool:
@@ -1030,8 +1031,8 @@ def search(cell_name: str, out: Path, annotation: tuple[Layout, dict] | None = N
 
         # move to the best candidate so far, and stop once a round gains too little
         leader = min(candidates.values(), key=lambda candidate: candidate.result.figure)
-        print(f"{cell_name}: round {round_index + 1} of {SEARCH_ROUNDS}, {len(candidates)} candidates in {runs} runs, "
-              f"best plain {leader.result.worst_pct:.2f} % and loaded {leader.loaded.worst_pct:.2f} %", flush=True)
+        say(f"{cell_name}: round {round_index + 1} of {SEARCH_ROUNDS}, {len(candidates)} candidates in {runs} runs, "
+            f"best plain {leader.result.worst_pct:.2f} % and loaded {leader.loaded.worst_pct:.2f} %")
         point = leader.point
         if best - leader.result.figure < SEARCH_GAIN_PCT:
             break
@@ -1136,8 +1137,7 @@ def picoseconds(value: float) -> str:
 
 def device_study(name: str, out: Path) -> str:
     """The per-device search, the check of its pick and the kit comparison, as markdown."""
-    print(f"{name}: per-device search at {CORNER}, {VDD} V, {TEMPERATURE} C, at most {SEARCH_ROUNDS} rounds",
-          flush=True)
+    say(f"{name}: per-device search at {CORNER}, {VDD} V, {TEMPERATURE} C, at most {SEARCH_ROUNDS} rounds")
     if (out / name).exists():
         shutil.rmtree(out / name)
     candidates, runs = search(name, out / name / "pass1")
@@ -1151,15 +1151,15 @@ def device_study(name: str, out: Path) -> str:
         steps = allowance(name, result.sizes, out / name / f"allowance{index}")
         checks += len(steps)
         worst = max(step.worst_pct for _, step in steps)
-        print(f"{name}: candidate #{index} on the bench with extra capacitance and per finger, "
-              f"worst skew {worst:.2f} %", flush=True)
+        say(f"{name}: candidate #{index} on the bench with extra capacitance and per finger, "
+            f"worst skew {worst:.2f} %")
         return steps
 
     choice = pick(found, check)
     chosen = choice.result
     kit = None
     if name in KIT_CELLS:
-        print(f"{name}: simulating {KIT_CELLS[name]} from the kit's netlist", flush=True)
+        say(f"{name}: simulating {KIT_CELLS[name]} from the kit's netlist")
         kit = kit_result(name, out / name / "kit")
     plain = choice.steps[0][1]
     titles = [arc.title for arc in chosen.arcs]
@@ -1262,7 +1262,7 @@ def annotated_pass(name: str, out: Path, number: int, previous: Result) -> tuple
     cell = CELLS[name]
     folder = out / name / f"pass{number}"
     bench = BENCH.read_text()
-    print(f"{name}: pass {number}, drawing and extracting the previous pick", flush=True)
+    say(f"{name}: pass {number}, drawing and extracting the previous pick")
     netlist = draw_and_extract(name, previous.sizes, out / name / f"pass{number}_layout")
     annotation = (read_extracted(netlist, name), drawn_plan(previous.sizes))
     candidates, runs = search(name, folder, annotation, previous.sizes)
@@ -1274,22 +1274,22 @@ def annotated_pass(name: str, out: Path, number: int, previous: Result) -> tuple
         alias = f"{name}_c{index}"
         entry = (name, alias, annotated_subcircuit(cell, result.sizes, alias, annotation))
         checked = simulate(out / name / f"pass{number}_check{index}", [entry], [result.sizes], bench)[0]
-        print(f"{name}: pass {number} candidate #{index} on the bench, annotated, worst skew "
-              f"{checked.worst_pct:.2f} %", flush=True)
+        say(f"{name}: pass {number} candidate #{index} on the bench, annotated, worst skew "
+            f"{checked.worst_pct:.2f} %")
         return [((0.0, 0.0, False), checked)]
 
     choice = pick(found, check)
     predicted = choice.steps[0][1]
 
     # draw and extract the pick and run the extraction on the bench
-    print(f"{name}: pass {number}, drawing and extracting the pick", flush=True)
+    say(f"{name}: pass {number}, drawing and extracting the pick")
     drawn = draw_and_extract(name, choice.result.sizes, out / name / f"pass{number}_pick")
     alias = f"{name}_drawn"
     text = re.sub(rf"\b{re.escape(name)}\b", alias, drawn.read_text())
     confirmed = simulate(out / name / f"pass{number}_confirm", [(name, alias, text)], [choice.result.sizes], bench)[0]
     gap = max(abs(ours.skew_pct - theirs.skew_pct) for ours, theirs in zip(predicted.arcs, confirmed.arcs))
-    print(f"{name}: pass {number} pick reads {predicted.worst_pct:.2f} % annotated and {confirmed.worst_pct:.2f} % "
-          f"drawn, largest gap {gap:.2f} points", flush=True)
+    say(f"{name}: pass {number} pick reads {predicted.worst_pct:.2f} % annotated and {confirmed.worst_pct:.2f} % "
+        f"drawn, largest gap {gap:.2f} points")
 
     # report the pass
     lines = ["", f"## Pass {number}", "",
@@ -1330,10 +1330,10 @@ def main(argv: list[str] | None = None) -> int:
             if CELLS[name].per_device:
                 text = device_study(name, arguments.out)
                 (arguments.out / name / "table.md").write_text(text)
-                print(text, end="", flush=True)
+                say(text.rstrip("\n"))
                 continue
 
-            print(f"{name}: {len(GRIDS[name])} candidates at {CORNER}, {VDD} V, {TEMPERATURE} C", flush=True)
+            say(f"{name}: {len(GRIDS[name])} candidates at {CORNER}, {VDD} V, {TEMPERATURE} C")
             found = study(name, arguments.out)
 
             # rerun ranked candidates with extra capacitance and per finger until one holds the limit
@@ -1341,8 +1341,7 @@ def main(argv: list[str] | None = None) -> int:
                 index = found.index(result)
                 steps = allowance(name, result.sizes, arguments.out / name / f"allowance{index}")
                 worst = max(step.worst_pct for _, step in steps)
-                print(f"{name}: candidate #{index} with extra capacitance and per finger, worst skew {worst:.2f} %",
-                      flush=True)
+                say(f"{name}: candidate #{index} with extra capacitance and per finger, worst skew {worst:.2f} %")
                 return steps
 
             choice = pick(found, check)
@@ -1378,9 +1377,9 @@ def main(argv: list[str] | None = None) -> int:
             # write the table beside the runs
             text = "\n".join(lines) + "\n"
             (arguments.out / name / "table.md").write_text(text)
-            print(text, end="", flush=True)
+            say(text.rstrip("\n"))
     except SizingError as error:
-        print(f"wamul size: {error}", file=sys.stderr)
+        say(f"wamul size: {error}", sys.stderr)
         return 1
     return 0
 

@@ -5,6 +5,7 @@ import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
+from ..progress import say
 from .array import LARGEST, VARIANTS, WIDTH, ModelError, check_pairs, every_pair, products, sample, variant_name
 from .tables import check_errors, read_tables
 
@@ -110,21 +111,20 @@ def main(arguments):
     # choose the operand pairs
     if arguments.exhaustive:
         pairs = every_pair()
-        print(f"wamul metrics: {variant.upper()} over all {len(pairs)} operand pairs (exhaustive)", flush=True)
+        say(f"wamul metrics: {variant.upper()} over all {len(pairs)} operand pairs (exhaustive)")
     else:
         pairs = sample(arguments.samples, arguments.seed)
-        print(f"wamul metrics: {variant.upper()} over {len(pairs)} operand pairs sampled at random with seed "
-              f"{arguments.seed}, not all {(LARGEST + 1) ** 2} (--exhaustive runs every pair)", flush=True)
-    print(f"wamul metrics: truth tables from {arguments.tables}", flush=True)
+        say(f"wamul metrics: {variant.upper()} over {len(pairs)} operand pairs sampled at random with seed "
+            f"{arguments.seed}, not all {(LARGEST + 1) ** 2} (--exhaustive runs every pair)")
+    say(f"wamul metrics: truth tables from {arguments.tables}")
 
     result = measure(pairs, products(variant, pairs, tables))
     rows = [("metric", "model", "Table 3 (65 nm)")]
     rows += [(metric, figure(metric, getattr(result, metric)), figure(metric, study[variant][metric]))
              for metric in METRICS]
     for row in rows:
-        print(f"{row[0]:<8}{row[1]:<10}{row[2]}", flush=True)
-    print(f"wamul metrics: {result.wrong} of {result.pairs} products wrong, MRED over the {result.nonzero} pairs "
-          "with a non-zero exact product", flush=True)
-    print("wamul metrics: the Table 3 column is the study's 65 nm figure, printed as context and not a target",
-          flush=True)
+        say(f"{row[0]:<8}{row[1]:<10}{row[2]}")
+    say(f"wamul metrics: {result.wrong} of {result.pairs} products wrong, MRED over the {result.nonzero} pairs "
+        "with a non-zero exact product")
+    say("wamul metrics: the Table 3 column is the study's 65 nm figure, printed as context and not a target")
     return 0

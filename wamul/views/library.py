@@ -5,6 +5,7 @@ import importlib
 import sys
 from pathlib import Path
 
+from .. import progress
 from ..cells.catalog import CATALOG
 from .liberty_reader import read_liberty
 from .verilog import module_lines, write_verilog
@@ -18,7 +19,7 @@ class MergeError(ValueError):
 
 
 def say(message):
-    print(f"wamul lib: {message}", flush=True)
+    progress.say(f"wamul lib: {message}")
 
 
 def split_lef(path, name):
@@ -141,7 +142,7 @@ def main(argv=None):
             raise MergeError("--corners names no corner")
         return run(Path(arguments.build), corners)
     except (ValueError, OSError) as error:
-        print(f"wamul lib: error: {error}", file=sys.stderr)
+        progress.say(f"wamul lib: error: {error}", sys.stderr)
         return 1
 
 

@@ -32,11 +32,11 @@ Five cells of release 1 are built. Each has a hand-written schematic in `cells/`
 | `wamul cell CELL --out build` | draws CELL from `wamul/cells/CELL.py` and `cells/CELL.cdl`, writes `build/CELL.gds`, `build/CELL.mag` and `build/lef/CELL.lef` |
 | `wamul char CELL --corners tt,ss --out build` | has `signoff extract` write `build/extracted/CELL.spice`, simulates it at each corner and writes `build/liberty/CORNER/CELL.lib` and the merged `build/liberty/wamul_CORNER.lib`; without `--out` it writes `liberty/` |
 | `wamul lib --build build` | merges the views into `build/lef/wamul.lef`, `build/liberty/wamul_CORNER.lib` and `build/verilog/wamul.v`, and writes each cell's Verilog model with a specify block taken from the tt Liberty |
-| `wamul check` | runs signoff's drawn checks (drc, abutment, lvs, pex, lef, original) and passes its verdict on unchanged |
+| `wamul check [CELL ...]` | redraws every built cell whose GDS is missing or older than its sources, runs signoff's drawn checks (drc, abutment, lvs, pex, lef, original) and passes its verdict on unchanged; with cell names it ends with each named cell's own items, the shared abutment rows and a one-line count of them |
 | `wamul size CELL` | runs the sizing study of CELL at tt; for the adders it draws and extracts each pick and repeats the study on that layout's parasitics |
 | `wamul metrics VARIANT` | prints the error metrics of the array variant EE, EM1 or EM4 from the Python model |
 | `make char`, `make lib` | the two commands above for every built cell, writing under `build/` |
-| `make benchmark` | `make char` timed, with the core count and a projection of the whole release |
+| `make benchmark` | `make char` timed, with the core count and a projection of the whole release. `WORKERS=N` sets the number of ngspice processes at once for it and for `make char`; left empty, as CI leaves it, there is one per core that the command may run on |
 | `make metrics-benchmark` | times `wamul metrics em1 --exhaustive` on one core against its 2 s bar |
 | `make views` | copies the LEF, Liberty and Verilog views from `build/` into `lef/`, `liberty/` and `verilog/` for commit |
 
@@ -62,7 +62,7 @@ Every generator writes under `build/`, and each file has one writer: `wamul cell
 
 Every side state is first simulated at the four corners of the table and at the skew point (50 ps, 6 fF), with a copy of the cell for each of these probe points in one transient. Only the slowest state, with any state within 5 % of it at a probe point, is simulated over the whole grid. There each point runs as a transient of its own, and the probes place its output edges by bilinear interpolation between the table corners. Time points are forced only inside a window around each predicted edge, because one transient shared by all 49 points steps every copy at the pace of the fastest edge, which took five to ten times as long. A point whose 20 %, 50 % or 80 % crossing falls outside its window is simulated again in a shared transient, and `wamul char` says so.
 
-One ngspice process, single-threaded and in a run folder of its own under `build/char/`, runs one batch: one cell, corner, arc and side state, at the probe points or over the grid. A pool runs one process per core. The decks load the corner's section of the model library as its include lines, because ngspice takes about 8 s to read the file through a `.lib` card. The Verilog models take their specify delays from the tt tables at 50 ps and 6 fF, which are grid points.
+One ngspice process, single-threaded and in a run folder of its own under `build/char/`, runs one batch: one cell, corner, arc and side state, at the probe points or over the grid. A pool runs one process per core. Each progress line of the pool's workers is written whole, in one write under one lock, so that lines never run together on any number of cores. The decks load the corner's section of the model library as its include lines, because ngspice takes about 8 s to read the file through a `.lib` card. The Verilog models take their specify delays from the tt tables at 50 ps and 6 fF, which are grid points.
 
 ## Error metrics
 
@@ -103,6 +103,7 @@ signoff's faults check applies each patch of `tests/faults/` to a copy of the pr
 | ama4_swap_a_cin | A and CIN of ama4_1 exchanged in its CDL and its layout source | `make cells` | logic, because COUT then follows CIN |
 | truth_table_row_flip_logic | COUT of AMA4 row 010 flipped in the truth table | `make lib views` | logic, because the regenerated Verilog and Liberty functions no longer match the transistors |
 | truth_table_row_flip_count | the same flip | none (the table test is the command) | the table test, which counts COUT errors apart from SUM errors |
+| say_two_writes | `say()` of `wamul/progress.py` back to a plain `print()` without its lock | none (the progress-line test is the command) | the progress-line test, whose many threads then run their lines together |
 
 The row flip keeps the table at three wrong rows, because row 010 is already wrong in SUM. Only a count of each output's errors gives it away. `make lib` takes every output function of the merged Liberty from the truth tables, so this fault needs no ngspice.
 
