@@ -13,8 +13,11 @@ corners ?= base
 CHAR_CORNERS_base = tt,ss
 CHAR_CORNERS_all = tt,ss,ff
 CHAR_CORNERS = $(CHAR_CORNERS_$(corners))
+# cores of the place-and-route flow
+FLOW_CORES ?= $(shell nproc)
+ROUTED = build/block/lib/6_final.odb
 
-.PHONY: all setup cells char benchmark metrics-benchmark lib views signoff check test clean
+.PHONY: all setup cells char benchmark metrics-benchmark lib views block prove signoff check test clean
 
 all: signoff
 
@@ -54,13 +57,26 @@ views: lib
 	    cp build/liberty/wamul_$$corner.lib liberty/ ; \
 	done
 
-signoff: char lib
+# route the library block from the committed LEF and Liberty and the drawn GDS
+block: cells
+	$(WAMUL) block lib --out build/block
+	flow/route.sh $(FLOW_CORES)
+
+$(ROUTED):
+	$(MAKE) block
+
+# prove the routed arrays over every operand pair, and time them at tt and ss
+prove: $(ROUTED)
+	$(WAMUL) block em1 --routed build/block/lib
+	$(WAMUL) block em4 --routed build/block/lib
+
+signoff: char lib block prove
 	signoff run signoff/wamul.toml -D corners=$(corners)
 
 check: cells
 	$(WAMUL) check
 
-test: cells
+test: cells $(ROUTED)
 	$(VENV)/bin/python -m pytest tests
 
 clean:

@@ -6,8 +6,8 @@ from pathlib import Path
 
 import pytest
 
-from wamul.cells import build
-from wamul.cells.cdl import CdlError
+from wamul.cells import build, entry, ports
+from wamul.cells.cdl import CdlError, read_cdl
 from wamul.views.lef import macro
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -64,6 +64,40 @@ def test_gate_area_from_widths(say, name):
     for pin, expected in GATE_AREA[name].items():
         say(f"{name} {pin}: ANTENNAGATEAREA {areas[pin]:.6f} um2, {expected:.6f} um2 expected from the widths")
         assert areas[pin] == pytest.approx(expected, abs=1e-6)
+
+
+@pytest.mark.parametrize("name", ["mfa_1", "ama1_1", "ama4_1"])
+def test_adder_gate_area_from_schematic(say, name):
+    # these inputs reach some of their gates through met1, which the area must follow
+    cell = entry(name)
+    transistors = read_cdl(ROOT / "cells" / f"{name}.cdl", name, ports(name))
+    directions = {pin: "INPUT" for pin in cell.inputs} | {pin: "OUTPUT" for pin in cell.outputs}
+    areas = pins(macro(build(name, ROOT), directions))
+    for pin in cell.inputs:
+        expected = 0.15 * sum(transistor.width for transistor in transistors if transistor.gate == pin)
+        say(f"{name} {pin}: ANTENNAGATEAREA {areas[pin]:.6f} um2, {expected:.6f} um2 from the CDL widths")
+        assert areas[pin] == pytest.approx(expected, abs=1e-6)
+
+
+@pytest.mark.parametrize("name", ["mfa_1", "ama1_1", "ama4_1"])
+def test_input_met1_is_pin_metal(say, name):
+    # an obstruction over an input's li1 left the router no access point on any adder
+    lines = macro(build(name, ROOT), {pin: "INPUT" for pin in entry(name).inputs}
+                  | {pin: "OUTPUT" for pin in entry(name).outputs})
+    layers, pin, where = {}, None, None
+    for line in lines:
+        found = re.match(r"\s*(PIN|OBS|END) ?(\S*)", line)
+        if found and found.group(1) == "PIN":
+            pin = found.group(2)
+        elif found and found.group(1) == "OBS":
+            pin = "OBS"
+        layer = re.match(r"\s*LAYER (\S+) ;", line)
+        if layer:
+            where = layer.group(1)
+            layers.setdefault(pin, set()).add(where)
+    say(f"{name}: layers per pin {dict(sorted((key, sorted(value)) for key, value in layers.items()))}")
+    for pin in entry(name).inputs:
+        assert "met1" in layers[pin], f"{name} {pin} has no met1 in its PORT"
 
 
 def test_pin_off_li1_refused(say):

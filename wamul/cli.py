@@ -80,6 +80,11 @@ def command_size(arguments):
     return sizing.main(arguments.rest)
 
 
+def command_block(arguments):
+    from .block import run
+    return run.main(arguments)
+
+
 def command_metrics(arguments):
     from .model import metrics
     return metrics.main(arguments)
@@ -114,6 +119,14 @@ def parser():
     char.set_defaults(run=command_char)
 
     commands.add_parser("lib", help="merge the views into one LEF, Liberty and Verilog library", add_help=False)
+
+    block = commands.add_parser("block", help="array netlists, and the proof and timing of the routed library block")
+    block.add_argument("variant", type=str.lower, choices=[*VARIANTS, "lib"],
+                       help="array variant of Table 3, or lib for the library block that holds EM1 and EM4")
+    block.add_argument("--out", default="build/block", help="folder of the netlists (default: build/block)")
+    block.add_argument("--routed", help="folder of the routed library block (from make block) to prove and time "
+                       "the variant in")
+    block.set_defaults(run=command_block)
 
     metrics = commands.add_parser("metrics", help="error metrics of an array variant from the Python model")
     metrics.add_argument("variant", type=str.lower, choices=list(VARIANTS), help="array variant of Table 3")

@@ -15,25 +15,52 @@ def _rect(box):
     return f"        RECT {um(box.x1):.3f} {um(box.y1):.3f} {um(box.x2):.3f} {um(box.y2):.3f} ;"
 
 
+def _rail(cell, piece):
+    return any(box.x1 <= 0 and box.x2 >= cell.width for box in piece)
+
+
 def nets(cell):
-    """Group li1 into connected pieces and name each by the pin label on it."""
-    pieces = components(cell.boxes("li1"))
+    """Group li1 and met1 into connected pieces, join the pieces that an mcon overlaps, and name
+    each group that carries a pin label. Returns {pin: (li1 boxes, met1 boxes)}, the li1 pieces
+    and the met1 pieces away from the rails."""
+    li1 = components(cell.boxes("li1"))
+    met1 = [piece for piece in components(cell.boxes("met1")) if not _rail(cell, piece)]
+    pieces = [("li1", piece) for piece in li1] + [("met1", piece) for piece in met1]
+
+    # join li1 and met1 pieces through the contacts between them
+    group = list(range(len(pieces)))
+
+    def root(index):
+        while group[index] != index:
+            group[index] = group[group[index]]
+            index = group[index]
+        return index
+
+    for contact in cell.boxes("mcon"):
+        touched = [index for index, (_, piece) in enumerate(pieces) if any(contact.overlaps(box) for box in piece)]
+        for index in touched[1:]:
+            group[root(index)] = root(touched[0])
+
     named = {}
     for label in cell.labels:
         if label.layer != "li1.label":
             continue
         point = label.box
-        for piece in pieces:
-            if any(box.x1 <= point.x1 and point.x2 <= box.x2 and box.y1 <= point.y1 and point.y2 <= box.y2 for box in piece):
-                named.setdefault(label.text, piece)
+        for index, (layer, piece) in enumerate(pieces):
+            if layer == "li1" and any(box.x1 <= point.x1 and point.x2 <= box.x2 and box.y1 <= point.y1
+                                      and point.y2 <= box.y2 for box in piece):
+                members = [pieces[other] for other in range(len(pieces)) if root(other) == root(index)]
+                named.setdefault(label.text, tuple([box for kind, member in members if kind == wanted
+                                                    for box in member] for wanted in ("li1", "met1")))
                 break
         else:
             raise ValueError(f"{cell.name}: pin {label.text} is not on li1")
-    return named, pieces
+    return named, li1, met1
 
 
-def gate_area(cell, piece):
-    contacts = [box for box in cell.boxes("licon1") if any(box.overlaps(li) for li in piece)
+def gate_area(cell, wiring):
+    """Gate area under every poly that an li1 box of the net contacts."""
+    contacts = [box for box in cell.boxes("licon1") if any(box.overlaps(li) for li in wiring)
                 and any(box.overlaps(poly) for poly in cell.boxes("poly"))]
     total = 0
     for group in components(cell.boxes("poly")):
@@ -45,7 +72,7 @@ def gate_area(cell, piece):
 
 
 def macro(cell, directions):
-    named, pieces = nets(cell)
+    named, li1, met1 = nets(cell)
     width, height = um(cell.width), um(cell.height)
     lines = [f"MACRO {cell.name}", "  CLASS CORE ;", f"  FOREIGN {cell.name} ;", "  ORIGIN 0.000 0.000 ;",
              f"  SIZE {width:.3f} BY {height:.3f} ;", "  SYMMETRY X Y R90 ;", "  SITE unithd ;"]
@@ -70,17 +97,24 @@ def macro(cell, directions):
             continue
         direction = directions[name]
         lines += [f"  PIN {name}", f"    DIRECTION {direction} ;", "    USE SIGNAL ;"]
+        wiring, lines_above = named[name]
         if direction == "INPUT":
-            lines.append(f"    ANTENNAGATEAREA {gate_area(cell, named[name]):.6f} ;")
-        lines += ["    PORT", "      LAYER li1 ;"] + [_rect(box) for box in sorted(named[name])] + ["    END", f"  END {name}"]
+            lines.append(f"    ANTENNAGATEAREA {gate_area(cell, wiring):.6f} ;")
+        # An input that runs on met1 inside the cell is reached on that met1 alone. Its li1
+        # under the met1 leaves the router no room for a contact, and a contact that the router
+        # drops on the li1 beside the cell's own mcon merges with it into a non-rectangular
+        # mcon (ct.1).
+        if lines_above:
+            lines += ["    PORT", "      LAYER met1 ;"] + [_rect(box) for box in sorted(lines_above)]
+        else:
+            lines += ["    PORT", "      LAYER li1 ;"] + [_rect(box) for box in sorted(wiring)]
+        lines += ["    END", f"  END {name}"]
 
-    # cover the rest of li1 and met1 as obstruction
-    signal = {id(piece) for piece in named.values()}
-    rest = [box for piece in pieces if id(piece) not in signal for box in piece]
+    # cover the rest of li1 and of met1 away from the rails as obstruction
+    taken = {id(box) for wiring, above in named.values() for box in (above or wiring)}
+    rest = [box for piece in li1 for box in piece if id(box) not in taken]
     lines += ["  OBS", "      LAYER li1 ;"] + [_rect(box) for box in sorted(rest)]
-
-    # met1 away from the rails is inner wiring
-    straps = [box for box in cell.boxes("met1") if not (box.x1 <= 0 and box.x2 >= cell.width)]
+    straps = [box for piece in met1 for box in piece if id(box) not in taken]
     if straps:
         lines += ["      LAYER met1 ;"] + [_rect(box) for box in sorted(straps)]
     lines += ["  END", f"END {cell.name}"]

@@ -1,0 +1,33 @@
+#!/usr/bin/env bash
+# Route the library block
+set -euo pipefail
+root=$(cd "$(dirname "$0")/.." && pwd)
+block=$root/build/block/lib
+cores=${1:-$(nproc)}
+results=$block/flow/results/sky130hd/wamul_lib_block/base
+
+if [ -z "${FLOW_HOME:-}" ] || [ ! -f "$FLOW_HOME/Makefile" ]; then
+    echo "route: FLOW_HOME does not hold OpenROAD-flow-scripts" >&2
+    exit 1
+fi
+
+# start each run from an empty flow folder
+rm -rf "$block/flow"
+mkdir -p "$block/flow"
+rm -f "$block"/6_final.*
+
+# run the flow, printing one line per stage as it starts
+start=$(date +%s)
+cd "$block/flow"
+if ! make -f "$FLOW_HOME/Makefile" DESIGN_CONFIG="$root/flow/config.mk" NUM_CORES="$cores" 2>&1 \
+        | tee flow.out | grep --line-buffered -E "^Running [a-z_]+\.tcl, stage" | sed -u 's/^/route: /'; then
+    tail -n 40 flow.out
+    echo "route: the flow failed; its output is $block/flow/flow.out" >&2
+    exit 1
+fi
+
+# keep the final views beside the flow folder
+for kind in odb gds v spef def sdc; do
+    cp "$results/6_final.$kind" "$block/"
+done
+echo "route: routed wamul_lib_block on $cores cores in $(( $(date +%s) - start )) s, views in $block"

@@ -1,0 +1,155 @@
+# Array netlists and the routed library block
+
+import re
+import sys
+from collections import Counter
+from pathlib import Path
+
+import pytest
+
+from wamul.block.netlist import LIBRARY_BLOCK, arrays, counts
+from wamul.cells.catalog import CATALOG
+from wamul.model.array import APPROXIMATE_WEIGHT, WIDTH, every_pair, pack, products, unpack
+
+ROOT = Path(__file__).resolve().parents[1]
+ROUTED = ROOT / "build" / "block" / "lib" / "6_final.v"
+DOC = ROOT / "doc" / "block.md"
+ADDERS = {"ee": "mfa_1", "em1": "ama1_1", "em4": "ama4_1"}
+
+
+def evaluate(part, pairs):
+    """Products of a list of pairs through the gates of one array, one bit vector per net."""
+    ones = (1 << len(pairs)) - 1
+    nets = {f"a[{bit}]": pack([pair[0] for pair in pairs], bit) for bit in range(WIDTH)}
+    nets |= {f"b[{bit}]": pack([pair[1] for pair in pairs], bit) for bit in range(WIDTH)}
+    waiting = list(part.instances)
+    while waiting:
+        left = []
+        for instance in waiting:
+            cell, pins = CATALOG[instance.cell], dict(instance.pins)
+            if not all(pins[pin] in nets for pin in cell.inputs):
+                left.append(instance)
+                continue
+            values = {pin: nets[pins[pin]] for pin in cell.inputs}
+            for output in cell.outputs:
+                nets[pins[output]] = eval(cell.function[output].replace("!", "~"), {}, values) & ones
+        assert len(left) < len(waiting), f"{part.variant}: a loop or an undriven input among {len(left)} gates"
+        waiting = left
+    return unpack([nets[bit] for bit in part.bits], len(pairs))
+
+
+@pytest.mark.parametrize("variant", ["ee", "em1", "em4"])
+def test_array_holds_the_cells_of_the_plan(say, variant):
+    module, (part,) = arrays(variant)
+    roles = Counter(instance.role for instance in part.instances)
+    say(f"{module}: {dict(roles)}")
+    assert roles["partial product"] == 64
+    assert sum(count for role, count in roles.items() if role.endswith("full adder")) == 48
+    assert roles["half adder"] == 8 * 3
+
+    # approximate adders exactly at the 21 full adders of weight 7 or less
+    placed = {}
+    for instance in part.instances:
+        found = re.fullmatch(r"fa(\d)_(\d)", instance.name)
+        if found:
+            placed[int(found[1]), int(found[2])] = instance.cell
+    approximate = sorted(position for position, cell in placed.items() if cell != "mfa_1")
+    say(f"{variant}: {len(approximate)} approximate adders, {sorted(set(placed.values()))}")
+    if variant == "ee":
+        assert approximate == []
+    else:
+        assert len(approximate) == 21
+        assert all(row + column <= APPROXIMATE_WEIGHT for row, column in approximate)
+        assert {placed[position] for position in approximate} == {ADDERS[variant]}
+        assert all(row + column > APPROXIMATE_WEIGHT for (row, column), cell in placed.items() if cell == "mfa_1")
+
+
+@pytest.mark.parametrize("variant", ["ee", "em1", "em4", "lib"])
+def test_gates_compute_the_model(say, variant):
+    pairs = every_pair()
+    module, parts = arrays(variant)
+    for part in parts:
+        found = evaluate(part, pairs)
+        expected = products(part.variant, pairs)
+        wrong = [index for index, (ours, theirs) in enumerate(zip(found, expected)) if ours != theirs]
+        say(f"{module} {part.variant}: {len(wrong)} of {len(pairs)} products differ from the model")
+        assert not wrong, f"first difference at {pairs[wrong[0]]}: {found[wrong[0]]} against {expected[wrong[0]]}"
+
+
+def test_doc_counts_match_the_generator(say):
+    rows = {}
+    for line in DOC.read_text().splitlines():
+        cells = [cell.strip() for cell in line.strip().strip("|").split("|")]
+        if line.startswith("| ") and cells[0] in ("EE", "EM1", "EM4", "library block"):
+            rows[cells[0]] = cells[1:]
+    header = next(line for line in DOC.read_text().splitlines() if line.startswith("| variant |"))
+    names = [cell.strip() for cell in header.strip().strip("|").split("|")][1:]
+    say(f"{DOC.name} counts: {rows}")
+    assert sorted(rows) == ["EE", "EM1", "EM4", "library block"]
+    for label, variant in (("EE", "ee"), ("EM1", "em1"), ("EM4", "em4"), ("library block", "lib")):
+        _, parts = arrays(variant)
+        tally = counts(instance for part in parts for instance in part.instances)
+        written = dict(zip(names, rows[label]))
+        expected = {name: str(tally.get(name, 0)) for name in names if name != "total"}
+        expected["total"] = str(sum(tally.values()))
+        assert written == expected, f"{label}: the guide gives {written}, the generator {expected}"
+
+
+def routed_cells(path):
+    """Instance to cell of every library instance in a routed netlist."""
+    found = {}
+    for line in path.read_text().splitlines():
+        instance = re.match(r"\s*(\w+)\s+(\\?\S+)\s*\(", line)
+        if instance and instance[1] in CATALOG:
+            found[instance[2]] = instance[1]
+    return found
+
+
+def differences(generated, routed):
+    missing = sorted(set(generated) - set(routed))
+    extra = sorted(set(routed) - set(generated))
+    changed = sorted(name for name in set(generated) & set(routed) if generated[name] != routed[name])
+    return missing, extra, changed
+
+
+def test_routed_block_keeps_every_instance(say):
+    assert ROUTED.is_file(), f"no routed library block at {ROUTED}; make block makes it"
+    _, parts = arrays("lib")
+    generated = {instance.name: instance.cell for part in parts for instance in part.instances}
+    routed = routed_cells(ROUTED)
+    say(f"{ROUTED.relative_to(ROOT)}: {len(routed)} library instances, {len(generated)} generated")
+    missing, extra, changed = differences(generated, routed)
+    assert not missing and not extra and not changed, (f"missing {missing[:5]}, extra {extra[:5]}, "
+                                                       f"changed {[(name, routed[name]) for name in changed[:5]]}")
+
+
+def test_map_comparison_sees_a_swapped_and_a_lost_cell(say, tmp_path):
+    _, parts = arrays("lib")
+    generated = {instance.name: instance.cell for part in parts for instance in part.instances}
+    lines = [f"  {cell} {name} (.A(x));" for name, cell in generated.items()]
+
+    # swap one ama4_1 for mfa_1 and drop one nand2_1
+    lines = [line.replace("ama4_1 em4_fa1_1 ", "mfa_1 em4_fa1_1 ") for line in lines
+             if not line.startswith("  nand2_1 em1_inv_b3 ")]
+    path = tmp_path / "routed.v"
+    path.write_text("\n".join(lines) + "\n")
+    missing, extra, changed = differences(generated, routed_cells(path))
+    say(f"damaged map: missing {missing}, extra {extra}, changed {changed}")
+    assert (missing, extra, changed) == (["em1_inv_b3"], [], ["em4_fa1_1"])
+
+
+def test_unknown_variant_writes_nothing(say, polled, tmp_path):
+    done = polled([sys.executable, "-m", "wamul.cli", "block", "em9", "--out", str(tmp_path / "out")], cwd=ROOT)
+    say(f"wamul block em9: exit {done.returncode}, {done.stderr.strip().splitlines()[-1]}")
+    assert done.returncode != 0
+    assert "choose from 'ee', 'em1', 'em4', 'lib'" in done.stderr
+    assert not (tmp_path / "out").exists()
+
+
+def test_library_block_module(say):
+    module, parts = arrays("lib")
+    say(f"{module}: arrays {[part.variant for part in parts]} on ports {[part.product for part in parts]}")
+    assert module == LIBRARY_BLOCK
+    assert [part.variant for part in parts] == ["em1", "em4"]
+    names = [instance.name for part in parts for instance in part.instances]
+    assert len(names) == len(set(names))

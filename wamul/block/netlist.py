@@ -1,0 +1,144 @@
+# Array netlists
+
+from __future__ import annotations
+
+from collections import Counter
+from dataclasses import dataclass
+
+from ..model.array import WIDTH, adders, variant_name
+
+ADDER_CELLS = {"exact": "mfa_1", "ama1": "ama1_1", "ama4": "ama4_1"}
+LIBRARY_BLOCK = "wamul_lib_block"
+LIBRARY_VARIANTS = ("em1", "em4")
+PRODUCT_BITS = 2 * WIDTH
+A_ROWS = WIDTH // 2
+
+
+@dataclass(frozen=True)
+class Instance:
+    name: str
+    cell: str
+    pins: tuple[tuple[str, str], ...]
+    role: str
+
+    def net(self, pin: str) -> str:
+        return dict(self.pins)[pin]
+
+
+class Array:
+    """The gates of one 8x8 array, with every net named under a prefix and the product bits on
+    the output port."""
+
+    def __init__(self, variant: str, prefix: str, product: str):
+        self.variant, self.prefix, self.product = variant_name(variant), prefix, product
+        self.instances: list[Instance] = []
+        self.bits: list[str] = []
+        self.build()
+
+    def add(self, name: str, cell: str, role: str, **pins: str) -> None:
+        self.instances.append(Instance(self.prefix + name, cell, tuple(pins.items()), role))
+
+    def wire(self, name: str) -> str:
+        return self.prefix + name
+
+    def half_adder(self, name: str, x: str, y: str) -> tuple[str, str]:
+        """Three aoi21 gates: t = !(x|y), SUM = !(xy|t) = x^y, COUT = !(SUM|t) = xy."""
+        t, total, carry = self.wire(f"{name}_t"), self.wire(f"{name}_s"), self.wire(f"{name}_c")
+        self.add(f"{name}_nor", "aoi21_1", "half adder", A1=x, A2=x, B1=y, Y=t)
+        self.add(f"{name}_sum", "aoi21_1", "half adder", A1=x, A2=y, B1=t, Y=total)
+        self.add(f"{name}_carry", "aoi21_1", "half adder", A1=total, A2=total, B1=t, Y=carry)
+        return total, carry
+
+    def build(self) -> None:
+        # Invert each operand bit with a nand2 whose inputs are tied. An a bit drives both gate
+        # inputs of eight aoi21 (about 80 fF, past the 0.1 pF of the tables), so it gets one
+        # inverter for rows 0 to 3 and one for rows 4 to 7.
+        for bit in range(WIDTH):
+            for half in range(2):
+                self.add(f"inv_a{bit}_{half}", "nand2_1", "operand inverter", A=f"a[{bit}]", B=f"a[{bit}]",
+                         Y=self.wire(f"an{bit}_{half}"))
+            self.add(f"inv_b{bit}", "nand2_1", "operand inverter", A=f"b[{bit}]", B=f"b[{bit}]",
+                     Y=self.wire(f"bn{bit}"))
+
+        # each partial product a[k]&b[i] = !(!a[k] | !b[i])
+        def product(row: int, column: int) -> str:
+            net, inverted = self.wire(f"pp{row}_{column}_y"), self.wire(f"an{column}_{row // A_ROWS}")
+            self.add(f"pp{row}_{column}", "aoi21_1", "partial product", A1=inverted, A2=inverted,
+                     B1=self.wire(f"bn{row}"), Y=net)
+            return net
+
+        # row 0 holds the partial products of b[0]
+        cells = {(adder.row, adder.column): adder for adder in adders(self.variant)}
+        sums = [product(0, column) for column in range(WIDTH)]
+        carry_out = None
+        bits = [sums[0]]
+
+        # every later row adds its partial products to the row above, with the model's input order
+        for row in range(1, WIDTH):
+            carry = None
+            row_sums = []
+            for column in range(WIDTH):
+                above = sums[column + 1] if column < WIDTH - 1 else carry_out
+                partial = product(row, column)
+                adder = cells[(row, column)]
+                name = f"fa{row}_{column}"
+                if adder.half:
+                    other = [net for net in (above, carry) if net is not None]
+                    if len(other) != 1:
+                        raise ValueError(f"{self.variant}: half adder at row {row}, column {column} has "
+                                         f"{len(other)} inputs besides its partial product")
+                    total, carry = self.half_adder(f"ha{row}_{column}", partial, other[0])
+                else:
+                    if above is None or carry is None:
+                        raise ValueError(f"{self.variant}: full adder at row {row}, column {column} lacks an input")
+                    incoming, carry, total = carry, self.wire(f"{name}_c"), self.wire(f"{name}_s")
+                    self.add(name, ADDER_CELLS[adder.table], f"{adder.table} full adder", A=partial, B=above,
+                             CIN=incoming, COUT=carry, SUM=total)
+                row_sums.append(total)
+            sums, carry_out = row_sums, carry
+            bits.append(sums[0])
+        bits += sums[1:] + [carry_out]
+
+        # put the product bits on the output port
+        ports = {net: f"{self.product}[{bit}]" for bit, net in enumerate(bits)}
+        self.instances = [Instance(instance.name, instance.cell,
+                                   tuple((pin, ports.get(net, net)) for pin, net in instance.pins), instance.role)
+                          for instance in self.instances]
+        self.bits = [ports[net] for net in bits]
+
+
+def library_block() -> list[Array]:
+    return [Array(variant, f"{variant}_", f"p_{variant}") for variant in LIBRARY_VARIANTS]
+
+
+def arrays(variant: str) -> tuple[str, list[Array]]:
+    """The module name and the arrays of a variant, or of the library block ('lib')."""
+    if variant == "lib":
+        return LIBRARY_BLOCK, library_block()
+    name = variant_name(variant)
+    return f"wamul_array_{name}", [Array(name, "", "p")]
+
+
+def counts(instances) -> Counter:
+    return Counter(instance.cell for instance in instances)
+
+
+def verilog(module: str, parts: list[Array], command: str) -> str:
+    """Structural Verilog of the arrays on shared operand ports."""
+    outputs = [part.product for part in parts]
+    instances = [instance for part in parts for instance in part.instances]
+    ports = {f"{name}[{bit}]" for name in outputs for bit in range(PRODUCT_BITS)}
+    ports |= {f"{operand}[{bit}]" for operand in ("a", "b") for bit in range(WIDTH)}
+    wires = sorted({net for instance in instances for _, net in instance.pins} - ports)
+    lines = [f"// Generated by {command}; do not edit.",
+             f"module {module} (a, b, {', '.join(outputs)});",
+             f"  input [{WIDTH - 1}:0] a;",
+             f"  input [{WIDTH - 1}:0] b;"]
+    lines += [f"  output [{PRODUCT_BITS - 1}:0] {name};" for name in outputs]
+    lines += [f"  wire {net};" for net in wires]
+    lines.append("")
+    for instance in instances:
+        pins = ", ".join(f".{pin}({net})" for pin, net in instance.pins)
+        lines.append(f"  {instance.cell} {instance.name} ({pins});")
+    lines.append("endmodule")
+    return "\n".join(lines) + "\n"

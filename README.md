@@ -4,11 +4,11 @@ wamul draws, checks and characterises the transistor-level cells of one block on
 
 ## Getting started
 
-You need a machine with sky130A under `$PDK_ROOT`, Magic, Netgen, ngspice, KLayout, Icarus Verilog and the sign-off tool `signoff` on the path. Two commands do all the set-up on a fresh machine.
+You need a machine with sky130A under `$PDK_ROOT`, OpenROAD-flow-scripts under `$FLOW_HOME`, Magic, Netgen, ngspice, KLayout, OpenROAD and OpenSTA, Icarus Verilog and the sign-off tool `signoff` on the path. Two commands do all the set-up on a fresh machine.
 
 ```
-make signoff    # installs the Python environment, draws and characterises every built cell, runs signoff
-make test       # installs the Python environment, draws every built cell, runs the tests
+make signoff    # installs the Python environment, draws and characterises every built cell, routes, proves and times the library block, runs signoff
+make test       # installs the Python environment, draws every built cell, routes the library block if it is not routed yet, runs the tests
 ```
 
 `signoff` is the project's sign-off tool and is not part of this repository. It judges the layouts, the schematics, the views and the benches. Only a run whose last line is `SIGNOFF PASS` is signed off. A last line of `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending` with its reason, so the library is not signed off yet.
@@ -35,10 +35,14 @@ Five cells of release 1 are built. Each has a hand-written schematic in `cells/`
 | `wamul check [CELL ...]` | redraws every built cell whose GDS is missing or older than its sources, runs signoff's drawn checks (drc, abutment, lvs, pex, lef, original) and passes its verdict on unchanged; with cell names it ends with each named cell's own items, the shared abutment rows and a one-line count of them |
 | `wamul size CELL` | runs the sizing study of CELL at tt; for the adders it draws and extracts each pick and repeats the study on that layout's parasitics |
 | `wamul metrics VARIANT` | prints the error metrics of the array variant EE, EM1 or EM4 from the Python model |
+| `wamul block VARIANT --out build/block` | writes the structural Verilog of the array variant ee, em1 or em4, or of the library block (lib), under `build/block/VARIANT/` and prints its cell counts |
+| `wamul block VARIANT --routed build/block/lib` | also simulates the routed library block in Icarus Verilog over all 65536 operand pairs, fails on the first product that differs from the Python model, prints the four error metrics beside the model's, and prints the worst path of the array at tt and ss with the block's area and cell count |
 | `make char`, `make lib` | the two commands above for every built cell, writing under `build/` |
 | `make benchmark` | `make char` timed, with the core count and a projection of the whole release. `WORKERS=N` sets the number of ngspice processes at once for it and for `make char`; left empty, as CI leaves it, there is one per core that the command may run on |
 | `make metrics-benchmark` | times `wamul metrics em1 --exhaustive` on one core against its 2 s bar |
 | `make views` | copies the LEF, Liberty and Verilog views from `build/` into `lef/`, `liberty/` and `verilog/` for commit |
+| `make block` | writes the library block's netlist and routes it with OpenROAD-flow-scripts (`flow/route.sh`) into `build/block/lib/`; `FLOW_CORES=N` sets the flow's cores, one per core by default |
+| `make prove` | runs `wamul block em1` and `wamul block em4` with `--routed build/block/lib` |
 
 Every generator writes under `build/`, and each file has one writer: `wamul cell` the layout and LEF, `wamul char` the Liberty, and `make lib` the Verilog models and merged files. Run `make char views` before you commit a change that moves a view, because signoff's rebuilt check compares each committed view with its fresh copy. CI characterises every built cell from scratch.
 
@@ -93,6 +97,10 @@ The adder functions come from `wamul/model/truth_tables.toml`, the transcription
 
 An unknown variant stops the command with exit code 2 and lists the known ones. A truth-table file that is missing or garbled stops it with exit code 1 and a message that names the file. `benches/metrics_benchmark.py` times the exhaustive EM1 run on one core and exits non-zero if it takes 2 s or more.
 
+## The library block
+
+The library block, `wamul_lib_block`, holds the EM1 and EM4 arrays side by side on shared operand ports, placed and routed from the library's cells. `doc/block.md` gives the mapping of the array onto the cells, the cell counts of each variant and the flow's settings. signoff's routed check judges its DRC and LVS, and CI proves both arrays over every operand pair.
+
 ## Planted faults
 
 signoff's faults check applies each patch of `tests/faults/` to a copy of the project, runs its build and expects a check that passed to fail. Every patch says in its first lines that it is a deliberate test bug.
@@ -124,5 +132,7 @@ CI builds the tt and ss corners (`signoff/corners_base.toml`) and compares their
 | `lef/`, `liberty/`, `verilog/` | committed views |
 | `signoff/` | sign-off configuration, locked limits and the pending list |
 | `benches/` | SPICE testbenches and the characterisation benchmark |
-| `doc/` | datasheets and the design review |
+| `wamul/block/` | array netlists, exhaustive proof and timing of the routed block |
+| `flow/` | OpenROAD-flow-scripts configuration of the library block |
+| `doc/` | datasheets, the block's guide and the design review |
 | `tests/` | tests, with their own inputs in `tests/cases/` and fault patches in `tests/faults/` |
