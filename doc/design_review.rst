@@ -99,7 +99,7 @@ This review worked cases through the approximate adders with their faults and th
      - AMA1 and AMA4 are not self-dual. With a mirror pull-up, AMA1's carry stage fights at 010 and 101 and AMA4's sum stage floats there.
      - serious
      - Every AMA stage is fully complementary, with the pull-up the series-parallel dual of the pull-down. Inverted-polarity rows are allowed for exact adders only.
-     - ``tests/test_adder_schematics.py`` settles every CDL adder at switch level over all eight rows, finds no node driven both ways or floating, and matches the table. In ``tests/cases/``, ama1_1 with a mirror carry stage fights at exactly 010 and 101, and ama4_1 with a mirror sum stage leaves sumb floating at exactly 010 and 101. signoff's logic check passes ama1_1 and ama4_1 at tt and ss in CI. The exhaustive Icarus proof of the routed block is not built yet (pending).
+     - ``tests/test_adder_schematics.py`` settles every CDL adder at switch level over all eight rows, finds no node driven both ways or floating, and matches the table. In ``tests/cases/``, ama1_1 with a mirror carry stage fights at exactly 010 and 101, and ama4_1 with a mirror sum stage leaves sumb floating at exactly 010 and 101. signoff's logic check passes ama1_1 and ama4_1 at tt and ss in CI. ``make prove`` in CI simulates the routed library block in Icarus Verilog over all 65536 operand pairs and compares every EM1 and EM4 product with the Python model, and ``tests/test_block_netlist.py`` evaluates the generated gates of EE, EM1 and EM4 over all pairs against the model.
    * - DR15
      - ``wamul char ama1_1 --corners tt,ss``, as the specification writes it, left ``liberty/`` unchanged, because the plan sent its output to ``build/`` only.
      - serious
@@ -109,7 +109,7 @@ This review worked cases through the approximate adders with their faults and th
      - The flow's repair steps resize and swap cells, and dead-logic removal deletes a cell whose output reaches no port, so the routed block can lose or change library cells while routed DRC and LVS still pass.
      - minor
      - dont_touch on every library instance, every cell drives a used net, and a test compares the routed netlist's instance-to-cell map with the generated one.
-     - Not built yet: the routed block (pending).
+     - ``flow/keep_cells.tcl`` marks every library instance dont_touch before floorplan, after it has connected their supplies. ``tests/test_block_netlist.py`` compares the instance-to-cell map of the routed netlist with the generated one, and signoff's routed check finds every row cell used as now drawn.
    * - DR17
      - The plan counted about 90 characterisation batches for two corners, where it is 90 per corner.
      - minor
@@ -119,7 +119,7 @@ This review worked cases through the approximate adders with their faults and th
      - Kit buffers placed at the block's ports are timed from the kit's own Liberty at ss, which DR8 found 10 % to 20 % slow.
      - minor
      - The block report names the Liberty behind each cell of a path.
-     - Not built yet: the block timing report (pending).
+     - ``wamul block em1`` and ``wamul block em4`` with ``--routed`` print the worst path of each array at tt and ss with the Liberty file that OpenSTA read for each of its cells. The routed library block holds no kit buffer at its ports, because the resizer can't buffer a port whose driver or load is dont_touch, so every cell of those paths is timed from the library's own Liberty. The kit-only baseline is not built yet (pending).
    * - DR19
      - Two commands wrote ``build/verilog/CELL.v``, one without and one with a specify block, so rebuilt depended on which ran last.
      - minor

@@ -32,12 +32,17 @@ def write_netlist(variant: str, out: Path) -> Path:
 def report_routed(variant: str, routed: Path, out: Path) -> None:
     """Prove one array of the routed library block over every operand pair, print its metrics
     beside the model's, and time it at tt and ss."""
-    from . import prove
+    from . import prove, timing
     netlist = routed / "6_final.v"
     try:
         proof = prove.prove(variant, netlist, out / "proof" / variant)
         prove.print_metrics(proof)
-    except prove.ProofError as error:
+
+        # time the array at both corners, then give the block's figures
+        for corner in ("tt", "ss"):
+            timing.print_path(timing.worst_paths(routed, corner, out / "timing" / variant)[variant])
+        timing.print_figures(timing.block_figures(routed))
+    except (prove.ProofError, timing.TimingError, timing.FiguresError) as error:
         raise BlockError(str(error)) from None
 
 

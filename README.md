@@ -113,6 +113,8 @@ signoff's faults check applies each patch of `tests/faults/` to a copy of the pr
 | truth_table_row_flip_count | the same flip | none (the table test is the command) | the table test, which counts COUT errors apart from SUM errors |
 | say_two_writes | `say()` of `wamul/progress.py` back to a plain `print()` without its lock | none (the progress-line test is the command) | the progress-line test, whose many threads then run their lines together |
 
+`tests/test_block_proof.py` applies one more patch itself, `tests/faults/ama4_swap_a_b.patch`, to a copy of the routed netlist. It exchanges the A and B pins of the ama4_1 adder of row 1, column 1 in the EM4 array, and the proof must then fail and name the first operand pair whose product differs. An exact adder would not show the swap, because its function is symmetric in A and B.
+
 The row flip keeps the table at three wrong rows, because row 010 is already wrong in SUM. Only a count of each output's errors gives it away. `make lib` takes every output function of the merged Liberty from the truth tables, so this fault needs no ngspice.
 
 ## Corners
