@@ -4,8 +4,6 @@ from __future__ import annotations
 
 import os
 import re
-import shutil
-import subprocess
 import time
 from dataclasses import dataclass
 from pathlib import Path
@@ -14,11 +12,14 @@ from ..model.array import ModelError, every_pair, products, variant_name
 from ..model.metrics import METRICS, Metrics, figure, measure
 from ..progress import say
 from .netlist import LIBRARY_BLOCK, LIBRARY_VARIANTS
+from .tools import run_tool
 
 ROOT = Path(__file__).resolve().parents[2]
 MODELS = ROOT / "verilog" / "wamul.v"
 KIT_MODELS = ("primitives.v", "sky130_fd_sc_hd.v")
 SETTLE_NS = 10
+COMPILE_POLLS = 60
+SIMULATION_POLLS = 600
 
 TESTBENCH = "proof_tb.v"
 IMAGE = "proof.vvp"
@@ -120,19 +121,6 @@ def clear(folder: Path) -> None:
         (folder / name).unlink(missing_ok=True)
 
 
-def run(command: list[str], folder: Path, log: str) -> None:
-    if shutil.which(command[0]) is None:
-        raise ProofError(f"{command[0]} is not on the PATH")
-    with open(folder / log, "w") as output:
-        done = subprocess.run(command, cwd=folder, stdin=subprocess.DEVNULL, stdout=output,
-                              stderr=subprocess.STDOUT)
-    if done.returncode != 0:
-        lines = (folder / log).read_text(errors="replace").splitlines()
-        errors = [line for line in lines if "error" in line.lower()] or lines[-1:] or ["no output"]
-        raise ProofError(f"{command[0]} exited with {done.returncode}: {errors[0].strip()} "
-                         f"(see {folder / log})")
-
-
 def prove(variant: str, netlist: Path, folder: Path, models: list[Path] | None = None) -> Proof:
     """Simulate the routed library block over every operand pair and compare each product of
     the variant with the model."""
@@ -162,10 +150,10 @@ def prove(variant: str, netlist: Path, folder: Path, models: list[Path] | None =
     # compile and simulate
     start = time.monotonic()
     say(f"wamul block: {variant} proof: compiling {netlist} with {len(sources) - 1} model files in {folder}")
-    run(["iverilog", "-g2012", "-DFUNCTIONAL", "-DUNIT_DELAY=", "-s", "wamul_proof", "-o", IMAGE, TESTBENCH,
-         *(str(source.resolve()) for source in sources)], folder, COMPILE_LOG)
+    run_tool(["iverilog", "-g2012", "-DFUNCTIONAL", "-DUNIT_DELAY=", "-s", "wamul_proof", "-o", IMAGE, TESTBENCH,
+              *(str(source.resolve()) for source in sources)], folder, COMPILE_LOG, COMPILE_POLLS, ProofError)
     say(f"wamul block: {variant} proof: simulating {len(pairs)} operand pairs, {SETTLE_NS} ns each")
-    run(["vvp", "-n", IMAGE], folder, SIMULATION_LOG)
+    run_tool(["vvp", "-n", IMAGE], folder, SIMULATION_LOG, SIMULATION_POLLS, ProofError)
 
     # compare with the model
     routed = read_log(folder / PRODUCT_LOG, pairs)

@@ -4,14 +4,13 @@ from __future__ import annotations
 
 import os
 import re
-import shutil
-import subprocess
 from collections import Counter
 from dataclasses import dataclass
 from pathlib import Path
 
 from ..progress import say
 from .netlist import LIBRARY_BLOCK, LIBRARY_VARIANTS
+from .tools import run_tool
 
 ROOT = Path(__file__).resolve().parents[2]
 LIBRARY_LEF = ROOT / "lef" / "wamul.lef"
@@ -166,8 +165,6 @@ def worst_paths(folder: Path, corner: str, out: Path | None = None) -> dict[str,
     kit, library = liberty_files(corner)
     folder = Path(folder)
     netlist, spef, sdc = (routed_file(folder, name) for name in (NETLIST, SPEF, SDC))
-    if shutil.which("sta") is None:
-        raise TimingError("sta is not on the PATH")
     run_folder = (Path(out) if out is not None else folder.parent / "timing") / corner
     run_folder.mkdir(parents=True, exist_ok=True)
     (run_folder / LOG).unlink(missing_ok=True)
@@ -175,23 +172,7 @@ def worst_paths(folder: Path, corner: str, out: Path | None = None) -> dict[str,
     # run sta
     (run_folder / SCRIPT).write_text(script(corner, kit, library, *(path.resolve() for path in (netlist, spef, sdc))))
     say(f"wamul block: timing {corner}: sta on {netlist} with {kit.name} and {library.name}")
-    with open(run_folder / LOG, "w") as output:
-        process = subprocess.Popen(["sta", "-no_init", "-no_splash", "-exit", SCRIPT], cwd=run_folder,
-                                   stdin=subprocess.DEVNULL, stdout=output, stderr=subprocess.STDOUT)
-        for _ in range(STA_POLLS):
-            try:
-                process.wait(timeout=1)
-                break
-            except subprocess.TimeoutExpired:
-                continue
-        else:
-            process.kill()
-            process.wait()
-            raise TimingError(f"sta still ran after {STA_POLLS} polls (see {run_folder / LOG})")
-    if process.returncode != 0:
-        lines = (run_folder / LOG).read_text(errors="replace").splitlines()
-        errors = [line for line in lines if "error" in line.lower()] or lines[-1:] or ["no output"]
-        raise TimingError(f"sta exited with {process.returncode}: {errors[0].strip()} (see {run_folder / LOG})")
+    run_tool(["sta", "-no_init", "-no_splash", "-exit", SCRIPT], run_folder, LOG, STA_POLLS, TimingError)
     return read_report(run_folder / LOG, corner)
 
 
