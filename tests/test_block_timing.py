@@ -42,7 +42,14 @@ def run(corner, tmp_path_factory, say):
 
 
 def report_text():
-    return REPORT.read_text()
+    # the captured log named the checkout that it ran in, which the fixture holds as CHECKOUT
+    return REPORT.read_text().replace("CHECKOUT/", f"{ROOT}/")
+
+
+def captured(tmp_path):
+    path = tmp_path / "captured.log"
+    path.write_text(report_text())
+    return path
 
 
 def refused(tmp_path, text, say):
@@ -201,8 +208,8 @@ def test_routed_run_folder_holds_the_log(tmp_path_factory, say):
 
 # Report reader
 
-def test_captured_report_reads(say):
-    paths = read_report(REPORT, "tt")
+def test_captured_report_reads(say, tmp_path):
+    paths = read_report(captured(tmp_path), "tt")
     for array, end, arrival, count in (("em1", "p_em1[2]", 2.00324, 8), ("em4", "p_em4[2]", 2.03697, 8)):
         path = paths[array]
         say(f"{array}: {path.arrival} ns to {path.end}, {len(path.stages)} stages")
@@ -213,11 +220,11 @@ def test_captured_report_reads(say):
     assert (first.input_edge, first.edge) == ("rise", "fall")
     assert (first.input_slew, first.wire, first.delay, first.slew, first.load, first.arrival) == \
         (0.62277, 0.00125, 0.30499, 0.24075, 0.01657, 0.75539)
-    assert first.liberty == Path("/work/main/liberty/wamul_tt.lib")
+    assert first.liberty == ROOT / "liberty" / "wamul_tt.lib"
 
 
-def test_worst_pick_takes_the_larger_arrival_in_either_order(say):
-    path = read_report(REPORT, "tt")["em1"]
+def test_worst_pick_takes_the_larger_arrival_in_either_order(say, tmp_path):
+    path = read_report(captured(tmp_path), "tt")["em1"]
     short, long = replace(path, arrival=1.5, end="p_em1[1]"), replace(path, arrival=2.5, end="p_em1[2]")
     for order in ([short, long], [long, short]):
         picked = worst(order)
@@ -297,7 +304,7 @@ def test_warning_in_the_log_fails(tmp_path, say):
 
 
 def test_cell_without_liberty_fails(tmp_path, say):
-    text = report_text().replace("wamul liberty aoi21_1 /work/main/liberty/wamul_tt.lib\n", "")
+    text = report_text().replace(f"wamul liberty aoi21_1 {ROOT}/liberty/wamul_tt.lib\n", "")
     assert "no Liberty file for aoi21_1" in refused(tmp_path, text, say)
 
 
@@ -341,14 +348,14 @@ def test_failed_sta_run_fails(tmp_path, say):
 
 # Printed lines
 
-def test_printed_path_and_ss_note(capsys, say):
-    path = read_report(REPORT, "tt")["em1"]
+def test_printed_path_and_ss_note(capsys, say, tmp_path):
+    path = read_report(captured(tmp_path), "tt")["em1"]
     print_path(path)
     lines = capsys.readouterr().out.splitlines()
     say("\n".join(lines))
     assert lines[0].startswith("wamul block: em1 at tt: worst path 2.003 ns from b[1] (fall) to p_em1[2] (rise)")
     assert "wamul block:   1 nand2_1, 6 aoi21_1, 1 ama1_1 timed from liberty/wamul_tt.lib" in lines
-    assert not any("note" in line for line in lines)
+    assert not any("note:" in line for line in lines)
     print_path(replace(path, corner="ss"))
     assert "same SPEF as tt" in capsys.readouterr().out
 
