@@ -60,7 +60,7 @@ views: lib
 # route the library block from the committed LEF and Liberty and the drawn GDS
 block: cells
 	$(WAMUL) block lib --out build/block
-	flow/route.sh $(FLOW_CORES)
+	WAMUL_CELLS="$(CELLS)" flow/route.sh $(FLOW_CORES)
 
 $(ROUTED):
 	$(MAKE) block

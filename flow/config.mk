@@ -1,8 +1,7 @@
 # Library block: EM1 and EM4 side by side on shared operands
 
 WAMUL_ROOT := $(abspath $(dir $(DESIGN_CONFIG))/..)
-WAMUL_CELLS ?= nand2_1 aoi21_1 mfa_1 ama1_1 ama4_1
-export WAMUL_CELLS
+# WAMUL_CELLS, the library cells, comes from flow/route.sh
 
 export DESIGN_NAME = wamul_lib_block
 export DESIGN_NICKNAME = wamul_lib_block

@@ -6,6 +6,11 @@ block=$root/build/block/lib
 cores=${1:-$(nproc)}
 results=$block/flow/results/sky130hd/wamul_lib_block/base
 
+if [ -z "${WAMUL_CELLS:-}" ]; then
+    echo "route: WAMUL_CELLS must name the library cells (make block sets it)" >&2
+    exit 1
+fi
+export WAMUL_CELLS
 if [ -z "${FLOW_HOME:-}" ] || [ ! -f "$FLOW_HOME/Makefile" ]; then
     echo "route: FLOW_HOME does not hold OpenROAD-flow-scripts" >&2
     exit 1

@@ -97,15 +97,15 @@ def macro(cell, directions):
             continue
         direction = directions[name]
         lines += [f"  PIN {name}", f"    DIRECTION {direction} ;", "    USE SIGNAL ;"]
-        wiring, lines_above = named[name]
+        wiring, above = named[name]
         if direction == "INPUT":
             lines.append(f"    ANTENNAGATEAREA {gate_area(cell, wiring):.6f} ;")
         # An input that runs on met1 inside the cell is reached on that met1 alone. Its li1
         # under the met1 leaves the router no room for a contact, and a contact that the router
         # drops on the li1 beside the cell's own mcon merges with it into a non-rectangular
         # mcon (ct.1).
-        if lines_above:
-            lines += ["    PORT", "      LAYER met1 ;"] + [_rect(box) for box in sorted(lines_above)]
+        if above:
+            lines += ["    PORT", "      LAYER met1 ;"] + [_rect(box) for box in sorted(above)]
         else:
             lines += ["    PORT", "      LAYER li1 ;"] + [_rect(box) for box in sorted(wiring)]
         lines += ["    END", f"  END {name}"]
