@@ -45,3 +45,22 @@ The library block, `wamul_lib_block`, holds the EM1 and EM4 arrays side by side.
 Before floorplan, `flow/keep_cells.tcl` connects the supply pins of every instance and then marks every library instance dont_touch, so that no repair step sizes, swaps or removes a library cell. The supplies must be connected first, because the flow's own global connection skips dont_touch instances and would leave every library cell unpowered. For the same reason the resizer can't place buffers at the ports, so the routed block holds no kit cell but taps, fills and decaps. A test compares the instance-to-cell map of the routed netlist with the generated one.
 
 The adders reach their inputs on met1 inside the cell, so the LEF pins of those inputs are that met1 and not the li1 under it. With the li1 as the pin, the router found no access point on any adder input, and where it dropped a contact on the li1 it merged with the cell's own mcon into a non-rectangular one (ct.1).
+
+## Results
+
+`make prove` printed these figures in the CI run of commit 77f624d on 8 cores. The proof simulated all 65536 operand pairs of each array, and every product equalled the Python model's, so the metrics are those of `wamul metrics VARIANT --exhaustive`.
+
+| figure | EM1 | EM4 |
+|---|---|---|
+| ER, MED, NMED, MRED | 0.961, 247.4, 3.80e-3, 8.77e-2 | 0.961, 101.4, 1.56e-3, 3.37e-2 |
+| worst path at tt | 8.828 ns, b[1] to p_em1[14], 28 stages | 8.466 ns, b[1] to p_em4[14], 36 stages |
+| worst path at ss | 14.841 ns, b[1] to p_em1[14], 26 stages | 14.015 ns, b[1] to p_em4[14], 35 stages |
+
+Every cell of these paths is timed from the library's own Liberty of the corner. The ss run reads the same SPEF as the tt run, which was extracted at typical RC.
+
+| figure | library block |
+|---|---|
+| die | 140 by 140 um (19600 um²) |
+| core | 13988.4 um² |
+| library cells | 320, 4569.4 um², 32.7 % of the core |
+| kit cells | 180 taps and 1381 fills |
