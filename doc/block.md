@@ -42,7 +42,7 @@ The library block, `wamul_lib_block`, holds the EM1 and EM4 arrays side by side.
 
 `make block` places and routes it with OpenROAD-flow-scripts on the sky130hd platform (`flow/config.mk`). Synthesis only copies the generated netlist (SYNTH_NETLIST_FILES). The flow reads the committed `lef/wamul.lef` and `liberty/wamul_tt.lib`, which signoff's rebuilt check holds equal to fresh ones, and the GDS that `make cells` draws. The die is 140 by 140 um with the core 10 um inside it, because the power grid needs room and the aoi21_1 cell is 11 sites wide.
 
-Before floorplan, `flow/keep_cells.tcl` connects the supply pins of every instance and then marks every library instance dont_touch, so that no repair step sizes, swaps or removes a library cell. The supplies must be connected first, because the flow's own global connection skips dont_touch instances and would leave every library cell unpowered. For the same reason the resizer can't place buffers at the ports, so the routed block holds no kit cell but taps, fills and decaps. A test compares the instance-to-cell map of the routed netlist with the generated one.
+Before floorplan, `flow/keep_cells.tcl` connects the supply pins of every instance and then marks every library instance dont_touch, so that no repair step sizes, swaps or removes a library cell. The supplies must be connected first, because the flow's own global connection skips dont_touch instances and would leave every library cell unpowered. Because every library instance is dont_touch, the resizer can't place buffers at the ports either, so the only kit cells in the routed block are taps and fills. A test compares the instance-to-cell map of the routed netlist with the generated one.
 
 The adders reach their inputs on met1 inside the cell, so the LEF pins of those inputs are that met1 and not the li1 under it. With the li1 as the pin, the router found no access point on any adder input, and where it dropped a contact on the li1 it merged with the cell's own mcon into a non-rectangular one (ct.1).
 
