@@ -21,9 +21,6 @@ class Instance:
     pins: tuple[tuple[str, str], ...]
     role: str
 
-    def net(self, pin: str) -> str:
-        return dict(self.pins)[pin]
-
 
 class Array:
     """The gates of one 8x8 array, with every net named under a prefix and the product bits on
