@@ -1,8 +1,10 @@
 * Edge skew of nand2_1, aoi21_1, mfa_1, ama1_1 and ama4_1 at 6 fF
 *
 * Each instance drives one arc in one sensitising side state, and has its own
-* input sources. The switching input is a straight ramp from 0 to vdd in 83.33 ps
-* (50 ps from 20 % to 80 %), rising at 0.2 ns and falling at 1.5833 ns. Delays are
+* input sources. The switching input is a straight ramp from 0 to vdd in {ramp},
+* 83.33 ps here (50 ps from 20 % to 80 %), rising at 0.2 ns and falling 1.3 ns after
+* it reaches vdd. The range rows of the specification and wamul size set ramp and
+* cload to other values with later .param cards. Delays are
 * taken at vdd/2. tplh is the delay to the rising output and tphl to the falling
 * one, whichever input edge causes it. An arc takes each edge at its slowest side
 * state. Its skew is abs(tplh - tphl) over the mean of the two, in percent.

@@ -3,7 +3,7 @@
 XMN1 Y A1 n1 VNB sky130_fd_pr__nfet_01v8 w=0.84 l=0.15
 XMN2 n1 A2 VGND VNB sky130_fd_pr__nfet_01v8 w=0.84 l=0.15
 XMN3 Y B1 VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-XMP1 p1 A1 VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=3.0 l=0.15
-XMP2 p1 A2 VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=3.0 l=0.15
+XMP1 p1 A1 VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=2.7 l=0.15
+XMP2 p1 A2 VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=2.7 l=0.15
 XMP3 Y B1 p1 VPB sky130_fd_pr__pfet_01v8_hvt w=3.6 l=0.15
 .ends

@@ -191,7 +191,7 @@ A sizing study of mfa_1 on the plain schematic picked sizes that read 4.7 % on t
      - A later pass starts from the previous pick. Its pick is drawn, extracted and run on the bench, and the study repeats from that drawing until every arc agrees within 0.5 points, at most four passes in all.
      - The pass tables of the study, and the stubbed pass in ``tests/test_sizing.py``.
    * - SZ7
-     - The study wrote the hand-written CDL and the size table, so those files had two writers.
+     - The study wrote the committed CDL and the size table, so those files had two writers.
      - minor
      - The study writes under ``build/sizing`` only and prints the schematic and the size entry, which you copy into the committed files.
      - The committed CDL and size table are held to each other by ``wamul cell`` (``check_sizes``).
@@ -200,3 +200,58 @@ A sizing study of mfa_1 on the plain schematic picked sizes that read 4.7 % on t
      - minor
      - ``tests/test_parasitics.py`` holds the drawn layout's worst skew on the bench to the figure of the datasheet within 0.01 points, so a layout edit that moves it fails until the study is run again.
      - That test. The hash of the netlist is given in the study's tables but not compared in CI.
+
+Review of the sizing over the range
+-----------------------------------
+
+The adders had been balanced at the bench's point (50 ps, 6 fF) by skewing each output inverter against the stage before it, which cancels at that load only. The plan now asks for every stage to be balanced on its own, and the specification's skew rows gained a range form. The study was changed to judge every candidate over that range. One reviewer, who had no part in the change, was given the requirements and the change and worked cases through it on the committed mfa_1, its extracted netlist and made-up logs and results. Its findings (RS1 to RS7) and what was done about them follow DR25, which came from the plan's own review.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - DR25
+     - Over slews of 20 to 150 ps and loads of 2 to 30 fF at tt, mfa_1 read 3.2 % to 52 %, ama1_1 5.9 % to 64 % and ama4_1 4.8 % to 50 %. At 10 fF, about the load of a neighbour's input and its wire in the array, they read 13.2 %, 22.1 % and 15.3 %.
+     - serious
+     - ``wamul size`` judges every candidate by its worst skew over the range of the cell's skew_range row, and reports each stage's own skew on the drawn pick. The specification's skew rows gained a range form over loads of 3, 6, 10 and 15 fF and slews of 20, 50 and 150 ps at tt, on the same bench. Within the single stage fingers that the layout sources draw no adder stage balances on its own (RS4), so the range rows are not met yet and stand in the pending list. Resized over the range, the cells read 21.38 % (mfa_1, before 26.95 %), 27.61 % (ama1_1, 38.10 %), 16.73 % (ama4_1, 27.87 %), 21.12 % (nand2_1, 23.87 %) and 13.56 % (aoi21_1, 16.17 %) at their worst points, with no cell wider than before.
+     - The locked skew_range rows in signoff's spec check, on the extracted netlist (``signoff run signoff/wamul.toml``). ``tests/test_sizing_range.py`` covers the study's reading of the range and its pick of a worst point.
+   * - RS1
+     - ngspice's ``nan`` or ``inf`` in a delay or in a worst figure was read as a number and compared as false, so a nand2_1 log with B's tplh at nan gave a worst of 6.06 % and passed.
+     - serious
+     - Every delay, deck figure and node measure that is not a finite positive number stops the study.
+     - ``tests/test_sizing_range.py`` feeds ``nan``, ``inf`` and ``-nan`` as a delay and as the worst figure.
+   * - RS2
+     - With no candidate within 5 % at the bench's point, the fallback took a cheaper candidate at 12.0 % there over one at 6.0 %, which fails the locked skew row at 50 ps and 6 fF.
+     - serious
+     - The fallback keeps to candidates within 5 % at the bench's point, else within 10 % there, and of the checked candidates the study returns one whose check keeps that point within 10 % where there is one.
+     - ``tests/test_sizing_range.py``, both orders.
+   * - RS3
+     - The fallback ignored the checks: a fallback whose own check held 8.0 % was reported as not met, and one reading 14.0 % was picked over a checked candidate at 10.2 %.
+     - serious
+     - The fallback is checked like the ranked candidates, and the study returns the checked candidate of the lowest figure, met when it holds the limit.
+     - ``tests/test_sizing_range.py``, both cases and both orders.
+   * - RS4
+     - No stage was balanced on its own. With the output inverter balanced (n 1 x 0.42 um, p 2 x 0.84 um) and the stages at the widths of the committed mfa_1, the carry and sum stages read up to 98 % on their own and the arcs 56 % to 60 %, because a stage's p network of single fingers of at most 0.80 um rises far slower than its n network of 0.42 um fingers falls. The committed cell balanced them only through the inverter.
+     - serious
+     - The bare-inverter step was dropped. The search sizes every width of the cell together over the range, within the widths that the layout draws, and the study splits every arc of the drawn pick at the output inverter's input, so the datasheet gives each stage's own skew and the stage and edge that hold each failing point back. Balancing each stage on its own needs stage p devices wider than one finger, which the layout sources do not draw. The study's unsearched reference with every stage p device folded into two 0.84 um fingers reads 15.11 % (mfa_1), 50.02 % (ama1_1) and 25.61 % (ama4_1) at the worst corner of the range, so folding alone is no answer without a search and a layout of its own. The range rows stand in the pending list with the stage and edge that hold each cell back.
+     - The stage tables of each adder's study, and ``tests/test_sizing_range.py``, which holds the split of mfa_1's B to COUT to a deck written out line by line within 0.1 ps.
+   * - RS5
+     - The bare inverter was driven by the external 20 to 150 ps ramp, while inside the cell its input (coutb or sumb) falls in 57 to 110 ps and rises in 133 to 280 ps, so a plan balanced bare read down to -49.9 % inside the cell.
+     - serious
+     - As RS4: the inverter is no longer sized bare, and its skew is measured inside the cell.
+     - As RS4.
+   * - RS6
+     - The datasheet could not say which stage and edge hold a point back, because nothing called the split.
+     - serious
+     - The study splits every arc of the drawn pick at every point and names, for each point past 10 %, the stage (or inverter) and edge whose rise and fall differ most.
+     - ``tests/test_sizing_range.py`` names the stage or inverter in both senses.
+   * - RS7
+     - The bare-inverter pick took a second p finger on each output inverter, about two sites, for balance at points that the inverter never sees in the cell.
+     - minor
+     - As RS4: the search keeps the committed finger counts, so no site is spent on the inverters.
+     - The pick tables in each adder's study.

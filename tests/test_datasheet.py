@@ -200,3 +200,41 @@ def test_nand2_tables_and_progress(say, build, kit_netlists, capsys):
     assert rows[0].startswith(f"| A to Y | tt | nand2_1 | {rise:.1f} | {fall:.1f} |")
     assert rows[1].startswith(f"| A to Y | tt | {NAND2} |")
     assert f"| {NAND2} | 3 | 1.38 | 3.75 |" in output.out
+
+
+def test_refuses_missing_previous_liberty(say, build, tmp_path, capsys):
+    code = datasheet.main(["nand2_1", "--build", str(build), "--previous", str(tmp_path / "old")])
+    error = capsys.readouterr().err
+    say(f"missing previous Liberty: exit {code}, {error.strip()}")
+    assert code == 1
+    assert f"nand2_1 tt: no Liberty of the previous sizes at {tmp_path}/old/liberty/tt/nand2_1.lib" in error
+
+
+def test_previous_sizes_stand_beside_the_cell(say, build, kit_netlists, tmp_path, capsys):
+    (build / "extracted").mkdir()
+    shutil.copy(kit_netlists[NAND2], build / "extracted")
+
+    # copy the fixture as the previous sizes, one site wider
+    previous = tmp_path / "previous"
+    for corner in ("tt", "ss"):
+        folder = previous / "liberty" / corner
+        folder.mkdir(parents=True)
+        text = (CASES / "liberty" / corner / "nand2_1.lib").read_text()
+        assert "area : 3.7536;" in text
+        (folder / "nand2_1.lib").write_text(text.replace("area : 3.7536;", "area : 5.0048;"))
+    library = read_liberty(CASES / "liberty" / "tt" / "nand2_1.lib")
+    pin, = output_pins(find_cell(library, "nand2_1"))
+    arc, = [timing for timing in timings(pin) if timing.related_pins == ("A",)]
+    rise = grid_value(arc.tables["cell_rise"], *SKEW_POINT) * 1e3
+
+    code = datasheet.main(["nand2_1", "--build", str(build), "--previous", str(previous), "--corners", "tt",
+                           "--workers", "2"])
+    output = capsys.readouterr()
+    assert code == 0, output.err
+    rows = [line for line in output.out.splitlines() if line.startswith("| A to Y | tt |")]
+    say("\n".join(rows))
+    assert [row.split(" | ")[2] for row in rows] == ["nand2_1", "nand2_1 previous", NAND2]
+    assert rows[1].startswith(f"| A to Y | tt | nand2_1 previous | {rise:.1f} |")
+    assert f"{previous}/liberty/tt/nand2_1.lib" in output.out
+    assert "| nand2_1 | 3 | 1.38 | 3.75 |" in output.out
+    assert "| nand2_1 previous | 4 | 1.84 | 5.00 |" in output.out

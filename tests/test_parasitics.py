@@ -16,7 +16,7 @@ INVERTER = CASES / "parasitics_inverter.spice"
 
 # Worst skew of the drawn mfa_1 on the skew bench, from the last pass of `wamul size mfa_1`
 # as the datasheet gives it
-MFA_DRAWN_PCT = 3.1326
+MFA_DRAWN_PCT = 5.0451
 SCHEMATIC = """.subckt inv A VGND VNB VPB VPWR Y
 XMN1 Y A VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 XMP1 Y A VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1.2 l=0.15

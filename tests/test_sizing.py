@@ -12,9 +12,10 @@ from wamul.char.sizing import Size, SizingError
 
 ROOT = Path(__file__).resolve().parents[1]
 
-# Worst skew of the chosen sizes in each datasheet's sizing study, in percent
-NAND2_TABLE_PCT = 4.70
-AOI21_TABLE_PCT = 4.79
+# Worst skew of the chosen sizes in each datasheet's sizing study, in percent, at the bench's
+# point and at the worst point of the range (3 fF, 150 ps), one device per finger
+NAND2_TABLE_PCT = (4.69, 24.85)
+AOI21_TABLE_PCT = (3.45, 13.30)
 
 
 def log(values: dict[str, float | str], tail: list[str] | None = None) -> str:
@@ -177,35 +178,32 @@ def test_cdl_widths_follow_the_finger_plan(name):
     assert cdl_devices(sizing.subcircuit(sizing.CELLS[name], sizes)) == devices
 
 
-def test_chosen_nand2_run_matches_table(tmp_path):
-    print("one ngspice run of the chosen nand2_1, as the study builds it and as the committed CDL")
-    sizes = sizing.plan_sizes("nand2_1", SIZES["nand2_1"])
-    cell = sizing.CELLS["nand2_1"]
-    entries = [("nand2_1", "nand2_1_k0", sizing.subcircuit(cell, sizes, "nand2_1_k0")),
-               ("nand2_1", "nand2_1", (ROOT / "cells" / "nand2_1.cdl").read_text())]
-    study, bench = sizing.simulate(tmp_path / "run", entries, [sizes, sizes])
-    print(f"study {study.worst_pct:.4f} %, committed CDL {bench.worst_pct:.4f} %, table {NAND2_TABLE_PCT:.2f} %")
-
-    assert study.worst_pct == pytest.approx(NAND2_TABLE_PCT, abs=0.006)
-    assert bench.worst_pct == pytest.approx(study.worst_pct, abs=1e-3)
-    datasheet = (ROOT / "doc" / "datasheets" / "nand2_1.md").read_text()
-    assert f"{NAND2_TABLE_PCT:.2f} %" in datasheet
+def chosen_run(name: str, worst: sizing.BenchPoint, folder: Path) -> tuple[sizing.Result, sizing.Result]:
+    """The chosen sizes as the study builds them (one device per finger) and the committed CDL,
+    at the bench's point and at the study's worst point of the range."""
+    sizes = sizing.plan_sizes(name, SIZES[name])
+    cell = sizing.CELLS[name]
+    entries = [(name, f"{name}_k0", sizing.subcircuit(cell, sizes, f"{name}_k0", per_finger=True)),
+               (name, name, (ROOT / "cells" / f"{name}.cdl").read_text())]
+    study, committed = sizing.over_range(folder, entries, [sizes, sizes], [worst])
+    print(f"study {study.worst_pct:.4f} % and {study.range_pct:.4f} % at {worst.title}, "
+          f"committed CDL {committed.worst_pct:.4f} % and {committed.range_pct:.4f} %")
+    return study, committed
 
 
-def test_chosen_aoi21_run_matches_table(tmp_path):
-    print("one ngspice run of the chosen aoi21_1, as the study builds it and as the committed CDL")
-    sizes = sizing.plan_sizes("aoi21_1", SIZES["aoi21_1"])
-    cell = sizing.CELLS["aoi21_1"]
-    entries = [("aoi21_1", "aoi21_1_k0", sizing.subcircuit(cell, sizes, "aoi21_1_k0")),
-               ("aoi21_1", "aoi21_1", (ROOT / "cells" / "aoi21_1.cdl").read_text())]
-    study, bench = sizing.simulate(tmp_path / "run", entries, [sizes, sizes])
-    print(f"study {study.worst_pct:.4f} %, committed CDL {bench.worst_pct:.4f} %, table {AOI21_TABLE_PCT:.2f} %")
-
-    assert study.worst_pct == pytest.approx(AOI21_TABLE_PCT, abs=0.006)
+@pytest.mark.parametrize("name, worst, table", [
+    ("nand2_1", sizing.BenchPoint("250p", "3f"), NAND2_TABLE_PCT),
+    ("aoi21_1", sizing.BenchPoint("250p", "3f"), AOI21_TABLE_PCT),
+])
+def test_chosen_run_matches_table(tmp_path, name, worst, table):
+    print(f"{name}: the chosen sizes on the bench, as the study builds them and as the committed CDL")
+    study, committed = chosen_run(name, worst, tmp_path)
+    assert (study.worst_pct, study.range_pct) == pytest.approx(table, abs=0.006)
     assert study.worst_pct <= sizing.AIM_PCT
-    assert bench.worst_pct == pytest.approx(study.worst_pct, abs=1e-3)
-    datasheet = (ROOT / "doc" / "datasheets" / "aoi21_1.md").read_text()
-    assert f"{AOI21_TABLE_PCT:.2f} %" in datasheet
+    if all(size.fn == 1 and size.fp == 1 for size in study.sizes.values()):
+        assert (committed.worst_pct, committed.range_pct) == pytest.approx((study.worst_pct, study.range_pct), abs=0.01)
+    datasheet = (ROOT / "doc" / "datasheets" / f"{name}.md").read_text()
+    assert f"{table[0]:.2f} %" in datasheet and f"{table[1]:.2f} %" in datasheet
 
 
 # Independent n and p finger counts
@@ -338,16 +336,39 @@ def test_pick_passes_over_a_candidate_that_fails_with_extra_capacitance():
 
 
 def test_pick_without_a_passing_candidate_says_so():
-    print("where every candidate misses the limit, the pick says so and keeps the fewest sites")
+    print("where every candidate misses the limit, the pick says so and keeps the lowest figure")
     narrow = fake_result({"A1": Size(1, 0.42, 1, 1.00), "A2": Size(1, 0.42, 1, 1.00), "B1": Size(1, 0.42, 1, 1.00)},
                          (40.0, 44.7, 82.9))
     broad = fake_result({"A1": Size(2, 0.42, 3, 1.00), "A2": Size(2, 0.42, 3, 1.00), "B1": Size(1, 0.42, 3, 1.00)},
                         (6.7, 12.5, 4.8))
     for order in ([narrow, broad], [broad, narrow]):
         choice = sizing.pick(order, lambda result: [((0.0, 0.0, False), result)])
-        assert choice.result is narrow and not choice.meets
+        assert choice.result is broad and not choice.meets
     with pytest.raises(SizingError, match="no candidate"):
         sizing.pick([], lambda result: [])
+
+
+def test_pick_past_the_limit_takes_fewer_sites_only_within_the_slack():
+    print("past the limit a candidate of fewer sites wins only within 0.5 points of the lowest range figure")
+    small = {"A1": Size(2, 0.42, 3, 1.00), "A2": Size(2, 0.42, 3, 1.00), "B1": Size(1, 0.42, 3, 1.00)}
+    large = {"A1": Size(2, 0.42, 4, 1.00), "A2": Size(2, 0.42, 4, 1.00), "B1": Size(1, 0.42, 4, 1.00)}
+    for small_range, winner in ((14.49, "small"), (14.51, "large")):
+        found = {"small": sizing.replace(fake_result(small, (2.0, 3.0, 4.0)), range_pct=small_range),
+                 "large": sizing.replace(fake_result(large, (2.0, 3.0, 4.0)), range_pct=14.0)}
+        for order in (["small", "large"], ["large", "small"]):
+            choice = sizing.pick([found[name] for name in order], lambda result: [((0.0, 0.0, False), result)])
+            print(f"  small at {small_range} %, large at 14.0 %, order {order}: {choice.result.range_pct} %")
+            assert choice.result is found[winner] and not choice.meets
+
+
+def test_pick_past_the_limit_keeps_the_bench_point_within_the_aim():
+    print("past the limit the pick keeps to candidates within 5 % at the bench's point where there are any")
+    sizes = {"A1": Size(2, 0.42, 3, 1.00), "A2": Size(2, 0.42, 3, 1.00), "B1": Size(1, 0.42, 3, 1.00)}
+    within_aim = sizing.replace(fake_result(sizes, (2.0, 3.0, 4.99)), range_pct=16.0)
+    past_aim = sizing.replace(fake_result(sizes, (2.0, 3.0, 5.01)), range_pct=12.0)
+    for order in ([within_aim, past_aim], [past_aim, within_aim]):
+        choice = sizing.pick(order, lambda result: [((0.0, 0.0, False), result)])
+        assert choice.result is within_aim and not choice.meets
 
 
 def test_per_finger_netlist_splits_every_device():
@@ -483,12 +504,13 @@ def test_mfa_garbled_or_missing_measure_names_the_arc(measure, value, message):
     ("XMP13", {"f": True}, "XMP13: f must be a whole number"),
     ("XMP13", {"w": "0.5"}, "XMP13: w must be 0.42 to 1.00 um"),
     ("XMN10", {"w": 0.455}, "XMN10: w must be a multiple of 0.01 um"),
-    ("XMN7", {"w": 0.43}, "XMN6, XMN7, XMN8 are one series stack"),
+    ("XMN7", {"w": 0.50}, "XMN6, XMN7, XMN8 are one series stack"),
     ("XMP2", {"w": 0.79}, "XMP1, XMP2 are one series stack"),
 ])
 def test_mfa_size_past_each_limit_is_refused(device, change, message):
     print(f"mfa_1: {device} with {change} is refused with '{message}'")
     plan = mfa_plan(**{device: change})
+    assert repr(plan[device]) != repr(SIZES["mfa_1"][device]), "the case must change the committed size"
     with pytest.raises(SizingError, match=re.escape(message)):
         sizing.plan_sizes("mfa_1", plan)
 
@@ -547,15 +569,18 @@ def test_mfa_per_finger_netlist_splits_the_inverters():
     assert (whole["XMP14"][5], whole["XMN13"][5]) == (1.2, 0.84)
 
 
-def fake_candidate(point, round_index, delays_plain, delays_loaded):
-    """A search candidate of a one-arc cell whose two side states have the given (tplh, tphl)."""
-    def result(delays):
+def fake_candidate(point, round_index, delays_home, delays_corner):
+    """A search candidate of a one-arc cell whose two side states have the given (tplh, tphl)
+    at the bench's point and at one corner of the range."""
+    def result(delays, spread=()):
         states = tuple((state, tplh, tphl) for state, (tplh, tphl) in delays.items())
         tplh_state = max(delays, key=lambda state: delays[state][0])
         tphl_state = max(delays, key=lambda state: delays[state][1])
         return sizing.Result("mfa_1", {}, (sizing.Arc("A", delays[tplh_state][0], tplh_state, delays[tphl_state][1],
-                                                      tphl_state, states, "A to COUT"),), 0.0)
-    return sizing.Candidate(round_index, "probe", point, result(delays_plain), result(delays_loaded))
+                                                      tphl_state, states, "A to COUT"),), 0.0, spread=spread)
+    corner = result(delays_corner)
+    return sizing.Candidate(round_index, "probe", point,
+                            result(delays_home, ((sizing.BenchPoint("33.33p", "15f"), corner),)))
 
 
 def test_search_model_finds_the_balanced_width_within_its_box():
@@ -566,7 +591,8 @@ def test_search_model_finds_the_balanced_width_within_its_box():
     probe = fake_candidate((54,), 0, {"01": (94e-12, 126e-12), "10": (84e-12, 116e-12)},
                            {"01": (99e-12, 131e-12), "10": (89e-12, 121e-12)})
     model = sizing.fit(base, [probe])
-    assert model.figure((50,)) == pytest.approx(200 * 40 / 220, rel=1e-9)
+    home = 200 * 40 / 220
+    assert model.figure((50,)) == pytest.approx(home + sizing.BENCH_PENALTY * (home - sizing.AIM_PCT), rel=1e-9)
     assert model.figure((70,)) == pytest.approx(0.0, abs=1e-9)
 
     rng = sizing.random.Random(1)
@@ -688,26 +714,26 @@ def test_mfa_edges_match_a_plain_deck(start_point_runs):
         assert arc.skew_pct == pytest.approx(skew, abs=0.02)
 
 
-def mfa_result(width: float, worst: float, loaded: float, fingers: int = 1) -> sizing.Result:
+def mfa_result(width: float, worst: float, over_range: float, fingers: int = 1) -> sizing.Result:
     """An mfa_1 result with every device at one width, and one arc of the given skew."""
     sizes = {name: sizing.Fingers(1, width) for name in MFA.limits}
     sizes["XMP14"] = sizing.Fingers(fingers, width)
     tplh = 100e-12 * (200 + worst) / (200 - worst)
     arc = sizing.Arc("A", tplh, "01", 100e-12, "01", label="A to COUT")
-    return sizing.Result("mfa_1", sizes, (arc,), worst, loaded)
+    return sizing.Result("mfa_1", sizes, (arc,), worst, over_range)
 
 
 def test_mfa_ranking_in_either_order():
-    print("mfa_1: within the aim fewer fingers and then less width go first, past it the lower figure")
+    print("mfa_1: within the aim over the range fewer fingers and then less width go first, past it the lower figure")
     loose_aim = mfa_result(0.45, 4.0, 9.0)
     narrow_aim = mfa_result(0.50, 3.0, 4.9)
     wide_aim = mfa_result(0.55, 1.0, 2.0)
     folded = mfa_result(0.42, 4.0, 4.5, fingers=2)
     low_past = mfa_result(0.55, 5.03, 5.07)
-    high_past = mfa_result(0.45, 5.5, 9.0)
-    over = mfa_result(0.42, 2.0, 10.5)
-    assert (narrow_aim.figure, low_past.figure, over.figure) == (4.9, 5.07, 10.5)
-    ranked = [loose_aim, narrow_aim, wide_aim, folded, low_past, high_past]
+    high_past = mfa_result(0.45, 5.5, 9.5)
+    over = mfa_result(0.42, 2.0, 10.01)
+    assert (narrow_aim.figure, low_past.figure, over.figure) == (4.9, 5.07, 10.01)
+    ranked = [narrow_aim, wide_aim, folded, low_past, loose_aim, high_past]
     for order in (ranked + [over], [over] + ranked[::-1]):
         assert sizing.ranking(order) == ranked
 
@@ -727,16 +753,24 @@ def test_committed_mfa_run_matches_the_study(tmp_path):
     assert committed.worst_pct == pytest.approx(study.worst_pct, abs=1e-3)
 
 
-def two_arc_result(sizes, first, second):
-    """An mfa_1 result with two arcs of the given skews in percent."""
+def two_arc_result(sizes, first, second, corner=None):
+    """An mfa_1 result with two arcs of the given skews in percent, and at one corner of the
+    range two arcs of the skews in corner (the same skews where it is None)."""
     arcs = []
     for title, skew in (("A to COUT", first), ("B to COUT", second)):
         tplh = 100e-12 * (200 + skew) / (200 - skew)
         arcs.append(sizing.Arc(title[0], tplh, "01", 100e-12, "01", label=title))
-    return sizing.Result("mfa_1", sizes, tuple(arcs), max(first, second))
+    result = sizing.Result("mfa_1", sizes, tuple(arcs), max(first, second))
+    if corner is None:
+        corner = (first, second)
+    far = two_arc_result(sizes, *corner, corner=()) if corner else None
+    spread = ((sizing.BenchPoint("250p", "3f"), far),) if far else ()
+    return sizing.replace(result, range_pct=max(corner) if corner else None, spread=spread)
 
 
-@pytest.mark.parametrize("drawn, gap", [((4.3, 2.0), 0.3), ((4.0, 2.6), 0.6)], ids=["first arc", "second arc"])
+@pytest.mark.parametrize("drawn, gap", [((4.3, 2.0, 4.0, 2.0), 0.3), ((4.0, 2.6, 4.0, 2.0), 0.6),
+                                        ((4.0, 2.0, 4.0, 2.7), 0.7)],
+                         ids=["first arc", "second arc", "second arc at the corner"])
 def test_annotated_pass_draws_the_previous_pick(drawn, gap, monkeypatch, tmp_path):
     print(f"mfa_1: a later pass annotates from the previous pick's drawing and measures the gap ({gap} points)")
     previous_sizes = {name: sizing.Fingers(1, 0.45) for name in MFA.limits}
@@ -753,18 +787,18 @@ def test_annotated_pass_draws_the_previous_pick(drawn, gap, monkeypatch, tmp_pat
 
     def search(name, folder, annotation, start):
         seen.update(annotation=annotation, start=start)
-        candidate = sizing.Candidate(0, "trial", (0,), sizing.replace(pick, loaded_pct=pick.worst_pct), pick)
+        candidate = sizing.Candidate(0, "trial", (0,), pick)
         return [candidate], 1
 
-    def simulate(folder, entries, sizes, bench=None):
+    def over_range(folder, entries, sizes, points, bench=None, search=False, per_run=None):
         alias = entries[0][1]
-        return [pick if alias.endswith("_c0") else two_arc_result(sizes[0], *drawn)]
+        return [pick if alias.endswith("_c0") else two_arc_result(sizes[0], *drawn[:2], corner=drawn[2:])]
 
     monkeypatch.setattr(sizing, "draw_and_extract", draw)
     monkeypatch.setattr(sizing, "read_extracted", lambda path, name: "layout of the previous pick")
     monkeypatch.setattr(sizing, "search", search)
     monkeypatch.setattr(sizing, "annotated_subcircuit", lambda cell, sizes, name, annotation: f".subckt {name}\n.ends\n")
-    monkeypatch.setattr(sizing, "simulate", simulate)
+    monkeypatch.setattr(sizing, "over_range", over_range)
     lines, final, found_gap = sizing.annotated_pass("mfa_1", tmp_path, 2, previous)
     print("\n".join(lines))
 

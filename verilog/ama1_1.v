@@ -13,11 +13,11 @@ module ama1_1 (A, B, CIN, COUT, SUM);
   assign SUM = (A & B & CIN) | (~A & ~B & CIN);
 
   specify
-    (A => COUT) = (0.213, 0.201);
-    (B => COUT) = (0.231, 0.246);
-    (CIN => COUT) = (0.218, 0.223);
-    (A => SUM) = (0.295, 0.296);
-    (B => SUM) = (0.321, 0.296);
-    (CIN => SUM) = (0.266, 0.268);
+    (A => COUT) = (0.207, 0.217);
+    (B => COUT) = (0.225, 0.246);
+    (CIN => COUT) = (0.212, 0.224);
+    (A => SUM) = (0.307, 0.300);
+    (B => SUM) = (0.333, 0.298);
+    (CIN => SUM) = (0.264, 0.256);
   endspecify
 endmodule

@@ -13,9 +13,9 @@ module ama4_1 (A, B, CIN, COUT, SUM);
   assign SUM = (~A & CIN) | (B & CIN);
 
   specify
-    (A => COUT) = (0.137, 0.137);
-    (A => SUM) = (0.303, 0.287);
-    (B => SUM) = (0.247, 0.234);
-    (CIN => SUM) = (0.247, 0.244);
+    (A => COUT) = (0.133, 0.139);
+    (A => SUM) = (0.279, 0.288);
+    (B => SUM) = (0.221, 0.224);
+    (CIN => SUM) = (0.221, 0.223);
   endspecify
 endmodule

@@ -13,12 +13,12 @@ module mfa_1 (A, B, CIN, COUT, SUM);
   assign SUM = (A & B & CIN) | (A & ~B & ~CIN) | (~A & B & ~CIN) | (~A & ~B & CIN);
 
   specify
-    (A => COUT) = (0.276, 0.275);
-    (B => COUT) = (0.276, 0.280);
-    (CIN => COUT) = (0.265, 0.263);
-    (A => SUM) = (0.497, 0.474);
-    (B => SUM) = (0.500, 0.484);
-    (CIN => SUM) = (0.489, 0.475);
+    (A => COUT) = (0.263, 0.275);
+    (B => COUT) = (0.265, 0.278);
+    (CIN => COUT) = (0.254, 0.264);
+    (A => SUM) = (0.499, 0.467);
+    (B => SUM) = (0.506, 0.475);
+    (CIN => SUM) = (0.493, 0.467);
   endspecify
 endmodule
 
@@ -34,12 +34,12 @@ module ama1_1 (A, B, CIN, COUT, SUM);
   assign SUM = (A & B & CIN) | (~A & ~B & CIN);
 
   specify
-    (A => COUT) = (0.213, 0.201);
-    (B => COUT) = (0.231, 0.246);
-    (CIN => COUT) = (0.218, 0.223);
-    (A => SUM) = (0.295, 0.296);
-    (B => SUM) = (0.321, 0.296);
-    (CIN => SUM) = (0.266, 0.268);
+    (A => COUT) = (0.207, 0.217);
+    (B => COUT) = (0.225, 0.246);
+    (CIN => COUT) = (0.212, 0.224);
+    (A => SUM) = (0.307, 0.300);
+    (B => SUM) = (0.333, 0.298);
+    (CIN => SUM) = (0.264, 0.256);
   endspecify
 endmodule
 
@@ -55,10 +55,10 @@ module ama4_1 (A, B, CIN, COUT, SUM);
   assign SUM = (~A & CIN) | (B & CIN);
 
   specify
-    (A => COUT) = (0.137, 0.137);
-    (A => SUM) = (0.303, 0.287);
-    (B => SUM) = (0.247, 0.234);
-    (CIN => SUM) = (0.247, 0.244);
+    (A => COUT) = (0.133, 0.139);
+    (A => SUM) = (0.279, 0.288);
+    (B => SUM) = (0.221, 0.224);
+    (CIN => SUM) = (0.221, 0.223);
   endspecify
 endmodule
 
@@ -73,8 +73,8 @@ module nand2_1 (A, B, Y);
   assign Y = ~(A & B);
 
   specify
-    (A => Y) = (0.091, 0.091);
-    (B => Y) = (0.097, 0.094);
+    (A => Y) = (0.094, 0.091);
+    (B => Y) = (0.093, 0.094);
   endspecify
 endmodule
 
@@ -89,8 +89,8 @@ module aoi21_1 (A1, A2, B1, Y);
   assign Y = ~((A1 & A2) | B1);
 
   specify
-    (A1 => Y) = (0.092, 0.097);
-    (A2 => Y) = (0.102, 0.104);
-    (B1 => Y) = (0.081, 0.081);
+    (A1 => Y) = (0.095, 0.096);
+    (A2 => Y) = (0.106, 0.103);
+    (B1 => Y) = (0.084, 0.081);
   endspecify
 endmodule

@@ -7,7 +7,7 @@ import shutil
 import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 from pathlib import Path
 
 from .. import progress
@@ -325,6 +325,8 @@ def parser() -> argparse.ArgumentParser:
     top.add_argument("--workers", type=int, default=0, help="ngspice processes at once (default: one per core)")
     top.add_argument("--beside", action="append", default=[], metavar="CELL",
                      help="another cell of ours to set beside each cell, from its Liberty under --build")
+    top.add_argument("--previous", metavar="FOLDER",
+                     help="a folder holding liberty/CORNER/CELL.lib of each cell's previous sizes, set beside it")
     return top
 
 
@@ -347,6 +349,12 @@ def main(argv=None) -> int:
                 if not path.is_file():
                     raise DatasheetError(f"{cell} {corner.name}: no Liberty at {path}; run wamul char {cell} "
                                          f"--corners {','.join(names)} --out {build} first")
+        previous = Path(arguments.previous) if arguments.previous else None
+        for cell in arguments.cells if previous else []:
+            for corner in corners:
+                path = liberty_path(previous, corner.name, cell)
+                if not path.is_file():
+                    raise DatasheetError(f"{cell} {corner.name}: no Liberty of the previous sizes at {path}")
 
         # find or extract the kit netlists
         netlists = {}
@@ -374,10 +382,16 @@ def main(argv=None) -> int:
                 if len({round(area, 4) for area in areas.values()}) != 1:
                     raise DatasheetError(f"{cell}: the corners give different areas ({areas})")
                 beside = []
+                if previous:
+                    figures = {corner.name: our_figures(cell, corner, previous) for corner in corners}
+                    beside.append((figures[names[0]][1], {name: replace(found, cell=f"{cell} previous")
+                                                          for name, (found, _) in figures.items()}))
                 for other in arguments.beside:
                     figures = {corner.name: our_figures(other, corner, build) for corner in corners}
                     beside.append((figures[names[0]][1], {name: found for name, (found, _) in figures.items()}))
                 sources = [str(liberty_path(build, name, one)) for one in [cell, *arguments.beside] for name in names]
+                if previous:
+                    sources[len(names):len(names)] = [str(liberty_path(previous, name, cell)) for name in names]
                 sources.append(shown(netlists[kit]))
                 pages.append(render(cell, kit, areas[names[0]], ours, theirs, command, sources, beside))
         say(f"{len(pages)} of {len(pages)} cells done in {time.monotonic() - started:.1f} s")

@@ -12,6 +12,7 @@ import random
 import re
 import shutil
 import sys
+import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field, replace
 from pathlib import Path
@@ -25,6 +26,7 @@ from .parasitics import Layout, annotate, read_extracted
 
 ROOT = Path(__file__).resolve().parents[2]
 BENCH = ROOT / "benches" / "skew.sp"
+LIMITS = ROOT / "signoff" / "wamul.limits.toml"
 NFET = "sky130_fd_pr__nfet_01v8"
 PFET = "sky130_fd_pr__pfet_01v8_hvt"
 LENGTH = 0.15
@@ -34,10 +36,11 @@ CORNER = "tt"
 TEMPERATURE = 25
 VDD = 1.8
 PER_RUN = 12
-PARALLEL_RUNS = 3
+WORKERS = os.cpu_count() or 1
 ALLOWANCE_TRIES = 3
 AIM_PCT = 5.0
 LIMIT_PCT = 10.0
+SLACK_PCT = 0.5
 
 EDGES = ("tplh", "tphl")
 SENSES = ("positive", "negative")
@@ -62,6 +65,7 @@ class Cell:
     outputs: tuple[str, ...] = ("Y",)
     limits: dict[str, Limit] = field(default_factory=dict)
     groups: tuple[tuple[str, ...], ...] = ()
+    inverters: tuple[str, ...] = ()
 
     @property
     def per_device(self) -> bool:
@@ -121,7 +125,8 @@ class Result:
     sizes: dict
     arcs: tuple[Arc, ...]
     deck_worst_pct: float
-    loaded_pct: float | None = None
+    range_pct: float | None = None
+    spread: tuple = field(default=(), compare=False)
 
     @property
     def worst_pct(self) -> float:
@@ -129,8 +134,8 @@ class Result:
 
     @property
     def figure(self) -> float:
-        """The worst skew, or for a search candidate the larger of its plain and loaded worst skews."""
-        return self.worst_pct if self.loaded_pct is None else max(self.worst_pct, self.loaded_pct)
+        """The worst skew at the bench's point, or where the range was run the worst over it."""
+        return self.worst_pct if self.range_pct is None else max(self.worst_pct, self.range_pct)
 
 
 TABLES = read_tables()
@@ -224,6 +229,7 @@ CELLS = {
         outputs=("COUT", "SUM"),
         limits={name: (INVERTER if name in MFA_INVERTERS else STAGE)[side] for name, *_, side in MFA_DEVICES},
         groups=(("XMN1", "XMN2"), ("XMP1", "XMP2"), ("XMN6", "XMN7", "XMN8"), ("XMP6", "XMP7", "XMP8")),
+        inverters=MFA_INVERTERS,
     ),
 }
 
@@ -277,7 +283,8 @@ def approximate_adder(name: str, table: str, devices: tuple, inverters: tuple[st
     inner = inner or {}
     limits = {device: inner[device] if device in inner else (INVERTER if device in inverters else stage)[side]
               for device, *_, side in devices}
-    return Cell(name, INPUTS, adder_function(table), devices, outputs=("COUT", "SUM"), limits=limits, groups=groups)
+    return Cell(name, INPUTS, adder_function(table), devices, outputs=("COUT", "SUM"), limits=limits, groups=groups,
+                inverters=inverters)
 
 
 # ama4_1's input inverter drives three gates, so it may be wider than a stage device but stays one finger.
@@ -298,45 +305,138 @@ CELLS["ama4_1"] = approximate_adder("ama4_1", "ama4", AMA4_DEVICES, ("XMN7", "XM
 KIT_CELLS = {"mfa_1": "sky130_fd_sc_hd__fa_1"}
 
 
-def aoi21_candidate(a_fingers: int, a_width: float, a1_p: int, a2_p: int, b1_p: int,
-                    b1_width: float = 1.00) -> dict[str, Size]:
-    return {
-        "A1": Size(a_fingers, a_width, a1_p, 1.00),
-        "A2": Size(a_fingers, a_width, a2_p, 1.00),
-        "B1": Size(1, 0.42, b1_p, b1_width),
-    }
-
-
-# Fixed candidate grids. B1 of aoi21_1 keeps a single 0.42 um n finger, because its
-# fall through that one device is the edge the p network has to match. The A1-A2 stack
-# has no total n width between 0.65 um (one finger) and 0.84 um (two), so the finer
-# candidates trim the width of B1's p fingers instead.
+# Fixed candidate grids over the range. The layout sources draw nand2_1 with one finger a device
+# and aoi21_1 with 3, 4 and 3 p fingers and 2, 1 and 2 n fingers, so the grids vary widths only,
+# and the study sets aside any candidate that its layout source refuses to draw. B1 of aoi21_1
+# keeps a single 0.42 um n finger, because its fall through that one device is the edge the p
+# network has to match.
+NAND2_N = (0.42, 0.45, 0.50)
+NAND2_P = (0.70, 0.75, 0.80, 0.85, 0.90, 0.96)
+AOI21_A_N = (0.42, 0.50)
+AOI21_A_P = (0.90, 1.00)
+AOI21_B1_P = (0.60, 0.65, 0.75, 0.80, 0.85, 0.90, 0.95)
 GRIDS = {
     "nand2_1": [
         {"A": Size(1, n_width, 1, a_width), "B": Size(1, n_width, 1, b_width)}
-        for n_width in (0.42, 0.45, 0.50, 0.65)
-        for a_width in (0.80, 0.90, 1.00)
-        for b_width in (0.90, 1.00)
+        for n_width in NAND2_N
+        for a_width in NAND2_P
+        for b_width in NAND2_P
     ],
     "aoi21_1": [
-        *(aoi21_candidate(a_fingers, a_width, a_p, a_p, b1_p)
-          for a_fingers, a_width in ((1, 0.65), (2, 0.42))
-          for a_p in (2, 3, 4)
-          for b1_p in (2, 3, 4)),
-        aoi21_candidate(2, 0.42, 3, 4, 3),
-        aoi21_candidate(2, 0.42, 3, 4, 4),
-        *(aoi21_candidate(2, 0.42, 3, 3, 4, b1_width) for b1_width in (0.80, 0.85, 0.90, 0.95)),
+        {"A1": Size(2, a_width, 3, a1_width), "A2": Size(2, a_width, 3, a2_width), "B1": Size(1, 0.42, 4, b1_width)}
+        for a_width in AOI21_A_N
+        for a1_width in AOI21_A_P
+        for a2_width in AOI21_A_P
+        for b1_width in AOI21_B1_P
     ],
 }
+
+
+def drawn(cell_name: str, sizes: dict) -> str | None:
+    """None where the cell's layout source draws the sizes within its rules, else its reason."""
+    plan = {pin: {"fn": size.fn, "wn": size.wn, "fp": size.fp, "wp": size.wp} for pin, size in sizes.items()}
+    try:
+        importlib.import_module(f"wamul.cells.{cell_name}").build(plan).check()
+    except ValueError as error:
+        return str(error)
+    return None
 
 # Extra capacitance (on Y, on each internal node) tried on the pick, as a stand-in for
 # the wiring and diffusion that the schematic lacks.
 ALLOWANCES = ((1e-15, 0.5e-15), (2e-15, 1e-15))
 
-# The models are binned by device width, so a finger of 0.42 um is not a third of a
-# 1.26 um device. The pick is also run with one device per finger, as the extracted
-# netlist has it, with no extra capacitance and with the largest allowance.
-PER_FINGER = ((0.0, 0.0), ALLOWANCES[-1])
+
+
+# Points of the range
+
+SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
+
+
+def spice_number(text: str) -> float:
+    """A SPICE value such as 33.33p, refusing anything else."""
+    match = re.fullmatch(r"([0-9]*\.?[0-9]+(?:e[-+]?[0-9]+)?)([fpnum]?)", str(text).strip().lower())
+    if not match:
+        raise SizingError(f"{text!r} is not a SPICE value")
+    return float(match[1]) * SCALE.get(match[2], 1.0)
+
+
+@dataclass(frozen=True)
+class BenchPoint:
+    """Input ramp (0 to 100 %) and output load, as SPICE values of the bench's ramp and cload."""
+    ramp: str
+    cload: str
+
+    @property
+    def seconds(self) -> float:
+        return spice_number(self.ramp)
+
+    @property
+    def farads(self) -> float:
+        return spice_number(self.cload)
+
+    @property
+    def title(self) -> str:
+        return f"{self.farads * 1e15:g} fF, {0.6 * self.seconds * 1e12:.0f} ps"
+
+
+def bench_point(bench: str) -> BenchPoint:
+    """The point that the bench sets with its own .param cards."""
+    found = {}
+    for card in bench_lines(bench):
+        match = re.fullmatch(r"\.param\s+(ramp|cload)\s*=\s*(\S+)", card, re.I)
+        if match:
+            found[match[1].lower()] = match[2]
+    if set(found) != {"ramp", "cload"}:
+        raise SizingError(f"the bench sets {', '.join(sorted(found)) or 'neither ramp nor cload'}, not both")
+    point = BenchPoint(found["ramp"], found["cload"])
+    point.seconds, point.farads
+    return point
+
+
+def range_points(cell_name: str, limits: Path = LIMITS) -> list[BenchPoint]:
+    """The points of the cell's skew_range row of the specification, ramp by ramp and load by load."""
+    try:
+        document = tomllib.loads(limits.read_text())
+    except (OSError, UnicodeDecodeError, tomllib.TOMLDecodeError) as error:
+        raise SizingError(f"{limits}: {error}") from None
+    rows = [row for row in document.get("spec", []) if isinstance(row, dict) and row.get("name") == f"skew_range_{cell_name}"]
+    if len(rows) != 1:
+        raise SizingError(f"{limits}: {len(rows)} spec rows named skew_range_{cell_name}, expected one")
+    at = rows[0].get("at")
+    if not isinstance(at, dict) or set(at) != {"ramp", "cload"}:
+        raise SizingError(f"{limits}: skew_range_{cell_name} must set 'at' to ramp and cload lists, got {at!r}")
+    for key, values in at.items():
+        if not isinstance(values, list) or not values:
+            raise SizingError(f"{limits}: skew_range_{cell_name} {key} must be a list of values, got {values!r}")
+        for value in values:
+            if spice_number(value) <= 0:
+                raise SizingError(f"{limits}: skew_range_{cell_name} {key} {value!r} is not positive")
+    return [BenchPoint(ramp, cload) for ramp in at["ramp"] for cload in at["cload"]]
+
+
+def corners(points: list[BenchPoint]) -> list[BenchPoint]:
+    """The fastest and slowest ramp at the smallest and largest load. A skew that moves one
+    way with load and one way with ramp is worst at one of these."""
+    ramps = sorted({point.ramp for point in points}, key=spice_number)
+    loads = sorted({point.cload for point in points}, key=spice_number)
+    return [BenchPoint(ramp, cload) for ramp in (ramps[0], ramps[-1]) for cload in (loads[0], loads[-1])]
+
+
+def worst_point(spread: list[tuple[BenchPoint, Result]]) -> tuple[BenchPoint, Arc]:
+    """The point and arc of the largest skew over a range run. The first one wins a tie."""
+    if not spread:
+        raise SizingError("no point of the range to choose from")
+    best = None
+    for point, result in spread:
+        if not result.arcs:
+            raise SizingError(f"{result.cell} at {point.title}: no arc")
+        for arc in result.arcs:
+            skew = arc.skew_pct
+            if not math.isfinite(skew):
+                raise SizingError(f"{result.cell} at {point.title}, arc {arc.title}: skew {skew} is not a number")
+            if best is None or skew > best[1].skew_pct:
+                best = (point, arc)
+    return best
 
 
 # Sensitising side states and skew
@@ -578,10 +678,10 @@ def search_tran(card: str) -> str:
     return f"{fields[0]} {fields[1]} {fields[2]} 0 {SEARCH_STEP}"
 
 
-def deck(bench: str, entries: list[tuple[str, str, str]], search: bool = False) -> str:
+def deck(bench: str, entries: list[tuple[str, str, str]], search: bool = False, point: BenchPoint | None = None) -> str:
     """A deck of the bench's shared cards and, for each (cell, alias, subcircuit), that cell's
-    cards with the cell's name replaced by the alias. A search deck runs faster and slightly
-    less exactly (see SEARCH_STEP)."""
+    cards with the cell's name replaced by the alias, at the bench's own point or the given one.
+    A search deck runs faster and slightly less exactly (see SEARCH_STEP)."""
     cards = bench_lines(bench)
 
     # sort the cards by the cell whose name they carry
@@ -609,7 +709,12 @@ def deck(bench: str, entries: list[tuple[str, str, str]], search: bool = False) 
         parts.append(f"* {alias}")
         parts += [re.sub(rf"{re.escape(cell)}(?![0-9a-z])", alias, card, flags=re.I) for card in cards if mentions(card, cell)]
     parts += [search_tran(card) if search else card for card in shared if card.lower().startswith(".tran")]
-    parts += [f".param vdd={VDD}", ".end"]
+    parts.append(f".param vdd={VDD}")
+
+    # a later .param overrides the bench's own
+    if point is not None:
+        parts += [f".param ramp={point.ramp}", f".param cload={point.cload}"]
+    parts.append(".end")
     return "\n".join(parts) + "\n"
 
 
@@ -649,7 +754,7 @@ def results(text: str, entries: list[tuple[str, str, str]], sizes: list[dict]) -
                         raise SizingError(f"{where}: the measure {name} failed")
                     if name not in values:
                         raise SizingError(f"{where}: the measure {name} is missing from the log")
-                    if values[name] <= 0:
+                    if not math.isfinite(values[name]) or values[name] <= 0:
                         raise SizingError(f"{where}: {name} = {values[name]} is not a delay")
                     delays[edge][state] = values[name]
             tplh_state, tplh = slowest(delays["tplh"])
@@ -660,7 +765,7 @@ def results(text: str, entries: list[tuple[str, str, str]], sizes: list[dict]) -
 
         # hold the deck's own figure to the arcs
         worst = f"{alias}_worst_pct".lower()
-        if worst in failed or worst not in values:
+        if worst in failed or worst not in values or not math.isfinite(values[worst]):
             raise SizingError(f"{cell_name} ({alias}) every arc: the deck printed no {worst}")
         result = Result(cell_name, size, tuple(arcs), values[worst])
         if abs(result.worst_pct - result.deck_worst_pct) > 1e-4 * max(1.0, result.worst_pct):
@@ -672,43 +777,87 @@ def results(text: str, entries: list[tuple[str, str, str]], sizes: list[dict]) -
 
 # Runs
 
-def simulate(folder: Path, entries: list[tuple[str, str, str]], sizes: list[dict], bench: str | None = None) -> list[Result]:
+def simulate(folder: Path, entries: list[tuple[str, str, str]], sizes: list[dict], bench: str | None = None,
+             point: BenchPoint | None = None, search: bool = False) -> list[Result]:
     """Run one deck of the given subcircuits in its own folder, and read back every entry's arcs."""
     where = ", ".join(f"{cell} ({alias}) arcs {'/'.join(CELLS[cell].inputs)}" for cell, alias, _ in entries)
+    if point is not None:
+        where += f" at {point.title}"
     try:
-        log = ngspice.run(folder, deck(bench if bench is not None else BENCH.read_text(), entries))
+        log = ngspice.run(folder, deck(bench if bench is not None else BENCH.read_text(), entries, search, point))
     except SpiceError as error:
         raise SizingError(f"{where}: {error}") from None
-    return results(log, entries, sizes)
+    if point is None:
+        return results(log, entries, sizes)
+    try:
+        return results(log, entries, sizes)
+    except SpiceError as error:
+        raise SizingError(f"at {point.title}, {error}") from None
+
+
+def spread(folder: Path, entries: list[tuple[str, str, str]], sizes: list[dict], points: list[BenchPoint],
+           bench: str | None = None, search: bool = False, per_run: int | None = None
+           ) -> list[list[tuple[BenchPoint, Result]]]:
+    """Every entry at every point, per_run entries to a deck (all of them by default) and one deck
+    per batch and point, WORKERS decks at a time. Returns each entry's results in point order."""
+    bench = bench if bench is not None else BENCH.read_text()
+    per_run = per_run or len(entries)
+    batches = [range(first, min(first + per_run, len(entries))) for first in range(0, len(entries), per_run)]
+    jobs = [(batch, index) for batch in range(len(batches)) for index in range(len(points))]
+
+    def run(job: tuple[int, int]) -> list[Result]:
+        batch, index = job
+        members = batches[batch]
+        return simulate(folder / f"run{batch}_point{index}", [entries[member] for member in members],
+                        [sizes[member] for member in members], bench, points[index], search)
+
+    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+        found = dict(zip(jobs, pool.map(run, jobs)))
+    return [[(point, found[(batch, index)][member - members.start]) for index, point in enumerate(points)]
+            for batch, members in enumerate(batches) for member in members]
+
+
+def over_range(folder: Path, entries: list[tuple[str, str, str]], sizes: list[dict], points: list[BenchPoint],
+               bench: str | None = None, search: bool = False, per_run: int | None = None) -> list[Result]:
+    """Each entry's result at the bench's own point, carrying its worst skew over the given
+    points and the result at each of them."""
+    bench = bench if bench is not None else BENCH.read_text()
+    found = []
+    for run in spread(folder, entries, sizes, [bench_point(bench), *points], bench, search, per_run):
+        (_, home), rest = run[0], run[1:]
+        _, arc = worst_point(rest)
+        found.append(replace(home, range_pct=arc.skew_pct, spread=tuple(rest)))
+    return found
 
 
 def study(cell_name: str, out: Path, candidates: list[dict] | None = None) -> list[Result]:
-    """Simulate every candidate of a cell, PER_RUN to a deck and PARALLEL_RUNS decks at a time."""
+    """Simulate every candidate of a cell at the bench's point and over the range, PER_RUN to a
+    deck, with one device per finger as the extracted netlist has them."""
     if cell_name not in CELLS:
         raise SizingError(f"unknown cell {cell_name}; the study knows {', '.join(CELLS)}")
     cell = CELLS[cell_name]
     candidates = GRIDS[cell_name] if candidates is None else candidates
-    bench = BENCH.read_text()
-
-    # split the grid into decks, in a fresh folder
-    batches = [candidates[start:start + PER_RUN] for start in range(0, len(candidates), PER_RUN)]
+    points = range_points(cell_name)
     folder = out / cell_name
     if folder.exists():
         shutil.rmtree(folder)
 
-    def run(index: int) -> list[Result]:
-        batch = batches[index]
-        first = index * PER_RUN
-        aliases = [f"{cell_name}_k{first + offset}" for offset in range(len(batch))]
-        entries = [(cell_name, alias, subcircuit(cell, sizes, alias)) for alias, sizes in zip(aliases, batch)]
-        found = simulate(folder / f"run{index}", entries, batch, bench)
-        best = min(result.worst_pct for result in found)
-        say(f"{cell_name}: run {index + 1} of {len(batches)} done, candidates {first} to {first + len(batch) - 1}, "
-            f"lowest worst skew {best:.2f} %")
-        return found
+    # set aside what the layout can't draw
+    refused = [(sizes, reason) for sizes in candidates if (reason := drawn(cell_name, sizes))]
+    for sizes, reason in refused:
+        say(f"{cell_name}: {label(sizes)} set aside, {reason}")
+    candidates = [sizes for sizes in candidates if all(sizes is not other for other, _ in refused)]
+    if not candidates:
+        raise SizingError(f"{cell_name}: the layout source draws none of the {len(refused)} candidates")
 
-    with ThreadPoolExecutor(max_workers=PARALLEL_RUNS) as pool:
-        return [result for batch in pool.map(run, range(len(batches))) for result in batch]
+    # run the grid, a deck per batch and point
+    entries = [(cell_name, f"{cell_name}_k{index}", subcircuit(cell, sizes, f"{cell_name}_k{index}", per_finger=True))
+               for index, sizes in enumerate(candidates)]
+    found = over_range(folder, entries, candidates, points, per_run=PER_RUN)
+    best = min(found, key=lambda result: result.figure)
+    say(f"{cell_name}: {len(found)} candidates at {len(points) + 1} points, lowest worst skew over the range "
+        f"{best.figure:.2f} %")
+    return found
 
 
 # Each step is (extra on Y, extra on each internal node, one device per finger) and its result.
@@ -724,9 +873,8 @@ class Choice:
 
 
 def within(result: Result, limit: float) -> bool:
-    """Whether the plain worst skew is within the given figure and, for a search candidate,
-    the loaded one within the limit."""
-    return result.worst_pct <= limit and (result.loaded_pct is None or result.loaded_pct <= LIMIT_PCT)
+    """Whether the worst skew at the bench's point and over the range is within the given figure."""
+    return result.figure <= limit
 
 
 def beyond_aim(result: Result) -> tuple:
@@ -749,19 +897,35 @@ def ranking(found: list[Result]) -> list[Result]:
 
 def pick(found: list[Result], check: Callable[[Result], Steps]) -> Choice:
     """The first ranked candidate that stays within the limit in every run of its check, trying
-    at most ALLOWANCE_TRIES of them. Where none does, the candidate with the fewest sites (or
-    extra fingers) and then the lowest worst skew, marked as not meeting the limit."""
+    at most ALLOWANCE_TRIES of them. Where none does, a fallback is checked too: of the others, the
+    candidate of the lowest figure, or one with fewer sites (or extra fingers) within SLACK_PCT of it, taken
+    from those within the aim at the bench's point, else within the limit there, else from all,
+    because that point has a row of its own that the drawn cell must keep meeting. Of every
+    checked candidate the one whose check reads lowest is returned, met if it holds the limit."""
     if not found:
         raise SizingError("no candidate to choose from")
-    rejected = []
+    checked = []
     for result in ranking(found)[:ALLOWANCE_TRIES]:
         steps = check(result)
-        worst = max(step.worst_pct for _, step in steps)
+        worst = max(step.figure for _, step in steps)
         if worst <= LIMIT_PCT:
-            return Choice(result, steps, True, tuple(rejected))
-        rejected.append((result, worst))
-    fallback = min(found, key=lambda result: (cost(result)[0], result.figure))
-    return Choice(fallback, check(fallback), False, tuple(rejected))
+            return Choice(result, steps, True, tuple((item, figure) for item, _, figure in checked))
+        checked.append((result, steps, worst))
+
+    # check a fallback among the others and keep the best check
+    others = [result for result in found if all(result is not item for item, _, _ in checked)]
+    pool = ([result for result in others if result.worst_pct <= AIM_PCT]
+            or [result for result in others if result.worst_pct <= LIMIT_PCT] or others)
+    if pool:
+        lowest = min(result.figure for result in pool)
+        fallback = min((result for result in pool if result.figure <= lowest + SLACK_PCT),
+                       key=lambda result: (cost(result), result.figure))
+        steps = check(fallback)
+        checked.append((fallback, steps, max(step.figure for _, step in steps)))
+    safe = [item for item in checked if max(step.worst_pct for _, step in item[1]) <= LIMIT_PCT] or checked
+    best = min(safe, key=lambda item: item[2])
+    rejected = tuple((result, figure) for result, _, figure in checked if result is not best[0])
+    return Choice(best[0], best[1], best[2] <= LIMIT_PCT, rejected)
 
 
 def loaded_subcircuit(cell: Cell, sizes: dict, name: str, on_output: float, on_internal: float,
@@ -775,41 +939,44 @@ def loaded_subcircuit(cell: Cell, sizes: dict, name: str, on_output: float, on_i
 
 
 def allowance(cell_name: str, sizes: dict, folder: Path) -> Steps:
-    """One candidate again, plain, with each allowance of extra capacitance, and with one
-    device per finger. A cell sized per device runs each step in a deck of its own, in
-    parallel, and the others run all steps in one deck."""
+    """One candidate again over the range with one device per finger, as the extracted netlist
+    has them, and a cell without annotated passes also with each allowance of extra capacitance.
+    One device per transistor is left out, because the models are binned by width and such a
+    device reads far from its fingers (aoi21_1 up to 6 points)."""
     cell = CELLS[cell_name]
-    steps = [(*extra, False) for extra in ((0.0, 0.0), *ALLOWANCES)] + [(*extra, True) for extra in PER_FINGER]
+    steps = [(0.0, 0.0, True)]
+    if not cell.per_device:
+        steps += [(*extra, True) for extra in ALLOWANCES]
     entries = [(cell_name, f"{cell_name}_w{index}", loaded_subcircuit(cell, sizes, f"{cell_name}_w{index}", *step))
                for index, step in enumerate(steps)]
-    if not cell.per_device:
-        return list(zip(steps, simulate(folder, entries, [sizes] * len(steps))))
-    bench = BENCH.read_text()
-    with ThreadPoolExecutor(max_workers=SEARCH_RUNS) as pool:
-        found = pool.map(lambda index: simulate(folder / f"step{index}", [entries[index]], [sizes], bench)[0],
-                         range(len(steps)))
-        return list(zip(steps, found))
+    per_run = 1 if cell.per_device else None
+    return list(zip(steps, over_range(folder, entries, [sizes] * len(steps), range_points(cell_name), per_run=per_run)))
 
 
 # Per-device search
 
-# A cell sized per device has too many free widths for a grid (22 for mfa_1), so the study
-# fits a linear model of every side state's delays to the widths and steps through it:
-# each round simulates the current point and one probe per free width, fits the model, and
-# simulates the model's best points within a few trust regions. Every candidate is simulated
-# plain and with the largest allowance, and is judged by the larger of the two figures. A
-# search of the plain figure alone reached 1.77 % on mfa_1, and that point rose to 12.2 %
-# with the largest allowance.
+# A cell sized per device has too many free widths for a grid (22 for mfa_1), so the study fits
+# a linear model of every side state's delays to the widths and steps through it: each round
+# simulates the current point and one probe per free width, fits the model, and simulates the
+# model's best points within a few trust regions. Every candidate runs at the bench's point and
+# at the four corners of the range, and is judged by its worst skew over them.
 SEARCH_ROUNDS = 6
 SEARCH_GAIN_PCT = 0.1
 SEARCH_PER_RUN = 6
-SEARCH_RUNS = 4
 SEARCH_SEED = 1
 SEARCH_RESTARTS = 6
-SEARCH_LOAD = ALLOWANCES[-1]
 PROBE_STEP = {"n": 4, "p": 8}
 TRUST_REGIONS = (0.15, 0.3, 0.6, 1.0)
 WIDTH_WEIGHTS = (0.0, 0.05)
+
+# The bench's point has a row of its own, which the drawn cell must keep meeting, so the search
+# adds BENCH_PENALTY points to a candidate's figure for each point of skew there past the aim.
+BENCH_PENALTY = 4.0
+
+
+def score(result: Result) -> float:
+    return result.figure + BENCH_PENALTY * max(0.0, result.worst_pct - AIM_PCT)
+
 
 # Search decks solve with KLU and cap the time step at 5 ps instead of the bench's 1 ps.
 # On the starting point of mfa_1 the cap moved no delay by more than 0.05 ps and ran 3.5
@@ -827,7 +994,6 @@ class Candidate:
     role: str
     point: Point
     result: Result
-    loaded: Result
 
 
 def free_widths(cell: Cell) -> list[tuple[str, ...]]:
@@ -851,6 +1017,11 @@ def point_sizes(cell: Cell, point: Point, fingers: dict[str, int]) -> dict[str, 
     return {name: sizes[name] for name in cell.limits}
 
 
+def conditions(result: Result) -> list[Result]:
+    """A candidate's results at the bench's point and then at each point of its spread."""
+    return [result, *(found for _, found in result.spread)]
+
+
 def state_delays(result: Result) -> dict[tuple[str, str, str], float]:
     """Each side state's delays, keyed by (arc, state, edge)."""
     delays = {}
@@ -863,7 +1034,7 @@ def state_delays(result: Result) -> dict[tuple[str, str, str], float]:
 
 @dataclass
 class Model:
-    """Side-state delays, plain and loaded, as linear functions of the free widths."""
+    """Side-state delays at each point as linear functions of the free widths."""
     point: Point
     arcs: list[tuple[list[int], list[int]]]
     delays: list[list[float]]
@@ -879,16 +1050,19 @@ class Model:
         return predicted
 
     def worst(self, predicted: list[list[float]]) -> float:
-        """The larger of the plain and loaded worst arc skews, each edge at its slowest state."""
-        worst = 0.0
+        """The worst arc skew over the points, each edge at its slowest state, with the penalty
+        for the bench's point (the first) past the aim."""
+        worst = []
         for values in predicted:
+            point = 0.0
             for rises, falls in self.arcs:
                 tplh = max(values[position] for position in rises)
                 tphl = max(values[position] for position in falls)
                 if tplh <= 0 or tphl <= 0:
                     return math.inf
-                worst = max(worst, 200.0 * abs(tplh - tphl) / (tplh + tphl))
-        return worst
+                point = max(point, 200.0 * abs(tplh - tphl) / (tplh + tphl))
+            worst.append(point)
+        return max(worst) + BENCH_PENALTY * max(0.0, worst[0] - AIM_PCT)
 
     def figure(self, point: Point) -> float:
         return self.worst(self.predict(point))
@@ -900,13 +1074,13 @@ def fit(base: Candidate, probes: list[Candidate]) -> Model:
     arcs = [([keys.index((arc.title, state, "tplh")) for state, _, _ in arc.states],
              [keys.index((arc.title, state, "tphl")) for state, _, _ in arc.states]) for arc in base.result.arcs]
     delays, slopes = [], []
-    for condition in ("result", "loaded"):
-        start = state_delays(getattr(base, condition))
+    for index, condition in enumerate(conditions(base.result)):
+        start = state_delays(condition)
         delays.append([start[key] for key in keys])
         rows = []
-        for index, probe in enumerate(probes):
-            move = probe.point[index] - base.point[index]
-            moved = state_delays(getattr(probe, condition))
+        for free, probe in enumerate(probes):
+            move = probe.point[free] - base.point[free]
+            moved = state_delays(conditions(probe.result)[index])
             rows.append([(moved[key] - start[key]) / move for key in keys])
         slopes.append(rows)
     return Model(base.point, arcs, delays, slopes)
@@ -952,15 +1126,15 @@ def minimise(model: Model, bounds: list[tuple[int, int]], weights: list[int], ra
 
 def search(cell_name: str, out: Path, annotation: tuple[Layout, dict] | None = None,
            start: dict | None = None) -> tuple[list[Candidate], int]:
-    """Search the free widths of a cell sized per device, and return every candidate with
-    the number of ngspice runs. With an annotation (a drawn layout and the plan it was drawn
-    from) every candidate carries that layout's parasitics and is simulated once, and the
-    search starts from the sizes in start."""
+    """Search the free widths of a cell sized per device, from the start point or the sizes in
+    start, and return every candidate with the number of ngspice runs. With an annotation (a
+    drawn layout and the plan it was drawn from) every candidate carries that layout's parasitics."""
     cell = CELLS[cell_name]
     groups = free_widths(cell)
     bounds = [(round(100 * cell.limits[group[0]].low), round(100 * cell.limits[group[0]].high)) for group in groups]
     point, fingers = start_point(cell) if start is None else point_of(cell, start)
     weights = [sum(fingers[name] for name in group) for group in groups]
+    points = corners(range_points(cell_name))
     bench = BENCH.read_text()
     rng = random.Random(SEARCH_SEED)
     folder = out
@@ -970,47 +1144,26 @@ def search(cell_name: str, out: Path, annotation: tuple[Layout, dict] | None = N
     candidates: dict[Point, Candidate] = {}
     runs = 0
 
-    def evaluate(points: list[Point], round_index: int, role: str) -> None:
-        """Simulate the points not seen before, plain and loaded, SEARCH_PER_RUN entries to a deck."""
+    def evaluate(new_points: list[Point], round_index: int, role: str) -> None:
+        """Simulate the points not seen before at every search point, SEARCH_PER_RUN to a deck."""
         nonlocal runs
-        fresh = list(dict.fromkeys(new_point for new_point in points if new_point not in candidates))
+        fresh = list(dict.fromkeys(new_point for new_point in new_points if new_point not in candidates))
         entries, sizes = [], []
         for offset, new_point in enumerate(fresh):
-            number = len(candidates) + offset
+            alias = f"{cell_name}_k{len(candidates) + offset}"
             size = point_sizes(cell, new_point, fingers)
-            if annotation:
-                alias = f"{cell_name}_k{number}"
-                entries.append((cell_name, alias, annotated_subcircuit(cell, size, alias, annotation)))
-                sizes.append(size)
-                continue
-            for suffix, load in (("", (0.0, 0.0)), ("l", SEARCH_LOAD)):
-                alias = f"{cell_name}_k{number}{suffix}"
-                entries.append((cell_name, alias, loaded_subcircuit(cell, size, alias, *load, True)))
-                sizes.append(size)
-        batches = [range(start, min(start + SEARCH_PER_RUN, len(entries)))
-                   for start in range(0, len(entries), SEARCH_PER_RUN)]
-
-        def run(batch: range) -> list[Result]:
-            name = f"round{round_index}_{role}{batch.start // SEARCH_PER_RUN}"
-            log_entries = [entries[index] for index in batch]
-            try:
-                log = ngspice.run(folder / name, deck(bench, log_entries, search=True))
-            except SpiceError as error:
-                raise SizingError(f"{cell_name} search run {name}: {error}") from None
-            return results(log, log_entries, [sizes[index] for index in batch])
-
-        with ThreadPoolExecutor(max_workers=SEARCH_RUNS) as pool:
-            found = [result for batch in pool.map(run, batches) for result in batch]
-        runs += len(batches)
-        for offset, new_point in enumerate(fresh):
-            if annotation:
-                plain = found[offset]
-                candidates[new_point] = Candidate(round_index, role, new_point,
-                                                  replace(plain, loaded_pct=plain.worst_pct), plain)
-                continue
-            plain, loaded = found[2 * offset], found[2 * offset + 1]
-            candidates[new_point] = Candidate(round_index, role, new_point, replace(plain, loaded_pct=loaded.worst_pct),
-                                              loaded)
+            text = (annotated_subcircuit(cell, size, alias, annotation) if annotation
+                    else loaded_subcircuit(cell, size, alias, 0.0, 0.0, True))
+            entries.append((cell_name, alias, text))
+            sizes.append(size)
+        try:
+            found = over_range(folder / f"round{round_index}_{role}", entries, sizes, points, bench, True,
+                               SEARCH_PER_RUN)
+        except SpiceError as error:
+            raise SizingError(f"{cell_name} search round {round_index + 1} {role}: {error}") from None
+        runs += -(-len(entries) // SEARCH_PER_RUN) * (len(points) + 1)
+        for new_point, result in zip(fresh, found):
+            candidates[new_point] = Candidate(round_index, role, new_point, result)
 
     best = math.inf
     for round_index in range(SEARCH_ROUNDS):
@@ -1030,13 +1183,14 @@ def search(cell_name: str, out: Path, annotation: tuple[Layout, dict] | None = N
         evaluate(trials, round_index, "trial")
 
         # move to the best candidate so far, and stop once a round gains too little
-        leader = min(candidates.values(), key=lambda candidate: candidate.result.figure)
+        leader = min(candidates.values(), key=lambda candidate: score(candidate.result))
         say(f"{cell_name}: round {round_index + 1} of {SEARCH_ROUNDS}, {len(candidates)} candidates in {runs} runs, "
-            f"best plain {leader.result.worst_pct:.2f} % and loaded {leader.loaded.worst_pct:.2f} %")
+            f"best {leader.result.worst_pct:.2f} % at the bench's point and {leader.result.range_pct:.2f} % "
+            f"over the corners of the range")
         point = leader.point
-        if best - leader.result.figure < SEARCH_GAIN_PCT:
+        if best - score(leader.result) < SEARCH_GAIN_PCT:
             break
-        best = leader.result.figure
+        best = score(leader.result)
     return list(candidates.values()), runs
 
 
@@ -1091,14 +1245,17 @@ def digest(path: Path) -> str:
 def table(found: list[Result]) -> str:
     pins = [arc.pin for arc in found[0].arcs]
     head = ["#", "sizes (fingers x finger width, um)", "columns", "sites", "width um"]
-    head += [f"{pin} {what}" for pin in pins for what in ("tplh ps", "tphl ps", "skew %")] + ["worst %"]
+    head += [f"{pin} {what}" for pin in pins for what in ("tplh ps", "tphl ps", "skew %")]
+    head += ["worst %", "range worst %", "at"]
     rows = ["| " + " | ".join(head) + " |", "|" + "---|" * len(head)]
     for index, result in enumerate(found):
         cells = [str(index), label(result.sizes), str(columns(result.sizes)), str(sites(result.sizes)),
                  f"{total_width(result.sizes):.2f}"]
         for arc in result.arcs:
             cells += [f"{arc.tplh * 1e12:.1f}", f"{arc.tphl * 1e12:.1f}", f"{arc.skew_pct:.2f}"]
-        rows.append("| " + " | ".join(cells + [f"{result.worst_pct:.2f}"]) + " |")
+        point, arc = worst_point(list(result.spread))
+        cells += [f"{result.worst_pct:.2f}", f"{arc.skew_pct:.2f}", f"{point.title}, {arc.title}"]
+        rows.append("| " + " | ".join(cells) + " |")
     return "\n".join(rows) + "\n"
 
 
@@ -1112,7 +1269,7 @@ def kit_netlist() -> Path:
 
 
 def kit_result(cell_name: str, folder: Path) -> Result:
-    """The kit's counterpart of a cell on the same bench, included from the kit's own netlist."""
+    """The kit's counterpart of a cell on the same bench over the range, included from the kit's own netlist."""
     cell, kit = CELLS[cell_name], KIT_CELLS[cell_name]
     path = kit_netlist()
 
@@ -1124,7 +1281,7 @@ def kit_result(cell_name: str, folder: Path) -> Result:
     alias = f"{cell_name}_kit"
     ports = " ".join(cell.ports)
     text = f".include {path}\n.subckt {alias} {ports}\nX1 {ports} {kit}\n.ends\n"
-    return simulate(folder, [(cell_name, alias, text)], [{}])[0]
+    return over_range(folder, [(cell_name, alias, text)], [{}], range_points(cell_name))[0]
 
 
 def markdown(head: list[str], rows: list[list[str]]) -> list[str]:
@@ -1135,88 +1292,228 @@ def picoseconds(value: float) -> str:
     return f"{value * 1e12:.1f}"
 
 
+# Stages of an arc
+
+STAGES = {"coutb": "carry stage", "sumb": "sum stage", "ab": "input inverter"}
+
+
+def driver_node(cell: Cell, output: str) -> str:
+    """The internal node that gates the output inverter of an output."""
+    gates = {gate for name, drain, gate, source, side in cell.devices if drain == output and name in cell.inverters}
+    if len(gates) != 1:
+        raise SizingError(f"{cell.name}: {output} has no single output inverter")
+    return gates.pop()
+
+
+@dataclass(frozen=True)
+class Split:
+    """One arc's edges at their slowest side states, each as the delay to the output
+    inverter's input and the whole delay."""
+    title: str
+    node: str
+    tplh: tuple[str, float, float]
+    tphl: tuple[str, float, float]
+
+    @property
+    def stage_pct(self) -> float:
+        return skew_pct(self.tplh[1], self.tphl[1])
+
+    @property
+    def inverter_pct(self) -> float:
+        return skew_pct(self.tplh[2] - self.tplh[1], self.tphl[2] - self.tphl[1])
+
+    @property
+    def skew_pct(self) -> float:
+        return skew_pct(self.tplh[2], self.tphl[2])
+
+    def holder(self) -> str:
+        """The stage and edge whose difference of rise and fall weighs most in the arc's skew."""
+        stage = self.tphl[1] - self.tplh[1]
+        inverter = (self.tphl[2] - self.tphl[1]) - (self.tplh[2] - self.tplh[1])
+        if abs(stage) >= abs(inverter):
+            edge = "rising through its p network" if stage > 0 else "falling through its n network"
+            return f"the {STAGES.get(self.node, self.node)} ({self.node} {edge}, {abs(stage) * 1e12:.1f} ps apart)"
+        edge = "falling" if inverter > 0 else "rising"
+        return f"the output inverter ({edge} slower, {abs(inverter) * 1e12:.1f} ps apart)"
+
+
+def stage_split(cell_name: str, entry: tuple[str, str, str], point: BenchPoint, folder: Path) -> list[Split]:
+    """Every arc of one cell at one point, from the bench with the output inverter's input
+    measured too. The side state of each edge is the one with the slowest whole delay."""
+    cell = CELLS[cell_name]
+    _, alias, _ = entry
+    opposite = {"rise": "fall", "fall": "rise"}
+    extra = []
+    for timing in timing_arcs(cell):
+        node = driver_node(cell, timing.output)
+        for state in timing.states:
+            stem = f"{alias}_{timing.name}_s{state}".lower()
+            for edge, effect in (("tplh", "rise"), ("tphl", "fall")):
+                cause = effect if timing.sense == "positive" else opposite[effect]
+                extra.append(f".meas tran {stem}_{edge}_node trig v({stem}_{timing.pin.lower()}) val={{vdd/2}} "
+                             f"{cause}=1 targ v(x{stem}.{node}) val={{vdd/2}} {opposite[effect]}=1")
+    text = deck(BENCH.read_text(), [entry], point=point).replace("\n.end\n", "\n" + "\n".join(extra) + "\n.end\n")
+    try:
+        values, failed = measures(ngspice.run(folder, text))
+    except SpiceError as error:
+        raise SizingError(f"{cell_name} ({alias}) at {point.title}: {error}") from None
+
+    # take each edge at its slowest side state
+    found = []
+    for timing in timing_arcs(cell):
+        edges = {}
+        for edge in EDGES:
+            totals = {}
+            for state in timing.states:
+                name = f"{alias}_{timing.name}_s{state}_{edge}".lower()
+                for key in (name, name + "_node"):
+                    if key in failed or key not in values or not math.isfinite(values[key]) or values[key] <= 0:
+                        raise SizingError(f"{cell_name} ({alias}) arc {timing.label} at {point.title}: the measure "
+                                          f"{key} failed, is missing or is not a delay")
+                totals[state] = values[name]
+            state, total = slowest(totals)
+            edges[edge] = (state, values[f"{alias}_{timing.name}_s{state}_{edge}_node".lower()], total)
+        found.append(Split(timing.label, driver_node(cell, timing.output), edges["tplh"], edges["tphl"]))
+    return found
+
+
+# Balanced stages need about twice the p width of a single stage finger. The study runs the
+# cell once with every stage p device folded into two fingers of FOLDED_P um and every output
+# inverter at FOLDED_INVERTER, beyond what the layout draws, to show what that would reach.
+FOLDED_P = Fingers(2, 0.84)
+FOLDED_INVERTER = (Fingers(1, 0.42), Fingers(2, 0.84))
+
+
+def folded_reference(name: str, folder: Path) -> list[str]:
+    """Markdown of the cell with folded stage p devices, its n devices at their narrowest, over the
+    bench's point and the corners of the range, on the plain schematic."""
+    cell = CELLS[name]
+    sizes = {}
+    for device, limit in cell.limits.items():
+        if device in cell.inverters:
+            sizes[device] = FOLDED_INVERTER[0] if device.startswith("XMN") else FOLDED_INVERTER[1]
+        else:
+            sizes[device] = Fingers(1, limit.low) if device.startswith("XMN") else FOLDED_P
+    wide = replace(cell, limits={device: Limit(3, 0.42, 1.0) for device in cell.limits}, groups=())
+    alias = f"{name}_folded"
+    [found] = over_range(folder, [(name, alias, loaded_subcircuit(wide, sizes, alias, 0.0, 0.0, True))], [sizes],
+                         corners(range_points(name)))
+    return [f"With every stage p device folded into two fingers of {FOLDED_P.width:.2f} um, every stage n device at "
+            f"its narrowest and the output inverters at n {FOLDED_INVERTER[0].count} x "
+            f"{FOLDED_INVERTER[0].width:.2f} um and p {FOLDED_INVERTER[1].count} x {FOLDED_INVERTER[1].width:.2f} um, "
+            f"without a search, the plain schematic reads {found.worst_pct:.2f} % at the bench's point and "
+            f"{range_summary(found)} over the corners of the range. The layout sources draw stage devices as single "
+            f"fingers, so this is not a size that the study can pick."]
+
+
+def stage_report(cell_name: str, netlist: Path, points: list[BenchPoint], folder: Path) -> list[str]:
+    """Markdown of every arc's stage and inverter skews on a drawn netlist over the points, and
+    for each point past the limit the stage and edge that hold it back."""
+    alias = f"{cell_name}_split"
+    text = re.sub(rf"\b{re.escape(cell_name)}\b", alias, netlist.read_text())
+    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+        splits = list(pool.map(lambda index: stage_split(cell_name, (cell_name, alias, text), points[index],
+                                                         folder / f"point{index}"), range(len(points))))
+    rows, notes = [], []
+    for point, arcs in zip(points, splits):
+        worst = max(arcs, key=lambda split: split.skew_pct)
+        stage = max(arcs, key=lambda split: split.stage_pct)
+        inverter = max(arcs, key=lambda split: split.inverter_pct)
+        rows.append([point.title, worst.title, f"{worst.skew_pct:.2f}", f"{stage.stage_pct:.2f} ({stage.title})",
+                     f"{inverter.inverter_pct:.2f} ({inverter.title})"])
+        if worst.skew_pct > LIMIT_PCT:
+            notes.append(f"At {point.title}, {worst.title} reads {worst.skew_pct:.2f} %, held back by {worst.holder()}.")
+    lines = markdown(["load, slew", "worst arc", "arc skew (%)", "worst stage skew (%)", "worst inverter skew (%)"], rows)
+    return lines + (["", *notes] if notes else [])
+
+
+# Reports
+
+def range_rows(result: Result) -> list[list[str]]:
+    """One row per point of a result's range run: the worst arc there and its edges."""
+    rows = []
+    for point, found in result.spread:
+        arc = max(found.arcs, key=lambda item: item.skew_pct)
+        rows.append([point.title, arc.title, f"{picoseconds(arc.tplh)} ({arc.tplh_state})",
+                     f"{picoseconds(arc.tphl)} ({arc.tphl_state})", f"{arc.skew_pct:.2f}"])
+    return rows
+
+
+RANGE_HEAD = ["load, slew", "worst arc", "tplh (ps, side)", "tphl (ps, side)", "skew (%)"]
+
+
+def range_summary(result: Result) -> str:
+    point, arc = worst_point(list(result.spread))
+    over = sum(max(found.arcs, key=lambda item: item.skew_pct).skew_pct > LIMIT_PCT for _, found in result.spread)
+    return (f"{arc.skew_pct:.2f} % at {point.title} ({arc.title}), {over} of {len(result.spread)} points "
+            f"over {LIMIT_PCT:g} %")
+
+
 def device_study(name: str, out: Path) -> str:
-    """The per-device search, the check of its pick and the kit comparison, as markdown."""
-    say(f"{name}: per-device search at {CORNER}, {VDD} V, {TEMPERATURE} C, at most {SEARCH_ROUNDS} rounds")
+    """The output inverters on their own, the per-device search of the stages, the check of its
+    pick over the range and the kit comparison, as markdown."""
+    from ..cells.sizes import SIZES
+    cell = CELLS[name]
+    say(f"{name}: per-device study at {CORNER}, {VDD} V, {TEMPERATURE} C, at most {SEARCH_ROUNDS} rounds a pass")
     if (out / name).exists():
         shutil.rmtree(out / name)
-    candidates, runs = search(name, out / name / "pass1")
+
+    # search from the committed sizes
+    start = plan_sizes(name, SIZES[name])
+    candidates, runs = search(name, out / name / "pass1", None, start)
     found = [candidate.result for candidate in candidates]
     checks = 0
 
-    # rerun ranked candidates on the bench as written until one holds the limit
+    # rerun ranked candidates on the bench as written over the range until one holds the limit
     def check(result: Result) -> Steps:
         nonlocal checks
         index = found.index(result)
         steps = allowance(name, result.sizes, out / name / f"allowance{index}")
-        checks += len(steps)
-        worst = max(step.worst_pct for _, step in steps)
-        say(f"{name}: candidate #{index} on the bench with extra capacitance and per finger, "
-            f"worst skew {worst:.2f} %")
+        checks += len(steps) * (len(result.spread) + 1)
+        say(f"{name}: candidate #{index} on the bench over the range, one device per finger, "
+            f"{steps[0][1].figure:.2f} %")
         return steps
 
     choice = pick(found, check)
     chosen = choice.result
     kit = None
     if name in KIT_CELLS:
-        say(f"{name}: simulating {KIT_CELLS[name]} from the kit's netlist")
+        say(f"{name}: simulating {KIT_CELLS[name]} from the kit's netlist over the range")
         kit = kit_result(name, out / name / "kit")
-    plain = choice.steps[0][1]
+    per_finger = choice.steps[0][1]
     titles = [arc.title for arc in chosen.arcs]
 
+    lines = [f"# {name} sizing study"]
+
     # search summary and candidates
-    lines = [f"# {name} sizing study", "",
-             f"The search ran {len(candidates)} candidates in {runs} ngspice runs, each candidate plain and with "
-             f"{SEARCH_LOAD[0] * 1e15:g} fF on every output and {SEARCH_LOAD[1] * 1e15:g} fF on every internal node "
-             f"(loaded), with the time step capped at {SEARCH_STEP[:-1]} ps. Checking the pick took {checks} more "
-             f"runs on the bench as written{', and the kit cell one' if kit else ''}.", "", "## Candidates", ""]
+    lines += ["", "## Pass 1, the plain schematic", "",
+              f"The search started from the committed sizes and ran {len(candidates)} candidates in {runs} ngspice "
+              f"runs, each at the bench's point and at the four corners of the range, one device per finger, with "
+              f"the time step capped at {SEARCH_STEP[:-1]} ps. Checking picks over the whole range took {checks} more "
+              f"runs on the bench as written.", ""]
     rows = []
     for index, candidate in enumerate(candidates):
         result = candidate.result
-        rows.append([str(index), str(candidate.round + 1), candidate.role, str(extra_fingers(result.sizes)),
-                     f"{total_width(result.sizes):.2f}", *(f"{arc.skew_pct:.2f}" for arc in result.arcs),
-                     f"{result.worst_pct:.2f}", f"{candidate.loaded.worst_pct:.2f}"])
-    lines += markdown(["#", "round", "role", "extra fingers", "width (um)", *(f"{title} (%)" for title in titles),
-                       "worst (%)", "loaded worst (%)"], rows)
+        rows.append([str(index), str(candidate.round + 1), candidate.role, f"{total_width(result.sizes):.2f}",
+                     f"{result.worst_pct:.2f}", f"{result.range_pct:.2f}"])
+    lines += markdown(["#", "round", "role", "width (um)", "bench point worst (%)", "corners worst (%)"], rows)
 
     # pick and its devices
-    lines += ["", "## Pick", ""]
+    lines += ["", "### Pick", ""]
     for result, worst in choice.rejected:
-        lines.append(f"Candidate {found.index(result)} was passed over at {worst:.2f} % on the bench with extra "
-                     f"capacitance or per finger.")
-    margin = max(step.worst_pct for _, step in choice.steps)
+        lines.append(f"Candidate {found.index(result)} was passed over at {worst:.2f} % over the range.")
     if choice.meets:
-        lines.append(f"The pick is candidate {found.index(chosen)}, with {extra_fingers(chosen.sizes)} extra fingers "
-                     f"and {total_width(chosen.sizes):.2f} um of gate width. On the bench as written its worst skew "
-                     f"is {plain.worst_pct:.2f} %, and {margin:.2f} % at most with extra capacitance or per finger.")
+        lines.append(f"The pick is candidate {found.index(chosen)}, with {total_width(chosen.sizes):.2f} um of gate "
+                     f"width. On the bench as written, one device per finger, its worst skew over the range is "
+                     f"{range_summary(per_finger)}.")
     else:
-        lines.append(f"No candidate holds {LIMIT_PCT:g} % with extra capacitance and per finger. Candidate "
-                     f"{found.index(chosen)} has the fewest extra fingers and then the lowest worst skew.")
-    lines.append("")
-    lines += markdown(["device", "fingers", "finger width (um)", "total width (um)"],
-                      [[device, str(size.count), f"{size.width:.2f}", f"{size.count * size.width:.2f}"]
-                       for device, size in chosen.sizes.items()])
-
-    # arcs of the pick on the bench as written
-    lines += ["", "Each edge is taken at its slowest side state (the other inputs in pin order).", ""]
-    lines += markdown(["arc", "tplh (ps)", "tplh side", "tphl (ps)", "tphl side", "skew (%)"],
-                      [[arc.title, picoseconds(arc.tplh), arc.tplh_state, picoseconds(arc.tphl), arc.tphl_state,
-                        f"{arc.skew_pct:.2f}"] for arc in plain.arcs])
-    worst = max(plain.arcs, key=lambda arc: arc.skew_pct)
-    lines += ["", f"The worst arc on the bench is {worst.title} at {worst.skew_pct:.2f} %.", ""]
-    lines += markdown(["arc", "side state", "tplh (ps)", "tphl (ps)"],
-                      [[arc.title, state, picoseconds(tplh), picoseconds(tphl)]
-                       for arc in plain.arcs for state, tplh, tphl in arc.states])
-
-    # margin
-    lines += ["", "## Margin", ""]
-    rows = []
-    for (on_output, on_internal, per_finger), result in choice.steps:
-        edges = [f"{picoseconds(arc.tplh)} / {picoseconds(arc.tphl)} / {arc.skew_pct:.2f}" for arc in result.arcs]
-        rows.append(["one per finger" if per_finger else "one per transistor", f"{on_output * 1e15:g}",
-                     f"{on_internal * 1e15:g}", *edges, f"{result.worst_pct:.2f}"])
-    lines += markdown(["devices", "extra on outputs (fF)", "extra on internal nodes (fF)",
-                       *(f"{title} tplh / tphl (ps) / skew (%)" for title in titles), "worst (%)"], rows)
+        lines.append(f"No candidate holds {LIMIT_PCT:g} % over the range. Candidate {found.index(chosen)} is the "
+                     f"checked candidate of the lowest figure. On the bench as written, one device per finger, its "
+                     f"worst skew over the range is {range_summary(per_finger)}.")
+    lines += ["", *markdown(RANGE_HEAD, range_rows(per_finger))]
+    lines += ["", *markdown(["device", "fingers", "finger width (um)", "total width (um)"],
+                            [[device, str(size.count), f"{size.width:.2f}", f"{size.count * size.width:.2f}"]
+                             for device, size in chosen.sizes.items()])]
 
     # repeat the search on the parasitics of the drawn pick until the drawing confirms it
     final = chosen
@@ -1229,10 +1526,21 @@ def device_study(name: str, out: Path) -> str:
         lines += ["", f"After {MAX_PASSES} passes the drawn pick still differs by more than {AGREEMENT_PCT:g} points "
                       f"from its annotated figure on some arc."]
 
+    # stages of the final pick, drawn, and what folded stages would reach
+    say(f"{name}: drawing the final pick and splitting its arcs at the output inverters")
+    netlist = draw_and_extract(name, final.sizes, out / name / "final")
+    lines += ["", "## Stages", "",
+              f"The final pick was drawn and extracted (sha256 {digest(netlist)[:16]}) and run on the bench with the "
+              f"input of each output inverter measured too. A stage's skew compares the delays to that node, and the "
+              f"inverter's the rest of each edge.", ""]
+    lines += stage_report(name, netlist, [bench_point(BENCH.read_text()), *range_points(name)], out / name / "stages")
+    say(f"{name}: running the reference with folded stage p devices")
+    lines += ["", *folded_reference(name, out / name / "folded")]
+
     # sizes to copy into the schematic and the size table
     lines += ["", "## Sizes to commit", "",
               f"Copy these into `cells/{name}.cdl` and `wamul/cells/sizes.py`, which the study never writes.", "",
-              "```", *subcircuit(CELLS[name], final.sizes).rstrip("\n").split("\n"), "```", "", "```",
+              "```", *subcircuit(cell, final.sizes).rstrip("\n").split("\n"), "```", "", "```",
               f'    "{name}": {{', *(f'        "{device}": {{"f": {size["f"]}, "w": {size["w"]:.2f}}},'
                                    for device, size in drawn_plan(final.sizes).items()), "    },", "```"]
 
@@ -1240,42 +1548,39 @@ def device_study(name: str, out: Path) -> str:
     if kit is None:
         return "\n".join(lines) + "\n"
     lines += ["", f"## {KIT_CELLS[name]}", "",
-              f"The kit cell is included from {kit_netlist()} and runs on the same bench.", ""]
-    lines += markdown(["arc", "tplh (ps)", "tplh side", "tphl (ps)", "tphl side", "skew (%)"],
-                      [[arc.title, picoseconds(arc.tplh), arc.tplh_state, picoseconds(arc.tphl), arc.tphl_state,
-                        f"{arc.skew_pct:.2f}"] for arc in kit.arcs])
-    lines.append(f"\nThe kit cell's worst skew is {kit.worst_pct:.2f} %.")
+              f"The kit cell is included from {kit_netlist()} and runs on the same bench. Its worst skew at the "
+              f"bench's point is {kit.worst_pct:.2f} %, and over the range {range_summary(kit)}.", ""]
+    lines += markdown(RANGE_HEAD, range_rows(kit))
     return "\n".join(lines) + "\n"
 
 
 # Later passes carry the parasitics of the previous pick's drawn layout. A pass ends the
 # study once its pick, drawn and extracted, agrees with its annotated figure within
-# AGREEMENT_PCT points on every arc.
+# AGREEMENT_PCT points on every arc at every point.
 MAX_PASSES = 4
 AGREEMENT_PCT = 0.5
 
 
 def annotated_pass(name: str, out: Path, number: int, previous: Result) -> tuple[list[str], Result, float]:
     """One search on the parasitics of the previous pick's layout, its pick, and that pick
-    drawn, extracted and run on the bench. Returns the markdown, the pick and the largest
-    gap in points between the pick's annotated and drawn figures over its arcs."""
+    drawn, extracted and run on the bench over the range. Returns the markdown, the pick and
+    the largest gap in points between the pick's annotated and drawn figures."""
     cell = CELLS[name]
     folder = out / name / f"pass{number}"
-    bench = BENCH.read_text()
+    points = range_points(name)
     say(f"{name}: pass {number}, drawing and extracting the previous pick")
     netlist = draw_and_extract(name, previous.sizes, out / name / f"pass{number}_layout")
     annotation = (read_extracted(netlist, name), drawn_plan(previous.sizes))
     candidates, runs = search(name, folder, annotation, previous.sizes)
     found = [candidate.result for candidate in candidates]
 
-    # check ranked candidates on the bench as written, annotated
+    # check ranked candidates on the bench as written over the range, annotated
     def check(result: Result) -> Steps:
         index = found.index(result)
         alias = f"{name}_c{index}"
         entry = (name, alias, annotated_subcircuit(cell, result.sizes, alias, annotation))
-        checked = simulate(out / name / f"pass{number}_check{index}", [entry], [result.sizes], bench)[0]
-        say(f"{name}: pass {number} candidate #{index} on the bench, annotated, worst skew "
-            f"{checked.worst_pct:.2f} %")
+        [checked] = over_range(out / name / f"pass{number}_check{index}", [entry], [result.sizes], points)
+        say(f"{name}: pass {number} candidate #{index} on the bench, annotated, {range_summary(checked)}")
         return [((0.0, 0.0, False), checked)]
 
     choice = pick(found, check)
@@ -1286,10 +1591,13 @@ def annotated_pass(name: str, out: Path, number: int, previous: Result) -> tuple
     drawn = draw_and_extract(name, choice.result.sizes, out / name / f"pass{number}_pick")
     alias = f"{name}_drawn"
     text = re.sub(rf"\b{re.escape(name)}\b", alias, drawn.read_text())
-    confirmed = simulate(out / name / f"pass{number}_confirm", [(name, alias, text)], [choice.result.sizes], bench)[0]
-    gap = max(abs(ours.skew_pct - theirs.skew_pct) for ours, theirs in zip(predicted.arcs, confirmed.arcs))
-    say(f"{name}: pass {number} pick reads {predicted.worst_pct:.2f} % annotated and {confirmed.worst_pct:.2f} % "
-        f"drawn, largest gap {gap:.2f} points")
+    [confirmed] = over_range(out / name / f"pass{number}_confirm", [(name, alias, text)], [choice.result.sizes],
+                             points)
+    gap = max(abs(ours.skew_pct - theirs.skew_pct)
+              for mine, drawn_result in zip(conditions(predicted), conditions(confirmed))
+              for ours, theirs in zip(mine.arcs, drawn_result.arcs))
+    say(f"{name}: pass {number} pick reads {predicted.figure:.2f} % annotated and {confirmed.figure:.2f} % "
+        f"drawn over the range, largest gap {gap:.2f} points")
 
     # report the pass
     lines = ["", f"## Pass {number}", "",
@@ -1297,22 +1605,25 @@ def annotated_pass(name: str, out: Path, number: int, previous: Result) -> tuple
              f"(extracted netlist sha256 {digest(netlist)[:16]}). The search ran {len(candidates)} candidates in "
              f"{runs} ngspice runs from the previous pick."]
     if choice.meets:
-        lines.append(f"The pick is candidate {found.index(choice.result)}, with {total_width(choice.result.sizes):.2f} um "
-                     f"of gate width. On the bench as written it reads {predicted.worst_pct:.2f} % annotated.")
+        lines.append(f"The pick is candidate {found.index(choice.result)}, with {total_width(choice.result.sizes):.2f} "
+                     f"um of gate width. Annotated, its worst skew over the range is {range_summary(predicted)}.")
     else:
-        lines.append(f"No candidate holds {LIMIT_PCT:g} % annotated. Candidate {found.index(choice.result)} has the "
-                     f"fewest extra fingers and then the lowest worst skew.")
-    lines += ["", f"The pick was drawn and extracted (sha256 {digest(drawn)[:16]}) and run on the bench.", ""]
+        lines.append(f"No candidate holds {LIMIT_PCT:g} % over the range, annotated. Candidate "
+                     f"{found.index(choice.result)} is the checked candidate of the lowest figure. Annotated, its "
+                     f"worst skew over the range is {range_summary(predicted)}.")
+    lines += ["", f"The pick was drawn and extracted (sha256 {digest(drawn)[:16]}) and run on the bench. Drawn, its "
+                  f"worst skew over the range is {range_summary(confirmed)}, and {confirmed.worst_pct:.2f} % at the "
+                  f"bench's point. The largest gap between the two figures of an arc at a point is {gap:.2f} points.",
+              ""]
     lines += markdown(["arc", "annotated tplh / tphl (ps)", "annotated skew (%)", "drawn tplh / tphl (ps)",
                        "drawn skew (%)"],
                       [[ours.title, f"{picoseconds(ours.tplh)} / {picoseconds(ours.tphl)}", f"{ours.skew_pct:.2f}",
                         f"{picoseconds(theirs.tplh)} / {picoseconds(theirs.tphl)}", f"{theirs.skew_pct:.2f}"]
                        for ours, theirs in zip(predicted.arcs, confirmed.arcs)])
-    lines += ["", f"The drawn pick's worst skew is {confirmed.worst_pct:.2f} %, and the largest gap between the two "
-                  f"figures of an arc is {gap:.2f} points."]
+    lines += ["", "Drawn, over the range:", "", *markdown(RANGE_HEAD, range_rows(confirmed))]
     lines += ["", *markdown(["device", "previous (um)", "pick (um)"],
-                           [[device, f"{previous.sizes[device].count} x {previous.sizes[device].width:.2f}",
-                             f"{size.count} x {size.width:.2f}"] for device, size in choice.result.sizes.items()])]
+                            [[device, f"{previous.sizes[device].count} x {previous.sizes[device].width:.2f}",
+                              f"{size.count} x {size.width:.2f}"] for device, size in choice.result.sizes.items()])]
     return lines, choice.result, gap
 
 
@@ -1320,7 +1631,12 @@ def main(argv: list[str] | None = None) -> int:
     parser = argparse.ArgumentParser(prog="wamul size", description="Skew sizing study of cells at tt.")
     parser.add_argument("cells", nargs="*", default=list(CELLS), help=f"cells to size (default: {' '.join(CELLS)})")
     parser.add_argument("--out", type=Path, default=ROOT / "build" / "sizing", help="folder of the runs")
+    parser.add_argument("--workers", type=int, default=WORKERS,
+                        help=f"ngspice runs at a time (default: one per core, {WORKERS})")
     arguments = parser.parse_args(argv)
+    if arguments.workers < 1:
+        parser.error(f"--workers must be 1 or more, got {arguments.workers}")
+    globals()["WORKERS"] = arguments.workers
     for name in arguments.cells:
         if name not in CELLS:
             parser.error(f"unknown cell {name}; choose from {', '.join(CELLS)}")
@@ -1340,39 +1656,37 @@ def main(argv: list[str] | None = None) -> int:
             def check(result: Result) -> Steps:
                 index = found.index(result)
                 steps = allowance(name, result.sizes, arguments.out / name / f"allowance{index}")
-                worst = max(step.worst_pct for _, step in steps)
-                say(f"{name}: candidate #{index} with extra capacitance and per finger, worst skew {worst:.2f} %")
+                worst = max(step.figure for _, step in steps)
+                say(f"{name}: candidate #{index} with extra capacitance and per finger, worst skew {worst:.2f} % "
+                    f"over the range")
                 return steps
 
             choice = pick(found, check)
             chosen = choice.result
             estimate = sites(chosen.sizes)
             where = (f"#{found.index(chosen)} {label(chosen.sizes)}, {columns(chosen.sizes)} columns, "
-                     f"about {estimate} sites ({estimate * SITE:.2f} um), worst skew {chosen.worst_pct:.2f} %")
+                     f"about {estimate} sites ({estimate * SITE:.2f} um), worst skew {chosen.worst_pct:.2f} % at the "
+                     f"bench's point and {range_summary(chosen)}")
 
             # report the pick and its arcs
             lines = [table(found)]
             for result, worst in choice.rejected:
                 lines.append(f"{name}: #{found.index(result)} passed over, "
-                             f"{worst:.2f} % with extra capacitance or per finger")
+                             f"{worst:.2f} % over the range with extra capacitance or per finger")
             if choice.meets:
                 lines.append(f"{name}: pick {where}")
             else:
-                lines.append(f"{name}: no candidate holds {LIMIT_PCT:g} % with extra capacitance and per finger; "
-                             f"fewest sites and lowest worst skew is {where}")
+                lines.append(f"{name}: no candidate holds {LIMIT_PCT:g} % over the range; the checked candidate "
+                             f"of the lowest figure is {where}")
             for arc in chosen.arcs:
                 lines.append(f"{name}: pick arc {arc.pin}: tplh {arc.tplh * 1e12:.1f} ps (side {arc.tplh_state}), "
                              f"tphl {arc.tphl * 1e12:.1f} ps (side {arc.tphl_state}), skew {arc.skew_pct:.2f} %")
-                if len(arc.states) > 1:
-                    for state, tplh, tphl in arc.states:
-                        lines.append(f"{name}: pick arc {arc.pin} side {state}: tplh {tplh * 1e12:.1f} ps, "
-                                     f"tphl {tphl * 1e12:.1f} ps")
             for (on_output, on_internal, per_finger), result in choice.steps:
-                arcs = ", ".join(f"{arc.pin} {arc.tplh * 1e12:.1f}/{arc.tphl * 1e12:.1f} ps {arc.skew_pct:.2f} %"
-                                 for arc in result.arcs)
                 devices = "one device per finger" if per_finger else "one device per transistor"
                 lines.append(f"{name}: pick with {devices}, {on_output * 1e15:g} fF on Y and {on_internal * 1e15:g} fF "
-                             f"on each internal node: {arcs}, worst {result.worst_pct:.2f} %")
+                             f"on each internal node: {result.worst_pct:.2f} % at the bench's point, "
+                             f"{range_summary(result)}")
+            lines += ["", *markdown(RANGE_HEAD, range_rows(choice.steps[0][1]))]
 
             # write the table beside the runs
             text = "\n".join(lines) + "\n"

@@ -1,0 +1,2 @@
+[[spec]
+name = "skew_range_mfa_1"

@@ -15,7 +15,7 @@ make test       # installs the Python environment, draws every built cell, route
 
 ## Cells
 
-Five cells of release 1 are built. Each has a hand-written schematic in `cells/`, a layout source in `wamul/cells/` and a datasheet in `doc/datasheets/` that sets it beside its nearest kit cell. The others of the release stand in `signoff/pending`.
+Five cells of release 1 are built. Each has a schematic in `cells/`, a layout source in `wamul/cells/` and a datasheet in `doc/datasheets/` that sets it beside its nearest kit cell. The others of the release stand in `signoff/pending`.
 
 | cell | function | transistors | width (sites) | kit cell (sites) |
 |---|---|---|---|---|
@@ -33,7 +33,7 @@ Five cells of release 1 are built. Each has a hand-written schematic in `cells/`
 | `wamul char CELL --corners tt,ss --out build` | has `signoff extract` write `build/extracted/CELL.spice`, simulates it at each corner and writes `build/liberty/CORNER/CELL.lib` and the merged `build/liberty/wamul_CORNER.lib`; without `--out` it writes `liberty/` |
 | `wamul lib --build build` | merges the views into `build/lef/wamul.lef`, `build/liberty/wamul_CORNER.lib` and `build/verilog/wamul.v`, and writes each cell's Verilog model with a specify block taken from the tt Liberty |
 | `wamul check [CELL ...]` | redraws every built cell whose GDS is missing or older than its sources, runs signoff's drawn checks (drc, abutment, lvs, pex, lef, original) and passes its verdict on unchanged; with cell names it ends with each named cell's own items, the shared abutment rows and a one-line count of them |
-| `wamul size CELL` | runs the sizing study of CELL at tt; for the adders it draws and extracts each pick and repeats the study on that layout's parasitics |
+| `wamul size CELL` | runs the sizing study of CELL at tt over the loads and slews of its skew_range row; for the adders it draws and extracts each pick, repeats the study on that layout's parasitics and splits each arc at the output inverters |
 | `wamul metrics VARIANT` | prints the error metrics of the array variant EE, EM1 or EM4 from the Python model |
 | `wamul block VARIANT --out build/block` | writes the structural Verilog of the array variant ee, em1 or em4, or of the library block (lib), under `build/block/VARIANT/` and prints its cell counts |
 | `wamul block VARIANT --routed build/block/lib` | also simulates the routed library block in Icarus Verilog over all 65536 operand pairs, fails on the first product that differs from the Python model, prints the four error metrics beside the model's, and prints the worst path of the array at tt and ss with the block's area and cell count |
@@ -130,7 +130,7 @@ CI builds the tt and ss corners (`signoff/corners_base.toml`) and compares their
 | `wamul/views/` | LEF and Verilog writers, Liberty reader, library merge |
 | `wamul/char/` | characteriser, Liberty writer, sizing study |
 | `wamul/model/` | adder truth tables, array model and error metrics |
-| `cells/` | hand-written CDL, one file per cell |
+| `cells/` | CDL schematics, one file per cell, with the sizes of each study |
 | `lef/`, `liberty/`, `verilog/` | committed views |
 | `signoff/` | sign-off configuration, locked limits and the pending list |
 | `benches/` | SPICE testbenches and the characterisation benchmark |

@@ -48,13 +48,13 @@ The adders reach their inputs on met1 inside the cell, so the LEF pins of those 
 
 ## Results
 
-`make prove` printed these figures in the CI run of commit 77f624d on 8 cores. The proof simulated all 65536 operand pairs of each array, and every product equalled the Python model's, so the metrics are those of `wamul metrics VARIANT --exhaustive`.
+`make prove` printed these figures on 8 cores for the cells as resized over the range of loads and slews (the commit that followed 50c0b79), and CI prints the same. The proof simulated all 65536 operand pairs of each array, and every product equalled the Python model's, so the metrics are those of `wamul metrics VARIANT --exhaustive`.
 
 | figure | EM1 | EM4 |
 |---|---|---|
 | ER, MED, NMED, MRED | 0.961, 247.4, 3.80e-3, 8.77e-2 | 0.961, 101.4, 1.56e-3, 3.37e-2 |
-| worst path at tt | 8.828 ns, b[1] to p_em1[14], 28 stages | 8.466 ns, b[1] to p_em4[14], 36 stages |
-| worst path at ss | 14.841 ns, b[1] to p_em1[14], 26 stages | 14.015 ns, b[1] to p_em4[14], 35 stages |
+| worst path at tt | 8.604 ns, b[1] to p_em1[14], 34 stages | 8.110 ns, b[1] to p_em4[14], 36 stages |
+| worst path at ss | 14.285 ns, b[1] to p_em1[14], 26 stages | 13.275 ns, b[1] to p_em4[14], 35 stages |
 
 Every cell of these paths is timed from the library's own Liberty of the corner. The ss run reads the same SPEF as the tt run, which was extracted at typical RC.
 
@@ -63,4 +63,4 @@ Every cell of these paths is timed from the library's own Liberty of the corner.
 | die | 140 by 140 um (19600 um²) |
 | core | 13988.4 um² |
 | library cells | 320, 4569.4 um², 32.7 % of the core |
-| kit cells | 180 taps and 1381 fills |
+| kit cells | 180 taps and 1382 fills |

@@ -30,42 +30,102 @@ The cell has 15 transistors, the count of Table 1. COUT is driven from ab, so it
 
 ## Sizing study
 
-The sizes balance the rising and the falling delay of every arc. The study simulates at tt (1.80 V, 25 C) on the ama4_1 section of `benches/skew.sp`, the testbench that signoff runs on the extracted netlist, with a 50 ps input ramp (20 % to 80 %), 6 fF on both outputs and delays taken at 50 % of VDD. Each of tplh and tphl is taken at the arc's slowest sensitising side state, and the skew of an arc is abs(tplh - tphl) as a percentage of their mean. The specification allows at most 10 % on every arc.
+The sizes are chosen to bring the rising and the falling delay of every arc close together over the loads and input slews that the cell meets in the array. The study simulates at tt (1.80 V, 25 C) on the ama4_1 section of `benches/skew.sp`, the testbench that signoff runs on the extracted netlist, with the load on both outputs. Delays are taken at 50 % of VDD, each of tplh and tphl at the arc's slowest sensitising side state, and the skew of an arc is abs(tplh - tphl) as a percentage of their mean. The specification holds the worst arc to 10 % in two rows:
 
-Every transistor has a width of its own. The stage devices are single fingers of 0.42 to 0.55 um (n) and 0.42 to 0.80 um (p), and the devices of one series stack share a width (XMN2 and XMN3, XMN4 to XMN6). The input inverter drives three gates and may be 0.65 um (n) and 1.00 um (p) wide in one finger. The output inverters could take more fingers, but no candidate needed them. You can repeat the study from the project's root:
+| row | load (fF) | input slew, 20 % to 80 % (ps) | ramp, 0 to 100 % (ps) | limit |
+|---|---|---|---|---|
+| skew_ama4_1 | 6 | 50 | 83.33 | 10 % |
+| skew_range_ama4_1 | 3, 6, 10 and 15 | 20, 50 and 150 | 33.33, 83.33 and 250 | 10 % at each of the 12 points |
+
+The study judges every candidate by its worst skew over the range. You can repeat it from the project's root:
 
 ```
 wamul size ama4_1
 ```
 
-This command made every figure of this section. It runs the same search as for mfa_1, first on the plain schematic and then on the parasitics of the drawn pick.
+This command made every figure of this section.
 
-### Pass 1, the plain schematic
+The search starts from the committed sizes and keeps their finger counts, so each device stays one finger and the cell keeps its width in sites. It moves each width in whole hundredths of a micrometre within the limits below, and the devices of one series stack share a width (XMN2 and XMN3, XMN4 to XMN6).
 
-The search ran 48 candidates in 17 ngspice runs. Its pick reads 4.52 % on the plain schematic (A to SUM) and 7.20 % with 2 fF on each output and 1 fF on each internal node.
+| devices | n width (um) | p width (um) |
+|---|---|---|
+| sum stage (XMN2 to XMN6, XMP2 to XMP5) | 0.42 to 0.55 | 0.42 to 0.80 |
+| input inverter (XMN1, XMP1), which drives three gates | 0.42 to 0.65 | 0.42 to 1.00 |
+| output inverters (XMN7, XMN8, XMP6, XMP7), per finger | 0.42 to 0.65 | 0.42 to 1.00 |
 
-### Pass 2, the parasitics of the drawn layout
+Each round simulates the current sizes and one probe per free width, fits a linear model of the side states' delays to the widths, and simulates the model's best points. A pass ends after the first round that gains less than 0.1 points, or after 6 rounds. To keep the runs short, a candidate runs only at the bench's point and at the four corners of the range (3 and 15 fF at 20 and 150 ps), with the time step capped at 5 ps. Its figure is the worst skew over those five points, plus 4 points for each point of skew past 5 % at the bench's point, because skew_ama4_1 must stay met.
 
-The pick was drawn with `wamul/cells/ama4_1.py`, extracted by `signoff extract`, and the search ran again from it on a schematic that carries the drawn junctions and wiring. It ran 69 candidates in 14 runs. The pass's pick was drawn, extracted and run on the bench, and agreed with its annotated figures within 0.49 points on every arc, which ends the study.
+At the end of a pass the study checks candidates on the bench as written at all 12 points. It first tries up to three candidates whose figure is within 10 % and takes the first that holds 10 % at all 12 points. Where none does, it also checks a fallback. Among the candidates within 5 % at the bench's point, the fallback is the cheapest (fewest extra fingers, then least gate width) of those within 0.5 points of the lowest figure. Of the checked candidates the study then keeps the one whose check reads lowest, preferring those whose check keeps the bench's point within 10 %, and reports the limit as not met when that check is over 10 %.
+
+Pass 1 runs on the plain schematic. Each later pass draws the previous pick with `wamul/cells/ama4_1.py`, extracts it with `signoff extract` and searches again from it on a schematic that carries the drawn junction areas and wiring capacitance. Its pick is then drawn, extracted and run on the bench at all 12 points. The study ends when that drawn pick agrees with its annotated figures within 0.5 points on each arc at each point, or after four passes.
+
+### Passes
+
+The committed sizes, candidate 0 of pass 1, read 11.20 % at the bench's point and 38.73 % over the corners of the range on the plain schematic. In both passes no candidate held 10 % over the range, so each pass checked one fallback and kept it.
+
+| pass | schematic | rounds | candidates | ngspice runs | pick | gate width (um) | worst over the range | points over 10 % |
+|---|---|---|---|---|---|---|---|---|
+| 1 | plain | 5 | 83 | 85, and 10 for the check | 71 | 9.47 | 22.47 % at 3 fF, 150 ps (A to COUT) | 9 of 12 |
+| 2 | parasitics of the drawn pass 1 pick | 3 | 41 | 45 | 28 | 9.32 | 16.73 % at 3 fF, 150 ps (A to COUT) | 6 of 12 |
+
+Pass 2 ran on the extracted netlist of pass 1's pick (sha256 98c1dbcf2316eb3a). Its pick was drawn and extracted (sha256 c9f6135aac2b18b1) and run on the bench. Drawn, it reads 16.73 % over the range, the same as annotated, and 4.86 % at the bench's point. The largest gap between the annotated and the drawn skew of an arc at any point is 0.04 points, so the study ended after pass 2. At the bench's point the two read as follows.
 
 | arc | annotated tplh / tphl (ps) | annotated skew (%) | drawn tplh / tphl (ps) | drawn skew (%) |
 |---|---|---|---|---|
-| A to COUT | 136.7 / 136.5 | 0.14 | 137.0 / 137.0 | 0.03 |
-| A to SUM | 297.3 / 286.1 | 3.85 | 299.7 / 289.8 | 3.36 |
-| B to SUM | 244.6 / 232.7 | 4.97 | 246.6 / 235.0 | 4.79 |
-| CIN to SUM | 244.2 / 241.9 | 0.94 | 246.5 / 244.9 | 0.66 |
+| A to COUT | 133.4 / 139.3 | 4.31 | 133.5 / 139.4 | 4.34 |
+| A to SUM | 275.9 / 289.6 | 4.85 | 276.1 / 289.9 | 4.86 |
+| B to SUM | 221.0 / 224.3 | 1.48 | 221.0 / 224.3 | 1.48 |
+| CIN to SUM | 221.1 / 223.3 | 1.00 | 221.1 / 223.4 | 1.00 |
 
 ### Chosen size
 
-| device | stage | gate | width (um) | device | width (um) |
-|---|---|---|---|---|---|
-| XMN1 | input inverter | A | 0.52 | XMP1 | 0.76 |
-| XMN2, XMN3 | sum, CIN in series with ab | CIN, ab | 0.42 | XMP4, XMP3 | 0.52, 0.65 |
-| XMN4 to XMN6 | sum, A, B and CIN in series | A, B, CIN | 0.42 | XMP5, XMP2 | 0.77 (B), 0.51 (CIN) |
-| XMN7 | SUM inverter | sumb | 0.61 | XMP6 | 0.59 |
-| XMN8 | COUT inverter | ab | 0.63 | XMP7 | 0.79 |
+The pick of pass 2 is in `cells/ama4_1.cdl` and in `wamul/cells/sizes.py`, which the layout source reads. The previous sizes are those of commit 50c0b79.
 
-The p-channel network of the sum stage has four devices against five n-channel devices, so the p column of this table pairs the devices by gate (XMP2 and XMP4 are the two CIN devices). The total gate width is 8.45 um. The widths that the layout source reads are in `wamul/cells/sizes.py`.
+| device | stage | gate | previous width (um) | chosen width (um) |
+|---|---|---|---|---|
+| XMN1 | input inverter | A | 0.52 | 0.42 |
+| XMP1 | input inverter | A | 0.76 | 0.78 |
+| XMN2 | sum, n stack of CIN and ab | CIN | 0.42 | 0.44 |
+| XMN3 | sum, n stack of CIN and ab | ab | 0.42 | 0.44 |
+| XMN4 | sum, n stack of A, B and CIN | A | 0.42 | 0.43 |
+| XMN5 | sum, n stack of A, B and CIN | B | 0.42 | 0.43 |
+| XMN6 | sum, n stack of A, B and CIN | CIN | 0.42 | 0.43 |
+| XMP2 | sum, VPWR to p1 | CIN | 0.51 | 0.66 |
+| XMP3 | sum, VPWR to p1 | ab | 0.65 | 0.79 |
+| XMP4 | sum, p1 to sumb | CIN | 0.52 | 0.61 |
+| XMP5 | sum, p1 to sumb | B | 0.77 | 0.80 |
+| XMN7 | SUM inverter | sumb | 0.61 | 0.63 |
+| XMP6 | SUM inverter | sumb | 0.59 | 0.82 |
+| XMN8 | COUT inverter | ab | 0.63 | 0.64 |
+| XMP7 | COUT inverter | ab | 0.79 | 1.00 |
+| total | | | 8.45 | 9.32 |
+
+Every device is still a single finger, so the columns and the cell's 12 sites are those of the previous sizes and the range cost no area. The total gate width rises from 8.45 um to 9.32 um. The n devices keep their total of 3.86 um, and the p devices grow from 4.59 um to 5.46 um. XMP5 and XMP7 are at the widest single finger that their limits allow (0.80 um and 1.00 um), and XMN1 is at the narrowest (0.42 um).
+
+### Stages
+
+The study ran the drawn pick (sha256 c9f6135aac2b18b1) on the bench with the input of each output inverter measured too (ab for COUT, sumb for SUM). A stage's skew compares the two delays from the switching input to that node, and the inverter's skew compares the rest of each edge. The bench's point is the row at 6 fF and 50 ps.
+
+| load, slew | worst arc | arc skew (%) | worst stage skew (%) | worst inverter skew (%) |
+|---|---|---|---|---|
+| 3 fF, 20 ps | A to COUT | 12.42 | 57.12 (B to SUM) | 58.37 (CIN to SUM) |
+| 6 fF, 20 ps | A to SUM | 5.86 | 56.97 (B to SUM) | 58.36 (CIN to SUM) |
+| 10 fF, 20 ps | CIN to SUM | 8.40 | 56.90 (B to SUM) | 60.33 (CIN to SUM) |
+| 15 fF, 20 ps | A to COUT | 16.62 | 56.87 (B to SUM) | 63.26 (CIN to SUM) |
+| 3 fF, 50 ps | A to COUT | 12.84 | 54.13 (B to SUM) | 58.25 (CIN to SUM) |
+| 6 fF, 50 ps | A to SUM | 4.86 | 54.00 (B to SUM) | 58.26 (CIN to SUM) |
+| 10 fF, 50 ps | CIN to SUM | 6.88 | 53.94 (B to SUM) | 60.25 (CIN to SUM) |
+| 15 fF, 50 ps | CIN to SUM | 14.70 | 53.90 (B to SUM) | 60.47 (B to SUM) |
+| 3 fF, 150 ps | A to COUT | 16.73 | 52.97 (CIN to SUM) | 58.13 (B to SUM) |
+| 6 fF, 150 ps | CIN to SUM | 9.98 | 52.87 (CIN to SUM) | 57.00 (B to SUM) |
+| 10 fF, 150 ps | A to SUM | 4.52 | 52.84 (CIN to SUM) | 58.22 (B to SUM) |
+| 15 fF, 150 ps | A to SUM | 10.17 | 52.83 (CIN to SUM) | 60.73 (B to SUM) |
+
+No stage is balanced by itself. The worst stage at each point is the sum stage, at 52.83 % to 57.12 % between its edges, because sumb rises through two single p fingers in series far slower than it falls through its n network. The SUM inverter reads 57.00 % to 63.26 %, skewed the other way so that the two cancel. The COUT path has the same pattern, with ab rising slower than it falls and the COUT inverter rising slower than it falls. Within single stage fingers of at most 0.80 um a p network cannot match its n network, so each output inverter is left skewed against the stage before it. That cancels at the middle loads only. The inverter's share of each edge grows with its load, so its slow rise shows at 15 fF, while at 3 fF its share is small and the imbalance of the stage before it shows.
+
+Six points are past 10 %, and the split names the stage and edge that hold each one back. At 3 fF, A to COUT reads 12.42 %, 12.84 % and 16.73 % at 20, 50 and 150 ps. The input inverter holds these back, because ab rises through XMP1 29.0, 30.9 and 48.9 ps slower than it falls. At 15 fF and 20 ps, A to COUT reads 16.62 % and is held back by the COUT inverter, whose rise is 58.5 ps slower than its fall. At 15 fF, CIN to SUM reads 14.70 % at 50 ps and A to SUM 10.17 % at 150 ps. The SUM inverter holds both back, rising 94.0 ps and 76.9 ps slower than it falls. XMP7 is already 1.00 um wide, the widest single finger, and the search keeps the finger counts, so a second p finger on the COUT inverter was not tried.
+
+The study also ran one reference without a search. Every p device outside the output inverters (XMP1 to XMP5) was folded into two fingers of 0.84 um, the other n devices were set to 0.42 um, and the output inverters to n 1 x 0.42 um and p 2 x 0.84 um. On the plain schematic this reads 13.56 % at the bench's point and 25.61 % at 3 fF, 20 ps (CIN to SUM), with all four corners of the range over 10 %. The layout source draws the stage devices as single fingers, so this is not a size that the layout draws. It was not searched, and it shows only that folding alone, at these widths, does not meet the limit.
 
 ## Layout
 
@@ -86,44 +146,68 @@ Columns 1 and 2 hold the two inverters around ab on one diffusion per row, and c
 
 The inputs run on met1 lines across the cell as in mfa_1 (CIN at y = 0.865 um, A at 1.195 um and B at 1.53 um). ab and sumb run on li1 just under the p contacts, ab from its region over the break to column 3 and to column 1, and sumb from the sum stage to column 8. p1 appears in two regions and is joined on met1 over its contacts. B has a single column, so its met1 landing is lengthened along its line to meet the met1 minimum area. The pins lie on li1 at the kit's track points.
 
-The cell is 12 sites (5.52 um by 2.72 um, 15.01 um²) wide (`wamul cell ama4_1 --out build`, and signoff's figure ama4_1.area_um2), against 16 sites for sky130_fd_sc_hd__fa_1 and 19 for mfa_1.
+The new widths keep every column and region. The cell stays 12 sites wide (5.52 um by 2.72 um, 15.01 um², the size in the LEF view of the new sizes), against 16 sites for sky130_fd_sc_hd__fa_1 and 19 for mfa_1.
 
 ## Skew after extraction
 
-signoff runs `benches/skew.sp` on the netlist that `signoff extract` writes at tt. The figures below come from `signoff run signoff/wamul.toml`, read from `build/signoff/wamul/spec/skew/tt/run.log`. They equal the drawn column of the study's pass 2 table.
+signoff runs `benches/skew.sp` at tt on the netlist that `signoff extract` writes from the drawn cell. The figures below come from `signoff run signoff/wamul.toml --only spec -v` on the new sizes, read from the bench's log of each point under `build/signoff/wamul/spec/skew/` (`tt` for the bench's point and `tt_cload_LOAD_ramp_RAMP` for the range). At the bench's point, 50 ps and 6 fF, all four arcs are within the specification's 10 %.
 
 | arc | tplh (ps) | tphl (ps) | skew (%) |
 |---|---|---|---|
-| A to COUT | 137.0 | 137.0 | 0.03 |
-| A to SUM | 299.7 | 289.8 | 3.36 |
-| B to SUM | 246.6 | 235.0 | 4.79 |
-| CIN to SUM | 246.5 | 244.9 | 0.66 |
+| A to COUT | 133.5 | 139.4 | 4.34 |
+| A to SUM | 276.1 | 289.9 | 4.86 |
+| B to SUM | 221.0 | 224.3 | 1.47 |
+| CIN to SUM | 221.1 | 223.4 | 1.00 |
 
-The worst arc is B to SUM at 4.79 %, within the specification's 10 %.
+The row skew_ama4_1 is met at 4.86 % (A to SUM). Over the range the worst arc at each point reads as follows.
+
+| load, slew | worst arc | tplh (ps) | tphl (ps) | skew (%) |
+|---|---|---|---|---|
+| 3 fF, 20 ps | A to COUT | 99.5 | 112.6 | 12.42 |
+| 6 fF, 20 ps | A to SUM | 263.1 | 279.0 | 5.86 |
+| 10 fF, 20 ps | CIN to SUM | 252.0 | 231.7 | 8.40 |
+| 15 fF, 20 ps | A to COUT | 190.2 | 161.0 | 16.62 |
+| 3 fF, 50 ps | A to COUT | 110.3 | 125.4 | 12.84 |
+| 6 fF, 50 ps | A to SUM | 276.1 | 289.9 | 4.86 |
+| 10 fF, 50 ps | CIN to SUM | 259.8 | 242.5 | 6.88 |
+| 15 fF, 50 ps | CIN to SUM | 306.1 | 264.2 | 14.70 |
+| 3 fF, 150 ps | A to COUT | 144.6 | 170.9 | 16.73 |
+| 6 fF, 150 ps | CIN to SUM | 242.4 | 267.9 | 9.98 |
+| 10 fF, 150 ps | A to SUM | 358.4 | 342.6 | 4.52 |
+| 15 fF, 150 ps | A to SUM | 403.5 | 364.5 | 10.18 |
+
+The worst is 16.73 % at 3 fF and 150 ps (A to COUT), and 6 of the 12 points are over the specification's 10 %, all of them at 3 fF or 15 fF. The table gives only the worst arc. At 3 fF and 20 ps, A to SUM (10.52 %) is over as well. At 3 fF and 150 ps, CIN to SUM (16.46 %) and B to SUM (12.51 %) are over too, and at 15 fF with 20 ps or 50 ps all arcs but A to SUM are over. These figures agree with the study's drawn pick within 0.1 ps and 0.01 points. With the previous sizes, signoff's run on commit 50c0b79 read 27.87 % at 15 fF and 20 ps, with 9 of 12 points over 10 %.
+
+The row skew_range_ama4_1 is therefore not met. It stands in signoff's pending list, with the reason given under Stages.
 
 ## Characterised figures
 
 The tables below are generated. wamul datasheet printed them in the run
 
 ```
-.venv/bin/python -m wamul.char.datasheet ama4_1 --build build --extract --beside mfa_1 --workers 2
+.venv/bin/python -m wamul.char.datasheet ama4_1 --build build --extract --beside mfa_1 --previous build/previous --workers 3
 ```
 
-from the Liberty that `wamul char ama4_1 --corners tt,ss --out build` had written into `build/liberty/` and the mfa_1 Liberty of the same folder. The kit cell runs on the same testbench as ama4_1. Its figures cover every arc of the kit cell, and the table lists the arcs that ama4_1 has.
+from the Liberty that `wamul char ama4_1 --corners tt,ss --out build` had written into `build/liberty/` for the new sizes, the mfa_1 Liberty of the same folder and the Liberty of the previous sizes that `make char` had written into `build/previous/liberty/` on commit 50c0b79. The `--extract` option has signoff write the kit cell's netlist first (`signoff extract signoff/wamul.toml sky130_fd_sc_hd__fa_1`). The kit cell runs on the same testbench as ama4_1. Its figures cover every arc of the kit cell, and the table lists the arcs that ama4_1 has.
 
-At tt the Liberty's A to SUM arc reads 302.8 ps rising against the skew bench's 299.7 ps, so the Liberty's worst arc is A to SUM at 5.38 % against the bench's 3.36 %. As for mfa_1, the rise depends on how long the inputs held their levels before the edge (1.38 ns on the bench and 8 ns in wamul char). The figure held to the specification's 10 % is the bench's. At ss (1.60 V, 100 C) the rises slow more than the falls, and B to SUM reaches 16.15 %. The specification sets the skew target at tt only.
+At tt the Liberty agrees with the skew bench of section Skew after extraction within 0.1 ps on A to COUT and on the rises of B and CIN to SUM. A to SUM differs most. The Liberty reads it 279.2 ps rising and 287.7 ps falling, where the bench gives 276.1 ps and 289.9 ps. The Liberty therefore puts A to SUM at 3.00 % against the bench's 4.86 %, and its worst arc is A to COUT at 4.39 % (4.34 % on the bench). SUM rises from A on the input's second edge, and that rise depends on how long the inputs held their levels before the edge. The bench lowers the input 1.38 ns after raising it, and wamul char 8 ns after. The falls of B and CIN to SUM also follow the second edge and read 0.8 ps and 0.9 ps faster in the Liberty. The fall from A follows the first edge on both benches, so the hold time does not account for its 2.2 ps, and no run has isolated that cause. The figure held to the specification's 10 % is the bench's.
 
-COUT is two inverters from A, so it switches in 137 ps at tt, half of mfa_1's COUT delay and under the kit cell's rise (202.7 ps). The slowest edge of ama4_1 at tt is 302.8 ps (SUM rising from A), against 500.0 ps for mfa_1 and 625.2 ps for the kit cell. Its energy per arc is 25 to 52 fJ at tt, 0.33 to 0.74 times mfa_1's, and its inputs load a driver with 2.0 to 3.7 fF, about half of mfa_1's. It leaks 6.29 pW at tt against 9.17 pW for mfa_1. For a two-output cell each arc's energy is the whole supply energy of the input edge.
+At ss (1.60 V, 100 C) the rises slow more than the falls on A to COUT and on the positive SUM arcs. B to SUM reaches 10.81 % and CIN to SUM 9.63 %, against 16.15 % and 8.12 % with the previous sizes. A to SUM reads 3.09 % and A to COUT 0.38 %. The specification sets the skew target at tt only, so you should expect this spread in a slow-corner timing run.
 
-Table 1 of the study gives AMA4 in 65 nm CMOS 15 transistors, 587.1 nW, 196 ps and a power-delay product of 115.07 fJ, against 28 transistors, 763.3 nW, 244 ps and 186.25 fJ for the exact mirror adder. These figures come from another process and another testbench, so they are context only. In the study AMA4 takes 0.80 of the exact adder's delay. Here ama4_1's slowest edge at tt takes 0.61 of mfa_1's.
+Against the previous sizes, the new sizes make SUM faster and cost some energy. At tt every SUM rise is 23.6 ps to 25.7 ps faster, the falls of B and CIN to SUM are 10.6 ps and 21.9 ps faster, and the fall from A is 0.8 ps slower. COUT rises 3.6 ps faster and falls 2.4 ps slower, which takes its skew from 0.00 % to 4.39 %. The slowest edge drops from 302.8 ps (SUM rising from A) to 287.7 ps (SUM falling from A) at tt, and from 479.9 ps to 449.9 ps at ss, while A to COUT at ss is 1.9 ps and 3.0 ps slower. The wider p devices cost 7.3 % to 7.5 % more energy per arc at tt (40.05 fJ against 37.32 fJ on A to COUT). The input capacitance follows the gates that each pin drives. A presents 3.19 fF, 0.11 fF less than before, because XMN1 is narrower. CIN presents 3.93 fF, 0.24 fF more, because of the wider XMP2 and XMP4, and B gains 0.04 fF. Leakage falls slightly, to 6.24 pW from 6.29 pW at tt and to 19.61 pW from 19.88 pW at ss. The cell keeps its 12 sites.
 
-### ama4_1, mfa_1 and sky130_fd_sc_hd__fa_1
+COUT is two inverters from A and switches in 133.4 ps rising and 139.4 ps falling at tt, about half of mfa_1's COUT delay (262.8 ps and 275.0 ps) and under the kit cell's rise (202.7 ps). On the four arcs of the table the slowest edge of ama4_1 at tt is 287.7 ps, against 499.4 ps for mfa_1 and 625.2 ps for the kit cell, whose edges differ by 37.70 % to 86.02 %. The datasheet of mfa_1 gives the arcs that ama4_1 lacks. The energy of ama4_1 is 27.04 fJ to 56.30 fJ per arc at tt, 0.35 to 0.78 times mfa_1's and 0.44 to 0.89 times the kit cell's on the same arcs. Its inputs load a driver with 2.03 fF to 3.93 fF, 0.24 to 0.65 times mfa_1's and 0.31 to 0.77 times the kit cell's. It leaks 6.24 pW at tt against 8.76 pW for mfa_1 and 8.73 pW for the kit cell. At ss it leaks 19.61 pW, less than mfa_1 (25.58 pW) but more than the kit cell (16.74 pW). For a two-output cell each arc's energy is the whole supply energy of the input edge.
 
-Generated by wamul datasheet (`python -m wamul.char.datasheet ama4_1 --build build --extract --beside mfa_1 --workers 2`) from build/liberty/tt/ama4_1.lib, build/liberty/ss/ama4_1.lib, build/liberty/tt/mfa_1.lib, build/liberty/ss/mfa_1.lib and the kit's extracted netlist build/extracted/sky130_fd_sc_hd__fa_1.spice. Run the command again rather than edit these tables. The kit cell's figures come from the testbench of wamul char, one run per side state at 50 ps and 6 fF, and never from the kit's Liberty.
+Table 1 of the study gives AMA4 in 65 nm CMOS 15 transistors, 587.1 nW, 196 ps and a power-delay product of 115.07 fJ, against 28 transistors, 763.3 nW, 244 ps and 186.25 fJ for the exact mirror adder. These figures come from another process and another testbench, so they are context only. In the study AMA4 takes 0.80 of the exact adder's delay. Here ama4_1's slowest edge at tt takes 0.58 of mfa_1's on the arcs that both cells have.
+
+### ama4_1, ama4_1 previous, mfa_1 and sky130_fd_sc_hd__fa_1
+
+Generated by wamul datasheet (`python -m wamul.char.datasheet ama4_1 --build build --extract --beside mfa_1 --previous build/previous --workers 3`) from build/liberty/tt/ama4_1.lib, build/liberty/ss/ama4_1.lib, build/previous/liberty/tt/ama4_1.lib, build/previous/liberty/ss/ama4_1.lib, build/liberty/tt/mfa_1.lib, build/liberty/ss/mfa_1.lib and the kit's extracted netlist build/extracted/sky130_fd_sc_hd__fa_1.spice. Run the command again rather than edit these tables. The kit cell's figures come from the testbench of wamul char, one run per side state at 50 ps and 6 fF, and never from the kit's Liberty.
 
 | cell | width (sites) | width (um) | area (um²) |
 |---|---|---|---|
 | ama4_1 | 12 | 5.52 | 15.01 |
+| ama4_1 previous | 12 | 5.52 | 15.01 |
 | mfa_1 | 19 | 8.74 | 23.77 |
 | sky130_fd_sc_hd__fa_1 | 16 | 7.36 | 20.02 |
 
@@ -131,45 +215,53 @@ Delays are taken at 50 ps input slew (20 % to 80 %) and 6 fF load. Each edge is 
 
 | arc | corner | cell | rise (ps) | fall (ps) | skew (%) | energy (fJ) |
 |---|---|---|---|---|---|---|
-| A to COUT | tt | ama4_1 | 137.0 | 137.0 | 0.00 | 37.32 |
-| A to COUT | tt | mfa_1 | 275.7 | 275.1 | 0.23 | 71.37 |
+| A to COUT | tt | ama4_1 | 133.4 | 139.4 | 4.39 | 40.05 |
+| A to COUT | tt | ama4_1 previous | 137.0 | 137.0 | 0.00 | 37.32 |
+| A to COUT | tt | mfa_1 | 262.8 | 275.0 | 4.56 | 72.33 |
 | A to COUT | tt | sky130_fd_sc_hd__fa_1 | 202.7 | 474.9 | 80.33 | 56.16 |
-| A to COUT | ss | ama4_1 | 198.7 | 196.8 | 0.97 | 30.60 |
-| A to COUT | ss | mfa_1 | 468.7 | 433.0 | 7.93 | 57.50 |
+| A to COUT | ss | ama4_1 | 200.6 | 199.8 | 0.38 | 32.81 |
+| A to COUT | ss | ama4_1 previous | 198.7 | 196.8 | 0.97 | 30.60 |
+| A to COUT | ss | mfa_1 | 436.0 | 425.9 | 2.35 | 58.22 |
 | A to COUT | ss | sky130_fd_sc_hd__fa_1 | 335.3 | 812.7 | 83.18 | 44.82 |
-| A to SUM (negative) | tt | ama4_1 | 302.8 | 286.9 | 5.38 | 52.48 |
-| A to SUM (negative) | tt | mfa_1 | 497.1 | 474.0 | 4.75 | 71.23 |
+| A to SUM (negative) | tt | ama4_1 | 279.2 | 287.7 | 3.00 | 56.30 |
+| A to SUM (negative) | tt | ama4_1 previous | 302.8 | 286.9 | 5.38 | 52.48 |
+| A to SUM (negative) | tt | mfa_1 | 499.4 | 467.3 | 6.65 | 72.33 |
 | A to SUM (negative) | tt | sky130_fd_sc_hd__fa_1 | 625.2 | 426.9 | 37.70 | 63.28 |
-| A to SUM (negative) | ss | ama4_1 | 479.9 | 445.9 | 7.34 | 42.45 |
-| A to SUM (negative) | ss | mfa_1 | 806.2 | 772.7 | 4.25 | 57.43 |
+| A to SUM (negative) | ss | ama4_1 | 436.2 | 449.9 | 3.09 | 45.71 |
+| A to SUM (negative) | ss | ama4_1 previous | 479.9 | 445.9 | 7.34 | 42.45 |
+| A to SUM (negative) | ss | mfa_1 | 801.1 | 759.3 | 5.35 | 58.32 |
 | A to SUM (negative) | ss | sky130_fd_sc_hd__fa_1 | 1077.9 | 744.0 | 36.66 | 49.87 |
-| B to SUM (positive) | tt | ama4_1 | 246.6 | 234.1 | 5.21 | 25.15 |
-| B to SUM (positive) | tt | mfa_1 | 354.7 | 354.4 | 0.10 | 76.83 |
+| B to SUM (positive) | tt | ama4_1 | 221.0 | 223.5 | 1.12 | 27.04 |
+| B to SUM (positive) | tt | ama4_1 previous | 246.6 | 234.1 | 5.21 | 25.15 |
+| B to SUM (positive) | tt | mfa_1 | 335.6 | 347.6 | 3.51 | 76.30 |
 | B to SUM (positive) | tt | sky130_fd_sc_hd__fa_1 | 199.0 | 499.4 | 86.02 | 60.81 |
-| B to SUM (positive) | ss | ama4_1 | 419.4 | 356.7 | 16.15 | 20.55 |
-| B to SUM (positive) | ss | mfa_1 | 643.2 | 574.6 | 11.27 | 59.70 |
+| B to SUM (positive) | ss | ama4_1 | 375.7 | 337.2 | 10.81 | 22.13 |
+| B to SUM (positive) | ss | ama4_1 previous | 419.4 | 356.7 | 16.15 | 20.55 |
+| B to SUM (positive) | ss | mfa_1 | 594.5 | 559.8 | 6.02 | 60.84 |
 | B to SUM (positive) | ss | sky130_fd_sc_hd__fa_1 | 335.6 | 864.9 | 88.19 | 47.85 |
-| CIN to SUM (positive) | tt | ama4_1 | 246.8 | 244.4 | 0.99 | 25.94 |
-| CIN to SUM (positive) | tt | mfa_1 | 362.3 | 369.3 | 1.92 | 67.37 |
+| CIN to SUM (positive) | tt | ama4_1 | 221.1 | 222.5 | 0.62 | 27.83 |
+| CIN to SUM (positive) | tt | ama4_1 previous | 246.8 | 244.4 | 0.99 | 25.94 |
+| CIN to SUM (positive) | tt | mfa_1 | 341.8 | 359.4 | 5.04 | 67.28 |
 | CIN to SUM (positive) | tt | sky130_fd_sc_hd__fa_1 | 197.8 | 494.8 | 85.74 | 56.29 |
-| CIN to SUM (positive) | ss | ama4_1 | 419.4 | 386.6 | 8.12 | 17.66 |
-| CIN to SUM (positive) | ss | mfa_1 | 658.4 | 595.6 | 10.02 | 54.07 |
+| CIN to SUM (positive) | ss | ama4_1 | 375.9 | 341.4 | 9.63 | 19.13 |
+| CIN to SUM (positive) | ss | ama4_1 previous | 419.4 | 386.6 | 8.12 | 17.66 |
+| CIN to SUM (positive) | ss | mfa_1 | 608.3 | 575.2 | 5.61 | 54.28 |
 | CIN to SUM (positive) | ss | sky130_fd_sc_hd__fa_1 | 330.4 | 863.4 | 89.30 | 44.55 |
 
 Input capacitance is the larger of the rising and the falling input's charge divided by VDD, taken over the simulated side states.
 
-| pin | corner | ama4_1 (fF) | mfa_1 (fF) | sky130_fd_sc_hd__fa_1 (fF) |
-|---|---|---|---|---|
-| A | tt | 3.30 | 7.69 | 7.59 |
-| A | ss | 3.24 | 7.50 | 7.42 |
-| B | tt | 1.99 | 8.43 | 6.45 |
-| B | ss | 1.93 | 8.20 | 6.30 |
-| CIN | tt | 3.69 | 6.31 | 5.08 |
-| CIN | ss | 3.57 | 6.19 | 4.97 |
+| pin | corner | ama4_1 (fF) | ama4_1 previous (fF) | mfa_1 (fF) | sky130_fd_sc_hd__fa_1 (fF) |
+|---|---|---|---|---|---|
+| A | tt | 3.19 | 3.30 | 7.69 | 7.59 |
+| A | ss | 3.12 | 3.24 | 7.50 | 7.42 |
+| B | tt | 2.03 | 1.99 | 8.38 | 6.45 |
+| B | ss | 1.98 | 1.93 | 8.15 | 6.30 |
+| CIN | tt | 3.93 | 3.69 | 6.04 | 5.08 |
+| CIN | ss | 3.81 | 3.57 | 5.89 | 4.97 |
 
 Leakage is the mean over every input state.
 
-| corner | ama4_1 (pW) | mfa_1 (pW) | sky130_fd_sc_hd__fa_1 (pW) |
-|---|---|---|---|
-| tt | 6.29 | 9.17 | 8.73 |
-| ss | 19.88 | 23.69 | 16.74 |
+| corner | ama4_1 (pW) | ama4_1 previous (pW) | mfa_1 (pW) | sky130_fd_sc_hd__fa_1 (pW) |
+|---|---|---|---|---|
+| tt | 6.24 | 6.29 | 8.76 | 8.73 |
+| ss | 19.61 | 19.88 | 25.58 | 16.74 |

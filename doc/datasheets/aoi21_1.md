@@ -19,191 +19,184 @@ aoi21_1 balances its rise and fall at the cost of area. It is 11 sites wide agai
 
 ## Sizing study
 
-The sizes balance the rising and the falling delay of each arc. The study simulates the schematic at tt (1.80 V, 25 C) with the models of `libs.tech/combined/sky130.lib.spice`. The switching input is a straight ramp of 50 ps from 20 % to 80 %, Y carries 6 fF, and delays are taken at 50 % of VDD. The skew of an arc is abs(tplh - tphl) as a percentage of the mean of the two. Each of tplh and tphl is taken at the arc's slowest side state. The A1 and A2 arcs have one sensitising state (the other A input at 1, B1 at 0), and the B1 arc has three (A1 A2 = 00, 01 and 10). The specification allows at most 10 % on every arc. The schematic is held to 5 % or less, because the extracted layout adds capacitance that moves the figure.
+The sizes are chosen to keep the rising and the falling delay of each arc close together over the loads and input slews that the cell meets in the array. The study simulates at tt (1.80 V, 25 C) on the aoi21_1 section of `benches/skew.sp`, the testbench that signoff runs on the extracted netlist. The switching input is a straight ramp, and delays are taken at 50 % of VDD. The skew of an arc is abs(tplh - tphl) as a percentage of the mean of the two, with each edge taken at the arc's slowest side state. The A1 and A2 arcs have one sensitising state (the other A input at 1, B1 at 0), and the B1 arc has three (A1 A2 = 00, 01 and 10). The specification holds the worst arc to 10 % in two rows.
 
-You can repeat the study from the project's root, in the project's Python environment:
+| row | load (fF) | input slew, 20 % to 80 % (ps) | ramp, 0 to 100 % (ps) | limit |
+|---|---|---|---|---|
+| skew_aoi21_1 | 6 | 50 | 83.33 | 10 % |
+| skew_range_aoi21_1 | 3, 6, 10 and 15 | 20, 50 and 150 | 33.33, 83.33 and 250 | 10 % at each of the 12 points |
+
+The study judges a candidate by its worst skew over the bench's point and the 12 points of the range, and it aims for 5 % on that figure to leave room for the extracted layout. You can repeat it from the project's root:
 
 ```
 wamul size aoi21_1
 ```
 
-This command made every figure in this section. It writes each ngspice run to its own folder under `build/sizing/aoi21_1/` and prints the table of candidates. The decks are built from `benches/skew.sp`, the testbench that signoff runs on the extracted netlist, so the study and the bench take the same measurement. On the schematic, `signoff sim signoff/wamul.toml skew --corner tt --schematic` prints 4.78709 % for `aoi21_1_worst_pct`, as the study does.
+This command made every figure of this section. It writes each ngspice run under `build/sizing/aoi21_1/` and its table to `build/sizing/aoi21_1/table.md`. Slews below are from 20 % to 80 %, and sizes are given as fingers x finger width in um.
 
 ### Candidates
 
-An input can have a different finger count on its n-channel side (fn) and its p-channel side (fp), because a poly column can carry a device on one side only. An input takes max(fn, fp) poly columns. A1 and A2 form a series stack on the n-channel side, so they share fn, while their p-channel devices are in parallel and can differ. In the CDL every device is still one transistor of the total width.
+The layout source draws A1 and A2 with 2 n-channel and 3 p-channel fingers each, and B1 with 1 n-channel and 4 p-channel fingers. The study keeps those counts and searches a fixed grid of finger widths. A1 and A2 form the n-channel series stack and share one width of 0.42 or 0.50 um. The p-channel fingers of A1 and of A2 each take 0.90 or 1.00 um, and those of B1 take one of 0.60, 0.65, 0.75, 0.80, 0.85, 0.90 and 0.95 um. B1 keeps its single n-channel finger of 0.42 um, because its fall through that one device is the edge that the p network has to match. This gives 56 candidates, all of them 10 poly columns and an estimated 11 sites wide.
 
-B1 has one n-channel finger of 0.42 um in every candidate. Its fall runs through that single device, which makes it the fastest edge of the cell, and everything else is sized to match it. Sizes are given as fingers x finger width in um, and delays in ps. The width column is the sum of all gate widths, and the sites column is the estimated cell width (columns plus one). Every candidate has its extra fingers on the p-channel side only, so no diffusion break is counted.
+The study asks the layout source to draw each candidate and sets aside the 8 that it refuses. These are the candidates with the B1 p fingers at 0.65 um. At that width the li1 that brings Y up a B1 drain comes within 0.140 um of the VPWR rail, under the 0.17 um of li.3.
 
-| # | A1, A2 n | A1 p | A2 p | B1 p | columns | sites | width | A1 tplh | A1 tphl | A1 skew % | A2 tplh | A2 tphl | A2 skew % | B1 tplh | B1 tphl | B1 skew % | worst % |
-|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| 0 | 1 x 0.65 | 2 x 1.00 | 2 x 1.00 | 2 x 1.00 | 6 | 7 | 7.72 | 95.5 | 80.6 | 16.87 | 103.4 | 82.6 | 22.39 | 88.9 | 63.6 | 33.14 | 33.14 |
-| 1 | 1 x 0.65 | 2 x 1.00 | 2 x 1.00 | 3 x 1.00 | 7 | 8 | 8.72 | 90.8 | 89.8 | 1.11 | 97.5 | 91.7 | 6.09 | 81.3 | 68.0 | 17.77 | 17.77 |
-| 2 | 1 x 0.65 | 2 x 1.00 | 2 x 1.00 | 4 x 1.00 | 8 | 9 | 9.72 | 89.6 | 98.8 | 9.76 | 95.8 | 100.8 | 5.11 | 78.2 | 72.3 | 7.79 | 9.76 |
-| 3 | 1 x 0.65 | 3 x 1.00 | 3 x 1.00 | 2 x 1.00 | 8 | 9 | 9.72 | 83.7 | 84.2 | 0.61 | 90.1 | 86.3 | 4.37 | 77.3 | 63.1 | 20.19 | 20.19 |
-| 4 | 1 x 0.65 | 3 x 1.00 | 3 x 1.00 | 3 x 1.00 | 9 | 10 | 10.72 | 77.9 | 93.7 | 18.41 | 83.1 | 95.8 | 14.18 | 68.8 | 67.2 | 2.37 | 18.41 |
-| 5 | 1 x 0.65 | 3 x 1.00 | 3 x 1.00 | 4 x 1.00 | 10 | 11 | 11.72 | 75.9 | 103.0 | 30.37 | 80.4 | 105.0 | 26.58 | 65.0 | 71.2 | 9.13 | 30.37 |
-| 6 | 1 x 0.65 | 4 x 1.00 | 4 x 1.00 | 2 x 1.00 | 10 | 11 | 11.72 | 77.8 | 87.6 | 11.89 | 83.4 | 89.7 | 7.22 | 71.8 | 62.9 | 13.21 | 13.21 |
-| 7 | 1 x 0.65 | 4 x 1.00 | 4 x 1.00 | 3 x 1.00 | 11 | 12 | 12.72 | 71.4 | 97.4 | 30.83 | 75.8 | 99.5 | 27.07 | 62.9 | 66.7 | 6.00 | 30.83 |
-| 8 | 1 x 0.65 | 4 x 1.00 | 4 x 1.00 | 4 x 1.00 | 12 | 13 | 13.72 | 68.8 | 106.9 | 43.36 | 72.6 | 109.0 | 40.12 | 58.6 | 70.5 | 18.40 | 43.36 |
-| 9 | 2 x 0.42 | 2 x 1.00 | 2 x 1.00 | 2 x 1.00 | 6 | 7 | 8.10 | 96.7 | 64.3 | 40.34 | 107.4 | 66.1 | 47.54 | 92.2 | 64.1 | 35.97 | 47.54 |
-| 10 | 2 x 0.42 | 2 x 1.00 | 2 x 1.00 | 3 x 1.00 | 7 | 8 | 9.10 | 91.9 | 70.9 | 25.75 | 100.9 | 72.8 | 32.38 | 84.1 | 68.5 | 20.47 | 32.38 |
-| 11 | 2 x 0.42 | 2 x 1.00 | 2 x 1.00 | 4 x 1.00 | 8 | 9 | 10.10 | 90.6 | 77.5 | 15.67 | 98.9 | 79.4 | 21.92 | 80.8 | 72.8 | 10.39 | 21.92 |
-| 12 | 2 x 0.42 | 3 x 1.00 | 3 x 1.00 | 2 x 1.00 | 8 | 9 | 10.10 | 84.7 | 66.7 | 23.76 | 93.3 | 68.7 | 30.44 | 80.0 | 63.6 | 22.81 | 30.44 |
-| 13 | 2 x 0.42 | 3 x 1.00 | 3 x 1.00 | 3 x 1.00 | 9 | 10 | 11.10 | 78.8 | 73.6 | 6.70 | 85.7 | 75.6 | 12.51 | 71.0 | 67.7 | 4.78 | 12.51 |
-| 14 | 2 x 0.42 | 3 x 1.00 | 3 x 1.00 | 4 x 1.00 | 10 | 11 | 12.10 | 76.6 | 80.4 | 4.85 | 82.7 | 82.4 | 0.44 | 66.9 | 71.7 | 6.88 | 6.88 |
-| 15 | 2 x 0.42 | 4 x 1.00 | 4 x 1.00 | 2 x 1.00 | 10 | 11 | 12.10 | 78.7 | 69.0 | 13.06 | 86.3 | 71.0 | 19.41 | 74.2 | 63.4 | 15.70 | 19.41 |
-| 16 | 2 x 0.42 | 4 x 1.00 | 4 x 1.00 | 3 x 1.00 | 11 | 12 | 13.10 | 72.1 | 76.2 | 5.54 | 78.0 | 78.2 | 0.27 | 64.7 | 67.2 | 3.80 | 5.54 |
-| 17 | 2 x 0.42 | 4 x 1.00 | 4 x 1.00 | 4 x 1.00 | 12 | 13 | 14.10 | 69.5 | 83.2 | 17.97 | 74.5 | 85.2 | 13.34 | 60.2 | 71.0 | 16.40 | 17.97 |
-| 18 | 2 x 0.42 | 3 x 1.00 | 4 x 1.00 | 3 x 1.00 | 10 | 11 | 12.10 | 79.3 | 74.3 | 6.60 | 77.5 | 77.6 | 0.11 | 64.9 | 67.2 | 3.63 | 6.60 |
-| 19 | 2 x 0.42 | 3 x 1.00 | 4 x 1.00 | 4 x 1.00 | 11 | 12 | 13.10 | 77.1 | 81.1 | 4.98 | 74.1 | 84.5 | 13.15 | 60.4 | 71.2 | 16.46 | 16.46 |
-| 20 | 2 x 0.42 | 3 x 1.00 | 3 x 1.00 | 4 x 0.80 | 10 | 11 | 11.30 | 78.1 | 75.0 | 4.06 | 84.8 | 77.0 | 9.74 | 69.9 | 68.5 | 2.06 | 9.74 |
-| 21 | 2 x 0.42 | 3 x 1.00 | 3 x 1.00 | 4 x 0.85 | 10 | 11 | 11.50 | 77.6 | 76.4 | 1.61 | 84.2 | 78.3 | 7.18 | 69.0 | 69.3 | 0.43 | 7.18 |
-| 22 | 2 x 0.42 | 3 x 1.00 | 3 x 1.00 | 4 x 0.90 | 10 | 11 | 11.70 | 77.2 | 77.7 | 0.68 | 83.6 | 79.7 | 4.79 | 68.2 | 70.1 | 2.73 | 4.79 |
-| 23 | 2 x 0.42 | 3 x 1.00 | 3 x 1.00 | 4 x 0.95 | 10 | 11 | 11.90 | 76.9 | 79.1 | 2.82 | 83.1 | 81.0 | 2.55 | 67.5 | 70.9 | 4.88 | 4.88 |
+The remaining 48 candidates run at the bench's point and at the 12 points of the range with one device per finger, as the extracted netlist has them. The models are binned by width, so a folded device does not behave like one transistor of its total width. The table gives the best candidates, the previous sizes (candidate 22) and the best candidate with the wider stack. The A1, A2 and B1 columns give the skew of each arc at the bench's point, and the gate width is the sum over all fingers.
 
-The rise of every arc passes through two p-channel devices in series, one A device and B1, and the hvt devices are weak. Matching the single 0.42 um B1 fall takes about 3 um or more on each of them. With 2 p fingers on A1 and A2 or on B1, no candidate reaches the 5 % aim, and only candidate 2 (8 columns, 9.76 %) is within the limit, with no margin left. With 3 fingers of 1.00 um everywhere (candidate 13, 9 columns) the B1 arc is balanced, but the A1-A2 stack cannot follow. One n finger of 0.65 um falls too slowly (candidate 4) and two fingers of 0.42 um fall too fast (candidate 13), and no total n width lies between the two.
+| # | A1, A2 n | A1 p | A2 p | B1 p | gate width (um) | A1 skew (%) | A2 skew (%) | B1 skew (%) | worst over the range (%) | at |
+|---|---|---|---|---|---|---|---|---|---|---|
+| 9 | 2 x 0.42 | 3 x 0.90 | 3 x 1.00 | 4 x 0.85 | 11.20 | 1.36 | 0.17 | 0.55 | 13.07 | 3 fF, 150 ps (B1) |
+| 10 | 2 x 0.42 | 3 x 0.90 | 3 x 1.00 | 4 x 0.90 | 11.40 | 3.50 | 2.47 | 2.71 | 13.25 | 3 fF, 20 ps (A1) |
+| 4 (pick) | 2 x 0.42 | 3 x 0.90 | 3 x 0.90 | 4 x 0.90 | 11.10 | 3.45 | 2.49 | 1.02 | 13.30 | 3 fF, 150 ps (B1) |
+| 20 | 2 x 0.42 | 3 x 1.00 | 3 x 1.00 | 4 x 0.80 | 11.30 | 3.65 | 2.27 | 1.72 | 15.04 | 3 fF, 150 ps (B1) |
+| 3 | 2 x 0.42 | 3 x 0.90 | 3 x 0.90 | 4 x 0.85 | 10.90 | 1.32 | 4.72 | 3.11 | 15.09 | 3 fF, 150 ps (B1) |
+| 5 | 2 x 0.42 | 3 x 0.90 | 3 x 0.90 | 4 x 0.95 | 11.30 | 5.45 | 0.41 | 0.89 | 15.60 | 3 fF, 20 ps (A1) |
+| 22 (previous) | 2 x 0.42 | 3 x 1.00 | 3 x 1.00 | 4 x 0.90 | 11.70 | 8.23 | 2.53 | 2.80 | 18.74 | 3 fF, 20 ps (A1) |
+| 47 | 2 x 0.50 | 3 x 1.00 | 3 x 1.00 | 4 x 0.95 | 12.22 | 4.03 | 10.67 | 2.95 | 19.06 | 3 fF, 150 ps (A2) |
 
-A fourth B1 p finger closes that gap. It slows the A falls (A1 tphl 73.6 ps in candidate 13 and 80.4 ps in candidate 14), because B1's p device is on during an A arc, so the falling Y also discharges p1 through it, and a wider device ties the two nodes more closely. At 1.00 um the fourth finger overshoots on the B1 arc (candidate 14), so candidates 20 to 23 trim the B1 p finger width. Candidates 15 to 19 show that extra A p fingers trade one arc against another and need more columns.
+Every rise of Y passes through two p-channel devices in series, an A device and B1, so the p widths set the figure. The worst point is either 3 fF at 150 ps or 3 fF at 20 ps, and the two pull the widths in opposite directions. With A1 and A2 at 0.90 um, B1 at 0.85 um reads worst on the B1 arc at 150 ps (15.09 %), 0.90 um brings that point down to 13.30 %, and 0.95 um moves the worst point to the A1 arc at 20 ps (15.60 %). The wider stack speeds the A falls, so at the same p widths it reads worse over the range, with A2 worst at 3 fF and 150 ps.
 
-The study ranks the candidates at 5 % or less by estimated sites and then by total gate width, and takes the first one that stays within 10 % in the margin runs below. That is candidate 22. Candidate 23 also meets the aim at the same 10 columns.
+### Pick
 
-### Chosen size
-
-| input | fn | wn (um) | fp | wp (um) | n total (um) | p total (um) | columns |
-|---|---|---|---|---|---|---|---|
-| A1 | 2 | 0.42 | 3 | 1.00 | 0.84 | 3.00 | 3 |
-| A2 | 2 | 0.42 | 3 | 1.00 | 0.84 | 3.00 | 3 |
-| B1 | 1 | 0.42 | 4 | 0.90 | 0.42 | 3.60 | 4 |
+The study ranks the candidates whose figure is within its aim of 5 %, then those within 10 %, and checks up to three of them. No candidate of the grid holds 10 % over the range (the lowest figure is 13.07 %), so none is ranked, and the study checks one fallback instead. From the 7 candidates within 5 % at the bench's point it takes those within 0.5 points of the lowest figure, here candidates 9, 10 and 4. All three take 11 sites, and the fallback is the one with the least gate width, candidate 4 at 11.10 um. It is the only checked candidate, so it is the pick as the checked candidate of the lowest figure, and the study reports the range as not met. At the bench's point the pick is within the aim, at 3.45 % on the A1 arc.
 
 | arc | slowest side state | tplh (ps) | tphl (ps) | skew (%) |
 |---|---|---|---|---|
-| A1 to Y | A2 = 1, B1 = 0 | 77.2 | 77.7 | 0.68 |
-| A2 to Y | A1 = 1, B1 = 0 | 83.6 | 79.7 | 4.79 |
-| B1 to Y | A1 A2 = 10 | 68.2 | 70.1 | 2.73 |
+| A1 to Y | A2 = 1, B1 = 0 | 81.1 | 83.9 | 3.45 |
+| A2 to Y | A1 = 1, B1 = 0 | 87.9 | 85.7 | 2.49 |
+| B1 to Y | A1 A2 = 10 | 71.5 | 70.7 | 1.02 |
 
-The worst skew on the schematic is 4.79 %, on the A2 arc. The B1 arc's three side states differ mainly in the rise, which is fastest when both A devices conduct.
+The check runs the pick over the range again, one device per finger, first plain and then with extra capacitance to VGND on Y and on each of the internal nodes n1 and p1. The extra capacitance stands in for the wiring and diffusion that the schematic lacks. The study does not extract its candidates, so the figures on the drawn cell are signoff's, given under Skew after extraction.
 
-| A1 A2 | B1 tplh (ps) | B1 tphl (ps) |
-|---|---|---|
-| 00 | 51.4 | 68.5 |
-| 01 | 61.0 | 69.7 |
-| 10 | 68.2 | 70.1 |
-
-The finger counts and widths that the layout source reads are in `wamul/cells/sizes.py`.
-
-### Columns and area
-
-The cell takes 10 poly columns. The n-channel devices fill only 5 of them, so the n diffusion is placed under a run of 5 columns and ends on both sides, and the other 5 columns carry p-channel devices only. The order below needs no diffusion break. The p diffusion is continuous, and the two n1 regions of the folded stack are strapped.
-
-| column | p-channel device (nodes) | n-channel device (nodes) |
-|---|---|---|
-| 1 | B1 (p1, Y) | none |
-| 2 | B1 (Y, p1) | none |
-| 3 | B1 (p1, Y) | none |
-| 4 | B1 (Y, p1) | B1 (VGND, Y) |
-| 5 | A1 (p1, VPWR) | A1 (Y, n1) |
-| 6 | A2 (VPWR, p1) | A2 (n1, VGND) |
-| 7 | A2 (p1, VPWR) | A2 (VGND, n1) |
-| 8 | A1 (VPWR, p1) | A1 (n1, Y) |
-| 9 | A1 (p1, VPWR) | none |
-| 10 | A2 (VPWR, p1) | none |
-
-With one site added to the 10 columns, the cell is an estimated 11 sites (5.06 um) wide. sky130_fd_sc_hd__a21oi_1 is 4 sites (1.84 um), so the skew target costs 7 sites, and the cell is 2.75 times as wide as the kit cell.
-
-### Margin
-
-The schematic carries no diffusion or wiring capacitance, so the study also runs the chosen size with extra capacitance on Y and on each of the internal nodes n1 and p1.
-
-| extra on Y (fF) | extra on n1 and p1 (fF) | A1 skew (%) | A2 skew (%) | B1 skew (%) | worst (%) |
+| extra on Y (fF) | extra on n1 and p1 (fF) | bench's point (%) | worst over the range (%) | at | points over 10 % |
 |---|---|---|---|---|---|
-| 0 | 0 | 0.68 | 4.79 | 2.73 | 4.79 |
-| 1 | 0.5 | 0.07 | 4.68 | 1.73 | 4.68 |
-| 2 | 1 | 0.70 | 4.60 | 0.86 | 4.60 |
+| 0 | 0 | 3.45 | 13.30 | 3 fF, 150 ps (B1) | 5 of 12 |
+| 1 | 0.5 | 2.61 | 12.89 | 3 fF, 150 ps (B1) | 5 of 12 |
+| 2 | 1 | 3.38 | 12.41 | 3 fF, 150 ps (B1) | 4 of 12 |
 
-Added capacitance lowers the figure slightly. The B1 rise slows more than its fall, and on the A2 arc the gap between the edges stays near 4 ps while both delays grow.
+Extra capacitance lowers the worst point slightly, because the late start of the rise (see below) is then a smaller share of a longer delay.
 
-The extracted netlist will have one device per finger, and the models are binned by device width, so a 0.42 um finger does not carry half the current of a 0.84 um device. The study therefore also runs the chosen size with one device per finger.
+### Chosen size
 
-| devices | extra on Y (fF) | extra on n1 and p1 (fF) | A1 tplh (ps) | A1 tphl (ps) | A1 skew (%) | A2 skew (%) | B1 skew (%) | worst (%) |
-|---|---|---|---|---|---|---|---|---|
-| one per finger | 0 | 0 | 78.1 | 84.8 | 8.23 | 2.53 | 2.80 | 8.23 |
-| one per finger | 2 | 1 | 89.9 | 96.4 | 6.96 | 2.75 | 0.80 | 6.96 |
+The pick is in `cells/aoi21_1.cdl` and in `wamul/cells/sizes.py`, which the layout source reads. The CDL gives each transistor at its total width, 2.7 um for the p devices of A1 and A2. The previous sizes are those of commit 50c0b79.
 
-The two 0.42 um fingers of the A1-A2 stack are weaker than the single device of the schematic, so the A1 fall slows and the A1 arc rises to 8.23 %. This is within the limit but leaves less margin than the schematic suggests, so you should expect the extracted figure nearer to this one. Note that the figure that signoff judges is the one on the extracted netlist.
+| input | n-channel, previous | n-channel, chosen | p-channel, previous | p-channel, chosen |
+|---|---|---|---|---|
+| A1 | 2 x 0.42 | 2 x 0.42 | 3 x 1.00 | 3 x 0.90 |
+| A2 | 2 x 0.42 | 2 x 0.42 | 3 x 1.00 | 3 x 0.90 |
+| B1 | 1 x 0.42 | 1 x 0.42 | 4 x 0.90 | 4 x 0.90 |
+
+The finger counts are unchanged, so the cell stays 11 sites wide and the range cost no area. The total gate width drops from 11.70 um to 11.10 um. The narrower A p devices pay for the previous worst point of the range, 3 fF at 20 ps on the A1 arc, where the rise is the fast edge and a narrower device slows it. At that point the study's figure drops from 18.74 % to 13.21 %, and signoff's from 16.17 % to 10.23 %. At the bench's point the A1 skew in the study drops from 8.23 % to 3.45 %. Narrower A p devices also slow the rise at 150 ps, where the rise is the slow edge, so the 150 ps points now hold the figure back.
+
+### Where the range is not met
+
+aoi21_1 is a single stage, so each edge of an arc is one network switching Y. Four of the five failing points are at the slowest input slew, 150 ps. After extraction the rise is the slow edge there on every arc at every load, and B1 rises in 109.0 ps and falls in 95.2 ps at 3 fF (13.56 %), and A2 reads 10.44 % to 10.75 % from 6 fF to 15 fF. The study's plain check finds the same points over 10 %, with B1 rising in 92.5 ps and falling in 81.0 ps at 3 fF (13.30 %).
+
+A rising output starts with a falling input, and the hvt p devices conduct only once that input has come down past their threshold. A slow ramp gets there late, and at a small load the output edge itself is short, so the late start is a large share of the delay. The n devices have the standard threshold and start the fall earlier in a rising ramp. The rise also runs through two p devices in series, an A device and B1.
+
+The fifth point, 3 fF at 20 ps, has the other sign. There A1 falls slower than it rises, in 72.4 ps against 65.3 ps after extraction (10.23 %) and in 60.1 ps against 52.7 ps in the study (13.21 %). Its fall runs through both devices of the n stack. Wider p devices speed the rise at every slew, so widening them for the 150 ps points also widens the gap at 20 ps. Within the grid no candidate reads below 13.07 % over the range.
+
+The row skew_range_aoi21_1 is therefore not met, and it stands in signoff's pending list with this reason. The row skew_aoi21_1 at 50 ps and 6 fF is met, at 4.07 % after extraction.
 
 ## Layout
 
 The layout source is `wamul/cells/aoi21_1.py`. The cell is 11 sites (5.06 um by 2.72 um, 13.76 um²) wide. sky130_fd_sc_hd__a21oi_1 is 4 sites (1.84 um, 5.00 um²), so the skew target costs 7 sites, 2.75 times the kit cell's area.
 
-The p row is one diffusion under all ten columns, in the order A1 A1 A1 B1 B1 B1 B1 A2 A2 A2. Each input's fingers are joined by one poly bar in the middle band, so every input has one contact and one pin on the track at y = 1.19 um. The n devices form three islands under columns 1 and 2 (A1), 5 (B1) and 9 and 10 (A2). The folded A1-A2 stack is split between the two outer islands, and its node n1 is strapped on met1 along the n row. The node p1 is strapped on met1 along the p row, because the VPWR ties to the rail would cut an li1 strap. Y gathers on an li1 strap under the p row, which takes the drains of both n islands up through the middle band. The met1 straps appear as obstructions in the LEF.
+The p row is one diffusion under all ten columns, in the order A1 A1 A1 B1 B1 B1 B1 A2 A2 A2. Each p finger hangs from the top edge of the diffusion. With the new sizes all ten fingers are 0.90 um deep, so the row has one depth, where the previous sizes stepped it between the 1.00 um A fingers and the 0.90 um B1 fingers. Each input's fingers are joined by one poly bar in the middle band, so every input has one contact and one pin on the track at y = 1.19 um. The n devices form three islands under columns 1 and 2 (A1), 5 (B1) and 9 and 10 (A2). The folded A1-A2 stack is split between the two outer islands, and its node n1 is strapped on met1 along the n row. The node p1 is strapped on met1 along the p row, because the VPWR ties to the rail would cut an li1 strap. Y gathers on an li1 strap under the p row, which takes the Y drains of the A1 and B1 islands up through the middle band. The met1 straps appear as obstructions in the LEF.
+
+The new widths keep the columns, the islands, the straps and the pin landings of the previous sizes. The outline and the pins in the LEF are therefore unchanged, and only the antenna gate areas of A1 and A2 are smaller.
 
 ## Skew after extraction
 
-signoff runs `benches/skew.sp` on the netlist that `signoff extract` writes (Magic, wiring capacitance only) at tt. The figures below come from `signoff run signoff/wamul.toml`, read from `build/signoff/wamul/spec/skew/tt/run.log`.
+signoff runs `benches/skew.sp` at tt on the netlist that `signoff extract` writes from the drawn cell (Magic, wiring capacitance only). The figures below come from `signoff run signoff/wamul.toml` on the new sizes, read from the bench's log of each point under `build/signoff/wamul/spec/skew/` (`tt` for the bench's point and `tt_cload_LOAD_ramp_RAMP` for the range). At the bench's point, 50 ps and 6 fF, all three arcs are within the specification's 10 %.
 
 | arc | tplh (ps) | tphl (ps) | skew (%) |
 |---|---|---|---|
-| A1 to Y | 90.2 | 97.4 | 7.65 |
-| A2 to Y | 100.6 | 104.3 | 3.65 |
-| B1 to Y | 80.7 | 80.8 | 0.09 |
+| A1 to Y | 93.8 | 96.3 | 2.54 |
+| A2 to Y | 105.0 | 103.2 | 1.75 |
+| B1 to Y | 84.4 | 81.0 | 4.07 |
 
-The worst arc is A1 at 7.65 %, within the specification's 10 %. As the study expected from the per-finger netlist, the A1 fall through the two 0.42 um stack fingers is the slow edge.
+Over the range the worst arc at each point reads as follows.
+
+| load, slew | worst arc | tplh (ps) | tphl (ps) | skew (%) |
+|---|---|---|---|---|
+| 3 fF, 20 ps | A1 to Y | 65.3 | 72.4 | 10.23 |
+| 6 fF, 20 ps | A1 to Y | 80.8 | 86.7 | 7.00 |
+| 10 fF, 20 ps | A1 to Y | 101.1 | 105.2 | 3.95 |
+| 15 fF, 20 ps | A2 to Y | 136.9 | 134.9 | 1.50 |
+| 3 fF, 50 ps | B1 to Y | 68.7 | 63.9 | 7.24 |
+| 6 fF, 50 ps | B1 to Y | 84.4 | 81.0 | 4.07 |
+| 10 fF, 50 ps | A2 to Y | 125.4 | 121.7 | 2.96 |
+| 15 fF, 50 ps | A2 to Y | 150.6 | 144.4 | 4.20 |
+| 3 fF, 150 ps | B1 to Y | 109.0 | 95.2 | 13.56 |
+| 6 fF, 150 ps | A2 to Y | 146.7 | 131.8 | 10.75 |
+| 10 fF, 150 ps | A2 to Y | 167.2 | 150.5 | 10.51 |
+| 15 fF, 150 ps | A2 to Y | 192.4 | 173.3 | 10.44 |
+
+The worst is 13.56 % at 3 fF and 150 ps (B1 to Y), and 5 of the 12 points are over the specification's 10 %. The table gives only the worst arc. At 3 fF and 150 ps A2 to Y is over as well, at 11.24 %. With the previous sizes, signoff's run on commit 50c0b79 read 16.17 % at 3 fF and 20 ps, with 4 of 12 points over 10 %. The worst point is 2.61 points lower, but one more point is over the limit. Against the study's plain check, the extracted cell reads 0.26 points higher at 3 fF and 150 ps and 2.98 points lower at 3 fF and 20 ps.
 
 ## Characterised figures
 
 The tables below are generated. wamul datasheet printed them in the run
 
 ```
-.venv/bin/python -m wamul.char.datasheet aoi21_1 --build build --extract
+.venv/bin/python -m wamul.char.datasheet aoi21_1 --build build --extract --previous build/previous --workers 2
 ```
 
-from the Liberty that `wamul char nand2_1 aoi21_1 mfa_1 --corners tt,ss --out build` (`make char`) had written into `build/liberty/`. The `--extract` option had signoff write the kit cell's netlist first (`signoff extract signoff/wamul.toml sky130_fd_sc_hd__a21oi_1`). The kit cell runs on the same testbench as aoi21_1, so you can compare the two cells row by row. To refresh the tables, run both commands again and replace the generated part, from its heading to the end of the page, with the new output.
+from the Liberty that `wamul char aoi21_1 --corners tt,ss --out build --workers 2` had written into `build/liberty/`, beside the Liberty of the previous sizes that `make char` had written into `build/previous/liberty/` on commit 50c0b79. The `--extract` option has signoff write the kit cell's netlist first (`signoff extract signoff/wamul.toml sky130_fd_sc_hd__a21oi_1`). The kit cell runs on the same testbench as aoi21_1, so you can compare the cells row by row. To refresh the tables, run both commands again and replace the generated part, from its heading to the end of the page, with the new output.
 
-At tt the worst arc in the Liberty is A1 at 6.01 %. The falls match signoff's skew bench after extraction within 0.1 ps, but the rises of A1 and A2 are 1.4 ps and 1.3 ps slower than the bench's (91.6 ps against 90.2 ps on A1), so the Liberty's A1 skew is lower than the 7.65 % that signoff judges. The rise depends on how long the input was high before it falls. While Y is low, p1 follows it down through B1's p-channel device, and it sinks further the longer it stays there. The skew bench lowers the input 1.38 ns after raising it, and wamul char 8.08 ns after. A single-point run of the wamul char testbench (`simulate()` at 50 ps and 6 fF on the A1 arc, with the settling time set to 1.3 ns and to 8 ns) gave an A1 rise of 90.2 ps and 91.6 ps, with the fall at 97.4 ps in both. The Liberty therefore holds the settled and slower rise. The figure held to the specification's 10 % is the skew bench's. At ss (1.60 V, 100 C) every arc falls slower than it rises, and the skew grows to 14 % to 28 %. The specification sets the skew target at tt only, so you should expect this spread in a slow-corner timing run.
+At tt the Liberty gives the falls of signoff's skew bench after extraction at 50 ps and 6 fF within 0.1 ps, and the B1 rise as well (84.3 ps against 84.4 ps). The rises of A1 and A2 are 1.5 ps and 1.4 ps slower than the bench's (95.3 ps against 93.8 ps on A1). A1 falls slower than it rises on the bench, so the slower rise brings its Liberty skew down to 0.91 % against the 2.54 % that signoff judges, and A2 goes up to 3.14 % against 1.75 %. The worst arc in the Liberty is B1 at 3.97 %. The rise depends on how long the input was high before it falls. While Y is low, p1 follows it down through the p device of B1, and it sinks further the longer it stays there. The skew bench lowers the input 1.38 ns after raising it, and wamul char about 8 ns after, so the Liberty holds the settled and slower rise. No separate run at the two settling times was made on the new sizes. The figure held to the specification's 10 % is the skew bench's.
 
-The kit cell rises 2.3 to 3.5 times as slowly as it falls, with 78 % to 111 % skew at tt. Its rise is 1.9 to 2.1 times that of aoi21_1 on every arc, while its fall takes 75 % to 78 % of the aoi21_1 fall on the A arcs and 61 % on B1. aoi21_1 pays for this with about twice the input capacitance of the kit cell and 1.9 to 2.4 times its switching energy. Its wider devices also leak 3.6 times as much at tt (5.49 pW against 1.51 pW), while at ss the two cells leak about the same.
+Against the previous sizes, the narrower A p devices slow the A1 rise from 91.6 ps to 95.3 ps and the A2 rise from 101.9 ps to 106.4 ps. The B1 rise runs through the same devices and slows from 80.6 ps to 84.3 ps, while no fall moves by more than 1.2 ps. At ss (1.60 V, 100 C) every arc falls slower than it rises, and the skew is 22.68 % on A1, 20.24 % on A2 and 9.67 % on B1, against 28.38 %, 26.19 % and 14.37 % with the previous sizes. The specification sets the skew target at tt only, so you should expect this spread in a slow-corner timing run. The narrower devices also lower the input capacitance at tt of A1 from 5.16 fF to 4.89 fF and of A2 from 4.96 fF to 4.68 fF, and the energy of those arcs by 0.6 fJ to 0.7 fJ. Leakage stays at 5.49 pW at tt.
 
-### aoi21_1 and sky130_fd_sc_hd__a21oi_1
+The kit cell rises 2.3 to 3.5 times as slowly as it falls, with 78 % to 111 % skew at tt. Its rise is 1.8 to 2.0 times that of aoi21_1 on every arc, while its fall takes 76 % to 79 % of the aoi21_1 fall on the A arcs and 60 % on B1. aoi21_1 pays for this with 1.9 to 2.1 times the input capacitance of the kit cell and 1.9 to 2.3 times its switching energy. Its wider devices also leak 3.6 times as much at tt (5.49 pW against 1.51 pW), while at ss the two cells leak about the same (6.34 pW against 6.44 pW).
 
-Generated by wamul datasheet (`python -m wamul.char.datasheet aoi21_1 --build build --extract`) from build/liberty/tt/aoi21_1.lib, build/liberty/ss/aoi21_1.lib and the kit's extracted netlist build/extracted/sky130_fd_sc_hd__a21oi_1.spice. Run the command again rather than edit these tables. The kit cell's figures come from the testbench of wamul char, one run per side state at 50 ps and 6 fF, and never from the kit's Liberty.
+### aoi21_1, aoi21_1 previous and sky130_fd_sc_hd__a21oi_1
+
+Generated by wamul datasheet (`python -m wamul.char.datasheet aoi21_1 --build build --extract --previous build/previous --workers 2`) from build/liberty/tt/aoi21_1.lib, build/liberty/ss/aoi21_1.lib, build/previous/liberty/tt/aoi21_1.lib, build/previous/liberty/ss/aoi21_1.lib and the kit's extracted netlist build/extracted/sky130_fd_sc_hd__a21oi_1.spice. Run the command again rather than edit these tables. The kit cell's figures come from the testbench of wamul char, one run per side state at 50 ps and 6 fF, and never from the kit's Liberty.
 
 | cell | width (sites) | width (um) | area (um²) |
 |---|---|---|---|
 | aoi21_1 | 11 | 5.06 | 13.76 |
+| aoi21_1 previous | 11 | 5.06 | 13.76 |
 | sky130_fd_sc_hd__a21oi_1 | 4 | 1.84 | 5.00 |
 
 Delays are taken at 50 ps input slew (20 % to 80 %) and 6 fF load. Each edge is taken at its slowest side state. The energy is the internal energy of the rising and the falling output edge together.
 
 | arc | corner | cell | rise (ps) | fall (ps) | skew (%) | energy (fJ) |
 |---|---|---|---|---|---|---|
-| A1 to Y | tt | aoi21_1 | 91.6 | 97.3 | 6.01 | 30.51 |
+| A1 to Y | tt | aoi21_1 | 95.3 | 96.2 | 0.91 | 29.88 |
+| A1 to Y | tt | aoi21_1 previous | 91.6 | 97.3 | 6.01 | 30.51 |
 | A1 to Y | tt | sky130_fd_sc_hd__a21oi_1 | 173.8 | 76.4 | 77.89 | 12.84 |
-| A1 to Y | ss | aoi21_1 | 126.0 | 167.6 | 28.38 | 25.07 |
+| A1 to Y | ss | aoi21_1 | 131.6 | 165.3 | 22.68 | 24.51 |
+| A1 to Y | ss | aoi21_1 previous | 126.0 | 167.6 | 28.38 | 25.07 |
 | A1 to Y | ss | sky130_fd_sc_hd__a21oi_1 | 248.0 | 118.2 | 70.87 | 10.67 |
-| A2 to Y | tt | aoi21_1 | 101.9 | 104.3 | 2.29 | 35.62 |
+| A2 to Y | tt | aoi21_1 | 106.4 | 103.1 | 3.14 | 34.95 |
+| A2 to Y | tt | aoi21_1 previous | 101.9 | 104.3 | 2.29 | 35.62 |
 | A2 to Y | tt | sky130_fd_sc_hd__a21oi_1 | 191.8 | 78.7 | 83.64 | 15.43 |
-| A2 to Y | ss | aoi21_1 | 139.6 | 181.7 | 26.19 | 28.93 |
+| A2 to Y | ss | aoi21_1 | 146.3 | 179.3 | 20.24 | 28.35 |
+| A2 to Y | ss | aoi21_1 previous | 139.6 | 181.7 | 26.19 | 28.93 |
 | A2 to Y | ss | sky130_fd_sc_hd__a21oi_1 | 273.5 | 124.1 | 75.16 | 12.67 |
-| B1 to Y | tt | aoi21_1 | 80.6 | 80.8 | 0.17 | 20.69 |
+| B1 to Y | tt | aoi21_1 | 84.3 | 81.0 | 3.97 | 20.75 |
+| B1 to Y | tt | aoi21_1 previous | 80.6 | 80.8 | 0.17 | 20.69 |
 | B1 to Y | tt | sky130_fd_sc_hd__a21oi_1 | 171.4 | 48.9 | 111.23 | 11.00 |
-| B1 to Y | ss | aoi21_1 | 109.7 | 126.7 | 14.37 | 17.02 |
+| B1 to Y | ss | aoi21_1 | 115.3 | 127.0 | 9.67 | 17.05 |
+| B1 to Y | ss | aoi21_1 previous | 109.7 | 126.7 | 14.37 | 17.02 |
 | B1 to Y | ss | sky130_fd_sc_hd__a21oi_1 | 245.6 | 67.1 | 114.14 | 9.00 |
 
 Input capacitance is the larger of the rising and the falling input's charge divided by VDD, taken over the simulated side states.
 
-| pin | corner | aoi21_1 (fF) | sky130_fd_sc_hd__a21oi_1 (fF) |
-|---|---|---|---|
-| A1 | tt | 5.16 | 2.61 |
-| A1 | ss | 5.05 | 2.55 |
-| A2 | tt | 4.96 | 2.37 |
-| A2 | ss | 4.84 | 2.33 |
-| B1 | tt | 5.46 | 2.57 |
-| B1 | ss | 5.37 | 2.51 |
+| pin | corner | aoi21_1 (fF) | aoi21_1 previous (fF) | sky130_fd_sc_hd__a21oi_1 (fF) |
+|---|---|---|---|---|
+| A1 | tt | 4.89 | 5.16 | 2.61 |
+| A1 | ss | 4.78 | 5.05 | 2.55 |
+| A2 | tt | 4.68 | 4.96 | 2.37 |
+| A2 | ss | 4.56 | 4.84 | 2.33 |
+| B1 | tt | 5.45 | 5.46 | 2.57 |
+| B1 | ss | 5.36 | 5.37 | 2.51 |
 
 Leakage is the mean over every input state.
 
-| corner | aoi21_1 (pW) | sky130_fd_sc_hd__a21oi_1 (pW) |
-|---|---|---|
-| tt | 5.49 | 1.51 |
-| ss | 6.39 | 6.44 |
+| corner | aoi21_1 (pW) | aoi21_1 previous (pW) | sky130_fd_sc_hd__a21oi_1 (pW) |
+|---|---|---|---|
+| tt | 5.49 | 5.49 | 1.51 |
+| ss | 6.34 | 6.39 | 6.44 |

@@ -27,59 +27,99 @@ SUM is not unate. Each input reaches SUM in positive sense where the other two i
 
 ## Sizing study
 
-The sizes balance the rising and the falling delay of every arc. The study simulates at tt (1.80 V, 25 C) with the models of `libs.tech/combined/sky130.lib.spice`, on the mfa_1 section of `benches/skew.sp`, the testbench that signoff runs on the extracted netlist. The switching input is a straight ramp of 50 ps from 20 % to 80 %, both outputs carry 6 fF, and delays are taken at 50 % of VDD. Each of tplh and tphl is taken at the arc's slowest sensitising side state, and the skew of an arc is abs(tplh - tphl) as a percentage of their mean. The specification allows at most 10 % on every arc.
+The sizes keep the rising and the falling delay of every arc close together over the loads and input slews that the cell meets in the array. The study simulates at tt (1.80 V, 25 C) with the models of `libs.tech/combined/sky130.lib.spice`, on the mfa_1 section of `benches/skew.sp`, the testbench that signoff runs on the extracted netlist. The switching input is a straight ramp, and delays are taken at 50 % of VDD. Each of tplh and tphl is taken at the arc's slowest side state, and the skew of an arc is abs(tplh - tphl) as a percentage of their mean. The specification holds the worst arc to 10 % in two rows.
 
-Every transistor has a width of its own. The stage devices are single fingers of 0.42 to 0.55 um (n) and 0.42 to 0.80 um (p), and the devices of one series stack share a width (XMN1 and XMN2, XMN6 to XMN8, and their p mirrors). The output inverters could take a second or third finger, but none of the candidates needed one. You can repeat the study from the project's root, in the project's Python environment:
+| row | load (fF) | input slew, 20 % to 80 % (ps) | ramp, 0 to 100 % (ps) | limit |
+|---|---|---|---|---|
+| skew_mfa_1 | 6 | 50 | 83.33 | 10 % |
+| skew_range_mfa_1 | 3, 6, 10 and 15 | 20, 50 and 150 | 33.33, 83.33 and 250 | 10 % at each of the 12 points |
+
+Every transistor has a width of its own. The stage devices are single fingers of 0.42 to 0.55 um (n) and 0.42 to 0.80 um (p), and the devices of one series stack share a width (XMN1 and XMN2, XMN6 to XMN8, and their p mirrors). This leaves 22 free widths. The output inverters may take 0.42 to 0.65 um (n) and 0.42 to 1.00 um (p). The study keeps the finger counts of the committed sizes, so every device stays a single finger and the cell keeps its width in sites. You can repeat the study from the project's root:
 
 ```
 wamul size mfa_1
 ```
 
-This command made every figure of this section and writes its tables to `build/sizing/mfa_1/table.md`. It searches the 22 free widths with a linear model of every side state's delay, fitted from one probe of each width per round, for at most six rounds.
+This command made every figure of this section. It writes each ngspice run under `build/sizing/mfa_1/` and its tables to `build/sizing/mfa_1/table.md`. The run given here took 49 minutes.
 
-### Pass 1, the plain schematic
+### Search
 
-The first pass simulates the schematic as written, and every candidate also with 2 fF on each output and 1 fF on each internal node. It ran 173 candidates in 63 ngspice runs. Its pick reads 4.74 % on the plain schematic and 5.48 % with the extra capacitance. Drawn and extracted, the same sizes read 11.84 % (A to COUT) in a run of `tests/test_parasitics.py` on that layout, because the schematic carries no junction areas and no wiring, and these load the stages unevenly.
+The study judges a candidate by its worst skew over the range rather than at the bench's point alone. It searches the free widths in rounds, starting from the committed sizes. Each round simulates the current point and one probe of each free width, fits a linear model of every side state's delay to the widths, and simulates the best points of the model within four trust regions. A pass runs at most six rounds and stops early when a round gains less than 0.1 points. To keep the search fast, every candidate runs only at the bench's point and at the four corners of the range (3 fF and 15 fF at 20 ps and 150 ps), with the time step capped at 5 ps and up to six candidates in one ngspice run. Its score is the worst skew over those five points, plus 4 points for each point of skew past 5 % at the bench's point, because skew_mfa_1 must stay met.
 
-### Pass 2, the parasitics of the drawn layout
+No candidate of either pass holds 10 % over the range. The study then takes the candidates within 5 % at the bench's point, keeps those within 0.5 points of the lowest figure, and picks the one with the least gate width. The pick is run again at all 12 points on the bench as written.
 
-The study therefore draws the pick with `wamul/cells/mfa_1.py`, has `signoff extract` extract it in a project folder under `build/sizing/mfa_1/`, and searches again from the pick. Every candidate of this pass carries the junction areas and perimeters of the drawn devices, scaled with its widths, and the wiring capacitors of the extracted netlist. At the drawn widths such an annotated schematic gives the extracted netlist's figures exactly. The pass ran 88 candidates in 17 runs. Its pick was then drawn, extracted and run on the bench, and agreed with its annotated figures within 0.21 points on every arc, which ends the study (it repeats a pass while any arc differs by more than 0.5 points).
+The first pass simulates the plain schematic, which has no junction areas and no wiring and therefore reads far from the drawn cell. There the committed sizes read 11.65 % at the bench's point and 44.82 % over the corners of the range (candidate 0), against 3.14 % at the bench's point on their drawn layout. The second pass draws the first pass's pick with `wamul/cells/mfa_1.py`, has `signoff extract` extract it in a project folder under `build/sizing/mfa_1/`, and searches again from that pick. Every candidate of the second pass carries the junction areas and perimeters of the drawn devices, scaled with its widths, and the wiring capacitors of the extracted netlist. Its pick is then drawn, extracted and run on the bench over the range. The study ends once the drawn pick agrees with its annotated figures within 0.5 points on every arc at every point, and otherwise runs another pass, up to four.
 
-| arc | annotated tplh / tphl (ps) | annotated skew (%) | drawn tplh / tphl (ps) | drawn skew (%) |
-|---|---|---|---|---|
-| A to COUT | 275.8 / 275.2 | 0.22 | 275.8 / 274.8 | 0.36 |
-| A to SUM positive sense | 351.6 / 354.6 | 0.86 | 350.8 / 353.1 | 0.66 |
-| A to SUM negative sense | 488.7 / 474.1 | 3.03 | 488.4 / 473.3 | 3.13 |
-| B to COUT | 276.4 / 281.2 | 1.73 | 276.3 / 280.5 | 1.52 |
-| B to SUM positive sense | 355.7 / 353.2 | 0.71 | 354.9 / 352.6 | 0.62 |
-| B to SUM negative sense | 495.0 / 485.1 | 2.03 | 494.0 / 483.7 | 2.09 |
-| CIN to COUT | 265.6 / 262.4 | 1.20 | 265.2 / 261.7 | 1.34 |
-| CIN to SUM positive sense | 362.9 / 365.9 | 0.83 | 362.2 / 365.0 | 0.78 |
-| CIN to SUM negative sense | 484.1 / 476.0 | 1.69 | 482.9 / 474.6 | 1.74 |
+| pass | candidates carry | candidates | ngspice runs | pick | gate width (um) | pick over the 12 points (%) | worst point | points over 10 % |
+|---|---|---|---|---|---|---|---|---|
+| 1 | no parasitics | 144 | 140, and 10 for the check | 115 | 16.24 | 25.24 | 15 fF, 20 ps (B to COUT) | 10 of 12 |
+| 2 | the parasitics of the pass 1 pick | 140 | 140 | 139 | 15.88 | 21.39 | 15 fF, 150 ps (A to SUM negative sense) | 9 of 12 |
 
-The worst arc is A to SUM in negative sense at 3.13 % on the drawn layout. COUT and the positive SUM arcs are within 1.6 %.
+Drawn and extracted, the pick of pass 2 reads 21.38 % at 15 fF, 20 ps (B to COUT) with 9 of 12 points over 10 %, and 5.05 % at the bench's point. It differs from its annotated figures by at most 0.13 points on any arc at any point, so the study ended after the second pass, and this pick is the chosen size. The figures that signoff reads on the committed layout are given under Skew after extraction.
 
 ### Chosen size
 
-| device | stage | gate | width (um) | device | width (um) |
-|---|---|---|---|---|---|
-| XMN1, XMN2 | carry, A and B in series | A, B | 0.42 | XMP1, XMP2 | 0.80 |
-| XMN3 | carry, CIN branch | CIN | 0.43 | XMP3 | 0.80 |
-| XMN4 | carry, A of the CIN branch | A | 0.42 | XMP4 | 0.60 |
-| XMN5 | carry, B of the CIN branch | B | 0.42 | XMP5 | 0.80 |
-| XMN6 to XMN8 | sum, A, B and CIN in series | A, B, CIN | 0.42 | XMP6 to XMP8 | 0.74 |
-| XMN9 | sum, coutb device | coutb | 0.54 | XMP9 | 0.63 |
-| XMN10 | sum, A of the bank | A | 0.45 | XMP10 | 0.51 |
-| XMN11 | sum, B of the bank | B | 0.45 | XMP11 | 0.75 |
-| XMN12 | sum, CIN of the bank | CIN | 0.53 | XMP12 | 0.77 |
-| XMN13 | COUT inverter | coutb | 0.49 | XMP13 | 0.43 |
-| XMN14 | SUM inverter | sumb | 0.61 | XMP14 | 0.42 |
+The chosen size is in `cells/mfa_1.cdl` and in `wamul/cells/sizes.py`, which the layout source reads. The previous sizes are those of commit 50c0b79. Every device is a single finger, before and after.
 
-The p devices of both inverting stages are 0.51 to 0.80 um wide, while the inverters' p devices are narrower than their n devices (0.43 and 0.42 um against 0.49 and 0.61 um). The total gate width is 15.97 um. The widths that the layout source reads are in `wamul/cells/sizes.py`.
+| stage | gate | n device | previous (um) | chosen (um) | p device | previous (um) | chosen (um) |
+|---|---|---|---|---|---|---|---|
+| carry, A and B in series | A, B | XMN1, XMN2 | 0.42 | 0.42 | XMP1, XMP2 | 0.80 | 0.80 |
+| carry, CIN branch | CIN | XMN3 | 0.43 | 0.42 | XMP3 | 0.80 | 0.75 |
+| carry, A of the CIN branch | A | XMN4 | 0.42 | 0.43 | XMP4 | 0.60 | 0.60 |
+| carry, B of the CIN branch | B | XMN5 | 0.42 | 0.42 | XMP5 | 0.80 | 0.78 |
+| sum, A, B and CIN in series | A, B, CIN | XMN6 to XMN8 | 0.42 | 0.43 | XMP6 to XMP8 | 0.74 | 0.75 |
+| sum, coutb device | coutb | XMN9 | 0.54 | 0.52 | XMP9 | 0.63 | 0.74 |
+| sum, A of the bank | A | XMN10 | 0.45 | 0.48 | XMP10 | 0.51 | 0.45 |
+| sum, B of the bank | B | XMN11 | 0.45 | 0.48 | XMP11 | 0.75 | 0.62 |
+| sum, CIN of the bank | CIN | XMN12 | 0.53 | 0.43 | XMP12 | 0.77 | 0.64 |
+| COUT inverter | coutb | XMN13 | 0.49 | 0.59 | XMP13 | 0.43 | 0.50 |
+| SUM inverter | sumb | XMN14 | 0.61 | 0.60 | XMP14 | 0.42 | 0.45 |
+
+The total gate width drops from 15.97 um to 15.88 um (n devices from 6.44 um to 6.50 um, p devices from 9.53 um to 9.38 um). The finger counts are unchanged, so the cell stays 19 sites wide and the range cost no area. The largest moves are in the bank of the sum stage, where XMP11 and XMP12 lose 0.13 um each and XMN12 loses 0.10 um, and in the COUT inverter, whose n device gains 0.10 um. Both inverters keep a p device narrower than their n device (0.50 and 0.45 um against 0.59 and 0.60 um).
+
+### Stages of the drawn pick
+
+The study ran the drawn pick once more with the input of each output inverter (coutb for COUT, sumb for SUM) measured as well. This splits each edge of an arc into the delay to that node, which belongs to the carry or sum stage, and the rest, which belongs to the inverter. The table gives the worst arc at each point of the range, and the worst stage skew and inverter skew over all arcs there. The bench's point reads as 6 fF, 50 ps.
+
+| load, slew | worst arc | arc skew (%) | worst stage skew (%) | worst inverter skew (%) |
+|---|---|---|---|---|
+| 3 fF, 20 ps | CIN to SUM positive sense | 16.43 | 89.18 (A to SUM positive sense) | 92.97 (CIN to SUM positive sense) |
+| 6 fF, 20 ps | A to SUM positive sense | 5.00 | 88.97 (A to SUM positive sense) | 89.81 (CIN to SUM positive sense) |
+| 10 fF, 20 ps | A to SUM negative sense | 11.97 | 88.85 (A to SUM positive sense) | 80.72 (A to SUM positive sense) |
+| 15 fF, 20 ps | B to COUT | 21.38 | 88.74 (A to SUM positive sense) | 83.25 (A to SUM positive sense) |
+| 3 fF, 50 ps | B to COUT | 16.40 | 85.30 (CIN to SUM positive sense) | 92.97 (CIN to SUM positive sense) |
+| 6 fF, 50 ps | CIN to SUM positive sense | 5.05 | 85.14 (CIN to SUM positive sense) | 89.81 (CIN to SUM positive sense) |
+| 10 fF, 50 ps | A to SUM negative sense | 12.19 | 84.05 (A to SUM positive sense) | 80.70 (A to SUM positive sense) |
+| 15 fF, 50 ps | A to SUM negative sense | 20.65 | 83.96 (A to SUM positive sense) | 83.19 (A to SUM positive sense) |
+| 3 fF, 150 ps | CIN to SUM positive sense | 19.09 | 80.41 (CIN to SUM positive sense) | 92.94 (CIN to SUM positive sense) |
+| 6 fF, 150 ps | CIN to SUM positive sense | 8.35 | 80.26 (CIN to SUM positive sense) | 89.76 (CIN to SUM positive sense) |
+| 10 fF, 150 ps | A to SUM negative sense | 13.51 | 72.87 (A to SUM positive sense) | 80.65 (A to SUM positive sense) |
+| 15 fF, 150 ps | A to SUM negative sense | 21.35 | 72.80 (A to SUM positive sense) | 83.07 (A to SUM positive sense) |
+
+Neither the stages nor the inverters are balanced on their own. The stage devices are single fingers of at most 0.80 um, with two or three p devices in series on a rising path, and their n networks of 0.42 to 0.52 um pull coutb and sumb down far faster than the p networks pull them up. The slow rise of coutb or sumb delays the fall of the output. The output inverters are skewed the other way, with narrow p devices that slow the rise of the output by about as much at 6 fF. The two cancel at one load only. The stage's part of an edge ends at the inverter's gate and does not change with the output load, while the inverter's part grows with it. The three 6 fF points read 5.00 % to 8.35 %, but at 3 fF the stage's slow rise is left over, and at 10 fF and 15 fF the inverter's slow rise outweighs it.
+
+Nine points are past 10 %, and the study names the stage and edge that hold each one back.
+
+- At 3 fF and 20 ps or 150 ps, the worst arc is CIN to SUM in positive sense. The sum stage holds it back, because sumb takes 161.1 ps (20 ps) and 176.2 ps (150 ps) longer to rise through its p network than to fall.
+- At 3 fF and 50 ps, the worst arc is B to COUT. The carry stage holds it back, because coutb takes 95.4 ps longer to rise through its p network than to fall.
+- At 10 fF, the worst arc is A to SUM in negative sense at every slew. The SUM inverter holds it back, because it takes 129.4 ps to 129.5 ps longer to rise than to fall.
+- At 15 fF and 20 ps, the worst arc is B to COUT. The COUT inverter holds it back, because it takes 169.6 ps longer to rise than to fall.
+- At 15 fF and 50 ps or 150 ps, the worst arc is A to SUM in negative sense. The SUM inverter holds it back, because it takes 185.4 ps (50 ps) and 185.3 ps (150 ps) longer to rise than to fall.
+
+To meet the range, every stage must be balanced on its own, with inverters balanced to match. An output inverter skewed against the stage before it cancels at one load only. Within single stage fingers of at most 0.80 um that balance is not reached, so skew_range_mfa_1 is not met.
+
+The study also ran one reference to show what wider stage p devices would give. In it every stage p device is folded into two fingers of 0.84 um, every stage n device is at 0.42 um, and the output inverters are at n 1 x 0.42 um and p 2 x 0.84 um. On the plain schematic it reads 5.51 % at the bench's point and 15.11 % at 15 fF, 150 ps (A to SUM positive sense), with 3 of the 4 corners of the range over 10 %. This reference was not searched, and it is not a size that the layout draws, because the layout source draws every stage device as a single finger. It covers only the corners of the range, on the plain schematic, where the pass 1 pick read 25.24 %.
 
 ### The kit cell on the same bench
 
-The study also runs sky130_fd_sc_hd__fa_1 on the same bench, from the kit's own netlist in `libs.ref/sky130_fd_sc_hd/spice` (a schematic without parasitics). Its worst arc is A to SUM in positive sense at 80.65 % (tplh 152.7 ps, tphl 359.1 ps), and every COUT arc falls about twice as slowly as it rises. The kit cell is built from 0.42 um stage devices, so it has no such balance.
+The study also runs sky130_fd_sc_hd__fa_1 on the same bench over the range, from the kit's own netlist in `libs.ref/sky130_fd_sc_hd/spice` (a schematic without parasitics). Its worst arc at every point is a positive SUM arc (CIN at 20 ps, A at 50 ps and 150 ps), which falls far slower than it rises. All 12 points are over 10 %, from 58.16 % at 15 fF, 150 ps to 93.87 % at 3 fF, 20 ps. At the bench's point it reads 80.65 % on A to SUM in positive sense (tplh 152.7 ps, tphl 359.1 ps).
+
+| load | 20 ps (%) | 50 ps (%) | 150 ps (%) |
+|---|---|---|---|
+| 3 fF | 93.87 | 89.62 | 84.25 |
+| 6 fF | 84.00 | 80.65 | 76.61 |
+| 10 fF | 73.12 | 70.59 | 67.81 |
+| 15 fF | 61.64 | 59.83 | 58.16 |
 
 ## Layout
 
@@ -108,105 +148,148 @@ Every column has its poly contact at y = 1.16 um, in the band between the n and 
 
 The pins lie on li1 at the kit's track points. Where no column of an input lies close enough to a track for its pin, the layout source widens the region to its left until the column sits on the track.
 
-The cell is 19 sites (8.74 um by 2.72 um, 23.77 um²) wide. sky130_fd_sc_hd__fa_1 is 16 sites (7.36 um, 20.02 um²), so mfa_1 takes 3 sites more, 1.19 times the kit cell's area. The skew target itself costs no columns, because every device of the chosen size is a single finger. The extra width comes from the wiring: the 0.48 um column pitch (0.42 um would do for the devices alone), the three 0.53 um regions of coutb and sumb, the wider end regions under the output pins, and the diffusion break.
+The cell is 19 sites (8.74 um by 2.72 um, 23.77 um²) wide. sky130_fd_sc_hd__fa_1 is 16 sites (7.36 um, 20.02 um²), so mfa_1 takes 3 sites more, 1.19 times the kit cell's area. The skew targets cost no columns, because every device of the chosen size is a single finger. The extra width comes from the wiring: the 0.48 um column pitch (0.42 um would do for the devices alone), the three 0.53 um regions of coutb and sumb, the wider end regions under the output pins, and the diffusion break.
+
+The new widths keep the columns, the regions, the straps and the pin landings of the previous sizes. The outline, the pins and the obstructions in the LEF are therefore unchanged, and only the antenna gate areas of B and CIN are smaller.
 
 ## Skew after extraction
 
-signoff runs `benches/skew.sp` on the netlist that `signoff extract` writes at tt. The figures below come from `signoff run signoff/wamul.toml`, read from `build/signoff/wamul/spec/skew/tt/run.log`. They agree with the drawn column of the study's pass 2 table within 0.01 points. The bench also holds the ama1_1 and ama4_1 instances, which share its transient, so its time steps and the last digit of some figures moved when they were added.
+signoff runs `benches/skew.sp` at tt on the netlist that `signoff extract` writes from the drawn cell. The figures below come from `signoff run signoff/wamul.toml` on the new sizes, read from the bench's log of each point under `build/signoff/wamul/spec/skew/` (`tt` for the bench's point and `tt_cload_LOAD_ramp_RAMP` for the range). The bench also holds the other cells of the library, which share its transient, so these figures differ from the drawn figures of the study by less than 0.01 points.
+
+At the bench's point, 50 ps and 6 fF, every arc is within the specification's 10 %.
 
 | arc | tplh (ps) | tphl (ps) | skew (%) |
 |---|---|---|---|
-| A to COUT | 275.8 | 274.8 | 0.36 |
-| A to SUM positive sense | 350.8 | 353.1 | 0.66 |
-| A to SUM negative sense | 488.4 | 473.3 | 3.14 |
-| B to COUT | 276.3 | 280.5 | 1.52 |
-| B to SUM positive sense | 354.9 | 352.7 | 0.62 |
-| B to SUM negative sense | 494.0 | 483.7 | 2.10 |
-| CIN to COUT | 265.2 | 261.7 | 1.33 |
-| CIN to SUM positive sense | 362.2 | 365.0 | 0.78 |
-| CIN to SUM negative sense | 482.9 | 474.6 | 1.74 |
+| A to COUT | 262.8 | 272.8 | 3.73 |
+| A to SUM positive sense | 332.3 | 349.2 | 4.95 |
+| A to SUM negative sense | 490.3 | 466.8 | 4.90 |
+| B to COUT | 264.3 | 277.9 | 5.02 |
+| B to SUM positive sense | 335.8 | 345.9 | 2.97 |
+| B to SUM negative sense | 499.4 | 475.7 | 4.86 |
+| CIN to COUT | 254.3 | 263.4 | 3.51 |
+| CIN to SUM positive sense | 341.9 | 359.6 | 5.04 |
+| CIN to SUM negative sense | 486.4 | 467.0 | 4.07 |
 
-The worst arc is A to SUM in negative sense at 3.14 %, within the specification's 10 %. `tests/test_parasitics.py` holds this figure to the drawn layout, so a change to the layout source that moves it fails until the study is run again.
+The worst arc is CIN to SUM in positive sense at 5.04 %, so the row skew_mfa_1 is met. The previous sizes read 3.14 % there, on A to SUM in negative sense. `tests/test_parasitics.py` holds the worst arc of the drawn layout to the study's 5.05 % within 0.01 points, so a change to the layout source that moves it fails until the study is run again.
+
+Over the range the worst arc at each point reads as follows.
+
+| load, slew | worst arc | tplh (ps) | tphl (ps) | skew (%) |
+|---|---|---|---|---|
+| 3 fF, 20 ps | CIN to SUM positive sense | 276.9 | 326.5 | 16.43 |
+| 6 fF, 20 ps | A to SUM positive sense | 322.6 | 339.2 | 5.00 |
+| 10 fF, 20 ps | A to SUM negative sense | 542.5 | 481.2 | 11.98 |
+| 15 fF, 20 ps | B to COUT | 390.7 | 315.3 | 21.38 |
+| 3 fF, 50 ps | B to COUT | 217.4 | 256.2 | 16.40 |
+| 6 fF, 50 ps | CIN to SUM positive sense | 341.9 | 359.6 | 5.04 |
+| 10 fF, 50 ps | A to SUM negative sense | 555.6 | 491.7 | 12.20 |
+| 15 fF, 50 ps | A to SUM negative sense | 637.4 | 518.1 | 20.65 |
+| 3 fF, 150 ps | CIN to SUM positive sense | 306.8 | 371.5 | 19.09 |
+| 6 fF, 150 ps | CIN to SUM positive sense | 363.6 | 395.3 | 8.35 |
+| 10 fF, 150 ps | A to SUM negative sense | 597.6 | 522.0 | 13.51 |
+| 15 fF, 150 ps | A to SUM negative sense | 679.5 | 548.4 | 21.35 |
+
+The worst is 21.38 % at 15 fF and 20 ps (B to COUT). Nine of the 12 points are over the specification's 10 %, namely every point at 3, 10 and 15 fF. With the previous sizes, signoff's run on commit 50c0b79 read 26.95 % at 15 fF and 20 ps, also with 9 of 12 points over 10 %. The new sizes lower the worst point by 5.57 points but leave as many points over the limit. The row skew_range_mfa_1 is therefore not met, and it stands in signoff's pending list with the reason given under Stages of the drawn pick.
 
 ## Characterised figures
 
 The tables below are generated. wamul datasheet printed them in the run
 
 ```
-.venv/bin/python -m wamul.char.datasheet mfa_1 --build build --extract
+.venv/bin/python -m wamul.char.datasheet mfa_1 --build build --extract --previous build/previous --workers 3
 ```
 
-from the Liberty that `wamul char nand2_1 aoi21_1 mfa_1 --corners tt,ss --out build` (`make char`) had written into `build/liberty/`. The `--extract` option had signoff write the kit cell's netlist first (`signoff extract signoff/wamul.toml sky130_fd_sc_hd__fa_1`). The kit cell runs on the same testbench as mfa_1. To refresh the tables, run both commands again and replace the generated part, from its heading to the end of the page, with the new output.
+from the Liberty that `wamul char mfa_1 --corners tt,ss --out build` had written into `build/liberty/`, beside the Liberty of the previous sizes that `make char` had written into `build/previous/liberty/` on commit 50c0b79 (the rows labelled mfa_1 previous). The `--extract` option has signoff write the kit cell's netlist first (`signoff extract signoff/wamul.toml sky130_fd_sc_hd__fa_1`). The kit cell runs on the same testbench as mfa_1, so you can compare the cells row by row. To refresh the tables, run both commands again and replace the generated part, from its heading to the end of the page, with the new output.
 
-At tt the Liberty's negative SUM arcs read a slower rise than the skew bench (497.1 ps against 488.4 ps on A), so the Liberty's worst arc is A to SUM in negative sense at 4.75 % against the bench's 3.14 %. As on aoi21_1, the rise depends on how long the inputs held their levels before the edge. The bench lowers the input 1.38 ns after raising it, and wamul char 8 ns after. The figure held to the specification's 10 % is the bench's. At ss (1.60 V, 100 C) the rises slow more than the falls, and B to COUT and the positive SUM arcs reach 10 % to 11.5 %. The specification sets the skew target at tt only.
+At tt the Liberty gives every COUT edge and every positive SUM edge within 2.2 ps of signoff's skew bench at 50 ps and 6 fF, and the falls of the negative SUM arcs within 0.5 ps. The rises of the negative SUM arcs are 6.5 to 9.1 ps slower than the bench's (499.4 ps against 490.3 ps on A). The Liberty therefore reads 5.48 % to 6.65 % on those arcs against the bench's 4.07 % to 4.90 %, and its worst arc is A to SUM in negative sense at 6.65 %. As on aoi21_1, the rise depends on how long the inputs held their levels before the edge. The skew bench lowers the input 1.38 ns after raising it, and wamul char 8 ns after. No separate run at the two settling times was made on the new sizes. The figure held to the specification's 10 % is the bench's.
 
-The kit cell's COUT rises 2.2 to 2.3 times as fast as it falls at tt, with 75 % to 80 % skew, and its positive SUM arcs have 86 % to 87 %. On COUT and on the positive SUM arcs mfa_1 rises more slowly than the kit cell and falls faster. On the negative SUM arcs it rises faster and falls more slowly. Its slowest edge at tt (500.0 ps, SUM rising from B in negative sense) is 20 % faster than the kit cell's (625.2 ps, SUM rising from A in negative sense). Its energy per arc is 1.1 to 1.35 times the kit cell's, its input capacitance up to 1.3 times (B), and it leaks about as much at tt and 1.4 times as much at ss. For a two-output cell each arc's energy is the whole supply energy of the input edge, because the other output may switch too, and a pin that reaches SUM in both senses has one energy group.
+Against the previous sizes at tt, COUT rises 11.0 to 12.9 ps faster and falls within 2.6 ps of before. The positive SUM arcs rise 18.6 to 20.5 ps faster and fall 3.8 to 9.9 ps faster. The negative SUM arcs fall 6.7 to 8.6 ps faster and rise 2.3 to 5.9 ps slower, and the slowest edge, SUM rising from B in negative sense, goes from 500.0 ps to 505.9 ps. The worst skew in the Liberty at tt goes from 4.75 % to 6.65 %, on the same arc. At ss (1.60 V, 100 C) the previous sizes read 10.02 % to 11.47 % on B to COUT and on the three positive SUM arcs, and the new sizes read at most 6.02 % (B to SUM in positive sense). The specification sets the skew target at tt only. The energy of an arc moves by at most 1.15 fJ, except B to COUT at tt, which drops by 4.36 fJ. The input capacitance follows the gate width on each input. It drops on CIN from 6.31 fF to 6.04 fF at tt and on B from 8.43 fF to 8.38 fF, and A, whose gate width is unchanged, stays at 7.69 fF. Leakage drops from 9.17 pW to 8.76 pW at tt and rises from 23.69 pW to 25.58 pW at ss.
 
-### mfa_1 and sky130_fd_sc_hd__fa_1
+The kit cell's COUT rises 2.2 to 2.3 times as fast as it falls at tt, with 74.73 % to 80.33 % skew, and its positive SUM arcs read 85.74 % to 87.41 %. On COUT and on the positive SUM arcs mfa_1 rises more slowly than the kit cell and falls faster. On the negative SUM arcs it rises faster and falls more slowly. Its slowest edge at tt (505.9 ps, SUM rising from B in negative sense) is 19 % faster than the kit cell's (625.2 ps, SUM rising from A in negative sense), and at ss it is 804.0 ps against 1077.9 ps. Its energy per arc is 1.14 to 1.32 times the kit cell's, its input capacitance up to 1.30 times (B), and it leaks about as much at tt (8.76 pW against 8.73 pW) and 1.53 times as much at ss. For a two-output cell each arc's energy is the whole supply energy of the input edge, because the other output may switch too, and a pin that reaches SUM in both senses has one energy group.
 
-Generated by wamul datasheet (`python -m wamul.char.datasheet mfa_1 --build build --extract`) from build/liberty/tt/mfa_1.lib, build/liberty/ss/mfa_1.lib and the kit's extracted netlist build/extracted/sky130_fd_sc_hd__fa_1.spice. Run the command again rather than edit these tables. The kit cell's figures come from the testbench of wamul char, one run per side state at 50 ps and 6 fF, and never from the kit's Liberty.
+### mfa_1, mfa_1 previous and sky130_fd_sc_hd__fa_1
+
+Generated by wamul datasheet (`python -m wamul.char.datasheet mfa_1 --build build --extract --previous build/previous --workers 3`) from build/liberty/tt/mfa_1.lib, build/liberty/ss/mfa_1.lib, build/previous/liberty/tt/mfa_1.lib, build/previous/liberty/ss/mfa_1.lib and the kit's extracted netlist build/extracted/sky130_fd_sc_hd__fa_1.spice. Run the command again rather than edit these tables. The kit cell's figures come from the testbench of wamul char, one run per side state at 50 ps and 6 fF, and never from the kit's Liberty.
 
 | cell | width (sites) | width (um) | area (um²) |
 |---|---|---|---|
 | mfa_1 | 19 | 8.74 | 23.77 |
+| mfa_1 previous | 19 | 8.74 | 23.77 |
 | sky130_fd_sc_hd__fa_1 | 16 | 7.36 | 20.02 |
 
 Delays are taken at 50 ps input slew (20 % to 80 %) and 6 fF load. Each edge is taken at its slowest side state. The energy is the internal energy of the rising and the falling output edge together.
 
 | arc | corner | cell | rise (ps) | fall (ps) | skew (%) | energy (fJ) |
 |---|---|---|---|---|---|---|
-| A to COUT | tt | mfa_1 | 275.7 | 275.1 | 0.23 | 71.37 |
+| A to COUT | tt | mfa_1 | 262.8 | 275.0 | 4.56 | 72.33 |
+| A to COUT | tt | mfa_1 previous | 275.7 | 275.1 | 0.23 | 71.37 |
 | A to COUT | tt | sky130_fd_sc_hd__fa_1 | 202.7 | 474.9 | 80.33 | 56.16 |
-| A to COUT | ss | mfa_1 | 468.7 | 433.0 | 7.93 | 57.50 |
+| A to COUT | ss | mfa_1 | 436.0 | 425.9 | 2.35 | 58.22 |
+| A to COUT | ss | mfa_1 previous | 468.7 | 433.0 | 7.93 | 57.50 |
 | A to COUT | ss | sky130_fd_sc_hd__fa_1 | 335.3 | 812.7 | 83.18 | 44.82 |
-| B to COUT | tt | mfa_1 | 276.2 | 280.5 | 1.55 | 73.75 |
+| B to COUT | tt | mfa_1 | 264.8 | 277.9 | 4.83 | 69.39 |
+| B to COUT | tt | mfa_1 previous | 276.2 | 280.5 | 1.55 | 73.75 |
 | B to COUT | tt | sky130_fd_sc_hd__fa_1 | 193.7 | 444.6 | 78.62 | 55.90 |
-| B to COUT | ss | mfa_1 | 473.4 | 426.3 | 10.48 | 59.51 |
+| B to COUT | ss | mfa_1 | 441.6 | 419.4 | 5.14 | 58.36 |
+| B to COUT | ss | mfa_1 previous | 473.4 | 426.3 | 10.48 | 59.51 |
 | B to COUT | ss | sky130_fd_sc_hd__fa_1 | 316.0 | 756.3 | 82.13 | 44.38 |
-| CIN to COUT | tt | mfa_1 | 265.2 | 262.7 | 0.97 | 66.84 |
+| CIN to COUT | tt | mfa_1 | 254.2 | 263.7 | 3.64 | 67.24 |
+| CIN to COUT | tt | mfa_1 previous | 265.2 | 262.7 | 0.97 | 66.84 |
 | CIN to COUT | tt | sky130_fd_sc_hd__fa_1 | 188.5 | 413.5 | 74.73 | 55.75 |
-| CIN to COUT | ss | mfa_1 | 448.5 | 418.4 | 6.93 | 54.06 |
+| CIN to COUT | ss | mfa_1 | 420.5 | 413.2 | 1.73 | 54.41 |
+| CIN to COUT | ss | mfa_1 previous | 448.5 | 418.4 | 6.93 | 54.06 |
 | CIN to COUT | ss | sky130_fd_sc_hd__fa_1 | 307.9 | 704.6 | 78.34 | 44.26 |
-| A to SUM (negative) | tt | mfa_1 | 497.1 | 474.0 | 4.75 | 71.23 |
+| A to SUM (negative) | tt | mfa_1 | 499.4 | 467.3 | 6.65 | 72.33 |
+| A to SUM (negative) | tt | mfa_1 previous | 497.1 | 474.0 | 4.75 | 71.23 |
 | A to SUM (negative) | tt | sky130_fd_sc_hd__fa_1 | 625.2 | 426.9 | 37.70 | 63.28 |
-| A to SUM (negative) | ss | mfa_1 | 806.2 | 772.7 | 4.25 | 57.43 |
+| A to SUM (negative) | ss | mfa_1 | 801.1 | 759.3 | 5.35 | 58.32 |
+| A to SUM (negative) | ss | mfa_1 previous | 806.2 | 772.7 | 4.25 | 57.43 |
 | A to SUM (negative) | ss | sky130_fd_sc_hd__fa_1 | 1077.9 | 744.0 | 36.66 | 49.87 |
-| A to SUM (positive) | tt | mfa_1 | 350.8 | 352.8 | 0.58 | 71.23 |
+| A to SUM (positive) | tt | mfa_1 | 332.2 | 349.0 | 4.91 | 72.33 |
+| A to SUM (positive) | tt | mfa_1 previous | 350.8 | 352.8 | 0.58 | 71.23 |
 | A to SUM (positive) | tt | sky130_fd_sc_hd__fa_1 | 204.0 | 520.6 | 87.41 | 63.28 |
-| A to SUM (positive) | ss | mfa_1 | 632.5 | 563.9 | 11.47 | 57.43 |
+| A to SUM (positive) | ss | mfa_1 | 585.3 | 568.8 | 2.85 | 58.32 |
+| A to SUM (positive) | ss | mfa_1 previous | 632.5 | 563.9 | 11.47 | 57.43 |
 | A to SUM (positive) | ss | sky130_fd_sc_hd__fa_1 | 346.7 | 902.3 | 88.97 | 49.87 |
-| B to SUM (negative) | tt | mfa_1 | 500.0 | 483.8 | 3.29 | 76.83 |
+| B to SUM (negative) | tt | mfa_1 | 505.9 | 475.2 | 6.25 | 76.30 |
+| B to SUM (negative) | tt | mfa_1 previous | 500.0 | 483.8 | 3.29 | 76.83 |
 | B to SUM (negative) | tt | sky130_fd_sc_hd__fa_1 | 593.8 | 447.2 | 28.17 | 60.81 |
-| B to SUM (negative) | ss | mfa_1 | 795.1 | 808.5 | 1.67 | 59.70 |
+| B to SUM (negative) | ss | mfa_1 | 804.0 | 804.0 | 0.01 | 60.84 |
+| B to SUM (negative) | ss | mfa_1 previous | 795.1 | 808.5 | 1.67 | 59.70 |
 | B to SUM (negative) | ss | sky130_fd_sc_hd__fa_1 | 1019.4 | 774.0 | 27.37 | 47.85 |
-| B to SUM (positive) | tt | mfa_1 | 354.7 | 354.4 | 0.10 | 76.83 |
+| B to SUM (positive) | tt | mfa_1 | 335.6 | 347.6 | 3.51 | 76.30 |
+| B to SUM (positive) | tt | mfa_1 previous | 354.7 | 354.4 | 0.10 | 76.83 |
 | B to SUM (positive) | tt | sky130_fd_sc_hd__fa_1 | 199.0 | 499.4 | 86.02 | 60.81 |
-| B to SUM (positive) | ss | mfa_1 | 643.2 | 574.6 | 11.27 | 59.70 |
+| B to SUM (positive) | ss | mfa_1 | 594.5 | 559.8 | 6.02 | 60.84 |
+| B to SUM (positive) | ss | mfa_1 previous | 643.2 | 574.6 | 11.27 | 59.70 |
 | B to SUM (positive) | ss | sky130_fd_sc_hd__fa_1 | 335.6 | 864.9 | 88.19 | 47.85 |
-| CIN to SUM (negative) | tt | mfa_1 | 489.4 | 475.0 | 2.99 | 67.37 |
+| CIN to SUM (negative) | tt | mfa_1 | 493.1 | 466.8 | 5.48 | 67.28 |
+| CIN to SUM (negative) | tt | mfa_1 previous | 489.4 | 475.0 | 2.99 | 67.37 |
 | CIN to SUM (negative) | tt | sky130_fd_sc_hd__fa_1 | 562.7 | 442.6 | 23.90 | 56.29 |
-| CIN to SUM (negative) | ss | mfa_1 | 799.3 | 796.3 | 0.37 | 54.07 |
+| CIN to SUM (negative) | ss | mfa_1 | 796.0 | 791.7 | 0.54 | 54.28 |
+| CIN to SUM (negative) | ss | mfa_1 previous | 799.3 | 796.3 | 0.37 | 54.07 |
 | CIN to SUM (negative) | ss | sky130_fd_sc_hd__fa_1 | 967.9 | 764.7 | 23.45 | 44.55 |
-| CIN to SUM (positive) | tt | mfa_1 | 362.3 | 369.3 | 1.92 | 67.37 |
+| CIN to SUM (positive) | tt | mfa_1 | 341.8 | 359.4 | 5.04 | 67.28 |
+| CIN to SUM (positive) | tt | mfa_1 previous | 362.3 | 369.3 | 1.92 | 67.37 |
 | CIN to SUM (positive) | tt | sky130_fd_sc_hd__fa_1 | 197.8 | 494.8 | 85.74 | 56.29 |
-| CIN to SUM (positive) | ss | mfa_1 | 658.4 | 595.6 | 10.02 | 54.07 |
+| CIN to SUM (positive) | ss | mfa_1 | 608.3 | 575.2 | 5.61 | 54.28 |
+| CIN to SUM (positive) | ss | mfa_1 previous | 658.4 | 595.6 | 10.02 | 54.07 |
 | CIN to SUM (positive) | ss | sky130_fd_sc_hd__fa_1 | 330.4 | 863.4 | 89.30 | 44.55 |
 
 Input capacitance is the larger of the rising and the falling input's charge divided by VDD, taken over the simulated side states.
 
-| pin | corner | mfa_1 (fF) | sky130_fd_sc_hd__fa_1 (fF) |
-|---|---|---|---|
-| A | tt | 7.69 | 7.59 |
-| A | ss | 7.50 | 7.42 |
-| B | tt | 8.43 | 6.45 |
-| B | ss | 8.20 | 6.30 |
-| CIN | tt | 6.31 | 5.08 |
-| CIN | ss | 6.19 | 4.97 |
+| pin | corner | mfa_1 (fF) | mfa_1 previous (fF) | sky130_fd_sc_hd__fa_1 (fF) |
+|---|---|---|---|---|
+| A | tt | 7.69 | 7.69 | 7.59 |
+| A | ss | 7.50 | 7.50 | 7.42 |
+| B | tt | 8.38 | 8.43 | 6.45 |
+| B | ss | 8.15 | 8.20 | 6.30 |
+| CIN | tt | 6.04 | 6.31 | 5.08 |
+| CIN | ss | 5.89 | 6.19 | 4.97 |
 
 Leakage is the mean over every input state.
 
-| corner | mfa_1 (pW) | sky130_fd_sc_hd__fa_1 (pW) |
-|---|---|---|
-| tt | 9.17 | 8.73 |
-| ss | 23.69 | 16.74 |
-
+| corner | mfa_1 (pW) | mfa_1 previous (pW) | sky130_fd_sc_hd__fa_1 (pW) |
+|---|---|---|---|
+| tt | 8.76 | 9.17 | 8.73 |
+| ss | 25.58 | 23.69 | 16.74 |

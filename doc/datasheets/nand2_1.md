@@ -18,138 +18,167 @@ nand2_1 takes the same row space as sky130_fd_sc_hd__nand2_1, because both cells
 
 ## Sizing study
 
-The sizes balance the rising and the falling delay of each arc. The study simulates the schematic at tt (1.80 V, 25 C) with the models of `libs.tech/combined/sky130.lib.spice`. The switching input is a straight ramp of 50 ps from 20 % to 80 %, Y carries 6 fF, and delays are taken at 50 % of VDD. The skew of an arc is abs(tplh - tphl) as a percentage of the mean of the two. Each of tplh and tphl is taken at the arc's slowest side state, which for nand2_1 is the only sensitising one (the other input at 1). The specification allows at most 10 % on every arc. The schematic is held to 5 % or less, because the extracted layout adds capacitance that moves the figure.
+The sizes are chosen to keep the rising and the falling delay of both arcs close together over the loads and input slews that the cell meets in the array. The study simulates at tt (1.80 V, 25 C) on the nand2_1 section of `benches/skew.sp`, the testbench that signoff runs on the extracted netlist. Delays are taken at 50 % of VDD. Each arc has one sensitising side state, with the other input at 1, and its skew is abs(tplh - tphl) as a percentage of the mean of the two. The specification holds the worse of the two arcs to 10 % in two rows.
 
-You can repeat the study from the project's root, in the project's Python environment:
+| row | load (fF) | input slew, 20 % to 80 % (ps) | ramp, 0 to 100 % (ps) | limit |
+|---|---|---|---|---|
+| skew_nand2_1 | 6 | 50 | 83.33 | 10 % |
+| skew_range_nand2_1 | 3, 6, 10 and 15 | 20, 50 and 150 | 33.33, 83.33 and 250 | 10 % at each of the 12 points |
+
+The study judges every candidate by its worst skew over the range. You can repeat it from the project's root:
 
 ```
 wamul size nand2_1
 ```
 
-This command made every figure in this section. It writes each ngspice run to its own folder under `build/sizing/nand2_1/` and prints the table of candidates. The decks are built from `benches/skew.sp`, the testbench that signoff runs on the extracted netlist, so the study and the bench take the same measurement. On the schematic, `signoff sim signoff/wamul.toml skew --corner tt --schematic` prints 4.70301 % for `nand2_1_worst_pct`, as the study does.
+This command made every figure of this section. It writes each ngspice run under `build/sizing/nand2_1/` and its table to `build/sizing/nand2_1/table.md`. Slews below are from 20 % to 80 %.
 
 ### Candidates
 
-An input can have a different finger count on its n-channel side (fn) and its p-channel side (fp), and it takes max(fn, fp) poly columns. The two n-channel devices form a series stack, so they share fn. For nand2_1 every candidate keeps fn = fp = 1 on both inputs (2 columns), because one finger a side already meets the aim, and the n-channel fingers of the stack share one width. Sizes are given as fingers x finger width in um, and delays in ps. The width column is the sum of all gate widths, and the sites column is the estimated cell width (columns plus one).
+The layout source draws every device of nand2_1 as one finger, so the study searches a fixed grid of widths only. The two n-channel devices form the series stack and share one width of 0.42, 0.45 or 0.50 um. The p-channel device of each input takes one of 0.70, 0.75, 0.80, 0.85, 0.90 and 0.96 um, which gives 108 candidates.
 
-| # | A, B n | A p | B p | columns | sites | width | A tplh | A tphl | A skew % | B tplh | B tphl | B skew % | worst % |
-|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| 0 | 1 x 0.42 | 1 x 0.80 | 1 x 0.90 | 2 | 3 | 2.54 | 90.4 | 82.4 | 9.17 | 88.8 | 84.6 | 4.78 | 9.17 |
-| 1 | 1 x 0.42 | 1 x 0.80 | 1 x 1.00 | 2 | 3 | 2.64 | 90.6 | 82.7 | 9.11 | 82.9 | 85.3 | 2.80 | 9.11 |
-| 2 | 1 x 0.42 | 1 x 0.90 | 1 x 0.90 | 2 | 3 | 2.64 | 83.6 | 83.1 | 0.63 | 89.0 | 84.9 | 4.70 | 4.70 |
-| 3 | 1 x 0.42 | 1 x 0.90 | 1 x 1.00 | 2 | 3 | 2.74 | 83.8 | 83.3 | 0.56 | 83.1 | 85.6 | 2.89 | 2.89 |
-| 4 | 1 x 0.42 | 1 x 1.00 | 1 x 0.90 | 2 | 3 | 2.74 | 78.3 | 83.7 | 6.71 | 89.2 | 85.1 | 4.63 | 6.71 |
-| 5 | 1 x 0.42 | 1 x 1.00 | 1 x 1.00 | 2 | 3 | 2.84 | 78.5 | 84.0 | 6.79 | 83.3 | 85.8 | 2.97 | 6.79 |
-| 6 | 1 x 0.45 | 1 x 0.80 | 1 x 0.90 | 2 | 3 | 2.60 | 90.6 | 78.2 | 14.73 | 89.5 | 80.4 | 10.64 | 14.73 |
-| 7 | 1 x 0.45 | 1 x 0.80 | 1 x 1.00 | 2 | 3 | 2.70 | 90.9 | 78.4 | 14.67 | 83.6 | 81.1 | 3.05 | 14.67 |
-| 8 | 1 x 0.45 | 1 x 0.90 | 1 x 0.90 | 2 | 3 | 2.70 | 83.9 | 78.8 | 6.20 | 89.7 | 80.7 | 10.57 | 10.57 |
-| 9 | 1 x 0.45 | 1 x 0.90 | 1 x 1.00 | 2 | 3 | 2.80 | 84.1 | 79.0 | 6.14 | 83.7 | 81.3 | 2.97 | 6.14 |
-| 10 | 1 x 0.45 | 1 x 1.00 | 1 x 0.90 | 2 | 3 | 2.80 | 78.5 | 79.4 | 1.13 | 89.9 | 80.9 | 10.50 | 10.50 |
-| 11 | 1 x 0.45 | 1 x 1.00 | 1 x 1.00 | 2 | 3 | 2.90 | 78.7 | 79.6 | 1.20 | 83.9 | 81.5 | 2.89 | 2.89 |
-| 12 | 1 x 0.50 | 1 x 0.80 | 1 x 0.90 | 2 | 3 | 2.70 | 91.1 | 72.7 | 22.44 | 90.6 | 75.0 | 18.84 | 22.44 |
-| 13 | 1 x 0.50 | 1 x 0.80 | 1 x 1.00 | 2 | 3 | 2.80 | 91.3 | 72.9 | 22.39 | 84.6 | 75.6 | 11.26 | 22.39 |
-| 14 | 1 x 0.50 | 1 x 0.90 | 1 x 0.90 | 2 | 3 | 2.80 | 84.3 | 73.3 | 13.97 | 90.8 | 75.2 | 18.77 | 18.77 |
-| 15 | 1 x 0.50 | 1 x 0.90 | 1 x 1.00 | 2 | 3 | 2.90 | 84.5 | 73.5 | 13.91 | 84.8 | 75.8 | 11.19 | 13.91 |
-| 16 | 1 x 0.50 | 1 x 1.00 | 1 x 0.90 | 2 | 3 | 2.90 | 78.9 | 73.8 | 6.65 | 91.0 | 75.4 | 18.71 | 18.71 |
-| 17 | 1 x 0.50 | 1 x 1.00 | 1 x 1.00 | 2 | 3 | 3.00 | 79.1 | 74.0 | 6.59 | 84.9 | 76.0 | 11.12 | 11.12 |
-| 18 | 1 x 0.65 | 1 x 0.80 | 1 x 0.90 | 2 | 3 | 3.00 | 92.3 | 59.1 | 43.82 | 94.0 | 61.3 | 42.08 | 43.82 |
-| 19 | 1 x 0.65 | 1 x 0.80 | 1 x 1.00 | 2 | 3 | 3.10 | 92.5 | 59.3 | 43.80 | 87.6 | 61.7 | 34.68 | 43.80 |
-| 20 | 1 x 0.65 | 1 x 0.90 | 1 x 0.90 | 2 | 3 | 3.10 | 85.4 | 59.5 | 35.63 | 94.2 | 61.5 | 42.04 | 42.04 |
-| 21 | 1 x 0.65 | 1 x 0.90 | 1 x 1.00 | 2 | 3 | 3.20 | 85.5 | 59.7 | 35.60 | 87.8 | 61.9 | 34.63 | 35.60 |
-| 22 | 1 x 0.65 | 1 x 1.00 | 1 x 0.90 | 2 | 3 | 3.20 | 79.9 | 59.9 | 28.51 | 94.4 | 61.6 | 41.99 | 41.99 |
-| 23 | 1 x 0.65 | 1 x 1.00 | 1 x 1.00 | 2 | 3 | 3.30 | 80.0 | 60.1 | 28.47 | 88.0 | 62.0 | 34.58 | 34.58 |
+The study asks the layout source to draw each candidate and sets aside the 27 that it refuses. Of these, 24 leave less than 0.04 um of diffusion around a contact of the shared p drain (licon.5a), where the drain steps between two p devices of different widths. That happens with a 0.70 um device beside one of 0.85 um or wider, and with a 0.75 um device beside one of 0.96 um. The other 3 have both p devices at 0.70 um, which brings li1 within 0.165 um of the VPWR rail, under the 0.17 um of li.3.
 
-The hvt p-channel device is the weak one, so the stack must stay near the narrowest n-channel finger. At 0.65 um, the kit's width, every arc shows 28 % to 44 % skew, with the fall as the faster edge. The B arc rises slower than the A arc at equal p widths, because its rise also charges the stack node through A.
+The remaining 81 candidates run at the bench's point and at the 12 points of the range, one device per finger. For this cell that netlist is the schematic itself. A candidate's figure is its worst skew over those 13 points. Every candidate reads its worst at 3 fF and 150 ps on the B arc. The table gives the best candidates, the previous sizes (candidate 21) and the best one at each wider n width. Widths are in um, and the A and B columns give each arc's skew at the bench's point.
 
-The study ranks the candidates at 5 % or less by estimated sites and then by total gate width, and takes the first one that stays within 10 % in the margin runs below. That is candidate 2.
+| # | n, both inputs | A p | B p | gate width | A skew (%) | B skew (%) | worst over the range (%) |
+|---|---|---|---|---|---|---|---|
+| 26 | 0.42 | 0.96 | 0.96 | 2.76 | 3.94 | 0.03 | 24.68 |
+| 22 | 0.42 | 0.90 | 0.96 | 2.70 | 0.59 | 0.02 | 24.77 |
+| 17 | 0.42 | 0.85 | 0.96 | 2.65 | 4.69 | 0.06 | 24.85 |
+| 12 | 0.42 | 0.80 | 0.96 | 2.60 | 9.14 | 0.10 | 24.93 |
+| 25 | 0.42 | 0.96 | 0.90 | 2.70 | 3.90 | 4.66 | 27.44 |
+| 21 (previous) | 0.42 | 0.90 | 0.90 | 2.64 | 0.63 | 4.70 | 27.53 |
+| 53 | 0.45 | 0.96 | 0.96 | 2.82 | 1.64 | 5.84 | 28.90 |
+| 80 | 0.50 | 0.96 | 0.96 | 2.92 | 9.42 | 14.06 | 34.59 |
+
+B's p width sets the figure over the range. With B at 0.96 um and the stack at 0.42 um, A's p width moves that figure only between 24.68 % and 24.93 %, but it sets A's skew at the bench's point. A wider stack speeds the fall, and at the same p widths it reads worse over the range.
+
+### Pick
+
+The study ranks the candidates whose figure is within its aim of 5 %, then those within 10 %, and checks up to three of them. No candidate of the grid holds 10 % over the range, so none is ranked, and the study checks one fallback instead. From the candidates within 5 % at the bench's point it takes those within 0.5 points of the lowest figure, here candidates 26, 22 and 17. All three take 3 sites, and the fallback is the one with the least gate width, candidate 17 at 2.65 um. It is the only checked candidate, so it is the pick as the checked candidate of the lowest figure, and the study reports the range as not met.
+
+| arc | tplh (ps) | tphl (ps) | skew (%) |
+|---|---|---|---|
+| A to Y | 86.9 | 82.9 | 4.69 |
+| B to Y | 85.2 | 85.2 | 0.06 |
+
+The check runs the pick over the range again, one device per finger, first plain and then with extra capacitance to VGND on Y and on the stack node n1. The extra capacitance stands in for the wiring and diffusion that the schematic lacks. The study does not extract its candidates, so the figures on the drawn cell are signoff's, given under Skew after extraction.
+
+| extra on Y (fF) | extra on n1 (fF) | bench's point (%) | worst over the range (%) | at | points over 10 % |
+|---|---|---|---|---|---|
+| 0 | 0 | 4.69 | 24.85 | 3 fF, 150 ps (B) | 2 of 12 |
+| 1 | 0.5 | 4.73 | 19.03 | 3 fF, 150 ps (B) | 2 of 12 |
+| 2 | 1 | 4.78 | 14.84 | 3 fF, 150 ps (A) | 2 of 12 |
+
+Extra load on Y lowers the worst point, because the late start of the rise (see below) is then a smaller share of a longer delay.
 
 ### Chosen size
 
-| input | fn | wn (um) | fp | wp (um) | n total (um) | p total (um) |
-|---|---|---|---|---|---|---|
-| A | 1 | 0.42 | 1 | 0.90 | 0.42 | 0.90 |
-| B | 1 | 0.42 | 1 | 0.90 | 0.42 | 0.90 |
+The pick is in `cells/nand2_1.cdl` (XMP1 on A, XMP2 on B) and in `wamul/cells/sizes.py`, which the layout source reads. The previous sizes are those of commit 50c0b79. Sizes are given as fingers x finger width in um.
 
-| arc | side state | tplh (ps) | tphl (ps) | skew (%) |
+| input | n-channel, previous | n-channel, chosen | p-channel, previous | p-channel, chosen |
 |---|---|---|---|---|
-| A to Y | B = 1 | 83.6 | 83.1 | 0.63 |
-| B to Y | A = 1 | 89.0 | 84.9 | 4.70 |
+| A | 1 x 0.42 | 1 x 0.42 | 1 x 0.90 | 1 x 0.85 |
+| B | 1 x 0.42 | 1 x 0.42 | 1 x 0.90 | 1 x 0.96 |
 
-The worst skew on the schematic is 4.70 %. The cell takes 2 poly columns and needs no diffusion break, which is an estimated 3 sites (1.38 um) wide, the same as sky130_fd_sc_hd__nand2_1. The skew target therefore costs no area on this cell. The finger counts and widths that the layout source reads are in `wamul/cells/sizes.py`.
+Every device is still one finger on the same two poly columns, so the cell stays 3 sites wide and the range cost no area. The total gate width moves from 2.64 um to 2.65 um. The wider B device pays for the worst point of the range, 3 fF and 150 ps on the B arc, which drops from 27.53 % to 24.85 % on the schematic and from 23.87 % to 21.12 % after extraction. A's device is narrower because the fallback takes the least gate width among the candidates within 0.5 points of the lowest figure. The price is A's balance at the bench's point, where its skew grows from 0.63 % to 4.69 % on the schematic and from 0.01 % to 4.18 % after extraction.
 
-### Margin
+### Where the range is not met
 
-The schematic figure leaves 5.3 points to the 10 % limit. The schematic carries no diffusion or wiring capacitance, so the study also runs the chosen size with extra capacitance on Y and on the stack node n1. Every device has one finger, so the netlist with one device per finger is the same as the schematic and gives the same figures.
+nand2_1 is a single stage, so each edge of an arc is one network switching Y. Both failing points are at the slowest input slew, 150 ps, and at the two smallest loads. At both of them the rise is the slow edge on both arcs. On the schematic B rises in 106.1 ps and falls in 82.7 ps at 3 fF (24.85 %), and rises in 131.7 ps and falls in 113.0 ps at 6 fF (15.27 %). After extraction it rises in 114.9 ps and falls in 93.0 ps at 3 fF.
 
-| extra on Y (fF) | extra on n1 (fF) | A skew (%) | B skew (%) | worst (%) |
-|---|---|---|---|---|
-| 0 | 0 | 0.63 | 4.70 | 4.70 |
-| 1 | 0.5 | 0.52 | 2.92 | 2.92 |
-| 2 | 1 | 0.44 | 1.67 | 1.67 |
+A rising output starts with a falling input, and the hvt p device conducts only once that input has come down past its threshold. A slow ramp gets there late, and at a small load the output edge itself is short, so the late start is a large share of the delay. The n devices have the standard threshold and start the fall earlier in a rising ramp. At the fastest slew the skew has the other sign. With a 20 ps input B rises faster than it falls at every load, up to 9.51 % at 15 fF on the schematic (140.8 ps against 154.9 ps). A wider p device speeds the rise at every slew, so widening it for the 150 ps points also widens the gap at 20 ps. Within the grid no candidate reads below 24.68 % at 3 fF and 150 ps.
 
-Added load lengthens the fall more than the rise, because the series stack is the weaker drive. The B arc falls faster than it rises on the schematic, so extraction should bring its skew down rather than up. Note that the figure that signoff judges is the one on the extracted netlist.
+The row skew_range_nand2_1 is therefore not met, and it stands in signoff's pending list with this reason. The row skew_nand2_1 at 50 ps and 6 fF is met, at 4.18 % after extraction.
 
 ## Layout
 
 The layout source is `wamul/cells/nand2_1.py`. The cell is 3 sites (1.38 um by 2.72 um, 3.75 um²) wide, the same as sky130_fd_sc_hd__nand2_1. A sits in the left column and B in the right one, each landed on li1 in the middle band with its pin on the track at y = 1.19 um. The Y pin is on the n-side drain at y = 0.51 um, and the drains join through the li1 neck between the two input landings.
 
+Both p devices hang from the top edge of the p diffusion, 0.85 um deep under A and 0.96 um under B. The shared p drain between them is drawn at B's depth and steps back to A's depth next to A's gate, so that A's poly does not run beside the wider diffusion. The new widths keep both columns and every region, so the outline and the pins of A and B are those of the previous sizes.
+
 ## Skew after extraction
 
-signoff runs `benches/skew.sp` on the netlist that `signoff extract` writes (Magic, wiring capacitance only) at tt. The figures below come from `signoff run signoff/wamul.toml`, read from `build/signoff/wamul/spec/skew/tt/run.log`.
+signoff runs `benches/skew.sp` at tt on the netlist that `signoff extract` writes from the drawn cell. The figures below come from `signoff run signoff/wamul.toml` on the new sizes, read from the bench's log of each point under `build/signoff/wamul/spec/skew/` (`tt` for the bench's point and `tt_cload_LOAD_ramp_RAMP` for the range). At the bench's point, 50 ps and 6 fF, both arcs are within the specification's 10 %.
 
 | arc | tplh (ps) | tphl (ps) | skew (%) |
 |---|---|---|---|
-| A to Y | 90.8 | 90.8 | 0.01 |
-| B to Y | 96.9 | 93.5 | 3.58 |
+| A to Y | 94.6 | 90.7 | 4.18 |
+| B to Y | 92.7 | 93.9 | 1.23 |
 
-The worst arc is B at 3.58 %, within the specification's 10 %.
+Over the range the worst arc at each point reads as follows.
+
+| load, slew | worst arc | tplh (ps) | tphl (ps) | skew (%) |
+|---|---|---|---|---|
+| 3 fF, 20 ps | B to Y | 55.8 | 58.9 | 5.38 |
+| 6 fF, 20 ps | B to Y | 79.1 | 85.2 | 7.41 |
+| 10 fF, 20 ps | B to Y | 110.0 | 120.0 | 8.74 |
+| 15 fF, 20 ps | B to Y | 148.4 | 163.4 | 9.63 |
+| 3 fF, 50 ps | A to Y | 68.0 | 64.1 | 5.85 |
+| 6 fF, 50 ps | A to Y | 94.6 | 90.7 | 4.18 |
+| 10 fF, 50 ps | B to Y | 123.7 | 128.9 | 4.13 |
+| 15 fF, 50 ps | B to Y | 162.1 | 172.4 | 6.11 |
+| 3 fF, 150 ps | B to Y | 114.9 | 93.0 | 21.12 |
+| 6 fF, 150 ps | B to Y | 139.0 | 122.1 | 12.96 |
+| 10 fF, 150 ps | A to Y | 175.1 | 160.4 | 8.77 |
+| 15 fF, 150 ps | A to Y | 218.7 | 204.0 | 6.93 |
+
+The worst is 21.12 % at 3 fF and 150 ps (B to Y), and 2 of the 12 points are over the specification's 10 %. The table gives only the worst arc. At both failing points A to Y is over as well, at 16.72 % at 3 fF and 11.12 % at 6 fF. Of the points that pass, 15 fF at 20 ps comes nearest to the limit. The extracted figure at the worst point lies between the study's plain check (24.85 %) and its check with 1 fF on Y (19.03 %). With the previous sizes, signoff's run on commit 50c0b79 read 23.87 % at 3 fF and 150 ps, with 3 of 12 points over 10 %.
 
 ## Characterised figures
 
 The tables below are generated. wamul datasheet printed them in the run
 
 ```
-.venv/bin/python -m wamul.char.datasheet nand2_1 --build build --extract
+.venv/bin/python -m wamul.char.datasheet nand2_1 --build build --extract --previous build/previous --workers 2
 ```
 
-from the Liberty that `wamul char nand2_1 aoi21_1 mfa_1 --corners tt,ss --out build` (`make char`) had written into `build/liberty/`. The `--extract` option had signoff write the kit cell's netlist first (`signoff extract signoff/wamul.toml sky130_fd_sc_hd__nand2_1`). The kit cell runs on the same testbench as nand2_1, so you can compare the two cells row by row. To refresh the tables, run both commands again and replace the generated part, from its heading to the end of the page, with the new output.
+from the Liberty that `wamul char nand2_1 --corners tt,ss --out build --workers 2` had written into `build/liberty/`, beside the Liberty of the previous sizes that `make char` had written into `build/previous/liberty/` on commit 50c0b79. The `--extract` option has signoff write the kit cell's netlist first (`signoff extract signoff/wamul.toml sky130_fd_sc_hd__nand2_1`). The kit cell runs on the same testbench as nand2_1, so you can compare the cells row by row. To refresh the tables, run both commands again and replace the generated part, from its heading to the end of the page, with the new output.
 
-At tt the Liberty gives the delays of signoff's skew bench after extraction at 50 ps and 6 fF within 0.1 ps (90.8 ps both ways on A, 96.8 ps and 93.5 ps on B, where the bench gives 96.9 ps and 93.5 ps). At ss (1.60 V, 100 C) every arc falls slower than it rises, and the skew grows to 23 % to 25 %. The specification sets the skew target at tt only, so you should expect this spread in a slow-corner timing run. The kit cell falls faster than it rises on both arcs and shows 29 % to 34 % skew at tt. Its devices are wider (0.65 um n-channel and 1.00 um p-channel, against 0.42 um and 0.90 um in nand2_1), so each of its inputs presents about 0.44 fF more, and it takes about 1.2 to 1.3 times the switching energy. nand2_1 leaks about as much as the kit cell at tt (1.37 pW against 1.45 pW) and about half as much at ss.
+At tt the Liberty gives the delays of signoff's skew bench after extraction at 50 ps and 6 fF within 0.1 ps. A reads 94.5 ps rising and 90.7 ps falling, where the bench gives 94.6 ps and 90.7 ps, and B reads 92.6 ps and 93.8 ps, where the bench gives 92.7 ps and 93.9 ps. Against the previous sizes, A's rise slows from 90.8 ps to 94.5 ps with its narrower p device and B's rise speeds up from 96.8 ps to 92.6 ps, while the falls barely move. At ss (1.60 V, 100 C) every arc falls slower than it rises, and the skew is 19.82 % on A and 28.83 % on B, against 24.57 % and 23.38 % with the previous sizes. The specification sets the skew target at tt only, so you should expect this spread in a slow-corner timing run.
 
-### nand2_1 and sky130_fd_sc_hd__nand2_1
+The input capacitance follows the p widths. A presents 1.98 fF at tt (2.04 fF before) and B 2.03 fF (1.98 fF before). Energy and leakage stay about as they were, with 6.34 fJ and 8.08 fJ per arc and 1.37 pW of leakage at tt. The kit cell falls faster than it rises on both arcs and shows 28.83 % and 34.19 % skew at tt. Its devices are wider (0.65 um n-channel and 1.00 um p-channel), so its inputs present 2.48 fF and 2.43 fF and it takes 7.72 fJ and 10.39 fJ per arc. It leaks 1.45 pW at tt, and 4.99 pW at ss against 2.38 pW for nand2_1.
 
-Generated by wamul datasheet (`python -m wamul.char.datasheet nand2_1 --build build --extract`) from build/liberty/tt/nand2_1.lib, build/liberty/ss/nand2_1.lib and the kit's extracted netlist build/extracted/sky130_fd_sc_hd__nand2_1.spice. Run the command again rather than edit these tables. The kit cell's figures come from the testbench of wamul char, one run per side state at 50 ps and 6 fF, and never from the kit's Liberty.
+### nand2_1, nand2_1 previous and sky130_fd_sc_hd__nand2_1
+
+Generated by wamul datasheet (`python -m wamul.char.datasheet nand2_1 --build build --extract --previous build/previous --workers 2`) from build/liberty/tt/nand2_1.lib, build/liberty/ss/nand2_1.lib, build/previous/liberty/tt/nand2_1.lib, build/previous/liberty/ss/nand2_1.lib and the kit's extracted netlist build/extracted/sky130_fd_sc_hd__nand2_1.spice. Run the command again rather than edit these tables. The kit cell's figures come from the testbench of wamul char, one run per side state at 50 ps and 6 fF, and never from the kit's Liberty.
 
 | cell | width (sites) | width (um) | area (um²) |
 |---|---|---|---|
 | nand2_1 | 3 | 1.38 | 3.75 |
+| nand2_1 previous | 3 | 1.38 | 3.75 |
 | sky130_fd_sc_hd__nand2_1 | 3 | 1.38 | 3.75 |
 
 Delays are taken at 50 ps input slew (20 % to 80 %) and 6 fF load. Each edge is taken at its slowest side state. The energy is the internal energy of the rising and the falling output edge together.
 
 | arc | corner | cell | rise (ps) | fall (ps) | skew (%) | energy (fJ) |
 |---|---|---|---|---|---|---|
-| A to Y | tt | nand2_1 | 90.8 | 90.8 | 0.02 | 6.35 |
+| A to Y | tt | nand2_1 | 94.5 | 90.7 | 4.15 | 6.34 |
+| A to Y | tt | nand2_1 previous | 90.8 | 90.8 | 0.02 | 6.35 |
 | A to Y | tt | sky130_fd_sc_hd__nand2_1 | 88.2 | 65.9 | 28.83 | 7.72 |
-| A to Y | ss | nand2_1 | 120.2 | 153.8 | 24.57 | 5.36 |
+| A to Y | ss | nand2_1 | 125.9 | 153.6 | 19.82 | 5.35 |
+| A to Y | ss | nand2_1 previous | 120.2 | 153.8 | 24.57 | 5.36 |
 | A to Y | ss | sky130_fd_sc_hd__nand2_1 | 116.8 | 100.5 | 15.08 | 6.57 |
-| B to Y | tt | nand2_1 | 96.8 | 93.5 | 3.51 | 8.01 |
+| B to Y | tt | nand2_1 | 92.6 | 93.8 | 1.30 | 8.08 |
+| B to Y | tt | nand2_1 previous | 96.8 | 93.5 | 3.51 | 8.01 |
 | B to Y | tt | sky130_fd_sc_hd__nand2_1 | 97.0 | 68.7 | 34.19 | 10.39 |
-| B to Y | ss | nand2_1 | 128.1 | 162.0 | 23.38 | 6.61 |
+| B to Y | ss | nand2_1 | 121.7 | 162.7 | 28.83 | 6.68 |
+| B to Y | ss | nand2_1 previous | 128.1 | 162.0 | 23.38 | 6.61 |
 | B to Y | ss | sky130_fd_sc_hd__nand2_1 | 128.6 | 106.9 | 18.42 | 8.64 |
 
 Input capacitance is the larger of the rising and the falling input's charge divided by VDD, taken over the simulated side states.
 
-| pin | corner | nand2_1 (fF) | sky130_fd_sc_hd__nand2_1 (fF) |
-|---|---|---|---|
-| A | tt | 2.04 | 2.48 |
-| A | ss | 1.98 | 2.43 |
-| B | tt | 1.98 | 2.43 |
-| B | ss | 1.92 | 2.38 |
+| pin | corner | nand2_1 (fF) | nand2_1 previous (fF) | sky130_fd_sc_hd__nand2_1 (fF) |
+|---|---|---|---|---|
+| A | tt | 1.98 | 2.04 | 2.48 |
+| A | ss | 1.94 | 1.98 | 2.43 |
+| B | tt | 2.03 | 1.98 | 2.43 |
+| B | ss | 1.97 | 1.92 | 2.38 |
 
 Leakage is the mean over every input state.
 
-| corner | nand2_1 (pW) | sky130_fd_sc_hd__nand2_1 (pW) |
-|---|---|---|
-| tt | 1.37 | 1.45 |
-| ss | 2.33 | 4.99 |
+| corner | nand2_1 (pW) | nand2_1 previous (pW) | sky130_fd_sc_hd__nand2_1 (pW) |
+|---|---|---|---|
+| tt | 1.37 | 1.37 | 1.45 |
+| ss | 2.38 | 2.33 | 4.99 |
