@@ -48,7 +48,7 @@ The adders reach their inputs on met1 inside the cell, so the LEF pins of those 
 
 ## Results
 
-`make prove` printed these figures on 8 cores for the cells as resized over the range of loads and slews (the commit that followed 50c0b79), and CI prints the same. The proof simulated all 65536 operand pairs of each array, and every product equalled the Python model's, so the metrics are those of `wamul metrics VARIANT --exhaustive`.
+`make prove` printed these figures in the CI run of commit 3b2deae on 8 cores. The proof simulated all 65536 operand pairs of each array, and every product equalled the Python model's, so the metrics are those of `wamul metrics VARIANT --exhaustive`.
 
 | figure | EM1 | EM4 |
 |---|---|---|
