@@ -239,7 +239,7 @@ The adders had been balanced at the bench's point (50 ps, 6 fF) by skewing each 
      - No stage was balanced on its own. With the output inverter balanced (n 1 x 0.42 um, p 2 x 0.84 um) and the stages at the widths of the committed mfa_1, the carry and sum stages read up to 98 % on their own and the arcs 56 % to 60 %, because a stage's p network of single fingers of at most 0.80 um rises far slower than its n network of 0.42 um fingers falls. The committed cell balanced them only through the inverter.
      - serious
      - The bare-inverter step was dropped. The search sizes every width of the cell together over the range, within the widths that the layout draws, and the study splits every arc of the drawn pick at the output inverter's input, so the datasheet gives each stage's own skew and the stage and edge that hold each failing point back. Balancing each stage on its own needs stage p devices wider than one finger, which the layout sources do not draw. The study's unsearched reference with every stage p device folded into two 0.84 um fingers reads 15.11 % (mfa_1), 50.02 % (ama1_1) and 25.61 % (ama4_1) at the worst corner of the range, so folding alone is no answer without a search and a layout of its own. The range rows stand in the pending list with the stage and edge that hold each cell back.
-     - The stage tables of each adder's study, and ``tests/test_sizing_range.py``, which holds the split of mfa_1's B to COUT to a deck written out line by line within 0.1 ps.
+     - The stage tables of each adder's study, and ``tests/test_sizing_range.py``, which holds the split of mfa_1's B to COUT to a plain deck of two instances within 0.1 ps.
    * - RS5
      - The bare inverter was driven by the external 20 to 150 ps ramp, while inside the cell its input (coutb or sumb) falls in 57 to 110 ps and rises in 133 to 280 ps, so a plan balanced bare read down to -49.9 % inside the cell.
      - serious

@@ -226,7 +226,7 @@ def test_split_names_the_stage_or_inverter_in_either_sense():
         split((100, 150), (90, 200)).inverter_pct
 
 
-HAND_DECK = """* mfa_1 B to COUT written out by hand
+SPLIT_DECK = """* mfa_1 B to COUT as a plain deck of two instances
 {models}
 .temp 25
 {cell}
@@ -235,12 +235,12 @@ vb b 0 pwl(0 0 0.2n 0 0.233333n 1.8 1.533333n 1.8 1.566666n 0)
 * A = 0 and CIN = 1 in x01, A = 1 and CIN = 0 in x10
 va01 a01 0 0
 vc01 c01 0 1.8
-x01 a01 b c01 0 0 vdd vdd cout01 sum01 handmade
+x01 a01 b c01 0 0 vdd vdd cout01 sum01 plaincell
 cc01 cout01 0 15f
 cs01 sum01 0 15f
 va10 a10 0 1.8
 vc10 c10 0 0
-x10 a10 b c10 0 0 vdd vdd cout10 sum10 handmade
+x10 a10 b c10 0 0 vdd vdd cout10 sum10 plaincell
 cc10 cout10 0 15f
 cs10 sum10 0 15f
 .meas tran node_fall01 trig v(b) val=0.9 rise=1 targ v(x01.coutb) val=0.9 fall=1
@@ -256,18 +256,18 @@ cs10 sum10 0 15f
 """
 
 
-def test_stage_split_matches_a_hand_written_deck(tmp_path):
-    print("mfa_1 B to COUT at 15 fF and a 33.33 ps ramp at its slowest side states: the split against a deck written out")
+def test_stage_split_matches_a_plain_deck(tmp_path):
+    print("mfa_1 B to COUT at 15 fF and a 33.33 ps ramp at its slowest side states: the split against a plain deck")
     from wamul.cells.sizes import SIZES
     cell = sizing.CELLS["mfa_1"]
     sizes = sizing.plan_sizes("mfa_1", SIZES["mfa_1"])
     entry = ("mfa_1", "mfa_1_split", sizing.subcircuit(cell, sizes, "mfa_1_split"))
     splits = sizing.stage_split("mfa_1", entry, BenchPoint("33.333p", "15f"), tmp_path / "study")
     [found] = [item for item in splits if item.title == "B to COUT"]
-    hand = HAND_DECK.format(models="\n".join(sizing.model_section("tt")),
-                            cell=sizing.subcircuit(cell, sizes, "handmade"))
-    values, failed = sizing.measures(sizing.ngspice.run(tmp_path / "hand", hand))
-    print(f"  split tplh {found.tplh}, tphl {found.tphl}; hand {values}")
+    plain = SPLIT_DECK.format(models="\n".join(sizing.model_section("tt")),
+                            cell=sizing.subcircuit(cell, sizes, "plaincell"))
+    values, failed = sizing.measures(sizing.ngspice.run(tmp_path / "plain", plain))
+    print(f"  split tplh {found.tplh}, tphl {found.tphl}; plain deck {values}")
     assert not failed
 
     # side states are A and CIN in pin order, each edge at the slower one

@@ -388,9 +388,9 @@ def bench_point(bench: str) -> BenchPoint:
             found[match[1].lower()] = match[2]
     if set(found) != {"ramp", "cload"}:
         raise SizingError(f"the bench sets {', '.join(sorted(found)) or 'neither ramp nor cload'}, not both")
-    point = BenchPoint(found["ramp"], found["cload"])
-    point.seconds, point.farads
-    return point
+    for value in found.values():
+        spice_number(value)
+    return BenchPoint(found["ramp"], found["cload"])
 
 
 def range_points(cell_name: str, limits: Path = LIMITS) -> list[BenchPoint]:
