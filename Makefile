@@ -16,8 +16,9 @@ CHAR_CORNERS = $(CHAR_CORNERS_$(corners))
 # cores of the place-and-route flow
 FLOW_CORES ?= $(shell nproc)
 ROUTED = build/block/lib/6_final.odb
+STUDY_ROUTED = build/study/em4/wamul/6_final.odb build/study/em4/kit/6_final.odb
 
-.PHONY: all setup cells char benchmark metrics-benchmark lib views block prove signoff check test clean
+.PHONY: all setup cells char benchmark metrics-benchmark lib views block prove study study-em1 study-em4 signoff check test clean
 
 all: signoff
 
@@ -65,10 +66,19 @@ block: cells
 $(ROUTED):
 	$(MAKE) block
 
+$(STUDY_ROUTED):
+	$(MAKE) study-em4
+
 # prove the routed arrays over every operand pair, and time them at tt and ss
 prove: $(ROUTED)
 	$(WAMUL) block em1 --routed build/block/lib
 	$(WAMUL) block em4 --routed build/block/lib
+
+# set each array variant beside the same array from kit cells and write doc/study_VARIANT.md
+study: study-em1 study-em4
+
+study-em1 study-em4: setup
+	$(WAMUL) block $(subst study-,,$@) --cores $(FLOW_CORES)
 
 signoff: char lib block prove
 	signoff run signoff/wamul.toml -D corners=$(corners)
@@ -76,7 +86,7 @@ signoff: char lib block prove
 check: cells
 	$(WAMUL) check
 
-test: cells $(ROUTED)
+test: cells $(ROUTED) $(STUDY_ROUTED)
 	$(VENV)/bin/python -m pytest tests
 
 clean:

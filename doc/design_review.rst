@@ -54,7 +54,7 @@ First review
      - The kit's own Liberty differs from a re-simulation of its extracted layout, so a comparison on it misjudges the library by 6 % to 10 %.
      - serious
      - The study characterises the kit cells of the baseline with the project's characteriser.
-     - Not built yet: the block comparison (pending).
+     - ``wamul block em4`` and ``wamul block em1`` characterise the baseline's kit cells with ``wamul char`` on their ``signoff extract`` netlists into ``build/study/liberty/`` and time both blocks from that Liberty. The kit block's figures from the kit's own Liberty appear only in a section of the report headed as context. CI runs ``make study-em4``. ``tests/test_block_timing.py`` shows that OpenSTA links a cell that two Liberty files define to the first file but takes its tables from the last, so a study run reads the kit's own Liberty only through a copy that holds its buffers, decaps and diodes, and stops if a cell is defined twice or a logic cell comes from the kit's own Liberty.
    * - DR9
      - Several single-bit flips of a transcribed truth table leave the count of wrong rows unchanged, and the model and the logic simulation read the same file.
      - serious
@@ -119,12 +119,27 @@ This review worked cases through the approximate adders with their faults and th
      - Kit buffers placed at the block's ports are timed from the kit's own Liberty at ss, which DR8 found 10 % to 20 % slow.
      - minor
      - The block report names the Liberty behind each cell of a path.
-     - ``wamul block em1`` and ``wamul block em4`` with ``--routed`` print the worst path of each array at tt and ss with the Liberty file that OpenSTA read for each of its cells. The routed library block holds no kit buffer at its ports, because the resizer can't buffer a port whose driver or load is dont_touch, so every cell of those paths is timed from the library's own Liberty. The kit-only baseline is not built yet (pending).
+     - ``wamul block em1`` and ``wamul block em4`` with ``--routed`` print the worst path of each array at tt and ss with the Liberty file that OpenSTA read for each of its cells. The routed library block holds no kit buffer at its ports, because the resizer can't buffer a port whose driver or load is dont_touch, so every cell of those paths is timed from the library's own Liberty. The study reports (``doc/study_em4.md``, ``doc/study_em1.md``) name the Liberty file of every cell of each worst path. Neither study block holds a port buffer, so no path through the kit's buffer Liberty has been run on a real block.
    * - DR19
      - Two commands wrote ``build/verilog/CELL.v``, one without and one with a specify block, so rebuilt depended on which ran last.
      - minor
      - ``make lib`` alone writes the Verilog models. ``wamul cell`` writes the layout and LEF only.
      - ``tests/test_cli.py`` finds no Verilog among the files that ``wamul cell`` writes, and [[rebuilt]] pairs ``verilog/*.v`` with ``build/verilog/*.v``.
+   * - DR20
+     - A two-output adder's Liberty carried the whole supply energy of an input edge under COUT and again under SUM, and OpenSTA adds internal power per output pin, so an edge that switches both outputs counted twice (mfa_1 tt, 50 ps, 6 fF: COUT from A rise 0.0326 pJ and SUM from A fall 0.0324 pJ for one edge of 0.033 pJ). The energy tables also jumped by up to 2.9 times where the slowest side state changed between neighbouring points.
+     - serious
+     - Each arc edge's energy table comes from the one side state that is slowest at 50 ps and 6 fF, divided among the outputs that the input edge switches in that state. OpenSTA averages the groups of one related pin and ignores their when conditions, so the two senses of a pin into SUM share one group weighted by their counts of side states. Energy spans now reach at least six output slews past the crossing, because the tail of a slow edge had been read as leakage (ama1_1 at ss read a negative energy).
+     - ``tests/test_energy_booking.py`` drives mfa_1, ama4_1 and the kit's fa_1 (characterised by ``wamul char`` in the test) with a known VCD through OpenSTA ``report_power`` and holds the internal energy to ngspice's supply energy of the same edges within 10 % (mfa_1 -3.3 %, ama4_1 -4.6 %, fa_1 +2.1 %; the old booking read +107 %, +40 % and +119 %). It also holds the split with unequal energies in both orders and a table without a jump where the state changes. ``tests/test_row_energy.py`` holds a routed adder row to ngspice within 15 %.
+   * - DR21
+     - The energy per operation of the exhaustive run depends on the order of the pairs (zero-delay toggles on the 176 inner nets per pair of 34.5 for EE and 18.9 for EM4 in counting order, 66.0 and 60.6 in a seeded shuffle), and the kit's functional models carry no delays while the library's do, so only the library block would glitch.
+     - serious
+     - Power runs over ``random.Random(21).shuffle`` of the 65536 pairs. Both blocks are simulated in Icarus Verilog with SDF that OpenSTA writes from the same characterised Liberty, both with Verilog models that wamul writes from that Liberty, and OpenSTA reads the VCD of every port and cell output pin. The report names the order, the seed and the delay model.
+     - The study reports print them. ``tests/test_power.py`` holds the toggle counts of a worked sequence of four input changes through one mfa_1, refuses a missing or truncated VCD, SDF or power report, and fails an SDF path that finds no specify path. Settled toggles on the 176 model nets of EM4 read 60.6 per operation, as DR21 has it.
+   * - DR22
+     - With a clock tighter than the baseline's path, the flow's repair steps size fa_1 up to fa_2 or fa_4, which lie outside the characterised set, so the two blocks are no longer the same array.
+     - serious
+     - Both blocks of a study go through ``flow/study.mk`` and ``flow/constraint.sdc``, and ``flow/keep_cells.tcl`` marks every array instance dont_touch and stops on a cell that the caller did not list. The study stops if a routed block holds a cell whose Liberty wamul did not write, kit taps, fills, decaps and port buffers aside.
+     - ``wamul block em4`` (CI) and ``wamul block em1`` compare the instance-to-cell map of both routed blocks with the generated netlists, and ``tests/test_study_flow.py`` does the same on both routed EM4 blocks. The same file holds made-up netlists with an extra, a missing, a resized and a swapped instance, and a routed block that holds a cell outside the characterised set, each of which must stop.
 
 Second review
 -------------

@@ -1,13 +1,17 @@
 #!/usr/bin/env bash
-# Route the library block
+# Route a block
 set -euo pipefail
 root=$(cd "$(dirname "$0")/.." && pwd)
-block=$root/build/block/lib
+
+# take the library block unless the caller names a study block (wamul/block/flow.py does)
+block=${WAMUL_BLOCK:-$root/build/block/lib}
+config=${WAMUL_CONFIG:-$root/flow/config.mk}
+design=${WAMUL_DESIGN:-wamul_lib_block}
 cores=${1:-$(nproc)}
-results=$block/flow/results/sky130hd/wamul_lib_block/base
+results=$block/flow/results/sky130hd/$design/base
 
 if [ -z "${WAMUL_CELLS:-}" ]; then
-    echo "route: WAMUL_CELLS must name the library cells (make block sets it)" >&2
+    echo "route: WAMUL_CELLS must name the cells to keep (make block sets it)" >&2
     exit 1
 fi
 export WAMUL_CELLS
@@ -24,7 +28,7 @@ rm -f "$block"/6_final.*
 # run the flow, printing one line per stage as it starts
 start=$(date +%s)
 cd "$block/flow"
-if ! make -f "$FLOW_HOME/Makefile" DESIGN_CONFIG="$root/flow/config.mk" NUM_CORES="$cores" 2>&1 \
+if ! make -f "$FLOW_HOME/Makefile" DESIGN_CONFIG="$config" NUM_CORES="$cores" 2>&1 \
         | tee flow.out | grep --line-buffered -E "^Running [a-z_]+\.tcl, stage" | sed -u 's/^/route: /'; then
     tail -n 40 flow.out
     echo "route: the flow failed; its output is $block/flow/flow.out" >&2
@@ -35,4 +39,4 @@ fi
 for kind in odb gds v spef def sdc; do
     cp "$results/6_final.$kind" "$block/"
 done
-echo "route: routed wamul_lib_block on $cores cores in $(( $(date +%s) - start )) s, views in $block"
+echo "route: routed $design on $cores cores in $(( $(date +%s) - start )) s, views in $block"

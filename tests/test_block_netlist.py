@@ -7,14 +7,23 @@ from pathlib import Path
 
 import pytest
 
-from wamul.block.netlist import LIBRARY_BLOCK, arrays, counts
+from wamul.block.flow import check_map, differences, read_netlist
+from wamul.block.kit_map import map_adder
+from wamul.block.netlist import LIBRARY_BLOCK, arrays, counts, kit_array
 from wamul.cells.catalog import CATALOG
+from wamul.cells.kit import KIT, PREFIX
 from wamul.model.array import APPROXIMATE_WEIGHT, WIDTH, every_pair, pack, products, unpack
 
 ROOT = Path(__file__).resolve().parents[1]
 ROUTED = ROOT / "build" / "block" / "lib" / "6_final.v"
 DOC = ROOT / "doc" / "block.md"
 ADDERS = {"ee": "mfa_1", "em1": "ama1_1", "em4": "ama4_1"}
+
+
+@pytest.fixture(scope="module")
+def mappings(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("kit_map")
+    return {table: map_adder(table, folder / table) for table in ("ama1", "ama4")}
 
 
 def evaluate(part, pairs):
@@ -26,7 +35,7 @@ def evaluate(part, pairs):
     while waiting:
         left = []
         for instance in waiting:
-            cell, pins = CATALOG[instance.cell], dict(instance.pins)
+            cell, pins = CATALOG.get(instance.cell) or KIT[instance.cell], dict(instance.pins)
             if not all(pins[pin] in nets for pin in cell.inputs):
                 left.append(instance)
                 continue
@@ -95,32 +104,12 @@ def test_doc_counts_match_the_generator(say):
         assert written == expected, f"{label}: the guide gives {written}, the generator {expected}"
 
 
-def routed_cells(path):
-    """Instance to cell of every library instance in a routed netlist."""
-    found = {}
-    for line in path.read_text().splitlines():
-        instance = re.match(r"\s*(\w+)\s+(\\?\S+)\s*\(", line)
-        if instance and instance[1] in CATALOG:
-            found[instance[2]] = instance[1]
-    return found
-
-
-def differences(generated, routed):
-    missing = sorted(set(generated) - set(routed))
-    extra = sorted(set(routed) - set(generated))
-    changed = sorted(name for name in set(generated) & set(routed) if generated[name] != routed[name])
-    return missing, extra, changed
-
-
 def test_routed_block_keeps_every_instance(say):
     assert ROUTED.is_file(), f"no routed library block at {ROUTED}; make block makes it"
     _, parts = arrays("lib")
     generated = {instance.name: instance.cell for part in parts for instance in part.instances}
-    routed = routed_cells(ROUTED)
-    say(f"{ROUTED.relative_to(ROOT)}: {len(routed)} library instances, {len(generated)} generated")
-    missing, extra, changed = differences(generated, routed)
-    assert not missing and not extra and not changed, (f"missing {missing[:5]}, extra {extra[:5]}, "
-                                                       f"changed {[(name, routed[name]) for name in changed[:5]]}")
+    routed = check_map(generated, ROUTED)
+    say(f"{ROUTED.relative_to(ROOT)}: {len(routed.instances)} instances, {len(generated)} generated")
 
 
 def test_map_comparison_sees_a_swapped_and_a_lost_cell(say, tmp_path):
@@ -132,10 +121,10 @@ def test_map_comparison_sees_a_swapped_and_a_lost_cell(say, tmp_path):
     lines = [line.replace("ama4_1 em4_fa1_1 ", "mfa_1 em4_fa1_1 ") for line in lines
              if not line.startswith("  nand2_1 em1_inv_b3 ")]
     path = tmp_path / "routed.v"
-    path.write_text("\n".join(lines) + "\n")
-    missing, extra, changed = differences(generated, routed_cells(path))
-    say(f"damaged map: missing {missing}, extra {extra}, changed {changed}")
-    assert (missing, extra, changed) == (["em1_inv_b3"], [], ["em4_fa1_1"])
+    path.write_text("module wamul_lib_block (a, b, p_em1, p_em4);\n" + "\n".join(lines) + "\nendmodule\n")
+    found = differences(generated, read_netlist(path))
+    say(f"damaged map: {found}")
+    assert (found.missing, found.extra, found.changed) == (["em1_inv_b3"], [], ["em4_fa1_1"])
 
 
 def test_unknown_variant_writes_nothing(say, polled, tmp_path):
@@ -153,3 +142,72 @@ def test_library_block_module(say):
     assert [part.variant for part in parts] == ["em1", "em4"]
     names = [instance.name for part in parts for instance in part.instances]
     assert len(names) == len(set(names))
+
+
+# Kit arrays
+
+KIT_COUNTS = {
+    "ee": {"and2_1": 64, "ha_1": 8, "fa_1": 48},
+    "em1": {"and2_1": 64 + 2 * 21, "ha_1": 8, "fa_1": 27, "or2_1": 21, "xnor2_1": 21},
+    "em4": {"and2_1": 64 + 21, "ha_1": 8, "fa_1": 27, "or2b_1": 21},
+}
+
+
+@pytest.mark.parametrize("variant", ["ee", "em1", "em4"])
+def test_kit_array_computes_the_model(say, mappings, variant):
+    pairs = every_pair()
+    module, (part,) = kit_array(variant, mappings)
+    found = evaluate(part, pairs)
+    expected = products(variant, pairs)
+    wrong = [index for index, (ours, theirs) in enumerate(zip(found, expected)) if ours != theirs]
+    say(f"{module}: {len(wrong)} of {len(pairs)} products differ from the model")
+    assert module == f"kit_array_{variant}"
+    assert not wrong, f"first difference at {pairs[wrong[0]]}: {found[wrong[0]]} against {expected[wrong[0]]}"
+
+
+@pytest.mark.parametrize("variant", ["ee", "em1", "em4"])
+def test_kit_array_cell_counts(say, mappings, variant):
+    _, (part,) = kit_array(variant, mappings)
+    tally = {cell.removeprefix(PREFIX): count for cell, count in counts(part.instances).items()}
+    say(f"kit_array_{variant}: {tally}")
+    assert tally == KIT_COUNTS[variant]
+    assert all(instance.cell.startswith(PREFIX) for instance in part.instances)
+
+    # one gate per approximate position, named after its adder, and no gate for AMA4's COUT
+    names = {instance.name for instance in part.instances}
+    if variant == "ee":
+        assert not any(re.fullmatch(r"fa\d_\d_g\d", name) for name in names)
+    else:
+        assert {"fa1_1_g0", "fa1_1_g1"} <= names and "fa7_1" in names and "fa1_1" not in names
+        assert ("fa1_1_g2" in names) == (variant == "em1")
+
+
+def test_kit_array_reads_the_ports_straight(say, mappings):
+    _, (part,) = kit_array("em4", mappings)
+    pins = {instance.name: dict(instance.pins) for instance in part.instances}
+    say(f"pp3_5: {pins['pp3_5']}, fa1_1_g0: {pins['fa1_1_g0']}")
+    assert pins["pp3_5"] == {"A": "a[5]", "B": "b[3]", "X": "pp3_5_x"}
+
+    # AMA4's carry is its A input, so the next adder of the row takes pp1_1_x on CIN
+    assert pins["fa1_2_g1"]["A"] == "pp1_1_x"
+
+
+def test_doc_kit_counts_match_the_generator(say, mappings):
+    lines = DOC.read_text().splitlines()
+    header = next((line for line in lines if line.startswith("| kit array |")), None)
+    assert header, f"{DOC.name} has no kit count table"
+    names = [cell.strip() for cell in header.strip().strip("|").split("|")][1:]
+    rows = {}
+    for line in lines:
+        cells = [cell.strip() for cell in line.strip().strip("|").split("|")]
+        if line.startswith("| ") and cells[0] in ("kit EE", "kit EM1", "kit EM4"):
+            rows[cells[0]] = dict(zip(names, cells[1:]))
+    say(f"{DOC.name} kit counts: {rows}")
+    assert sorted(rows) == ["kit EE", "kit EM1", "kit EM4"]
+    for variant in ("ee", "em1", "em4"):
+        _, (part,) = kit_array(variant, mappings)
+        tally = {cell.removeprefix(PREFIX): count for cell, count in counts(part.instances).items()}
+        expected = {name: str(tally.get(name, 0)) for name in names if name != "total"}
+        expected["total"] = str(sum(tally.values()))
+        written = rows[f"kit {variant.upper()}"]
+        assert written == expected, f"kit {variant}: the guide gives {written}, the generator {expected}"

@@ -8,7 +8,7 @@ from pathlib import Path
 import pytest
 
 from wamul.block import prove as proof_module
-from wamul.block.prove import PRODUCT_LOG, Proof, ProofError, print_metrics, prove, read_log
+from wamul.block.prove import MODELS, PRODUCT_LOG, Proof, ProofError, print_metrics, prove, read_log
 from wamul.model.array import every_pair, products
 from wamul.model.metrics import measure
 
@@ -81,6 +81,51 @@ def test_swapped_adder_pins_fail_the_proof(tmp_path, say, polled):
     first = next(index for index, (got, expected) in enumerate(zip(routed_products, model)) if got != expected)
     say(f"first differing pair {pairs[first]}: routed {routed_products[first]}, model {model[first]}")
     assert tuple(map(int, found.groups())) == (*pairs[first], routed_products[first], model[first])
+
+
+# Single-array blocks
+
+def wrapper(tmp_path, module, product):
+    """A single-array block around the routed library block that puts one of its products on p."""
+    path = tmp_path / f"{module}.v"
+    outputs = {"p_em1": "", "p_em4": ""}
+    outputs[product] = "p"
+    pins = ", ".join(f".{port}({net})" for port, net in outputs.items())
+    path.write_text(f"module {module} (a, b, p);\n  input [7:0] a, b;\n  output [15:0] p;\n"
+                    f"  wamul_lib_block block (.a(a), .b(b), {pins});\nendmodule\n")
+    return path
+
+
+def test_single_array_block_matches_model(tmp_path, say):
+    netlist = wrapper(tmp_path, "wamul_array_em4", "p_em4")
+    result = prove("em4", netlist, tmp_path / "run", [MODELS, routed()], "wamul_array_em4")
+    say(f"wamul_array_em4 around {routed().name}: {len(result.products)} products equal the model's")
+    assert (result.variant, result.module) == ("em4", "wamul_array_em4")
+    assert list(result.products) == products("em4", every_pair())
+    print_metrics(result)
+
+
+def test_single_array_block_of_the_other_variant_fails(tmp_path, say):
+    netlist = wrapper(tmp_path, "kit_array_em4", "p_em1")
+    with pytest.raises(ProofError, match=r"kit_array_em4: the routed product of a=\d+ b=\d+ is") as caught:
+        prove("em4", netlist, tmp_path / "run", [MODELS, routed()], "kit_array_em4")
+    say(f"refused: {caught.value}")
+
+
+@pytest.mark.parametrize("module", ["kit_array_em1", "wamul_array", "nokit_array_em4"])
+def test_module_of_another_block_is_refused(module, tmp_path, say):
+    with pytest.raises(ProofError, match=f"{module} is no block of em4") as caught:
+        prove("em4", tmp_path / "6_final.v", tmp_path / "run", module=module)
+    say(f"refused: {caught.value}")
+    assert not (tmp_path / "run").exists()
+
+
+def test_single_array_testbench_drives_p(say):
+    text = proof_module.testbench("em4", 4, "kit_array_em4")
+    say(text.splitlines()[7])
+    assert "kit_array_em4 block (.a(a), .b(b), .p(p));" in text
+    assert '$fdisplay(log, "%h %h %h", a, b, p);' in text
+    assert "p_em4" not in text and "p_em4(p_em4)" in proof_module.testbench("em4", 4)
 
 
 # Product log

@@ -253,10 +253,15 @@ def test_missing_log_fails(tmp_path, say):
     say(f"refused: {caught.value}")
 
 
-@pytest.mark.parametrize("section", ["paths em1", "paths em4", "annotation", "liberty", "end"])
+@pytest.mark.parametrize("section", ["paths em1", "paths em4", "liberty", "end"])
 def test_missing_section_fails(section, tmp_path, say):
     text = report_text().replace(f"wamul section {section}\n", "")
     assert f"no {section} section" in refused(tmp_path, text, say)
+
+
+def test_line_before_the_first_section_fails(tmp_path, say):
+    text = report_text().replace("wamul section annotation\n", "")
+    assert "unparsed line before the first section: 'Found 0 unannotated drivers.'" in refused(tmp_path, text, say)
 
 
 def test_empty_path_section_fails(tmp_path, say):

@@ -79,7 +79,7 @@ def test_near_states_looks_at_every_probe_and_edge(say):
 
 # Slowest side state over the grid
 
-SLEWS = (0.01, 0.6)
+SLEWS = (0.01, 0.05)
 LOADS = (0.0005, 0.006, 0.05)
 
 # Delays in ps on a 2 by 3 grid. X is the slower rise at the lightest load and Y above it,
@@ -90,6 +90,8 @@ FALL = {X_STATE: [[30, 50, 80], [35, 55, 85]], Y_STATE: [[40, 48, 60], [45, 52, 
         Z_STATE: [[20, 30, 40], [25, 35, 45]]}
 CHOSEN = {"rise": [[X_STATE, Y_STATE, Y_STATE], [X_STATE, Y_STATE, Y_STATE]],
           "fall": [[Y_STATE, X_STATE, X_STATE], [Y_STATE, X_STATE, X_STATE]]}
+# the energy of a whole table comes from the state slowest at the skew point (50 ps, 6 fF)
+BOOKED = {"rise": Y_STATE, "fall": X_STATE}
 
 # Slews rank X above Z above Y and energies the other way, so that a table taken by
 # slew or energy, or from the other state, shows up.
@@ -110,7 +112,8 @@ def grids(order) -> dict:
 
 
 def test_combine_takes_each_edge_from_its_slower_state(say):
-    say("aoi21_1 B1 with crossing side states: each point and edge comes whole from its slower state")
+    say("aoi21_1 B1 with crossing side states: delay and slew of each point and edge come from its slower "
+        "state, energy from the state slower at the skew point")
     assert [char.state_label(state) for state in (X_STATE, Y_STATE, Z_STATE)] == ["s01", "s10", "s00"]
     for order in itertools.permutations((X_STATE, Y_STATE, Z_STATE)):
         say(f"  order {' '.join(char.state_label(state) for state in order)}")
@@ -125,7 +128,9 @@ def test_combine_takes_each_edge_from_its_slower_state(say):
                     assert result.chosen[edge][row][column] == char.state_label(state), where
                     assert result.delay[edge][row][column] == expected.delay[edge], where
                     assert result.slew[edge][row][column] == expected.slew[edge], where
-                    assert result.energy[edge][row][column] == expected.energy[edge], where
+                    booked = grid_point(BOOKED[edge], row, column)
+                    assert result.energy[edge][row][column] == booked.energy[edge], where
+            assert result.booked[edge] == f"{char.state_label(BOOKED[edge])} shared by Y"
 
 
 # Failure modes of wamul char

@@ -7,8 +7,9 @@ from pathlib import Path
 
 import pytest
 
-from wamul.char import datasheet
-from wamul.char.characterise import CORNERS, SKEW_POINT, extract
+from wamul.char import datasheet, liberty
+from wamul.char.characterise import (CORNERS, EDGES, SKEW_POINT, CellResult, Point, arcs, combine, extract, state_label,
+                                     switching)
 from wamul.views.liberty_reader import find_cell, grid_value, output_pins, read_liberty, table_value, timings
 from wamul.views.liberty_reader import table as liberty_table
 
@@ -137,12 +138,123 @@ def test_kit_fa1_sum_senses_against_kit_liberty(say, kit_netlists, tmp_path):
         assert not within(arc.rise, table[sense]["fall"]), "a swapped edge would pass the bound"
         assert not within(arc.rise, table[other]["rise"]), "a swapped sense would pass the bound"
 
-    # The kit shares one event's energy between COUT and SUM, while the bench gives each output
-    # the whole supply energy of the event, as signoff's arcs check does, so only the delays
-    # are held to the kit's tables here. Both senses carry the one energy group of A.
+    # The bench books the share of each edge that our Liberty would book, which need not be the
+    # kit's own split between COUT and SUM, so only the delays are held to the kit's tables here.
+    # Both senses carry the one energy group of A.
     say(f"A to SUM energy: bench {found['positive_unate'].energy * 1e15:.2f} fJ for both senses, kit Liberty "
-        f"{energy * 1e15:.2f} fJ (another convention, not compared)")
+        f"{energy * 1e15:.2f} fJ (not compared)")
     assert found["positive_unate"].energy == found["negative_unate"].energy
+
+
+# kit energy booked as the Liberty writer books it
+
+def made_point(delay_ps, energy_fj, charge_fc=10.0) -> Point:
+    return Point({"rise": delay_ps * 1e-12, "fall": (delay_ps + 5) * 1e-12}, {"rise": 4e-11, "fall": 3e-11},
+                 {"rise": energy_fj * 1e-15, "fall": 1.5 * energy_fj * 1e-15},
+                 {"rise": charge_fc * 1e-15, "fall": charge_fc * 1e-15})
+
+
+def fa_points(delays, energies):
+    """A point for every arc and side state of fa_1, from the arc's (pin, output, sense) and the state's label."""
+    return {(arc, state): made_point(delays(arc, state), energies(arc, state))
+            for arc in arcs(FA) for state in arc.states}
+
+
+@pytest.mark.parametrize("slower", ["s01", "s10"])
+def test_kit_edge_takes_the_share_of_its_slowest_state(say, slower):
+    # A to COUT on fa_1 switches SUM as well in both of its side states (B and CIN differ)
+    arc, = [arc for arc in arcs(FA) if (arc.pin, arc.output) == ("A", "COUT")]
+    assert [state_label(state) for state in arc.states] == ["s01", "s10"]
+    assert all(switching(arc, state) == ("COUT", "SUM") for state in arc.states)
+    energies = {"s01": 40.0, "s10": 70.0}
+    points = fa_points(lambda arc, state: 300.0 if state_label(state) == slower else 200.0,
+                       lambda arc, state: energies.get(state_label(state), 10.0))
+
+    found = datasheet.book(FA, CORNERS["tt"], arcs(FA), points)
+    cout, = [figure for figure in found if (figure.pin, figure.output) == ("A", "COUT")]
+    expected = energies[slower] * 2.5 / 2
+    say(f"A to COUT, {slower} slower: booked {cout.energy * 1e15:.2f} fJ, rise {cout.rise * 1e12:.1f} ps")
+    assert cout.energy * 1e15 == pytest.approx(expected)
+    assert cout.rise * 1e12 == pytest.approx(300.0)
+    assert cout.fall * 1e12 == pytest.approx(305.0)
+
+
+@pytest.mark.parametrize("larger", ["positive_unate", "negative_unate"])
+def test_kit_senses_share_their_weighted_mean(say, larger):
+    # A to SUM positive switches SUM alone (B equals CIN), negative switches COUT too
+    by_sense = {arc.sense: arc for arc in arcs(FA) if (arc.pin, arc.output) == ("A", "SUM")}
+    assert all(switching(by_sense["positive_unate"], state) == ("SUM",) for state in by_sense["positive_unate"].states)
+    assert all(switching(by_sense["negative_unate"], state) == ("COUT", "SUM")
+               for state in by_sense["negative_unate"].states)
+    energies = {larger: 80.0, ({"positive_unate", "negative_unate"} - {larger}).pop(): 20.0}
+    points = fa_points(lambda arc, state: 200.0 + 10 * arc.states.index(state),
+                       lambda arc, state: energies.get(arc.sense, 10.0) if arc.output == "SUM" else 10.0)
+
+    found = datasheet.book(FA, CORNERS["tt"], arcs(FA), points)
+    sums = {figure.sense: figure.energy * 1e15 for figure in found if (figure.pin, figure.output) == ("A", "SUM")}
+    positive, negative = energies["positive_unate"], energies["negative_unate"] / 2
+    expected = 2.5 * (2 * positive + 2 * negative) / 4
+    say(f"A to SUM, {larger} larger: booked {sums}, expected {expected:.2f} fJ for both")
+    assert sums["positive_unate"] == pytest.approx(expected)
+    assert sums["negative_unate"] == pytest.approx(expected)
+    assert expected < 2.5 * max(energies.values())
+
+
+def test_kit_energy_matches_what_the_liberty_writer_books(say, tmp_path):
+    # every arc and state of fa_1 gets its own delay and energy, and the slowest state at the
+    # skew point differs from the slowest elsewhere in the table
+    slews, loads = (0.01, 0.05, 0.6), (0.0005, 0.006, 0.012)
+    cell_arcs = arcs(FA)
+    keys = [(arc, state) for arc in cell_arcs for state in arc.states]
+    skew = {key: made_point(200.0 + (7 * number) % 23, 30.0 + (11 * number) % 17, 5.0 + number % 4)
+            for number, key in enumerate(keys)}
+    grids = {}
+    for number, key in enumerate(keys):
+        table = []
+        for slew in slews:
+            for load in loads:
+                if (slew, load) == SKEW_POINT:
+                    table.append(skew[key])
+                else:
+                    table.append(made_point(150.0 + (5 * number) % 13 + 1000 * load, 20.0 + number + 1000 * load))
+        grids[key] = table
+
+    # write the Liberty from the whole grids
+    results = [combine(arc, {state: grids[arc, state] for state in arc.states}, slews, loads) for arc in cell_arcs]
+    assert any(len({label for row in result.chosen["rise"] for label in row}) > 1 for result in results)
+    capacitance = {pin: (5e-15, 5e-15) for pin in ("A", "B", "CIN")}
+    result = CellResult(FA, CORNERS["tt"], 20.0192, results, capacitance, {"s000": 1.0, "s111": 3.0})
+    path = datasheet.liberty_path(tmp_path, "tt", FA)
+    liberty.write_cell(result, path, "test_datasheet")
+    written, _ = datasheet.our_figures(FA, CORNERS["tt"], tmp_path)
+
+    # book the skew points alone as the datasheet does
+    booked = datasheet.book(FA, CORNERS["tt"], cell_arcs, skew)
+    by_key = {(figure.pin, figure.output, figure.sense): figure for figure in written.arcs}
+    assert len(booked) == len(by_key) == 9
+    for ours in booked:
+        theirs = by_key[ours.pin, ours.output, ours.sense]
+        say(f"{ours.label()}: datasheet {ours.energy * 1e15:.4f} fJ, Liberty {theirs.energy * 1e15:.4f} fJ, "
+            f"rise {ours.rise * 1e12:.1f} / {theirs.rise * 1e12:.1f} ps")
+        assert ours.energy == pytest.approx(theirs.energy, rel=1e-5)
+        assert ours.rise == pytest.approx(theirs.rise, rel=1e-5)
+        assert ours.fall == pytest.approx(theirs.fall, rel=1e-5)
+
+    # the whole edge under each output, the rule before, books more than the Liberty
+    for figure in written.arcs:
+        same = [(arc, state) for arc in cell_arcs for state in arc.states
+                if (arc.pin, arc.output) == (figure.pin, figure.output)]
+        whole = sum(max(skew[key].energy[edge] for key in same) for edge in EDGES)
+        assert whole > figure.energy, f"{figure.label()}: {whole:g} J whole against {figure.energy:g} J booked"
+
+
+def test_kit_booking_refuses_a_missing_point(say):
+    points = fa_points(lambda arc, state: 200.0, lambda arc, state: 10.0)
+    arc = next(arc for arc in arcs(FA) if arc.output == "SUM" and arc.sense == "negative_unate")
+    del points[arc, arc.states[1]]
+    with pytest.raises(datasheet.DatasheetError, match="no point for") as caught:
+        datasheet.book(FA, CORNERS["tt"], arcs(FA), points)
+    say(f"refused: {caught.value}")
 
 
 # refusals

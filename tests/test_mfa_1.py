@@ -77,7 +77,7 @@ def energy_table(value, scale=1.0):
 
 
 def arc_result(pin, output, sense, rise, fall, loads=(0.001, 0.002)):
-    arc = char.Arc("mfa_1", pin, output, sense, (), ("COUT", "SUM"))
+    arc = next(arc for arc in char.arcs("mfa_1") if (arc.pin, arc.output, arc.sense) == (pin, output, sense))
     grid = [[1e-10] * 2 for _ in range(2)]
     return ArcResult(arc, (1e-11, 2e-11), loads, {"rise": grid, "fall": grid}, {"rise": grid, "fall": grid},
                      {"rise": energy_table(rise), "fall": energy_table(fall)}, {})
@@ -89,7 +89,7 @@ def cell_result(arcs):
 
 
 @pytest.mark.parametrize("order", ["positive first", "negative first"])
-def test_non_unate_pin_gets_one_power_group_with_the_larger_energy(order, say):
+def test_non_unate_pin_gets_one_power_group_with_the_mean_energy(order, say):
     positive = arc_result("A", "SUM", "positive_unate", rise=3e-15, fall=1e-15)
     negative = arc_result("A", "SUM", "negative_unate", rise=2e-15, fall=4e-15)
     arcs = [positive, negative] if order == "positive first" else [negative, positive]
@@ -102,8 +102,9 @@ def test_non_unate_pin_gets_one_power_group_with_the_larger_energy(order, say):
     rise = re.search(r"rise_power \(energy_template\) \{.*?values \( \\\s*\"([^\"]+)\"", text, re.S)[1]
     fall = re.search(r"fall_power \(energy_template\) \{.*?values \( \\\s*\"([^\"]+)\"", text, re.S)[1]
     say(f"{order}: first rise row {rise}, first fall row {fall} (pJ)")
-    assert [float(value) for value in rise.split(",")] == pytest.approx([0.003, 0.006])
-    assert [float(value) for value in fall.split(",")] == pytest.approx([0.004, 0.008])
+    # both senses of A->SUM have two side states, so they weigh the same
+    assert [float(value) for value in rise.split(",")] == pytest.approx([0.0025, 0.005])
+    assert [float(value) for value in fall.split(",")] == pytest.approx([0.0025, 0.005])
 
 
 def test_power_groups_with_different_indexes_fail(say):

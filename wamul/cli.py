@@ -120,12 +120,17 @@ def parser():
 
     commands.add_parser("lib", help="merge the views into one LEF, Liberty and Verilog library", add_help=False)
 
-    block = commands.add_parser("block", help="array netlists, and the proof and timing of the routed library block")
+    block = commands.add_parser("block", help="study run of an array variant beside the kit-only array; array "
+                                "netlists; proof and timing of the routed library block")
     block.add_argument("variant", type=str.lower, choices=[*VARIANTS, "lib"],
                        help="array variant of Table 3, or lib for the library block that holds EM1 and EM4")
+    block.add_argument("--netlist", action="store_true", help="write the variant's netlist only, no study run")
     block.add_argument("--out", default="build/block", help="folder of the netlists (default: build/block)")
     block.add_argument("--routed", help="folder of the routed library block (from make block) to prove and time "
                        "the variant in")
+    block.add_argument("--study", default="build/study", help="folder of the study run (default: build/study)")
+    block.add_argument("--cores", type=int, default=0,
+                       help="cores of the study run's flow and ngspice processes (default: every core)")
     block.set_defaults(run=command_block)
 
     metrics = commands.add_parser("metrics", help="error metrics of an array variant from the Python model")

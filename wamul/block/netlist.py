@@ -4,12 +4,18 @@ from __future__ import annotations
 
 from collections import Counter
 from dataclasses import dataclass
+from pathlib import Path
 
-from ..model.array import WIDTH, adders, variant_name
+from ..cells.kit import PREFIX
+from ..model.array import VARIANTS, WIDTH, adders, variant_name
+from ..progress import say
+from .kit_map import map_adder
 
 ADDER_CELLS = {"exact": "mfa_1", "ama1": "ama1_1", "ama4": "ama4_1"}
 LIBRARY_BLOCK = "wamul_lib_block"
 LIBRARY_VARIANTS = ("em1", "em4")
+SIDES = ("wamul", "kit")
+KIT_AND, KIT_HALF, KIT_FULL = (PREFIX + name for name in ("and2_1", "ha_1", "fa_1"))
 PRODUCT_BITS = 2 * WIDTH
 A_ROWS = WIDTH // 2
 
@@ -46,7 +52,7 @@ class Array:
         self.add(f"{name}_carry", "aoi21_1", "half adder", A1=total, A2=total, B1=t, Y=carry)
         return total, carry
 
-    def build(self) -> None:
+    def operands(self) -> None:
         # Invert each operand bit with a nand2 whose inputs are tied. An a bit drives both gate
         # inputs of eight aoi21 (about 80 fF, past the 0.1 pF of the tables), so it gets one
         # inverter for rows 0 to 3 and one for rows 4 to 7.
@@ -57,16 +63,25 @@ class Array:
             self.add(f"inv_b{bit}", "nand2_1", "operand inverter", A=f"b[{bit}]", B=f"b[{bit}]",
                      Y=self.wire(f"bn{bit}"))
 
-        # each partial product a[k]&b[i] = !(!a[k] | !b[i])
-        def product(row: int, column: int) -> str:
-            net, inverted = self.wire(f"pp{row}_{column}_y"), self.wire(f"an{column}_{row // A_ROWS}")
-            self.add(f"pp{row}_{column}", "aoi21_1", "partial product", A1=inverted, A2=inverted,
-                     B1=self.wire(f"bn{row}"), Y=net)
-            return net
+    def partial_product(self, row: int, column: int) -> str:
+        """Partial product a[column]&b[row] = !(!a[column] | !b[row])."""
+        net, inverted = self.wire(f"pp{row}_{column}_y"), self.wire(f"an{column}_{row // A_ROWS}")
+        self.add(f"pp{row}_{column}", "aoi21_1", "partial product", A1=inverted, A2=inverted,
+                 B1=self.wire(f"bn{row}"), Y=net)
+        return net
+
+    def full_adder(self, name: str, table: str, partial: str, above: str, incoming: str) -> tuple[str, str]:
+        total, carry = self.wire(f"{name}_s"), self.wire(f"{name}_c")
+        self.add(name, ADDER_CELLS[table], f"{table} full adder", A=partial, B=above, CIN=incoming,
+                 COUT=carry, SUM=total)
+        return total, carry
+
+    def build(self) -> None:
+        self.operands()
 
         # row 0 holds the partial products of b[0]
         cells = {(adder.row, adder.column): adder for adder in adders(self.variant)}
-        sums = [product(0, column) for column in range(WIDTH)]
+        sums = [self.partial_product(0, column) for column in range(WIDTH)]
         carry_out = None
         bits = [sums[0]]
 
@@ -76,9 +91,8 @@ class Array:
             row_sums = []
             for column in range(WIDTH):
                 above = sums[column + 1] if column < WIDTH - 1 else carry_out
-                partial = product(row, column)
+                partial = self.partial_product(row, column)
                 adder = cells[(row, column)]
-                name = f"fa{row}_{column}"
                 if adder.half:
                     other = [net for net in (above, carry) if net is not None]
                     if len(other) != 1:
@@ -88,20 +102,60 @@ class Array:
                 else:
                     if above is None or carry is None:
                         raise ValueError(f"{self.variant}: full adder at row {row}, column {column} lacks an input")
-                    incoming, carry, total = carry, self.wire(f"{name}_c"), self.wire(f"{name}_s")
-                    self.add(name, ADDER_CELLS[adder.table], f"{adder.table} full adder", A=partial, B=above,
-                             CIN=incoming, COUT=carry, SUM=total)
+                    total, carry = self.full_adder(f"fa{row}_{column}", adder.table, partial, above, carry)
                 row_sums.append(total)
             sums, carry_out = row_sums, carry
             bits.append(sums[0])
         bits += sums[1:] + [carry_out]
 
         # put the product bits on the output port
+        if len(set(bits)) != len(bits) or set(bits) & {f"{operand}[{bit}]" for operand in "ab" for bit in range(WIDTH)}:
+            raise ValueError(f"{self.variant}: a product bit shares its net with another bit or an operand")
         ports = {net: f"{self.product}[{bit}]" for bit, net in enumerate(bits)}
         self.instances = [Instance(instance.name, instance.cell,
                                    tuple((pin, ports.get(net, net)) for pin, net in instance.pins), instance.role)
                           for instance in self.instances]
         self.bits = [ports[net] for net in bits]
+
+
+class KitArray(Array):
+    """The same array from kit cells only, with each approximate adder as its Yosys mapping
+    (wamul.block.kit_map) and no operand inverters."""
+
+    def __init__(self, variant: str, mappings: dict, prefix: str = "", product: str = "p"):
+        self.mappings = mappings
+        super().__init__(variant, prefix, product)
+
+    def operands(self) -> None:
+        pass
+
+    def partial_product(self, row: int, column: int) -> str:
+        net = self.wire(f"pp{row}_{column}_x")
+        self.add(f"pp{row}_{column}", KIT_AND, "partial product", A=f"a[{column}]", B=f"b[{row}]", X=net)
+        return net
+
+    def half_adder(self, name: str, x: str, y: str) -> tuple[str, str]:
+        total, carry = self.wire(f"{name}_s"), self.wire(f"{name}_c")
+        self.add(name, KIT_HALF, "half adder", A=x, B=y, COUT=carry, SUM=total)
+        return total, carry
+
+    def full_adder(self, name: str, table: str, partial: str, above: str, incoming: str) -> tuple[str, str]:
+        total, carry = self.wire(f"{name}_s"), self.wire(f"{name}_c")
+        if table == "exact":
+            self.add(name, KIT_FULL, "exact full adder", A=partial, B=above, CIN=incoming, COUT=carry, SUM=total)
+            return total, carry
+        if table not in self.mappings:
+            raise ValueError(f"{self.variant}: no kit mapping of {table}")
+
+        # an output that the mapping ties to an input takes that input's net, with no cell
+        mapping = self.mappings[table]
+        nets = {"A": partial, "B": above, "CIN": incoming, "SUM": total, "COUT": carry}
+        for output, source in mapping.connections:
+            nets[output] = nets[source]
+        for index, gate in enumerate(mapping.gates):
+            pins = {pin: nets.get(net) or self.wire(f"{name}_{net}") for pin, net in gate.pins}
+            self.add(f"{name}_g{index}", gate.cell, f"{table} full adder", **pins)
+        return nets["SUM"], nets["COUT"]
 
 
 def library_block() -> list[Array]:
@@ -114,6 +168,37 @@ def arrays(variant: str) -> tuple[str, list[Array]]:
         return LIBRARY_BLOCK, library_block()
     name = variant_name(variant)
     return f"wamul_array_{name}", [Array(name, "", "p")]
+
+
+def kit_array(variant: str, mappings: dict) -> tuple[str, list[Array]]:
+    """The module name and the kit array of a variant, given the kit mapping of its approximate adder."""
+    name = variant_name(variant)
+    return f"kit_array_{name}", [KitArray(name, mappings)]
+
+
+def study_array(variant: str, side: str, folder: Path) -> tuple[str, list[Array]]:
+    """One array of the study: the library's (wamul) or the kit's, mapping the approximate adder
+    with Yosys under folder/kit_map when the kit array needs it."""
+    if side not in SIDES:
+        raise ValueError(f"unknown side '{side}' (known: {', '.join(SIDES)})")
+    if side == "wamul":
+        return arrays(variant)
+    table = VARIANTS[variant_name(variant)]
+    mappings = {table: map_adder(table, Path(folder) / "kit_map" / table)} if table else {}
+    return kit_array(variant, mappings)
+
+
+def write_netlist(variant: str, folder: Path, side: str = "kit") -> Path:
+    """Write the study netlist of one side of a variant as folder/MODULE.v and print its cell counts."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    module, parts = study_array(variant, side, folder)
+    instances = [instance for part in parts for instance in part.instances]
+    path = folder / f"{module}.v"
+    path.write_text(verilog(module, parts, f"wamul block {variant_name(variant)} ({side} side of the study)"))
+    tally = ", ".join(f"{count} {cell.removeprefix(PREFIX)}" for cell, count in sorted(counts(instances).items()))
+    say(f"wamul block: {module}: {len(instances)} cells ({tally}), wrote {path}")
+    return path
 
 
 def counts(instances) -> Counter:

@@ -1,4 +1,4 @@
-# Exhaustive proof of the library block
+# Exhaustive proof of a routed block
 
 from __future__ import annotations
 
@@ -12,6 +12,7 @@ from ..model.array import ModelError, every_pair, products, variant_name
 from ..model.metrics import METRICS, Metrics, figure, measure
 from ..progress import say
 from .netlist import LIBRARY_BLOCK, LIBRARY_VARIANTS
+from .timing import SIDES
 from .tools import run_tool
 
 ROOT = Path(__file__).resolve().parents[2]
@@ -41,17 +42,22 @@ class Proof:
     variant: str
     products: tuple[int, ...]
     metrics: Metrics
+    module: str = LIBRARY_BLOCK
 
 
-def testbench(variant: str, count: int) -> str:
+def testbench(variant: str, count: int, module: str = LIBRARY_BLOCK) -> str:
+    if module == LIBRARY_BLOCK:
+        wires, ports, product = "p_em1, p_em4", ".p_em1(p_em1), .p_em4(p_em4)", f"p_{variant}"
+    else:
+        wires, ports, product = "p", ".p(p)", "p"
     return f"""`timescale 1ns / 1ps
 
 module wamul_proof;
   reg [7:0] a, b;
-  wire [15:0] p_em1, p_em4;
+  wire [15:0] {wires};
   integer log, pair;
 
-  {LIBRARY_BLOCK} block (.a(a), .b(b), .p_em1(p_em1), .p_em4(p_em4));
+  {module} block (.a(a), .b(b), {ports});
 
   // step a outer and b inner, as every_pair() does
   initial begin
@@ -60,7 +66,7 @@ module wamul_proof;
       a = pair[15:8];
       b = pair[7:0];
       #{SETTLE_NS};
-      $fdisplay(log, "%h %h %h", a, b, p_{variant});
+      $fdisplay(log, "%h %h %h", a, b, {product});
     end
     $fdisplay(log, "pairs %0d", pair);
     $fclose(log);
@@ -121,15 +127,24 @@ def clear(folder: Path) -> None:
         (folder / name).unlink(missing_ok=True)
 
 
-def prove(variant: str, netlist: Path, folder: Path, models: list[Path] | None = None) -> Proof:
-    """Simulate the routed library block over every operand pair and compare each product of
-    the variant with the model."""
+def array_modules(variant: str) -> tuple[str, ...]:
+    return tuple(pattern.format(variant) for pattern in SIDES.values())
+
+
+def prove(variant: str, netlist: Path, folder: Path, models: list[Path] | None = None,
+          module: str = LIBRARY_BLOCK) -> Proof:
+    """Simulate a routed block over every operand pair and compare each product of the variant with
+    the model. The block is the library block or a single-array block (ports a, b and p)."""
     try:
         variant = variant_name(variant)
     except ModelError as error:
         raise ProofError(str(error)) from None
-    if variant not in LIBRARY_VARIANTS:
+    if module == LIBRARY_BLOCK and variant not in LIBRARY_VARIANTS:
         raise ProofError(f"{variant} is not in the library block, which holds {', '.join(LIBRARY_VARIANTS)}")
+    if module != LIBRARY_BLOCK and module not in array_modules(variant):
+        raise ProofError(f"{module} is no block of {variant}; a single-array block of {variant} is one of "
+                         f"{', '.join(array_modules(variant))}")
+    label = variant if module == LIBRARY_BLOCK else module
 
     # gather the sources
     if "PDK_ROOT" not in os.environ:
@@ -145,14 +160,14 @@ def prove(variant: str, netlist: Path, folder: Path, models: list[Path] | None =
     folder = Path(folder)
     clear(folder)
     pairs = every_pair()
-    (folder / TESTBENCH).write_text(testbench(variant, len(pairs)))
+    (folder / TESTBENCH).write_text(testbench(variant, len(pairs), module))
 
     # compile and simulate
     start = time.monotonic()
-    say(f"wamul block: {variant} proof: compiling {netlist} with {len(sources) - 1} model files in {folder}")
+    say(f"wamul block: {label} proof: compiling {netlist} with {len(sources) - 1} model files in {folder}")
     run_tool(["iverilog", "-g2012", "-DFUNCTIONAL", "-DUNIT_DELAY=", "-s", "wamul_proof", "-o", IMAGE, TESTBENCH,
               *(str(source.resolve()) for source in sources)], folder, COMPILE_LOG, COMPILE_POLLS, ProofError)
-    say(f"wamul block: {variant} proof: simulating {len(pairs)} operand pairs, {SETTLE_NS} ns each")
+    say(f"wamul block: {label} proof: simulating {len(pairs)} operand pairs, {SETTLE_NS} ns each")
     run_tool(["vvp", "-n", IMAGE], folder, SIMULATION_LOG, SIMULATION_POLLS, ProofError)
 
     # compare with the model
@@ -160,11 +175,11 @@ def prove(variant: str, netlist: Path, folder: Path, models: list[Path] | None =
     model = products(variant, pairs)
     for (a, b), got, expected in zip(pairs, routed, model):
         if got != expected:
-            raise ProofError(f"{variant}: the routed product of a={a} b={b} is {got}, "
+            raise ProofError(f"{label}: the routed product of a={a} b={b} is {got}, "
                              f"the model's is {expected}")
-    say(f"wamul block: {variant} proof: all {len(pairs)} products equal the model's "
+    say(f"wamul block: {label} proof: all {len(pairs)} products equal the model's "
         f"({time.monotonic() - start:.1f} s)")
-    return Proof(variant, tuple(routed), measure(pairs, routed))
+    return Proof(variant, tuple(routed), measure(pairs, routed), module)
 
 
 def print_metrics(proof: Proof) -> None:

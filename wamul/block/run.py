@@ -57,6 +57,14 @@ def main(arguments) -> int:
         if not (Path(arguments.routed) / "6_final.v").is_file():
             raise BlockError(f"no routed netlist in {arguments.routed}; make block makes it")
 
+    # a variant without --routed or --netlist is a study run
+    if arguments.variant != "lib" and not arguments.routed and not arguments.netlist:
+        from . import study
+        try:
+            return study.main(arguments.variant, Path(arguments.study), arguments.cores)
+        except study.ERRORS as error:
+            raise BlockError(str(error)) from None
+
     write_netlist(arguments.variant, out)
     if arguments.routed:
         report_routed(arguments.variant, Path(arguments.routed), out)

@@ -37,6 +37,13 @@ ARRIVAL_LINE = re.compile(rf"^\s*(?P<time>{NUMBER})\s+data arrival time$")
 POINT_LINE = re.compile(r"^(Startpoint|Endpoint): (\S+) \((.*)\)$")
 INPUT_PORT = re.compile(r"[ab]\[\d+\]")
 SECTION = "wamul section "
+LIBRARY_PRODUCTS = {array: f"p_{array}" for array in LIBRARY_VARIANTS}
+LIBRARY_HINT = "`make block` makes the routed library block"
+SIDES = {"wamul": "wamul_array_{}", "kit": "kit_array_{}"}
+STUDY_LIBERTY = ROOT / "build" / "study" / "liberty"
+PHYSICAL_KINDS = ("tap", "fill", "decap", "buffer", "diode")
+CELL_START = re.compile(r'^[ \t]*cell\s*\(\s*"?([^")\s]+)"?\s*\)\s*\{', re.M)
+BRACES = re.compile(r"[{}]")
 
 
 class TimingError(ValueError):
@@ -106,44 +113,124 @@ def kit_folder() -> Path:
     return Path(os.environ["PDK_ROOT"], "sky130A", "libs.ref", "sky130_fd_sc_hd")
 
 
-def liberty_files(corner: str) -> tuple[Path, Path]:
+def kit_liberty(corner: str) -> Path:
     if corner not in KIT_CORNERS:
         raise TimingError(f"no corner {corner!r}; the block is timed at {', '.join(KIT_CORNERS)}")
-    kit = kit_folder() / "lib" / f"sky130_fd_sc_hd__{KIT_CORNERS[corner]}.lib"
-    library = ROOT / "liberty" / f"wamul_{corner}.lib"
-    for path in (kit, library):
-        if not path.is_file():
-            raise TimingError(f"{path}: no such Liberty file")
-    return kit, library
+    return liberty_file(kit_folder() / "lib" / f"sky130_fd_sc_hd__{KIT_CORNERS[corner]}.lib")
 
 
-def routed_file(folder: Path, name: str, error=TimingError) -> Path:
+def library_liberty(corner: str) -> Path:
+    if corner not in KIT_CORNERS:
+        raise TimingError(f"no corner {corner!r}; the block is timed at {', '.join(KIT_CORNERS)}")
+    return liberty_file(ROOT / "liberty" / f"wamul_{corner}.lib")
+
+
+def liberty_file(path: Path, hint: str = "") -> Path:
+    if not path.is_file():
+        raise TimingError(f"{path}: no such Liberty file{hint}")
+    return path
+
+
+def liberty_files(corner: str) -> tuple[Path, Path]:
+    return kit_liberty(corner), library_liberty(corner)
+
+
+def study_liberties(corner: str, folder: Path = STUDY_LIBERTY) -> list[Path]:
+    """The Liberty files of a study run: the library's, the characterised kit cells' and the kit's
+    own, whose port buffers alone may time a study block."""
+    library = library_liberty(corner)
+    characterised = liberty_file(Path(folder) / f"kit_{corner}.lib",
+                                 "; wamul char writes it from the kit cells' extracted netlists")
+    return [library, characterised, kit_liberty(corner)]
+
+
+def liberty_cells(path: Path, text: str) -> list[tuple[str, int, int]]:
+    """The name, start and end of every cell group of a Liberty text."""
+    cells, position = [], 0
+    while True:
+        match = CELL_START.search(text, position)
+        if not match:
+            return cells
+        depth = 1
+        for brace in BRACES.finditer(text, match.end()):
+            depth += 1 if brace[0] == "{" else -1
+            if depth == 0:
+                break
+        else:
+            raise TimingError(f"{path}: cell {match[1]} has no closing brace")
+        cells.append((match[1], match.start(), brace.end()))
+        position = brace.end()
+
+
+def port_cells_liberty(source: Path, folder: Path) -> Path:
+    """Write the part of the kit's own Liberty that may time a study block: its buffers, decaps and
+    diodes (it holds no tap or fill). Every other cell is left out, so that a characterised kit cell
+    is read from one file only."""
+    source = Path(source)
+    try:
+        text = source.read_text()
+    except (OSError, UnicodeDecodeError) as error:
+        raise TimingError(f"{source}: cannot read: {error}") from None
+    cells = liberty_cells(source, text)
+    if not cells:
+        raise TimingError(f"{source}: no cell group")
+
+    # keep the header, the physical cells and the closing brace
+    parts = [f"/* Buffers, decaps and diodes of {source.name}, written by wamul block; do not edit. */\n"]
+    position, kept = 0, 0
+    for name, start, end in cells:
+        parts.append(text[position:start])
+        if kit_kind(name) in PHYSICAL_KINDS:
+            parts.append(text[start:end])
+            kept += 1
+        position = end
+    parts.append(text[position:])
+    if not kept:
+        raise TimingError(f"{source}: no buffer, decap or diode cell")
+    target = Path(folder) / f"ports_{source.name}"
+    target.write_text("".join(parts))
+    return target
+
+
+def array_module(variant: str, side: str) -> str:
+    if side not in SIDES:
+        raise TimingError(f"no side {side!r}; a study block is one of {', '.join(SIDES)}")
+    return SIDES[side].format(variant)
+
+
+def routed_file(folder: Path, name: str, error=TimingError, hint: str = LIBRARY_HINT) -> Path:
     path = Path(folder) / name
     if not path.is_file():
-        raise error(f"{path} is missing; `make block` makes the routed library block")
+        raise error(f"{path} is missing; {hint}")
     return path
 
 
 # STA run
 
-def script(corner: str, kit: Path, library: Path, netlist: Path, spef: Path, sdc: Path) -> str:
-    reports = "\n".join(
-        f'puts "{SECTION}paths {array}"\n'
-        f"report_checks -path_delay max -from [all_inputs] -to [get_ports {{p_{array}[*]}}] "
-        f"-group_path_count 64 -endpoint_path_count 1 -fields {{input_pin slew cap}} -digits 5 -format full"
-        for array in LIBRARY_VARIANTS)
-    return f"""# Library block timing at {corner}
-read_liberty {{{kit}}}
-read_liberty {{{library}}}
+def path_report(product: str, edge: str | None = None) -> str:
+    """The report_checks command for the worst max path to each bit of a product port, of either
+    edge or of one edge at the port."""
+    to = {None: "-to", "rise": "-rise_to", "fall": "-fall_to"}[edge]
+    return (f"report_checks -path_delay max -from [all_inputs] {to} [get_ports {{{product}[*]}}] "
+            f"-group_path_count 64 -endpoint_path_count 1 -fields {{input_pin slew cap}} -digits 5 -format full")
+
+
+def script(title: str, liberties, module: str, netlist: Path, spef: Path, sdc: Path, reports: dict[str, str]) -> str:
+    """An sta script that reads the Liberty files in order, lists the file behind every master and
+    runs each report under a section line of its own."""
+    reads = "\n".join(f"read_liberty {{{liberty}}}" for liberty in liberties)
+    runs = "\n".join(f'puts "{SECTION}{name}"\n{command}' for name, command in reports.items())
+    return f"""# {title}
+{reads}
 read_verilog {{{netlist}}}
-link_design {LIBRARY_BLOCK}
+link_design {module}
 read_spef {{{spef}}}
 read_sdc {{{sdc}}}
 
 puts "{SECTION}annotation"
 report_parasitic_annotation
 
-# list the Liberty file of every master
+# list the linked Liberty file of every master, and every file that defines it
 puts "{SECTION}liberty"
 set listed {{}}
 foreach instance [get_cells *] {{
@@ -152,33 +239,55 @@ foreach instance [get_cells *] {{
   if {{[lsearch -exact $listed $name] < 0}} {{
     lappend listed $name
     puts "wamul liberty $name [get_property [get_property $cell library] filename]"
+    foreach other [get_lib_cells -quiet */$name] {{
+      puts "wamul defined $name [get_property [get_property $other library] filename]"
+    }}
   }}
 }}
 
-{reports}
+{runs}
 puts "{SECTION}end"
 """
 
 
-def worst_paths(folder: Path, corner: str, out: Path | None = None) -> dict[str, TimingPath]:
-    """Run sta on the routed library block at a corner and return the worst max path of each array."""
-    kit, library = liberty_files(corner)
+def file_names(paths) -> str:
+    names = [Path(path).name for path in paths]
+    return names[0] if len(names) == 1 else f"{', '.join(names[:-1])} and {names[-1]}"
+
+
+def run_sta(folder: Path, corner: str, liberties, module: str, reports: dict[str, str], run_folder: Path,
+            hint: str = LIBRARY_HINT) -> Path:
+    """Run sta on a routed block in run_folder and return its log."""
     folder = Path(folder)
-    netlist, spef, sdc = (routed_file(folder, name) for name in (NETLIST, SPEF, SDC))
-    run_folder = (Path(out) if out is not None else folder.parent / "timing") / corner
+    netlist, spef, sdc = (routed_file(folder, name, hint=hint) for name in (NETLIST, SPEF, SDC))
+    run_folder = Path(run_folder)
     run_folder.mkdir(parents=True, exist_ok=True)
     (run_folder / LOG).unlink(missing_ok=True)
 
+    # write the script
+    liberties = [Path(liberty).absolute() for liberty in liberties]
+    (run_folder / SCRIPT).write_text(script(f"{module} timing at {corner}", liberties, module,
+                                            *(path.resolve() for path in (netlist, spef, sdc)), reports))
+
     # run sta
-    (run_folder / SCRIPT).write_text(script(corner, kit, library, *(path.resolve() for path in (netlist, spef, sdc))))
-    say(f"wamul block: timing {corner}: sta on {netlist} with {kit.name} and {library.name}")
+    say(f"wamul block: timing {corner}: sta on {netlist} with {file_names(liberties)}")
     run_tool(["sta", "-no_init", "-no_splash", "-exit", SCRIPT], run_folder, LOG, STA_POLLS, TimingError)
-    return read_report(run_folder / LOG, corner)
+    return run_folder / LOG
+
+
+def worst_paths(folder: Path, corner: str, out: Path | None = None) -> dict[str, TimingPath]:
+    """Run sta on the routed library block at a corner and return the worst max path of each array."""
+    folder = Path(folder)
+    run_folder = (Path(out) if out is not None else folder.parent / "timing") / corner
+    reports = {f"paths {array}": path_report(product) for array, product in LIBRARY_PRODUCTS.items()}
+    log = run_sta(folder, corner, liberty_files(corner), LIBRARY_BLOCK, reports, run_folder)
+    return read_report(log, corner)
 
 
 # Report
 
-def sections(path: Path) -> dict[str, list[tuple[int, str]]]:
+def sections(path: Path, wanted=None) -> dict[str, list[tuple[int, str]]]:
+    """Split an sta log at its section lines, refusing a warning, an error or a missing section."""
     try:
         lines = Path(path).read_text().splitlines()
     except FileNotFoundError:
@@ -196,9 +305,12 @@ def sections(path: Path) -> dict[str, list[tuple[int, str]]]:
                 raise TimingError(f"{path}:{number}: section {current} appears twice")
             found[current] = []
             continue
+        if not current and line.strip():
+            raise TimingError(f"{path}:{number}: unparsed line before the first section: {line.strip()!r}")
         found[current].append((number, line))
-    wanted = ["annotation", "liberty", *(f"paths {array}" for array in LIBRARY_VARIANTS), "end"]
-    for name in wanted:
+    if wanted is None:
+        wanted = [f"paths {array}" for array in LIBRARY_VARIANTS]
+    for name in ["annotation", "liberty", *wanted, "end"]:
         if name not in found:
             raise TimingError(f"{path}: no {name} section; sta stopped early or the log is not one of a timing run")
     return found
@@ -219,26 +331,60 @@ def check_annotation(path: Path, lines) -> None:
             raise TimingError(f"{path}: {counts[kind]} {kind} drivers; the SPEF does not cover the netlist")
 
 
-def liberty_sources(path: Path, lines) -> dict[str, Path]:
-    sources = {}
+def liberty_listing(path: Path, lines) -> tuple[dict[str, Path], dict[str, list[Path]]]:
+    """The linked Liberty file of every master, and the files that define it."""
+    linked, defined = {}, {}
     for number, line in lines:
-        match = re.fullmatch(r"wamul liberty (\S+) (\S+)", line.strip())
+        match = re.fullmatch(r"wamul (liberty|defined) (\S+) (\S+)", line.strip())
         if not match:
             if line.strip():
                 raise TimingError(f"{path}:{number}: unparsed Liberty line: {line.strip()!r}")
             continue
-        sources[match[1]] = Path(match[2])
-    if not sources:
+        if match[1] == "liberty":
+            linked[match[2]] = Path(match[3])
+        else:
+            defined.setdefault(match[2], []).append(Path(match[3]))
+    if not linked:
         raise TimingError(f"{path}: the liberty section names no cell")
-    return sources
+    return linked, defined
+
+
+def liberty_sources(path: Path, lines) -> dict[str, Path]:
+    return liberty_listing(path, lines)[0]
+
+
+def check_links(path: Path, linked: dict[str, Path], defined: dict[str, list[Path]], liberties,
+                fallback: Path | None = None) -> None:
+    """Refuse a master that more than one file defines, one linked to a file the run was not
+    given, and one that only the fallback file times unless it is a port buffer, tap or fill.
+
+    sta links a cell to the first file read that defines it but times it from the last, so a cell
+    read twice would be listed under one Liberty and timed from another."""
+    order = [Path(liberty).resolve() for liberty in liberties]
+    fallback = Path(fallback).resolve() if fallback is not None else None
+    for cell, source in linked.items():
+        files = [file.resolve() for file in defined.get(cell, [])]
+        if source.resolve() not in files:
+            raise TimingError(f"{path}: the sta log does not list {source} among the files that define {cell}")
+        if len(files) > 1:
+            raise TimingError(f"{path}: {cell} is defined in {files[0]} and in {files[1]}; sta links it to "
+                              f"the first file read and times it from the last, so no cell may be read twice")
+        if files[0] not in order:
+            raise TimingError(f"{path}: {cell} is linked to {source}, which the run was not given")
+        if files[0] == fallback and kit_kind(cell) not in PHYSICAL_KINDS:
+            raise TimingError(f"{path}: {cell} is timed from {fallback.name}, a Liberty that wamul did not "
+                              f"write; only port buffers, taps and fills may be")
 
 
 def numbers(text: str) -> list[float]:
     return [float(item) for item in text.split()]
 
 
-def read_path(path: Path, lines, start: int, array: str, corner: str, sources) -> tuple[TimingPath, int]:
+def read_path(path: Path, lines, start: int, array: str, corner: str, sources,
+              product: str | None = None) -> tuple[TimingPath, int]:
     """Read one path from its Startpoint line, returning it with the index of the line after its slack."""
+    product = f"p_{array}" if product is None else product
+
     def fail(index, message):
         number = lines[index][0] if index < len(lines) else lines[-1][0]
         raise TimingError(f"{path}:{number}: {message}")
@@ -256,8 +402,8 @@ def read_path(path: Path, lines, start: int, array: str, corner: str, sources) -
         index += 1
     if not INPUT_PORT.fullmatch(points["Startpoint"]):
         fail(start, f"the path starts at {points['Startpoint']}, not at an operand input a[i] or b[i]")
-    if not re.fullmatch(rf"p_{array}\[\d+\]", points["Endpoint"]):
-        fail(start + 1, f"the path ends at {points['Endpoint']}, not at an output p_{array}[i] of {array}")
+    if not re.fullmatch(rf"{re.escape(product)}\[\d+\]", points["Endpoint"]):
+        fail(start + 1, f"the path ends at {points['Endpoint']}, not at an output {product}[i] of {array}")
 
     # column header
     while index < len(lines) and not lines[index][1].startswith("---"):
@@ -335,25 +481,36 @@ def worst(paths: list[TimingPath]) -> TimingPath:
     return best
 
 
+def read_paths(path: Path, lines, array: str, corner: str, sources, product: str | None = None,
+               edge: str | None = None) -> list[TimingPath]:
+    """Read every path of a paths section, refusing a line outside a path and, where the section
+    holds one edge, a path that ends on the other."""
+    paths, index = [], 0
+    while index < len(lines):
+        text = lines[index][1]
+        if text.startswith("Startpoint:"):
+            timing_path, after = read_path(path, lines, index, array, corner, sources, product)
+            if edge is not None and timing_path.end_edge != edge:
+                raise TimingError(f"{path}:{lines[index][0]}: the path to {timing_path.end} ends on a "
+                                  f"{timing_path.end_edge}, in the {edge} paths of {array}")
+            paths.append(timing_path)
+            index = after
+        elif text.strip():
+            raise TimingError(f"{path}:{lines[index][0]}: unparsed line in the {array} paths: {text.strip()!r}")
+        else:
+            index += 1
+    return paths
+
+
 def read_report(path: Path, corner: str) -> dict[str, TimingPath]:
-    """Read the sta log of a timing run and return the worst path of each array."""
+    """Read the sta log of a library block run and return the worst path of each array."""
     path = Path(path)
     found = sections(path)
     check_annotation(path, found["annotation"])
     sources = liberty_sources(path, found["liberty"])
     result = {}
     for array in LIBRARY_VARIANTS:
-        lines = found[f"paths {array}"]
-        paths, index = [], 0
-        while index < len(lines):
-            text = lines[index][1]
-            if text.startswith("Startpoint:"):
-                timing_path, index = read_path(path, lines, index, array, corner, sources)
-                paths.append(timing_path)
-            elif text.strip():
-                raise TimingError(f"{path}:{lines[index][0]}: unparsed line in the {array} paths: {text.strip()!r}")
-            else:
-                index += 1
+        paths = read_paths(path, found[f"paths {array}"], array, corner, sources)
         if not paths:
             raise TimingError(f"{path}: no path to an output of {array}")
         result[array] = worst(paths)

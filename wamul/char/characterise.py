@@ -12,7 +12,8 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from ..cells.catalog import entry
+from ..cells.catalog import CATALOG, entry
+from ..cells.kit import KIT
 from ..progress import say as say_line
 from . import ngspice
 from .ngspice import SpiceError
@@ -93,6 +94,7 @@ class ArcResult:
     slew: dict[str, list[list[float]]]
     energy: dict[str, list[list[float]]]
     chosen: dict[str, list[list[str]]]
+    booked: dict[str, str] = field(default_factory=dict)
 
 
 @dataclass
@@ -123,13 +125,19 @@ def when(state: tuple[tuple[str, int], ...]) -> str:
     return "&".join(pin if level else f"!{pin}" for pin, level in state)
 
 
+def pins(cell: str) -> tuple[tuple[str, ...], dict[str, str]]:
+    """Inputs and output functions of a library cell from the catalog, or of a kit cell from the kit table."""
+    if cell in KIT and cell not in CATALOG:
+        return KIT[cell].inputs, dict(KIT[cell].function)
+    cell_entry = entry(cell)
+    return cell_entry.inputs, dict(cell_entry.function)
+
+
 def arcs(cell: str, inputs: tuple[str, ...] | None = None, functions: dict[str, str] | None = None) -> list[Arc]:
-    """Every timing group of a cell, in pin order, each with its sensitising side states. The
-    inputs and functions come from the catalog unless given, as they are for kit cells."""
+    """Every timing group of a cell, in pin order, each with its sensitising side states."""
     found = []
     if inputs is None or functions is None:
-        cell_entry = entry(cell)
-        inputs, functions = cell_entry.inputs, cell_entry.function
+        inputs, functions = pins(cell)
     if not functions:
         raise CharacterisationError(f"{cell}: the catalog gives no function to characterise")
     outputs = tuple(functions)
@@ -148,6 +156,14 @@ def arcs(cell: str, inputs: tuple[str, ...] | None = None, functions: dict[str, 
                 if states:
                     found.append(Arc(cell, pin, output, sense, tuple(states), outputs))
     return found
+
+
+def switching(arc: Arc, state) -> tuple[str, ...]:
+    """The outputs that an edge of the arc's pin switches in the given side state."""
+    _, functions = pins(arc.cell)
+    levels = dict(state)
+    return tuple(output for output in arc.outputs
+                 if evaluate(functions[output], levels | {arc.pin: 0}) != evaluate(functions[output], levels | {arc.pin: 1}))
 
 
 def directions(arc: Arc) -> tuple[str, str]:
@@ -281,6 +297,18 @@ def check_settled(settled: float, direction: str, vdd: float, where: str) -> Non
         raise CharacterisationError(f"the output is at {settled:.3f} V, not at its rail, {where}")
 
 
+def check_edge(delay: float, slew: float, input_slew: float, direction: str, where: str) -> None:
+    """Refuse an output crossing before its input edge began, or an output slew that is not positive.
+
+    A fast gate under a slow input can cross 50 % ahead of its input (the kit's inv_1 does at 1.5 ns
+    and 0.5 fF), so a negative delay is kept down to half the input ramp."""
+    earliest = -0.5 * input_slew / (SLEW_HIGH - SLEW_LOW) * 1e-9
+    if delay <= earliest or slew <= 0:
+        raise CharacterisationError(f"{direction} delay {delay:g} s or slew {slew:g} s is out of range: the delay must "
+                                    f"exceed {earliest:g} s, when the input edge starts, and the slew must be "
+                                    f"positive {where}")
+
+
 def edge_energy(supply_charge: float, leak_current: float, span_ns: float, load: float, direction: str,
                 vdd: float) -> float:
     """Energy (J) drawn from the supply over an edge's span, less leakage and, where the output
@@ -313,9 +341,7 @@ def read_points(log: str, arc: Arc, state, points, corner: Corner) -> list[Point
         for edge, direction in zip(("first", "second"), directions(arc)):
             delay[direction] = value(f"{direction}_delay")
             edge_slew[direction] = value(f"{direction}_slew")
-            if delay[direction] <= 0 or edge_slew[direction] <= 0:
-                raise CharacterisationError(f"{direction} delay {delay[direction]:g} s or slew {edge_slew[direction]:g} s "
-                                            f"is not positive (slew {slew:g} ns, load {load:g} pF)")
+            check_edge(delay[direction], edge_slew[direction], slew, direction, f"(slew {slew:g} ns, load {load:g} pF)")
             energy[direction] = edge_energy(value(f"{direction}_supply"), leak[edge], span[edge], load, direction, vdd)
             input_charge = value(f"{edge}_input")
             charge["rise" if edge == "first" else "fall"] = -input_charge if edge == "first" else input_charge
@@ -332,6 +358,11 @@ def read_points(log: str, arc: Arc, state, points, corner: Corner) -> list[Point
 FINE_TICKS = 6
 WINDOW_SLEWS = 2.0
 WINDOW_DELAY = 0.35
+# Each span runs on for at least this many output slews past the predicted crossing. A slow
+# edge that was still moving when its span ended put its tail current into the leakage measure,
+# which is subtracted over the whole span, and gave ama1_1 COUT<-B at ss and 0.1 pF a negative
+# rise energy (-0.7 fJ against 5.6 fJ at 50 fF).
+SETTLE_SLEWS = 6.0
 MEASURE_NAME = re.compile(r"p\d+_\w+", re.I)
 
 
@@ -364,22 +395,23 @@ def guess(probes: dict[tuple[float, float], Point], slew: float, load: float) ->
 
 
 def schedule(arc: Arc, slew: float, load: float, delay: dict, edge_slew: dict) -> Schedule:
-    """Edges at least SETTLE_NS apart, as in a shared transient, and a window around each
-    predicted output edge, padded by slews and by a share of the delay, with forced points."""
+    """Edges at least SETTLE_NS apart, as in a shared transient, and SETTLE_SLEWS output slews past
+    the predicted crossing, and a window around each predicted output edge, padded by slews and by a
+    share of the delay, with forced points."""
     ramp = slew / (SLEW_HIGH - SLEW_LOW)
     edges, windows, ticks = [], [], []
     start = START_NS
     for direction in directions(arc):
         predicted, width = delay[direction] * 1e9, edge_slew[direction] * 1e9
         crossing = start + ramp / 2 + predicted
-        half = WINDOW_SLEWS * width + WINDOW_DELAY * predicted
+        half = WINDOW_SLEWS * width + WINDOW_DELAY * abs(predicted)
         low, high = max(start, crossing - half), crossing + half
         spacing = max(STEP_PS * 1e-3, width / FINE_TICKS)
         count = int((high - low) / spacing) + 1
         ticks += [round(low + index * spacing, 6) for index in range(count + 1)]
         edges.append(start)
         windows.append((low, high))
-        start = max(start + ramp + SETTLE_NS, high)
+        start = max(start + ramp + SETTLE_NS, high, crossing + SETTLE_SLEWS * width)
     return Schedule(slew, load, tuple(edges), start, tuple(windows), tuple(sorted(set(ticks))))
 
 
@@ -460,9 +492,8 @@ def read_grid(log: str, arc: Arc, schedules: list[Schedule], corner: Corner) -> 
             inside = inside and all(low * 1e-9 <= time_s <= high * 1e-9 for time_s in times)
             delay[direction] = times[1] - (plan.edges[number] + ramp / 2) * 1e-9
             edge_slew[direction] = abs(times[2] - times[0])
-            if delay[direction] <= 0 or edge_slew[direction] <= 0:
-                raise CharacterisationError(f"{direction} delay {delay[direction]:g} s or slew {edge_slew[direction]:g} s "
-                                            f"is not positive (slew {plan.slew:g} ns, load {plan.load:g} pF)")
+            check_edge(delay[direction], edge_slew[direction], plan.slew, direction,
+                       f"(slew {plan.slew:g} ns, load {plan.load:g} pF)")
 
             energy[direction] = edge_energy(value(f"{direction}_supply"), leaks[number], spans[number], plan.load,
                                             direction, vdd)
@@ -489,10 +520,10 @@ def simulate_grid(arc: Arc, state, points, probes: dict[tuple[float, float], Poi
 
 def leakage_deck(cell: str, corner: Corner, netlist: Path, inputs: tuple[str, ...] | None = None,
                  outputs: tuple[str, ...] | None = None) -> tuple[str, list[dict[str, int]]]:
-    """A copy of the cell for every input state, each with its own supply. The pins come from the
-    catalog unless given, as they are for kit cells."""
+    """A copy of the cell for every input state, each with its own supply."""
     if inputs is None or outputs is None:
-        inputs, outputs = entry(cell).inputs, entry(cell).outputs
+        inputs, functions = pins(cell)
+        outputs = tuple(functions)
     order = netlist_ports(netlist, cell)
     vectors = [dict(zip(inputs, levels)) for levels in itertools.product((0, 1), repeat=len(inputs))]
     lines = [f"* wamul char {cell} {corner.name} leakage", *ngspice.model_section(corner.process),
@@ -560,8 +591,13 @@ def near_states(probes: dict[tuple, list[Point]]) -> list[tuple]:
 
 
 def combine(arc: Arc, grids: dict[tuple, list[Point]], slews, cell_loads) -> ArcResult:
-    """Each table point from the slowest state at that point, for each output edge."""
-    tables = {what: {edge: [] for edge in EDGES} for what in ("delay", "slew", "energy", "chosen")}
+    """Delay and slew at each table point from the slowest state at that point, for each output edge.
+
+    Energy is booked differently, because OpenSTA charges every output toggle with its own internal
+    power table. Each edge's whole energy table comes from the one state that is slowest at the skew
+    point, so no table jumps where the slowest state changes, and is divided among the outputs that
+    the input edge switches in that state, so an edge that switches both outputs is counted once."""
+    tables = {what: {edge: [] for edge in EDGES} for what in ("delay", "slew", "chosen")}
     for row, _ in enumerate(slews):
         rows = {what: {edge: [] for edge in EDGES} for what in tables}
         for column, _ in enumerate(cell_loads):
@@ -571,13 +607,29 @@ def combine(arc: Arc, grids: dict[tuple, list[Point]], slews, cell_loads) -> Arc
                 point = grids[state][index]
                 rows["delay"][edge].append(point.delay[edge])
                 rows["slew"][edge].append(point.slew[edge])
-                rows["energy"][edge].append(point.energy[edge])
                 rows["chosen"][edge].append(state_label(state))
         for what in tables:
             for edge in EDGES:
                 tables[what][edge].append(rows[what][edge])
-    return ArcResult(arc, tuple(slews), tuple(cell_loads), tables["delay"], tables["slew"], tables["energy"],
-                     tables["chosen"])
+
+    # book each edge's energy from the state slowest at the skew point
+    skew = (SKEW_POINT[0], round(SKEW_POINT[1] * drive(arc.cell), 6))
+    if skew[0] not in slews or skew[1] not in cell_loads:
+        raise CharacterisationError(f"{arc.cell} {arc.label}: the table does not hold the skew point "
+                                    f"{skew[0]:g} ns, {skew[1]:g} pF")
+    skew_index = list(slews).index(skew[0]) * len(cell_loads) + list(cell_loads).index(skew[1])
+    energy, booked = {}, {}
+    for edge in EDGES:
+        state = max(grids, key=lambda key: grids[key][skew_index].delay[edge])
+        outputs = switching(arc, state)
+        if arc.output not in outputs:
+            raise CharacterisationError(f"{arc.cell} {arc.label}: side state {state_label(state)} does not "
+                                        f"switch {arc.output}")
+        energy[edge] = [[grids[state][row * len(cell_loads) + column].energy[edge] / len(outputs)
+                         for column, _ in enumerate(cell_loads)] for row, _ in enumerate(slews)]
+        booked[edge] = f"{state_label(state)} shared by {' '.join(outputs)}"
+    return ArcResult(arc, tuple(slews), tuple(cell_loads), tables["delay"], tables["slew"], energy,
+                     tables["chosen"], booked)
 
 
 def workers() -> int:

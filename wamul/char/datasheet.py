@@ -11,32 +11,18 @@ from dataclasses import dataclass, replace
 from pathlib import Path
 
 from .. import progress
-from ..cells.catalog import EXACT, entry
+from ..cells.catalog import entry
+from ..cells.kit import KIT
 from ..views import liberty_reader
-from .characterise import (CORNERS, EDGES, SKEW_POINT, CharacterisationError, Corner, arcs, extract, simulate,
-                           simulate_leakage,
-                           state_label, workers)
+from .characterise import (CORNERS, EDGES, SKEW_POINT, CellResult, CharacterisationError, Corner, arcs, combine,
+                           drive, extract, simulate, simulate_leakage, state_label, workers)
+from .liberty import pin_energy
 from .ngspice import SpiceError
 
 PROG = "wamul datasheet"
 MODULE = "python -m wamul.char.datasheet"
 HEIGHT_UM = 2.72
 SITE_UM = 0.46
-
-
-@dataclass(frozen=True)
-class KitCell:
-    inputs: tuple[str, ...]
-    function: dict[str, str]
-    width_um: float
-
-
-# The kit's functions and widths are given here, because the kit's Liberty must not feed the datasheet.
-KIT = {
-    "sky130_fd_sc_hd__nand2_1": KitCell(("A", "B"), {"Y": "!(A&B)"}, 1.38),
-    "sky130_fd_sc_hd__a21oi_1": KitCell(("A1", "A2", "B1"), {"Y": "!((A1&A2)|B1)"}, 1.84),
-    "sky130_fd_sc_hd__fa_1": KitCell(("A", "B", "CIN"), dict(EXACT), 7.36),
-}
 
 
 @dataclass
@@ -174,9 +160,11 @@ def kit_netlist(build: Path, kit: str) -> Path:
 
 def kit_figures(kit: str, corner: Corner, netlist: Path, folder: Path, pool: ThreadPoolExecutor,
                 report=say) -> Figures:
-    """Every arc of a kit cell at the skew point, each edge from its slowest side state."""
+    """Every arc of a kit cell at the skew point, each edge's delay from its slowest side state and
+    its energy booked as the Liberty writer books our cells'."""
     cell = KIT[kit]
-    kit_arcs = arcs(kit, cell.inputs, cell.function)
+    kit_arcs = arcs(kit)
+    skew = (SKEW_POINT[0], round(SKEW_POINT[1] * drive(kit), 6))
     jobs = [(arc, state) for arc in kit_arcs for state in arc.states]
     if folder.exists():
         shutil.rmtree(folder)
@@ -188,27 +176,15 @@ def kit_figures(kit: str, corner: Corner, netlist: Path, folder: Path, pool: Thr
         started = time.monotonic()
         name = f"{arc.pin}_{arc.output}_{arc.sense.split('_')[0]}_{state_label(state)}"
         try:
-            point, = simulate(arc, state, [SKEW_POINT], corner, netlist, folder / name)
+            result, = simulate(arc, state, [skew], corner, netlist, folder / name)
         except SpiceError as error:
             raise CharacterisationError(f"{where}: {error}") from None
         report(f"{where} in {time.monotonic() - started:.1f} s")
-        return point
+        return result
     points = dict(zip(jobs, pool.map(run, jobs)))
 
-    # take each edge from the slowest state
-    found, energies = [], {}
-    for arc in kit_arcs:
-        slowest = {edge: max((points[arc, state] for state in arc.states), key=lambda point: point.delay[edge])
-                   for edge in EDGES}
-        found.append(ArcFigures(arc.pin, arc.output, slowest["rise"].delay["rise"], slowest["fall"].delay["fall"],
-                                0.0, arc.sense))
-        pair = energies.setdefault((arc.pin, arc.output), {edge: 0.0 for edge in EDGES})
-        for edge in EDGES:
-            pair[edge] = max(pair[edge], slowest[edge].energy[edge])
-
-    # give both senses of a pin the larger energy of each edge, as our Liberty's one group does
-    for arc in found:
-        arc.energy = sum(energies[arc.pin, arc.output].values())
+    # book the arcs as the Liberty writer does
+    found = book(kit, corner, kit_arcs, points)
 
     # take the larger input charge over every state and edge
     capacitance = {}
@@ -225,6 +201,26 @@ def kit_figures(kit: str, corner: Corner, netlist: Path, folder: Path, pool: Thr
     report(f"{kit} {corner.name} leakage in {time.monotonic() - started:.1f} s")
     leakage = sum(states.values()) / len(states) * 1e-9
     return Figures(kit, corner.name, found, capacitance, leakage)
+
+
+def book(cell: str, corner: Corner, cell_arcs: list, points: dict) -> list[ArcFigures]:
+    """Each arc's delays and energy at the skew point from one point per side state, through the
+    characteriser's combine and the Liberty writer's pin_energy on a table of that one point."""
+    missing = [f"{arc.label} side {state_label(state)}" for arc in cell_arcs for state in arc.states
+               if (arc, state) not in points]
+    if missing:
+        raise DatasheetError(f"{cell} {corner.name}: no point for {', '.join(missing)}")
+    slews, loads = (SKEW_POINT[0],), (round(SKEW_POINT[1] * drive(cell), 6),)
+    results = [combine(arc, {state: [points[arc, state]] for state in arc.states}, slews, loads) for arc in cell_arcs]
+    cell_result = CellResult(cell, corner, 0.0, results, {}, {})
+    found = []
+    for result in results:
+        arc = result.arc
+        same = [other for other in results if (other.arc.pin, other.arc.output) == (arc.pin, arc.output)]
+        energy = sum(pin_energy(cell_result, arc.output, same, edge)[0][0] for edge in EDGES)
+        found.append(ArcFigures(arc.pin, arc.output, result.delay["rise"][0][0], result.delay["fall"][0][0], energy,
+                                arc.sense))
+    return found
 
 
 # Markdown
@@ -265,7 +261,10 @@ def render(cell: str, kit: str, area: float, ours: dict[str, Figures], theirs: d
     # delay, skew and energy
     lines += ["", f"Delays are taken at {SKEW_POINT[0] * 1e3:g} ps input slew (20 % to 80 %) and "
                   f"{SKEW_POINT[1] * 1e3:g} fF load. Each edge is taken at its slowest side state. The energy is "
-                  f"the internal energy of the rising and the falling output edge together.", ""]
+                  f"the share of the input edge's supply energy that the Liberty books to the output, for the rising "
+                  f"and the falling output edge together. Each edge's energy comes from its slowest side state and is "
+                  f"divided among the outputs that the input edge switches there, and where a pin reaches an output "
+                  f"in both senses, both carry the mean of the two weighted by their numbers of side states.", ""]
     compared = {corner: [ours[corner], *(figures[corner] for _, figures in beside), theirs[corner]]
                 for corner in corners}
     sensed = both_senses([figures for group in compared.values() for figures in group])

@@ -7,7 +7,8 @@ import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from ..cells import LAYOUTS, build, entry
+from ..cells import CATALOG, LAYOUTS, build, entry
+from ..cells.kit import KIT, PREFIX
 from ..progress import say
 from . import liberty
 from .characterise import CORNERS, SKEW_POINT, SLEWS, CharacterisationError, characterise, drive, extract, loads, workers
@@ -36,6 +37,7 @@ def main(arguments) -> int:
     runs = runs if runs.is_absolute() else root / runs
     corners = [name.strip() for name in arguments.corners.split(",") if name.strip()]
     folder = out / "liberty"
+    kit = bool(arguments.cells) and all(liberty.is_kit(name) for name in arguments.cells)
 
     # refuse a bad request before any file is touched
     try:
@@ -44,7 +46,18 @@ def main(arguments) -> int:
         unknown = [name for name in corners if name not in CORNERS]
         if unknown or not corners:
             raise CharacterisationError(f"unknown corner {', '.join(unknown) or '(none)'}; known: {', '.join(CORNERS)}")
-        for name in arguments.cells:
+        kit_cells = [name for name in arguments.cells if liberty.is_kit(name)]
+        if kit_cells and not kit:
+            library_cells = [name for name in arguments.cells if name not in kit_cells]
+            raise CharacterisationError(f"kit cells ({', '.join(kit_cells)}) and library cells "
+                                        f"({', '.join(library_cells)}) go to separate libraries; "
+                                        f"characterise them in separate runs")
+        if kit and folder.resolve() == (root / "liberty").resolve():
+            raise CharacterisationError(f"kit cells never enter the project's own {root / 'liberty'}; "
+                                        f"give --out a folder under build/ (for example build/study)")
+        for name in [] if kit else arguments.cells:
+            if name not in CATALOG and name.startswith(PREFIX):
+                raise CharacterisationError(f"unknown kit cell '{name}' (known: {', '.join(KIT)})")
             entry(name)
             if name not in LAYOUTS:
                 raise CharacterisationError(f"{name}: no layout source yet (built: {', '.join(LAYOUTS)})")
@@ -59,13 +72,16 @@ def main(arguments) -> int:
             for name in arguments.cells:
                 (folder / corner / f"{name}.lib").unlink(missing_ok=True)
 
-        # extract and measure the area once per cell
+        # extract and measure the area once per cell, a kit cell's from its width in the kit table
         netlists, areas = {}, {}
         for name in arguments.cells:
             say(f"wamul char: signoff extract {arguments.config} {name}")
             netlists[name] = extract(name, arguments.config, root)
-            cell = build(name, root)
-            areas[name] = cell.width * cell.height / 1e6
+            if kit:
+                areas[name] = KIT[name].area
+            else:
+                cell = build(name, root)
+                areas[name] = cell.width * cell.height / 1e6
 
         # run every cell and corner on one pool of ngspice processes
         count = arguments.workers or workers()
@@ -85,7 +101,7 @@ def main(arguments) -> int:
                 say(line)
             say(f"wamul char: {name} {corner}: {result.batches} batches in {result.seconds:.1f} s, wrote {path}")
         for corner in corners:
-            say(f"wamul char: wrote {liberty.merge(folder, corner)}")
+            say(f"wamul char: wrote {liberty.merge(folder, corner, kit=kit)}")
         batches = sum(result.batches for result in results.values())
         say(f"wamul char: {batches} batches in {time.monotonic() - started:.1f} s on {count} processes")
         return 0
@@ -96,9 +112,9 @@ def main(arguments) -> int:
                 (folder / corner / f"{name}.lib").unlink(missing_ok=True)
             if (folder / corner).is_dir():
                 try:
-                    liberty.merge(folder, corner)
+                    liberty.merge(folder, corner, kit=kit)
                 except (ValueError, OSError):
-                    (folder / f"{liberty.LIBRARY}_{corner}.lib").unlink(missing_ok=True)
+                    liberty.merged_path(folder, corner, kit).unlink(missing_ok=True)
         message = error.args[0] if isinstance(error, KeyError) and error.args else error
         say(f"wamul char: error: {message}", sys.stderr)
         return 1

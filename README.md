@@ -8,7 +8,7 @@ You need a machine with sky130A under `$PDK_ROOT`, OpenROAD-flow-scripts under `
 
 ```
 make signoff    # installs the Python environment, draws and characterises every built cell, routes, proves and times the library block, runs signoff
-make test       # installs the Python environment, draws every built cell, routes the library block if it is not routed yet, runs the tests
+make test       # installs the Python environment, draws every built cell, routes the library block and runs the EM4 study if they have not run yet, runs the tests
 ```
 
 `signoff` is the project's sign-off tool and is not part of this repository. It judges the layouts, the schematics, the views and the benches. Only a run whose last line is `SIGNOFF PASS` is signed off. A last line of `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending` with its reason, so the library is not signed off yet.
@@ -31,11 +31,14 @@ Five cells of release 1 are built. Each has a schematic in `cells/`, a layout so
 |---|---|
 | `wamul cell CELL --out build` | draws CELL from `wamul/cells/CELL.py` and `cells/CELL.cdl`, writes `build/CELL.gds`, `build/CELL.mag` and `build/lef/CELL.lef` |
 | `wamul char CELL --corners tt,ss --out build` | has `signoff extract` write `build/extracted/CELL.spice`, simulates it at each corner and writes `build/liberty/CORNER/CELL.lib` and the merged `build/liberty/wamul_CORNER.lib`; without `--out` it writes `liberty/` |
+| `wamul char KITCELL --corners tt,ss --out build/study` | the same for a cell of the kit's fixed set (for example sky130_fd_sc_hd__fa_1), into `build/study/liberty/CORNER/KITCELL.lib` and the merged `build/study/liberty/kit_CORNER.lib`; kit cells never go into `liberty/` |
 | `wamul lib --build build` | merges the views into `build/lef/wamul.lef`, `build/liberty/wamul_CORNER.lib` and `build/verilog/wamul.v`, and writes each cell's Verilog model with a specify block taken from the tt Liberty |
 | `wamul check [CELL ...]` | redraws every built cell whose GDS is missing or older than its sources, runs signoff's drawn checks (drc, abutment, lvs, pex, lef, original) and passes its verdict on unchanged; with cell names it ends with each named cell's own items, the shared abutment rows and a one-line count of them |
 | `wamul size CELL` | runs the sizing study of CELL at tt over the loads and slews of its skew_range row; for the adders it draws and extracts each pick, repeats the study on that layout's parasitics and splits each arc at the output inverters |
 | `wamul metrics VARIANT` | prints the error metrics of the array variant EE, EM1 or EM4 from the Python model |
-| `wamul block VARIANT --out build/block` | writes the structural Verilog of the array variant ee, em1 or em4, or of the library block (lib), under `build/block/VARIANT/` and prints its cell counts |
+| `wamul block VARIANT` | the study run of the array variant ee, em1 or em4: routes the library's array and the same array from kit cells with one flow, characterises the kit cells, proves, times and measures both, and writes `doc/study_VARIANT.md` (see the block's guide) |
+| `wamul block VARIANT --netlist --out build/block` | writes the structural Verilog of the array variant ee, em1 or em4 under `build/block/VARIANT/` and prints its cell counts |
+| `wamul block lib --out build/block` | writes the structural Verilog of the library block and prints its cell counts |
 | `wamul block VARIANT --routed build/block/lib` | also simulates the routed library block in Icarus Verilog over all 65536 operand pairs, fails on the first product that differs from the Python model, prints the four error metrics beside the model's, and prints the worst path of the array at tt and ss with the block's area and cell count |
 | `make char`, `make lib` | the two commands above for every built cell, writing under `build/` |
 | `make benchmark` | `make char` timed, with the core count and a projection of the whole release. `WORKERS=N` sets the number of ngspice processes at once for it and for `make char`; left empty, as CI leaves it, there is one per core that the command may run on |
@@ -43,6 +46,7 @@ Five cells of release 1 are built. Each has a schematic in `cells/`, a layout so
 | `make views` | copies the LEF, Liberty and Verilog views from `build/` into `lef/`, `liberty/` and `verilog/` for commit |
 | `make block` | writes the library block's netlist and routes it with OpenROAD-flow-scripts (`flow/route.sh`) into `build/block/lib/`; `FLOW_CORES=N` sets the flow's cores, one per core by default |
 | `make prove` | runs `wamul block em1` and `wamul block em4` with `--routed build/block/lib` |
+| `make study-em4`, `make study-em1`, `make study` | run `wamul block em4`, `wamul block em1` or both with `--cores $(FLOW_CORES)`. CI runs `make study-em4` |
 
 Every generator writes under `build/`, and each file has one writer: `wamul cell` the layout and LEF, `wamul char` the Liberty, and `make lib` the Verilog models and merged files. Run `make char views` before you commit a change that moves a view, because signoff's rebuilt check compares each committed view with its fresh copy. CI characterises every built cell from scratch.
 
@@ -61,8 +65,9 @@ Every generator writes under `build/`, and each file has one writer: `wamul cell
 | pin capacitance | charge over swing at 50 ps and 6 fF, the larger of rise and fall over the side states |
 | leakage | every input state at a gmin of 1e-15 S, and the cell value as their mean |
 | internal energy | supply charge times VDD, less leakage and less the load's C·VDD² where the output rises |
-| internal power groups | one per input and output. Where an input reaches SUM in both senses, each edge takes the larger energy of the two senses. The supply charge of an adder's edge covers both of its outputs |
+| internal power groups | one per input and output. Each edge's energy over the whole table comes from the side state that is slowest at 50 ps and 6 fF, divided among the outputs that the input edge switches in that state, so an edge that switches SUM and COUT is booked once. Where an input reaches SUM in both senses, the group holds the mean of the two senses weighted by their counts of side states, because OpenSTA averages groups of one pin |
 | leakage subtracted from an edge | the mean supply current over the last nanosecond before each input edge |
+| energy span of an edge | from the input edge to the next one, and at least six output slews past the output's crossing, so that the tail of a slow edge is not taken for leakage |
 
 Every side state is first simulated at the four corners of the table and at the skew point (50 ps, 6 fF), with a copy of the cell for each of these probe points in one transient. Only the slowest state, with any state within 5 % of it at a probe point, is simulated over the whole grid. There each point runs as a transient of its own, and the probes place its output edges by bilinear interpolation between the table corners. Time points are forced only inside a window around each predicted edge, because one transient shared by all 49 points steps every copy at the pace of the fastest edge, which took five to ten times as long. A point whose 20 %, 50 % or 80 % crossing falls outside its window is simulated again in a shared transient, and `wamul char` says so.
 

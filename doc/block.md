@@ -18,9 +18,55 @@ Every signal between cells is in true polarity. The approximate adders must see 
 
 Each a bit has two inverters, one for the partial products of rows 0 to 3 and one for rows 4 to 7. A single inverter would drive both gate inputs of eight aoi21_1 (about 80 fF with the wire), which is past the 0.1 pF of the library's tables, and the router's repair step can't buffer it because every library instance is dont_touch. Each b bit drives the B1 input of eight aoi21_1 (about 44 fF) and has one inverter. The product bits leave the array from the half adders of column 0 (bits 1 to 7), the partial product a[0]&b[0] (bit 0) and row 7 (bits 8 to 15).
 
+### The kit-only array
+
+The study sets each library array beside the same array built only from sky130_fd_sc_hd cells. `wamul.block.netlist.write_netlist(VARIANT, FOLDER, "kit")` writes it as module kit_array_VARIANT with the ports a[7:0], b[7:0] and p[15:0]. The generator walks the same adders in the same order as for the library array and gives each adder its library name, so fa3_2 is the same adder in both netlists.
+
+| function | kit cells | connection |
+|---|---|---|
+| partial product a[k]&b[i] | and2_1 | A on a[k], B on b[i], straight from the ports |
+| half adder | ha_1 | A on the partial product, B on the other input |
+| exact full adder | fa_1 | A, B, CIN as in the library array |
+| approximate full adder | the Yosys mapping below | gates named after the adder (fa3_2_g0, fa3_2_g1 and so on) |
+
+Yosys maps each approximate adder from its truth table, which is Table 1 in Section 3 of the Comparative Study of Approximate Multipliers as transcribed for `wamul metrics`. The table is written as a case statement and synthesised with `synth -flatten` and `abc -g AND,NAND,OR,NOR,XOR,XNOR,ANDNOT,ORNOT`, and each gate type lands on one cell of a fixed set. Any other gate type stops the mapping, and every mapping is evaluated over the 8 rows of the table with the kit functions before it is used.
+
+| Yosys gate | kit cell | pins | function |
+|---|---|---|---|
+| $_NOT_ | inv_1 | A | Y = !A |
+| $_AND_ | and2_1 | A, B | X = A&B |
+| $_NAND_ | nand2_1 | A, B | Y = !(A&B) |
+| $_OR_ | or2_1 | A, B | X = A\|B |
+| $_NOR_ | nor2_1 | A, B | Y = !(A\|B) |
+| $_XOR_ | xor2_1 | A, B | X = A^B |
+| $_XNOR_ | xnor2_1 | A, B | Y = !(A^B) |
+| $_ANDNOT_ (A&!B) | and2b_1 | A_N on the gate's B, B on its A | X = !A_N&B |
+| $_ORNOT_ (A\|!B) | or2b_1 | A on A, B_N on B | X = A\|!B_N |
+
+The set also holds ha_1, fa_1 and a21oi_1, which the array places itself. The mappings come out as follows.
+
+| adder | COUT | SUM | kit cells per adder |
+|---|---|---|---|
+| AMA1 | B \| (A & CIN), or2_1 and and2_1 | CIN & !(A ^ B), xnor2_1 and and2_1 | 2 and2_1, 1 or2_1, 1 xnor2_1 |
+| AMA4 | A, a plain connection | CIN & (B \| !A), or2b_1 and and2_1 | 1 and2_1, 1 or2b_1 |
+
+Because AMA4's COUT is its A input, the next adder of the row takes the partial product on CIN directly, with no cell and no assign between them.
+
+### Study blocks
+
+Both arrays of a variant go through one set of flow settings, `flow/study.mk`, with the library block's SDC (`flow/constraint.sdc`, which names no port). The die is 100 by 100 um with the core 10 um inside it, and the placement density is 0.55. One die is used for both arrays rather than a CORE_UTILIZATION, so that both blocks have their ports in the same places and their port wires alike. A utilisation target would shrink the kit block, which holds about 1300 to 1600 um² of cells against the library array's 2300 um², and shorten its port wires. The core is 80 um wide, well past the 30 um that the power grid needs.
+
+Before floorplan, `flow/keep_cells.tcl` marks every instance of a study block dont_touch and stops if any instance is of a cell that the caller did not list. The repair steps therefore can't size fa_1 up to fa_2 or fa_4 (DR22), and both blocks keep the generated array. You can write, route and check one block with this command.
+
+```
+.venv/bin/python -m wamul.block.flow em4 kit --out build/study --cores 2
+```
+
+It leaves `6_final.v`, `.spef`, `.sdc`, `.def`, `.odb` and `.gds` in `build/study/em4/kit/` and then compares the instance-to-cell map of `6_final.v` with the generated netlist. Every generated instance must be there as its own cell, and the flow may add only kit taps, fills, decaps and port buffers (the first three are left out of `6_final.v`). `check_characterised` in `wamul/block/flow.py` stops the study when a routed block holds a cell whose Liberty wamul did not write, with kit taps, fills, decaps and port buffers excepted.
+
 ## Cell counts
 
-`wamul block ee`, `wamul block em1`, `wamul block em4` and `wamul block lib` print these counts, and a test holds this table to the generator.
+`wamul block VARIANT --netlist` (ee, em1, em4) and `wamul block lib` print these counts, and a test holds this table to the generator.
 
 | variant | nand2_1 | aoi21_1 | mfa_1 | ama1_1 | ama4_1 | total |
 |---|---|---|---|---|---|---|
@@ -28,6 +74,14 @@ Each a bit has two inverters, one for the partial products of rows 0 to 3 and on
 | EM1 | 24 | 88 | 27 | 21 | 0 | 160 |
 | EM4 | 24 | 88 | 27 | 0 | 21 | 160 |
 | library block | 48 | 176 | 54 | 21 | 21 | 320 |
+
+The kit arrays hold these cells (all sky130_fd_sc_hd), and a test holds this table to the generator as well.
+
+| kit array | and2_1 | ha_1 | fa_1 | or2_1 | xnor2_1 | or2b_1 | total |
+|---|---|---|---|---|---|---|---|
+| kit EE | 64 | 8 | 48 | 0 | 0 | 0 | 120 |
+| kit EM1 | 106 | 8 | 27 | 21 | 21 | 0 | 183 |
+| kit EM4 | 85 | 8 | 27 | 0 | 0 | 21 | 141 |
 
 ## The library block
 
@@ -64,3 +118,18 @@ Every cell of these paths is timed from the library's own Liberty of the corner.
 | core | 13988.4 um² |
 | library cells | 320, 4569.4 um², 32.7 % of the core |
 | kit cells | 180 taps and 1382 fills |
+
+## The study run
+
+`wamul block em4` sets the library's EM4 array beside the kit-only EM4 array and writes `doc/study_em4.md` (`wamul block em1` does the same for EM1). The report is generated, and it names the command and the commit that made it. A run takes these steps.
+
+1. It characterises the kit cells that the kit array holds with `wamul char` at tt and ss into `build/study/liberty/`, from their `signoff extract` netlists.
+2. It routes both arrays with `flow/study.mk` into `build/study/VARIANT/wamul/` and `build/study/VARIANT/kit/`, and checks each routed netlist against the generated one and against the characterised set.
+3. It simulates both routed netlists over all 65536 operand pairs with the kit's functional models and compares every product with the Python model.
+4. It times both blocks at tt and ss with OpenSTA. Library cells are read from `liberty/wamul_CORNER.lib`, kit cells from `build/study/liberty/kit_CORNER.lib`, and the kit's own Liberty only through a copy that holds its buffers, decaps and diodes. The kit block is also timed from the kit's own Liberty alone, as context.
+5. It writes SDF from OpenSTA at tt, simulates both blocks in Icarus Verilog over `random.Random(21).shuffle` of the 65536 pairs, one pair every 10 ns, and has OpenSTA read the VCD of every port and cell output pin and report power. The energy per operation is that power times 10 ns.
+6. It runs row 4 of the library's array over the first 12 operations of the same order in ngspice on the extracted cells, with each net's SPEF capacitance, and holds OpenSTA's energy of the same cells to it within 15 %.
+
+The chain skew heads the report. For each product bit it gives the latest rising and the latest falling arrival from any operand input and their difference as a share of their mean. Note that the share is largest on the short paths of the low product bits, where a few tens of picoseconds weigh most.
+
+Icarus Verilog applies the SDF delays as inertial delays, so a glitch shorter than a cell's path delay is dropped and its energy is not counted. Where a cell has two IOPATH entries for one pin pair (the two senses of a SUM), Icarus keeps the last, and the run prints how often that is not the larger.
