@@ -189,17 +189,19 @@ The tables below are generated. wamul datasheet printed them in the run
 .venv/bin/python -m wamul.char.datasheet ama1_1 --build build --extract --beside mfa_1 --previous build/previous --workers 3
 ```
 
-from the Liberty that `wamul char ama1_1 --corners tt,ss --out build` wrote into `build/liberty/` for the new sizes. Beside it are the Liberty of the previous sizes, which `make char` wrote into `build/previous/liberty/` on commit 50c0b79 (labelled ama1_1 previous), mfa_1's Liberty for its own new sizes from `build/liberty/`, and the kit cell sky130_fd_sc_hd__fa_1. The kit cell runs on the same testbench as ama1_1. Its figures cover every arc of the kit cell, and the table lists the arcs that ama1_1 has.
+from the Liberty that `wamul char ama1_1 --corners tt,ss --out build` wrote into `build/liberty/` for the new sizes. Beside it are the Liberty of the previous sizes (commit 50c0b79) in `build/previous/liberty/` (labelled ama1_1 previous), mfa_1's Liberty for its own new sizes from `build/liberty/`, and the kit cell sky130_fd_sc_hd__fa_1. The kit cell runs on the same testbench as ama1_1. Its figures cover every arc of the kit cell, and the table lists the arcs that ama1_1 has.
+
+The previous sizes are characterised by the same wamul char as the new sizes, so both sets of rows book energy by the same rule. To rebuild their Liberty, make a git worktree of commit 50c0b79 and copy this checkout's `wamul/char/*.py` and `wamul/cells/kit.py` into it. From the worktree, run this checkout's `.venv/bin/python -m wamul.cli cell nand2_1 aoi21_1 mfa_1 ama1_1 ama4_1 --out build`, which draws the cells with the worktree's own layout sources, and then `.venv/bin/python -m wamul.cli char nand2_1 aoi21_1 mfa_1 ama1_1 ama4_1 --corners tt,ss --out FOLDER --workers 4`, which characterises the netlists that `signoff extract` writes from those layouts. Copy `FOLDER/liberty/tt/` and `FOLDER/liberty/ss/` into `build/previous/liberty/`.
 
 At tt the Liberty's delays at 50 ps and 6 fF agree with those of signoff's skew bench after extraction (section Skew after extraction) within 1.6 ps, except for the rises of the negative SUM arcs. B to SUM in negative sense rises in 332.6 ps against the bench's 325.5 ps, and A to SUM in negative sense in 307.3 ps against 301.8 ps. The Liberty's worst arc is therefore B to SUM in negative sense at 11.03 %, where the bench reads 8.40 % on the same arc. As on mfa_1, these rises depend on how long the input was held high before it falls. The bench lowers the input 1.38 ns after raising it, and wamul char 8 ns after. No wamul char run with the bench's spacing was made for ama1_1. The figure held to the specification's 10 % is the bench's, so the row skew_ama1_1 is met, but a timing run on this Liberty will show the 11.03 %.
 
 At ss (1.60 V, 100 C) CIN to SUM rises in 457.3 ps and falls in 388.3 ps, a skew of 16.31 %, and the other arcs stay within 5.26 %. With the previous sizes A to COUT and CIN to SUM reached 10.7 % there. The specification sets the skew target at tt only, so you should expect this spread in a slow-corner timing run.
 
-The new sizes keep the cell at 14 sites and cost some speed. The slowest edge at tt grows from 321.4 ps to 332.6 ps, and at ss from 484.9 ps to 504.2 ps, SUM rising from B in negative sense in every case. The negative SUM rises are 12.1 ps (A) and 11.2 ps (B) slower at tt, and A to COUT falls 16.4 ps later. The COUT rises gain 5.5 to 6.2 ps, and the fall of CIN to SUM gains 12.2 ps. Energy per arc at tt drops by 0.37 to 1.65 fJ, except on CIN to SUM, which takes 0.33 fJ more. A presents 4.20 fF and CIN 6.12 fF at tt, against 4.33 fF and 6.40 fF before, while B rises slightly from 4.83 fF to 4.86 fF. Leakage falls from 7.19 pW to 6.87 pW at tt and from 22.01 pW to 21.56 pW at ss.
+The new sizes keep the cell at 14 sites and cost some speed. The slowest edge at tt grows from 321.4 ps to 332.6 ps, and at ss from 484.9 ps to 504.2 ps, SUM rising from B in negative sense in every case. The negative SUM rises are 12.1 ps (A) and 11.2 ps (B) slower at tt, and A to COUT falls 16.4 ps later. The COUT rises gain 5.5 to 6.2 ps, and the fall of CIN to SUM gains 12.2 ps. At tt the energy drops by 0.25 fJ (A to SUM) to 1.65 fJ (CIN to COUT, 40.75 fJ against 42.40 fJ) on every arc except CIN to SUM, which rises by 0.33 fJ. A presents 4.20 fF and CIN 6.12 fF at tt, against 4.33 fF and 6.40 fF before, while B rises slightly from 4.83 fF to 4.86 fF. Leakage falls from 7.19 pW to 6.87 pW at tt and from 22.01 pW to 21.56 pW at ss.
 
-Against mfa_1 the slowest edge at tt is 332.6 ps against 505.9 ps, both SUM rising from B in negative sense. ama1_1's energy per arc is 32 to 58 fJ at tt, 0.48 to 0.77 times mfa_1's on the same arcs. A and B load a driver with 4.20 fF and 4.86 fF, 0.55 and 0.58 times mfa_1's, while CIN, which drives more gates than A or B, takes 6.12 fF against mfa_1's 6.04 fF. ama1_1 leaks 6.87 pW at tt against 8.76 pW for mfa_1, and it takes 17.52 um² against 23.77 um². For a two-output cell each arc's energy is the whole supply energy of the input edge, and a pin that reaches SUM in both senses has one energy group.
+Against mfa_1 the slowest edge at tt is 332.6 ps against 505.9 ps, both SUM rising from B in negative sense. ama1_1's energy per arc is 25.13 to 40.75 fJ at tt, 0.69 to 1.21 times mfa_1's on the same arcs. Only CIN to COUT takes more than mfa_1 (40.75 fJ against 33.62 fJ), because a CIN edge of ama1_1 switches COUT alone and books its whole energy there, while every COUT edge of mfa_1 also switches SUM and books half. A and B load a driver with 4.20 fF and 4.86 fF, 0.55 and 0.58 times mfa_1's, while CIN, which drives more gates than A or B, takes 6.12 fF against mfa_1's 6.04 fF. ama1_1 leaks 6.87 pW at tt against 8.76 pW for mfa_1, and it takes 17.52 um² against 23.77 um². An input edge that switches both outputs books half its supply energy under each, so the COUT and SUM rows of a pin count the edge once. A pin that reaches SUM in both senses has one energy group, which holds the mean of the two senses weighted by their numbers of side states.
 
-The kit cell's slowest edge at tt is 625.2 ps (SUM rising from A in negative sense). Its COUT and positive SUM arcs rise in 188.5 to 204.0 ps, faster than ama1_1's, but fall in 413.5 to 520.6 ps, which gives them 74.73 % to 87.41 % skew. ama1_1 takes 0.58 to 0.96 times the kit cell's energy per arc at tt and loads a driver less on A and B (7.59 fF and 6.45 fF for the kit cell), but more on CIN (5.08 fF). It leaks less than the kit cell at tt (8.73 pW) and more at ss (21.56 pW against 16.74 pW), and it is 2 sites narrower.
+The kit cell's slowest edge at tt is 625.2 ps (SUM rising from A in negative sense). Its COUT and positive SUM arcs rise in 188.5 to 204.0 ps, faster than ama1_1's, but fall in 413.5 to 520.6 ps, which gives them 74.73 % to 87.41 % skew. ama1_1 takes 0.89 to 1.46 times the kit cell's energy per arc at tt and loads a driver less on A and B (7.59 fF and 6.45 fF for the kit cell), but more on CIN (5.08 fF). It leaks less than the kit cell at tt (8.73 pW) and more at ss (21.56 pW against 16.74 pW), and it is 2 sites narrower.
 
 Table 1 of the study gives AMA1 in 65 nm CMOS 20 transistors, 612 nW, 195 ps and a power-delay product of 119.34 fJ, against 28 transistors, 763.3 nW, 244 ps and 186.25 fJ for the exact mirror adder. These figures come from another process and another testbench, so they are context only. In the study AMA1 takes 0.80 of the exact adder's delay. Here ama1_1's slowest edge at tt takes 0.66 of mfa_1's.
 
@@ -214,74 +216,74 @@ Generated by wamul datasheet (`python -m wamul.char.datasheet ama1_1 --build bui
 | mfa_1 | 19 | 8.74 | 23.77 |
 | sky130_fd_sc_hd__fa_1 | 16 | 7.36 | 20.02 |
 
-Delays are taken at 50 ps input slew (20 % to 80 %) and 6 fF load. Each edge is taken at its slowest side state. The energy is the internal energy of the rising and the falling output edge together.
+Delays are taken at 50 ps input slew (20 % to 80 %) and 6 fF load. Each edge is taken at its slowest side state. The energy is the share of the input edge's supply energy that the Liberty books to the output, for the rising and the falling output edge together. Each edge's energy comes from its slowest side state and is divided among the outputs that the input edge switches there, and where a pin reaches an output in both senses, both carry the mean of the two weighted by their numbers of side states.
 
 | arc | corner | cell | rise (ps) | fall (ps) | skew (%) | energy (fJ) |
 |---|---|---|---|---|---|---|
-| A to COUT | tt | ama1_1 | 206.7 | 217.3 | 5.00 | 50.26 |
-| A to COUT | tt | ama1_1 previous | 212.9 | 200.9 | 5.77 | 51.28 |
-| A to COUT | tt | mfa_1 | 262.8 | 275.0 | 4.56 | 72.33 |
-| A to COUT | tt | sky130_fd_sc_hd__fa_1 | 202.7 | 474.9 | 80.33 | 56.16 |
-| A to COUT | ss | ama1_1 | 327.4 | 337.1 | 2.93 | 40.79 |
-| A to COUT | ss | ama1_1 previous | 340.0 | 305.6 | 10.68 | 41.64 |
-| A to COUT | ss | mfa_1 | 436.0 | 425.9 | 2.35 | 58.22 |
-| A to COUT | ss | sky130_fd_sc_hd__fa_1 | 335.3 | 812.7 | 83.18 | 44.82 |
+| A to COUT | tt | ama1_1 | 206.7 | 217.3 | 5.00 | 25.13 |
+| A to COUT | tt | ama1_1 previous | 212.9 | 200.9 | 5.77 | 25.64 |
+| A to COUT | tt | mfa_1 | 262.8 | 275.0 | 4.56 | 36.17 |
+| A to COUT | tt | sky130_fd_sc_hd__fa_1 | 202.7 | 474.9 | 80.33 | 28.08 |
+| A to COUT | ss | ama1_1 | 327.4 | 337.1 | 2.93 | 20.39 |
+| A to COUT | ss | ama1_1 previous | 340.0 | 305.6 | 10.68 | 20.82 |
+| A to COUT | ss | mfa_1 | 436.0 | 425.9 | 2.35 | 29.11 |
+| A to COUT | ss | sky130_fd_sc_hd__fa_1 | 335.3 | 812.7 | 83.18 | 22.41 |
 | B to COUT | tt | ama1_1 | 225.2 | 246.4 | 8.99 | 33.90 |
 | B to COUT | tt | ama1_1 previous | 230.9 | 245.7 | 6.20 | 34.69 |
-| B to COUT | tt | mfa_1 | 264.8 | 277.9 | 4.83 | 69.39 |
-| B to COUT | tt | sky130_fd_sc_hd__fa_1 | 193.7 | 444.6 | 78.62 | 55.90 |
+| B to COUT | tt | mfa_1 | 264.8 | 277.9 | 4.83 | 34.70 |
+| B to COUT | tt | sky130_fd_sc_hd__fa_1 | 193.7 | 444.6 | 78.62 | 27.95 |
 | B to COUT | ss | ama1_1 | 362.5 | 374.9 | 3.36 | 27.49 |
 | B to COUT | ss | ama1_1 previous | 374.1 | 369.4 | 1.26 | 28.13 |
-| B to COUT | ss | mfa_1 | 441.6 | 419.4 | 5.14 | 58.36 |
-| B to COUT | ss | sky130_fd_sc_hd__fa_1 | 316.0 | 756.3 | 82.13 | 44.38 |
+| B to COUT | ss | mfa_1 | 441.6 | 419.4 | 5.14 | 29.18 |
+| B to COUT | ss | sky130_fd_sc_hd__fa_1 | 316.0 | 756.3 | 82.13 | 22.19 |
 | CIN to COUT | tt | ama1_1 | 212.1 | 224.2 | 5.51 | 40.75 |
 | CIN to COUT | tt | ama1_1 previous | 217.6 | 223.2 | 2.53 | 42.40 |
-| CIN to COUT | tt | mfa_1 | 254.2 | 263.7 | 3.64 | 67.24 |
-| CIN to COUT | tt | sky130_fd_sc_hd__fa_1 | 188.5 | 413.5 | 74.73 | 55.75 |
+| CIN to COUT | tt | mfa_1 | 254.2 | 263.7 | 3.64 | 33.62 |
+| CIN to COUT | tt | sky130_fd_sc_hd__fa_1 | 188.5 | 413.5 | 74.73 | 27.88 |
 | CIN to COUT | ss | ama1_1 | 339.5 | 343.1 | 1.07 | 33.10 |
 | CIN to COUT | ss | ama1_1 previous | 350.4 | 337.8 | 3.66 | 34.28 |
-| CIN to COUT | ss | mfa_1 | 420.5 | 413.2 | 1.73 | 54.41 |
-| CIN to COUT | ss | sky130_fd_sc_hd__fa_1 | 307.9 | 704.6 | 78.34 | 44.26 |
-| A to SUM (negative) | tt | ama1_1 | 307.3 | 300.1 | 2.37 | 50.33 |
-| A to SUM (negative) | tt | ama1_1 previous | 295.2 | 295.8 | 0.20 | 51.40 |
-| A to SUM (negative) | tt | mfa_1 | 499.4 | 467.3 | 6.65 | 72.33 |
-| A to SUM (negative) | tt | sky130_fd_sc_hd__fa_1 | 625.2 | 426.9 | 37.70 | 63.28 |
-| A to SUM (negative) | ss | ama1_1 | 467.8 | 477.4 | 2.02 | 40.75 |
-| A to SUM (negative) | ss | ama1_1 previous | 447.2 | 467.1 | 4.34 | 41.66 |
-| A to SUM (negative) | ss | mfa_1 | 801.1 | 759.3 | 5.35 | 58.32 |
-| A to SUM (negative) | ss | sky130_fd_sc_hd__fa_1 | 1077.9 | 744.0 | 36.66 | 49.87 |
-| A to SUM (positive) | tt | ama1_1 | 247.0 | 267.9 | 8.13 | 50.33 |
-| A to SUM (positive) | tt | ama1_1 previous | 250.1 | 265.7 | 6.07 | 51.40 |
-| A to SUM (positive) | tt | mfa_1 | 332.2 | 349.0 | 4.91 | 72.33 |
-| A to SUM (positive) | tt | sky130_fd_sc_hd__fa_1 | 204.0 | 520.6 | 87.41 | 63.28 |
-| A to SUM (positive) | ss | ama1_1 | 423.6 | 413.3 | 2.46 | 40.75 |
-| A to SUM (positive) | ss | ama1_1 previous | 429.7 | 406.9 | 5.46 | 41.66 |
-| A to SUM (positive) | ss | mfa_1 | 585.3 | 568.8 | 2.85 | 58.32 |
-| A to SUM (positive) | ss | sky130_fd_sc_hd__fa_1 | 346.7 | 902.3 | 88.97 | 49.87 |
-| B to SUM (negative) | tt | ama1_1 | 332.6 | 297.8 | 11.03 | 58.48 |
-| B to SUM (negative) | tt | ama1_1 previous | 321.4 | 296.3 | 8.13 | 58.85 |
-| B to SUM (negative) | tt | mfa_1 | 505.9 | 475.2 | 6.25 | 76.30 |
-| B to SUM (negative) | tt | sky130_fd_sc_hd__fa_1 | 593.8 | 447.2 | 28.17 | 60.81 |
-| B to SUM (negative) | ss | ama1_1 | 504.2 | 478.4 | 5.26 | 46.76 |
-| B to SUM (negative) | ss | ama1_1 previous | 484.9 | 473.2 | 2.44 | 47.04 |
-| B to SUM (negative) | ss | mfa_1 | 804.0 | 804.0 | 0.01 | 60.84 |
-| B to SUM (negative) | ss | sky130_fd_sc_hd__fa_1 | 1019.4 | 774.0 | 27.37 | 47.85 |
-| B to SUM (positive) | tt | ama1_1 | 259.0 | 280.1 | 7.84 | 58.48 |
-| B to SUM (positive) | tt | ama1_1 previous | 262.0 | 274.6 | 4.66 | 58.85 |
-| B to SUM (positive) | tt | mfa_1 | 335.6 | 347.6 | 3.51 | 76.30 |
-| B to SUM (positive) | tt | sky130_fd_sc_hd__fa_1 | 199.0 | 499.4 | 86.02 | 60.81 |
-| B to SUM (positive) | ss | ama1_1 | 448.8 | 428.7 | 4.58 | 46.76 |
-| B to SUM (positive) | ss | ama1_1 previous | 455.0 | 416.9 | 8.73 | 47.04 |
-| B to SUM (positive) | ss | mfa_1 | 594.5 | 559.8 | 6.02 | 60.84 |
-| B to SUM (positive) | ss | sky130_fd_sc_hd__fa_1 | 335.6 | 864.9 | 88.19 | 47.85 |
+| CIN to COUT | ss | mfa_1 | 420.5 | 413.2 | 1.73 | 27.20 |
+| CIN to COUT | ss | sky130_fd_sc_hd__fa_1 | 307.9 | 704.6 | 78.34 | 22.13 |
+| A to SUM (negative) | tt | ama1_1 | 307.3 | 300.1 | 2.37 | 26.99 |
+| A to SUM (negative) | tt | ama1_1 previous | 295.2 | 295.8 | 0.20 | 27.24 |
+| A to SUM (negative) | tt | mfa_1 | 499.4 | 467.3 | 6.65 | 34.19 |
+| A to SUM (negative) | tt | sky130_fd_sc_hd__fa_1 | 625.2 | 426.9 | 37.70 | 28.33 |
+| A to SUM (negative) | ss | ama1_1 | 467.8 | 477.4 | 2.02 | 21.93 |
+| A to SUM (negative) | ss | ama1_1 previous | 447.2 | 467.1 | 4.34 | 22.12 |
+| A to SUM (negative) | ss | mfa_1 | 801.1 | 759.3 | 5.35 | 27.77 |
+| A to SUM (negative) | ss | sky130_fd_sc_hd__fa_1 | 1077.9 | 744.0 | 36.66 | 22.65 |
+| A to SUM (positive) | tt | ama1_1 | 247.0 | 267.9 | 8.13 | 26.99 |
+| A to SUM (positive) | tt | ama1_1 previous | 250.1 | 265.7 | 6.07 | 27.24 |
+| A to SUM (positive) | tt | mfa_1 | 332.2 | 349.0 | 4.91 | 34.19 |
+| A to SUM (positive) | tt | sky130_fd_sc_hd__fa_1 | 204.0 | 520.6 | 87.41 | 28.33 |
+| A to SUM (positive) | ss | ama1_1 | 423.6 | 413.3 | 2.46 | 21.93 |
+| A to SUM (positive) | ss | ama1_1 previous | 429.7 | 406.9 | 5.46 | 22.12 |
+| A to SUM (positive) | ss | mfa_1 | 585.3 | 568.8 | 2.85 | 27.77 |
+| A to SUM (positive) | ss | sky130_fd_sc_hd__fa_1 | 346.7 | 902.3 | 88.97 | 22.65 |
+| B to SUM (negative) | tt | ama1_1 | 332.6 | 297.8 | 11.03 | 28.94 |
+| B to SUM (negative) | tt | ama1_1 previous | 321.4 | 296.3 | 8.13 | 29.24 |
+| B to SUM (negative) | tt | mfa_1 | 505.9 | 475.2 | 6.25 | 33.09 |
+| B to SUM (negative) | tt | sky130_fd_sc_hd__fa_1 | 593.8 | 447.2 | 28.17 | 27.47 |
+| B to SUM (negative) | ss | ama1_1 | 504.2 | 478.4 | 5.26 | 23.49 |
+| B to SUM (negative) | ss | ama1_1 previous | 484.9 | 473.2 | 2.44 | 23.77 |
+| B to SUM (negative) | ss | mfa_1 | 804.0 | 804.0 | 0.01 | 26.82 |
+| B to SUM (negative) | ss | sky130_fd_sc_hd__fa_1 | 1019.4 | 774.0 | 27.37 | 21.83 |
+| B to SUM (positive) | tt | ama1_1 | 259.0 | 280.1 | 7.84 | 28.94 |
+| B to SUM (positive) | tt | ama1_1 previous | 262.0 | 274.6 | 4.66 | 29.24 |
+| B to SUM (positive) | tt | mfa_1 | 335.6 | 347.6 | 3.51 | 33.09 |
+| B to SUM (positive) | tt | sky130_fd_sc_hd__fa_1 | 199.0 | 499.4 | 86.02 | 27.47 |
+| B to SUM (positive) | ss | ama1_1 | 448.8 | 428.7 | 4.58 | 23.49 |
+| B to SUM (positive) | ss | ama1_1 previous | 455.0 | 416.9 | 8.73 | 23.77 |
+| B to SUM (positive) | ss | mfa_1 | 594.5 | 559.8 | 6.02 | 26.82 |
+| B to SUM (positive) | ss | sky130_fd_sc_hd__fa_1 | 335.6 | 864.9 | 88.19 | 21.83 |
 | CIN to SUM (positive) | tt | ama1_1 | 264.3 | 255.9 | 3.25 | 32.45 |
 | CIN to SUM (positive) | tt | ama1_1 previous | 265.6 | 268.1 | 0.95 | 32.12 |
-| CIN to SUM (positive) | tt | mfa_1 | 341.8 | 359.4 | 5.04 | 67.28 |
-| CIN to SUM (positive) | tt | sky130_fd_sc_hd__fa_1 | 197.8 | 494.8 | 85.74 | 56.29 |
+| CIN to SUM (positive) | tt | mfa_1 | 341.8 | 359.4 | 5.04 | 33.05 |
+| CIN to SUM (positive) | tt | sky130_fd_sc_hd__fa_1 | 197.8 | 494.8 | 85.74 | 27.90 |
 | CIN to SUM (positive) | ss | ama1_1 | 457.3 | 388.3 | 16.31 | 26.25 |
 | CIN to SUM (positive) | ss | ama1_1 previous | 459.5 | 412.9 | 10.67 | 26.02 |
-| CIN to SUM (positive) | ss | mfa_1 | 608.3 | 575.2 | 5.61 | 54.28 |
-| CIN to SUM (positive) | ss | sky130_fd_sc_hd__fa_1 | 330.4 | 863.4 | 89.30 | 44.55 |
+| CIN to SUM (positive) | ss | mfa_1 | 608.3 | 575.2 | 5.61 | 26.79 |
+| CIN to SUM (positive) | ss | sky130_fd_sc_hd__fa_1 | 330.4 | 863.4 | 89.30 | 22.25 |
 
 Input capacitance is the larger of the rising and the falling input's charge divided by VDD, taken over the simulated side states.
 

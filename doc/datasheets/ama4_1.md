@@ -188,15 +188,17 @@ The tables below are generated. wamul datasheet printed them in the run
 .venv/bin/python -m wamul.char.datasheet ama4_1 --build build --extract --beside mfa_1 --previous build/previous --workers 3
 ```
 
-from the Liberty that `wamul char ama4_1 --corners tt,ss --out build` had written into `build/liberty/` for the new sizes, the mfa_1 Liberty of the same folder and the Liberty of the previous sizes that `make char` had written into `build/previous/liberty/` on commit 50c0b79. The `--extract` option has signoff write the kit cell's netlist first (`signoff extract signoff/wamul.toml sky130_fd_sc_hd__fa_1`). The kit cell runs on the same testbench as ama4_1. Its figures cover every arc of the kit cell, and the table lists the arcs that ama4_1 has.
+from the Liberty that `wamul char ama4_1 --corners tt,ss --out build` had written into `build/liberty/` for the new sizes, the mfa_1 Liberty of the same folder and the Liberty of the previous sizes (commit 50c0b79) in `build/previous/liberty/`. The `--extract` option has signoff write the kit cell's netlist first (`signoff extract signoff/wamul.toml sky130_fd_sc_hd__fa_1`). The kit cell runs on the same testbench as ama4_1. Its figures cover every arc of the kit cell, and the table lists the arcs that ama4_1 has.
+
+The previous sizes are characterised by the same wamul char as the new sizes, so both sets of rows book energy by the same rule. To rebuild their Liberty, make a git worktree of commit 50c0b79 and copy this checkout's `wamul/char/*.py` and `wamul/cells/kit.py` into it. From the worktree, run this checkout's `.venv/bin/python -m wamul.cli cell nand2_1 aoi21_1 mfa_1 ama1_1 ama4_1 --out build`, which draws the cells with the worktree's own layout sources, and then `.venv/bin/python -m wamul.cli char nand2_1 aoi21_1 mfa_1 ama1_1 ama4_1 --corners tt,ss --out FOLDER --workers 4`, which characterises the netlists that `signoff extract` writes from those layouts. Copy `FOLDER/liberty/tt/` and `FOLDER/liberty/ss/` into `build/previous/liberty/`.
 
 At tt the Liberty agrees with the skew bench of section Skew after extraction within 0.1 ps on A to COUT and on the rises of B and CIN to SUM. A to SUM differs most. The Liberty reads it 279.2 ps rising and 287.7 ps falling, where the bench gives 276.1 ps and 289.9 ps. The Liberty therefore puts A to SUM at 3.00 % against the bench's 4.86 %, and its worst arc is A to COUT at 4.39 % (4.34 % on the bench). SUM rises from A on the input's second edge, and that rise depends on how long the inputs held their levels before the edge. The bench lowers the input 1.38 ns after raising it, and wamul char 8 ns after. The falls of B and CIN to SUM also follow the second edge and read 0.8 ps and 0.9 ps faster in the Liberty. The fall from A follows the first edge on both benches, so the hold time does not account for its 2.2 ps, and no run has isolated that cause. The figure held to the specification's 10 % is the bench's.
 
 At ss (1.60 V, 100 C) the rises slow more than the falls on A to COUT and on the positive SUM arcs. B to SUM reaches 10.81 % and CIN to SUM 9.63 %, against 16.15 % and 8.12 % with the previous sizes. A to SUM reads 3.09 % and A to COUT 0.38 %. The specification sets the skew target at tt only, so you should expect this spread in a slow-corner timing run.
 
-Against the previous sizes, the new sizes make SUM faster and cost some energy. At tt every SUM rise is 23.6 ps to 25.7 ps faster, the falls of B and CIN to SUM are 10.6 ps and 21.9 ps faster, and the fall from A is 0.8 ps slower. COUT rises 3.6 ps faster and falls 2.4 ps slower, which takes its skew from 0.00 % to 4.39 %. The slowest edge drops from 302.8 ps (SUM rising from A) to 287.7 ps (SUM falling from A) at tt, and from 479.9 ps to 449.9 ps at ss, while A to COUT at ss is 1.9 ps and 3.0 ps slower. The wider p devices cost 7.3 % to 7.5 % more energy per arc at tt (40.05 fJ against 37.32 fJ on A to COUT). The input capacitance follows the gates that each pin drives. A presents 3.19 fF, 0.11 fF less than before, because XMN1 is narrower. CIN presents 3.93 fF, 0.24 fF more, because of the wider XMP2 and XMP4, and B gains 0.04 fF. Leakage falls slightly, to 6.24 pW from 6.29 pW at tt and to 19.61 pW from 19.88 pW at ss. The cell keeps its 12 sites.
+Against the previous sizes, the new sizes make SUM faster. At tt every SUM rise is 23.6 ps to 25.7 ps faster, the falls of B and CIN to SUM are 10.6 ps and 21.9 ps faster, and the fall from A is 0.8 ps slower. COUT rises 3.6 ps faster and falls 2.4 ps slower, which takes its skew from 0.00 % to 4.39 %. The slowest edge drops from 302.8 ps (SUM rising from A) to 287.7 ps (SUM falling from A) at tt, and from 479.9 ps to 449.9 ps at ss, while A to COUT at ss is 1.9 ps and 3.0 ps slower. The wider p devices cost 1.88 fJ to 1.91 fJ more energy on every arc at tt, which is 7.3 % to 8.2 % (24.77 fJ against 22.89 fJ on A to COUT, and 28.15 fJ against 26.24 fJ on A to SUM). The input capacitance follows the gates that each pin drives. A presents 3.19 fF, 0.11 fF less than before, because XMN1 is narrower. CIN presents 3.93 fF, 0.24 fF more, because of the wider XMP2 and XMP4, and B gains 0.04 fF. Leakage falls slightly, to 6.24 pW from 6.29 pW at tt and to 19.61 pW from 19.88 pW at ss. The cell keeps its 12 sites.
 
-COUT is two inverters from A and switches in 133.4 ps rising and 139.4 ps falling at tt, about half of mfa_1's COUT delay (262.8 ps and 275.0 ps) and under the kit cell's rise (202.7 ps). On the four arcs of the table the slowest edge of ama4_1 at tt is 287.7 ps, against 499.4 ps for mfa_1 and 625.2 ps for the kit cell, whose edges differ by 37.70 % to 86.02 %. The datasheet of mfa_1 gives the arcs that ama4_1 lacks. The energy of ama4_1 is 27.04 fJ to 56.30 fJ per arc at tt, 0.35 to 0.78 times mfa_1's and 0.44 to 0.89 times the kit cell's on the same arcs. Its inputs load a driver with 2.03 fF to 3.93 fF, 0.24 to 0.65 times mfa_1's and 0.31 to 0.77 times the kit cell's. It leaks 6.24 pW at tt against 8.76 pW for mfa_1 and 8.73 pW for the kit cell. At ss it leaks 19.61 pW, less than mfa_1 (25.58 pW) but more than the kit cell (16.74 pW). For a two-output cell each arc's energy is the whole supply energy of the input edge.
+COUT is two inverters from A and switches in 133.4 ps rising and 139.4 ps falling at tt, about half of mfa_1's COUT delay (262.8 ps and 275.0 ps) and under the kit cell's rise (202.7 ps). On the four arcs of the table the slowest edge of ama4_1 at tt is 287.7 ps, against 499.4 ps for mfa_1 and 625.2 ps for the kit cell, whose edges differ by 37.70 % to 86.02 %. The datasheet of mfa_1 gives the arcs that ama4_1 lacks. The energy of ama4_1 is 24.77 fJ to 28.15 fJ per arc at tt, 0.68 to 0.84 times mfa_1's and 0.88 to 1.00 times the kit cell's on the same arcs. Its inputs load a driver with 2.03 fF to 3.93 fF, 0.24 to 0.65 times mfa_1's and 0.31 to 0.77 times the kit cell's. It leaks 6.24 pW at tt against 8.76 pW for mfa_1 and 8.73 pW for the kit cell. At ss it leaks 19.61 pW, less than mfa_1 (25.58 pW) but more than the kit cell (16.74 pW). An input edge that switches both outputs books half its supply energy under each, so the COUT and SUM rows of a pin count the edge once.
 
 Table 1 of the study gives AMA4 in 65 nm CMOS 15 transistors, 587.1 nW, 196 ps and a power-delay product of 115.07 fJ, against 28 transistors, 763.3 nW, 244 ps and 186.25 fJ for the exact mirror adder. These figures come from another process and another testbench, so they are context only. In the study AMA4 takes 0.80 of the exact adder's delay. Here ama4_1's slowest edge at tt takes 0.58 of mfa_1's on the arcs that both cells have.
 
@@ -211,42 +213,42 @@ Generated by wamul datasheet (`python -m wamul.char.datasheet ama4_1 --build bui
 | mfa_1 | 19 | 8.74 | 23.77 |
 | sky130_fd_sc_hd__fa_1 | 16 | 7.36 | 20.02 |
 
-Delays are taken at 50 ps input slew (20 % to 80 %) and 6 fF load. Each edge is taken at its slowest side state. The energy is the internal energy of the rising and the falling output edge together.
+Delays are taken at 50 ps input slew (20 % to 80 %) and 6 fF load. Each edge is taken at its slowest side state. The energy is the share of the input edge's supply energy that the Liberty books to the output, for the rising and the falling output edge together. Each edge's energy comes from its slowest side state and is divided among the outputs that the input edge switches there, and where a pin reaches an output in both senses, both carry the mean of the two weighted by their numbers of side states.
 
 | arc | corner | cell | rise (ps) | fall (ps) | skew (%) | energy (fJ) |
 |---|---|---|---|---|---|---|
-| A to COUT | tt | ama4_1 | 133.4 | 139.4 | 4.39 | 40.05 |
-| A to COUT | tt | ama4_1 previous | 137.0 | 137.0 | 0.00 | 37.32 |
-| A to COUT | tt | mfa_1 | 262.8 | 275.0 | 4.56 | 72.33 |
-| A to COUT | tt | sky130_fd_sc_hd__fa_1 | 202.7 | 474.9 | 80.33 | 56.16 |
-| A to COUT | ss | ama4_1 | 200.6 | 199.8 | 0.38 | 32.81 |
-| A to COUT | ss | ama4_1 previous | 198.7 | 196.8 | 0.97 | 30.60 |
-| A to COUT | ss | mfa_1 | 436.0 | 425.9 | 2.35 | 58.22 |
-| A to COUT | ss | sky130_fd_sc_hd__fa_1 | 335.3 | 812.7 | 83.18 | 44.82 |
-| A to SUM (negative) | tt | ama4_1 | 279.2 | 287.7 | 3.00 | 56.30 |
-| A to SUM (negative) | tt | ama4_1 previous | 302.8 | 286.9 | 5.38 | 52.48 |
-| A to SUM (negative) | tt | mfa_1 | 499.4 | 467.3 | 6.65 | 72.33 |
-| A to SUM (negative) | tt | sky130_fd_sc_hd__fa_1 | 625.2 | 426.9 | 37.70 | 63.28 |
-| A to SUM (negative) | ss | ama4_1 | 436.2 | 449.9 | 3.09 | 45.71 |
-| A to SUM (negative) | ss | ama4_1 previous | 479.9 | 445.9 | 7.34 | 42.45 |
-| A to SUM (negative) | ss | mfa_1 | 801.1 | 759.3 | 5.35 | 58.32 |
-| A to SUM (negative) | ss | sky130_fd_sc_hd__fa_1 | 1077.9 | 744.0 | 36.66 | 49.87 |
+| A to COUT | tt | ama4_1 | 133.4 | 139.4 | 4.39 | 24.77 |
+| A to COUT | tt | ama4_1 previous | 137.0 | 137.0 | 0.00 | 22.89 |
+| A to COUT | tt | mfa_1 | 262.8 | 275.0 | 4.56 | 36.17 |
+| A to COUT | tt | sky130_fd_sc_hd__fa_1 | 202.7 | 474.9 | 80.33 | 28.08 |
+| A to COUT | ss | ama4_1 | 200.6 | 199.8 | 0.38 | 20.34 |
+| A to COUT | ss | ama4_1 previous | 198.7 | 196.8 | 0.97 | 18.82 |
+| A to COUT | ss | mfa_1 | 436.0 | 425.9 | 2.35 | 29.11 |
+| A to COUT | ss | sky130_fd_sc_hd__fa_1 | 335.3 | 812.7 | 83.18 | 22.41 |
+| A to SUM (negative) | tt | ama4_1 | 279.2 | 287.7 | 3.00 | 28.15 |
+| A to SUM (negative) | tt | ama4_1 previous | 302.8 | 286.9 | 5.38 | 26.24 |
+| A to SUM (negative) | tt | mfa_1 | 499.4 | 467.3 | 6.65 | 34.19 |
+| A to SUM (negative) | tt | sky130_fd_sc_hd__fa_1 | 625.2 | 426.9 | 37.70 | 28.33 |
+| A to SUM (negative) | ss | ama4_1 | 436.2 | 449.9 | 3.09 | 22.86 |
+| A to SUM (negative) | ss | ama4_1 previous | 479.9 | 445.9 | 7.34 | 21.22 |
+| A to SUM (negative) | ss | mfa_1 | 801.1 | 759.3 | 5.35 | 27.77 |
+| A to SUM (negative) | ss | sky130_fd_sc_hd__fa_1 | 1077.9 | 744.0 | 36.66 | 22.65 |
 | B to SUM (positive) | tt | ama4_1 | 221.0 | 223.5 | 1.12 | 27.04 |
 | B to SUM (positive) | tt | ama4_1 previous | 246.6 | 234.1 | 5.21 | 25.15 |
-| B to SUM (positive) | tt | mfa_1 | 335.6 | 347.6 | 3.51 | 76.30 |
-| B to SUM (positive) | tt | sky130_fd_sc_hd__fa_1 | 199.0 | 499.4 | 86.02 | 60.81 |
+| B to SUM (positive) | tt | mfa_1 | 335.6 | 347.6 | 3.51 | 33.09 |
+| B to SUM (positive) | tt | sky130_fd_sc_hd__fa_1 | 199.0 | 499.4 | 86.02 | 27.47 |
 | B to SUM (positive) | ss | ama4_1 | 375.7 | 337.2 | 10.81 | 22.13 |
 | B to SUM (positive) | ss | ama4_1 previous | 419.4 | 356.7 | 16.15 | 20.55 |
-| B to SUM (positive) | ss | mfa_1 | 594.5 | 559.8 | 6.02 | 60.84 |
-| B to SUM (positive) | ss | sky130_fd_sc_hd__fa_1 | 335.6 | 864.9 | 88.19 | 47.85 |
+| B to SUM (positive) | ss | mfa_1 | 594.5 | 559.8 | 6.02 | 26.82 |
+| B to SUM (positive) | ss | sky130_fd_sc_hd__fa_1 | 335.6 | 864.9 | 88.19 | 21.83 |
 | CIN to SUM (positive) | tt | ama4_1 | 221.1 | 222.5 | 0.62 | 27.83 |
 | CIN to SUM (positive) | tt | ama4_1 previous | 246.8 | 244.4 | 0.99 | 25.94 |
-| CIN to SUM (positive) | tt | mfa_1 | 341.8 | 359.4 | 5.04 | 67.28 |
-| CIN to SUM (positive) | tt | sky130_fd_sc_hd__fa_1 | 197.8 | 494.8 | 85.74 | 56.29 |
+| CIN to SUM (positive) | tt | mfa_1 | 341.8 | 359.4 | 5.04 | 33.05 |
+| CIN to SUM (positive) | tt | sky130_fd_sc_hd__fa_1 | 197.8 | 494.8 | 85.74 | 27.90 |
 | CIN to SUM (positive) | ss | ama4_1 | 375.9 | 341.4 | 9.63 | 19.13 |
 | CIN to SUM (positive) | ss | ama4_1 previous | 419.4 | 386.6 | 8.12 | 17.66 |
-| CIN to SUM (positive) | ss | mfa_1 | 608.3 | 575.2 | 5.61 | 54.28 |
-| CIN to SUM (positive) | ss | sky130_fd_sc_hd__fa_1 | 330.4 | 863.4 | 89.30 | 44.55 |
+| CIN to SUM (positive) | ss | mfa_1 | 608.3 | 575.2 | 5.61 | 26.79 |
+| CIN to SUM (positive) | ss | sky130_fd_sc_hd__fa_1 | 330.4 | 863.4 | 89.30 | 22.25 |
 
 Input capacitance is the larger of the rising and the falling input's charge divided by VDD, taken over the simulated side states.
 

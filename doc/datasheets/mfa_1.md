@@ -199,13 +199,15 @@ The tables below are generated. wamul datasheet printed them in the run
 .venv/bin/python -m wamul.char.datasheet mfa_1 --build build --extract --previous build/previous --workers 3
 ```
 
-from the Liberty that `wamul char mfa_1 --corners tt,ss --out build` had written into `build/liberty/`, beside the Liberty of the previous sizes that `make char` had written into `build/previous/liberty/` on commit 50c0b79 (the rows labelled mfa_1 previous). The `--extract` option has signoff write the kit cell's netlist first (`signoff extract signoff/wamul.toml sky130_fd_sc_hd__fa_1`). The kit cell runs on the same testbench as mfa_1, so you can compare the cells row by row. To refresh the tables, run both commands again and replace the generated part, from its heading to the end of the page, with the new output.
+from the Liberty that `wamul char mfa_1 --corners tt,ss --out build` had written into `build/liberty/`, beside the Liberty of the previous sizes (commit 50c0b79) in `build/previous/liberty/` (the rows labelled mfa_1 previous). The `--extract` option has signoff write the kit cell's netlist first (`signoff extract signoff/wamul.toml sky130_fd_sc_hd__fa_1`). The kit cell runs on the same testbench as mfa_1, so you can compare the cells row by row. To refresh the tables, run both commands again and replace the generated part, from its heading to the end of the page, with the new output.
+
+The previous sizes are characterised by the same wamul char as the new sizes, so both sets of rows book energy by the same rule. To rebuild their Liberty, make a git worktree of commit 50c0b79 and copy this checkout's `wamul/char/*.py` and `wamul/cells/kit.py` into it. From the worktree, run this checkout's `.venv/bin/python -m wamul.cli cell nand2_1 aoi21_1 mfa_1 ama1_1 ama4_1 --out build`, which draws the cells with the worktree's own layout sources, and then `.venv/bin/python -m wamul.cli char nand2_1 aoi21_1 mfa_1 ama1_1 ama4_1 --corners tt,ss --out FOLDER --workers 4`, which characterises the netlists that `signoff extract` writes from those layouts. Copy `FOLDER/liberty/tt/` and `FOLDER/liberty/ss/` into `build/previous/liberty/`.
 
 At tt the Liberty gives every COUT edge and every positive SUM edge within 2.2 ps of signoff's skew bench at 50 ps and 6 fF, and the falls of the negative SUM arcs within 0.5 ps. The rises of the negative SUM arcs are 6.5 to 9.1 ps slower than the bench's (499.4 ps against 490.3 ps on A). The Liberty therefore reads 5.48 % to 6.65 % on those arcs against the bench's 4.07 % to 4.90 %, and its worst arc is A to SUM in negative sense at 6.65 %. As on aoi21_1, the rise depends on how long the inputs held their levels before the edge. The skew bench lowers the input 1.38 ns after raising it, and wamul char 8 ns after. No separate run at the two settling times was made on the new sizes. The figure held to the specification's 10 % is the bench's.
 
-Against the previous sizes at tt, COUT rises 11.0 to 12.9 ps faster and falls within 2.6 ps of before. The positive SUM arcs rise 18.6 to 20.5 ps faster and fall 3.8 to 9.9 ps faster. The negative SUM arcs fall 6.7 to 8.6 ps faster and rise 2.3 to 5.9 ps slower, and the slowest edge, SUM rising from B in negative sense, goes from 500.0 ps to 505.9 ps. The worst skew in the Liberty at tt goes from 4.75 % to 6.65 %, on the same arc. At ss (1.60 V, 100 C) the previous sizes read 10.02 % to 11.47 % on B to COUT and on the three positive SUM arcs, and the new sizes read at most 6.02 % (B to SUM in positive sense). The specification sets the skew target at tt only. The energy of an arc moves by at most 1.15 fJ, except B to COUT at tt, which drops by 4.36 fJ. The input capacitance follows the gate width on each input. It drops on CIN from 6.31 fF to 6.04 fF at tt and on B from 8.43 fF to 8.38 fF, and A, whose gate width is unchanged, stays at 7.69 fF. Leakage drops from 9.17 pW to 8.76 pW at tt and rises from 23.69 pW to 25.58 pW at ss.
+Against the previous sizes at tt, COUT rises 11.0 to 12.9 ps faster and falls within 2.6 ps of before. The positive SUM arcs rise 18.6 to 20.5 ps faster and fall 3.8 to 9.9 ps faster. The negative SUM arcs fall 6.7 to 8.6 ps faster and rise 2.3 to 5.9 ps slower, and the slowest edge, SUM rising from B in negative sense, goes from 500.0 ps to 505.9 ps. The worst skew in the Liberty at tt goes from 4.75 % to 6.65 %, on the same arc. At ss (1.60 V, 100 C) the previous sizes read 10.02 % to 11.47 % on B to COUT and on the three positive SUM arcs, and the new sizes read at most 6.02 % (B to SUM in positive sense). The specification sets the skew target at tt only. The energy per arc moves little. At tt B to COUT drops by 2.17 fJ (34.70 fJ against 36.87 fJ), and every other arc stays within 0.49 fJ of before. At ss every arc is within 0.57 fJ of before. The input capacitance follows the gate width on each input. It drops on CIN from 6.31 fF to 6.04 fF at tt and on B from 8.43 fF to 8.38 fF, and A, whose gate width is unchanged, stays at 7.69 fF. Leakage drops from 9.17 pW to 8.76 pW at tt and rises from 23.69 pW to 25.58 pW at ss.
 
-The kit cell's COUT rises 2.2 to 2.3 times as fast as it falls at tt, with 74.73 % to 80.33 % skew, and its positive SUM arcs read 85.74 % to 87.41 %. On COUT and on the positive SUM arcs mfa_1 rises more slowly than the kit cell and falls faster. On the negative SUM arcs it rises faster and falls more slowly. Its slowest edge at tt (505.9 ps, SUM rising from B in negative sense) is 19 % faster than the kit cell's (625.2 ps, SUM rising from A in negative sense), and at ss it is 804.0 ps against 1077.9 ps. Its energy per arc is 1.14 to 1.32 times the kit cell's, its input capacitance up to 1.30 times (B), and it leaks about as much at tt (8.76 pW against 8.73 pW) and 1.53 times as much at ss. For a two-output cell each arc's energy is the whole supply energy of the input edge, because the other output may switch too, and a pin that reaches SUM in both senses has one energy group.
+The kit cell's COUT rises 2.2 to 2.3 times as fast as it falls at tt, with 74.73 % to 80.33 % skew, and its positive SUM arcs read 85.74 % to 87.41 %. On COUT and on the positive SUM arcs mfa_1 rises more slowly than the kit cell and falls faster. On the negative SUM arcs it rises faster and falls more slowly. Its slowest edge at tt (505.9 ps, SUM rising from B in negative sense) is 19 % faster than the kit cell's (625.2 ps, SUM rising from A in negative sense), and at ss it is 804.0 ps against 1077.9 ps. Its energy per arc is 1.18 to 1.32 times the kit cell's, its input capacitance up to 1.30 times (B), and it leaks about as much at tt (8.76 pW against 8.73 pW) and 1.53 times as much at ss. An input edge that switches both outputs books half its supply energy under each, so the COUT and SUM rows of a pin count the edge once. A pin that reaches SUM in both senses has one energy group, which holds the mean of the two senses weighted by their numbers of side states.
 
 ### mfa_1, mfa_1 previous and sky130_fd_sc_hd__fa_1
 
@@ -217,64 +219,64 @@ Generated by wamul datasheet (`python -m wamul.char.datasheet mfa_1 --build buil
 | mfa_1 previous | 19 | 8.74 | 23.77 |
 | sky130_fd_sc_hd__fa_1 | 16 | 7.36 | 20.02 |
 
-Delays are taken at 50 ps input slew (20 % to 80 %) and 6 fF load. Each edge is taken at its slowest side state. The energy is the internal energy of the rising and the falling output edge together.
+Delays are taken at 50 ps input slew (20 % to 80 %) and 6 fF load. Each edge is taken at its slowest side state. The energy is the share of the input edge's supply energy that the Liberty books to the output, for the rising and the falling output edge together. Each edge's energy comes from its slowest side state and is divided among the outputs that the input edge switches there, and where a pin reaches an output in both senses, both carry the mean of the two weighted by their numbers of side states.
 
 | arc | corner | cell | rise (ps) | fall (ps) | skew (%) | energy (fJ) |
 |---|---|---|---|---|---|---|
-| A to COUT | tt | mfa_1 | 262.8 | 275.0 | 4.56 | 72.33 |
-| A to COUT | tt | mfa_1 previous | 275.7 | 275.1 | 0.23 | 71.37 |
-| A to COUT | tt | sky130_fd_sc_hd__fa_1 | 202.7 | 474.9 | 80.33 | 56.16 |
-| A to COUT | ss | mfa_1 | 436.0 | 425.9 | 2.35 | 58.22 |
-| A to COUT | ss | mfa_1 previous | 468.7 | 433.0 | 7.93 | 57.50 |
-| A to COUT | ss | sky130_fd_sc_hd__fa_1 | 335.3 | 812.7 | 83.18 | 44.82 |
-| B to COUT | tt | mfa_1 | 264.8 | 277.9 | 4.83 | 69.39 |
-| B to COUT | tt | mfa_1 previous | 276.2 | 280.5 | 1.55 | 73.75 |
-| B to COUT | tt | sky130_fd_sc_hd__fa_1 | 193.7 | 444.6 | 78.62 | 55.90 |
-| B to COUT | ss | mfa_1 | 441.6 | 419.4 | 5.14 | 58.36 |
-| B to COUT | ss | mfa_1 previous | 473.4 | 426.3 | 10.48 | 59.51 |
-| B to COUT | ss | sky130_fd_sc_hd__fa_1 | 316.0 | 756.3 | 82.13 | 44.38 |
-| CIN to COUT | tt | mfa_1 | 254.2 | 263.7 | 3.64 | 67.24 |
-| CIN to COUT | tt | mfa_1 previous | 265.2 | 262.7 | 0.97 | 66.84 |
-| CIN to COUT | tt | sky130_fd_sc_hd__fa_1 | 188.5 | 413.5 | 74.73 | 55.75 |
-| CIN to COUT | ss | mfa_1 | 420.5 | 413.2 | 1.73 | 54.41 |
-| CIN to COUT | ss | mfa_1 previous | 448.5 | 418.4 | 6.93 | 54.06 |
-| CIN to COUT | ss | sky130_fd_sc_hd__fa_1 | 307.9 | 704.6 | 78.34 | 44.26 |
-| A to SUM (negative) | tt | mfa_1 | 499.4 | 467.3 | 6.65 | 72.33 |
-| A to SUM (negative) | tt | mfa_1 previous | 497.1 | 474.0 | 4.75 | 71.23 |
-| A to SUM (negative) | tt | sky130_fd_sc_hd__fa_1 | 625.2 | 426.9 | 37.70 | 63.28 |
-| A to SUM (negative) | ss | mfa_1 | 801.1 | 759.3 | 5.35 | 58.32 |
-| A to SUM (negative) | ss | mfa_1 previous | 806.2 | 772.7 | 4.25 | 57.43 |
-| A to SUM (negative) | ss | sky130_fd_sc_hd__fa_1 | 1077.9 | 744.0 | 36.66 | 49.87 |
-| A to SUM (positive) | tt | mfa_1 | 332.2 | 349.0 | 4.91 | 72.33 |
-| A to SUM (positive) | tt | mfa_1 previous | 350.8 | 352.8 | 0.58 | 71.23 |
-| A to SUM (positive) | tt | sky130_fd_sc_hd__fa_1 | 204.0 | 520.6 | 87.41 | 63.28 |
-| A to SUM (positive) | ss | mfa_1 | 585.3 | 568.8 | 2.85 | 58.32 |
-| A to SUM (positive) | ss | mfa_1 previous | 632.5 | 563.9 | 11.47 | 57.43 |
-| A to SUM (positive) | ss | sky130_fd_sc_hd__fa_1 | 346.7 | 902.3 | 88.97 | 49.87 |
-| B to SUM (negative) | tt | mfa_1 | 505.9 | 475.2 | 6.25 | 76.30 |
-| B to SUM (negative) | tt | mfa_1 previous | 500.0 | 483.8 | 3.29 | 76.83 |
-| B to SUM (negative) | tt | sky130_fd_sc_hd__fa_1 | 593.8 | 447.2 | 28.17 | 60.81 |
-| B to SUM (negative) | ss | mfa_1 | 804.0 | 804.0 | 0.01 | 60.84 |
-| B to SUM (negative) | ss | mfa_1 previous | 795.1 | 808.5 | 1.67 | 59.70 |
-| B to SUM (negative) | ss | sky130_fd_sc_hd__fa_1 | 1019.4 | 774.0 | 27.37 | 47.85 |
-| B to SUM (positive) | tt | mfa_1 | 335.6 | 347.6 | 3.51 | 76.30 |
-| B to SUM (positive) | tt | mfa_1 previous | 354.7 | 354.4 | 0.10 | 76.83 |
-| B to SUM (positive) | tt | sky130_fd_sc_hd__fa_1 | 199.0 | 499.4 | 86.02 | 60.81 |
-| B to SUM (positive) | ss | mfa_1 | 594.5 | 559.8 | 6.02 | 60.84 |
-| B to SUM (positive) | ss | mfa_1 previous | 643.2 | 574.6 | 11.27 | 59.70 |
-| B to SUM (positive) | ss | sky130_fd_sc_hd__fa_1 | 335.6 | 864.9 | 88.19 | 47.85 |
-| CIN to SUM (negative) | tt | mfa_1 | 493.1 | 466.8 | 5.48 | 67.28 |
-| CIN to SUM (negative) | tt | mfa_1 previous | 489.4 | 475.0 | 2.99 | 67.37 |
-| CIN to SUM (negative) | tt | sky130_fd_sc_hd__fa_1 | 562.7 | 442.6 | 23.90 | 56.29 |
-| CIN to SUM (negative) | ss | mfa_1 | 796.0 | 791.7 | 0.54 | 54.28 |
-| CIN to SUM (negative) | ss | mfa_1 previous | 799.3 | 796.3 | 0.37 | 54.07 |
-| CIN to SUM (negative) | ss | sky130_fd_sc_hd__fa_1 | 967.9 | 764.7 | 23.45 | 44.55 |
-| CIN to SUM (positive) | tt | mfa_1 | 341.8 | 359.4 | 5.04 | 67.28 |
-| CIN to SUM (positive) | tt | mfa_1 previous | 362.3 | 369.3 | 1.92 | 67.37 |
-| CIN to SUM (positive) | tt | sky130_fd_sc_hd__fa_1 | 197.8 | 494.8 | 85.74 | 56.29 |
-| CIN to SUM (positive) | ss | mfa_1 | 608.3 | 575.2 | 5.61 | 54.28 |
-| CIN to SUM (positive) | ss | mfa_1 previous | 658.4 | 595.6 | 10.02 | 54.07 |
-| CIN to SUM (positive) | ss | sky130_fd_sc_hd__fa_1 | 330.4 | 863.4 | 89.30 | 44.55 |
+| A to COUT | tt | mfa_1 | 262.8 | 275.0 | 4.56 | 36.17 |
+| A to COUT | tt | mfa_1 previous | 275.7 | 275.1 | 0.23 | 35.68 |
+| A to COUT | tt | sky130_fd_sc_hd__fa_1 | 202.7 | 474.9 | 80.33 | 28.08 |
+| A to COUT | ss | mfa_1 | 436.0 | 425.9 | 2.35 | 29.11 |
+| A to COUT | ss | mfa_1 previous | 468.7 | 433.0 | 7.93 | 28.75 |
+| A to COUT | ss | sky130_fd_sc_hd__fa_1 | 335.3 | 812.7 | 83.18 | 22.41 |
+| B to COUT | tt | mfa_1 | 264.8 | 277.9 | 4.83 | 34.70 |
+| B to COUT | tt | mfa_1 previous | 276.2 | 280.5 | 1.55 | 36.87 |
+| B to COUT | tt | sky130_fd_sc_hd__fa_1 | 193.7 | 444.6 | 78.62 | 27.95 |
+| B to COUT | ss | mfa_1 | 441.6 | 419.4 | 5.14 | 29.18 |
+| B to COUT | ss | mfa_1 previous | 473.4 | 426.3 | 10.48 | 29.75 |
+| B to COUT | ss | sky130_fd_sc_hd__fa_1 | 316.0 | 756.3 | 82.13 | 22.19 |
+| CIN to COUT | tt | mfa_1 | 254.2 | 263.7 | 3.64 | 33.62 |
+| CIN to COUT | tt | mfa_1 previous | 265.2 | 262.7 | 0.97 | 33.42 |
+| CIN to COUT | tt | sky130_fd_sc_hd__fa_1 | 188.5 | 413.5 | 74.73 | 27.88 |
+| CIN to COUT | ss | mfa_1 | 420.5 | 413.2 | 1.73 | 27.20 |
+| CIN to COUT | ss | mfa_1 previous | 448.5 | 418.4 | 6.93 | 27.03 |
+| CIN to COUT | ss | sky130_fd_sc_hd__fa_1 | 307.9 | 704.6 | 78.34 | 22.13 |
+| A to SUM (negative) | tt | mfa_1 | 499.4 | 467.3 | 6.65 | 34.19 |
+| A to SUM (negative) | tt | mfa_1 previous | 497.1 | 474.0 | 4.75 | 34.20 |
+| A to SUM (negative) | tt | sky130_fd_sc_hd__fa_1 | 625.2 | 426.9 | 37.70 | 28.33 |
+| A to SUM (negative) | ss | mfa_1 | 801.1 | 759.3 | 5.35 | 27.77 |
+| A to SUM (negative) | ss | mfa_1 previous | 806.2 | 772.7 | 4.25 | 27.79 |
+| A to SUM (negative) | ss | sky130_fd_sc_hd__fa_1 | 1077.9 | 744.0 | 36.66 | 22.65 |
+| A to SUM (positive) | tt | mfa_1 | 332.2 | 349.0 | 4.91 | 34.19 |
+| A to SUM (positive) | tt | mfa_1 previous | 350.8 | 352.8 | 0.58 | 34.20 |
+| A to SUM (positive) | tt | sky130_fd_sc_hd__fa_1 | 204.0 | 520.6 | 87.41 | 28.33 |
+| A to SUM (positive) | ss | mfa_1 | 585.3 | 568.8 | 2.85 | 27.77 |
+| A to SUM (positive) | ss | mfa_1 previous | 632.5 | 563.9 | 11.47 | 27.79 |
+| A to SUM (positive) | ss | sky130_fd_sc_hd__fa_1 | 346.7 | 902.3 | 88.97 | 22.65 |
+| B to SUM (negative) | tt | mfa_1 | 505.9 | 475.2 | 6.25 | 33.09 |
+| B to SUM (negative) | tt | mfa_1 previous | 500.0 | 483.8 | 3.29 | 33.28 |
+| B to SUM (negative) | tt | sky130_fd_sc_hd__fa_1 | 593.8 | 447.2 | 28.17 | 27.47 |
+| B to SUM (negative) | ss | mfa_1 | 804.0 | 804.0 | 0.01 | 26.82 |
+| B to SUM (negative) | ss | mfa_1 previous | 795.1 | 808.5 | 1.67 | 26.61 |
+| B to SUM (negative) | ss | sky130_fd_sc_hd__fa_1 | 1019.4 | 774.0 | 27.37 | 21.83 |
+| B to SUM (positive) | tt | mfa_1 | 335.6 | 347.6 | 3.51 | 33.09 |
+| B to SUM (positive) | tt | mfa_1 previous | 354.7 | 354.4 | 0.10 | 33.28 |
+| B to SUM (positive) | tt | sky130_fd_sc_hd__fa_1 | 199.0 | 499.4 | 86.02 | 27.47 |
+| B to SUM (positive) | ss | mfa_1 | 594.5 | 559.8 | 6.02 | 26.82 |
+| B to SUM (positive) | ss | mfa_1 previous | 643.2 | 574.6 | 11.27 | 26.61 |
+| B to SUM (positive) | ss | sky130_fd_sc_hd__fa_1 | 335.6 | 864.9 | 88.19 | 21.83 |
+| CIN to SUM (negative) | tt | mfa_1 | 493.1 | 466.8 | 5.48 | 33.05 |
+| CIN to SUM (negative) | tt | mfa_1 previous | 489.4 | 475.0 | 2.99 | 33.43 |
+| CIN to SUM (negative) | tt | sky130_fd_sc_hd__fa_1 | 562.7 | 442.6 | 23.90 | 27.90 |
+| CIN to SUM (negative) | ss | mfa_1 | 796.0 | 791.7 | 0.54 | 26.79 |
+| CIN to SUM (negative) | ss | mfa_1 previous | 799.3 | 796.3 | 0.37 | 27.15 |
+| CIN to SUM (negative) | ss | sky130_fd_sc_hd__fa_1 | 967.9 | 764.7 | 23.45 | 22.25 |
+| CIN to SUM (positive) | tt | mfa_1 | 341.8 | 359.4 | 5.04 | 33.05 |
+| CIN to SUM (positive) | tt | mfa_1 previous | 362.3 | 369.3 | 1.92 | 33.43 |
+| CIN to SUM (positive) | tt | sky130_fd_sc_hd__fa_1 | 197.8 | 494.8 | 85.74 | 27.90 |
+| CIN to SUM (positive) | ss | mfa_1 | 608.3 | 575.2 | 5.61 | 26.79 |
+| CIN to SUM (positive) | ss | mfa_1 previous | 658.4 | 595.6 | 10.02 | 27.15 |
+| CIN to SUM (positive) | ss | sky130_fd_sc_hd__fa_1 | 330.4 | 863.4 | 89.30 | 22.25 |
 
 Input capacitance is the larger of the rising and the falling input's charge divided by VDD, taken over the simulated side states.
 
