@@ -4,7 +4,7 @@ import math
 
 import pytest
 
-from wamul.block.report import Arrival, Energy, PathFigure, ReportError, Side, Study, render, worst_bit
+from wamul.block.report import Arrival, Check, Energy, PathFigure, ReportError, Side, Study, render, worst_bit
 from wamul.model.metrics import Metrics
 
 METRICS = Metrics(65536, 62976, 65025, 0.961, 101.4, 1.56e-3, 3.37e-2)
@@ -20,7 +20,7 @@ def side(module: str, toggles: float = 60.6) -> Side:
     path = PathFigure(8.11, "b[1]", "p[14]", 36, (("liberty/wamul_tt.lib", "20 mfa_1"),))
     return Side(module, {"mfa_1": 27, "ama4_1": 21}, 2284.0, 5000.0, 6000.0, {"tap": 40},
                 {"tt": path, "ss": path}, {"tt": arrivals(), "ss": arrivals(3, 9.0, 10.0)},
-                Energy(0.5, 0.25, 0.001, toggles), METRICS)
+                Energy(0.5, 0.25, 0.001, toggles), METRICS, checks=[Check("p[0]", "fall", 0.653, 0.70054)])
 
 
 def study(**changes) -> Study:
@@ -56,6 +56,8 @@ def test_report_leads_with_chain_skew(say):
     assert "| p[14] | 5.000 | 4.000 | 22.2 % |" in text
     assert "The worst bit at ss is p[3] at 10.5 %" in text
     assert "random.Random(16)" in text
+    # 0.653 ns against 0.70054 ns is 6.79 % early
+    assert "| kit cells | p[0] | fall | 0.653 | 0.701 | -6.8 % |" in text
     say(f"report of {len(text.splitlines())} lines, headings {', '.join(headings)}")
 
 

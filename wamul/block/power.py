@@ -19,6 +19,7 @@ from . import timing
 from .netlist import LIBRARY_BLOCK, LIBRARY_VARIANTS, PRODUCT_BITS
 from .tools import run_tool
 from .vcd import Toggles, VcdError, count_toggles
+from .vcd import ArrivalCheck, ArrivalError, check_arrival, latest_edges
 
 ROOT = Path(__file__).resolve().parents[2]
 LIBRARY_MODELS = ROOT / "verilog" / "wamul.v"
@@ -814,3 +815,27 @@ def print_run(result: Run) -> None:
     say(f"wamul power:   simulation {simulation.seconds:.1f} s, sta {result.sta_seconds:.1f} s, VCD "
         f"{simulation.vcd.stat().st_size / 1e6:.1f} MB; {simulation.interconnects_skipped} INTERCONNECT entries "
         f"from input ports not placed by Icarus (largest {simulation.largest_skipped * 1000:.1f} ps)")
+
+
+# Simulated arrivals against sta
+
+def check_arrivals(vcd: Path, pairs: int, bits, period: float = PERIOD_NS, scope: str = SCOPE) -> list[ArrivalCheck]:
+    """Hold the latest simulated rise and fall of product bits to sta's latest arrivals of the same
+    edges. The bits are chain.Bit records and the VCD is that of a run over pairs operand pairs."""
+    bits = list(bits)
+    start = period - SAMPLE_NS
+    say(f"wamul power: reading the latest edges of {', '.join(bit.port for bit in bits)} from {vcd}")
+    checks = []
+    try:
+        edges = latest_edges(vcd, scope, [bit.port for bit in bits], start, start + pairs * period, period)
+        for bit in bits:
+            found = edges[bit.port]
+            say(f"wamul power:   {bit.port}: simulated rise {found.rise:.3f} ns, fall {found.fall:.3f} ns; "
+                f"sta rise {bit.rise.arrival:.3f} ns, fall {bit.fall.arrival:.3f} ns")
+            checks += check_arrival(found, bit.rise.arrival, bit.fall.arrival)
+    except (VcdError, ArrivalError) as error:
+        raise PowerError(str(error)) from None
+    for check in checks:
+        say(f"wamul power:   {check.bit} {check.edge}: {check.difference:+.1f} % from sta, latest in the "
+            f"period of {check.period:g} ns")
+    return checks

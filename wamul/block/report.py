@@ -50,6 +50,19 @@ class Energy:
         return self.internal + self.switching + self.leakage
 
 
+@dataclass(frozen=True)
+class Check:
+    """The latest edge of a bit in the gate-level simulation against sta's arrival, in ns."""
+    bit: str
+    edge: str
+    simulated: float
+    sta: float
+
+    @property
+    def difference(self) -> float:
+        return 100 * (self.simulated - self.sta) / self.sta
+
+
 @dataclass
 class Side:
     module: str
@@ -63,6 +76,7 @@ class Side:
     energy: Energy
     metrics: Metrics
     context: dict[str, PathFigure] = field(default_factory=dict)
+    checks: list[Check] = field(default_factory=list)
 
 
 @dataclass
@@ -223,6 +237,14 @@ def render(study: Study) -> str:
               f"one pair every {study.period_ns:g} ns. The delay model was {study.delay_model}. OpenSTA read the VCD "
               "of every port and cell output pin and reported power at tt, and the energy per operation is that power times the "
               "period.", "", study.row_check, ""]
+    checks = [(side, check) for side in SIDES for check in study.sides[side].checks]
+    if checks:
+        lines += ["The latest edges of the gate-level simulation set beside OpenSTA's arrivals at tt (ns):", ""]
+        lines += table(["block", "bit", "edge", "simulated", "OpenSTA", "difference"],
+                       [[SIDE_NAMES[side], check.bit, check.edge, f"{check.simulated:.3f}", f"{check.sta:.3f}",
+                         f"{check.difference:+.1f} %"] for side, check in checks])
+        lines += ["", "Where both inputs of an operand inverter switch at once, Icarus Verilog takes the faster of "
+                  "its two arcs and OpenSTA the slower, so the simulated edge can come a few percent early.", ""]
     lines += ["## Liberty files", ""]
     lines += [f"- {SIDE_NAMES[side]}: {', '.join(study.liberty[side])}" for side in SIDES if side in study.liberty]
     if study.notes:

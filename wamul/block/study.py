@@ -140,6 +140,8 @@ def run_side(variant: str, side: str, out: Path, cores: int) -> report.Side:
     files = liberty_set("tt", out, folder / "power")
     kit_liberty = out / "liberty" / "kit_tt.lib"
     run = power.run(folder, files, folder / "power", kit_liberty=kit_liberty)
+    first = [bit for bit in timings["tt"].bits if bit.port == "p[0]"]
+    checks = power.check_arrivals(run.simulation.vcd, run.simulation.pairs, first, run.simulation.period)
     nets = [name for name in run.toggles.counts if "/" in name]
     energy = report.Energy(run.power.energy("internal") * 1e12, run.power.energy("switching") * 1e12,
                            run.power.energy("leakage") * 1e12, run.toggles.per_operation(nets))
@@ -148,7 +150,8 @@ def run_side(variant: str, side: str, out: Path, cores: int) -> report.Side:
     return report.Side(module, cells, area, core, die, others,
                        {corner: path_figure(timings[corner].worst) for corner in CORNERS},
                        {corner: arrivals(timings[corner]) for corner in CORNERS}, energy, proof.metrics,
-                       {corner: path_figure(context[corner].worst) for corner in context})
+                       {corner: path_figure(context[corner].worst) for corner in context},
+                       [report.Check(check.bit, check.edge, check.simulated, check.sta) for check in checks])
 
 
 def row_check(variant: str, out: Path) -> str:

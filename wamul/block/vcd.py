@@ -260,3 +260,210 @@ def expand(value: str, bits, path: Path, number: int) -> str:
         raise VcdError(f"{path}:{number}: {len(value)} bits for the {len(bits)}-bit net {bits[0].name}")
     fill = value[0] if value[0] in "xz" else "0"
     return fill * (len(bits) - len(value)) + value
+
+
+# Latest edges of port bits
+
+LEVELS = "01xzXZ"
+
+
+@dataclass(frozen=True)
+class Edges:
+    """The latest rise and the latest fall of one bit after the start of its period, in ns, with
+    the start of the period (ns) in which each was seen."""
+    bit: str
+    rise: float
+    fall: float
+    rise_period: float
+    fall_period: float
+
+
+class _Edge:
+    __slots__ = ("name", "value", "rise", "fall", "rise_at", "fall_at")
+
+    def __init__(self, name):
+        self.name = name
+        self.value = None
+        self.rise = self.fall = -1
+        self.rise_at = self.fall_at = 0
+
+
+def watch(path: Path, scope: str, declared, bits) -> dict[str, list[tuple[int, _Edge]]]:
+    """The identifiers that carry the bits asked for, each with the position and the record of
+    every such bit it carries."""
+    wanted = set(bits)
+    if not wanted:
+        raise VcdError("no bit to read")
+    found, records = {}, {}
+    for identifier, groups in declared.items():
+        for names in groups or ():
+            for position, bit in enumerate(names):
+                if bit.name in wanted:
+                    record = records.setdefault(bit.name, _Edge(bit.name))
+                    found.setdefault(identifier, []).append((position, record))
+    missing = [bit for bit in bits if bit not in records]
+    if missing:
+        raise VcdError(f"{path}: no net {missing[0]} in scope {scope}")
+    return found
+
+
+def latest_edges(path: Path, scope: str, bits, start: float, end: float, period: float) -> dict[str, Edges]:
+    """For every bit asked for (as p[0], a net of scope or below it), the latest rise and the
+    latest fall after the start of their periods over the window (start, end] in ns. Periods start
+    at whole multiples of period from time zero, and the first of equal edges is kept. A bit that
+    never rises or never falls in the window is refused, as are a garbled or truncated file and an
+    X or Z in the window."""
+    path, bits = Path(path), list(bits)
+    try:
+        handle = open(path, "r")
+    except FileNotFoundError:
+        raise VcdError(f"{path}: no VCD file") from None
+    except OSError as error:
+        raise VcdError(f"{path}: cannot read: {error}") from None
+    if not end > start:
+        raise VcdError(f"the window ({start}, {end}] ns is empty")
+
+    with handle:
+        numbered = enumerate(handle, 1)
+        try:
+            unit, declared = read_header(path, numbered, scope)
+            first, last = ticks(start, unit, path, "window start"), ticks(end, unit, path, "window end")
+            step = ticks(period, unit, path, "period")
+            if step < 1:
+                raise VcdError(f"{path}: the period {period} ns is shorter than the time unit")
+            watched = watch(path, scope, declared, bits)
+
+            # read the body once, decoding the watched identifiers only
+            time, number, line, comment = None, 0, "\n", False
+            for number, line in numbered:
+                text = line.rstrip()
+                if comment:
+                    comment = not text.endswith("$end")
+                    continue
+                if not text:
+                    continue
+                head = text[0]
+                if head in LEVELS:
+                    value, identifier = head, text[1:]
+                elif head == "#":
+                    if not text[1:].isdigit():
+                        raise VcdError(f"{path}:{number}: garbled time '{text}'")
+                    now = int(text[1:])
+                    if time is not None and now <= time:
+                        raise VcdError(f"{path}:{number}: time {now} does not follow {time}")
+                    time = now
+                    continue
+                elif head in "bB":
+                    match = VECTOR.fullmatch(text)
+                    if not match:
+                        raise VcdError(f"{path}:{number}: garbled line '{text[:80]}'")
+                    value, identifier = match[1], match[2]
+                elif text in BODY_KEYWORDS:
+                    continue
+                elif text.startswith("$comment"):
+                    comment = not text.endswith("$end")
+                    continue
+                else:
+                    raise VcdError(f"{path}:{number}: garbled line '{text[:80]}'")
+
+                # value change
+                if time is None:
+                    raise VcdError(f"{path}:{number}: value change before the first time")
+                records = watched.get(identifier)
+                if records is None:
+                    if identifier not in declared:
+                        raise VcdError(f"{path}:{number}: garbled line or unknown identifier in '{text[:80]}'")
+                    continue
+                groups = declared[identifier]
+                levels = expand(value.lower(), groups[0], path, number)
+                inside = first < time <= last
+                delay = time % step
+                for position, record in records:
+                    level = levels[position]
+                    if level == record.value:
+                        continue
+                    if inside:
+                        if level not in "01":
+                            raise VcdError(f"{path}:{number}: {record.name} is {level} at {time} in the window")
+                        if record.value is None or record.value not in "01":
+                            raise VcdError(f"{path}:{number}: {record.name} has no 0 or 1 value at the window start")
+                        if level == "1" and delay > record.rise:
+                            record.rise, record.rise_at = delay, time - delay
+                        elif level == "0" and delay > record.fall:
+                            record.fall, record.fall_at = delay, time - delay
+                    record.value = level
+        except UnicodeDecodeError:
+            raise VcdError(f"{path}: not a text file") from None
+
+    # check that the file reaches the end of the window
+    if not line.endswith("\n"):
+        raise VcdError(f"{path}:{number}: truncated file, the last line has no end")
+    if time is None or time < last:
+        raise VcdError(f"{path}: truncated file, it ends at {time} and the window at {last} "
+                       f"(units of {unit:g} s)")
+
+    # convert to ns in the order asked for
+    records = {record.name: record for entries in watched.values() for _, record in entries}
+    found = {}
+    for bit in bits:
+        record = records[bit]
+        for edge, delay in (("rises", record.rise), ("falls", record.fall)):
+            if delay < 0:
+                raise VcdError(f"{path}: {bit} never {edge} in the window ({start}, {end}] ns")
+        times = (record.rise, record.fall, record.rise_at, record.fall_at)
+        found[bit] = Edges(bit, *(round(value * unit * 1e9, 9) for value in times))
+    return found
+
+
+# Simulated edges against sta
+
+# Limits in percent of sta's arrival of the same edge. Icarus rounds every SDF delay to 1 ps, so
+# a short path may end a little late. When both tied inputs of an operand inverter (nand2_1) switch
+# together, Icarus takes the smaller arc as IEEE 1364 asks and sta the larger, so the fall at p[0]
+# ends about 7 % early at tt.
+LATE_LIMIT = 2.0
+EARLY_LIMIT = 10.0
+
+
+class ArrivalError(ValueError):
+    pass
+
+
+@dataclass(frozen=True)
+class ArrivalCheck:
+    """One edge of one bit: the latest simulated edge and sta's latest arrival, in ns."""
+    bit: str
+    edge: str
+    simulated: float
+    sta: float
+    period: float
+
+    @property
+    def difference(self) -> float:
+        """Simulated minus sta as a share of sta's arrival, in percent."""
+        return 100 * (self.simulated - self.sta) / self.sta
+
+
+def check_arrival(edges: Edges, rise: float, fall: float) -> tuple[ArrivalCheck, ArrivalCheck]:
+    """Hold the latest simulated rise and fall of a bit to sta's latest rise and fall arrivals
+    (ns) of the same bit, and return both figures."""
+    checks = (ArrivalCheck(edges.bit, "rise", edges.rise, rise, edges.rise_period),
+              ArrivalCheck(edges.bit, "fall", edges.fall, fall, edges.fall_period))
+    for check in checks:
+        if not check.sta > 0 or not check.simulated >= 0:
+            raise ArrivalError(f"{check.bit} {check.edge}: simulated {check.simulated} ns and sta {check.sta} ns; "
+                               "the check needs an sta arrival above zero and a simulated edge at or after the "
+                               "period start")
+
+    # refuse an edge past either limit
+    misses = []
+    for check in checks:
+        if check.difference > LATE_LIMIT:
+            misses.append(f"{check.edge} {check.simulated:.4f} ns is {check.difference:+.2f} % past sta's "
+                          f"{check.sta:.4f} ns, later than its max arrival by more than {LATE_LIMIT} %")
+        elif check.difference < -EARLY_LIMIT:
+            misses.append(f"{check.edge} {check.simulated:.4f} ns is {check.difference:+.2f} % short of sta's "
+                          f"{check.sta:.4f} ns, more than {EARLY_LIMIT} % early")
+    if misses:
+        raise ArrivalError(f"{edges.bit}: simulated {'; '.join(misses)}")
+    return checks
