@@ -128,8 +128,8 @@ This review worked cases through the approximate adders with their faults and th
    * - DR20
      - A two-output adder's Liberty carried the whole supply energy of an input edge under COUT and again under SUM, and OpenSTA adds internal power per output pin, so an edge that switches both outputs counted twice (mfa_1 tt, 50 ps, 6 fF: COUT from A rise 0.0326 pJ and SUM from A fall 0.0324 pJ for one edge of 0.033 pJ). The energy tables also jumped by up to 2.9 times where the slowest side state changed between neighbouring points.
      - serious
-     - Each arc edge's energy table comes from the one side state that is slowest at 50 ps and 6 fF, divided among the outputs that the input edge switches in that state. OpenSTA averages the groups of one related pin and ignores their when conditions, so the two senses of a pin into SUM share one group weighted by their counts of side states. Energy spans now reach at least six output slews past the crossing, because the tail of a slow edge had been read as leakage (ama1_1 at ss read a negative energy).
-     - ``tests/test_energy_booking.py`` drives mfa_1, ama4_1 and the kit's fa_1 (characterised by ``wamul char`` in the test) with a known VCD through OpenSTA ``report_power`` and holds the internal energy to ngspice's supply energy of the same edges within 10 % (mfa_1 -3.3 %, ama4_1 -4.6 %, fa_1 +2.1 %; the old booking read +107 %, +40 % and +119 %). It also holds the split with unequal energies in both orders and a table without a jump where the state changes. ``tests/test_row_energy.py`` holds a routed adder row to ngspice within 15 %.
+     - Each arc edge's energy table comes from the one side state that is slowest at 50 ps and 6 fF, divided among the outputs that the input edge switches in that state. OpenSTA averages the groups of one related pin and ignores their when conditions, so the two senses of a pin into SUM share one group weighted by their counts of side states. Energy spans now reach at least six output slews past the crossing, because the tail of a slow edge had been read as leakage (ama1_1 at ss read a negative energy). An input edge that switches no output was booked nowhere. Its energy is now booked as input-pin internal power, with a when condition naming the side states where it is silent.
+     - ``tests/test_energy_booking.py`` drives mfa_1, ama4_1 and the kit's fa_1 (characterised by ``wamul char`` in the test) with a known VCD through OpenSTA ``report_power`` and holds the internal energy to ngspice's supply energy of the same edges within 10 % (mfa_1 -3.3 %, ama4_1 -3.7 %, fa_1 +2.1 %; the old booking read +107 %, +40 % and +119 %), and ``tests/test_silent_edges.py`` does the same for ama1_1 with six silent edges and two that switch COUT (+4.5 %, and -7.9 % without the input-pin groups). It also holds the split with unequal energies in both orders and a table without a jump where the state changes. ``tests/test_row_energy.py`` holds a routed adder row to ngspice within 15 %.
    * - DR21
      - The energy per operation of the exhaustive run depends on the order of the pairs (zero-delay toggles on the 176 inner nets per pair of 34.5 for EE and 18.9 for EM4 in counting order, 66.0 and 60.6 in a seeded shuffle), and the kit's functional models carry no delays while the library's do, so only the library block would glitch.
      - serious

@@ -147,7 +147,8 @@ GARBLED_VALUE = ("#!/bin/sh\necho '  Measurements for Transient Analysis'\necho\
 # says. Shared decks (.meas) get the measures section of a batch run. Grid decks (.control)
 # get one line per measure, with every output edge 50 ps after the input's midpoint and
 # 50 ps from 20 % to 80 %, which the probes of the same fake predict. FAKE_OUTSIDE names a
-# point of the grid whose edges come 1 ns late, outside its window.
+# point of the grid whose edges come 1 ns late, outside its window. A silent-edge check named
+# after a rail (_high, _low) gets that rail.
 MEASURING = """#!{python}
 import os
 import re
@@ -160,6 +161,10 @@ outside = os.environ.get("FAKE_OUTSIDE", "")
 
 
 def value_of(name, line):
+    if name.endswith("_high"):
+        return vdd
+    if name.endswith("_low"):
+        return 0.0
     if name.endswith("first_settled"):
         return 0.0
     if name.endswith("second_settled"):
@@ -232,6 +237,12 @@ CASES_OF_FAILURE = [
                  r"nand2_1 tt arc B->Y .*p5_rise_at50 found nothing", id="grid measure error"),
     pytest.param(MEASURING, {"FAKE_ARC": "A->Y", "FAKE_MEASURE": "p48_fall_supply", "FAKE_MODE": "missing"},
                  r"nand2_1 tt arc A->Y .*p48_fall_supply found nothing", id="grid measure missing"),
+    pytest.param(MEASURING, {"FAKE_ARC": "silent edges of A", "FAKE_MEASURE": "q3_supply",
+                             "FAKE_MODE": "missing"},
+                 r"nand2_1 tt silent edges of A: .*q3_supply found nothing", id="silent measure missing"),
+    pytest.param(MEASURING, {"FAKE_ARC": "silent edges of B", "FAKE_MEASURE": "q0_Y_high",
+                             "FAKE_MODE": "failed"},
+                 r"nand2_1 tt silent edges of B: .*q0_y_high found nothing", id="silent output check failed"),
 ]
 
 
@@ -316,6 +327,7 @@ def test_fake_ngspice_without_a_failure_writes_liberty(tmp_path, monkeypatch, ca
     assert run.main(char_arguments(tmp_path)) == 0, capsys.readouterr().err
     text = (folder / "tt" / "nand2_1.lib").read_text()
     assert 'cell ("nand2_1")' in text
+    assert text.count("internal_power") == 4 and 'when : "!B";' in text and 'when : "!A";' in text
     merged = (folder / "wamul_tt.lib").read_text()
     assert merged.index('cell ("nand2_1")') < merged.index('cell ("aoi21_1")')
 

@@ -317,7 +317,8 @@ def characterised_kit(folder: Path, polled, say) -> tuple[Path, Path]:
     return folder / "liberty" / "tt" / f"{FA}.lib", ROOT / "build" / "extracted" / f"{FA}.spice"
 
 
-@pytest.mark.parametrize("cell, vcd", [("mfa_1", "exact_adder.vcd"), ("ama4_1", "ama4.vcd"), (FA, "exact_adder.vcd")])
+@pytest.mark.parametrize("cell, vcd", [("mfa_1", "exact_adder.vcd"), ("ama4_1", "ama4.vcd"), ("ama1_1", "ama1_silent.vcd"),
+                                       (FA, "exact_adder.vcd")])
 def test_opensta_energy_matches_ngspice(say, polled, tmp_path, cell, vcd):
     if cell == FA:
         library, netlist = characterised_kit(tmp_path / "kit", polled, say)

@@ -107,6 +107,7 @@ class CellResult:
     leakage: dict[str, float]
     batches: int = 0
     seconds: float = 0.0
+    silent: list[SilentResult] = field(default_factory=list)
 
 
 # Functions and side states
@@ -164,6 +165,43 @@ def switching(arc: Arc, state) -> tuple[str, ...]:
     levels = dict(state)
     return tuple(output for output in arc.outputs
                  if evaluate(functions[output], levels | {arc.pin: 0}) != evaluate(functions[output], levels | {arc.pin: 1}))
+
+
+@dataclass(frozen=True)
+class Silent:
+    """An input pin with the side states in which its edges switch no output."""
+    cell: str
+    pin: str
+    states: tuple[tuple[tuple[str, int], ...], ...]
+    outputs: tuple[str, ...]
+
+
+@dataclass
+class SilentResult:
+    """Supply energy (J) of a pin's silent edges over SLEWS, for each side state and edge."""
+    silent: Silent
+    slews: tuple[float, ...]
+    energy: dict[tuple, dict[str, list[float]]]
+    seconds: float = 0.0
+
+
+def silent_pins(cell: str, inputs: tuple[str, ...] | None = None,
+                functions: dict[str, str] | None = None) -> list[Silent]:
+    """Every input pin that has side states in which no output follows it, in pin order."""
+    if inputs is None or functions is None:
+        inputs, functions = pins(cell)
+    found = []
+    for pin in inputs:
+        others = [name for name in inputs if name != pin]
+        states = []
+        for levels in itertools.product((0, 1), repeat=len(others)):
+            state = tuple(zip(others, levels))
+            if all(evaluate(function, dict(state) | {pin: 0}) == evaluate(function, dict(state) | {pin: 1})
+                   for function in functions.values()):
+                states.append(state)
+        if states:
+            found.append(Silent(cell, pin, tuple(states), tuple(functions)))
+    return found
 
 
 def directions(arc: Arc) -> tuple[str, str]:
@@ -560,6 +598,112 @@ def simulate(arc: Arc, state, points, corner: Corner, netlist: Path, folder: Pat
     return read_points(log, arc, state, points, corner)
 
 
+# Silent edges
+
+# An input edge that switches no output still moves internal nodes. Each edge is measured from a
+# DC start with the input at its starting level, as a lone edge in a testbench would be. A node
+# that floats while the input is at one level starts at its DC level, not where an earlier edge
+# left it, and on aoi21_1 (B1 with A1&A2) that is about 5 fJ on the falling edge. Every side
+# state, slew and edge gets its own copy of the cell and supply in one transient, with every
+# output loaded as at the skew point.
+SILENT_NAME = "q"
+
+
+def silent_copies(silent: Silent) -> list[tuple[tuple, float, str]]:
+    return [(state, slew, edge) for state in silent.states for slew in SLEWS for edge in EDGES]
+
+
+def silent_window() -> tuple[float, float]:
+    """Start of the input edge and the end of the run, in ns."""
+    first, _, _ = window(list(SLEWS))
+    return first, first + max(SLEWS) / (SLEW_HIGH - SLEW_LOW) + SETTLE_NS
+
+
+def rails(silent: Silent, state) -> dict[str, str]:
+    """The rail, high or low, that each output holds in a side state of a silent pin."""
+    _, functions = pins(silent.cell)
+    levels = dict(state) | {silent.pin: 0}
+    return {output: "high" if evaluate(functions[output], levels) else "low" for output in silent.outputs}
+
+
+def silent_deck(silent: Silent, corner: Corner, netlist: Path) -> str:
+    vdd = corner.vdd
+    order = netlist_ports(netlist, silent.cell)
+    load = SKEW_POINT[1] * drive(silent.cell)
+    first, end = silent_window()
+    lines = [
+        f"* wamul char {silent.cell} {corner.name} silent edges of {silent.pin}",
+        *ngspice.model_section(corner.process),
+        f".include {netlist}",
+        f".temp {corner.temp:g}",
+        f"vhigh high 0 {vdd:g}",
+    ]
+
+    # one copy per side state, slew and edge
+    for index, (state, slew, edge) in enumerate(silent_copies(silent)):
+        ramp = slew / (SLEW_HIGH - SLEW_LOW)
+        start, stop = (0, vdd) if edge == "rise" else (vdd, 0)
+        name = f"{SILENT_NAME}{index}"
+        nodes = {"VPWR": f"vdd{index}", "VPB": f"vdd{index}", "VGND": "0", "VNB": "0", silent.pin: f"in{index}"}
+        nodes |= {pin: ("high" if level else "0") for pin, level in state}
+        nodes |= {output: f"out{index}_{output}" for output in silent.outputs}
+        missing = [port for port in order if port not in nodes]
+        if missing:
+            raise CharacterisationError(f"{silent.cell}: the netlist has ports {' '.join(missing)} that the "
+                                        f"catalog lacks")
+        lines += [
+            f"* copy {index}: side {state_label(state)}, slew {slew:g} ns, {edge}",
+            f"vdd{index} vdd{index} 0 {vdd:g}",
+            f"vin{index} in{index} 0 pwl(0 {start:g} {first:g}n {start:g} {first + ramp:.6g}n {stop:g})",
+            f"x{index} {' '.join(nodes[port] for port in order)} {silent.cell}",
+        ]
+        lines += [f"cload{index}_{output} out{index}_{output} 0 {load:g}p" for output in silent.outputs]
+        lines += [
+            f".meas tran {name}_supply integ i(vdd{index}) from={first:g}n to={end:g}n",
+            f".meas tran {name}_start_leak avg i(vdd{index}) from={first - 0.4:g}n to={first - 0.01:g}n",
+            f".meas tran {name}_end_leak avg i(vdd{index}) from={end - LEAK_NS:g}n to={end - 0.01:g}n",
+        ]
+
+        # name each output check by the rail it must hold
+        lines += [f".meas tran {name}_{output}_{rail} find v(out{index}_{output}) at={end:g}n"
+                  for output, rail in rails(silent, state).items()]
+    lines += [*transient([first], end), ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def read_silent(log: str, silent: Silent, corner: Corner) -> dict[tuple, dict[str, list[float]]]:
+    """Energy (J) of the rising and the falling edge of each side state and slew, less leakage."""
+    values, failed = ngspice.measures(log)
+    vdd = corner.vdd
+    first, end = silent_window()
+
+    def value(name: str, where: str) -> float:
+        key = name.lower()
+        if key in failed or key not in values:
+            raise CharacterisationError(f"the measure {key} found nothing {where}")
+        return values[key]
+
+    found: dict[tuple, dict[str, list[float]]] = {state: {"rise": [], "fall": []} for state in silent.states}
+    for index, (state, slew, edge) in enumerate(silent_copies(silent)):
+        where = f"(side {state_label(state)}, slew {slew:g} ns, {edge})"
+        name = f"{SILENT_NAME}{index}"
+
+        # refuse an output that left its rail
+        for output, rail in rails(silent, state).items():
+            check_settled(value(f"{name}_{output}_{rail}", where), "rise" if rail == "high" else "fall",
+                          vdd, f"on {output} after the {edge} silent edge of {silent.pin} {where}")
+
+        leak = -0.5 * (value(f"{name}_start_leak", where) + value(f"{name}_end_leak", where))
+        found[state][edge].append(edge_energy(value(f"{name}_supply", where), leak, end - first, 0.0, edge, vdd))
+    return found
+
+
+def simulate_silent(silent: Silent, corner: Corner, netlist: Path, folder: Path) -> SilentResult:
+    started = time.monotonic()
+    log = ngspice.run(folder, silent_deck(silent, corner, netlist))
+    return SilentResult(silent, SLEWS, read_silent(log, silent, corner), time.monotonic() - started)
+
+
 # Run plan
 
 @dataclass(frozen=True)
@@ -569,8 +713,11 @@ class Batch:
     points: tuple
     kind: str
     probes: dict = field(default_factory=dict, compare=False)
+    silent: Silent | None = None
 
     def name(self) -> str:
+        if self.silent is not None:
+            return f"{self.silent.pin}_silent"
         if self.arc is None:
             return "leakage"
         return f"{self.arc.pin}_{self.arc.output}_{self.arc.sense.split('_')[0]}_{state_label(self.state)}_{self.kind}"
@@ -644,6 +791,8 @@ class Runner:
         self.count = 0
 
     def where(self, batch: Batch) -> str:
+        if batch.silent is not None:
+            return f"{self.cell} {self.corner.name} silent edges of {batch.silent.pin}"
         if batch.arc is None:
             return f"{self.cell} {self.corner.name} leakage"
         return f"{self.cell} {self.corner.name} arc {batch.arc.label} side {state_label(batch.state)}"
@@ -651,7 +800,9 @@ class Runner:
     def run(self, batch: Batch):
         started = time.monotonic()
         try:
-            if batch.arc is None:
+            if batch.silent is not None:
+                result = simulate_silent(batch.silent, self.corner, self.netlist, self.folder / batch.name())
+            elif batch.arc is None:
                 result = simulate_leakage(self.cell, self.corner, self.netlist, self.folder / batch.name())
             elif batch.kind == "grid":
                 result, again = simulate_grid(batch.arc, batch.state, batch.points, batch.probes, self.corner,
@@ -662,7 +813,8 @@ class Runner:
         except SpiceError as error:
             raise CharacterisationError(f"{self.where(batch)}: {error}") from None
         self.count += 1
-        self.say(f"wamul char: {self.where(batch)}, {batch.kind}, {len(batch.points) or 'all'} points "
+        points = len(silent_copies(batch.silent)) if batch.silent is not None else len(batch.points) or "all"
+        self.say(f"wamul char: {self.where(batch)}, {batch.kind}, {points} points "
                  f"in {time.monotonic() - started:.1f} s")
         if batch.kind == "grid" and again:
             self.say(f"wamul char: {self.where(batch)}: {again} of {len(batch.points)} points left their windows "
@@ -697,9 +849,16 @@ def characterise(cell: str, corner: Corner, netlist: Path, folder: Path, area: f
               for arc in cell_arcs}
     grid_batches = [Batch(arc, state, grid, "grid", dict(zip(probes, probe_results[Batch(arc, state, probes, "probe")])))
                     for arc in cell_arcs for state in chosen[arc]]
-    results = runner.map(grid_batches + [Batch(None, (), (), "leakage")])
+    # run each pin's silent edges alongside, one transient per pin
+    silent_batches = [Batch(None, (), (), "silent", silent=silent) for silent in silent_pins(cell)]
+    results = runner.map(grid_batches + silent_batches + [Batch(None, (), (), "leakage")])
     leakage = results.pop()
-    grids = dict(zip(grid_batches, results))
+    silent_results = results[len(grid_batches):]
+    grids = dict(zip(grid_batches, results[:len(grid_batches)]))
+    if silent_results:
+        say(f"wamul char: {cell} {corner.name}: {len(silent_results)} silent-edge batches, "
+            f"{sum(len(result.silent.states) for result in silent_results)} side states, "
+            f"{sum(result.seconds for result in silent_results):.1f} s of ngspice")
 
     # take the slowest state at each point
     arc_results = []
@@ -717,7 +876,7 @@ def characterise(cell: str, corner: Corner, netlist: Path, folder: Path, area: f
         capacitance[batch.arc.pin] = (max(old[0], rise), max(old[1], fall))
 
     return CellResult(cell, corner, area, arc_results, capacitance, leakage, runner.count,
-                      time.monotonic() - started)
+                      time.monotonic() - started, silent_results)
 
 
 def extract(cell: str, config: str, root: Path) -> Path:

@@ -7,7 +7,7 @@ from pathlib import Path
 
 from ..cells.catalog import CATALOG
 from ..cells.kit import KIT
-from .characterise import CORNERS, SLEW_HIGH, SLEW_LOW, CellResult, Corner, pins
+from .characterise import CORNERS, SLEW_HIGH, SLEW_LOW, CellResult, Corner, SilentResult, pins, when
 
 LIBRARY = "wamul"
 KIT_LIBRARY = "wamul_kit"
@@ -15,6 +15,7 @@ KIT_LIBRARY = "wamul_kit"
 KIT_FILE = "kit"
 TEMPLATE = "delay_template"
 POWER_TEMPLATE = "energy_template"
+INPUT_POWER_TEMPLATE = "input_energy_template"
 SUPPLIES = (("VGND", "primary_ground", 0), ("VNB", "pwell", 0), ("VPB", "nwell", 1), ("VPWR", "primary_power", 1))
 
 
@@ -93,6 +94,10 @@ def header(corner: Corner, command: str, library: str = LIBRARY) -> list[str]:
         '    index_1 ("1, 2, 3, 4, 5, 6, 7");',
         '    index_2 ("1, 2, 3, 4, 5, 6, 7");',
         "  }",
+        f"  power_lut_template ({INPUT_POWER_TEMPLATE}) {{",
+        "    variable_1 : input_transition_time;",
+        '    index_1 ("1, 2, 3, 4, 5, 6, 7");',
+        "  }",
     ]
     return lines
 
@@ -103,6 +108,44 @@ def table(kind: str, template: str, slews, loads, values, scale: float, indent: 
     rows = [f'{indent}    "{numbers(row, scale)}"' for row in values]
     lines += [row + (", \\" if index < len(rows) - 1 else " \\") for index, row in enumerate(rows)]
     lines.append(f"{indent}  );")
+    lines.append(f"{indent}}}")
+    return lines
+
+
+def silent_when(result: SilentResult) -> str:
+    """The OR of a silent pin's side states, in the syntax of the functions."""
+    states = result.silent.states
+    if not states or any(not state for state in states):
+        raise LibertyError(f"{result.silent.cell}: pin {result.silent.pin} has no side state to name in a when")
+    if len(states) == 1:
+        return when(states[0])
+    return "|".join(f"({when(state)})" for state in states)
+
+
+def silent_energy(result: SilentResult, edge: str) -> list[float]:
+    """Mean energy (J) of a pin's silent edges over its side states, at each input slew.
+
+    OpenSTA books the group at every toggle of the pin, times the probability of its when, which it
+    takes from the duty of the side pins as if they were independent. The plain mean matches that
+    when every side state in the when is equally likely."""
+    silent = result.silent
+    tables = []
+    for state in silent.states:
+        values = result.energy.get(state, {}).get(edge)
+        if values is None or len(values) != len(result.slews):
+            raise LibertyError(f"{silent.cell}: the {edge} energy of silent pin {silent.pin} in side state "
+                               f"{when(state)} has {0 if values is None else len(values)} values, "
+                               f"not {len(result.slews)}")
+        tables.append(values)
+    return [sum(table[index] for table in tables) / len(tables) for index in range(len(result.slews))]
+
+
+def input_power(result: SilentResult, indent: str) -> list[str]:
+    lines = [f"{indent}internal_power () {{", f'{indent}  when : "{silent_when(result)}";']
+    for edge in ("rise", "fall"):
+        lines += [f"{indent}  {edge}_power ({INPUT_POWER_TEMPLATE}) {{",
+                  f'{indent}    index_1 ("{numbers(result.slews)}");',
+                  f'{indent}    values ("{numbers(silent_energy(result, edge), 1e12)}");', f"{indent}  }}"]
     lines.append(f"{indent}}}")
     return lines
 
@@ -137,14 +180,23 @@ def cell_group(result: CellResult) -> list[str]:
     for name, kind, _ in SUPPLIES:
         lines += [f'    pg_pin ("{name}") {{', f"      pg_type : {kind};", f'      voltage_name : "{name}";', "    }"]
 
-    # inputs
+    # inputs, with the energy of edges that switch no output
+    silent = {}
+    for found in result.silent:
+        if found.silent.pin not in inputs or found.silent.pin in silent:
+            raise LibertyError(f"{result.cell} {result.corner.name}: silent edges of {found.silent.pin}, which is "
+                               f"not an input or is given twice")
+        silent[found.silent.pin] = found
     for pin in inputs:
         if pin not in result.capacitance:
             raise LibertyError(f"{result.cell} {result.corner.name}: no capacitance was measured on {pin}")
         rise, fall = result.capacitance[pin]
         lines += [f'    pin ("{pin}") {{', "      direction : input;", f"      capacitance : {max(rise, fall) * 1e12:.6g};",
                   f"      rise_capacitance : {rise * 1e12:.6g};", f"      fall_capacitance : {fall * 1e12:.6g};",
-                  '      related_power_pin : "VPWR";', '      related_ground_pin : "VGND";', "    }"]
+                  '      related_power_pin : "VPWR";', '      related_ground_pin : "VGND";']
+        if pin in silent:
+            lines += input_power(silent[pin], "      ")
+        lines.append("    }")
 
     # outputs with their timing and energy
     for output in functions:

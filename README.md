@@ -66,6 +66,7 @@ Every generator writes under `build/`, and each file has one writer: `wamul cell
 | leakage | every input state at a gmin of 1e-15 S, and the cell value as their mean |
 | internal energy | supply charge times VDD, less leakage and less the load's C·VDD² where the output rises |
 | internal power groups | one per input and output. Each edge's energy over the whole table comes from the side state that is slowest at 50 ps and 6 fF, divided among the outputs that the input edge switches in that state, so an edge that switches SUM and COUT is booked once. Where an input reaches SUM in both senses, the group holds the mean of the two senses weighted by their counts of side states, because OpenSTA averages groups of one pin |
+| silent input edges | an input edge that switches no output still moves internal nodes. Its energy, the mean over the side states where it is silent, is booked as input-pin internal power with a when condition naming those states, over the input slew, at a load of 6 fF on each output. Each edge runs from its own DC start with the input at its starting level, because a node that floats in that state (aoi21_1's pull-up node with A1 and A2 high) otherwise keeps the level that the previous edge left |
 | leakage subtracted from an edge | the mean supply current over the last nanosecond before each input edge |
 | energy span of an edge | from the input edge to the next one, and at least six output slews past the output's crossing, so that the tail of a slow edge is not taken for leakage |
 
