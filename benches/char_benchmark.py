@@ -14,7 +14,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from wamul.cells.catalog import CATALOG, entry
-from wamul.char.characterise import arcs, grid_points, probe_points
+from wamul.char.characterise import arcs, grid_points, probe_points, silent_copies, silent_pins
 from wamul.progress import say as write_line
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -26,8 +26,9 @@ BUDGET_MIN = 20.0
 NUMBER = r"\d+(?:\.\d+)?"
 START = re.compile(r"wamul char: (\d+) cells at (\w+(?:, \w+)*) on (\d+) ngspice processes at once")
 BATCH = re.compile(rf"wamul char: (?P<cell>\w+) (?P<corner>\w+) "
-                   rf"(?:arc (?P<arc>\w+->\w+ (?:negative|positive)_unate) side (?P<side>s\d*)|(?P<leakage>leakage)), "
-                   rf"(?P<kind>probe|grid|leakage), (?:(?P<points>\d+)|all) points in (?P<seconds>{NUMBER}) s")
+                   rf"(?:arc (?P<arc>\w+->\w+ (?:negative|positive)_unate) side (?P<side>s\d*)|(?P<leakage>leakage)"
+                   rf"|silent edges of (?P<pin>\w+)), "
+                   rf"(?P<kind>probe|grid|leakage|silent), (?:(?P<points>\d+)|all) points in (?P<seconds>{NUMBER}) s")
 SUMMARY = re.compile(rf"wamul char: (?P<cell>\w+) (?P<corner>\w+): (?P<batches>\d+) batches in "
                      rf"(?P<seconds>{NUMBER}) s, wrote \S.*")
 TOTAL = re.compile(rf"wamul char: (?P<batches>\d+) batches in (?P<seconds>{NUMBER}) s on (?P<processes>\d+) processes")
@@ -45,6 +46,7 @@ class Batch:
     arc: str | None
     side: str | None
     seconds: float
+    points: int | None = None
 
 
 @dataclass
@@ -65,6 +67,8 @@ class Plan:
     grid_low: int
     grid_high: int
     leakage: int = 1
+    silent: int = 0
+    silent_copies: int = 0
 
 
 @dataclass(frozen=True)
@@ -74,6 +78,7 @@ class Model:
     probe_per_device: dict[str, float]
     kept: dict[str, float]
     fingers: float
+    silent_per_copy: dict[str, float | None] = field(default_factory=dict)
 
 
 @dataclass(frozen=True)
@@ -132,8 +137,10 @@ def parse(lines: list[str], cells=None, corners=CORNERS) -> Run:
         elif pattern is BATCH:
             if (match["leakage"] is None) != (match["kind"] != "leakage"):
                 raise BenchmarkError(f"line {number} mixes a leakage and an arc batch: {line!r}")
+            if (match["pin"] is None) != (match["kind"] != "silent") or (match["pin"] and match["points"] is None):
+                raise BenchmarkError(f"line {number} mixes a silent-edge batch with another kind: {line!r}")
             batches.append(Batch(match["cell"], match["corner"], match["kind"], match["arc"], match["side"],
-                                 float(match["seconds"])))
+                                 float(match["seconds"]), int(match["points"]) if match["points"] else None))
         elif pattern is SUMMARY:
             key = (match["cell"], match["corner"])
             if key in summaries:
@@ -186,18 +193,18 @@ def count_devices(path: Path) -> int:
 
 # Batch counts
 
-def batch_plan(cell_arcs) -> Plan:
-    """Probe batches of every side state of every arc, and grid batches between one per arc and
-    every state kept."""
+def batch_plan(cell_arcs, silent=()) -> Plan:
+    """Probe batches of every side state of every arc, grid batches between one per arc and
+    every state kept, and a silent-edge batch of every pin that has silent side states."""
     states = sum(len(arc.states) for arc in cell_arcs)
-    return Plan(states, len(cell_arcs), states)
+    return Plan(states, len(cell_arcs), states, 1, len(silent), sum(len(silent_copies(pin)) for pin in silent))
 
 
 def release_plan(name: str) -> tuple[Plan, str]:
     cell = entry(name)
     if not cell.function:
         raise BenchmarkError(f"{name}: the catalog gives no function")
-    return batch_plan(arcs(name)), "catalog function"
+    return batch_plan(arcs(name), silent_pins(name)), "catalog function"
 
 
 # Cost model
@@ -216,7 +223,7 @@ def rate(run: Run, devices: dict[str, int], corner: str, kind: str, startup: flo
 def fit(run: Run, devices: dict[str, int], transistors: dict[str, int], corners=CORNERS) -> Model:
     """Start-up from the leakage batches, seconds per device from the grid and from the probe
     batches, and the share of probed side states that the run kept."""
-    startup, per_device, probe_per_device, kept = {}, {}, {}, {}
+    startup, per_device, probe_per_device, kept, silent_per_copy = {}, {}, {}, {}, {}
     for corner in corners:
         leakage = [batch.seconds for cell in devices for batch in run.of(cell, corner, "leakage")]
         if not leakage:
@@ -226,6 +233,15 @@ def fit(run: Run, devices: dict[str, int], transistors: dict[str, int], corners=
         # fit each kind's rate to its batches' time above the start-up
         per_device[corner] = rate(run, devices, corner, "grid", startup[corner])
         probe_per_device[corner] = rate(run, devices, corner, "probe", startup[corner])
+
+        # fit the silent-edge batches per device and copy, where the run has any
+        silent = [(batch, devices[cell]) for cell in devices for batch in run.of(cell, corner, "silent")]
+        silent_per_copy[corner] = None
+        if silent:
+            excess = sum(batch.seconds - startup[corner] for batch, _ in silent)
+            if excess <= 0:
+                raise BenchmarkError(f"the silent batches at {corner} took no longer than the start-up")
+            silent_per_copy[corner] = excess / sum(count * batch.points for batch, count in silent)
 
         # count the states kept past one per arc
         extra = choices = 0
@@ -242,13 +258,19 @@ def fit(run: Run, devices: dict[str, int], transistors: dict[str, int], corners=
         kept[corner] = extra / choices
 
     fingers = sum(devices.values()) / sum(transistors.values())
-    return Model(startup, per_device, probe_per_device, kept, fingers)
+    return Model(startup, per_device, probe_per_device, kept, fingers, silent_per_copy)
 
 
 def estimate(model: Model, corner: str, devices: float, plan: Plan, grid: float) -> float:
     start = model.startup[corner]
     probe = start + model.probe_per_device[corner] * devices
-    return plan.probes * probe + grid * (start + model.per_device[corner] * devices) + plan.leakage * start
+    silent = 0.0
+    if plan.silent:
+        rate = model.silent_per_copy.get(corner)
+        if rate is None:
+            raise BenchmarkError(f"no silent-edge batch ran at {corner}, so the cost of one is unknown")
+        silent = plan.silent * start + rate * devices * plan.silent_copies
+    return plan.probes * probe + grid * (start + model.per_device[corner] * devices) + plan.leakage * start + silent
 
 
 def project(run: Run, model: Model, measured: dict[str, int], release: dict[str, tuple[int, Plan, str]],
@@ -260,7 +282,9 @@ def project(run: Run, model: Model, measured: dict[str, int], release: dict[str,
         for cell, count in measured.items():
             seconds = sum(batch.seconds for batch in run.of(cell, corner))
             grid = len(run.of(cell, corner, "grid"))
-            plan = Plan(len(run.of(cell, corner, "probe")), grid, grid, len(run.of(cell, corner, "leakage")))
+            silent = run.of(cell, corner, "silent")
+            plan = Plan(len(run.of(cell, corner, "probe")), grid, grid, len(run.of(cell, corner, "leakage")),
+                        len(silent), sum(batch.points for batch in silent))
             projection.estimates.append(Estimate(cell, corner, "measured", count, plan, seconds, seconds, seconds))
         for cell, (transistors, plan, basis) in release.items():
             devices = transistors * model.fingers
@@ -292,10 +316,10 @@ def table(rows: list[list[str]]) -> None:
 def report_run(run: Run, wall: float, cores: int) -> None:
     say(f"char_benchmark: wamul char took {wall:.1f} s, {run.total[1]:.1f} s of it in the ngspice pool")
     say(f"char_benchmark: {cores} cores, {run.processes} ngspice processes at once")
-    rows = [["cell", "corner", "batches", "probe", "grid", "leakage", "cell s", "batch s"]]
+    rows = [["cell", "corner", "batches", "probe", "grid", "leakage", "silent", "cell s", "batch s"]]
     for (cell, corner), (batches, seconds) in run.summaries.items():
         rows.append([cell, corner, str(batches), *(str(len(run.of(cell, corner, kind)))
-                                                    for kind in ("probe", "grid", "leakage")),
+                                                    for kind in ("probe", "grid", "leakage", "silent")),
                      f"{seconds:.1f}", f"{sum(batch.seconds for batch in run.of(cell, corner)):.1f}"])
     table(rows)
     say("char_benchmark: cell s is the wall time of the cell at that corner, batch s the sum of its batch times")
@@ -315,18 +339,21 @@ def report_model(model: Model, devices: dict[str, int], transistors: dict[str, i
     say("char_benchmark: share of probed side states kept past one per arc: "
         + ", ".join(f"{corner} {model.kept[corner]:.2f}" for corner in corners)
         + " (the projection uses it, the bounds use none and all)")
+    say("char_benchmark: silent-edge batch seconds per extracted device and copy above the start-up: "
+        + ", ".join(f"{corner} " + ("none ran" if model.silent_per_copy.get(corner) is None
+                                     else f"{model.silent_per_copy[corner]:.4f} s") for corner in corners))
     say(f"char_benchmark: unbuilt cells are taken as catalog transistors x {model.fingers:.2f} devices, the mean "
         f"fingers per transistor of the built cells ({sum(devices.values())} devices over "
         f"{sum(transistors.values())} transistors)")
 
 
 def report_projection(projection: Projection, corners=CORNERS) -> None:
-    rows = [["cell", "corner", "basis", "devices", "probe", "grid", "leakage", "low s", "core s", "high s"]]
+    rows = [["cell", "corner", "basis", "devices", "probe", "grid", "leakage", "silent", "low s", "core s", "high s"]]
     for item in projection.estimates:
         plan = item.plan
         grid = str(plan.grid_low) if plan.grid_low == plan.grid_high else f"{plan.grid_low}-{plan.grid_high}"
         rows.append([item.cell, item.corner, item.basis, f"{item.devices:.1f}", str(plan.probes), grid, str(plan.leakage),
-                     f"{item.low:.1f}", f"{item.seconds:.1f}", f"{item.high:.1f}"])
+                     str(plan.silent), f"{item.low:.1f}", f"{item.seconds:.1f}", f"{item.high:.1f}"])
     table(rows)
     cells = len({item.cell for item in projection.estimates})
     say(f"char_benchmark: release of {cells} cells at {' and '.join(corners)}: "

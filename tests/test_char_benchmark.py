@@ -189,3 +189,69 @@ def test_device_count(say, tmp_path):
         with pytest.raises(bench.BenchmarkError, match=message) as caught:
             bench.count_devices(path)
         say(f"{path.name}: {caught.value}")
+
+
+# Silent-edge batches
+
+SILENT = Path(__file__).resolve().parent / "cases" / "char_benchmark_silent.txt"
+
+
+def test_silent_batches_parse_and_fit(say):
+    run = bench.parse(SILENT.read_text().splitlines())
+    silent = {(cell, corner): [(batch.seconds, batch.points) for batch in run.of(cell, corner, "silent")]
+              for cell in ("nand2_1", "aoi21_1") for corner in ("tt", "ss")}
+    say(f"silent batches: {silent}")
+    assert silent[("aoi21_1", "tt")] == [(2.4, 42), (2.3, 42), (1.2, 14)]
+    assert run.total == (41, 11.3)
+
+    # tt: 0.9 + 0.8 + 2.4 + 2.3 + 1.2 = 7.6 s less 5 start-ups of 0.75 s, over 4 x 28 + 15 x 98 device-copies
+    model = bench.fit(run, {"nand2_1": 4, "aoi21_1": 15}, {"nand2_1": 4, "aoi21_1": 6})
+    assert model.silent_per_copy["tt"] == pytest.approx((7.6 - 5 * 0.75) / (4 * 28 + 15 * 98))
+    assert model.silent_per_copy["ss"] == pytest.approx((8.3 - 5 * 0.75) / (4 * 28 + 15 * 98))
+    say(f"silent seconds per device and copy: {model.silent_per_copy}")
+
+
+def test_release_plan_counts_silent_pins(say):
+    # nand2_1: A silent while B is low and B while A is low, 7 slews and 2 edges each
+    plan, _ = bench.release_plan("nand2_1")
+    assert (plan.silent, plan.silent_copies) == (2, 28)
+
+    # mfa_1: every input edge switches SUM, so no pin is silent
+    plan, _ = bench.release_plan("mfa_1")
+    assert (plan.silent, plan.silent_copies) == (0, 0)
+    say("nand2_1 plans 2 silent batches of 14 copies, mfa_1 none")
+
+
+@pytest.mark.parametrize("old, new", [
+    ("nand2_1 tt silent edges of A, silent, 14 points", "nand2_1 tt silent edges of A, silent, all points"),
+    ("nand2_1 tt silent edges of A, silent", "nand2_1 tt silent edges of A, grid"),
+    ("nand2_1 tt silent edges of A, silent, 14 points in 0.9 s", "nand2_1 tt silent edge of A, silent, 14 points in 0.9 s"),
+])
+def test_garbled_silent_line_fails(say, old, new):
+    text = SILENT.read_text()
+    assert old in text
+    with pytest.raises(bench.BenchmarkError) as caught:
+        bench.parse(text.replace(old, new, 1).splitlines())
+    say(f"garbled {new!r}: {caught.value}")
+
+
+def test_projection_adds_silent_batches(say):
+    run = bench.parse(sample())
+    model = bench.Model(startup={"tt": 1.0, "ss": 2.0}, per_device={"tt": 0.49, "ss": 0.98},
+                        probe_per_device={"tt": 0.05, "ss": 0.1}, kept={"tt": 0.5, "ss": 0.0}, fingers=2.0,
+                        silent_per_copy={"tt": 0.01, "ss": 0.02})
+    plan = bench.Plan(probes=2, grid_low=1, grid_high=2, silent=1, silent_copies=14)
+    projection = bench.project(run, model, {"nand2_1": 4}, {"maji_1": (5, plan, "catalog function")})
+
+    # as test_tiny_projection, plus one silent batch of 14 copies on 10 devices: tt 1 + 1.4, ss 2 + 2.8
+    assert projection.core_seconds("seconds") == pytest.approx(44.25 + 2.4 + 4.8)
+    say(f"projection with a silent batch: {projection.core_seconds('seconds'):.2f} core-seconds")
+
+
+def test_projection_without_a_silent_rate_fails(say):
+    run = bench.parse(sample())
+    model = bench.fit(run, {"nand2_1": 4, "aoi21_1": 15}, {"nand2_1": 4, "aoi21_1": 6})
+    plan = bench.Plan(probes=2, grid_low=1, grid_high=2, silent=1, silent_copies=14)
+    with pytest.raises(bench.BenchmarkError, match="no silent-edge batch ran at tt"):
+        bench.project(run, model, {"nand2_1": 4}, {"maji_1": (5, plan, "catalog function")})
+    say("a release cell with silent pins and no silent batch in the run is refused")
