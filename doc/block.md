@@ -127,8 +127,8 @@ Every cell of these paths is timed from the library's own Liberty of the corner.
 2. It routes both arrays with `flow/study.mk` into `build/study/VARIANT/wamul/` and `build/study/VARIANT/kit/`, and checks each routed netlist against the generated one and against the characterised set.
 3. It simulates both routed netlists over all 65536 operand pairs with the kit's functional models and compares every product with the Python model.
 4. It times both blocks at tt and ss with OpenSTA. Library cells are read from `liberty/wamul_CORNER.lib`, kit cells from `build/study/liberty/kit_CORNER.lib`, and the kit's own Liberty only through a copy that holds its buffers, decaps and diodes. The kit block is also timed from the kit's own Liberty alone, as context.
-5. It writes SDF from OpenSTA at tt, simulates both blocks in Icarus Verilog over `random.Random(21).shuffle` of the 65536 pairs, one pair every 10 ns, and has OpenSTA read the VCD of every port and cell output pin and report power. The energy per operation is that power times 10 ns.
-6. It runs row 4 of the library's array over the first 12 operations of the same order in ngspice on the extracted cells, with each net's SPEF capacitance, and holds OpenSTA's energy of the same cells to it within 15 %.
+5. It writes SDF from OpenSTA at tt, simulates both blocks in Icarus Verilog over `random.Random(21).shuffle` of the 65536 pairs, one pair every 10 ns, and has OpenSTA read the VCD of every port and cell output pin and report power. The energy per operation is that power times 10 ns. The latest simulated rise and fall of p[0] must lie within 10 % early and 2 % late of OpenSTA's arrivals of the same edge, or the run stops.
+6. It runs row 4 of the library's array over the first 12 operations of the same order in ngspice on the extracted cells, with each net's SPEF capacitance, and sets OpenSTA's energy of the same cells beside it. The report says whether the two agree within 15 %, and `tests/test_row_energy.py` holds the EM4 row of the library block to that limit in CI.
 
 The chain skew heads the report. For each product bit it gives the latest rising and the latest falling arrival from any operand input and their difference as a share of their mean. Note that the share is largest on the short paths of the low product bits, where a few tens of picoseconds weigh most.
 
