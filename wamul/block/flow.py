@@ -88,7 +88,10 @@ def read_netlist(path: Path) -> Netlist:
         found = STATEMENT.fullmatch(statement)
         if not found:
             raise FlowError(f"{path}: cannot read the statement '{' '.join(words)[:80]}'")
-        pins = dict(PIN.findall(found[3]))
+        connections = PIN.findall(found[3])
+        pins = dict(connections)
+        if len(pins) != len(connections):
+            raise FlowError(f"{path}: instance {found[2]} connects a pin twice")
         if found[2] in instances:
             raise FlowError(f"{path}: instance {found[2]} appears twice")
         instances[found[2]] = Placed(found[2], found[1], pins)

@@ -15,7 +15,7 @@ from ..model.array import VARIANTS, WIDTH, every_pair, products
 from ..progress import say
 from ..views.liberty_reader import LibertyError, read_liberty
 from ..views.verilog import module_lines, write_verilog
-from . import timing
+from . import flow, timing
 from .netlist import LIBRARY_BLOCK, LIBRARY_VARIANTS, PRODUCT_BITS
 from .tools import run_tool
 from .vcd import Toggles, VcdError, count_toggles
@@ -154,12 +154,11 @@ def block(folder: Path) -> Block:
 
 def instances(netlist: Path) -> list[tuple[str, str, dict[str, str]]]:
     """Master, name and pin connections of every instance of a flat netlist."""
-    found = []
-    for master, name, pins in re.findall(r"^\s*(\w+)\s+(\\\S+ |\S+)\s*\((.*?)\);", Path(netlist).read_text(),
-                                         re.M | re.S):
-        if master not in ("module", "input", "output", "wire", "inout", "assign"):
-            found.append((master, name.strip(), dict(re.findall(r"\.(\w+)\s*\(([^()]*)\)", pins))))
-    return found
+    try:
+        found = flow.read_netlist(netlist)
+    except flow.FlowError as error:
+        raise PowerError(str(error)) from None
+    return [(instance.cell, name, instance.pins) for name, instance in found.instances.items()]
 
 
 def masters(netlist: Path) -> dict[str, dict[str, str]]:
@@ -190,12 +189,9 @@ def kind(master: str) -> str:
 
 def cell_names(path: Path) -> set[str]:
     try:
-        text = Path(path).read_text()
-    except FileNotFoundError:
-        raise PowerError(f"{path}: no such Liberty file") from None
-    except (OSError, UnicodeDecodeError) as error:
-        raise PowerError(f"{path}: cannot read: {error}") from None
-    return set(re.findall(r'^\s*cell\s*\(\s*"?([^"\s)]+)"?\s*\)', text, re.M))
+        return flow.liberty_cells([path])
+    except flow.FlowError as error:
+        raise PowerError(str(error)) from None
 
 
 def expected_sources(found: set[str], liberty: list[Path]) -> dict[str, Path | None]:

@@ -14,7 +14,7 @@ from pathlib import Path
 from ..char import ngspice
 from ..progress import say
 from ..views.liberty_reader import LibertyError, find_cell, read_liberty
-from . import power, timing
+from . import flow, power, timing
 from .tools import run_tool
 
 ROOT = Path(__file__).resolve().parents[2]
@@ -124,35 +124,16 @@ def read_text(path: Path, what: str) -> str:
         raise RowError(f"{path}: cannot read the {what}: {error}") from None
 
 
-INSTANCE = re.compile(r"(\w+)\s+(\\?\S+)\s*\((.*)\)", re.S)
-CONNECTION = re.compile(r"\s*\.(\w+)\s*\(\s*([^()\s]+)\s*\)\s*")
-DECLARATIONS = ("module", "input", "output", "inout", "wire")
-
-
 def read_netlist(path: Path) -> dict[str, Instance]:
     """Every instance of a structural Verilog netlist with its named pin connections."""
-    text = re.sub(r"//[^\n]*|/\*.*?\*/", "", read_text(path, "routed netlist"), flags=re.S)
-    text = re.sub(r"\bendmodule\b", ";", text)
-    found = {}
-    for statement in text.split(";"):
-        statement = statement.strip()
-        if not statement or statement.split(None, 1)[0] in DECLARATIONS:
-            continue
-        match = INSTANCE.fullmatch(statement)
-        pins = {}
-        if match:
-            for part in match[3].split(","):
-                connection = CONNECTION.fullmatch(part)
-                if not connection or connection[1] in pins:
-                    match = None
-                    break
-                pins[connection[1]] = connection[2]
-        if not match:
-            raise RowError(f"{path}: unparsed statement {' '.join(statement.split())[:80]!r}")
-        found[match[2]] = Instance(match[2], match[1], pins)
-    if not found:
-        raise RowError(f"{path}: no instances")
-    return found
+    try:
+        found = flow.read_netlist(path)
+    except flow.FlowError as error:
+        raise RowError(str(error)) from None
+    for name, instance in found.instances.items():
+        if not all(instance.pins.values()):
+            raise RowError(f"{path}: {name} has a pin with no net")
+    return {name: Instance(name, instance.cell, instance.pins) for name, instance in found.instances.items()}
 
 
 def pin_directions(library, cell: str) -> dict[str, str]:

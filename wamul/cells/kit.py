@@ -2,7 +2,7 @@
 
 from dataclasses import dataclass
 
-from .catalog import EXACT
+from .catalog import CATALOG, EXACT, entry
 
 PREFIX = "sky130_fd_sc_hd__"
 HEIGHT_UM = 2.72
@@ -44,12 +44,10 @@ KIT = {
 }
 
 
-class UnknownKitCell(KeyError):
-    pass
+def is_kit(name: str) -> bool:
+    return name in KIT and name not in CATALOG
 
 
-def kit_cell(name: str) -> KitCell:
-    try:
-        return KIT[name]
-    except KeyError:
-        raise UnknownKitCell(f"unknown kit cell '{name}' (known: {', '.join(KIT)})") from None
+def cell_entry(name: str):
+    """The kit table's entry of a kit cell, or the catalog's entry of a library cell."""
+    return KIT[name] if is_kit(name) else entry(name)

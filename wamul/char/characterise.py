@@ -12,8 +12,7 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from ..cells.catalog import CATALOG, entry
-from ..cells.kit import KIT
+from ..cells.kit import cell_entry
 from ..progress import say as say_line
 from . import ngspice
 from .ngspice import SpiceError
@@ -128,10 +127,8 @@ def when(state: tuple[tuple[str, int], ...]) -> str:
 
 def pins(cell: str) -> tuple[tuple[str, ...], dict[str, str]]:
     """Inputs and output functions of a library cell from the catalog, or of a kit cell from the kit table."""
-    if cell in KIT and cell not in CATALOG:
-        return KIT[cell].inputs, dict(KIT[cell].function)
-    cell_entry = entry(cell)
-    return cell_entry.inputs, dict(cell_entry.function)
+    found = cell_entry(cell)
+    return found.inputs, dict(found.function)
 
 
 def arcs(cell: str, inputs: tuple[str, ...] | None = None, functions: dict[str, str] | None = None) -> list[Arc]:

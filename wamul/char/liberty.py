@@ -6,7 +6,7 @@ import re
 from pathlib import Path
 
 from ..cells.catalog import CATALOG
-from ..cells.kit import KIT
+from ..cells.kit import KIT, is_kit
 from .characterise import CORNERS, SLEW_HIGH, SLEW_LOW, CellResult, Corner, SilentResult, pins, when
 
 LIBRARY = "wamul"
@@ -30,10 +30,6 @@ def condition_name(corner: Corner) -> str:
 
 def library_name(corner: Corner, library: str = LIBRARY) -> str:
     return f"{library}_{condition_name(corner)}"
-
-
-def is_kit(cell: str) -> bool:
-    return cell in KIT and cell not in CATALOG
 
 
 def merged_path(folder: Path, corner: str, kit: bool = False) -> Path:

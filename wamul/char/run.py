@@ -8,7 +8,7 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from ..cells import CATALOG, LAYOUTS, build, entry
-from ..cells.kit import KIT, PREFIX
+from ..cells.kit import KIT, PREFIX, is_kit
 from ..progress import say
 from . import liberty
 from .characterise import CORNERS, SKEW_POINT, SLEWS, CharacterisationError, characterise, drive, extract, loads, workers
@@ -37,7 +37,7 @@ def main(arguments) -> int:
     runs = runs if runs.is_absolute() else root / runs
     corners = [name.strip() for name in arguments.corners.split(",") if name.strip()]
     folder = out / "liberty"
-    kit = bool(arguments.cells) and all(liberty.is_kit(name) for name in arguments.cells)
+    kit = bool(arguments.cells) and all(is_kit(name) for name in arguments.cells)
 
     # refuse a bad request before any file is touched
     try:
@@ -46,7 +46,7 @@ def main(arguments) -> int:
         unknown = [name for name in corners if name not in CORNERS]
         if unknown or not corners:
             raise CharacterisationError(f"unknown corner {', '.join(unknown) or '(none)'}; known: {', '.join(CORNERS)}")
-        kit_cells = [name for name in arguments.cells if liberty.is_kit(name)]
+        kit_cells = [name for name in arguments.cells if is_kit(name)]
         if kit_cells and not kit:
             library_cells = [name for name in arguments.cells if name not in kit_cells]
             raise CharacterisationError(f"kit cells ({', '.join(kit_cells)}) and library cells "

@@ -2,17 +2,10 @@
 
 import re
 
-from ..cells.catalog import CATALOG, SUPPLY_PORTS, entry
-from ..cells.kit import KIT
+from ..cells.catalog import SUPPLY_PORTS
+from ..cells.kit import cell_entry
 from ..char.characterise import SKEW_POINT, drive
 from .liberty_reader import LibertyError, check_units, find_cell, grid_value, output_pins, timings
-
-
-def model_cell(name):
-    """The catalog entry of a library cell, or the kit table's entry of a kit cell."""
-    if name in KIT and name not in CATALOG:
-        return KIT[name]
-    return entry(name)
 
 
 def verilog_expression(function):
@@ -35,7 +28,7 @@ def path_delays(name, library):
 
     Where several timing groups time the same path, as for the positive and negative unate arcs of an adder,
     the larger rise and the larger fall are kept."""
-    cell = model_cell(name)
+    cell = cell_entry(name)
     check_units(library)
     pins = {pin.name: pin for pin in output_pins(find_cell(library, name))}
     found = {}
@@ -77,7 +70,7 @@ def path_delays(name, library):
 
 
 def module_lines(name, library):
-    cell = model_cell(name)
+    cell = cell_entry(name)
     lines = [
         "`ifdef USE_POWER_PINS",
         f"module {name} ({', '.join(cell.inputs + SUPPLY_PORTS + cell.outputs)});",
