@@ -1,7 +1,7 @@
-# Skew bench sections of the adders
+# Skew bench sections
 
-# Usage: python benches/skew_sections.py CELL ... prints one section per adder. The adder
-# sections of benches/skew.sp were written by it, and tests/test_skew_bench.py holds them to it.
+# Usage: python benches/skew_sections.py CELL ... prints one section per cell. The sections of
+# benches/skew.sp after aoi21_1's were written by it, and tests/test_skew_bench.py holds them to it.
 
 import sys
 
@@ -21,9 +21,9 @@ def side_words(others, state):
 
 
 def section(name):
+    if name not in CELLS:
+        raise SystemExit(f"skew_sections: unknown cell {name}; the sizing study knows {', '.join(CELLS)}")
     cell = CELLS[name]
-    if cell.outputs != ("COUT", "SUM"):
-        raise SystemExit(f"skew_sections: {name} is not an adder")
     lines = []
     arcs = timing_arcs(cell)
     for arc in arcs:

@@ -9,7 +9,7 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 SCRIPT = ROOT / "benches" / "skew_sections.py"
 BENCH = ROOT / "benches" / "skew.sp"
-ADDERS = ("mfa_1", "ama1_1", "ama4_1")
+GENERATED = ("mfa_1", "ama1_1", "ama4_1", "nand2_2", "nor2_1", "oai21_1", "aoi22_1")
 ARC = re.compile(r"^\* (\w+), arc (\w+) to (\w+)(?: (positive|negative) sense)?, (.+)$", re.M)
 
 
@@ -27,7 +27,7 @@ def arcs(section):
     return found
 
 
-@pytest.mark.parametrize("name", ADDERS)
+@pytest.mark.parametrize("name", GENERATED)
 def test_section_in_bench(say, polled, name):
     section = printed(polled, name).rstrip("\n") + "\n"
     instances = re.findall(r"^x(\S+) ", section, re.M)
@@ -54,9 +54,22 @@ def test_ama4_arcs(say, polled):
     assert not re.search(r"ama4_1_(b|cin)_cout", section)
 
 
-def test_gate_refused(say, polled):
-    result = polled([sys.executable, str(SCRIPT), "nand2_1"], cwd=ROOT)
-    say(f"skew_sections.py nand2_1: exit {result.returncode}, {result.stderr.strip() or 'no message'}")
+def test_unknown_cell_refused(say, polled):
+    result = polled([sys.executable, str(SCRIPT), "nocell"], cwd=ROOT)
+    say(f"skew_sections.py nocell: exit {result.returncode}, {result.stderr.strip() or 'no message'}")
     assert result.returncode != 0
-    assert result.stderr.strip() == "skew_sections: nand2_1 is not an adder"
+    assert result.stderr.strip().startswith("skew_sections: unknown cell nocell; the sizing study knows ")
     assert not result.stdout
+
+
+def test_gate_edges_follow_the_sense(say, polled):
+    section = printed(polled, "oai21_1")
+
+    # a negative-unate gate falls on the rising input and rises on the falling one
+    for edge, cause, effect in (("tphl", "rise", "fall"), ("tplh", "fall", "rise")):
+        cards = re.findall(rf"^\.meas tran oai21_1_b1_s(\d+)_{edge} trig v\(oai21_1_b1_s\1_b1\) val=\{{vdd/2\}} "
+                           rf"{cause}=1 targ v\(oai21_1_b1_s\1_y\) val=\{{vdd/2\}} {effect}=1$", section, re.M)
+        say(f"oai21_1 B1 {edge}: input {cause}, output {effect}, side states {cards}")
+        assert cards == ["01", "10", "11"]
+    assert ".meas tran oai21_1_b1_tplh param='max(max(oai21_1_b1_s01_tplh,oai21_1_b1_s10_tplh),oai21_1_b1_s11_tplh)'" \
+        in section

@@ -21,6 +21,7 @@ from typing import Callable
 from ..model.tables import INPUTS, OUTPUTS, read_tables
 from ..progress import say
 from . import ngspice
+from .characterise import drive
 from .ngspice import SpiceError, measures, model_section
 from .parasitics import Layout, annotate, read_extracted
 
@@ -221,6 +222,56 @@ CELLS = {
             ("XMP3", "Y", "B1", "p1", "p"),
         ),
     ),
+    "nand2_2": Cell(
+        "nand2_2",
+        ("A", "B"),
+        lambda level: {"Y": not (level["A"] and level["B"])},
+        (
+            ("XMN1", "Y", "A", "n1", "n"),
+            ("XMN2", "n1", "B", "VGND", "n"),
+            ("XMP1", "Y", "A", "VPWR", "p"),
+            ("XMP2", "Y", "B", "VPWR", "p"),
+        ),
+    ),
+    "nor2_1": Cell(
+        "nor2_1",
+        ("A", "B"),
+        lambda level: {"Y": not (level["A"] or level["B"])},
+        (
+            ("XMN1", "Y", "A", "VGND", "n"),
+            ("XMN2", "Y", "B", "VGND", "n"),
+            ("XMP1", "p1", "A", "VPWR", "p"),
+            ("XMP2", "Y", "B", "p1", "p"),
+        ),
+    ),
+    "oai21_1": Cell(
+        "oai21_1",
+        ("A1", "A2", "B1"),
+        lambda level: {"Y": not ((level["A1"] or level["A2"]) and level["B1"])},
+        (
+            ("XMN1", "n1", "A1", "VGND", "n"),
+            ("XMN2", "n1", "A2", "VGND", "n"),
+            ("XMN3", "Y", "B1", "n1", "n"),
+            ("XMP1", "p1", "A1", "VPWR", "p"),
+            ("XMP2", "Y", "A2", "p1", "p"),
+            ("XMP3", "Y", "B1", "VPWR", "p"),
+        ),
+    ),
+    "aoi22_1": Cell(
+        "aoi22_1",
+        ("A1", "A2", "B1", "B2"),
+        lambda level: {"Y": not ((level["A1"] and level["A2"]) or (level["B1"] and level["B2"]))},
+        (
+            ("XMN1", "Y", "A1", "n1", "n"),
+            ("XMN2", "n1", "A2", "VGND", "n"),
+            ("XMN3", "Y", "B1", "n2", "n"),
+            ("XMN4", "n2", "B2", "VGND", "n"),
+            ("XMP1", "p1", "A1", "VPWR", "p"),
+            ("XMP2", "p1", "A2", "VPWR", "p"),
+            ("XMP3", "Y", "B1", "p1", "p"),
+            ("XMP4", "Y", "B2", "p1", "p"),
+        ),
+    ),
     "mfa_1": Cell(
         "mfa_1",
         ("A", "B", "CIN"),
@@ -299,10 +350,12 @@ CELLS["ama1_1"] = approximate_adder("ama1_1", "ama1", AMA1_DEVICES, ("XMN9", "XM
 CELLS["ama4_1"] = approximate_adder("ama4_1", "ama4", AMA4_DEVICES, ("XMN7", "XMN8", "XMP6", "XMP7"),
                                     (("XMN2", "XMN3"), ("XMN4", "XMN5", "XMN6")), AMA4_INNER)
 
-# The kit cell that a per-device cell is compared with on its own bench section, read from the
-# kit's netlist. The AMA cells have none, because fa_1 does not switch in some of their side
-# states. Their datasheets set them beside fa_1 through the characteriser instead.
-KIT_CELLS = {"mfa_1": "sky130_fd_sc_hd__fa_1"}
+# The kit cell that a cell is compared with on its own bench section, read from the kit's
+# netlist. The AMA cells have none, because fa_1 does not switch in some of their side states.
+# Their datasheets set them beside fa_1 through the characteriser instead.
+KIT_CELLS = {"mfa_1": "sky130_fd_sc_hd__fa_1", "nand2_2": "sky130_fd_sc_hd__nand2_2",
+             "nor2_1": "sky130_fd_sc_hd__nor2_1", "oai21_1": "sky130_fd_sc_hd__o21ai_1",
+             "aoi22_1": "sky130_fd_sc_hd__a22oi_1"}
 
 
 # Fixed candidate grids over the range. The layout sources draw nand2_1 with one finger a device
@@ -330,6 +383,49 @@ GRIDS = {
         for b1_width in AOI21_B1_P
     ],
 }
+
+
+# The row cells after the central five. Every rise of nor2_1 runs through two p devices in
+# series against one n device, so its p stack folds into 3 or 4 fingers a device (DR24). The
+# series p devices of oai21_1 (A1, A2) and aoi22_1 (every input) fold into 2, and nand2_2 is
+# nand2_1 with every device in two fingers.
+NAND2_2_N = (0.42, 0.45, 0.50)
+NAND2_2_P = (0.75, 0.80, 0.85, 0.90, 0.95, 1.00)
+NOR2_P = (0.75, 0.80, 0.85, 0.90, 0.95, 1.00)
+OAI21_A_P = (0.80, 0.85, 0.90, 0.95, 1.00)
+OAI21_B1_P = (0.60, 0.70, 0.80, 0.90, 1.00)
+AOI22_P = (0.75, 0.80, 0.85, 0.90, 0.95, 1.00)
+GRIDS |= {
+    "nand2_2": [
+        {"A": Size(2, n_width, 2, a_width), "B": Size(2, n_width, 2, b_width)}
+        for n_width in NAND2_2_N
+        for a_width in NAND2_2_P
+        for b_width in NAND2_2_P
+    ],
+    "nor2_1": [
+        {"A": Size(1, 0.42, fingers, a_width), "B": Size(1, 0.42, fingers, b_width)}
+        for fingers in (3, 4)
+        for a_width in NOR2_P
+        for b_width in NOR2_P
+    ],
+    "oai21_1": [
+        {"A1": Size(1, 0.42, 2, a1_width), "A2": Size(1, 0.42, 2, a2_width), "B1": Size(1, 0.42, b1_fingers, b1_width)}
+        for a1_width in OAI21_A_P
+        for a2_width in OAI21_A_P
+        for b1_fingers, b1_width in [(1, width) for width in OAI21_B1_P] + [(2, 0.60), (2, 0.70)]
+    ],
+    "aoi22_1": [
+        {"A1": Size(1, 0.42, 2, a_width), "A2": Size(1, 0.42, 2, a_width), "B1": Size(1, 0.42, 2, b_width),
+         "B2": Size(1, 0.42, 2, b_width)}
+        for a_width in AOI22_P
+        for b_width in AOI22_P
+    ],
+}
+
+# These cells have no locked range row. They are sized over the central cells' points, with the
+# loads scaled by the drive, as the Liberty's loads are.
+UNLOCKED = ("nand2_2", "nor2_1", "oai21_1", "aoi22_1")
+RANGE_OF = "nand2_1"
 
 
 def drawn(cell_name: str, sizes: dict) -> str | None:
@@ -394,7 +490,11 @@ def bench_point(bench: str) -> BenchPoint:
 
 
 def range_points(cell_name: str, limits: Path = LIMITS) -> list[BenchPoint]:
-    """The points of the cell's skew_range row of the specification, ramp by ramp and load by load."""
+    """The points of the cell's skew_range row of the specification, ramp by ramp and load by load.
+    A cell of UNLOCKED takes the points of RANGE_OF's row with its loads scaled by its drive."""
+    if cell_name in UNLOCKED:
+        scale = drive(cell_name)
+        return [BenchPoint(point.ramp, f"{point.farads * scale * 1e15:g}f") for point in range_points(RANGE_OF, limits)]
     try:
         document = tomllib.loads(limits.read_text())
     except (OSError, UnicodeDecodeError, tomllib.TOMLDecodeError) as error:
@@ -1687,6 +1787,23 @@ def main(argv: list[str] | None = None) -> int:
                              f"on each internal node: {result.worst_pct:.2f} % at the bench's point, "
                              f"{range_summary(result)}")
             lines += ["", *markdown(RANGE_HEAD, range_rows(choice.steps[0][1]))]
+
+            # draw and extract the pick, and run its netlist over the range
+            say(f"{name}: drawing and extracting the pick")
+            netlist = draw_and_extract(name, chosen.sizes, arguments.out / name / "pick_layout")
+            alias = f"{name}_drawn"
+            text = re.sub(rf"\b{re.escape(name)}\b", alias, netlist.read_text())
+            [confirmed] = over_range(arguments.out / name / "pick_confirm", [(name, alias, text)], [chosen.sizes],
+                                     range_points(name))
+            lines += ["", f"{name}: pick drawn and extracted, {confirmed.worst_pct:.2f} % at the bench's point, "
+                          f"{range_summary(confirmed)}", "", *markdown(RANGE_HEAD, range_rows(confirmed))]
+
+            # set the kit cell beside it on the same bench
+            if name in KIT_CELLS:
+                say(f"{name}: simulating {KIT_CELLS[name]} from the kit's netlist over the range")
+                kit = kit_result(name, arguments.out / name / "kit")
+                lines += ["", f"{name}: {KIT_CELLS[name]} from the kit's netlist, {kit.worst_pct:.2f} % at the "
+                              f"bench's point, {range_summary(kit)}", "", *markdown(RANGE_HEAD, range_rows(kit))]
 
             # write the table beside the runs
             text = "\n".join(lines) + "\n"
