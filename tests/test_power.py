@@ -9,6 +9,7 @@ import pytest
 
 from wamul.block import power
 from wamul.block.power import PowerError
+from wamul.cells import LAYOUTS
 from wamul.model.array import products
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -49,7 +50,7 @@ def test_short_run_on_the_routed_block(short_run, say):
     say(f"{result.block.module}: {PAIRS} pairs in {seconds:.1f} s, {result.power.energy() * 1e12:.3f} pJ "
         f"per operation, worst path {result.sdf.worst_arrival:.3f} ns")
     assert result.block.products == {"p_em1": "em1", "p_em4": "em4"}
-    assert set(result.sdf.sources) == {"mfa_1", "ama1_1", "ama4_1", "nand2_1", "aoi21_1"}
+    assert set(result.sdf.sources) == set(LAYOUTS)
     assert {path.resolve() for path in result.sdf.sources.values()} == {LIBRARY.resolve()}
     assert 0 < result.sdf.worst_arrival < power.PERIOD_NS
     assert result.simulation.pairs == PAIRS and result.toggles.operations == PAIRS
