@@ -430,9 +430,8 @@ RANGE_OF = "nand2_1"
 
 def drawn(cell_name: str, sizes: dict) -> str | None:
     """None where the cell's layout source draws the sizes within its rules, else its reason."""
-    plan = {pin: {"fn": size.fn, "wn": size.wn, "fp": size.fp, "wp": size.wp} for pin, size in sizes.items()}
     try:
-        importlib.import_module(f"wamul.cells.{cell_name}").build(plan).check()
+        importlib.import_module(f"wamul.cells.{cell_name}").build(drawn_plan(sizes)).check()
     except ValueError as error:
         return str(error)
     return None
@@ -1301,8 +1300,10 @@ def point_of(cell: Cell, sizes: dict) -> tuple[Point, dict[str, int]]:
 
 
 def drawn_plan(sizes: dict) -> dict:
-    """Sizes in the form of wamul/cells/sizes.py."""
-    return {device: {"f": size.count, "w": round(size.width, 3)} for device, size in sizes.items()}
+    """Sizes in the form of wamul/cells/sizes.py, per device or per input."""
+    return {name: {"f": size.count, "w": round(size.width, 3)} if isinstance(size, Fingers)
+            else {"fn": size.fn, "wn": round(size.wn, 3), "fp": size.fp, "wp": round(size.wp, 3)}
+            for name, size in sizes.items()}
 
 
 def annotated_subcircuit(cell: Cell, sizes: dict, name: str, annotation: tuple[Layout, dict]) -> str:
