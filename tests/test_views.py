@@ -66,9 +66,9 @@ def test_gate_area_from_widths(say, name):
         assert areas[pin] == pytest.approx(expected, abs=1e-6)
 
 
-@pytest.mark.parametrize("name", ["mfa_1", "ama1_1", "ama4_1"])
-def test_adder_gate_area_from_schematic(say, name):
-    # these inputs reach some of their gates through met1, which the area must follow
+@pytest.mark.parametrize("name", ["mfa_1", "ama1_1", "ama4_1", "nand2_2", "nor2_1", "oai21_1", "aoi22_1"])
+def test_gate_area_from_schematic(say, name):
+    # the adders' inputs reach some of their gates through met1, which the area must follow
     cell = entry(name)
     transistors = read_cdl(ROOT / "cells" / f"{name}.cdl", name, ports(name))
     directions = {pin: "INPUT" for pin in cell.inputs} | {pin: "OUTPUT" for pin in cell.outputs}

@@ -34,7 +34,7 @@ Five cells of release 1 are built. Each has a schematic in `cells/`, a layout so
 | `wamul char KITCELL --corners tt,ss --out build/study` | the same for a cell of the kit's fixed set (for example sky130_fd_sc_hd__fa_1), into `build/study/liberty/CORNER/KITCELL.lib` and the merged `build/study/liberty/kit_CORNER.lib`; kit cells never go into `liberty/` |
 | `wamul lib --build build` | merges the views into `build/lef/wamul.lef`, `build/liberty/wamul_CORNER.lib` and `build/verilog/wamul.v`, and writes each cell's Verilog model with a specify block taken from the tt Liberty |
 | `wamul check [CELL ...]` | redraws every built cell whose GDS is missing or older than its sources, runs signoff's drawn checks (drc, abutment, lvs, pex, lef, original) and passes its verdict on unchanged; with cell names it ends with each named cell's own items, the shared abutment rows and a one-line count of them |
-| `wamul size CELL` | runs the sizing study of CELL at tt over the loads and slews of its skew_range row; for the adders it draws and extracts each pick, repeats the study on that layout's parasitics and splits each arc at the output inverters |
+| `wamul size CELL` | runs the sizing study of CELL at tt over the loads and slews of its skew_range row (nand2_2, nor2_1, oai21_1 and aoi22_1 have none and take the central cells' points with the loads scaled by the drive); it draws and extracts the pick and runs it over the same points, beside the kit cell where it has one. For the adders it also repeats the study on each pick's parasitics and splits each arc at the output inverters |
 | `wamul metrics VARIANT` | prints the error metrics of the array variant EE, EM1 or EM4 from the Python model |
 | `wamul block VARIANT` | the study run of the array variant ee, em1 or em4: routes the library's array and the same array from kit cells with one flow, characterises the kit cells, proves, times and measures both, and writes `doc/study_VARIANT.md` (see the block's guide) |
 | `wamul block VARIANT --netlist --out build/block` | writes the structural Verilog of the array variant ee, em1 or em4 under `build/block/VARIANT/` and prints its cell counts |
