@@ -6,7 +6,7 @@ from pathlib import Path
 from .catalog import CATALOG, entry, ports
 from .cdl import CdlError, read_cdl
 
-LAYOUTS = ("nand2_1", "aoi21_1", "mfa_1", "ama1_1", "ama4_1")
+LAYOUTS = ("nand2_1", "aoi21_1", "mfa_1", "ama1_1", "ama4_1", "oai21_1")
 
 
 class SizeError(ValueError):
