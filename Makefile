@@ -5,7 +5,7 @@ VENV = .venv
 # Run the package from this folder, not through the installed script, so that a patched
 # copy of the project (signoff's faults) runs its own sources.
 WAMUL = $(VENV)/bin/python -m wamul.cli
-CELLS = nand2_1 aoi21_1 mfa_1 ama1_1 ama4_1 nand2_2 nor2_1 aoi22_1
+CELLS = nand2_1 aoi21_1 mfa_1 ama1_1 ama4_1 nand2_2 nor2_1 oai21_1 aoi22_1
 # ngspice processes at once; empty means one per core that this process may run on
 WORKERS ?=
 WORKER_OPTION = $(if $(WORKERS),--workers $(WORKERS))

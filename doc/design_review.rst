@@ -140,6 +140,11 @@ This review worked cases through the approximate adders with their faults and th
      - serious
      - Both blocks of a study go through ``flow/study.mk`` and ``flow/constraint.sdc``, and ``flow/keep_cells.tcl`` marks every array instance dont_touch and stops on a cell that the caller did not list. The study stops if a routed block holds a cell whose Liberty wamul did not write, kit taps, fills, decaps and port buffers aside.
      - ``wamul block em4`` (CI) and ``wamul block em1`` compare the instance-to-cell map of both routed blocks with the generated netlists, and ``tests/test_study_flow.py`` does the same on both routed EM4 blocks. The same file holds made-up netlists with an extra, a missing, a resized and a swapped instance, and a routed block that holds a cell outside the characterised set, each of which must stop.
+   * - DR24
+     - Every rising edge of nor2_1 goes through a two-high p stack. aoi21_1's B1 needed four 0.9 um fingers, so nor2_1 needs about four fingers a device and 8 or 9 sites, where the plan allowed two or three.
+     - minor
+     - Each device takes as many fingers as the cell's sizing study needs, and the layout sources of nand2_2, nor2_1, oai21_1 and aoi22_1 draw the finger counts that their studies search.
+     - The sizing studies of nand2_2, nor2_1, oai21_1 and aoi22_1 (``wamul size CELL``, given in each datasheet). nor2_1's study ran three and four p fingers a device. Three fingers of 0.75 um (A) and 1.00 um (B) read 13.05 % over the range on the schematic and 11.84 % drawn and extracted, in 7 sites. Four fingers rise too fast and read 28.43 % at best, in 9 sites.
 
 Second review
 -------------

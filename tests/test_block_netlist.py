@@ -10,6 +10,7 @@ import pytest
 from wamul.block.flow import check_map, differences, read_netlist
 from wamul.block.kit_map import map_adder
 from wamul.block.netlist import LIBRARY_BLOCK, arrays, counts, kit_array
+from wamul.cells import LAYOUTS
 from wamul.cells.catalog import CATALOG
 from wamul.cells.kit import KIT, PREFIX
 from wamul.model.array import APPROXIMATE_WEIGHT, WIDTH, every_pair, pack, products, unpack
@@ -54,7 +55,8 @@ def test_array_holds_the_cells_of_the_plan(say, variant):
     say(f"{module}: {dict(roles)}")
     assert roles["partial product"] == 64
     assert sum(count for role, count in roles.items() if role.endswith("full adder")) == 48
-    assert roles["half adder"] == 8 * 3
+    # six half adders of three gates, the aoi22 one of four and the oai21 one of five
+    assert roles["half adder"] == 6 * 3 + 4 + 5
 
     # approximate adders exactly at the 21 full adders of weight 7 or less
     placed = {}
@@ -133,6 +135,29 @@ def test_unknown_variant_writes_nothing(say, polled, tmp_path):
     assert done.returncode != 0
     assert "choose from 'ee', 'em1', 'em4', 'lib'" in done.stderr
     assert not (tmp_path / "out").exists()
+
+
+def test_library_block_uses_every_drawn_cell(say):
+    _, parts = arrays("lib")
+    tally = counts(instance for part in parts for instance in part.instances)
+    say(f"library block cells: {dict(sorted(tally.items()))}; drawn cells: {', '.join(LAYOUTS)}")
+    assert sorted(tally) == sorted(LAYOUTS)
+
+
+def test_row_one_half_adders(say):
+    _, (part,) = arrays("em4")
+    pins = {instance.name: (instance.cell, dict(instance.pins)) for instance in part.instances}
+    say(f"ha1_0_sum: {pins['ha1_0_sum']}, ha1_7_sum: {pins['ha1_7_sum']}")
+
+    # the two partial products of row 1, column 0 in both polarities into one aoi22
+    assert pins["ha1_0_sum"] == ("aoi22_1", {"A1": "pp1_0_y", "A2": "pp0_1_y", "B1": "ppn1_0_y", "B2": "ppn0_1_y",
+                                            "Y": "p[1]"})
+    assert pins["ppn1_0"] == ("nand2_1", {"A": "a[0]", "B": "b[1]", "Y": "ppn1_0_y"})
+    assert pins["ha1_0_carry"] == ("nor2_1", {"A": "ppn1_0_y", "B": "ppn0_1_y", "Y": "ha1_0_c"})
+
+    # the XNOR of oai21 on the inverted partial product of row 1, column 7 and the carry beside it
+    assert pins["ha1_7_sum"] == ("oai21_1", {"A1": "ppn1_7_y", "A2": "fa1_6_c", "B1": "ha1_7_m", "Y": "ha1_7_s"})
+    assert pins["ha1_7_carry"] == ("nand2_1", {"A": "ha1_7_n", "B": "ha1_7_n", "Y": "ha1_7_c"})
 
 
 def test_library_block_module(say):

@@ -350,3 +350,20 @@ def test_previous_sizes_stand_beside_the_cell(say, build, kit_netlists, tmp_path
     assert f"{previous}/liberty/tt/nand2_1.lib" in output.out
     assert "| nand2_1 | 3 | 1.38 | 3.75 |" in output.out
     assert "| nand2_1 previous | 4 | 1.84 | 5.00 |" in output.out
+
+
+def test_double_drive_read_at_twice_the_load(say):
+    figures, area = datasheet.our_figures("nand2_2", CORNERS["tt"], ROOT)
+    library = read_liberty(ROOT / "liberty" / "tt" / "nand2_2.lib")
+    pin, = output_pins(find_cell(library, "nand2_2"))
+    arc, = [timing for timing in timings(pin) if timing.related_pins == ("A",)]
+    slew, load = SKEW_POINT
+    doubled = grid_value(arc.tables["cell_rise"], slew, 2 * load) * 1e-9
+    found, = [figure for figure in figures.arcs if figure.pin == "A"]
+    say(f"nand2_2 A rise: {found.rise * 1e12:.1f} ps read, {doubled * 1e12:.1f} ps in the table at "
+        f"{2 * load * 1e3:g} fF, area {area:.2f} um2")
+    assert found.rise == pytest.approx(doubled, rel=1e-9)
+
+    # the table's own point at the undoubled load is not a grid point of a double-drive cell
+    with pytest.raises(Exception, match="no grid point"):
+        grid_value(arc.tables["cell_rise"], slew, load)

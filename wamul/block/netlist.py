@@ -17,7 +17,6 @@ LIBRARY_VARIANTS = ("em1", "em4")
 SIDES = ("wamul", "kit")
 KIT_AND, KIT_HALF, KIT_FULL = (PREFIX + name for name in ("and2_1", "ha_1", "fa_1"))
 PRODUCT_BITS = 2 * WIDTH
-A_ROWS = WIDTH // 2
 
 
 @dataclass(frozen=True)
@@ -44,30 +43,58 @@ class Array:
     def wire(self, name: str) -> str:
         return self.prefix + name
 
-    def half_adder(self, name: str, x: str, y: str) -> tuple[str, str]:
-        """Three aoi21 gates: t = !(x|y), SUM = !(xy|t) = x^y, COUT = !(SUM|t) = xy."""
+    def half_adder(self, name: str, x: str, y: str, row: int, column: int) -> tuple[str, str]:
+        """x + y, where x is the partial product of the row and column: t = !(x|y), SUM = !(xy|t) = x^y
+        and COUT = !(SUM|t) = xy, except in the two half adders of row 1."""
+        if (row, column) == (1, 0):
+            return self.xor_half_adder(name, x, y, self.inverted_product(1, 0), self.inverted_product(0, 1))
+        if (row, column) == (1, WIDTH - 1):
+            return self.xnor_half_adder(name, x, y, self.inverted_product(1, WIDTH - 1))
         t, total, carry = self.wire(f"{name}_t"), self.wire(f"{name}_s"), self.wire(f"{name}_c")
-        self.add(f"{name}_nor", "aoi21_1", "half adder", A1=x, A2=x, B1=y, Y=t)
+        self.add(f"{name}_nor", "nor2_1", "half adder", A=x, B=y, Y=t)
         self.add(f"{name}_sum", "aoi21_1", "half adder", A1=x, A2=y, B1=t, Y=total)
-        self.add(f"{name}_carry", "aoi21_1", "half adder", A1=total, A2=total, B1=t, Y=carry)
+        self.add(f"{name}_carry", "nor2_1", "half adder", A=total, B=t, Y=carry)
+        return total, carry
+
+    def xor_half_adder(self, name: str, x: str, y: str, x_inverted: str, y_inverted: str) -> tuple[str, str]:
+        """Two partial products given in both polarities: SUM = !(xy | !x!y) in one aoi22, COUT = !(!x|!y)."""
+        total, carry = self.wire(f"{name}_s"), self.wire(f"{name}_c")
+        self.add(f"{name}_sum", "aoi22_1", "half adder", A1=x, A2=y, B1=x_inverted, B2=y_inverted, Y=total)
+        self.add(f"{name}_carry", "nor2_1", "half adder", A=x_inverted, B=y_inverted, Y=carry)
+        return total, carry
+
+    def xnor_half_adder(self, name: str, x: str, y: str, x_inverted: str) -> tuple[str, str]:
+        """A partial product given in both polarities, and y: m = !(!x&y), SUM = !((!x|y)&m) = x^y,
+        n = !(xy) and COUT = !n."""
+        middle, nand = self.wire(f"{name}_m"), self.wire(f"{name}_n")
+        total, carry = self.wire(f"{name}_s"), self.wire(f"{name}_c")
+        self.add(f"{name}_xnor", "nand2_1", "half adder", A=x_inverted, B=y, Y=middle)
+        self.add(f"{name}_sum", "oai21_1", "half adder", A1=x_inverted, A2=y, B1=middle, Y=total)
+        self.add(f"{name}_nand", "nand2_1", "half adder", A=x, B=y, Y=nand)
+        self.add(f"{name}_carry", "nand2_1", "half adder", A=nand, B=nand, Y=carry)
         return total, carry
 
     def operands(self) -> None:
-        # Invert each operand bit with a nand2 whose inputs are tied. An a bit drives both gate
-        # inputs of eight aoi21 (about 80 fF, past the 0.1 pF of the tables), so it gets one
-        # inverter for rows 0 to 3 and one for rows 4 to 7.
+        # Invert each operand bit with a nand2 whose inputs are tied. An a bit drives a partial
+        # product in every row, about 45 fF of nor2_1 inputs on a net that spans the array, so its
+        # inverter is the double-drive nand2_2. A b bit drives the eight of one row.
         for bit in range(WIDTH):
-            for half in range(2):
-                self.add(f"inv_a{bit}_{half}", "nand2_1", "operand inverter", A=f"a[{bit}]", B=f"a[{bit}]",
-                         Y=self.wire(f"an{bit}_{half}"))
+            self.add(f"inv_a{bit}", "nand2_2", "operand inverter", A=f"a[{bit}]", B=f"a[{bit}]",
+                     Y=self.wire(f"an{bit}"))
             self.add(f"inv_b{bit}", "nand2_1", "operand inverter", A=f"b[{bit}]", B=f"b[{bit}]",
                      Y=self.wire(f"bn{bit}"))
 
     def partial_product(self, row: int, column: int) -> str:
         """Partial product a[column]&b[row] = !(!a[column] | !b[row])."""
-        net, inverted = self.wire(f"pp{row}_{column}_y"), self.wire(f"an{column}_{row // A_ROWS}")
-        self.add(f"pp{row}_{column}", "aoi21_1", "partial product", A1=inverted, A2=inverted,
-                 B1=self.wire(f"bn{row}"), Y=net)
+        net = self.wire(f"pp{row}_{column}_y")
+        self.add(f"pp{row}_{column}", "nor2_1", "partial product", A=self.wire(f"an{column}"),
+                 B=self.wire(f"bn{row}"), Y=net)
+        return net
+
+    def inverted_product(self, row: int, column: int) -> str:
+        """!(a[column]&b[row]) straight from the operand ports, for a half adder that takes both polarities."""
+        net = self.wire(f"ppn{row}_{column}_y")
+        self.add(f"ppn{row}_{column}", "nand2_1", "half adder", A=f"a[{column}]", B=f"b[{row}]", Y=net)
         return net
 
     def full_adder(self, name: str, table: str, partial: str, above: str, incoming: str) -> tuple[str, str]:
@@ -98,7 +125,7 @@ class Array:
                     if len(other) != 1:
                         raise ValueError(f"{self.variant}: half adder at row {row}, column {column} has "
                                          f"{len(other)} inputs besides its partial product")
-                    total, carry = self.half_adder(f"ha{row}_{column}", partial, other[0])
+                    total, carry = self.half_adder(f"ha{row}_{column}", partial, other[0], row, column)
                 else:
                     if above is None or carry is None:
                         raise ValueError(f"{self.variant}: full adder at row {row}, column {column} lacks an input")
@@ -134,7 +161,7 @@ class KitArray(Array):
         self.add(f"pp{row}_{column}", KIT_AND, "partial product", A=f"a[{column}]", B=f"b[{row}]", X=net)
         return net
 
-    def half_adder(self, name: str, x: str, y: str) -> tuple[str, str]:
+    def half_adder(self, name: str, x: str, y: str, row: int, column: int) -> tuple[str, str]:
         total, carry = self.wire(f"{name}_s"), self.wire(f"{name}_c")
         self.add(name, KIT_HALF, "half adder", A=x, B=y, COUT=carry, SUM=total)
         return total, carry

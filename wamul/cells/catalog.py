@@ -33,7 +33,7 @@ CATALOG = {
         Entry("mfa_2", ("A", "B", "CIN"), ("COUT", "SUM"), dict(EXACT), 28, "sky130_fd_sc_hd__fa_2", False),
         Entry("nand2_2", ("A", "B"), ("Y",), {"Y": "!(A&B)"}, 4, "sky130_fd_sc_hd__nand2_2", True),
         Entry("nor2_1", ("A", "B"), ("Y",), {"Y": "!(A|B)"}, 4, "sky130_fd_sc_hd__nor2_1", True),
-        Entry("oai21_1", ("A1", "A2", "B1"), ("Y",), {"Y": "!((A1|A2)&B1)"}, 6, "sky130_fd_sc_hd__o21ai_1", False),
+        Entry("oai21_1", ("A1", "A2", "B1"), ("Y",), {"Y": "!((A1|A2)&B1)"}, 6, "sky130_fd_sc_hd__o21ai_1", True),
         Entry("aoi22_1", ("A1", "A2", "B1", "B2"), ("Y",), {"Y": "!((A1&A2)|(B1&B2))"}, 8, "sky130_fd_sc_hd__a22oi_1", True),
         Entry("maji_1", ("A", "B", "C"), ("Y",), {"Y": "!((A&B)|(A&C)|(B&C))"}, 10, "sky130_fd_sc_hd__maj3_1", False),
     )

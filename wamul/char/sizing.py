@@ -392,7 +392,7 @@ GRIDS = {
 NAND2_2_N = (0.42, 0.45, 0.50)
 NAND2_2_P = (0.75, 0.80, 0.85, 0.90, 0.95, 1.00)
 NOR2_P = (0.75, 0.80, 0.85, 0.90, 0.95, 1.00)
-OAI21_A_P = (0.80, 0.85, 0.90, 0.95, 1.00)
+OAI21_A_P = (0.80, 0.90, 1.00)
 OAI21_B1_P = (0.60, 0.70, 0.80, 0.90, 1.00)
 AOI22_P = (0.75, 0.80, 0.85, 0.90, 0.95, 1.00)
 GRIDS |= {
@@ -412,7 +412,7 @@ GRIDS |= {
         {"A1": Size(1, 0.42, 2, a1_width), "A2": Size(1, 0.42, 2, a2_width), "B1": Size(1, 0.42, b1_fingers, b1_width)}
         for a1_width in OAI21_A_P
         for a2_width in OAI21_A_P
-        for b1_fingers, b1_width in [(1, width) for width in OAI21_B1_P] + [(2, 0.60), (2, 0.70)]
+        for b1_fingers, b1_width in [(1, width) for width in OAI21_B1_P] + [(2, 0.60)]
     ],
     "aoi22_1": [
         {"A1": Size(1, 0.42, 2, a_width), "A2": Size(1, 0.42, 2, a_width), "B1": Size(1, 0.42, 2, b_width),

@@ -10,13 +10,22 @@ Every signal between cells is in true polarity. The approximate adders must see 
 
 | function | cells | connection |
 |---|---|---|
-| operand inverter | nand2_1 | both inputs on the operand bit, Y = !a[k] or !b[i] |
-| partial product a[k]&b[i] | aoi21_1 | A1 and A2 on !a[k], B1 on !b[i], so Y = !(!a[k] \| !b[i]) |
-| half adder | three aoi21_1 | t = !(x\|y) with A1 and A2 on x, SUM = !(xy\|t), COUT = !(SUM\|t) = xy |
+| operand inverter of a[k] | nand2_2 | both inputs on the operand bit, Y = !a[k] |
+| operand inverter of b[i] | nand2_1 | both inputs on the operand bit, Y = !b[i] |
+| partial product a[k]&b[i] | nor2_1 | A on !a[k], B on !b[i], so Y = !(!a[k] \| !b[i]) |
+| half adder, rows 2 to 7 of column 0 | nor2_1, aoi21_1, nor2_1 | t = !(x\|y), SUM = !(xy\|t) = x^y, COUT = !(SUM\|t) = xy |
+| half adder, row 1, column 0 | 2 nand2_1, aoi22_1, nor2_1 | !x = !(a[0]&b[1]) and !y = !(a[1]&b[0]) from the ports, SUM = !(xy \| !x!y), COUT = !(!x\|!y) |
+| half adder, row 1, column 7 | 4 nand2_1, oai21_1 | !x = !(a[7]&b[1]) from the ports, m = !(!x&y), SUM = !((!x\|y)&m) = x^y, COUT = !(!(xy)) |
 | exact full adder | mfa_1 | A, B, CIN as above |
 | approximate full adder | ama1_1 (EM1) or ama4_1 (EM4) | A, B, CIN as above |
 
-Each a bit has two inverters, one for the partial products of rows 0 to 3 and one for rows 4 to 7. A single inverter would drive both gate inputs of eight aoi21_1 (about 80 fF with the wire), which is past the 0.1 pF of the library's tables, and the router's repair step can't buffer it because every library instance is dont_touch. Each b bit drives the B1 input of eight aoi21_1 (about 44 fF) and has one inverter. The product bits leave the array from the half adders of column 0 (bits 1 to 7), the partial product a[0]&b[0] (bit 0) and row 7 (bits 8 to 15).
+In a half adder x is the partial product of its own row and column, and y is the sum from the row above or the carry beside it.
+
+Each a bit has one inverter for all eight rows. It drives the A input of eight nor2_1 (about 45 fF of pins) on a net that runs across every row of the array, so it takes the double-drive nand2_2, whose tables reach 0.2 pF. Each b bit drives the B input of the eight nor2_1 of one row and has a nand2_1. The router's repair step can't buffer an operand net, because every library instance is dont_touch.
+
+The two half adders of row 1 take x in both polarities. Their partial product comes straight from the operand ports, so its inverse costs one nand2_1 and no stage on the way from the ports. The half adder of row 1, column 0 adds two partial products, both at hand in both polarities, and forms the XOR from both polarities in one aoi22_1, so p[1] is one stage past the partial products and the carry into row 1 is two stages from the ports. The half adder of row 1, column 7 adds the carry of row 1, which exists only in true polarity, and forms the XNOR of !x and y with oai21_1 and a nand2_1 instead. Its COUT inverts !(xy) with a nand2_1 whose inputs are tied, so that the true partial product of that position drives a used net. The other six half adders keep three gates in series.
+
+The product bits leave the array from the half adders of column 0 (bits 1 to 7), the partial product a[0]&b[0] (bit 0) and row 7 (bits 8 to 15).
 
 ### The kit-only array
 
@@ -68,12 +77,12 @@ It leaves `6_final.v`, `.spef`, `.sdc`, `.def`, `.odb` and `.gds` in `build/stud
 
 `wamul block VARIANT --netlist` (ee, em1, em4) and `wamul block lib` print these counts, and a test holds this table to the generator.
 
-| variant | nand2_1 | aoi21_1 | mfa_1 | ama1_1 | ama4_1 | total |
-|---|---|---|---|---|---|---|
-| EE | 24 | 88 | 48 | 0 | 0 | 160 |
-| EM1 | 24 | 88 | 27 | 21 | 0 | 160 |
-| EM4 | 24 | 88 | 27 | 0 | 21 | 160 |
-| library block | 48 | 176 | 54 | 21 | 21 | 320 |
+| variant | nand2_1 | nand2_2 | nor2_1 | aoi21_1 | oai21_1 | aoi22_1 | mfa_1 | ama1_1 | ama4_1 | total |
+|---|---|---|---|---|---|---|---|---|---|---|
+| EE | 14 | 8 | 77 | 6 | 1 | 1 | 48 | 0 | 0 | 155 |
+| EM1 | 14 | 8 | 77 | 6 | 1 | 1 | 27 | 21 | 0 | 155 |
+| EM4 | 14 | 8 | 77 | 6 | 1 | 1 | 27 | 0 | 21 | 155 |
+| library block | 28 | 16 | 154 | 12 | 2 | 2 | 54 | 21 | 21 | 310 |
 
 The kit arrays hold these cells (all sky130_fd_sc_hd), and a test holds this table to the generator as well.
 

@@ -1,0 +1,90 @@
+# nand2_2
+
+nand2_2 is a two-input NAND gate of double drive, Y = !(A&B), with 4 transistors in the schematic. Two n-channel devices in series pull Y low, with A next to Y and B next to VGND. Two p-channel devices (pfet_01v8_hvt) in parallel pull Y high. Every device is drawn as two fingers. You can find the schematic in `cells/nand2_2.cdl`. Its port order is A B VGND VNB VPB VPWR Y.
+
+| A | B | Y |
+|---|---|---|
+| 0 | 0 | 1 |
+| 0 | 1 | 1 |
+| 1 | 0 | 1 |
+| 1 | 1 | 0 |
+
+nand2_2 takes the same row space as sky130_fd_sc_hd__nand2_2, because both cells are 5 sites wide. In the array it inverts each a operand bit, whose net reaches a partial product in every row (see the block's guide, `doc/block.md`).
+
+| cell | transistors | width (sites) | width (um) | area (um²) |
+|---|---|---|---|---|
+| nand2_2 | 4 | 5 | 2.30 | 6.26 |
+| sky130_fd_sc_hd__nand2_2 | 4 | 5 | 2.30 | 6.26 |
+
+## Sizing study
+
+The sizes keep the rising and the falling delay of both arcs close together over the loads and input slews of the array. The specification's locked skew rows name the central cells only, so nand2_2 is held to no row of its own. The study takes the points of the central cells' range with every load doubled for the double drive, as the Liberty's loads are.
+
+| points | load (fF) | input slew, 20 % to 80 % (ps) | ramp, 0 to 100 % (ps) |
+|---|---|---|---|
+| bench's point | 6 | 50 | 83.33 |
+| range | 6, 12, 20 and 30 | 20, 50 and 150 | 33.33, 83.33 and 250 |
+
+The study simulates at tt (1.80 V, 25 C) on the nand2_2 section of `benches/skew.sp`. Each arc has one sensitising side state, with the other input at 1. The skew of an arc is abs(tplh - tphl) as a percentage of the mean of the two. You can repeat the study from the project's root:
+
+```
+wamul size nand2_2
+```
+
+This command made every figure of this section. It writes each ngspice run under `build/sizing/nand2_2/` and its table to `build/sizing/nand2_2/table.md`. Sizes are given as fingers x finger width in um.
+
+### Candidates and pick
+
+The layout source draws each input with 2 n-channel and 2 p-channel fingers. The n-channel stack shares one width of 0.42, 0.45 or 0.50 um, and the p-channel fingers of A and of B each take one of 0.75, 0.80, 0.85, 0.90, 0.95 and 1.00 um, which gives 108 candidates. The layout source draws all of them. Each runs at the bench's point and at the 12 points of the range with one device per finger.
+
+| # | n, both inputs | A p | B p | A skew (%) | B skew (%) | worst over the range (%) | at |
+|---|---|---|---|---|---|---|---|
+| 35 | 2 x 0.42 | 2 x 1.00 | 2 x 1.00 | 2.53 | 2.85 | 22.88 | 6 fF, 150 ps (B) |
+| 29 | 2 x 0.42 | 2 x 0.95 | 2 x 1.00 | 0.37 | 2.92 | 22.96 | 6 fF, 150 ps (B) |
+| 23 (pick) | 2 x 0.42 | 2 x 0.90 | 2 x 1.00 | 3.50 | 2.99 | 23.04 | 6 fF, 150 ps (B) |
+| 17 | 2 x 0.42 | 2 x 0.85 | 2 x 1.00 | 6.89 | 3.06 | 23.12 | 6 fF, 150 ps (B) |
+| 71 | 2 x 0.45 | 2 x 1.00 | 2 x 1.00 | 2.24 | 8.04 | 27.11 | 6 fF, 150 ps (B) |
+
+No candidate holds 10 % over the range. The widest B fingers read lowest. From 0.85 um to 1.00 um, A's width moves the figure by only 0.24 points, but it sets A's skew at the bench's point. The study therefore checks one fallback: of the candidates within 5 % at the bench's point and within 0.5 points of the lowest figure (35, 29 and 23), all 5 sites wide, it takes the one of least gate width, candidate 23. The check runs it again over the range, plain and with extra capacitance to VGND on Y and n1, which stands in for wiring that the schematic lacks.
+
+| extra on Y (fF) | extra on n1 (fF) | bench's point (%) | worst over the range (%) | at | points over 10 % |
+|---|---|---|---|---|---|
+| 0 | 0 | 3.50 | 23.04 | 6 fF, 150 ps (B) | 5 of 12 |
+| 1 | 0.5 | 3.20 | 19.96 | 6 fF, 150 ps (B) | 5 of 12 |
+| 2 | 1 | 2.95 | 17.21 | 6 fF, 150 ps (B) | 4 of 12 |
+
+The pick is in `cells/nand2_2.cdl` and `wamul/cells/sizes.py`: A and B at 2 x 0.42 um n-channel, A at 2 x 0.90 um and B at 2 x 1.00 um p-channel.
+
+### The drawn pick over the range
+
+`wamul size` then draws the pick, has `signoff extract` write its netlist and runs that netlist on the same bench. The kit cell runs on the same bench from the kit's own netlist.
+
+| load, slew | worst arc | tplh (ps) | tphl (ps) | nand2_2 skew (%) | sky130_fd_sc_hd__nand2_2, its worst arc (%) |
+|---|---|---|---|---|---|
+| 6 fF, 20 ps | B | 53.8 | 58.9 | 8.96 | 34.20 |
+| 12 fF, 20 ps | B | 76.4 | 85.3 | 10.94 | 33.55 |
+| 20 fF, 20 ps | B | 106.2 | 120.1 | 12.31 | 33.10 |
+| 30 fF, 20 ps | B | 143.2 | 163.5 | 13.24 | 32.78 |
+| 6 fF, 50 ps | A | 63.5 | 61.6 | 2.97 | 35.75 |
+| 12 fF, 50 ps | B | 90.0 | 94.3 | 4.67 | 34.58 |
+| 20 fF, 50 ps | B | 119.9 | 129.4 | 7.62 | 33.85 |
+| 30 fF, 50 ps | B | 156.9 | 172.9 | 9.67 | 33.36 |
+| 6 fF, 150 ps | B | 112.8 | 93.5 | 18.75 | 49.93 |
+| 12 fF, 150 ps | B | 136.4 | 122.7 | 10.61 | 41.56 |
+| 20 fF, 150 ps | A | 167.5 | 158.0 | 5.83 | 37.20 |
+| 30 fF, 150 ps | A | 208.6 | 201.6 | 3.42 | 35.63 |
+
+The drawn cell reads 2.97 % at the bench's point and 18.75 % at its worst point, 6 fF and 150 ps on the B arc, with 5 of the 12 points over 10 %. The kit cell reads 49.93 % at its worst and is over 10 % at every point.
+
+### Where the range is not met
+
+The points over 10 % lie at the two ends of the range. At 150 ps and the light loads the rise is slow: a falling input turns on the hvt p devices only once it has come down past their threshold, and at a light load that late start is a large share of the delay. At 20 ps and the heavy loads the fall through the two n devices in series is the slow edge. Wider p fingers speed the rise at every slew, so they help at 150 ps and hurt at 20 ps. nand2_1 stops at the same corner of the range for the same reason (its datasheet), and DR31 of the design review finds no plain stage of these devices under about 20 % over the range.
+
+## Layout
+
+The layout source is `wamul/cells/nand2_2.py`. The four columns run A A B B at a pitch of 0.42 um, so each input's two fingers share a poly bar with one contact and one pin. On the n side the regions are n1, Y, n1, VGND and n1: the A fingers share the Y drain, the B fingers share the VGND source, and the three n1 regions are joined on a met1 strap at y = 0.615 um, which the LEF gives as an obstruction. On the p side the regions alternate VPWR and Y. Y rises on li1 from the n drain between the A fingers to the p drain above it and runs along a strap under the p row to the p drain between the B fingers. The Y drains of the p row take two contacts each, because a third brings their li1 within li.3 of the VPWR rail at 0.98 um and wider. The pins are on li1 at (0.23, 1.19) for A, (0.69, 1.19) for Y and (1.61, 1.19) for B.
+
+## Characterised figures
+
+The tables below are generated. wamul datasheet printed them in the run given in their first paragraph, from the Liberty that `wamul char nand2_2 --corners tt,ss --out build` had written into `build/liberty/`. The kit cell runs on the testbench of wamul char at the same point, 50 ps and 12 fF, which is the skew point of the Liberty scaled by the drive.
+
