@@ -118,7 +118,7 @@ def test_check_judges_the_named_cell_on_a_fresh_copy(say, polled, tmp_path):
 
 
 def test_unbuilt_cell_is_refused(say, polled, tmp_path):
-    done = polled([sys.executable, "-m", "wamul.cli", "check", "nor2_1", "--root", str(ROOT)], cwd=ROOT)
-    say(f"wamul check nor2_1: exit {done.returncode}, {done.stderr.strip()}")
+    done = polled([sys.executable, "-m", "wamul.cli", "check", "maji_1", "--root", str(ROOT)], cwd=ROOT)
+    say(f"wamul check maji_1: exit {done.returncode}, {done.stderr.strip()}")
     assert done.returncode == 1
-    assert "nor2_1: no layout source yet" in done.stderr
+    assert "maji_1: no layout source yet" in done.stderr

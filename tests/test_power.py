@@ -60,7 +60,8 @@ def test_short_run_on_the_routed_block(short_run, say):
     assert figures.total == pytest.approx(figures.internal + figures.switching + figures.leakage, rel=1e-4)
     assert figures.internal > 0 and figures.switching > 0 and figures.leakage > 0
     drivers = [name for name in result.toggles.counts if "/" in name]
-    assert len(drivers) == 416
+    # 96 adders of two outputs and 214 gates of one
+    assert len(drivers) == 406
     assert result.toggles.per_operation(drivers) >= result.toggles.settled_per_operation(drivers) > 0
 
     # hold the model nets to the array model's count

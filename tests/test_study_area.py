@@ -10,7 +10,7 @@ ROW_HEIGHT = 2.72
 
 # cell widths in um: the library's from its sites (0.46 um each), the kit's from its LEF
 LIBRARY_WIDTHS = {"nand2_1": 3 * 0.46, "nand2_2": 5 * 0.46, "nor2_1": 7 * 0.46, "aoi21_1": 11 * 0.46,
-                  "oai21_1": OAI21_SITES * 0.46, "aoi22_1": 9 * 0.46, "mfa_1": 19 * 0.46, "ama4_1": 12 * 0.46}
+                  "oai21_1": 6 * 0.46, "aoi22_1": 9 * 0.46, "mfa_1": 19 * 0.46, "ama4_1": 12 * 0.46}
 KIT_WIDTHS = {"sky130_fd_sc_hd__and2_1": 2.30, "sky130_fd_sc_hd__fa_1": 7.36, "sky130_fd_sc_hd__ha_1": 4.60,
               "sky130_fd_sc_hd__or2b_1": 2.76}
 

@@ -1,7 +1,7 @@
 # aoi21_1 layout
 
-from .devices import (CONTACT, HEIGHT, PITCH, Gate, diffusion, gate_lines, pin, poly_contact, round_grid, strap,
-                      template, tie_to_rail)
+from .devices import (CONTACT, PITCH, Gate, diffusion, gate_lines, pin, poly_contact, round_grid, strap,
+                      template, tie_and_strap, tie_to_rail)
 
 SITES = 11
 FIRST = 0.415
@@ -55,14 +55,7 @@ def build(sizes):
         pin(cell, net, track, 3)
 
     # tie VPWR to its rail and gather p1 on a met1 strap
-    for net, region in zip(P_NETS, p_regions):
-        x = region.contacts[0][0]
-        if net == "VPWR":
-            tie_to_rail(cell, region, HEIGHT)
-        elif net == "p1":
-            top = region.contacts[-1][1] + CONTACT
-            cell.rect("li1", x - 0.08, P1_STRAP - CONTACT / 2, x + CONTACT + 0.08, top)
-    strap(cell, [region for net, region in zip(P_NETS, p_regions) if net == "p1"], P1_STRAP)
+    tie_and_strap(cell, P_NETS, p_regions, "p1", P1_STRAP)
 
     # tie VGND to its rail and gather n1 on a met1 strap
     for net, region in n_regions:

@@ -262,6 +262,19 @@ def tie_to_rail(cell, region, rail):
         cell.rect("li1", x, region.contacts[0][1] - 0.08, x + CONTACT, rail)
 
 
+def tie_and_strap(cell, nets, regions, strap_net, y):
+    """Tie each VPWR region of a p row to its rail and gather the regions of strap_net on a met1
+    strap at height y, each climbing to it on li1 from the top of its contact stack."""
+    for net, region in zip(nets, regions):
+        x = region.contacts[0][0]
+        if net == "VPWR":
+            tie_to_rail(cell, region, HEIGHT)
+        elif net == strap_net:
+            top = region.contacts[-1][1] + CONTACT
+            cell.rect("li1", x - 0.08, y - CONTACT / 2, x + CONTACT + 0.08, top)
+    strap(cell, [region for net, region in zip(nets, regions) if net == strap_net], y)
+
+
 def strap(cell, regions, y):
     """Join the contact stacks of several regions on met1 at height y.
 

@@ -388,13 +388,16 @@ GRIDS = {
 # The row cells after the central five. Every rise of nor2_1 runs through two p devices in
 # series against one n device, so its p stack folds into 3 or 4 fingers a device (DR24). The
 # series p devices of oai21_1 (A1, A2) and aoi22_1 (every input) fold into 2, and nand2_2 is
-# nand2_1 with every device in two fingers.
+# nand2_1 with every device in two fingers. On aoi22_1's A arcs Y falls together with p1, which
+# the B devices keep joined to it, so the A stack may take wider n devices than the B stack.
 NAND2_2_N = (0.42, 0.45, 0.50)
 NAND2_2_P = (0.75, 0.80, 0.85, 0.90, 0.95, 1.00)
 NOR2_P = (0.75, 0.80, 0.85, 0.90, 0.95, 1.00)
 OAI21_A_P = (0.80, 0.90, 1.00)
 OAI21_B1_P = (0.60, 0.70, 0.80, 0.90, 1.00)
-AOI22_P = (0.75, 0.80, 0.85, 0.90, 0.95, 1.00)
+AOI22_A_N = (0.42, 0.50, 0.60)
+AOI22_A_P = (0.75, 0.80, 0.85)
+AOI22_B_P = (0.90, 0.95, 1.00)
 GRIDS |= {
     "nand2_2": [
         {"A": Size(2, n_width, 2, a_width), "B": Size(2, n_width, 2, b_width)}
@@ -415,10 +418,11 @@ GRIDS |= {
         for b1_fingers, b1_width in [(1, width) for width in OAI21_B1_P] + [(2, 0.60)]
     ],
     "aoi22_1": [
-        {"A1": Size(1, 0.42, 2, a_width), "A2": Size(1, 0.42, 2, a_width), "B1": Size(1, 0.42, 2, b_width),
+        {"A1": Size(1, n_width, 2, a_width), "A2": Size(1, n_width, 2, a_width), "B1": Size(1, 0.42, 2, b_width),
          "B2": Size(1, 0.42, 2, b_width)}
-        for a_width in AOI22_P
-        for b_width in AOI22_P
+        for n_width in AOI22_A_N
+        for a_width in AOI22_A_P
+        for b_width in AOI22_B_P
     ],
 }
 

@@ -15,7 +15,7 @@ make test       # installs the Python environment, draws every built cell, route
 
 ## Cells
 
-Five cells of release 1 are built. Each has a schematic in `cells/`, a layout source in `wamul/cells/` and a datasheet in `doc/datasheets/` that sets it beside its nearest kit cell. The others of the release stand in `signoff/pending`.
+Nine cells of release 1 are built. Each has a schematic in `cells/`, a layout source in `wamul/cells/` and a datasheet in `doc/datasheets/` that sets it beside its nearest kit cell. The others of the release stand in `signoff/pending`.
 
 | cell | function | transistors | width (sites) | kit cell (sites) |
 |---|---|---|---|---|
@@ -24,6 +24,10 @@ Five cells of release 1 are built. Each has a schematic in `cells/`, a layout so
 | mfa_1 | exact full adder, mirror topology (COUT = majority, SUM = A^B^CIN) | 28 | 19 | sky130_fd_sc_hd__fa_1 (16) |
 | ama1_1 | approximate full adder AMA1, fully complementary stages (COUT = B\|(A&CIN), SUM = CIN&!(A^B)) | 20 | 14 | sky130_fd_sc_hd__fa_1 (16) |
 | ama4_1 | approximate full adder AMA4, fully complementary stages (COUT = A, SUM = CIN&(!A\|B)) | 15 | 12 | sky130_fd_sc_hd__fa_1 (16) |
+| nand2_2 | Y = !(A&B), double drive | 4 | 5 | sky130_fd_sc_hd__nand2_2 (5) |
+| nor2_1 | Y = !(A\|B) | 4 | 7 | sky130_fd_sc_hd__nor2_1 (3) |
+| oai21_1 | Y = !((A1\|A2)&B1) | 6 | 6 | sky130_fd_sc_hd__o21ai_1 (4) |
+| aoi22_1 | Y = !((A1&A2)\|(B1&B2)) | 8 | 9 | sky130_fd_sc_hd__a22oi_1 (6) |
 
 ## Commands
 

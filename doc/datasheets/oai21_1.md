@@ -1,0 +1,91 @@
+# oai21_1
+
+oai21_1 is an OR-AND-invert gate, Y = !((A1|A2)&B1), with 6 transistors in the schematic. On the n-channel side, A1 and A2 in parallel feed the node n1 from VGND, and B1 connects n1 to Y. On the p-channel side (pfet_01v8_hvt), A1 and A2 in series (A1 next to VPWR, joined at p1) pull Y high in parallel with B1. It is the dual of aoi21_1. You can find the schematic in `cells/oai21_1.cdl`. Its port order is A1 A2 B1 VGND VNB VPB VPWR Y.
+
+| A1 | A2 | B1 | Y |
+|---|---|---|---|
+| 0 | 0 | x | 1 |
+| x | x | 0 | 1 |
+| 1 | x | 1 | 0 |
+| x | 1 | 1 | 0 |
+
+oai21_1 is 6 sites wide against the 4 sites of sky130_fd_sc_hd__o21ai_1, so you must plan 2 more sites per instance than for the kit cell. In the array it forms the XNOR of the half adder of row 1, column 7 (see the block's guide, `doc/block.md`).
+
+| cell | transistors | width (sites) | width (um) | area (um²) |
+|---|---|---|---|---|
+| oai21_1 | 6 | 6 | 2.76 | 7.51 |
+| sky130_fd_sc_hd__o21ai_1 | 6 | 4 | 1.84 | 5.00 |
+
+## Sizing study
+
+The sizes keep the rising and the falling delay of every arc close together over the loads and input slews of the array. The specification's locked skew rows name the central cells only, so oai21_1 is held to no row of its own. The study takes the points of the central cells' range.
+
+| points | load (fF) | input slew, 20 % to 80 % (ps) | ramp, 0 to 100 % (ps) |
+|---|---|---|---|
+| bench's point | 6 | 50 | 83.33 |
+| range | 3, 6, 10 and 15 | 20, 50 and 150 | 33.33, 83.33 and 250 |
+
+The study simulates at tt (1.80 V, 25 C) on the oai21_1 section of `benches/skew.sp`. The A1 and A2 arcs have one sensitising side state (the other A input at 0, B1 at 1), and the B1 arc has three (A1 A2 = 01, 10 and 11). You can repeat the study from the project's root:
+
+```
+wamul size oai21_1
+```
+
+This command made every figure of this section. It writes each ngspice run under `build/sizing/oai21_1/` and its table to `build/sizing/oai21_1/table.md`. Sizes are given as fingers x finger width in um.
+
+### Candidates and pick
+
+The rise of the A arcs runs through the two p devices of A1 and A2 in series, so each of them takes 2 fingers, and the fall of every arc runs through two n devices in series. Every n device is one finger of 0.42 um. The p fingers of A1 and of A2 each take 0.80, 0.90 or 1.00 um, and B1 takes one finger of 0.60, 0.70, 0.80, 0.90 or 1.00 um or two of 0.60 um, which gives 54 candidates. The layout source draws all of them. Each runs at the bench's point and at the 12 points of the range with one device per finger.
+
+| # | A1 p | A2 p | B1 p | sites | A1 skew (%) | A2 skew (%) | B1 skew (%) | worst over the range (%) | at |
+|---|---|---|---|---|---|---|---|---|---|
+| 12 | 2 x 0.80 | 2 x 1.00 | 1 x 0.60 | 6 | 8.35 | 0.33 | 5.17 | 19.40 | 15 fF, 150 ps (B1) |
+| 37 | 2 x 1.00 | 2 x 0.80 | 1 x 0.70 | 6 | 9.53 | 0.18 | 4.06 | 19.88 | 3 fF, 150 ps (A2) |
+| 6 | 2 x 0.80 | 2 x 0.90 | 1 x 0.60 | 6 | 4.19 | 3.65 | 7.18 | 20.80 | 3 fF, 150 ps (A2) |
+| 7 | 2 x 0.80 | 2 x 0.90 | 1 x 0.70 | 6 | 4.22 | 3.60 | 5.52 | 21.18 | 3 fF, 20 ps (B1) |
+| 19 (pick) | 2 x 0.90 | 2 x 0.80 | 1 x 0.70 | 6 | 4.87 | 3.86 | 3.74 | 21.75 | 3 fF, 150 ps (A2) |
+| 5 | 2 x 0.80 | 2 x 0.80 | 2 x 0.60 | 7 | 0.52 | 8.11 | 41.45 | 58.82 | 3 fF, 20 ps (B1) |
+
+B1 needs the narrowest p device of the cell. Its rise runs through one p device and its fall through two n devices in series, so a single finger of 0.60 to 0.70 um matches them, and two fingers rise far too fast (candidate 5). The A arcs pull the other way: their rise runs through the two p devices in series. No candidate holds 10 % over the range, so the study checks one fallback, the candidate of the lowest figure among those within 5 % on every arc at the bench's point. That is candidate 19. Candidates 12, 37, 6 and 7 read lower over the range but 5.5 % to 9.5 % on one arc at the bench's point. The check runs it again over the range, plain and with extra capacitance to VGND on Y and on n1 and p1.
+
+| extra on Y (fF) | extra on n1 and p1 (fF) | bench's point (%) | worst over the range (%) | at | points over 10 % |
+|---|---|---|---|---|---|
+| 0 | 0 | 4.87 | 21.75 | 3 fF, 150 ps (A2) | 5 of 12 |
+| 1 | 0.5 | 5.23 | 17.18 | 3 fF, 150 ps (A2) | 4 of 12 |
+| 2 | 1 | 5.51 | 15.16 | 3 fF, 20 ps (B1) | 4 of 12 |
+
+The pick is in `cells/oai21_1.cdl` and `wamul/cells/sizes.py`: every n device at 1 x 0.42 um, A1 at 2 x 0.90 um, A2 at 2 x 0.80 um and B1 at 1 x 0.70 um p-channel.
+
+### The drawn pick over the range
+
+`wamul size` then draws the pick, has `signoff extract` write its netlist and runs that netlist on the same bench. The kit cell runs on the same bench from the kit's own netlist.
+
+| load, slew | worst arc | tplh (ps, side) | tphl (ps, side) | oai21_1 skew (%) | sky130_fd_sc_hd__o21ai_1, its worst arc (%) |
+|---|---|---|---|---|---|
+| 3 fF, 20 ps | B1 | 69.4 (10) | 82.3 (10) | 16.97 | 87.67 |
+| 6 fF, 20 ps | A1 | 113.0 (01) | 124.4 (01) | 9.64 | 90.17 |
+| 10 fF, 20 ps | A1 | 148.7 (01) | 160.0 (01) | 7.32 | 91.79 |
+| 15 fF, 20 ps | A1 | 193.1 (01) | 204.0 (01) | 5.48 | 92.81 |
+| 3 fF, 50 ps | B1 | 82.4 (10) | 92.5 (10) | 11.61 | 79.08 |
+| 6 fF, 50 ps | A1 | 126.2 (01) | 133.8 (01) | 5.86 | 83.63 |
+| 10 fF, 50 ps | A1 | 162.0 (01) | 169.5 (01) | 4.55 | 86.90 |
+| 15 fF, 50 ps | B1 | 209.4 (10) | 199.7 (10) | 4.75 | 89.11 |
+| 3 fF, 150 ps | A2 | 127.8 (01) | 110.2 (01) | 14.79 | 75.05 |
+| 6 fF, 150 ps | A2 | 155.0 (01) | 138.7 (01) | 11.08 | 74.25 |
+| 10 fF, 150 ps | A2 | 191.0 (01) | 174.8 (01) | 8.89 | 76.95 |
+| 15 fF, 150 ps | B1 | 254.9 (10) | 234.8 (10) | 8.22 | 80.58 |
+
+The drawn cell reads 5.86 % at the bench's point and 16.97 % at its worst point, 3 fF and 20 ps on the B1 arc, with 4 of the 12 points over 10 %. The kit cell rises about twice as slowly as it falls and reads 74.25 % to 92.81 %.
+
+### Where the range is not met
+
+The failing points lie at 3 fF, and at 6 fF for the slowest slew. At 20 ps and 50 ps B1 falls slower than it rises, because its fall runs through B1 and an A device in series while its rise runs through B1's own p device alone. At 150 ps A2 rises slower than it falls: the hvt p devices turn on only once the slow input has come down past their threshold, the rise runs through two of them in series, and at a light load that late start is a large share of the delay. A wider B1 finger would fix neither, and wider A fingers trade the 150 ps points against the 20 ps points of the A1 arc, as in aoi21_1 and nor2_1.
+
+## Layout
+
+The layout source is `wamul/cells/oai21_1.py`. The p row is one diffusion under five columns, A1 A1 B1 A2 A2, whose regions run VPWR, p1, VPWR, Y, p1 and Y. The A1 pair folds about a shared VPWR region and the A2 pair about a shared Y region, rather than into two mirrored copies of the stack, so that each input's two fingers lie side by side on one poly bar. The two p1 regions are strapped on met1 at y 2.11 to 2.34 um. On the n side the devices of A1 and B1 form one island (VGND, A1, n1, B1, Y) under the first and the third column, with n1 running on under the second, and A2 sits alone under the fifth. The two n1 regions are strapped on met1 at y 0.38 to 0.61 um. Both straps appear as obstructions in the LEF. Y climbs on li1 from its n contact beside B1 and runs under the p contacts of both Y regions. The layout source also draws B1 with two fingers, which joins them on met1 and takes 7 sites. The pins are on li1 at (0.69, 1.19) for A1, (1.15, 1.19) for B1, (2.07, 1.19) for A2 and (2.53, 1.87) for Y.
+
+## Characterised figures
+
+The tables below are generated. wamul datasheet printed them in the run given in their first paragraph, from the Liberty that `wamul char oai21_1 --corners tt,ss --out build` had written into `build/liberty/`.
+
