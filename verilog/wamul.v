@@ -94,3 +94,70 @@ module aoi21_1 (A1, A2, B1, Y);
     (B1 => Y) = (0.084, 0.081);
   endspecify
 endmodule
+
+`ifdef USE_POWER_PINS
+module nand2_2 (A, B, VGND, VNB, VPB, VPWR, Y);
+  inout VGND, VNB, VPB, VPWR;
+`else
+module nand2_2 (A, B, Y);
+`endif
+  input A, B;
+  output Y;
+  assign Y = ~(A & B);
+
+  specify
+    (A => Y) = (0.089, 0.088);
+    (B => Y) = (0.090, 0.094);
+  endspecify
+endmodule
+
+`ifdef USE_POWER_PINS
+module nor2_1 (A, B, VGND, VNB, VPB, VPWR, Y);
+  inout VGND, VNB, VPB, VPWR;
+`else
+module nor2_1 (A, B, Y);
+`endif
+  input A, B;
+  output Y;
+  assign Y = ~(A | B);
+
+  specify
+    (A => Y) = (0.095, 0.097);
+    (B => Y) = (0.077, 0.075);
+  endspecify
+endmodule
+
+`ifdef USE_POWER_PINS
+module oai21_1 (A1, A2, B1, VGND, VNB, VPB, VPWR, Y);
+  inout VGND, VNB, VPB, VPWR;
+`else
+module oai21_1 (A1, A2, B1, Y);
+`endif
+  input A1, A2, B1;
+  output Y;
+  assign Y = ~((A1 | A2) & B1);
+
+  specify
+    (A1 => Y) = (0.127, 0.134);
+    (A2 => Y) = (0.113, 0.111);
+    (B1 => Y) = (0.115, 0.120);
+  endspecify
+endmodule
+
+`ifdef USE_POWER_PINS
+module aoi22_1 (A1, A2, B1, B2, VGND, VNB, VPB, VPWR, Y);
+  inout VGND, VNB, VPB, VPWR;
+`else
+module aoi22_1 (A1, A2, B1, B2, Y);
+`endif
+  input A1, A2, B1, B2;
+  output Y;
+  assign Y = ~((A1 & A2) | (B1 & B2));
+
+  specify
+    (A1 => Y) = (0.141, 0.148);
+    (A2 => Y) = (0.148, 0.151);
+    (B1 => Y) = (0.111, 0.113);
+    (B2 => Y) = (0.118, 0.115);
+  endspecify
+endmodule

@@ -27,10 +27,10 @@ SIZES = {
         "B1": {"fn": 1, "wn": 0.42, "fp": 1, "wp": 0.70},
     },
     "aoi22_1": {
-        "A1": {"fn": 1, "wn": 0.42, "fp": 2, "wp": 0.90},
-        "A2": {"fn": 1, "wn": 0.42, "fp": 2, "wp": 0.90},
-        "B1": {"fn": 1, "wn": 0.42, "fp": 2, "wp": 0.90},
-        "B2": {"fn": 1, "wn": 0.42, "fp": 2, "wp": 0.90},
+        "A1": {"fn": 1, "wn": 0.50, "fp": 2, "wp": 0.80},
+        "A2": {"fn": 1, "wn": 0.50, "fp": 2, "wp": 0.80},
+        "B1": {"fn": 1, "wn": 0.42, "fp": 2, "wp": 1.00},
+        "B2": {"fn": 1, "wn": 0.42, "fp": 2, "wp": 1.00},
     },
     # mfa_1 is sized per device: fingers (f) and finger width in um (w) of each transistor.
     "mfa_1": {
