@@ -9,6 +9,9 @@ import pytest
 
 from wamul.cells import LAYOUTS, build, ports
 from wamul.cells.cdl import CdlError
+from wamul.cells.sizes import SIZES
+from wamul.char import sizing
+from wamul.char.sizing import BenchPoint
 
 ROOT = Path(__file__).resolve().parents[1]
 DATASHEETS = ROOT / "doc" / "datasheets"
@@ -88,3 +91,33 @@ def test_datasheet_table_refused_when_missing(say, tmp_path, monkeypatch):
     with pytest.raises(AssertionError, match="0 rows of nor2_1"):
         datasheet_sites("nor2_1")
     say("a datasheet without a readable width row is refused")
+
+
+# worst point of each drawn cell over its range, as its datasheet gives it
+DRAWN_WORST = {
+    "nand2_2": (BenchPoint("250p", "6f"), "B", 18.75),
+    "nor2_1": (BenchPoint("33.33p", "3f"), "A", 11.84),
+    "oai21_1": (BenchPoint("33.33p", "3f"), "B1", 16.97),
+    "aoi22_1": (BenchPoint("250p", "3f"), "B2", 15.62),
+}
+
+
+@pytest.mark.parametrize("name", ROW_CELLS)
+def test_drawn_worst_point_matches_the_datasheet(say, tmp_path, name):
+    point, arc_pin, expected = DRAWN_WORST[name]
+    text = (DATASHEETS / f"{name}.md").read_text()
+    where = f"{point.farads * 1e15:g} fF and {0.6 * point.seconds * 1e12:.0f} ps on the {arc_pin} arc"
+    assert f"{expected:.2f} % at its worst point, {where}" in text
+
+    # run the extracted netlist that make char leaves on the bench at that point
+    netlist = ROOT / "build" / "extracted" / f"{name}.spice"
+    assert netlist.is_file(), f"no {netlist}; run make char first"
+    alias = f"{name}_drawn"
+    entry = (name, alias, re.sub(rf"\b{re.escape(name)}\b", alias, netlist.read_text()))
+    sizes = sizing.plan_sizes(name, SIZES[name])
+    result, = sizing.simulate(tmp_path, [entry], [sizes], point=point)
+    arc, = [arc for arc in result.arcs if arc.pin == arc_pin]
+    say(f"{name} at {point.title}: {arc_pin} rises in {arc.tplh * 1e12:.1f} ps and falls in {arc.tphl * 1e12:.1f} ps, "
+        f"{arc.skew_pct:.2f} % against the datasheet's {expected:.2f} %")
+    assert result.worst_pct == pytest.approx(arc.skew_pct)
+    assert abs(arc.skew_pct - expected) < 0.01, f"run wamul size {name} again and refresh its datasheet"

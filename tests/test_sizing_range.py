@@ -33,6 +33,32 @@ def test_lock_gives_twelve_points_per_cell():
                                                                      "3 fF, 150 ps", "15 fF, 150 ps"}
 
 
+def test_unlocked_cells_take_the_central_points_scaled_by_drive():
+    print("the row cells without a locked row take nand2_1's points, nand2_2 with its loads doubled")
+    central = sizing.range_points("nand2_1")
+    for name in sizing.UNLOCKED:
+        points = sizing.range_points(name)
+        scale = 2 if name == "nand2_2" else 1
+        print(f"  {name}: {', '.join(point.title for point in points)}")
+        assert [point.ramp for point in points] == [point.ramp for point in central]
+        assert [point.farads for point in points] == pytest.approx([scale * point.farads for point in central])
+    assert {point.title for point in sizing.corners(sizing.range_points("nand2_2"))} == {
+        "6 fF, 20 ps", "30 fF, 20 ps", "6 fF, 150 ps", "30 fF, 150 ps"}
+
+
+@pytest.mark.parametrize("case, message", [
+    ("no_row", "0 spec rows named skew_range_nand2_1"),
+    ("garbled_value", "'3x' is not a SPICE value"),
+])
+def test_unlocked_cell_fails_on_a_broken_central_row(case, message, tmp_path):
+    # the cases name mfa_1's row, so they are copied with nand2_1's name
+    path = tmp_path / f"range_{case}.toml"
+    path.write_text((CASES / f"range_{case}.toml").read_text().replace("skew_range_mfa_1", "skew_range_nand2_1"))
+    print(f"nor2_1 over {path.name} is refused with '{message}'")
+    with pytest.raises(SizingError, match=re.escape(message)):
+        sizing.range_points("nor2_1", path)
+
+
 @pytest.mark.parametrize("case, message", [
     ("no_row", "0 spec rows named skew_range_mfa_1"),
     ("garbled_value", "'3x' is not a SPICE value"),

@@ -75,7 +75,7 @@ The pick is in `cells/aoi22_1.cdl` and `wamul/cells/sizes.py`: A1 and A2 at 1 x 
 | 10 fF, 150 ps | B2 | 193.8 (101) | 178.1 (101) | 8.47 | 82.41 |
 | 15 fF, 150 ps | A2 | 266.5 (110) | 248.5 (100) | 7.01 | 84.76 |
 
-The drawn cell reads 7.12 % at the bench's point and 15.62 % at its worst point, 3 fF and 150 ps on the B2 arc, with 5 of the 12 points over 10 %. The kit cell reads 81.30 % to 99.87 %.
+The drawn cell reads 7.12 % at the bench's point and 15.62 % at its worst point, 3 fF and 150 ps on the B2 arc, with 5 of the 12 points over 10 %. The kit cell reads 81.30 % to 99.87 %. `signoff run signoff/wamul.toml` runs the same bench on the netlist that `signoff extract` writes, at the bench's point and at the points of the range. Its run on commit b70191c read aoi22_1 at 7.12 % at the bench's point, 15.61 % at 3 fF and 20 ps and 15.62 % at 3 fF and 150 ps, as the table gives.
 
 ### Where the range is not met
 

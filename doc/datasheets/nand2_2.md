@@ -74,7 +74,7 @@ The pick is in `cells/nand2_2.cdl` and `wamul/cells/sizes.py`: A and B at 2 x 0.
 | 20 fF, 150 ps | A | 167.5 | 158.0 | 5.83 | 37.20 |
 | 30 fF, 150 ps | A | 208.6 | 201.6 | 3.42 | 35.63 |
 
-The drawn cell reads 2.97 % at the bench's point and 18.75 % at its worst point, 6 fF and 150 ps on the B arc, with 5 of the 12 points over 10 %. The kit cell reads 49.93 % at its worst and is over 10 % at every point.
+The drawn cell reads 2.97 % at the bench's point and 18.75 % at its worst point, 6 fF and 150 ps on the B arc, with 5 of the 12 points over 10 %. The kit cell reads 49.93 % at its worst and is over 10 % at every point. `signoff run signoff/wamul.toml` runs the same bench on the netlist that `signoff extract` writes, at the bench's point and at the specification's range points, whose loads are not doubled. Its run on commit b70191c read nand2_2 at 2.97 % at the bench's point (A 63.5 ps rise, 61.6 ps fall), as the table gives, and 24.61 % at 3 fF and 150 ps, a point below nand2_2's range.
 
 ### Where the range is not met
 

@@ -76,7 +76,7 @@ The pick is in `cells/nor2_1.cdl` and `wamul/cells/sizes.py`: A and B at 1 x 0.4
 | 10 fF, 150 ps | B | 141.9 | 131.9 | 7.31 | 88.29 |
 | 15 fF, 150 ps | B | 172.2 | 158.7 | 8.18 | 94.80 |
 
-The drawn cell reads 3.33 % at the bench's point and 11.84 % at its worst point, 3 fF and 20 ps on the A arc, the only point over 10 %. The kit cell rises two to four times as slowly as it falls and reads 84.00 % to 122.63 %.
+The drawn cell reads 3.33 % at the bench's point and 11.84 % at its worst point, 3 fF and 20 ps on the A arc, the only point over 10 %. The kit cell rises two to four times as slowly as it falls and reads 84.00 % to 122.63 %. `signoff run signoff/wamul.toml` runs the same bench on the netlist that `signoff extract` writes, at the bench's point and at the points of the range. Its run on commit b70191c read nor2_1 at 3.32 % at the bench's point and 11.84 % at 3 fF and 20 ps, as the table gives.
 
 ### Where the range is not met
 

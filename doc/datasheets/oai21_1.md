@@ -75,7 +75,7 @@ The pick is in `cells/oai21_1.cdl` and `wamul/cells/sizes.py`: every n device at
 | 10 fF, 150 ps | A2 | 191.0 (01) | 174.8 (01) | 8.89 | 76.95 |
 | 15 fF, 150 ps | B1 | 254.9 (10) | 234.8 (10) | 8.22 | 80.58 |
 
-The drawn cell reads 5.86 % at the bench's point and 16.97 % at its worst point, 3 fF and 20 ps on the B1 arc, with 4 of the 12 points over 10 %. The kit cell rises about twice as slowly as it falls and reads 74.25 % to 92.81 %.
+The drawn cell reads 5.86 % at the bench's point and 16.97 % at its worst point, 3 fF and 20 ps on the B1 arc, with 4 of the 12 points over 10 %. The kit cell rises about twice as slowly as it falls and reads 74.25 % to 92.81 %. `signoff run signoff/wamul.toml` runs the same bench on the netlist that `signoff extract` writes, at the bench's point and at the points of the range. Its run on commit b70191c read oai21_1 at 5.86 % at the bench's point and 16.97 % at 3 fF and 20 ps, as the table gives.
 
 ### Where the range is not met
 
