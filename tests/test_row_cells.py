@@ -1,7 +1,6 @@
 # Row cells: schematics and widths
 
 import re
-import shutil
 import sys
 from pathlib import Path
 
@@ -13,6 +12,8 @@ from wamul.cells.sizes import SIZES
 from wamul.char import sizing
 from wamul.char.sizing import BenchPoint
 
+from test_schematics import project_with
+
 ROOT = Path(__file__).resolve().parents[1]
 DATASHEETS = ROOT / "doc" / "datasheets"
 ROW_CELLS = ("nand2_2", "nor2_1", "oai21_1", "aoi22_1")
@@ -21,13 +22,6 @@ SITE_NM = 460
 
 def head(text):
     return next(line.split() for line in text.splitlines() if line.lower().startswith(".subckt"))
-
-
-def project_with(tmp_path, name, text):
-    project = tmp_path / "project"
-    shutil.copytree(ROOT / "cells", project / "cells")
-    (project / "cells" / f"{name}.cdl").write_text(text)
-    return project
 
 
 def datasheet_sites(name):

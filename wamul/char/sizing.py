@@ -222,17 +222,6 @@ CELLS = {
             ("XMP3", "Y", "B1", "p1", "p"),
         ),
     ),
-    "nand2_2": Cell(
-        "nand2_2",
-        ("A", "B"),
-        lambda level: {"Y": not (level["A"] and level["B"])},
-        (
-            ("XMN1", "Y", "A", "n1", "n"),
-            ("XMN2", "n1", "B", "VGND", "n"),
-            ("XMP1", "Y", "A", "VPWR", "p"),
-            ("XMP2", "Y", "B", "VPWR", "p"),
-        ),
-    ),
     "nor2_1": Cell(
         "nor2_1",
         ("A", "B"),
@@ -283,6 +272,10 @@ CELLS = {
         inverters=MFA_INVERTERS,
     ),
 }
+
+
+# nand2_2 is nand2_1's schematic at double drive.
+CELLS["nand2_2"] = replace(CELLS["nand2_1"], name="nand2_2")
 
 
 # The AMA stages are fully complementary, listed as in their CDL files.
