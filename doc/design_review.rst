@@ -149,7 +149,7 @@ This review worked cases through the approximate adders with their faults and th
 Second review
 -------------
 
-These cases were found by reading the plan and the specification.
+SR1 was found by reading the plan and the specification, SR2 by re-simulating table entries with a 1 ps step.
 
 .. list-table::
    :header-rows: 1
@@ -165,6 +165,11 @@ These cases were found by reading the plan and the specification.
      - serious
      - Each cell group of every committed Liberty file will carry the hash of the extracted netlist it was characterised from, and a project test in CI will compare the hashes of every committed library, ff included, with the netlists just extracted.
      - Not built yet: no Liberty exists. The case stands in the pending list until the characteriser writes the hash and its test runs in CI.
+   * - SR2
+     - Grid runs stepped 200 ps through slow input ramps, ahead of the forced points, so adder tables read up to 7.1 % fast at 250 ps.
+     - serious
+     - Points forced from each input edge onward.
+     - ``tests/test_slow_slew_tables.py``, ``tests/test_grid_step.py``
 
 Review of the two-pass sizing study
 -----------------------------------

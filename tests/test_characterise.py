@@ -544,6 +544,64 @@ def test_schedule_windows_hold_the_predicted_edges(say):
     assert plan.end - plan.edges[1] >= ramp + char.SETTLE_NS
 
 
+@pytest.mark.parametrize("delay_ps, slew_ps, lead", [(300, 30, True), (30, 200, False)],
+                         ids=["window after the edge", "window at the edge"])
+def test_schedule_forces_points_from_the_input_edge(delay_ps, slew_ps, lead, say):
+    # A 250 ps slew once ran its input ramp in 200 ps steps, ahead of the window, and put
+    # ama1_1's SUM 21 ps early.
+    delay = {"rise": delay_ps * PS, "fall": delay_ps * PS}
+    slew = {"rise": slew_ps * PS, "fall": slew_ps * PS}
+    plan = char.schedule(ARC_A, 0.25, 0.0005, delay, slew)
+    for number, edge in enumerate(plan.edges):
+        low = plan.windows[number][0]
+        before = [tick for tick in plan.ticks if edge <= tick < low]
+        gaps = [later - earlier for earlier, later in zip([edge, *before], [*before, low])][1:]
+        say(f"delay {delay_ps} ps, output slew {slew_ps} ps, edge {number}: input at {edge:g} ns, window from {low:g} ns, "
+            f"{len(before)} points before it, widest gap {max(gaps, default=0) * 1e3:.1f} ps")
+        if lead:
+            assert before[0] == pytest.approx(edge, abs=1e-6)
+            assert len(before) >= char.LEAD_TICKS - 1
+            assert max(gaps) <= (low - edge) / char.LEAD_TICKS + 1e-6
+        else:
+            assert low == pytest.approx(edge, abs=1e-9) and not before
+
+
+def ticked(count: int) -> char.Schedule:
+    plan = char.schedule(ARC_A, 0.05, 0.006, {"rise": 90 * PS, "fall": 90 * PS}, {"rise": 80 * PS, "fall": 80 * PS})
+    return char.Schedule(plan.slew, plan.load, plan.edges, plan.end, plan.windows,
+                         tuple(round(1 + index * 0.001, 6) for index in range(count)))
+
+
+@pytest.mark.parametrize("count, sources", [(char.TICKS_PER_SOURCE, 1), (char.TICKS_PER_SOURCE + 1, 2),
+                                            (2 * char.TICKS_PER_SOURCE + 1, 3)],
+                         ids=["at the limit", "just past it", "just past twice it"])
+def test_grid_deck_splits_the_forced_points(count, sources, say):
+    plans = [ticked(count), ticked(5)]
+    deck = char.grid_deck(ARC_A, ARC_A.states[0], plans, CORNERS["tt"], NETLIST)
+    declared = re.findall(r"^vtick(\d+) tick\1 0 pwl", deck, re.M)
+    altered = re.findall(r"^alter @vtick(\d+)\[pwl\] = \[ 0 0 (.*) \]$", deck, re.M)
+    say(f"{count} forced points: {len(declared)} sources, {len(altered)} alter lines, longest "
+        f"{max(len(corners.split()) // 2 for _, corners in altered)} points")
+    assert len(declared) == sources and len(altered) == sources * len(plans)
+
+    # every point lands in exactly one source of at most the limit
+    for number, plan in enumerate(plans):
+        mine = altered[number * sources:(number + 1) * sources]
+        found = [float(corner[:-1]) for _, corners in mine for corner in corners.split()[::2]]
+        assert sorted(found) == pytest.approx(list(plan.ticks), abs=1e-9)
+        assert all(len(corners.split()) // 2 <= char.TICKS_PER_SOURCE for _, corners in mine)
+
+
+def test_ngspice_keeps_a_full_source(tmp_path, say):
+    say(f"ngspice alters a pwl source to {char.TICKS_PER_SOURCE} forced points and one step, and keeps the step")
+    corners = " ".join(f"{1 + index * 0.001:g}n 0" for index in range(char.TICKS_PER_SOURCE))
+    deck = "\n".join(["* alter of a long pwl vector", "vtick tick 0 pwl(0 0 1n 0)", "rtick tick 0 1k", ".control",
+                      f"alter @vtick[pwl] = [ 0 0 {corners} 2n 1 ]", "tran 10p 3n", "meas tran last find v(tick) at=2.5n",
+                      ".endc", ".end"]) + "\n"
+    values, failed = ngspice.control_measures(ngspice.run(tmp_path, deck), re.compile("last"))
+    assert not failed and values["last"] == pytest.approx(1.0)
+
+
 def grid_log(schedule, times: dict) -> str:
     """Control-mode measure lines of one point, with the given crossing times in ns."""
     lines = []

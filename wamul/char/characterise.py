@@ -387,12 +387,20 @@ def read_points(log: str, arc: Arc, state, points, corner: Corner) -> list[Point
 # Grid runs
 
 # A grid batch runs every point as a transient of its own in one ngspice process, with forced
-# time points only where the probes place its output edges. One transient shared by all points
-# steps every copy at the pace of the fastest edge and took five to ten times as long. A point
-# whose crossings fall outside its windows is run again in a shared transient.
-FINE_TICKS = 6
+# time points from each input edge to past its output edge, placed by the probes, and the step
+# free to grow in the holds between. One transient shared by all points steps every copy at the
+# pace of the fastest edge and took five to ten times as long. A point whose crossings fall
+# outside its windows is run again in a shared transient.
+FINE_TICKS = 9
 WINDOW_SLEWS = 2.0
 WINDOW_DELAY = 0.35
+# Points forced between the start of the input edge and the output's window. Without them a slow
+# input ramp took 200 ps steps while the nodes inside series stacks charged, and ama1_1's SUM fell
+# 21 ps early at 250 ps and 0.5 fF.
+LEAD_TICKS = 20
+# ngspice's alter keeps a vector of up to 998 values and silently drops a longer one, which leaves
+# a pwl source at its old corners, so each source takes at most this many forced points.
+TICKS_PER_SOURCE = 400
 # Each span runs on for at least this many output slews past the predicted crossing. A slow
 # edge that was still moving when its span ended put its tail current into the leakage measure,
 # which is subtracted over the whole span, and gave ama1_1 COUT<-B at ss and 0.1 pF a negative
@@ -432,7 +440,8 @@ def guess(probes: dict[tuple[float, float], Point], slew: float, load: float) ->
 def schedule(arc: Arc, slew: float, load: float, delay: dict, edge_slew: dict) -> Schedule:
     """Edges at least SETTLE_NS apart, as in a shared transient, and SETTLE_SLEWS output slews past
     the predicted crossing, and a window around each predicted output edge, padded by slews and by a
-    share of the delay, with forced points."""
+    share of the delay. Points are forced in each window and, more sparsely, from the input edge to
+    the window."""
     ramp = slew / (SLEW_HIGH - SLEW_LOW)
     edges, windows, ticks = [], [], []
     start = START_NS
@@ -441,6 +450,8 @@ def schedule(arc: Arc, slew: float, load: float, delay: dict, edge_slew: dict) -
         crossing = start + ramp / 2 + predicted
         half = WINDOW_SLEWS * width + WINDOW_DELAY * abs(predicted)
         low, high = max(start, crossing - half), crossing + half
+        lead = max(STEP_PS * 1e-3, (low - start) / LEAD_TICKS)
+        ticks += [round(start + index * lead, 6) for index in range(int((low - start) / lead))]
         spacing = max(STEP_PS * 1e-3, width / FINE_TICKS)
         count = int((high - low) / spacing) + 1
         ticks += [round(low + index * spacing, 6) for index in range(count + 1)]
@@ -456,6 +467,7 @@ def grid_deck(arc: Arc, state, schedules: list[Schedule], corner: Corner, netlis
     order = netlist_ports(netlist, arc.cell)
     nodes = instance_nodes(arc, dict(state), order, 0)
     half, low, high = 0.5 * vdd, SLEW_LOW * vdd, SLEW_HIGH * vdd
+    sources = max(-(-len(plan.ticks) // TICKS_PER_SOURCE) for plan in schedules)
     lines = [
         f"* wamul char {arc.cell} {corner.name} {arc.label} side {state_label(state)}, one transient per point",
         *ngspice.model_section(corner.process),
@@ -466,21 +478,24 @@ def grid_deck(arc: Arc, state, schedules: list[Schedule], corner: Corner, netlis
         "vin0 in0 0 pwl(0 0 1n 0)",
         f"x0 {' '.join(nodes[port] for port in order)} {arc.cell}",
         "cload0 out0 0 1f",
-        "vtick tick 0 pwl(0 0 1n 0)",
+        *(f"vtick{number} tick{number} 0 pwl(0 0 1n 0)" for number in range(sources)),
         ".control",
     ]
     for index, plan in enumerate(schedules):
         ramp = plan.slew / (SLEW_HIGH - SLEW_LOW)
         first, second = plan.edges
-        corners = " ".join(f"{time_ns:g}n 0" for time_ns in plan.ticks)
         lines += [
             f"* point {index}: slew {plan.slew:g} ns, load {plan.load:g} pF",
             f"alter cload0 = {plan.load:g}p",
             f"alter @vin0[pwl] = [ 0 0 {first:g}n 0 {first + ramp:.6g}n {vdd:g} {second:.6g}n {vdd:g} "
             f"{second + ramp:.6g}n 0 ]",
-            f"alter @vtick[pwl] = [ 0 0 {corners} ]",
-            f"tran {STEP_PS:g}p {plan.end + 0.01:.6g}n 0 {LARGEST_STEP_PS:g}p",
         ]
+
+        # deal the forced points out over the sources in turn
+        for number in range(sources):
+            corners = " ".join(f"{time_ns:g}n 0" for time_ns in plan.ticks[number::sources])
+            lines.append(f"alter @vtick{number}[pwl] = [ 0 0 {corners} ]")
+        lines.append(f"tran {STEP_PS:g}p {plan.end + 0.01:.6g}n 0 {LARGEST_STEP_PS:g}p")
         for edge, direction, start, stop in (("first", directions(arc)[0], first, second),
                                              ("second", directions(arc)[1], second, plan.end)):
             after = f"td={start - 0.001:.6g}n"

@@ -74,7 +74,7 @@ Every generator writes under `build/`, and each file has one writer: `wamul cell
 | leakage subtracted from an edge | the mean supply current over the last nanosecond before each input edge |
 | energy span of an edge | from the input edge to the next one, and at least six output slews past the output's crossing, so that the tail of a slow edge is not taken for leakage |
 
-Every side state is first simulated at the four corners of the table and at the skew point (50 ps, 6 fF), with a copy of the cell for each of these probe points in one transient. Only the slowest state, with any state within 5 % of it at a probe point, is simulated over the whole grid. There each point runs as a transient of its own, and the probes place its output edges by bilinear interpolation between the table corners. Time points are forced only inside a window around each predicted edge, because one transient shared by all 49 points steps every copy at the pace of the fastest edge, which took five to ten times as long. A point whose 20 %, 50 % or 80 % crossing falls outside its window is simulated again in a shared transient, and `wamul char` says so.
+Every side state is first simulated at the four corners of the table and at the skew point (50 ps, 6 fF), with a copy of the cell for each of these probe points in one transient. Only the slowest state, with any state within 5 % of it at a probe point, is simulated over the whole grid. There each point runs as a transient of its own, and the probes place its output edges by bilinear interpolation between the table corners. Time points are forced from the start of each input edge to past its output edge: 20 spread evenly up to a window around the predicted output edge, and one every ninth of the predicted output slew inside that window. Between the edges the step is free to grow, because one transient shared by all 49 points steps every copy at the pace of the fastest edge, which took five to ten times as long. Against a plain transient with a largest step of 1 ps, the grid of ama1_1's A to SUM arc (positive sense) at tt agrees within 0.31 % on every delay and slew (`tests/test_grid_step.py`). A point whose 20 %, 50 % or 80 % crossing falls outside its window is simulated again in a shared transient, and `wamul char` says so.
 
 One ngspice process, single-threaded and in a run folder of its own under `build/char/`, runs one batch: one cell, corner, arc and side state, at the probe points or over the grid. A pool runs one process per core. Each progress line of the pool's workers is written whole, in one write under one lock, so that lines never run together on any number of cores. The decks load the corner's section of the model library as its include lines, because ngspice takes about 8 s to read the file through a `.lib` card. The Verilog models take their specify delays from the tt tables at 50 ps and 6 fF, which are grid points.
 
