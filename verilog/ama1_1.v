@@ -14,10 +14,10 @@ module ama1_1 (A, B, CIN, COUT, SUM);
 
   specify
     (A => COUT) = (0.207, 0.217);
-    (B => COUT) = (0.225, 0.246);
+    (B => COUT) = (0.225, 0.247);
     (CIN => COUT) = (0.212, 0.224);
-    (A => SUM) = (0.307, 0.300);
-    (B => SUM) = (0.333, 0.298);
-    (CIN => SUM) = (0.264, 0.256);
+    (A => SUM) = (0.307, 0.303);
+    (B => SUM) = (0.333, 0.300);
+    (CIN => SUM) = (0.264, 0.257);
   endspecify
 endmodule

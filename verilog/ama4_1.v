@@ -14,7 +14,7 @@ module ama4_1 (A, B, CIN, COUT, SUM);
 
   specify
     (A => COUT) = (0.133, 0.139);
-    (A => SUM) = (0.279, 0.288);
+    (A => SUM) = (0.279, 0.291);
     (B => SUM) = (0.221, 0.224);
     (CIN => SUM) = (0.221, 0.223);
   endspecify

@@ -13,11 +13,11 @@ module mfa_1 (A, B, CIN, COUT, SUM);
   assign SUM = (A & B & CIN) | (A & ~B & ~CIN) | (~A & B & ~CIN) | (~A & ~B & CIN);
 
   specify
-    (A => COUT) = (0.263, 0.275);
-    (B => COUT) = (0.265, 0.278);
+    (A => COUT) = (0.263, 0.276);
+    (B => COUT) = (0.264, 0.279);
     (CIN => COUT) = (0.254, 0.264);
-    (A => SUM) = (0.499, 0.467);
-    (B => SUM) = (0.506, 0.475);
-    (CIN => SUM) = (0.493, 0.467);
+    (A => SUM) = (0.500, 0.468);
+    (B => SUM) = (0.506, 0.477);
+    (CIN => SUM) = (0.493, 0.468);
   endspecify
 endmodule

@@ -13,12 +13,12 @@ module mfa_1 (A, B, CIN, COUT, SUM);
   assign SUM = (A & B & CIN) | (A & ~B & ~CIN) | (~A & B & ~CIN) | (~A & ~B & CIN);
 
   specify
-    (A => COUT) = (0.263, 0.275);
-    (B => COUT) = (0.265, 0.278);
+    (A => COUT) = (0.263, 0.276);
+    (B => COUT) = (0.264, 0.279);
     (CIN => COUT) = (0.254, 0.264);
-    (A => SUM) = (0.499, 0.467);
-    (B => SUM) = (0.506, 0.475);
-    (CIN => SUM) = (0.493, 0.467);
+    (A => SUM) = (0.500, 0.468);
+    (B => SUM) = (0.506, 0.477);
+    (CIN => SUM) = (0.493, 0.468);
   endspecify
 endmodule
 
@@ -35,11 +35,11 @@ module ama1_1 (A, B, CIN, COUT, SUM);
 
   specify
     (A => COUT) = (0.207, 0.217);
-    (B => COUT) = (0.225, 0.246);
+    (B => COUT) = (0.225, 0.247);
     (CIN => COUT) = (0.212, 0.224);
-    (A => SUM) = (0.307, 0.300);
-    (B => SUM) = (0.333, 0.298);
-    (CIN => SUM) = (0.264, 0.256);
+    (A => SUM) = (0.307, 0.303);
+    (B => SUM) = (0.333, 0.300);
+    (CIN => SUM) = (0.264, 0.257);
   endspecify
 endmodule
 
@@ -56,7 +56,7 @@ module ama4_1 (A, B, CIN, COUT, SUM);
 
   specify
     (A => COUT) = (0.133, 0.139);
-    (A => SUM) = (0.279, 0.288);
+    (A => SUM) = (0.279, 0.291);
     (B => SUM) = (0.221, 0.224);
     (CIN => SUM) = (0.221, 0.223);
   endspecify
@@ -73,7 +73,7 @@ module nand2_1 (A, B, Y);
   assign Y = ~(A & B);
 
   specify
-    (A => Y) = (0.094, 0.091);
+    (A => Y) = (0.095, 0.091);
     (B => Y) = (0.093, 0.094);
   endspecify
 endmodule
@@ -157,7 +157,7 @@ module aoi22_1 (A1, A2, B1, B2, Y);
   specify
     (A1 => Y) = (0.141, 0.148);
     (A2 => Y) = (0.148, 0.151);
-    (B1 => Y) = (0.111, 0.113);
+    (B1 => Y) = (0.112, 0.113);
     (B2 => Y) = (0.118, 0.115);
   endspecify
 endmodule
