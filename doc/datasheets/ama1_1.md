@@ -220,81 +220,81 @@ Delays are taken at 50 ps input slew (20 % to 80 %) and 6 fF load. Each edge is 
 
 | arc | corner | cell | rise (ps) | fall (ps) | skew (%) | energy (fJ) |
 |---|---|---|---|---|---|---|
-| A to COUT | tt | ama1_1 | 206.7 | 217.3 | 5.00 | 25.13 |
-| A to COUT | tt | ama1_1 previous | 212.9 | 200.9 | 5.77 | 25.64 |
-| A to COUT | tt | mfa_1 | 262.8 | 275.0 | 4.56 | 36.17 |
+| A to COUT | tt | ama1_1 | 206.6 | 217.3 | 5.04 | 25.14 |
+| A to COUT | tt | ama1_1 previous | 212.8 | 200.9 | 5.75 | 25.66 |
+| A to COUT | tt | mfa_1 | 262.7 | 275.7 | 4.82 | 36.23 |
 | A to COUT | tt | sky130_fd_sc_hd__fa_1 | 202.7 | 474.9 | 80.33 | 28.08 |
-| A to COUT | ss | ama1_1 | 327.4 | 337.1 | 2.93 | 20.39 |
-| A to COUT | ss | ama1_1 previous | 340.0 | 305.6 | 10.68 | 20.82 |
-| A to COUT | ss | mfa_1 | 436.0 | 425.9 | 2.35 | 29.11 |
+| A to COUT | ss | ama1_1 | 327.6 | 337.1 | 2.86 | 20.40 |
+| A to COUT | ss | ama1_1 previous | 340.2 | 305.5 | 10.72 | 20.83 |
+| A to COUT | ss | mfa_1 | 435.9 | 427.8 | 1.89 | 29.20 |
 | A to COUT | ss | sky130_fd_sc_hd__fa_1 | 335.3 | 812.7 | 83.18 | 22.41 |
-| B to COUT | tt | ama1_1 | 225.2 | 246.4 | 8.99 | 33.90 |
-| B to COUT | tt | ama1_1 previous | 230.9 | 245.7 | 6.20 | 34.69 |
-| B to COUT | tt | mfa_1 | 264.8 | 277.9 | 4.83 | 34.70 |
+| B to COUT | tt | ama1_1 | 225.1 | 246.9 | 9.24 | 33.98 |
+| B to COUT | tt | ama1_1 previous | 230.8 | 246.4 | 6.55 | 34.80 |
+| B to COUT | tt | mfa_1 | 264.3 | 279.5 | 5.57 | 34.83 |
 | B to COUT | tt | sky130_fd_sc_hd__fa_1 | 193.7 | 444.6 | 78.62 | 27.95 |
-| B to COUT | ss | ama1_1 | 362.5 | 374.9 | 3.36 | 27.49 |
-| B to COUT | ss | ama1_1 previous | 374.1 | 369.4 | 1.26 | 28.13 |
-| B to COUT | ss | mfa_1 | 441.6 | 419.4 | 5.14 | 29.18 |
+| B to COUT | ss | ama1_1 | 362.5 | 375.5 | 3.54 | 27.57 |
+| B to COUT | ss | ama1_1 previous | 374.1 | 371.1 | 0.80 | 28.22 |
+| B to COUT | ss | mfa_1 | 441.0 | 422.0 | 4.41 | 29.26 |
 | B to COUT | ss | sky130_fd_sc_hd__fa_1 | 316.0 | 756.3 | 82.13 | 22.19 |
-| CIN to COUT | tt | ama1_1 | 212.1 | 224.2 | 5.51 | 40.75 |
-| CIN to COUT | tt | ama1_1 previous | 217.6 | 223.2 | 2.53 | 42.40 |
-| CIN to COUT | tt | mfa_1 | 254.2 | 263.7 | 3.64 | 33.62 |
+| CIN to COUT | tt | ama1_1 | 212.0 | 224.1 | 5.54 | 40.80 |
+| CIN to COUT | tt | ama1_1 previous | 217.6 | 223.2 | 2.56 | 42.47 |
+| CIN to COUT | tt | mfa_1 | 254.2 | 264.2 | 3.85 | 33.68 |
 | CIN to COUT | tt | sky130_fd_sc_hd__fa_1 | 188.5 | 413.5 | 74.73 | 27.88 |
-| CIN to COUT | ss | ama1_1 | 339.5 | 343.1 | 1.07 | 33.10 |
-| CIN to COUT | ss | ama1_1 previous | 350.4 | 337.8 | 3.66 | 34.28 |
-| CIN to COUT | ss | mfa_1 | 420.5 | 413.2 | 1.73 | 27.20 |
+| CIN to COUT | ss | ama1_1 | 338.9 | 343.1 | 1.22 | 33.01 |
+| CIN to COUT | ss | ama1_1 previous | 350.2 | 338.1 | 3.50 | 34.31 |
+| CIN to COUT | ss | mfa_1 | 420.5 | 414.0 | 1.55 | 27.26 |
 | CIN to COUT | ss | sky130_fd_sc_hd__fa_1 | 307.9 | 704.6 | 78.34 | 22.13 |
-| A to SUM (negative) | tt | ama1_1 | 307.3 | 300.1 | 2.37 | 26.99 |
-| A to SUM (negative) | tt | ama1_1 previous | 295.2 | 295.8 | 0.20 | 27.24 |
-| A to SUM (negative) | tt | mfa_1 | 499.4 | 467.3 | 6.65 | 34.19 |
+| A to SUM (negative) | tt | ama1_1 | 307.4 | 302.9 | 1.47 | 27.01 |
+| A to SUM (negative) | tt | ama1_1 previous | 295.3 | 298.5 | 1.07 | 27.24 |
+| A to SUM (negative) | tt | mfa_1 | 499.6 | 467.9 | 6.55 | 34.27 |
 | A to SUM (negative) | tt | sky130_fd_sc_hd__fa_1 | 625.2 | 426.9 | 37.70 | 28.33 |
-| A to SUM (negative) | ss | ama1_1 | 467.8 | 477.4 | 2.02 | 21.93 |
-| A to SUM (negative) | ss | ama1_1 previous | 447.2 | 467.1 | 4.34 | 22.12 |
-| A to SUM (negative) | ss | mfa_1 | 801.1 | 759.3 | 5.35 | 27.77 |
+| A to SUM (negative) | ss | ama1_1 | 467.8 | 480.3 | 2.64 | 21.91 |
+| A to SUM (negative) | ss | ama1_1 previous | 447.4 | 469.9 | 4.90 | 22.14 |
+| A to SUM (negative) | ss | mfa_1 | 800.8 | 760.4 | 5.17 | 27.77 |
 | A to SUM (negative) | ss | sky130_fd_sc_hd__fa_1 | 1077.9 | 744.0 | 36.66 | 22.65 |
-| A to SUM (positive) | tt | ama1_1 | 247.0 | 267.9 | 8.13 | 26.99 |
-| A to SUM (positive) | tt | ama1_1 previous | 250.1 | 265.7 | 6.07 | 27.24 |
-| A to SUM (positive) | tt | mfa_1 | 332.2 | 349.0 | 4.91 | 34.19 |
+| A to SUM (positive) | tt | ama1_1 | 247.0 | 269.9 | 8.83 | 27.01 |
+| A to SUM (positive) | tt | ama1_1 previous | 250.1 | 267.5 | 6.72 | 27.24 |
+| A to SUM (positive) | tt | mfa_1 | 332.2 | 349.9 | 5.20 | 34.27 |
 | A to SUM (positive) | tt | sky130_fd_sc_hd__fa_1 | 204.0 | 520.6 | 87.41 | 28.33 |
-| A to SUM (positive) | ss | ama1_1 | 423.6 | 413.3 | 2.46 | 21.93 |
-| A to SUM (positive) | ss | ama1_1 previous | 429.7 | 406.9 | 5.46 | 22.12 |
-| A to SUM (positive) | ss | mfa_1 | 585.3 | 568.8 | 2.85 | 27.77 |
+| A to SUM (positive) | ss | ama1_1 | 423.6 | 415.3 | 1.99 | 21.91 |
+| A to SUM (positive) | ss | ama1_1 previous | 429.7 | 409.0 | 4.94 | 22.14 |
+| A to SUM (positive) | ss | mfa_1 | 585.5 | 570.7 | 2.57 | 27.77 |
 | A to SUM (positive) | ss | sky130_fd_sc_hd__fa_1 | 346.7 | 902.3 | 88.97 | 22.65 |
-| B to SUM (negative) | tt | ama1_1 | 332.6 | 297.8 | 11.03 | 28.94 |
-| B to SUM (negative) | tt | ama1_1 previous | 321.4 | 296.3 | 8.13 | 29.24 |
-| B to SUM (negative) | tt | mfa_1 | 505.9 | 475.2 | 6.25 | 33.09 |
+| B to SUM (negative) | tt | ama1_1 | 332.5 | 300.3 | 10.20 | 28.95 |
+| B to SUM (negative) | tt | ama1_1 previous | 321.6 | 298.7 | 7.37 | 29.25 |
+| B to SUM (negative) | tt | mfa_1 | 506.0 | 476.7 | 5.98 | 33.23 |
 | B to SUM (negative) | tt | sky130_fd_sc_hd__fa_1 | 593.8 | 447.2 | 28.17 | 27.47 |
-| B to SUM (negative) | ss | ama1_1 | 504.2 | 478.4 | 5.26 | 23.49 |
-| B to SUM (negative) | ss | ama1_1 previous | 484.9 | 473.2 | 2.44 | 23.77 |
-| B to SUM (negative) | ss | mfa_1 | 804.0 | 804.0 | 0.01 | 26.82 |
+| B to SUM (negative) | ss | ama1_1 | 504.2 | 481.8 | 4.55 | 23.49 |
+| B to SUM (negative) | ss | ama1_1 previous | 485.1 | 476.1 | 1.86 | 23.78 |
+| B to SUM (negative) | ss | mfa_1 | 803.7 | 809.6 | 0.73 | 26.86 |
 | B to SUM (negative) | ss | sky130_fd_sc_hd__fa_1 | 1019.4 | 774.0 | 27.37 | 21.83 |
-| B to SUM (positive) | tt | ama1_1 | 259.0 | 280.1 | 7.84 | 28.94 |
-| B to SUM (positive) | tt | ama1_1 previous | 262.0 | 274.6 | 4.66 | 29.24 |
-| B to SUM (positive) | tt | mfa_1 | 335.6 | 347.6 | 3.51 | 33.09 |
+| B to SUM (positive) | tt | ama1_1 | 259.0 | 282.2 | 8.58 | 28.95 |
+| B to SUM (positive) | tt | ama1_1 previous | 262.1 | 276.7 | 5.40 | 29.25 |
+| B to SUM (positive) | tt | mfa_1 | 335.6 | 348.5 | 3.77 | 33.23 |
 | B to SUM (positive) | tt | sky130_fd_sc_hd__fa_1 | 199.0 | 499.4 | 86.02 | 27.47 |
-| B to SUM (positive) | ss | ama1_1 | 448.8 | 428.7 | 4.58 | 23.49 |
-| B to SUM (positive) | ss | ama1_1 previous | 455.0 | 416.9 | 8.73 | 23.77 |
-| B to SUM (positive) | ss | mfa_1 | 594.5 | 559.8 | 6.02 | 26.82 |
+| B to SUM (positive) | ss | ama1_1 | 448.9 | 431.0 | 4.07 | 23.49 |
+| B to SUM (positive) | ss | ama1_1 previous | 455.0 | 419.3 | 8.18 | 23.78 |
+| B to SUM (positive) | ss | mfa_1 | 594.8 | 561.2 | 5.81 | 26.86 |
 | B to SUM (positive) | ss | sky130_fd_sc_hd__fa_1 | 335.6 | 864.9 | 88.19 | 21.83 |
-| CIN to SUM (positive) | tt | ama1_1 | 264.3 | 255.9 | 3.25 | 32.45 |
-| CIN to SUM (positive) | tt | ama1_1 previous | 265.6 | 268.1 | 0.95 | 32.12 |
-| CIN to SUM (positive) | tt | mfa_1 | 341.8 | 359.4 | 5.04 | 33.05 |
+| CIN to SUM (positive) | tt | ama1_1 | 264.4 | 257.2 | 2.76 | 32.57 |
+| CIN to SUM (positive) | tt | ama1_1 previous | 265.7 | 269.3 | 1.35 | 32.22 |
+| CIN to SUM (positive) | tt | mfa_1 | 341.8 | 359.7 | 5.09 | 33.10 |
 | CIN to SUM (positive) | tt | sky130_fd_sc_hd__fa_1 | 197.8 | 494.8 | 85.74 | 27.90 |
-| CIN to SUM (positive) | ss | ama1_1 | 457.3 | 388.3 | 16.31 | 26.25 |
-| CIN to SUM (positive) | ss | ama1_1 previous | 459.5 | 412.9 | 10.67 | 26.02 |
-| CIN to SUM (positive) | ss | mfa_1 | 608.3 | 575.2 | 5.61 | 26.79 |
+| CIN to SUM (positive) | ss | ama1_1 | 457.3 | 390.6 | 15.72 | 26.37 |
+| CIN to SUM (positive) | ss | ama1_1 previous | 459.5 | 415.3 | 10.12 | 26.12 |
+| CIN to SUM (positive) | ss | mfa_1 | 608.3 | 576.7 | 5.34 | 26.80 |
 | CIN to SUM (positive) | ss | sky130_fd_sc_hd__fa_1 | 330.4 | 863.4 | 89.30 | 22.25 |
 
 Input capacitance is the larger of the rising and the falling input's charge divided by VDD, taken over the simulated side states.
 
 | pin | corner | ama1_1 (fF) | ama1_1 previous (fF) | mfa_1 (fF) | sky130_fd_sc_hd__fa_1 (fF) |
 |---|---|---|---|---|---|
-| A | tt | 4.20 | 4.33 | 7.69 | 7.59 |
-| A | ss | 4.12 | 4.27 | 7.50 | 7.42 |
-| B | tt | 4.86 | 4.83 | 8.38 | 6.45 |
-| B | ss | 4.77 | 4.73 | 8.15 | 6.30 |
-| CIN | tt | 6.12 | 6.40 | 6.04 | 5.08 |
-| CIN | ss | 5.99 | 6.23 | 5.89 | 4.97 |
+| A | tt | 4.22 | 4.34 | 7.79 | 7.59 |
+| A | ss | 4.16 | 4.28 | 7.64 | 7.42 |
+| B | tt | 4.92 | 4.86 | 8.38 | 6.45 |
+| B | ss | 4.84 | 4.78 | 8.19 | 6.30 |
+| CIN | tt | 6.14 | 6.41 | 6.05 | 5.08 |
+| CIN | ss | 5.99 | 6.27 | 5.94 | 4.97 |
 
 Leakage is the mean over every input state.
 

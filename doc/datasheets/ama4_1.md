@@ -217,49 +217,49 @@ Delays are taken at 50 ps input slew (20 % to 80 %) and 6 fF load. Each edge is 
 
 | arc | corner | cell | rise (ps) | fall (ps) | skew (%) | energy (fJ) |
 |---|---|---|---|---|---|---|
-| A to COUT | tt | ama4_1 | 133.4 | 139.4 | 4.39 | 24.77 |
-| A to COUT | tt | ama4_1 previous | 137.0 | 137.0 | 0.00 | 22.89 |
-| A to COUT | tt | mfa_1 | 262.8 | 275.0 | 4.56 | 36.17 |
+| A to COUT | tt | ama4_1 | 133.4 | 139.4 | 4.38 | 24.78 |
+| A to COUT | tt | ama4_1 previous | 137.0 | 137.0 | 0.05 | 22.89 |
+| A to COUT | tt | mfa_1 | 262.7 | 275.7 | 4.82 | 36.23 |
 | A to COUT | tt | sky130_fd_sc_hd__fa_1 | 202.7 | 474.9 | 80.33 | 28.08 |
-| A to COUT | ss | ama4_1 | 200.6 | 199.8 | 0.38 | 20.34 |
-| A to COUT | ss | ama4_1 previous | 198.7 | 196.8 | 0.97 | 18.82 |
-| A to COUT | ss | mfa_1 | 436.0 | 425.9 | 2.35 | 29.11 |
+| A to COUT | ss | ama4_1 | 200.6 | 199.9 | 0.39 | 20.34 |
+| A to COUT | ss | ama4_1 previous | 198.7 | 196.8 | 0.97 | 18.83 |
+| A to COUT | ss | mfa_1 | 435.9 | 427.8 | 1.89 | 29.20 |
 | A to COUT | ss | sky130_fd_sc_hd__fa_1 | 335.3 | 812.7 | 83.18 | 22.41 |
-| A to SUM (negative) | tt | ama4_1 | 279.2 | 287.7 | 3.00 | 28.15 |
-| A to SUM (negative) | tt | ama4_1 previous | 302.8 | 286.9 | 5.38 | 26.24 |
-| A to SUM (negative) | tt | mfa_1 | 499.4 | 467.3 | 6.65 | 34.19 |
+| A to SUM (negative) | tt | ama4_1 | 279.2 | 290.7 | 4.04 | 28.11 |
+| A to SUM (negative) | tt | ama4_1 previous | 302.8 | 290.4 | 4.18 | 26.17 |
+| A to SUM (negative) | tt | mfa_1 | 499.6 | 467.9 | 6.55 | 34.27 |
 | A to SUM (negative) | tt | sky130_fd_sc_hd__fa_1 | 625.2 | 426.9 | 37.70 | 28.33 |
-| A to SUM (negative) | ss | ama4_1 | 436.2 | 449.9 | 3.09 | 22.86 |
-| A to SUM (negative) | ss | ama4_1 previous | 479.9 | 445.9 | 7.34 | 21.22 |
-| A to SUM (negative) | ss | mfa_1 | 801.1 | 759.3 | 5.35 | 27.77 |
+| A to SUM (negative) | ss | ama4_1 | 436.3 | 453.2 | 3.79 | 22.84 |
+| A to SUM (negative) | ss | ama4_1 previous | 480.1 | 449.1 | 6.67 | 21.24 |
+| A to SUM (negative) | ss | mfa_1 | 800.8 | 760.4 | 5.17 | 27.77 |
 | A to SUM (negative) | ss | sky130_fd_sc_hd__fa_1 | 1077.9 | 744.0 | 36.66 | 22.65 |
-| B to SUM (positive) | tt | ama4_1 | 221.0 | 223.5 | 1.12 | 27.04 |
-| B to SUM (positive) | tt | ama4_1 previous | 246.6 | 234.1 | 5.21 | 25.15 |
-| B to SUM (positive) | tt | mfa_1 | 335.6 | 347.6 | 3.51 | 33.09 |
+| B to SUM (positive) | tt | ama4_1 | 221.0 | 224.3 | 1.48 | 27.09 |
+| B to SUM (positive) | tt | ama4_1 previous | 246.6 | 235.0 | 4.80 | 25.20 |
+| B to SUM (positive) | tt | mfa_1 | 335.6 | 348.5 | 3.77 | 33.23 |
 | B to SUM (positive) | tt | sky130_fd_sc_hd__fa_1 | 199.0 | 499.4 | 86.02 | 27.47 |
-| B to SUM (positive) | ss | ama4_1 | 375.7 | 337.2 | 10.81 | 22.13 |
-| B to SUM (positive) | ss | ama4_1 previous | 419.4 | 356.7 | 16.15 | 20.55 |
-| B to SUM (positive) | ss | mfa_1 | 594.5 | 559.8 | 6.02 | 26.82 |
+| B to SUM (positive) | ss | ama4_1 | 375.4 | 338.7 | 10.28 | 22.16 |
+| B to SUM (positive) | ss | ama4_1 previous | 419.4 | 358.5 | 15.64 | 20.58 |
+| B to SUM (positive) | ss | mfa_1 | 594.8 | 561.2 | 5.81 | 26.86 |
 | B to SUM (positive) | ss | sky130_fd_sc_hd__fa_1 | 335.6 | 864.9 | 88.19 | 21.83 |
-| CIN to SUM (positive) | tt | ama4_1 | 221.1 | 222.5 | 0.62 | 27.83 |
-| CIN to SUM (positive) | tt | ama4_1 previous | 246.8 | 244.4 | 0.99 | 25.94 |
-| CIN to SUM (positive) | tt | mfa_1 | 341.8 | 359.4 | 5.04 | 33.05 |
+| CIN to SUM (positive) | tt | ama4_1 | 221.1 | 223.3 | 0.99 | 27.92 |
+| CIN to SUM (positive) | tt | ama4_1 previous | 246.5 | 244.9 | 0.66 | 25.98 |
+| CIN to SUM (positive) | tt | mfa_1 | 341.8 | 359.7 | 5.09 | 33.10 |
 | CIN to SUM (positive) | tt | sky130_fd_sc_hd__fa_1 | 197.8 | 494.8 | 85.74 | 27.90 |
-| CIN to SUM (positive) | ss | ama4_1 | 375.9 | 341.4 | 9.63 | 19.13 |
-| CIN to SUM (positive) | ss | ama4_1 previous | 419.4 | 386.6 | 8.12 | 17.66 |
-| CIN to SUM (positive) | ss | mfa_1 | 608.3 | 575.2 | 5.61 | 26.79 |
+| CIN to SUM (positive) | ss | ama4_1 | 375.6 | 341.7 | 9.45 | 19.19 |
+| CIN to SUM (positive) | ss | ama4_1 previous | 419.4 | 387.3 | 7.95 | 17.71 |
+| CIN to SUM (positive) | ss | mfa_1 | 608.3 | 576.7 | 5.34 | 26.80 |
 | CIN to SUM (positive) | ss | sky130_fd_sc_hd__fa_1 | 330.4 | 863.4 | 89.30 | 22.25 |
 
 Input capacitance is the larger of the rising and the falling input's charge divided by VDD, taken over the simulated side states.
 
 | pin | corner | ama4_1 (fF) | ama4_1 previous (fF) | mfa_1 (fF) | sky130_fd_sc_hd__fa_1 (fF) |
 |---|---|---|---|---|---|
-| A | tt | 3.19 | 3.30 | 7.69 | 7.59 |
-| A | ss | 3.12 | 3.24 | 7.50 | 7.42 |
-| B | tt | 2.03 | 1.99 | 8.38 | 6.45 |
-| B | ss | 1.98 | 1.93 | 8.15 | 6.30 |
-| CIN | tt | 3.93 | 3.69 | 6.04 | 5.08 |
-| CIN | ss | 3.81 | 3.57 | 5.89 | 4.97 |
+| A | tt | 3.21 | 3.33 | 7.79 | 7.59 |
+| A | ss | 3.15 | 3.26 | 7.64 | 7.42 |
+| B | tt | 2.04 | 1.99 | 8.38 | 6.45 |
+| B | ss | 1.99 | 1.95 | 8.19 | 6.30 |
+| CIN | tt | 3.94 | 3.69 | 6.05 | 5.08 |
+| CIN | ss | 3.84 | 3.59 | 5.94 | 4.97 |
 
 Leakage is the mean over every input state.
 

@@ -166,35 +166,35 @@ Delays are taken at 50 ps input slew (20 % to 80 %) and 6 fF load. Each edge is 
 
 | arc | corner | cell | rise (ps) | fall (ps) | skew (%) | energy (fJ) |
 |---|---|---|---|---|---|---|
-| A1 to Y | tt | aoi21_1 | 95.3 | 96.2 | 0.91 | 29.88 |
-| A1 to Y | tt | aoi21_1 previous | 91.6 | 97.3 | 6.01 | 30.51 |
+| A1 to Y | tt | aoi21_1 | 95.3 | 96.2 | 0.93 | 29.86 |
+| A1 to Y | tt | aoi21_1 previous | 91.6 | 97.4 | 6.07 | 30.50 |
 | A1 to Y | tt | sky130_fd_sc_hd__a21oi_1 | 173.8 | 76.4 | 77.89 | 12.84 |
-| A1 to Y | ss | aoi21_1 | 131.6 | 165.3 | 22.68 | 24.51 |
-| A1 to Y | ss | aoi21_1 previous | 126.0 | 167.6 | 28.38 | 25.07 |
+| A1 to Y | ss | aoi21_1 | 131.7 | 165.4 | 22.68 | 24.50 |
+| A1 to Y | ss | aoi21_1 previous | 126.0 | 167.7 | 28.41 | 25.05 |
 | A1 to Y | ss | sky130_fd_sc_hd__a21oi_1 | 248.0 | 118.2 | 70.87 | 10.67 |
-| A2 to Y | tt | aoi21_1 | 106.4 | 103.1 | 3.14 | 34.95 |
-| A2 to Y | tt | aoi21_1 previous | 101.9 | 104.3 | 2.29 | 35.62 |
+| A2 to Y | tt | aoi21_1 | 106.4 | 103.1 | 3.15 | 34.96 |
+| A2 to Y | tt | aoi21_1 previous | 102.0 | 104.3 | 2.26 | 35.62 |
 | A2 to Y | tt | sky130_fd_sc_hd__a21oi_1 | 191.8 | 78.7 | 83.64 | 15.43 |
-| A2 to Y | ss | aoi21_1 | 146.3 | 179.3 | 20.24 | 28.35 |
-| A2 to Y | ss | aoi21_1 previous | 139.6 | 181.7 | 26.19 | 28.93 |
+| A2 to Y | ss | aoi21_1 | 146.4 | 179.3 | 20.20 | 28.33 |
+| A2 to Y | ss | aoi21_1 previous | 139.7 | 181.7 | 26.14 | 28.89 |
 | A2 to Y | ss | sky130_fd_sc_hd__a21oi_1 | 273.5 | 124.1 | 75.16 | 12.67 |
-| B1 to Y | tt | aoi21_1 | 84.3 | 81.0 | 3.97 | 20.75 |
-| B1 to Y | tt | aoi21_1 previous | 80.6 | 80.8 | 0.17 | 20.69 |
+| B1 to Y | tt | aoi21_1 | 84.3 | 81.0 | 4.04 | 20.75 |
+| B1 to Y | tt | aoi21_1 previous | 80.7 | 80.8 | 0.11 | 20.69 |
 | B1 to Y | tt | sky130_fd_sc_hd__a21oi_1 | 171.4 | 48.9 | 111.23 | 10.82 |
-| B1 to Y | ss | aoi21_1 | 115.3 | 127.0 | 9.67 | 17.05 |
-| B1 to Y | ss | aoi21_1 previous | 109.7 | 126.7 | 14.37 | 17.02 |
+| B1 to Y | ss | aoi21_1 | 115.4 | 127.1 | 9.66 | 17.06 |
+| B1 to Y | ss | aoi21_1 previous | 109.8 | 126.8 | 14.34 | 17.00 |
 | B1 to Y | ss | sky130_fd_sc_hd__a21oi_1 | 245.6 | 67.1 | 114.14 | 9.00 |
 
 Input capacitance is the larger of the rising and the falling input's charge divided by VDD, taken over the simulated side states.
 
 | pin | corner | aoi21_1 (fF) | aoi21_1 previous (fF) | sky130_fd_sc_hd__a21oi_1 (fF) |
 |---|---|---|---|---|
-| A1 | tt | 4.89 | 5.16 | 2.61 |
-| A1 | ss | 4.78 | 5.05 | 2.55 |
-| A2 | tt | 4.68 | 4.96 | 2.37 |
-| A2 | ss | 4.56 | 4.84 | 2.33 |
-| B1 | tt | 5.45 | 5.46 | 2.57 |
-| B1 | ss | 5.36 | 5.37 | 2.51 |
+| A1 | tt | 4.89 | 5.17 | 2.61 |
+| A1 | ss | 4.79 | 5.07 | 2.55 |
+| A2 | tt | 4.69 | 4.97 | 2.37 |
+| A2 | ss | 4.58 | 4.85 | 2.33 |
+| B1 | tt | 5.46 | 5.47 | 2.57 |
+| B1 | ss | 5.38 | 5.37 | 2.51 |
 
 Leakage is the mean over every input state.
 

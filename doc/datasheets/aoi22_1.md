@@ -104,21 +104,21 @@ Delays are taken at 50 ps input slew (20 % to 80 %) and 6 fF load. Each edge is 
 
 | arc | corner | cell | rise (ps) | fall (ps) | skew (%) | energy (fJ) |
 |---|---|---|---|---|---|---|
-| A1 to Y | tt | aoi22_1 | 140.6 | 148.4 | 5.41 | 26.79 |
+| A1 to Y | tt | aoi22_1 | 140.6 | 148.5 | 5.42 | 26.78 |
 | A1 to Y | tt | sky130_fd_sc_hd__a22oi_1 | 215.5 | 90.9 | 81.29 | 20.74 |
-| A1 to Y | ss | aoi22_1 | 199.1 | 245.6 | 20.94 | 21.98 |
+| A1 to Y | ss | aoi22_1 | 199.2 | 245.6 | 20.88 | 21.95 |
 | A1 to Y | ss | sky130_fd_sc_hd__a22oi_1 | 310.3 | 142.9 | 73.91 | 17.15 |
-| A2 to Y | tt | aoi22_1 | 148.1 | 151.1 | 2.03 | 28.74 |
+| A2 to Y | tt | aoi22_1 | 148.2 | 151.2 | 2.00 | 28.73 |
 | A2 to Y | tt | sky130_fd_sc_hd__a22oi_1 | 233.9 | 93.7 | 85.56 | 23.29 |
-| A2 to Y | ss | aoi22_1 | 209.8 | 252.1 | 18.33 | 23.49 |
+| A2 to Y | ss | aoi22_1 | 210.0 | 252.2 | 18.28 | 23.45 |
 | A2 to Y | ss | sky130_fd_sc_hd__a22oi_1 | 336.9 | 149.4 | 77.11 | 19.14 |
-| B1 to Y | tt | aoi22_1 | 111.5 | 112.5 | 0.93 | 15.06 |
+| B1 to Y | tt | aoi22_1 | 111.6 | 112.5 | 0.86 | 15.06 |
 | B1 to Y | tt | sky130_fd_sc_hd__a22oi_1 | 193.6 | 75.1 | 88.23 | 15.71 |
-| B1 to Y | ss | aoi22_1 | 157.2 | 194.7 | 21.34 | 12.52 |
+| B1 to Y | ss | aoi22_1 | 157.3 | 194.8 | 21.28 | 12.51 |
 | B1 to Y | ss | sky130_fd_sc_hd__a22oi_1 | 279.2 | 115.9 | 82.65 | 13.03 |
-| B2 to Y | tt | aoi22_1 | 117.6 | 115.1 | 2.11 | 16.69 |
+| B2 to Y | tt | aoi22_1 | 117.7 | 115.2 | 2.14 | 16.69 |
 | B2 to Y | tt | sky130_fd_sc_hd__a22oi_1 | 211.6 | 77.7 | 92.55 | 18.26 |
-| B2 to Y | ss | aoi22_1 | 165.7 | 201.8 | 19.68 | 13.76 |
+| B2 to Y | ss | aoi22_1 | 165.8 | 201.9 | 19.60 | 13.73 |
 | B2 to Y | ss | sky130_fd_sc_hd__a22oi_1 | 305.0 | 122.2 | 85.57 | 15.02 |
 
 Input capacitance is the larger of the rising and the falling input's charge divided by VDD, taken over the simulated side states.
@@ -126,13 +126,13 @@ Input capacitance is the larger of the rising and the falling input's charge div
 | pin | corner | aoi22_1 (fF) | sky130_fd_sc_hd__a22oi_1 (fF) |
 |---|---|---|---|
 | A1 | tt | 2.96 | 2.53 |
-| A1 | ss | 2.89 | 2.48 |
-| A2 | tt | 2.82 | 2.46 |
-| A2 | ss | 2.75 | 2.41 |
+| A1 | ss | 2.90 | 2.48 |
+| A2 | tt | 2.83 | 2.46 |
+| A2 | ss | 2.77 | 2.41 |
 | B1 | tt | 3.34 | 2.54 |
-| B1 | ss | 3.28 | 2.49 |
-| B2 | tt | 3.19 | 2.44 |
-| B2 | ss | 3.12 | 2.39 |
+| B1 | ss | 3.29 | 2.49 |
+| B2 | tt | 3.20 | 2.44 |
+| B2 | ss | 3.13 | 2.39 |
 
 Leakage is the mean over every input state.
 

@@ -223,71 +223,71 @@ Delays are taken at 50 ps input slew (20 % to 80 %) and 6 fF load. Each edge is 
 
 | arc | corner | cell | rise (ps) | fall (ps) | skew (%) | energy (fJ) |
 |---|---|---|---|---|---|---|
-| A to COUT | tt | mfa_1 | 262.8 | 275.0 | 4.56 | 36.17 |
-| A to COUT | tt | mfa_1 previous | 275.7 | 275.1 | 0.23 | 35.68 |
+| A to COUT | tt | mfa_1 | 262.7 | 275.7 | 4.82 | 36.23 |
+| A to COUT | tt | mfa_1 previous | 275.7 | 275.2 | 0.18 | 35.77 |
 | A to COUT | tt | sky130_fd_sc_hd__fa_1 | 202.7 | 474.9 | 80.33 | 28.08 |
-| A to COUT | ss | mfa_1 | 436.0 | 425.9 | 2.35 | 29.11 |
-| A to COUT | ss | mfa_1 previous | 468.7 | 433.0 | 7.93 | 28.75 |
+| A to COUT | ss | mfa_1 | 435.9 | 427.8 | 1.89 | 29.20 |
+| A to COUT | ss | mfa_1 previous | 468.9 | 433.4 | 7.87 | 28.81 |
 | A to COUT | ss | sky130_fd_sc_hd__fa_1 | 335.3 | 812.7 | 83.18 | 22.41 |
-| B to COUT | tt | mfa_1 | 264.8 | 277.9 | 4.83 | 34.70 |
-| B to COUT | tt | mfa_1 previous | 276.2 | 280.5 | 1.55 | 36.87 |
+| B to COUT | tt | mfa_1 | 264.3 | 279.5 | 5.57 | 34.83 |
+| B to COUT | tt | mfa_1 previous | 276.2 | 281.6 | 1.91 | 37.02 |
 | B to COUT | tt | sky130_fd_sc_hd__fa_1 | 193.7 | 444.6 | 78.62 | 27.95 |
-| B to COUT | ss | mfa_1 | 441.6 | 419.4 | 5.14 | 29.18 |
-| B to COUT | ss | mfa_1 previous | 473.4 | 426.3 | 10.48 | 29.75 |
+| B to COUT | ss | mfa_1 | 441.0 | 422.0 | 4.41 | 29.26 |
+| B to COUT | ss | mfa_1 previous | 473.5 | 428.9 | 9.89 | 29.88 |
 | B to COUT | ss | sky130_fd_sc_hd__fa_1 | 316.0 | 756.3 | 82.13 | 22.19 |
-| CIN to COUT | tt | mfa_1 | 254.2 | 263.7 | 3.64 | 33.62 |
-| CIN to COUT | tt | mfa_1 previous | 265.2 | 262.7 | 0.97 | 33.42 |
+| CIN to COUT | tt | mfa_1 | 254.2 | 264.2 | 3.85 | 33.68 |
+| CIN to COUT | tt | mfa_1 previous | 265.1 | 262.6 | 0.95 | 33.41 |
 | CIN to COUT | tt | sky130_fd_sc_hd__fa_1 | 188.5 | 413.5 | 74.73 | 27.88 |
-| CIN to COUT | ss | mfa_1 | 420.5 | 413.2 | 1.73 | 27.20 |
-| CIN to COUT | ss | mfa_1 previous | 448.5 | 418.4 | 6.93 | 27.03 |
+| CIN to COUT | ss | mfa_1 | 420.5 | 414.0 | 1.55 | 27.26 |
+| CIN to COUT | ss | mfa_1 previous | 448.6 | 418.4 | 6.97 | 27.06 |
 | CIN to COUT | ss | sky130_fd_sc_hd__fa_1 | 307.9 | 704.6 | 78.34 | 22.13 |
-| A to SUM (negative) | tt | mfa_1 | 499.4 | 467.3 | 6.65 | 34.19 |
-| A to SUM (negative) | tt | mfa_1 previous | 497.1 | 474.0 | 4.75 | 34.20 |
+| A to SUM (negative) | tt | mfa_1 | 499.6 | 467.9 | 6.55 | 34.27 |
+| A to SUM (negative) | tt | mfa_1 previous | 497.3 | 474.3 | 4.74 | 34.27 |
 | A to SUM (negative) | tt | sky130_fd_sc_hd__fa_1 | 625.2 | 426.9 | 37.70 | 28.33 |
-| A to SUM (negative) | ss | mfa_1 | 801.1 | 759.3 | 5.35 | 27.77 |
-| A to SUM (negative) | ss | mfa_1 previous | 806.2 | 772.7 | 4.25 | 27.79 |
+| A to SUM (negative) | ss | mfa_1 | 800.8 | 760.4 | 5.17 | 27.77 |
+| A to SUM (negative) | ss | mfa_1 previous | 805.9 | 772.5 | 4.22 | 27.79 |
 | A to SUM (negative) | ss | sky130_fd_sc_hd__fa_1 | 1077.9 | 744.0 | 36.66 | 22.65 |
-| A to SUM (positive) | tt | mfa_1 | 332.2 | 349.0 | 4.91 | 34.19 |
-| A to SUM (positive) | tt | mfa_1 previous | 350.8 | 352.8 | 0.58 | 34.20 |
+| A to SUM (positive) | tt | mfa_1 | 332.2 | 349.9 | 5.20 | 34.27 |
+| A to SUM (positive) | tt | mfa_1 previous | 350.7 | 353.9 | 0.89 | 34.27 |
 | A to SUM (positive) | tt | sky130_fd_sc_hd__fa_1 | 204.0 | 520.6 | 87.41 | 28.33 |
-| A to SUM (positive) | ss | mfa_1 | 585.3 | 568.8 | 2.85 | 27.77 |
-| A to SUM (positive) | ss | mfa_1 previous | 632.5 | 563.9 | 11.47 | 27.79 |
+| A to SUM (positive) | ss | mfa_1 | 585.5 | 570.7 | 2.57 | 27.77 |
+| A to SUM (positive) | ss | mfa_1 previous | 633.0 | 566.0 | 11.18 | 27.79 |
 | A to SUM (positive) | ss | sky130_fd_sc_hd__fa_1 | 346.7 | 902.3 | 88.97 | 22.65 |
-| B to SUM (negative) | tt | mfa_1 | 505.9 | 475.2 | 6.25 | 33.09 |
-| B to SUM (negative) | tt | mfa_1 previous | 500.0 | 483.8 | 3.29 | 33.28 |
+| B to SUM (negative) | tt | mfa_1 | 506.0 | 476.7 | 5.98 | 33.23 |
+| B to SUM (negative) | tt | mfa_1 previous | 500.3 | 484.6 | 3.18 | 33.41 |
 | B to SUM (negative) | tt | sky130_fd_sc_hd__fa_1 | 593.8 | 447.2 | 28.17 | 27.47 |
-| B to SUM (negative) | ss | mfa_1 | 804.0 | 804.0 | 0.01 | 26.82 |
-| B to SUM (negative) | ss | mfa_1 previous | 795.1 | 808.5 | 1.67 | 26.61 |
+| B to SUM (negative) | ss | mfa_1 | 803.7 | 809.6 | 0.73 | 26.86 |
+| B to SUM (negative) | ss | mfa_1 previous | 794.9 | 812.1 | 2.15 | 26.65 |
 | B to SUM (negative) | ss | sky130_fd_sc_hd__fa_1 | 1019.4 | 774.0 | 27.37 | 21.83 |
-| B to SUM (positive) | tt | mfa_1 | 335.6 | 347.6 | 3.51 | 33.09 |
-| B to SUM (positive) | tt | mfa_1 previous | 354.7 | 354.4 | 0.10 | 33.28 |
+| B to SUM (positive) | tt | mfa_1 | 335.6 | 348.5 | 3.77 | 33.23 |
+| B to SUM (positive) | tt | mfa_1 previous | 354.7 | 355.4 | 0.18 | 33.41 |
 | B to SUM (positive) | tt | sky130_fd_sc_hd__fa_1 | 199.0 | 499.4 | 86.02 | 27.47 |
-| B to SUM (positive) | ss | mfa_1 | 594.5 | 559.8 | 6.02 | 26.82 |
-| B to SUM (positive) | ss | mfa_1 previous | 643.2 | 574.6 | 11.27 | 26.61 |
+| B to SUM (positive) | ss | mfa_1 | 594.8 | 561.2 | 5.81 | 26.86 |
+| B to SUM (positive) | ss | mfa_1 previous | 643.4 | 576.2 | 11.02 | 26.65 |
 | B to SUM (positive) | ss | sky130_fd_sc_hd__fa_1 | 335.6 | 864.9 | 88.19 | 21.83 |
-| CIN to SUM (negative) | tt | mfa_1 | 493.1 | 466.8 | 5.48 | 33.05 |
-| CIN to SUM (negative) | tt | mfa_1 previous | 489.4 | 475.0 | 2.99 | 33.43 |
+| CIN to SUM (negative) | tt | mfa_1 | 493.4 | 468.0 | 5.29 | 33.10 |
+| CIN to SUM (negative) | tt | mfa_1 previous | 489.5 | 475.5 | 2.90 | 33.43 |
 | CIN to SUM (negative) | tt | sky130_fd_sc_hd__fa_1 | 562.7 | 442.6 | 23.90 | 27.90 |
-| CIN to SUM (negative) | ss | mfa_1 | 796.0 | 791.7 | 0.54 | 26.79 |
-| CIN to SUM (negative) | ss | mfa_1 previous | 799.3 | 796.3 | 0.37 | 27.15 |
+| CIN to SUM (negative) | ss | mfa_1 | 795.6 | 792.0 | 0.45 | 26.80 |
+| CIN to SUM (negative) | ss | mfa_1 previous | 799.0 | 794.2 | 0.60 | 27.14 |
 | CIN to SUM (negative) | ss | sky130_fd_sc_hd__fa_1 | 967.9 | 764.7 | 23.45 | 22.25 |
-| CIN to SUM (positive) | tt | mfa_1 | 341.8 | 359.4 | 5.04 | 33.05 |
-| CIN to SUM (positive) | tt | mfa_1 previous | 362.3 | 369.3 | 1.92 | 33.43 |
+| CIN to SUM (positive) | tt | mfa_1 | 341.8 | 359.7 | 5.09 | 33.10 |
+| CIN to SUM (positive) | tt | mfa_1 previous | 362.1 | 369.3 | 1.95 | 33.43 |
 | CIN to SUM (positive) | tt | sky130_fd_sc_hd__fa_1 | 197.8 | 494.8 | 85.74 | 27.90 |
-| CIN to SUM (positive) | ss | mfa_1 | 608.3 | 575.2 | 5.61 | 26.79 |
-| CIN to SUM (positive) | ss | mfa_1 previous | 658.4 | 595.6 | 10.02 | 27.15 |
+| CIN to SUM (positive) | ss | mfa_1 | 608.3 | 576.7 | 5.34 | 26.80 |
+| CIN to SUM (positive) | ss | mfa_1 previous | 658.5 | 596.6 | 9.86 | 27.14 |
 | CIN to SUM (positive) | ss | sky130_fd_sc_hd__fa_1 | 330.4 | 863.4 | 89.30 | 22.25 |
 
 Input capacitance is the larger of the rising and the falling input's charge divided by VDD, taken over the simulated side states.
 
 | pin | corner | mfa_1 (fF) | mfa_1 previous (fF) | sky130_fd_sc_hd__fa_1 (fF) |
 |---|---|---|---|---|
-| A | tt | 7.69 | 7.69 | 7.59 |
-| A | ss | 7.50 | 7.50 | 7.42 |
-| B | tt | 8.38 | 8.43 | 6.45 |
-| B | ss | 8.15 | 8.20 | 6.30 |
-| CIN | tt | 6.04 | 6.31 | 5.08 |
-| CIN | ss | 5.89 | 6.19 | 4.97 |
+| A | tt | 7.79 | 7.77 | 7.59 |
+| A | ss | 7.64 | 7.62 | 7.42 |
+| B | tt | 8.38 | 8.46 | 6.45 |
+| B | ss | 8.19 | 8.23 | 6.30 |
+| CIN | tt | 6.05 | 6.33 | 5.08 |
+| CIN | ss | 5.94 | 6.24 | 4.97 |
 
 Leakage is the mean over every input state.
 

@@ -156,27 +156,27 @@ Delays are taken at 50 ps input slew (20 % to 80 %) and 6 fF load. Each edge is 
 
 | arc | corner | cell | rise (ps) | fall (ps) | skew (%) | energy (fJ) |
 |---|---|---|---|---|---|---|
-| A to Y | tt | nand2_1 | 94.5 | 90.7 | 4.15 | 6.34 |
-| A to Y | tt | nand2_1 previous | 90.8 | 90.8 | 0.02 | 6.35 |
+| A to Y | tt | nand2_1 | 94.5 | 90.7 | 4.17 | 6.34 |
+| A to Y | tt | nand2_1 previous | 90.8 | 90.8 | 0.01 | 6.35 |
 | A to Y | tt | sky130_fd_sc_hd__nand2_1 | 88.2 | 65.9 | 28.83 | 7.72 |
-| A to Y | ss | nand2_1 | 125.9 | 153.6 | 19.82 | 5.35 |
-| A to Y | ss | nand2_1 previous | 120.2 | 153.8 | 24.57 | 5.36 |
+| A to Y | ss | nand2_1 | 126.0 | 153.7 | 19.78 | 5.34 |
+| A to Y | ss | nand2_1 previous | 120.2 | 153.9 | 24.58 | 5.34 |
 | A to Y | ss | sky130_fd_sc_hd__nand2_1 | 116.8 | 100.5 | 15.08 | 6.57 |
-| B to Y | tt | nand2_1 | 92.6 | 93.8 | 1.30 | 8.08 |
-| B to Y | tt | nand2_1 previous | 96.8 | 93.5 | 3.51 | 8.01 |
+| B to Y | tt | nand2_1 | 92.7 | 93.9 | 1.27 | 8.08 |
+| B to Y | tt | nand2_1 previous | 96.9 | 93.5 | 3.54 | 8.00 |
 | B to Y | tt | sky130_fd_sc_hd__nand2_1 | 97.0 | 68.7 | 34.19 | 10.39 |
-| B to Y | ss | nand2_1 | 121.7 | 162.7 | 28.83 | 6.68 |
-| B to Y | ss | nand2_1 previous | 128.1 | 162.0 | 23.38 | 6.61 |
+| B to Y | ss | nand2_1 | 121.8 | 162.2 | 28.43 | 6.67 |
+| B to Y | ss | nand2_1 previous | 128.2 | 161.5 | 22.98 | 6.60 |
 | B to Y | ss | sky130_fd_sc_hd__nand2_1 | 128.6 | 106.9 | 18.42 | 8.64 |
 
 Input capacitance is the larger of the rising and the falling input's charge divided by VDD, taken over the simulated side states.
 
 | pin | corner | nand2_1 (fF) | nand2_1 previous (fF) | sky130_fd_sc_hd__nand2_1 (fF) |
 |---|---|---|---|---|
-| A | tt | 1.98 | 2.04 | 2.48 |
-| A | ss | 1.94 | 1.98 | 2.43 |
-| B | tt | 2.03 | 1.98 | 2.43 |
-| B | ss | 1.97 | 1.92 | 2.38 |
+| A | tt | 1.99 | 2.04 | 2.48 |
+| A | ss | 1.95 | 1.99 | 2.43 |
+| B | tt | 2.04 | 1.98 | 2.43 |
+| B | ss | 1.99 | 1.94 | 2.38 |
 
 Leakage is the mean over every input state.
 

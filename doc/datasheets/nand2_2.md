@@ -103,23 +103,23 @@ Delays are taken at 50 ps input slew (20 % to 80 %) and 12 fF load. Each edge is
 
 | arc | corner | cell | rise (ps) | fall (ps) | skew (%) | energy (fJ) |
 |---|---|---|---|---|---|---|
-| A to Y | tt | nand2_2 | 88.6 | 88.2 | 0.44 | 11.14 |
+| A to Y | tt | nand2_2 | 88.6 | 88.2 | 0.43 | 11.13 |
 | A to Y | tt | sky130_fd_sc_hd__nand2_2 | 86.2 | 64.4 | 28.90 | 13.78 |
-| A to Y | ss | nand2_2 | 116.9 | 148.9 | 24.07 | 9.40 |
+| A to Y | ss | nand2_2 | 117.0 | 149.0 | 24.07 | 9.39 |
 | A to Y | ss | sky130_fd_sc_hd__nand2_2 | 113.9 | 97.7 | 15.29 | 11.72 |
-| B to Y | tt | nand2_2 | 89.9 | 94.3 | 4.72 | 15.78 |
+| B to Y | tt | nand2_2 | 90.0 | 94.3 | 4.69 | 15.78 |
 | B to Y | tt | sky130_fd_sc_hd__nand2_2 | 97.1 | 69.1 | 33.74 | 20.42 |
-| B to Y | ss | nand2_2 | 117.7 | 162.0 | 31.67 | 12.98 |
+| B to Y | ss | nand2_2 | 117.8 | 162.3 | 31.77 | 12.97 |
 | B to Y | ss | sky130_fd_sc_hd__nand2_2 | 128.6 | 107.3 | 18.07 | 16.92 |
 
 Input capacitance is the larger of the rising and the falling input's charge divided by VDD, taken over the simulated side states.
 
 | pin | corner | nand2_2 (fF) | sky130_fd_sc_hd__nand2_2 (fF) |
 |---|---|---|---|
-| A | tt | 3.85 | 4.82 |
-| A | ss | 3.75 | 4.72 |
-| B | tt | 3.91 | 4.70 |
-| B | ss | 3.80 | 4.60 |
+| A | tt | 3.86 | 4.82 |
+| A | ss | 3.76 | 4.72 |
+| B | tt | 3.92 | 4.70 |
+| B | ss | 3.82 | 4.60 |
 
 Leakage is the mean over every input state.
 

@@ -105,23 +105,23 @@ Delays are taken at 50 ps input slew (20 % to 80 %) and 6 fF load. Each edge is 
 
 | arc | corner | cell | rise (ps) | fall (ps) | skew (%) | energy (fJ) |
 |---|---|---|---|---|---|---|
-| A to Y | tt | nor2_1 | 94.9 | 96.9 | 2.06 | 21.70 |
+| A to Y | tt | nor2_1 | 94.9 | 97.0 | 2.12 | 21.70 |
 | A to Y | tt | sky130_fd_sc_hd__nor2_1 | 164.1 | 52.2 | 103.44 | 10.90 |
-| A to Y | ss | nor2_1 | 131.6 | 153.6 | 15.38 | 17.80 |
+| A to Y | ss | nor2_1 | 131.7 | 153.6 | 15.36 | 17.78 |
 | A to Y | ss | sky130_fd_sc_hd__nor2_1 | 234.2 | 72.4 | 105.60 | 9.06 |
-| B to Y | tt | nor2_1 | 76.8 | 74.9 | 2.57 | 11.45 |
+| B to Y | tt | nor2_1 | 76.9 | 74.9 | 2.60 | 11.45 |
 | B to Y | tt | sky130_fd_sc_hd__nor2_1 | 150.7 | 48.6 | 102.42 | 7.72 |
-| B to Y | ss | nor2_1 | 106.2 | 116.8 | 9.48 | 9.75 |
+| B to Y | ss | nor2_1 | 106.3 | 116.8 | 9.46 | 9.73 |
 | B to Y | ss | sky130_fd_sc_hd__nor2_1 | 215.3 | 66.8 | 105.30 | 6.53 |
 
 Input capacitance is the larger of the rising and the falling input's charge divided by VDD, taken over the simulated side states.
 
 | pin | corner | nor2_1 (fF) | sky130_fd_sc_hd__nor2_1 (fF) |
 |---|---|---|---|
-| A | tt | 3.65 | 2.45 |
-| A | ss | 3.58 | 2.40 |
-| B | tt | 4.53 | 2.50 |
-| B | ss | 4.45 | 2.45 |
+| A | tt | 3.66 | 2.45 |
+| A | ss | 3.59 | 2.40 |
+| B | tt | 4.54 | 2.50 |
+| B | ss | 4.46 | 2.45 |
 
 Leakage is the mean over every input state.
 

@@ -104,27 +104,27 @@ Delays are taken at 50 ps input slew (20 % to 80 %) and 6 fF load. Each edge is 
 
 | arc | corner | cell | rise (ps) | fall (ps) | skew (%) | energy (fJ) |
 |---|---|---|---|---|---|---|
-| A1 to Y | tt | oai21_1 | 127.0 | 133.8 | 5.18 | 18.60 |
+| A1 to Y | tt | oai21_1 | 127.1 | 133.7 | 5.08 | 18.59 |
 | A1 to Y | tt | sky130_fd_sc_hd__o21ai_1 | 193.5 | 79.5 | 83.52 | 15.07 |
-| A1 to Y | ss | oai21_1 | 177.5 | 234.8 | 27.82 | 15.14 |
+| A1 to Y | ss | oai21_1 | 177.6 | 234.9 | 27.76 | 15.15 |
 | A1 to Y | ss | sky130_fd_sc_hd__o21ai_1 | 276.8 | 124.6 | 75.81 | 12.38 |
-| A2 to Y | tt | oai21_1 | 113.1 | 111.2 | 1.64 | 12.63 |
+| A2 to Y | tt | oai21_1 | 113.1 | 111.2 | 1.74 | 12.63 |
 | A2 to Y | tt | sky130_fd_sc_hd__o21ai_1 | 182.4 | 73.6 | 84.96 | 12.12 |
-| A2 to Y | ss | oai21_1 | 157.9 | 192.8 | 19.90 | 10.42 |
+| A2 to Y | ss | oai21_1 | 158.0 | 192.9 | 19.88 | 10.42 |
 | A2 to Y | ss | sky130_fd_sc_hd__o21ai_1 | 261.6 | 114.7 | 78.10 | 10.05 |
-| B1 to Y | tt | oai21_1 | 114.6 | 119.7 | 4.40 | 14.52 |
+| B1 to Y | tt | oai21_1 | 114.7 | 119.8 | 4.40 | 14.51 |
 | B1 to Y | tt | sky130_fd_sc_hd__o21ai_1 | 113.6 | 72.7 | 43.88 | 10.83 |
-| B1 to Y | ss | oai21_1 | 157.4 | 207.1 | 27.29 | 11.88 |
+| B1 to Y | ss | oai21_1 | 157.5 | 207.1 | 27.25 | 11.87 |
 | B1 to Y | ss | sky130_fd_sc_hd__o21ai_1 | 156.8 | 111.5 | 33.81 | 9.02 |
 
 Input capacitance is the larger of the rising and the falling input's charge divided by VDD, taken over the simulated side states.
 
 | pin | corner | oai21_1 (fF) | sky130_fd_sc_hd__o21ai_1 (fF) |
 |---|---|---|---|
-| A1 | tt | 2.92 | 2.36 |
-| A1 | ss | 2.84 | 2.31 |
-| A2 | tt | 2.90 | 2.72 |
-| A2 | ss | 2.82 | 2.67 |
+| A1 | tt | 2.93 | 2.36 |
+| A1 | ss | 2.86 | 2.31 |
+| A2 | tt | 2.91 | 2.72 |
+| A2 | ss | 2.84 | 2.67 |
 | B1 | tt | 1.82 | 2.21 |
 | B1 | ss | 1.77 | 2.16 |
 
