@@ -193,15 +193,15 @@ from the Liberty that `wamul char ama1_1 --corners tt,ss --out build` wrote into
 
 The previous sizes are characterised by the same wamul char as the new sizes, so both sets of rows book energy by the same rule. To rebuild their Liberty, make a git worktree of commit 50c0b79 and copy this checkout's `wamul/char/*.py` and `wamul/cells/kit.py` into it. From the worktree, run this checkout's `.venv/bin/python -m wamul.cli cell nand2_1 aoi21_1 mfa_1 ama1_1 ama4_1 --out build`, which draws the cells with the worktree's own layout sources, and then `.venv/bin/python -m wamul.cli char nand2_1 aoi21_1 mfa_1 ama1_1 ama4_1 --corners tt,ss --out FOLDER --workers 4`, which characterises the netlists that `signoff extract` writes from those layouts. Copy `FOLDER/liberty/tt/` and `FOLDER/liberty/ss/` into `build/previous/liberty/`.
 
-At tt the Liberty's delays at 50 ps and 6 fF agree with those of signoff's skew bench after extraction (section Skew after extraction) within 1.6 ps, except for the rises of the negative SUM arcs. B to SUM in negative sense rises in 332.6 ps against the bench's 325.5 ps, and A to SUM in negative sense in 307.3 ps against 301.8 ps. The Liberty's worst arc is therefore B to SUM in negative sense at 11.03 %, where the bench reads 8.40 % on the same arc. As on mfa_1, these rises depend on how long the input was held high before it falls. The bench lowers the input 1.38 ns after raising it, and wamul char 8 ns after. No wamul char run with the bench's spacing was made for ama1_1. The figure held to the specification's 10 % is the bench's, so the row skew_ama1_1 is met, but a timing run on this Liberty will show the 11.03 %.
+At tt the Liberty's delays at 50 ps and 6 fF agree with those of signoff's skew bench after extraction (section Skew after extraction) within 2.8 ps, except for the rises of the negative SUM arcs. B to SUM in negative sense rises in 332.5 ps against the bench's 325.5 ps, and A to SUM in negative sense in 307.4 ps against 301.8 ps. The Liberty's worst arc is therefore B to SUM in negative sense at 10.20 %, where the bench reads 8.40 % on the same arc. As on mfa_1, these rises depend on how long the input was held high before it falls. The bench lowers the input 1.38 ns after raising it, and wamul char 8 ns after. No wamul char run with the bench's spacing was made for ama1_1. The figure held to the specification's 10 % is the bench's, so the row skew_ama1_1 is met, but a timing run on this Liberty will show the 10.20 %.
 
-At ss (1.60 V, 100 C) CIN to SUM rises in 457.3 ps and falls in 388.3 ps, a skew of 16.31 %, and the other arcs stay within 5.26 %. With the previous sizes A to COUT and CIN to SUM reached 10.7 % there. The specification sets the skew target at tt only, so you should expect this spread in a slow-corner timing run.
+At ss (1.60 V, 100 C) CIN to SUM rises in 457.3 ps and falls in 390.6 ps, a skew of 15.72 %, and the other arcs stay within 4.55 %. With the previous sizes A to COUT and CIN to SUM reached 10.7 % and 10.1 % there. The specification sets the skew target at tt only, so you should expect this spread in a slow-corner timing run.
 
-The new sizes keep the cell at 14 sites and cost some speed. The slowest edge at tt grows from 321.4 ps to 332.6 ps, and at ss from 484.9 ps to 504.2 ps, SUM rising from B in negative sense in every case. The negative SUM rises are 12.1 ps (A) and 11.2 ps (B) slower at tt, and A to COUT falls 16.4 ps later. The COUT rises gain 5.5 to 6.2 ps, and the fall of CIN to SUM gains 12.2 ps. At tt the energy drops by 0.25 fJ (A to SUM) to 1.65 fJ (CIN to COUT, 40.75 fJ against 42.40 fJ) on every arc except CIN to SUM, which rises by 0.33 fJ. A presents 4.20 fF and CIN 6.12 fF at tt, against 4.33 fF and 6.40 fF before, while B rises slightly from 4.83 fF to 4.86 fF. Leakage falls from 7.19 pW to 6.87 pW at tt and from 22.01 pW to 21.56 pW at ss.
+The new sizes keep the cell at 14 sites and cost some speed. The slowest edge at tt grows from 321.6 ps to 332.5 ps, and at ss from 485.1 ps to 504.2 ps, SUM rising from B in negative sense in every case. The negative SUM rises are 12.1 ps (A) and 10.9 ps (B) slower at tt, and A to COUT falls 16.4 ps later. The COUT rises gain 5.6 to 6.2 ps, and the fall of CIN to SUM gains 12.1 ps. At tt the energy drops by 0.23 fJ (A to SUM) to 1.67 fJ (CIN to COUT, 40.80 fJ against 42.47 fJ) on every arc except CIN to SUM, which rises by 0.35 fJ. A presents 4.22 fF and CIN 6.14 fF at tt, against 4.34 fF and 6.41 fF before, while B rises slightly from 4.86 fF to 4.92 fF. Leakage falls from 7.19 pW to 6.87 pW at tt and from 22.01 pW to 21.56 pW at ss.
 
-Against mfa_1 the slowest edge at tt is 332.6 ps against 505.9 ps, both SUM rising from B in negative sense. ama1_1's energy per arc is 25.13 to 40.75 fJ at tt, 0.69 to 1.21 times mfa_1's on the same arcs. Only CIN to COUT takes more than mfa_1 (40.75 fJ against 33.62 fJ), because a CIN edge of ama1_1 switches COUT alone and books its whole energy there, while every COUT edge of mfa_1 also switches SUM and books half. A and B load a driver with 4.20 fF and 4.86 fF, 0.55 and 0.58 times mfa_1's, while CIN, which drives more gates than A or B, takes 6.12 fF against mfa_1's 6.04 fF. ama1_1 leaks 6.87 pW at tt against 8.76 pW for mfa_1, and it takes 17.52 um² against 23.77 um². An input edge that switches both outputs books half its supply energy under each, so the COUT and SUM rows of a pin count the edge once. A pin that reaches SUM in both senses has one energy group, which holds the mean of the two senses weighted by their numbers of side states.
+Against mfa_1 the slowest edge at tt is 332.5 ps against 506.0 ps, both SUM rising from B in negative sense. ama1_1's energy per arc is 25.14 to 40.80 fJ at tt, 0.69 to 1.21 times mfa_1's on the same arcs. Only CIN to COUT takes more than mfa_1 (40.80 fJ against 33.68 fJ), because a CIN edge of ama1_1 switches COUT alone and books its whole energy there, while every COUT edge of mfa_1 also switches SUM and books half. A and B load a driver with 4.22 fF and 4.92 fF, 0.54 and 0.59 times mfa_1's, while CIN, which drives more gates than A or B, takes 6.14 fF against mfa_1's 6.05 fF. ama1_1 leaks 6.87 pW at tt against 8.76 pW for mfa_1, and it takes 17.52 um² against 23.77 um². An input edge that switches both outputs books half its supply energy under each, so the COUT and SUM rows of a pin count the edge once. A pin that reaches SUM in both senses has one energy group, which holds the mean of the two senses weighted by their numbers of side states.
 
-The kit cell's slowest edge at tt is 625.2 ps (SUM rising from A in negative sense). Its COUT and positive SUM arcs rise in 188.5 to 204.0 ps, faster than ama1_1's, but fall in 413.5 to 520.6 ps, which gives them 74.73 % to 87.41 % skew. ama1_1 takes 0.89 to 1.46 times the kit cell's energy per arc at tt and loads a driver less on A and B (7.59 fF and 6.45 fF for the kit cell), but more on CIN (5.08 fF). It leaks less than the kit cell at tt (8.73 pW) and more at ss (21.56 pW against 16.74 pW), and it is 2 sites narrower.
+The kit cell's slowest edge at tt is 625.2 ps (SUM rising from A in negative sense). Its COUT and positive SUM arcs rise in 188.5 to 204.0 ps, faster than ama1_1's, but fall in 413.5 to 520.6 ps, which gives them 74.73 % to 87.41 % skew. ama1_1 takes 0.90 to 1.46 times the kit cell's energy per arc at tt and loads a driver less on A and B (7.59 fF and 6.45 fF for the kit cell), but more on CIN (5.08 fF). It leaks less than the kit cell at tt (8.73 pW) and more at ss (21.56 pW against 16.74 pW), and it is 2 sites narrower.
 
 Table 1 of the study gives AMA1 in 65 nm CMOS 20 transistors, 612 nW, 195 ps and a power-delay product of 119.34 fJ, against 28 transistors, 763.3 nW, 244 ps and 186.25 fJ for the exact mirror adder. These figures come from another process and another testbench, so they are context only. In the study AMA1 takes 0.80 of the exact adder's delay. Here ama1_1's slowest edge at tt takes 0.66 of mfa_1's.
 

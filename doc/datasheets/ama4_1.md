@@ -192,13 +192,13 @@ from the Liberty that `wamul char ama4_1 --corners tt,ss --out build` had writte
 
 The previous sizes are characterised by the same wamul char as the new sizes, so both sets of rows book energy by the same rule. To rebuild their Liberty, make a git worktree of commit 50c0b79 and copy this checkout's `wamul/char/*.py` and `wamul/cells/kit.py` into it. From the worktree, run this checkout's `.venv/bin/python -m wamul.cli cell nand2_1 aoi21_1 mfa_1 ama1_1 ama4_1 --out build`, which draws the cells with the worktree's own layout sources, and then `.venv/bin/python -m wamul.cli char nand2_1 aoi21_1 mfa_1 ama1_1 ama4_1 --corners tt,ss --out FOLDER --workers 4`, which characterises the netlists that `signoff extract` writes from those layouts. Copy `FOLDER/liberty/tt/` and `FOLDER/liberty/ss/` into `build/previous/liberty/`.
 
-At tt the Liberty agrees with the skew bench of section Skew after extraction within 0.1 ps on A to COUT and on the rises of B and CIN to SUM. A to SUM differs most. The Liberty reads it 279.2 ps rising and 287.7 ps falling, where the bench gives 276.1 ps and 289.9 ps. The Liberty therefore puts A to SUM at 3.00 % against the bench's 4.86 %, and its worst arc is A to COUT at 4.39 % (4.34 % on the bench). SUM rises from A on the input's second edge, and that rise depends on how long the inputs held their levels before the edge. The bench lowers the input 1.38 ns after raising it, and wamul char 8 ns after. The falls of B and CIN to SUM also follow the second edge and read 0.8 ps and 0.9 ps faster in the Liberty. The fall from A follows the first edge on both benches, so the hold time does not account for its 2.2 ps, and no run has isolated that cause. The figure held to the specification's 10 % is the bench's.
+At tt the Liberty agrees with the skew bench of section Skew after extraction within 0.1 ps on A to COUT and on both edges of B and CIN to SUM. A to SUM differs most. The Liberty reads it 279.2 ps rising and 290.7 ps falling, where the bench gives 276.1 ps and 289.9 ps. The Liberty therefore puts A to SUM at 4.04 % against the bench's 4.86 %, and its worst arc is A to COUT at 4.38 % (4.34 % on the bench). SUM rises from A on the input's second edge, and that rise depends on how long the inputs held their levels before the edge. The bench lowers the input 1.38 ns after raising it, and wamul char 8 ns after. The falls of B and CIN to SUM also follow the second edge, but on them the two benches agree. The fall from A follows the first edge on both benches, so the hold time does not account for its 0.8 ps, and no run has isolated that cause. The figure held to the specification's 10 % is the bench's.
 
-At ss (1.60 V, 100 C) the rises slow more than the falls on A to COUT and on the positive SUM arcs. B to SUM reaches 10.81 % and CIN to SUM 9.63 %, against 16.15 % and 8.12 % with the previous sizes. A to SUM reads 3.09 % and A to COUT 0.38 %. The specification sets the skew target at tt only, so you should expect this spread in a slow-corner timing run.
+At ss (1.60 V, 100 C) the rises slow more than the falls on A to COUT and on the positive SUM arcs. B to SUM reaches 10.28 % and CIN to SUM 9.45 %, against 15.64 % and 7.95 % with the previous sizes. A to SUM reads 3.79 % and A to COUT 0.39 %. The specification sets the skew target at tt only, so you should expect this spread in a slow-corner timing run.
 
-Against the previous sizes, the new sizes make SUM faster. At tt every SUM rise is 23.6 ps to 25.7 ps faster, the falls of B and CIN to SUM are 10.6 ps and 21.9 ps faster, and the fall from A is 0.8 ps slower. COUT rises 3.6 ps faster and falls 2.4 ps slower, which takes its skew from 0.00 % to 4.39 %. The slowest edge drops from 302.8 ps (SUM rising from A) to 287.7 ps (SUM falling from A) at tt, and from 479.9 ps to 449.9 ps at ss, while A to COUT at ss is 1.9 ps and 3.0 ps slower. The wider p devices cost 1.88 fJ to 1.91 fJ more energy on every arc at tt, which is 7.3 % to 8.2 % (24.77 fJ against 22.89 fJ on A to COUT, and 28.15 fJ against 26.24 fJ on A to SUM). The input capacitance follows the gates that each pin drives. A presents 3.19 fF, 0.11 fF less than before, because XMN1 is narrower. CIN presents 3.93 fF, 0.24 fF more, because of the wider XMP2 and XMP4, and B gains 0.04 fF. Leakage falls slightly, to 6.24 pW from 6.29 pW at tt and to 19.61 pW from 19.88 pW at ss. The cell keeps its 12 sites.
+Against the previous sizes, the new sizes make SUM faster. At tt every SUM rise is 23.6 ps to 25.6 ps faster, the falls of B and CIN to SUM are 10.7 ps and 21.6 ps faster, and the fall from A is 0.3 ps slower. COUT rises 3.6 ps faster and falls 2.4 ps slower, which takes its skew from 0.05 % to 4.38 %. The slowest edge drops from 302.8 ps (SUM rising from A) to 290.7 ps (SUM falling from A) at tt, and from 480.1 ps to 453.2 ps at ss, while A to COUT at ss is 1.9 ps and 3.1 ps slower. The wider p devices cost 1.89 fJ to 1.94 fJ more energy on every arc at tt, which is 7.4 % to 8.3 % (24.78 fJ against 22.89 fJ on A to COUT, and 28.11 fJ against 26.17 fJ on A to SUM). The input capacitance follows the gates that each pin drives. A presents 3.21 fF, 0.12 fF less than before, because XMN1 is narrower. CIN presents 3.94 fF, 0.25 fF more, because of the wider XMP2 and XMP4, and B gains 0.05 fF. Leakage falls slightly, to 6.24 pW from 6.29 pW at tt and to 19.61 pW from 19.88 pW at ss. The cell keeps its 12 sites.
 
-COUT is two inverters from A and switches in 133.4 ps rising and 139.4 ps falling at tt, about half of mfa_1's COUT delay (262.8 ps and 275.0 ps) and under the kit cell's rise (202.7 ps). On the four arcs of the table the slowest edge of ama4_1 at tt is 287.7 ps, against 499.4 ps for mfa_1 and 625.2 ps for the kit cell, whose edges differ by 37.70 % to 86.02 %. The datasheet of mfa_1 gives the arcs that ama4_1 lacks. The energy of ama4_1 is 24.77 fJ to 28.15 fJ per arc at tt, 0.68 to 0.84 times mfa_1's and 0.88 to 1.00 times the kit cell's on the same arcs. Its inputs load a driver with 2.03 fF to 3.93 fF, 0.24 to 0.65 times mfa_1's and 0.31 to 0.77 times the kit cell's. It leaks 6.24 pW at tt against 8.76 pW for mfa_1 and 8.73 pW for the kit cell. At ss it leaks 19.61 pW, less than mfa_1 (25.58 pW) but more than the kit cell (16.74 pW). An input edge that switches both outputs books half its supply energy under each, so the COUT and SUM rows of a pin count the edge once.
+COUT is two inverters from A and switches in 133.4 ps rising and 139.4 ps falling at tt, about half of mfa_1's COUT delay (262.7 ps and 275.7 ps) and under the kit cell's rise (202.7 ps). On the four arcs of the table the slowest edge of ama4_1 at tt is 290.7 ps, against 499.6 ps for mfa_1 and 625.2 ps for the kit cell, whose edges differ by 37.70 % to 86.02 %. The datasheet of mfa_1 gives the arcs that ama4_1 lacks. The energy of ama4_1 is 24.78 fJ to 28.11 fJ per arc at tt, 0.68 to 0.84 times mfa_1's and 0.88 to 1.00 times the kit cell's on the same arcs. Its inputs load a driver with 2.04 fF to 3.94 fF, 0.24 to 0.65 times mfa_1's and 0.32 to 0.78 times the kit cell's. It leaks 6.24 pW at tt against 8.76 pW for mfa_1 and 8.73 pW for the kit cell. At ss it leaks 19.61 pW, less than mfa_1 (25.58 pW) but more than the kit cell (16.74 pW). An input edge that switches both outputs books half its supply energy under each, so the COUT and SUM rows of a pin count the edge once.
 
 Table 1 of the study gives AMA4 in 65 nm CMOS 15 transistors, 587.1 nW, 196 ps and a power-delay product of 115.07 fJ, against 28 transistors, 763.3 nW, 244 ps and 186.25 fJ for the exact mirror adder. These figures come from another process and another testbench, so they are context only. In the study AMA4 takes 0.80 of the exact adder's delay. Here ama4_1's slowest edge at tt takes 0.58 of mfa_1's on the arcs that both cells have.
 

@@ -146,9 +146,9 @@ from the Liberty that `wamul char aoi21_1 --corners tt,ss --out build --workers 
 
 The previous sizes are characterised by the same wamul char as the new sizes, so both sets of rows book energy by the same rule. To rebuild their Liberty, make a git worktree of commit 50c0b79 and copy this checkout's `wamul/char/*.py` and `wamul/cells/kit.py` into it. From the worktree, run this checkout's `.venv/bin/python -m wamul.cli cell nand2_1 aoi21_1 mfa_1 ama1_1 ama4_1 --out build`, which draws the cells with the worktree's own layout sources, and then `.venv/bin/python -m wamul.cli char nand2_1 aoi21_1 mfa_1 ama1_1 ama4_1 --corners tt,ss --out FOLDER --workers 4`, which characterises the netlists that `signoff extract` writes from those layouts. Copy `FOLDER/liberty/tt/` and `FOLDER/liberty/ss/` into `build/previous/liberty/`.
 
-At tt the Liberty gives the falls of signoff's skew bench after extraction at 50 ps and 6 fF within 0.1 ps, and the B1 rise as well (84.3 ps against 84.4 ps). The rises of A1 and A2 are 1.5 ps and 1.4 ps slower than the bench's (95.3 ps against 93.8 ps on A1). A1 falls slower than it rises on the bench, so the slower rise brings its Liberty skew down to 0.91 % against the 2.54 % that signoff judges, and A2 goes up to 3.14 % against 1.75 %. The worst arc in the Liberty is B1 at 3.97 %. The rise depends on how long the input was high before it falls. While Y is low, p1 follows it down through the p device of B1, and it sinks further the longer it stays there. The skew bench lowers the input 1.38 ns after raising it, and wamul char about 8 ns after, so the Liberty holds the settled and slower rise. No separate run at the two settling times was made on the new sizes. The figure held to the specification's 10 % is the skew bench's.
+At tt the Liberty gives the falls of signoff's skew bench after extraction at 50 ps and 6 fF within 0.1 ps, and the B1 rise as well (84.3 ps against 84.4 ps). The rises of A1 and A2 are 1.5 ps and 1.4 ps slower than the bench's (95.3 ps against 93.8 ps on A1). A1 falls slower than it rises on the bench, so the slower rise brings its Liberty skew down to 0.93 % against the 2.54 % that signoff judges, and A2 goes up to 3.15 % against 1.75 %. The worst arc in the Liberty is B1 at 4.04 %. The rise depends on how long the input was high before it falls. While Y is low, p1 follows it down through the p device of B1, and it sinks further the longer it stays there. The skew bench lowers the input 1.38 ns after raising it, and wamul char about 8 ns after, so the Liberty holds the settled and slower rise. No separate run at the two settling times was made on the new sizes. The figure held to the specification's 10 % is the skew bench's.
 
-Against the previous sizes, the narrower A p devices slow the A1 rise from 91.6 ps to 95.3 ps and the A2 rise from 101.9 ps to 106.4 ps. The B1 rise runs through the same devices and slows from 80.6 ps to 84.3 ps, while no fall moves by more than 1.2 ps. At ss (1.60 V, 100 C) every arc falls slower than it rises, and the skew is 22.68 % on A1, 20.24 % on A2 and 9.67 % on B1, against 28.38 %, 26.19 % and 14.37 % with the previous sizes. The specification sets the skew target at tt only, so you should expect this spread in a slow-corner timing run. The narrower devices also lower the input capacitance at tt of A1 from 5.16 fF to 4.89 fF and of A2 from 4.96 fF to 4.68 fF, and the energy of those arcs by 0.6 fJ to 0.7 fJ. Leakage stays at 5.49 pW at tt.
+Against the previous sizes, the narrower A p devices slow the A1 rise from 91.6 ps to 95.3 ps and the A2 rise from 102.0 ps to 106.4 ps. The B1 rise runs through the same devices and slows from 80.7 ps to 84.3 ps, while no fall moves by more than 1.2 ps. At ss (1.60 V, 100 C) every arc falls slower than it rises, and the skew is 22.68 % on A1, 20.20 % on A2 and 9.66 % on B1, against 28.41 %, 26.14 % and 14.34 % with the previous sizes. The specification sets the skew target at tt only, so you should expect this spread in a slow-corner timing run. The narrower devices also lower the input capacitance at tt of A1 from 5.17 fF to 4.89 fF and of A2 from 4.97 fF to 4.69 fF, and the energy of those arcs by 0.6 fJ to 0.7 fJ. Leakage stays at 5.49 pW at tt.
 
 The kit cell rises 2.3 to 3.5 times as slowly as it falls, with 78 % to 111 % skew at tt. Its rise is 1.8 to 2.0 times that of aoi21_1 on every arc, while its fall takes 76 % to 79 % of the aoi21_1 fall on the A arcs and 60 % on B1. aoi21_1 pays for this with 1.9 to 2.1 times the input capacitance of the kit cell and 1.9 to 2.3 times its switching energy. Its wider devices also leak 3.6 times as much at tt (5.49 pW against 1.51 pW), while at ss the two cells leak about the same (6.34 pW against 6.44 pW).
 

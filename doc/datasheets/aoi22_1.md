@@ -89,7 +89,7 @@ The layout source is `wamul/cells/aoi22_1.py`. The p row is one diffusion under 
 
 The tables below are generated. wamul datasheet printed them in the run given in their first paragraph, from the Liberty that `make char` (`wamul char` on every built cell with `--corners tt,ss --out build`) had written into `build/liberty/`.
 
-At tt the Liberty gives aoi22_1 0.93 % to 5.41 % of skew, where the kit cell rises 2.4 to 2.7 times as slowly as it falls and reads 81.29 % to 92.55 %. aoi22_1's rises are 0.56 to 0.65 times the kit cell's, and its falls 1.5 to 1.6 times, for 1.15 to 1.31 times the input capacitance. The A arcs cost more energy than the kit cell's (26.79 fJ and 28.74 fJ against 20.74 fJ and 23.29 fJ), because their edges charge and discharge p1 with Y, and the B arcs a little less. At ss the fall is the slower edge on every arc, with 18.33 % to 21.34 % of skew.
+At tt the Liberty gives aoi22_1 0.86 % to 5.42 % of skew, where the kit cell rises 2.4 to 2.7 times as slowly as it falls and reads 81.29 % to 92.55 %. aoi22_1's rises are 0.56 to 0.65 times the kit cell's, and its falls 1.5 to 1.6 times, for 1.15 to 1.31 times the input capacitance. The A arcs cost more energy than the kit cell's (26.78 fJ and 28.73 fJ against 20.74 fJ and 23.29 fJ), because their edges charge and discharge p1 with Y, and the B arcs a little less. At ss the fall is the slower edge on every arc, with 18.28 % to 21.28 % of skew.
 
 ### aoi22_1 and sky130_fd_sc_hd__a22oi_1
 

@@ -203,11 +203,11 @@ from the Liberty that `wamul char mfa_1 --corners tt,ss --out build` had written
 
 The previous sizes are characterised by the same wamul char as the new sizes, so both sets of rows book energy by the same rule. To rebuild their Liberty, make a git worktree of commit 50c0b79 and copy this checkout's `wamul/char/*.py` and `wamul/cells/kit.py` into it. From the worktree, run this checkout's `.venv/bin/python -m wamul.cli cell nand2_1 aoi21_1 mfa_1 ama1_1 ama4_1 --out build`, which draws the cells with the worktree's own layout sources, and then `.venv/bin/python -m wamul.cli char nand2_1 aoi21_1 mfa_1 ama1_1 ama4_1 --corners tt,ss --out FOLDER --workers 4`, which characterises the netlists that `signoff extract` writes from those layouts. Copy `FOLDER/liberty/tt/` and `FOLDER/liberty/ss/` into `build/previous/liberty/`.
 
-At tt the Liberty gives every COUT edge and every positive SUM edge within 2.2 ps of signoff's skew bench at 50 ps and 6 fF, and the falls of the negative SUM arcs within 0.5 ps. The rises of the negative SUM arcs are 6.5 to 9.1 ps slower than the bench's (499.4 ps against 490.3 ps on A). The Liberty therefore reads 5.48 % to 6.65 % on those arcs against the bench's 4.07 % to 4.90 %, and its worst arc is A to SUM in negative sense at 6.65 %. As on aoi21_1, the rise depends on how long the inputs held their levels before the edge. The skew bench lowers the input 1.38 ns after raising it, and wamul char 8 ns after. No separate run at the two settling times was made on the new sizes. The figure held to the specification's 10 % is the bench's.
+At tt the Liberty gives every COUT edge and every positive SUM edge within 2.9 ps of signoff's skew bench at 50 ps and 6 fF, and the falls of the negative SUM arcs within 1.1 ps. The rises of the negative SUM arcs are 6.6 to 9.3 ps slower than the bench's (499.6 ps against 490.3 ps on A). The Liberty therefore reads 5.29 % to 6.55 % on those arcs against the bench's 4.07 % to 4.90 %, and its worst arc is A to SUM in negative sense at 6.55 %. As on aoi21_1, the rise depends on how long the inputs held their levels before the edge. The skew bench lowers the input 1.38 ns after raising it, and wamul char 8 ns after. No separate run at the two settling times was made on the new sizes. The figure held to the specification's 10 % is the bench's.
 
-Against the previous sizes at tt, COUT rises 11.0 to 12.9 ps faster and falls within 2.6 ps of before. The positive SUM arcs rise 18.6 to 20.5 ps faster and fall 3.8 to 9.9 ps faster. The negative SUM arcs fall 6.7 to 8.6 ps faster and rise 2.3 to 5.9 ps slower, and the slowest edge, SUM rising from B in negative sense, goes from 500.0 ps to 505.9 ps. The worst skew in the Liberty at tt goes from 4.75 % to 6.65 %, on the same arc. At ss (1.60 V, 100 C) the previous sizes read 10.02 % to 11.47 % on B to COUT and on the three positive SUM arcs, and the new sizes read at most 6.02 % (B to SUM in positive sense). The specification sets the skew target at tt only. The energy per arc moves little. At tt B to COUT drops by 2.17 fJ (34.70 fJ against 36.87 fJ), and every other arc stays within 0.49 fJ of before. At ss every arc is within 0.57 fJ of before. The input capacitance follows the gate width on each input. It drops on CIN from 6.31 fF to 6.04 fF at tt and on B from 8.43 fF to 8.38 fF, and A, whose gate width is unchanged, stays at 7.69 fF. Leakage drops from 9.17 pW to 8.76 pW at tt and rises from 23.69 pW to 25.58 pW at ss.
+Against the previous sizes at tt, COUT rises 10.9 to 13.0 ps faster and falls within 2.1 ps of before. The positive SUM arcs rise 18.5 to 20.3 ps faster and fall 4.0 to 9.6 ps faster. The negative SUM arcs fall 6.4 to 7.9 ps faster and rise 2.3 to 5.7 ps slower, and the slowest edge, SUM rising from B in negative sense, goes from 500.3 ps to 506.0 ps. The worst skew in the Liberty at tt goes from 4.74 % to 6.55 %, on the same arc. At ss (1.60 V, 100 C) the previous sizes read 9.86 % to 11.18 % on B to COUT and on the three positive SUM arcs, and the new sizes read at most 5.81 % (B to SUM in positive sense). The specification sets the skew target at tt only. The energy per arc moves little. At tt B to COUT drops by 2.19 fJ (34.83 fJ against 37.02 fJ), and every other arc stays within 0.46 fJ of before. At ss every arc is within 0.62 fJ of before. The input capacitance follows the gate width on each input. It drops on CIN from 6.33 fF to 6.05 fF at tt and on B from 8.46 fF to 8.38 fF, and A, whose gate width is unchanged, stays within 0.02 fF (7.79 fF against 7.77 fF). Leakage drops from 9.17 pW to 8.76 pW at tt and rises from 23.69 pW to 25.58 pW at ss.
 
-The kit cell's COUT rises 2.2 to 2.3 times as fast as it falls at tt, with 74.73 % to 80.33 % skew, and its positive SUM arcs read 85.74 % to 87.41 %. On COUT and on the positive SUM arcs mfa_1 rises more slowly than the kit cell and falls faster. On the negative SUM arcs it rises faster and falls more slowly. Its slowest edge at tt (505.9 ps, SUM rising from B in negative sense) is 19 % faster than the kit cell's (625.2 ps, SUM rising from A in negative sense), and at ss it is 804.0 ps against 1077.9 ps. Its energy per arc is 1.18 to 1.32 times the kit cell's, its input capacitance up to 1.30 times (B), and it leaks about as much at tt (8.76 pW against 8.73 pW) and 1.53 times as much at ss. An input edge that switches both outputs books half its supply energy under each, so the COUT and SUM rows of a pin count the edge once. A pin that reaches SUM in both senses has one energy group, which holds the mean of the two senses weighted by their numbers of side states.
+The kit cell's COUT rises 2.2 to 2.3 times as fast as it falls at tt, with 74.73 % to 80.33 % skew, and its positive SUM arcs read 85.74 % to 87.41 %. On COUT and on the positive SUM arcs mfa_1 rises more slowly than the kit cell and falls faster. On the negative SUM arcs it rises faster and falls more slowly. Its slowest edge at tt (506.0 ps, SUM rising from B in negative sense) is 19 % faster than the kit cell's (625.2 ps, SUM rising from A in negative sense), and at ss it is 809.6 ps (SUM falling from B in negative sense) against 1077.9 ps. Its energy per arc is 1.19 to 1.32 times the kit cell's, its input capacitance up to 1.30 times (B), and it leaks about as much at tt (8.76 pW against 8.73 pW) and 1.53 times as much at ss. An input edge that switches both outputs books half its supply energy under each, so the COUT and SUM rows of a pin count the edge once. A pin that reaches SUM in both senses has one energy group, which holds the mean of the two senses weighted by their numbers of side states.
 
 ### mfa_1, mfa_1 previous and sky130_fd_sc_hd__fa_1
 

@@ -138,9 +138,9 @@ from the Liberty that `wamul char nand2_1 --corners tt,ss --out build --workers 
 
 The previous sizes are characterised by the same wamul char as the new sizes, so both sets of rows book energy by the same rule. To rebuild their Liberty, make a git worktree of commit 50c0b79 and copy this checkout's `wamul/char/*.py` and `wamul/cells/kit.py` into it. From the worktree, run this checkout's `.venv/bin/python -m wamul.cli cell nand2_1 aoi21_1 mfa_1 ama1_1 ama4_1 --out build`, which draws the cells with the worktree's own layout sources, and then `.venv/bin/python -m wamul.cli char nand2_1 aoi21_1 mfa_1 ama1_1 ama4_1 --corners tt,ss --out FOLDER --workers 4`, which characterises the netlists that `signoff extract` writes from those layouts. Copy `FOLDER/liberty/tt/` and `FOLDER/liberty/ss/` into `build/previous/liberty/`.
 
-At tt the Liberty gives the delays of signoff's skew bench after extraction at 50 ps and 6 fF within 0.1 ps. A reads 94.5 ps rising and 90.7 ps falling, where the bench gives 94.6 ps and 90.7 ps, and B reads 92.6 ps and 93.8 ps, where the bench gives 92.7 ps and 93.9 ps. Against the previous sizes, A's rise slows from 90.8 ps to 94.5 ps with its narrower p device and B's rise speeds up from 96.8 ps to 92.6 ps, while the falls barely move. At ss (1.60 V, 100 C) every arc falls slower than it rises, and the skew is 19.82 % on A and 28.83 % on B, against 24.57 % and 23.38 % with the previous sizes. The specification sets the skew target at tt only, so you should expect this spread in a slow-corner timing run.
+At tt the Liberty gives the delays of signoff's skew bench after extraction at 50 ps and 6 fF within 0.1 ps. A reads 94.5 ps rising and 90.7 ps falling, where the bench gives 94.6 ps and 90.7 ps, and B reads 92.7 ps rising and 93.9 ps falling, the same as the bench. Against the previous sizes, A's rise slows from 90.8 ps to 94.5 ps with its narrower p device and B's rise speeds up from 96.9 ps to 92.7 ps, while the falls barely move. At ss (1.60 V, 100 C) every arc falls slower than it rises, and the skew is 19.78 % on A and 28.43 % on B, against 24.58 % and 22.98 % with the previous sizes. The specification sets the skew target at tt only, so you should expect this spread in a slow-corner timing run.
 
-The input capacitance follows the p widths. A presents 1.98 fF at tt (2.04 fF before) and B 2.03 fF (1.98 fF before). Energy and leakage stay about as they were, with 6.34 fJ and 8.08 fJ per arc and 1.37 pW of leakage at tt. The kit cell falls faster than it rises on both arcs and shows 28.83 % and 34.19 % skew at tt. Its devices are wider (0.65 um n-channel and 1.00 um p-channel), so its inputs present 2.48 fF and 2.43 fF and it takes 7.72 fJ and 10.39 fJ per arc. It leaks 1.45 pW at tt, and 4.99 pW at ss against 2.38 pW for nand2_1.
+The input capacitance follows the p widths. A presents 1.99 fF at tt (2.04 fF before) and B 2.04 fF (1.98 fF before). Energy and leakage stay about as they were, with 6.34 fJ and 8.08 fJ per arc and 1.37 pW of leakage at tt. The kit cell falls faster than it rises on both arcs and shows 28.83 % and 34.19 % skew at tt. Its devices are wider (0.65 um n-channel and 1.00 um p-channel), so its inputs present 2.48 fF and 2.43 fF and it takes 7.72 fJ and 10.39 fJ per arc. It leaks 1.45 pW at tt, and 4.99 pW at ss against 2.38 pW for nand2_1.
 
 ### nand2_1, nand2_1 previous and sky130_fd_sc_hd__nand2_1
 

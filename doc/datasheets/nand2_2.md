@@ -88,7 +88,7 @@ The layout source is `wamul/cells/nand2_2.py`. The four columns run A A B B at a
 
 The tables below are generated. wamul datasheet printed them in the run given in their first paragraph, from the Liberty that `make char` (`wamul char` on every built cell with `--corners tt,ss --out build`) had written into `build/liberty/`. The kit cell runs on the testbench of wamul char at the same point, 50 ps and 12 fF, which is the skew point of the Liberty scaled by the drive.
 
-At tt and 12 fF the Liberty gives nand2_2 0.44 % of skew on A and 4.72 % on B, where the kit cell reads 28.90 % and 33.74 %, because its fall is the faster edge by 22 to 28 ps. nand2_2 gets there with less input capacitance (3.85 fF and 3.91 fF against 4.82 fF and 4.70 fF) and less energy per edge (11.14 fJ and 15.78 fJ against 13.78 fJ and 20.42 fJ). At ss (1.60 V, 100 C) nand2_2's fall is the slower edge, and the skew rises to 24.07 % and 31.67 %, where the kit cell reads 15.29 % and 18.07 %. The specification sets the skew target at tt only, so you should expect this spread in a slow-corner timing run.
+At tt and 12 fF the Liberty gives nand2_2 0.43 % of skew on A and 4.69 % on B, where the kit cell reads 28.90 % and 33.74 %, because its fall is the faster edge by 22 to 28 ps. nand2_2 gets there with less input capacitance (3.86 fF and 3.92 fF against 4.82 fF and 4.70 fF) and less energy per edge (11.13 fJ and 15.78 fJ against 13.78 fJ and 20.42 fJ). At ss (1.60 V, 100 C) nand2_2's fall is the slower edge, and the skew rises to 24.07 % and 31.77 %, where the kit cell reads 15.29 % and 18.07 %. The specification sets the skew target at tt only, so you should expect this spread in a slow-corner timing run.
 
 ### nand2_2 and sky130_fd_sc_hd__nand2_2
 

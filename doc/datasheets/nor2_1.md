@@ -90,7 +90,7 @@ The layout source is `wamul/cells/nor2_1.py`. The p row is one diffusion under s
 
 The tables below are generated. wamul datasheet printed them in the run given in their first paragraph, from the Liberty that `make char` (`wamul char` on every built cell with `--corners tt,ss --out build`) had written into `build/liberty/`.
 
-At tt the Liberty gives nor2_1 2.06 % of skew on A and 2.57 % on B, where the kit cell rises three times as slowly as it falls and reads 103.44 % and 102.42 %. nor2_1's rise is 0.51 to 0.58 times the kit cell's, and its fall 1.5 to 1.9 times. It pays with 1.5 to 1.8 times the input capacitance, 1.5 to 2.0 times the energy per edge and 2.8 times the leakage at tt (4.19 pW against 1.49 pW). At ss the fall is the slower edge, with 15.38 % on A and 9.48 % on B.
+At tt the Liberty gives nor2_1 2.12 % of skew on A and 2.60 % on B, where the kit cell rises three times as slowly as it falls and reads 103.44 % and 102.42 %. nor2_1's rise is 0.51 to 0.58 times the kit cell's, and its fall 1.5 to 1.9 times. It pays with 1.5 to 1.8 times the input capacitance, 1.5 to 2.0 times the energy per edge and 2.8 times the leakage at tt (4.19 pW against 1.49 pW). At ss the fall is the slower edge, with 15.36 % on A and 9.46 % on B.
 
 ### nor2_1 and sky130_fd_sc_hd__nor2_1
 

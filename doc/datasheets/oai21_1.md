@@ -89,7 +89,7 @@ The layout source is `wamul/cells/oai21_1.py`. The p row is one diffusion under 
 
 The tables below are generated. wamul datasheet printed them in the run given in their first paragraph, from the Liberty that `make char` (`wamul char` on every built cell with `--corners tt,ss --out build`) had written into `build/liberty/`.
 
-At tt the Liberty gives oai21_1 1.64 % to 5.18 % of skew, where the kit cell reads 83.52 % and 84.96 % on the A arcs and 43.88 % on B1. oai21_1's A rises are 0.62 to 0.66 times the kit cell's, and its A falls 1.5 to 1.7 times. Its input capacitance is within 0.6 fF of the kit cell's, lower on B1. At ss the fall is the slower edge on every arc, with 19.90 % to 27.82 % of skew.
+At tt the Liberty gives oai21_1 1.74 % to 5.08 % of skew, where the kit cell reads 83.52 % and 84.96 % on the A arcs and 43.88 % on B1. oai21_1's A rises are 0.62 to 0.66 times the kit cell's, and its A falls 1.5 to 1.7 times. Its input capacitance is within 0.6 fF of the kit cell's, lower on B1. At ss the fall is the slower edge on every arc, with 19.88 % to 27.76 % of skew.
 
 ### oai21_1 and sky130_fd_sc_hd__o21ai_1
 
