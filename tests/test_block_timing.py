@@ -103,8 +103,9 @@ def test_stage_delays_add_up_to_the_arrival(tmp_path_factory, say):
                  path.output_wire]
         total = sum(terms)
         say(f"{array}: {len(terms)} delays add up to {total:.5f} ns, arrival {path.arrival:.5f} ns")
-        assert total == pytest.approx(path.arrival, abs=0.5e-5 * len(terms))
-        assert path.stages[-1].arrival + path.output_wire == pytest.approx(path.arrival, abs=1e-5)
+        # allow half a unit of the report's fifth decimal for each rounded figure, the arrival's own included
+        assert total == pytest.approx(path.arrival, abs=0.5e-5 * (len(terms) + 1))
+        assert path.stages[-1].arrival + path.output_wire == pytest.approx(path.arrival, abs=0.5e-5 * 3)
 
 
 def arcs(liberty, stage):
