@@ -1,11 +1,19 @@
 # Skew bench sections
 
-# Usage: python benches/skew_sections.py CELL ... prints one section per cell. The sections of
-# benches/skew.sp after aoi21_1's were written by it, and tests/test_skew_bench.py holds them to it.
+# Usage: python benches/skew_sections.py CELL ... prints one section per cell. Every cell section
+# of benches/skew.sp was written by it, and tests/test_skew_bench.py holds them to it.
 
 import sys
 
 from wamul.char.sizing import CELLS, timing_arcs
+
+# Each arc and side state runs twice. In the first instance the switching input rises from the
+# settled state and falls after a short hold, in the second it falls from the settled state and
+# rises after the same hold. The hold is the pulse's 1.3 ns at its top or bottom.
+HISTORIES = {
+    "r": ("pulse(0 {vdd} 0.2n {ramp} {ramp} 1.3n 10n)", "rises from the settled state and falls after 1.3 ns"),
+    "f": ("pulse({vdd} 0 0.2n {ramp} {ramp} 1.3n 10n)", "falls from the settled state and rises after 1.3 ns"),
+}
 
 
 def nested_max(names):
@@ -29,32 +37,40 @@ def section(name):
     for arc in arcs:
         others = [pin for pin in cell.inputs if pin != arc.pin]
         for state in arc.states:
-            instance = f"{name}_{arc.name}_s{state}"
+            stem = f"{name}_{arc.name}_s{state}"
             levels = dict(zip(others, state))
-            lines.append(f"* {name}, arc {arc.label}, {side_words(others, state)}")
+            for history, (pulse, words) in HISTORIES.items():
+                instance = f"{stem}_{history}"
+                lines.append(f"* {name}, arc {arc.label}, {side_words(others, state)}, {arc.pin} {words}")
 
-            # one source per input, the switching one a ramp
-            for pin in cell.inputs:
-                node = f"{instance}_{pin.lower()}"
-                if pin == arc.pin:
-                    drive = "pulse(0 {vdd} 0.2n {ramp} {ramp} 1.3n 10n)"
-                else:
-                    drive = "{vdd}" if levels[pin] == "1" else "0"
-                lines.append(f"v{node} {node} 0 {drive}")
-            pins = " ".join(f"{instance}_{pin.lower()}" for pin in cell.inputs)
-            outputs = " ".join(f"{instance}_{pin.lower()}" for pin in cell.outputs)
-            lines.append(f"x{instance} {pins} 0 0 vpwr vpwr {outputs} {name}")
-            for pin in cell.outputs:
-                lines.append(f"c{instance}_{pin.lower()} {instance}_{pin.lower()} 0 {{cload}}")
+                # one source per input, the switching one a ramp
+                for pin in cell.inputs:
+                    node = f"{instance}_{pin.lower()}"
+                    if pin == arc.pin:
+                        drive = pulse
+                    else:
+                        drive = "{vdd}" if levels[pin] == "1" else "0"
+                    lines.append(f"v{node} {node} 0 {drive}")
+                pins = " ".join(f"{instance}_{pin.lower()}" for pin in cell.inputs)
+                outputs = " ".join(f"{instance}_{pin.lower()}" for pin in cell.outputs)
+                lines.append(f"x{instance} {pins} 0 0 vpwr vpwr {outputs} {name}")
+                for pin in cell.outputs:
+                    lines.append(f"c{instance}_{pin.lower()} {instance}_{pin.lower()} 0 {{cload}}")
 
-            # delays to each output edge
-            source, target = f"v({instance}_{arc.pin.lower()})", f"v({instance}_{arc.output.lower()})"
-            edges = [("tplh", "rise", "rise"), ("tphl", "fall", "fall")]
-            if arc.sense == "negative":
-                edges = [("tphl", "rise", "fall"), ("tplh", "fall", "rise")]
-            for edge, cause, effect in edges:
-                lines.append(f".meas tran {instance}_{edge} trig {source} val={{vdd/2}} {cause}=1 "
-                             f"targ {target} val={{vdd/2}} {effect}=1")
+                # delays to each output edge
+                source, target = f"v({instance}_{arc.pin.lower()})", f"v({instance}_{arc.output.lower()})"
+                edges = [("tplh", "rise", "rise"), ("tphl", "fall", "fall")]
+                if arc.sense == "negative":
+                    edges = [("tphl", "rise", "fall"), ("tplh", "fall", "rise")]
+                for edge, cause, effect in edges:
+                    lines.append(f".meas tran {instance}_{edge} trig {source} val={{vdd/2}} {cause}=1 "
+                                 f"targ {target} val={{vdd/2}} {effect}=1")
+                lines.append("")
+
+            # each edge at its slower history
+            lines.append(f"* {name}, arc {arc.label}, {side_words(others, state)}, each edge at its slower history")
+            for edge in ("tplh", "tphl"):
+                lines.append(f".meas tran {stem}_{edge} param='max({stem}_r_{edge},{stem}_f_{edge})'")
             lines.append("")
 
     # each edge at its slowest side state, then the worst arc

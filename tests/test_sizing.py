@@ -439,16 +439,22 @@ def test_mfa_bench_measures_each_sense_on_the_right_edges():
     bench = sizing.BENCH.read_text().lower()
     for arc in sizing.timing_arcs(MFA):
         for state in arc.states:
-            instance = f"mfa_1_{arc.name}_s{state}"
+            stem = f"mfa_1_{arc.name}_s{state}"
             pin, output = arc.pin.lower(), arc.output.lower()
             rising = "rise" if arc.sense == "positive" else "fall"
             falling = "fall" if arc.sense == "positive" else "rise"
-            assert (f".meas tran {instance}_tplh trig v({instance}_{pin}) val={{vdd/2}} {rising}=1 "
-                    f"targ v({instance}_{output}) val={{vdd/2}} rise=1") in bench
-            assert (f".meas tran {instance}_tphl trig v({instance}_{pin}) val={{vdd/2}} {falling}=1 "
-                    f"targ v({instance}_{output}) val={{vdd/2}} fall=1") in bench
-            assert f"c{instance}_cout {instance}_cout 0 {{cload}}" in bench
-            assert f"c{instance}_sum {instance}_sum 0 {{cload}}" in bench
+            for history in sizing.HISTORIES:
+                instance = f"{stem}_{history}"
+                assert (f".meas tran {instance}_tplh trig v({instance}_{pin}) val={{vdd/2}} {rising}=1 "
+                        f"targ v({instance}_{output}) val={{vdd/2}} rise=1") in bench
+                assert (f".meas tran {instance}_tphl trig v({instance}_{pin}) val={{vdd/2}} {falling}=1 "
+                        f"targ v({instance}_{output}) val={{vdd/2}} fall=1") in bench
+                assert f"c{instance}_cout {instance}_cout 0 {{cload}}" in bench
+                assert f"c{instance}_sum {instance}_sum 0 {{cload}}" in bench
+
+            # each edge of a side state at the slower of its two histories
+            for edge in sizing.EDGES:
+                assert f".meas tran {stem}_{edge} param='max({stem}_r_{edge},{stem}_f_{edge})'" in bench
 
 
 def test_mfa_slowest_side_state_per_edge_in_either_order():
@@ -636,7 +642,7 @@ PLAIN_DECK = """* mfa_1 B arcs, written out card by card
 .param vdd=1.8
 {cell}
 vdd vpwr 0 1.8
-* B rises at 0.2 ns and falls at 1.5833 ns, CIN then A are held at the side state
+* B rises at 0.2 ns and falls at 1.5833 ns (r), or falls and rises then (f), with A and CIN held at the side state
 {instances}
 .tran 1p 2.8n
 .end
@@ -650,21 +656,24 @@ def start_point_runs(tmp_path_factory):
     point, fingers = sizing.start_point(MFA)
     sizes = sizing.point_sizes(MFA, point, fingers)
 
-    # one instance per B arc and side state, both outputs loaded with 6 fF
+    # one instance per B arc, side state and history (B rising first, r, or falling first, f),
+    # both outputs loaded with 6 fF
+    ramps = {"r": "pwl(0 0 0.2n 0 283.333p 1.8 1.583333n 1.8 1.666666n 0)",
+             "f": "pwl(0 1.8 0.2n 1.8 283.333p 0 1.583333n 0 1.666666n 1.8)"}
     instances = []
     for name, output, state, high in (("cout", "COUT", "01", True), ("cout", "COUT", "10", True),
                                       ("pos", "SUM", "00", True), ("pos", "SUM", "11", True),
                                       ("neg", "SUM", "01", False), ("neg", "SUM", "10", False)):
-        label = f"{name}{state}"
-        a, cin = ("1.8" if level == "1" else "0" for level in state)
-        instances += [f"va{label} a{label} 0 {a}", f"vc{label} c{label} 0 {cin}",
-                      f"vb{label} b{label} 0 pwl(0 0 0.2n 0 283.333p 1.8 1.583333n 1.8 1.666666n 0)",
-                      f"x{label} a{label} b{label} c{label} 0 0 vpwr vpwr cout{label} sum{label} plain",
-                      f"cc{label} cout{label} 0 6f", f"cs{label} sum{label} 0 6f"]
-        target = f"{output.lower()}{label}"
-        up, down = ("rise", "fall") if high else ("fall", "rise")
-        instances += [f".meas tran {label}_tplh trig v(b{label}) val=0.9 {up}=1 targ v({target}) val=0.9 rise=1",
-                      f".meas tran {label}_tphl trig v(b{label}) val=0.9 {down}=1 targ v({target}) val=0.9 fall=1"]
+        for history, ramp in ramps.items():
+            label = f"{name}{state}{history}"
+            a, cin = ("1.8" if level == "1" else "0" for level in state)
+            instances += [f"va{label} a{label} 0 {a}", f"vc{label} c{label} 0 {cin}", f"vb{label} b{label} 0 {ramp}",
+                          f"x{label} a{label} b{label} c{label} 0 0 vpwr vpwr cout{label} sum{label} plain",
+                          f"cc{label} cout{label} 0 6f", f"cs{label} sum{label} 0 6f"]
+            target = f"{output.lower()}{label}"
+            up, down = ("rise", "fall") if high else ("fall", "rise")
+            instances += [f".meas tran {label}_tplh trig v(b{label}) val=0.9 {up}=1 targ v({target}) val=0.9 rise=1",
+                          f".meas tran {label}_tphl trig v(b{label}) val=0.9 {down}=1 targ v({target}) val=0.9 fall=1"]
     text = PLAIN_DECK.format(models="\n".join(sizing.model_section("tt")), cell=sizing.subcircuit(MFA, sizes, "plain"),
                              instances="\n".join(instances))
 
@@ -685,8 +694,8 @@ def plain_deck_arcs(start_point_runs):
     found = []
     for title, name in (("B to COUT", "cout"), ("B to SUM positive sense", "pos"), ("B to SUM negative sense", "neg")):
         arc = arcs[title]
-        tplh = max(values[f"{name}{state}_tplh"] for state, _, _ in arc.states)
-        tphl = max(values[f"{name}{state}_tphl"] for state, _, _ in arc.states)
+        tplh = max(values[f"{name}{state}{history}_tplh"] for state, _, _ in arc.states for history in "rf")
+        tphl = max(values[f"{name}{state}{history}_tphl"] for state, _, _ in arc.states for history in "rf")
         skew = 200 * abs(tplh - tphl) / (tplh + tphl)
         print(f"  {title}: study {arc.tplh * 1e12:.2f}/{arc.tphl * 1e12:.2f} ps {arc.skew_pct:.3f} %, "
               f"plain deck {tplh * 1e12:.2f}/{tphl * 1e12:.2f} ps {skew:.3f} %")
@@ -694,10 +703,10 @@ def plain_deck_arcs(start_point_runs):
     return found
 
 
-@pytest.mark.xfail(strict=True, reason="the start point's B to SUM negative-sense edges differ by 8.6 ps, "
+@pytest.mark.xfail(strict=True, reason="the start point's B to SUM negative-sense edges differ by 14.6 ps, "
                                        "under the 20 ps that this case assumed")
 def test_mfa_skew_matches_a_plain_deck(start_point_runs):
-    print("mfa_1: the study's B arcs on the start point against a plain deck of six instances")
+    print("mfa_1: the study's B arcs on the start point against a plain deck of twelve instances")
     for title, arc, tplh, tphl, skew in plain_deck_arcs(start_point_runs):
         assert abs(tplh - tphl) > 20e-12
         assert arc.tplh == pytest.approx(tplh, abs=0.05e-12)
@@ -847,3 +856,22 @@ def test_ama_cdl_follows_the_device_plan(name):
         assert device.width == pytest.approx(plan["f"] * plan["w"], abs=1e-6)
     sizes = sizing.plan_sizes(name, SIZES[name])
     assert cdl_devices(sizing.subcircuit(cell, sizes)) == cdl_devices(path.read_text())
+
+
+def test_deck_figure_within_the_printed_rounding():
+    print("the deck's worst skew may differ from the arcs' by the rounding of six printed digits, and no more")
+    # nand2_1 arcs of 6.56 % and 1.0 %, the arcs' worst recomputed as the study does
+    tplh, tphl = 106.78e-12, 100.00e-12
+    values = nand2_values({"a_s1_tplh": tplh, "a_s1_tphl": tphl, "b_s1_tplh": 100e-12, "b_s1_tphl": 99e-12})
+    arcs = 200 * abs(tplh - tphl) / (tplh + tphl)
+    bound = sizing.printed_pct(arcs)
+    print(f"  arcs' worst {arcs:.6f} %, bound {bound:.6f} points")
+    assert 1.0e-3 < bound < 1.1e-3
+    for offset in (0.9 * bound, -0.9 * bound):
+        values["nand2_1_worst_pct"] = arcs + offset
+        [result] = sizing.results(log(values), NAND2_ENTRY, NAND2_SIZES)
+        assert result.worst_pct == pytest.approx(arcs, abs=1e-9)
+    for offset in (1.1 * bound, -1.1 * bound):
+        values["nand2_1_worst_pct"] = arcs + offset
+        with pytest.raises(SizingError, match="differs from the arcs'"):
+            sizing.results(log(values), NAND2_ENTRY, NAND2_SIZES)

@@ -252,31 +252,47 @@ def test_split_names_the_stage_or_inverter_in_either_sense():
         split((100, 150), (90, 200)).inverter_pct
 
 
-SPLIT_DECK = """* mfa_1 B to COUT as a plain deck of two instances
+SPLIT_DECK = """* mfa_1 B to COUT as a plain deck of four instances
 {models}
 .temp 25
 {cell}
 vdd vdd 0 1.8
-vb b 0 pwl(0 0 0.2n 0 0.233333n 1.8 1.533333n 1.8 1.566666n 0)
+* B rises from the settled state in the r instances and falls from it in the f instances
+vbr br 0 pwl(0 0 0.2n 0 0.233333n 1.8 1.533333n 1.8 1.566666n 0)
+vbf bf 0 pwl(0 1.8 0.2n 1.8 0.233333n 0 1.533333n 0 1.566666n 1.8)
 * A = 0 and CIN = 1 in x01, A = 1 and CIN = 0 in x10
 va01 a01 0 0
 vc01 c01 0 1.8
-x01 a01 b c01 0 0 vdd vdd cout01 sum01 plaincell
-cc01 cout01 0 15f
-cs01 sum01 0 15f
 va10 a10 0 1.8
 vc10 c10 0 0
-x10 a10 b c10 0 0 vdd vdd cout10 sum10 plaincell
-cc10 cout10 0 15f
-cs10 sum10 0 15f
-.meas tran node_fall01 trig v(b) val=0.9 rise=1 targ v(x01.coutb) val=0.9 fall=1
-.meas tran out_rise01 trig v(b) val=0.9 rise=1 targ v(cout01) val=0.9 rise=1
-.meas tran node_rise01 trig v(b) val=0.9 fall=1 targ v(x01.coutb) val=0.9 rise=1
-.meas tran out_fall01 trig v(b) val=0.9 fall=1 targ v(cout01) val=0.9 fall=1
-.meas tran node_fall10 trig v(b) val=0.9 rise=1 targ v(x10.coutb) val=0.9 fall=1
-.meas tran out_rise10 trig v(b) val=0.9 rise=1 targ v(cout10) val=0.9 rise=1
-.meas tran node_rise10 trig v(b) val=0.9 fall=1 targ v(x10.coutb) val=0.9 rise=1
-.meas tran out_fall10 trig v(b) val=0.9 fall=1 targ v(cout10) val=0.9 fall=1
+x01r a01 br c01 0 0 vdd vdd cout01r sum01r plaincell
+cc01r cout01r 0 15f
+cs01r sum01r 0 15f
+x01f a01 bf c01 0 0 vdd vdd cout01f sum01f plaincell
+cc01f cout01f 0 15f
+cs01f sum01f 0 15f
+x10r a10 br c10 0 0 vdd vdd cout10r sum10r plaincell
+cc10r cout10r 0 15f
+cs10r sum10r 0 15f
+x10f a10 bf c10 0 0 vdd vdd cout10f sum10f plaincell
+cc10f cout10f 0 15f
+cs10f sum10f 0 15f
+.meas tran node_fall01r trig v(br) val=0.9 rise=1 targ v(x01r.coutb) val=0.9 fall=1
+.meas tran out_rise01r trig v(br) val=0.9 rise=1 targ v(cout01r) val=0.9 rise=1
+.meas tran node_rise01r trig v(br) val=0.9 fall=1 targ v(x01r.coutb) val=0.9 rise=1
+.meas tran out_fall01r trig v(br) val=0.9 fall=1 targ v(cout01r) val=0.9 fall=1
+.meas tran node_fall01f trig v(bf) val=0.9 rise=1 targ v(x01f.coutb) val=0.9 fall=1
+.meas tran out_rise01f trig v(bf) val=0.9 rise=1 targ v(cout01f) val=0.9 rise=1
+.meas tran node_rise01f trig v(bf) val=0.9 fall=1 targ v(x01f.coutb) val=0.9 rise=1
+.meas tran out_fall01f trig v(bf) val=0.9 fall=1 targ v(cout01f) val=0.9 fall=1
+.meas tran node_fall10r trig v(br) val=0.9 rise=1 targ v(x10r.coutb) val=0.9 fall=1
+.meas tran out_rise10r trig v(br) val=0.9 rise=1 targ v(cout10r) val=0.9 rise=1
+.meas tran node_rise10r trig v(br) val=0.9 fall=1 targ v(x10r.coutb) val=0.9 rise=1
+.meas tran out_fall10r trig v(br) val=0.9 fall=1 targ v(cout10r) val=0.9 fall=1
+.meas tran node_fall10f trig v(bf) val=0.9 rise=1 targ v(x10f.coutb) val=0.9 fall=1
+.meas tran out_rise10f trig v(bf) val=0.9 rise=1 targ v(cout10f) val=0.9 rise=1
+.meas tran node_rise10f trig v(bf) val=0.9 fall=1 targ v(x10f.coutb) val=0.9 rise=1
+.meas tran out_fall10f trig v(bf) val=0.9 fall=1 targ v(cout10f) val=0.9 fall=1
 .tran 1p 2.8n
 .end
 """
@@ -296,11 +312,15 @@ def test_stage_split_matches_a_plain_deck(tmp_path):
     print(f"  split tplh {found.tplh}, tphl {found.tphl}; plain deck {values}")
     assert not failed
 
-    # side states are A and CIN in pin order, each edge at the slower one
-    for state in ("01", "10"):
-        assert values[f"out_rise{state}"] <= found.tplh[2] + 0.1e-12
-        assert values[f"out_fall{state}"] <= found.tphl[2] + 0.1e-12
-    rise, fall = found.tplh[0], found.tphl[0]
+    # side states are A and CIN in pin order, each edge at the slowest state and history
+    keys = [state + history for state in ("01", "10") for history in ("r", "f")]
+    for key in keys:
+        assert values[f"out_rise{key}"] <= found.tplh[2] + 0.1e-12
+        assert values[f"out_fall{key}"] <= found.tphl[2] + 0.1e-12
+    rise = max(keys, key=lambda key: values[f"out_rise{key}"])
+    fall = max(keys, key=lambda key: values[f"out_fall{key}"])
+    print(f"  slowest rise {rise}, slowest fall {fall}")
+    assert (found.tplh[0], found.tphl[0]) == (rise[:2], fall[:2])
     assert abs(found.tplh[1] - found.tphl[1]) > 10e-12
     assert found.tplh[1] == pytest.approx(values[f"node_fall{rise}"], abs=0.1e-12)
     assert found.tplh[2] == pytest.approx(values[f"out_rise{rise}"], abs=0.1e-12)

@@ -6,11 +6,14 @@ from pathlib import Path
 
 import pytest
 
+from wamul.char import sizing
+
 ROOT = Path(__file__).resolve().parents[1]
 SCRIPT = ROOT / "benches" / "skew_sections.py"
 BENCH = ROOT / "benches" / "skew.sp"
-GENERATED = ("mfa_1", "ama1_1", "ama4_1", "nand2_2", "nor2_1", "oai21_1", "aoi22_1")
-ARC = re.compile(r"^\* (\w+), arc (\w+) to (\w+)(?: (positive|negative) sense)?, (.+)$", re.M)
+GENERATED = ("nand2_1", "aoi21_1", "mfa_1", "ama1_1", "ama4_1", "nand2_2", "nor2_1", "oai21_1", "aoi22_1")
+ARC = re.compile(r"^\* (\w+), arc (\w+) to (\w+)(?: (positive|negative) sense)?, (.+), "
+                 r"each edge at its slower history$", re.M)
 
 
 def printed(polled, name):
@@ -65,11 +68,30 @@ def test_unknown_cell_refused(say, polled):
 def test_gate_edges_follow_the_sense(say, polled):
     section = printed(polled, "oai21_1")
 
-    # a negative-unate gate falls on the rising input and rises on the falling one
+    # a negative-unate gate falls on the rising input and rises on the falling one, in both histories
     for edge, cause, effect in (("tphl", "rise", "fall"), ("tplh", "fall", "rise")):
-        cards = re.findall(rf"^\.meas tran oai21_1_b1_s(\d+)_{edge} trig v\(oai21_1_b1_s\1_b1\) val=\{{vdd/2\}} "
-                           rf"{cause}=1 targ v\(oai21_1_b1_s\1_y\) val=\{{vdd/2\}} {effect}=1$", section, re.M)
-        say(f"oai21_1 B1 {edge}: input {cause}, output {effect}, side states {cards}")
-        assert cards == ["01", "10", "11"]
+        cards = re.findall(rf"^\.meas tran oai21_1_b1_s(\d+)_([rf])_{edge} trig v\(oai21_1_b1_s\1_\2_b1\) "
+                           rf"val=\{{vdd/2\}} {cause}=1 targ v\(oai21_1_b1_s\1_\2_y\) val=\{{vdd/2\}} {effect}=1$",
+                           section, re.M)
+        say(f"oai21_1 B1 {edge}: input {cause}, output {effect}, side states and histories {cards}")
+        assert cards == [(state, history) for state in ("01", "10", "11") for history in ("r", "f")]
     assert ".meas tran oai21_1_b1_tplh param='max(max(oai21_1_b1_s01_tplh,oai21_1_b1_s10_tplh),oai21_1_b1_s11_tplh)'" \
         in section
+
+
+def test_each_edge_from_the_settled_state_and_after_a_hold(say, polled):
+    section = printed(polled, "ama1_1")
+
+    # the switching input of each pair rises first in one instance and falls first in the other
+    sources = re.findall(r"^vama1_1_a_sum_pos_s11_([rf])_a ama1_1_a_sum_pos_s11_\1_a 0 (.+)$", section, re.M)
+    say(f"ama1_1 A to SUM positive, B = CIN = 1: {sources}")
+    assert sources == [("r", "pulse(0 {vdd} 0.2n {ramp} {ramp} 1.3n 10n)"),
+                       ("f", "pulse({vdd} 0 0.2n {ramp} {ramp} 1.3n 10n)")]
+    assert sizing.HISTORIES == ("r", "f")
+
+    # each edge of the side state is the slower of the two, and the arc takes the slowest state
+    for edge in ("tplh", "tphl"):
+        stem = "ama1_1_a_sum_pos_s11"
+        assert f".meas tran {stem}_{edge} param='max({stem}_r_{edge},{stem}_f_{edge})'" in section
+    assert (".meas tran ama1_1_b_cout_tphl param='max(max(ama1_1_b_cout_s00_tphl,ama1_1_b_cout_s01_tphl),"
+            "ama1_1_b_cout_s10_tphl)'" in section)

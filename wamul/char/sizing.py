@@ -827,6 +827,14 @@ def owner(name: str, entries: list[tuple[str, str, str]]) -> str:
     return ", ".join(f"{cell} ({alias}) arcs {'/'.join(CELLS[cell].inputs)}" for cell, alias, _ in entries)
 
 
+def printed_pct(skew: float) -> float:
+    """How far a skew recomputed from two delays that the log prints to six significant digits
+    can lie from the deck's own figure, itself printed so: each delay is off by at most 5e-6 of
+    itself, which moves 200*abs(a - b)/(a + b) by at most 1e-3 * (1 + skew/200) points, and the
+    printed figure by 5e-6 of itself."""
+    return 1e-3 * (1 + skew / 200) + 5e-6 * skew
+
+
 def results(text: str, entries: list[tuple[str, str, str]], sizes: list[dict]) -> list[Result]:
     """Arcs of each entry from an ngspice log, checked against the deck's own worst figure."""
     try:
@@ -864,7 +872,7 @@ def results(text: str, entries: list[tuple[str, str, str]], sizes: list[dict]) -
         if worst in failed or worst not in values or not math.isfinite(values[worst]):
             raise SizingError(f"{cell_name} ({alias}) every arc: the deck printed no {worst}")
         result = Result(cell_name, size, tuple(arcs), values[worst])
-        if abs(result.worst_pct - result.deck_worst_pct) > 1e-4 * max(1.0, result.worst_pct):
+        if abs(result.worst_pct - result.deck_worst_pct) > printed_pct(result.worst_pct):
             raise SizingError(f"{cell_name} ({alias}): the deck's {worst} = {result.deck_worst_pct:.5g} "
                               f"differs from the arcs' {result.worst_pct:.5g}")
         found.append(result)
@@ -1394,6 +1402,10 @@ def picoseconds(value: float) -> str:
 
 STAGES = {"coutb": "carry stage", "sumb": "sum stage", "ab": "input inverter"}
 
+# The skew bench runs each side state twice, the switching input rising first (r) or falling
+# first (f), so that each input edge is taken from the settled state and after a short hold.
+HISTORIES = ("r", "f")
+
 
 def driver_node(cell: Cell, output: str) -> str:
     """The internal node that gates the output inverter of an output."""
@@ -1437,7 +1449,8 @@ class Split:
 
 def stage_split(cell_name: str, entry: tuple[str, str, str], point: BenchPoint, folder: Path) -> list[Split]:
     """Every arc of one cell at one point, from the bench with the output inverter's input
-    measured too. The side state of each edge is the one with the slowest whole delay."""
+    measured too. The side state and input history of each edge are those of the slowest
+    whole delay."""
     cell = CELLS[cell_name]
     _, alias, _ = entry
     opposite = {"rise": "fall", "fall": "rise"}
@@ -1445,32 +1458,35 @@ def stage_split(cell_name: str, entry: tuple[str, str, str], point: BenchPoint, 
     for timing in timing_arcs(cell):
         node = driver_node(cell, timing.output)
         for state in timing.states:
-            stem = f"{alias}_{timing.name}_s{state}".lower()
-            for edge, effect in (("tplh", "rise"), ("tphl", "fall")):
-                cause = effect if timing.sense == "positive" else opposite[effect]
-                extra.append(f".meas tran {stem}_{edge}_node trig v({stem}_{timing.pin.lower()}) val={{vdd/2}} "
-                             f"{cause}=1 targ v(x{stem}.{node}) val={{vdd/2}} {opposite[effect]}=1")
+            for history in HISTORIES:
+                stem = f"{alias}_{timing.name}_s{state}_{history}".lower()
+                for edge, effect in (("tplh", "rise"), ("tphl", "fall")):
+                    cause = effect if timing.sense == "positive" else opposite[effect]
+                    extra.append(f".meas tran {stem}_{edge}_node trig v({stem}_{timing.pin.lower()}) val={{vdd/2}} "
+                                 f"{cause}=1 targ v(x{stem}.{node}) val={{vdd/2}} {opposite[effect]}=1")
     text = deck(BENCH.read_text(), [entry], point=point).replace("\n.end\n", "\n" + "\n".join(extra) + "\n.end\n")
     try:
         values, failed = measures(ngspice.run(folder, text))
     except SpiceError as error:
         raise SizingError(f"{cell_name} ({alias}) at {point.title}: {error}") from None
 
-    # take each edge at its slowest side state
+    # take each edge at its slowest side state and history
     found = []
     for timing in timing_arcs(cell):
         edges = {}
         for edge in EDGES:
             totals = {}
             for state in timing.states:
-                name = f"{alias}_{timing.name}_s{state}_{edge}".lower()
-                for key in (name, name + "_node"):
-                    if key in failed or key not in values or not math.isfinite(values[key]) or values[key] <= 0:
-                        raise SizingError(f"{cell_name} ({alias}) arc {timing.label} at {point.title}: the measure "
-                                          f"{key} failed, is missing or is not a delay")
-                totals[state] = values[name]
-            state, total = slowest(totals)
-            edges[edge] = (state, values[f"{alias}_{timing.name}_s{state}_{edge}_node".lower()], total)
+                for history in HISTORIES:
+                    name = f"{alias}_{timing.name}_s{state}_{history}_{edge}".lower()
+                    for key in (name, name + "_node"):
+                        if key in failed or key not in values or not math.isfinite(values[key]) or values[key] <= 0:
+                            raise SizingError(f"{cell_name} ({alias}) arc {timing.label} at {point.title}: the "
+                                              f"measure {key} failed, is missing or is not a delay")
+                    totals[f"{state}_{history}"] = values[name]
+            key, total = slowest(totals)
+            state = key.split("_")[0]
+            edges[edge] = (state, values[f"{alias}_{timing.name}_s{key}_{edge}_node".lower()], total)
         found.append(Split(timing.label, driver_node(cell, timing.output), edges["tplh"], edges["tphl"]))
     return found
 
