@@ -14,9 +14,9 @@ ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
 INVERTER = CASES / "parasitics_inverter.spice"
 
-# Worst skew of the drawn mfa_1 on the skew bench, from the last pass of `wamul size mfa_1`
-# as the datasheet gives it
-MFA_DRAWN_PCT = 5.0451
+# Worst skew of the drawn mfa_1 on the bench's mfa_1 cards, as the datasheet gives it under
+# Skew after extraction
+MFA_DRAWN_PCT = 9.5511
 SCHEMATIC = """.subckt inv A VGND VNB VPB VPWR Y
 XMN1 Y A VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 XMP1 Y A VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1.2 l=0.15
@@ -127,7 +127,7 @@ def test_annotated_schematic_tracks_the_extracted_layout(tmp_path, say, polled):
     say(f"worst skew: drawn {worst['drawn']:.2f} %, annotated schematic {worst['ann']:.2f} %, "
         f"plain schematic {worst['plain']:.2f} %")
     assert worst["drawn"] == pytest.approx(MFA_DRAWN_PCT, abs=0.01), \
-        "the drawn layout no longer gives the datasheet's figure; run wamul size mfa_1 again"
+        "the drawn layout no longer gives the datasheet's figure; run the skew bench again and refresh the datasheet"
     arcs = sorted(name[len("drawn_"):] for name in values if name.startswith("drawn_") and name.endswith("_skew_pct"))
     assert len(arcs) == 9
     for arc in arcs:

@@ -43,7 +43,7 @@ The study judges every candidate by its worst skew over the range. You can repea
 wamul size ama4_1
 ```
 
-This command made every figure of this section.
+This command made every figure of this section. The study ran on the skew bench as it was before commit a8a18a8. That bench took every falling-input edge 1.3 ns after the rising one and none from the settled state, so `wamul size ama4_1` on this checkout gives other figures. The figures of the drawn cell on the present bench are given under Skew after extraction.
 
 The search starts from the committed sizes and keeps their finger counts, so each device stays one finger and the cell keeps its width in sites. It moves each width in whole hundredths of a micrometre within the limits below, and the devices of one series stack share a width (XMN2 and XMN3, XMN4 to XMN6).
 
@@ -150,33 +150,35 @@ The new widths keep every column and region. The cell stays 12 sites wide (5.52 
 
 ## Skew after extraction
 
-signoff runs `benches/skew.sp` at tt on the netlist that `signoff extract` writes from the drawn cell. The figures below come from `signoff run signoff/wamul.toml --only spec -v` on the new sizes, read from the bench's log of each point under `build/signoff/wamul/spec/skew/` (`tt` for the bench's point and `tt_cload_LOAD_ramp_RAMP` for the range). At the bench's point, 50 ps and 6 fF, all four arcs are within the specification's 10 %.
+signoff runs `benches/skew.sp` at tt on the netlist that `signoff extract` writes from the drawn cell. The bench takes each input edge twice, once from the settled state (the DC operating point) and once 1.3 ns after the opposite edge, and keeps the slower of the two. The figures below come from `signoff sim signoff/wamul.toml skew --corner tt` on commit a8a18a8, read from the bench's log of each point, which it writes under `build/signoff/wamul.sim.skew/spec/skew/` (`tt` for the bench's point and `tt_cload_LOAD_ramp_RAMP` for the range). At the bench's point, 50 ps and 6 fF, all four arcs are within the specification's 10 %.
 
 | arc | tplh (ps) | tphl (ps) | skew (%) |
 |---|---|---|---|
-| A to COUT | 133.5 | 139.4 | 4.34 |
-| A to SUM | 276.1 | 289.9 | 4.86 |
+| A to COUT | 133.5 | 139.6 | 4.50 |
+| A to SUM | 277.3 | 289.9 | 4.44 |
 | B to SUM | 221.0 | 224.3 | 1.47 |
-| CIN to SUM | 221.1 | 223.4 | 1.00 |
+| CIN to SUM | 221.1 | 226.3 | 2.32 |
 
-The row skew_ama4_1 is met at 4.86 % (A to SUM). Over the range the worst arc at each point reads as follows.
+The row skew_ama4_1 is met at 4.50 % (A to COUT). Over the range the worst arc at each point reads as follows.
 
 | load, slew | worst arc | tplh (ps) | tphl (ps) | skew (%) |
 |---|---|---|---|---|
-| 3 fF, 20 ps | A to COUT | 99.5 | 112.6 | 12.42 |
-| 6 fF, 20 ps | A to SUM | 263.1 | 279.0 | 5.86 |
-| 10 fF, 20 ps | CIN to SUM | 252.0 | 231.7 | 8.40 |
-| 15 fF, 20 ps | A to COUT | 190.2 | 161.0 | 16.62 |
-| 3 fF, 50 ps | A to COUT | 110.3 | 125.4 | 12.84 |
-| 6 fF, 50 ps | A to SUM | 276.1 | 289.9 | 4.86 |
-| 10 fF, 50 ps | CIN to SUM | 259.8 | 242.5 | 6.88 |
-| 15 fF, 50 ps | CIN to SUM | 306.1 | 264.2 | 14.70 |
-| 3 fF, 150 ps | A to COUT | 144.6 | 170.9 | 16.73 |
-| 6 fF, 150 ps | CIN to SUM | 242.4 | 267.9 | 9.98 |
-| 10 fF, 150 ps | A to SUM | 358.4 | 342.6 | 4.52 |
-| 15 fF, 150 ps | A to SUM | 403.5 | 364.5 | 10.18 |
+| 3 fF, 20 ps | A to COUT | 99.5 | 112.9 | 12.58 |
+| 6 fF, 20 ps | A to SUM | 264.3 | 279.0 | 5.42 |
+| 10 fF, 20 ps | B to SUM | 250.9 | 233.5 | 7.21 |
+| 15 fF, 20 ps | A to COUT | 190.2 | 161.3 | 16.46 |
+| 3 fF, 50 ps | A to COUT | 110.3 | 125.6 | 12.98 |
+| 6 fF, 50 ps | A to COUT | 133.5 | 139.6 | 4.50 |
+| 10 fF, 50 ps | B to SUM | 259.7 | 244.5 | 6.05 |
+| 15 fF, 50 ps | A to COUT | 201.0 | 174.1 | 14.34 |
+| 3 fF, 150 ps | CIN to SUM | 210.9 | 252.5 | 17.94 |
+| 6 fF, 150 ps | CIN to SUM | 242.4 | 271.6 | 11.36 |
+| 10 fF, 150 ps | A to SUM | 359.5 | 342.6 | 4.83 |
+| 15 fF, 150 ps | A to SUM | 404.6 | 364.5 | 10.45 |
 
-The worst is 16.73 % at 3 fF and 150 ps (A to COUT), and 6 of the 12 points are over the specification's 10 %, all of them at 3 fF or 15 fF. The table gives only the worst arc. At 3 fF and 20 ps, A to SUM (10.52 %) is over as well. At 3 fF and 150 ps, CIN to SUM (16.46 %) and B to SUM (12.51 %) are over too, and at 15 fF with 20 ps or 50 ps all arcs but A to SUM are over. These figures agree with the study's drawn pick within 0.1 ps and 0.01 points. With the previous sizes, signoff's run on commit 50c0b79 read 27.87 % at 15 fF and 20 ps, with 9 of 12 points over 10 %.
+The worst is 17.94 % at 3 fF and 150 ps (CIN to SUM), and 7 of the 12 points are over the specification's 10 %, every point at 3 fF and at 15 fF, and 6 fF at 150 ps. The table gives only the worst arc. At 3 fF and 20 ps, A to SUM (10.03 %) is over as well. At 3 fF and 150 ps, A to COUT (16.81 %) and B to SUM (12.51 %) are over too, and at 15 fF with 20 ps or 50 ps all arcs but A to SUM are over.
+
+The edges that follow a falling input are up to 8.1 ps slower from the settled state than after the short hold, and SUM falling from CIN with A, B = 0, 1 differs most. That edge sets the worst point, where it falls in 252.5 ps from the settled state and 248.8 ps after the short hold. On the bench before commit a8a18a8, which took those edges after the short hold only, the study's drawn pick read 16.73 % at 3 fF and 150 ps (A to COUT) with 6 of 12 points over 10 %, and signoff's run on commit 50c0b79 read the previous sizes at 27.87 % at 15 fF and 20 ps, with 9 of 12 points over 10 %.
 
 The row skew_range_ama4_1 is therefore not met. It stands in signoff's pending list, with the reason given under Stages.
 
@@ -192,7 +194,7 @@ from the Liberty that `wamul char ama4_1 --corners tt,ss --out build` had writte
 
 The previous sizes are characterised by the same wamul char as the new sizes, so both sets of rows book energy by the same rule. To rebuild their Liberty, make a git worktree of commit 50c0b79 and copy this checkout's `wamul/char/*.py` and `wamul/cells/kit.py` into it. From the worktree, run this checkout's `.venv/bin/python -m wamul.cli cell nand2_1 aoi21_1 mfa_1 ama1_1 ama4_1 --out build`, which draws the cells with the worktree's own layout sources, and then `.venv/bin/python -m wamul.cli char nand2_1 aoi21_1 mfa_1 ama1_1 ama4_1 --corners tt,ss --out FOLDER --workers 4`, which characterises the netlists that `signoff extract` writes from those layouts. Copy `FOLDER/liberty/tt/` and `FOLDER/liberty/ss/` into `build/previous/liberty/`.
 
-At tt the Liberty agrees with the skew bench of section Skew after extraction within 0.1 ps on A to COUT and on both edges of B and CIN to SUM. A to SUM differs most. The Liberty reads it 279.2 ps rising and 290.7 ps falling, where the bench gives 276.1 ps and 289.9 ps. The Liberty therefore puts A to SUM at 4.04 % against the bench's 4.86 %, and its worst arc is A to COUT at 4.38 % (4.34 % on the bench). SUM rises from A on the input's second edge, and that rise depends on how long the inputs held their levels before the edge. The bench lowers the input 1.38 ns after raising it, and wamul char 8 ns after. The falls of B and CIN to SUM also follow the second edge, but on them the two benches agree. The fall from A follows the first edge on both benches, so the hold time does not account for its 0.8 ps, and no run has isolated that cause. The figure held to the specification's 10 % is the bench's.
+At tt the Liberty agrees with the skew bench of section Skew after extraction within 0.2 ps on A to COUT, on both edges of B to SUM and on the rise of CIN to SUM. wamul char lowers the input 8 ns after raising it, while the bench takes each falling input both 1.3 ns after the rise and from the settled state and keeps the slower. The fall of CIN to SUM follows a falling input, and the Liberty reads it in 223.3 ps, where the bench reads 226.3 ps from the settled state (A, B = 0, 1). A to SUM differs most. The Liberty reads it 279.2 ps rising and 290.7 ps falling, where the bench gives 277.3 ps and 289.9 ps. Both Liberty edges are slower than either history of the bench, so the hold time does not account for them, and no run has isolated that cause. The Liberty puts A to SUM at 4.04 % against the bench's 4.44 % and CIN to SUM at 0.99 % against 2.32 %, and its worst arc is A to COUT at 4.38 % (4.50 % on the bench). The figure held to the specification's 10 % is the bench's.
 
 At ss (1.60 V, 100 C) the rises slow more than the falls on A to COUT and on the positive SUM arcs. B to SUM reaches 10.28 % and CIN to SUM 9.45 %, against 15.64 % and 7.95 % with the previous sizes. A to SUM reads 3.79 % and A to COUT 0.39 %. The specification sets the skew target at tt only, so you should expect this spread in a slow-corner timing run.
 

@@ -34,6 +34,8 @@ wamul size aoi21_1
 
 This command made every figure of this section. It writes each ngspice run under `build/sizing/aoi21_1/` and its table to `build/sizing/aoi21_1/table.md`. Slews below are from 20 % to 80 %, and sizes are given as fingers x finger width in um.
 
+The study ran on the skew bench as it was before commit a8a18a8. That bench took every falling-input edge 1.3 ns after the rising one and none from the settled state, so `wamul size aoi21_1` on this checkout gives other figures. On the present bench the chosen sizes, as the study builds them (the plain schematic, one device per finger), read 5.18 % at the bench's point, past the study's aim of 5 %, and 15.54 % at 3 fF and 150 ps, where the tables below give 3.45 % and 13.30 %. The figures of the drawn cell on the present bench are given under Skew after extraction.
+
 ### Candidates
 
 The layout source draws A1 and A2 with 2 n-channel and 3 p-channel fingers each, and B1 with 1 n-channel and 4 p-channel fingers. The study keeps those counts and searches a fixed grid of finger widths. A1 and A2 form the n-channel series stack and share one width of 0.42 or 0.50 um. The p-channel fingers of A1 and of A2 each take 0.90 or 1.00 um, and those of B1 take one of 0.60, 0.65, 0.75, 0.80, 0.85, 0.90 and 0.95 um. B1 keeps its single n-channel finger of 0.42 um, because its fall through that one device is the edge that the p network has to match. This gives 56 candidates, all of them 10 poly columns and an estimated 11 sites wide.
@@ -85,17 +87,17 @@ The pick is in `cells/aoi21_1.cdl` and in `wamul/cells/sizes.py`, which the layo
 | A2 | 2 x 0.42 | 2 x 0.42 | 3 x 1.00 | 3 x 0.90 |
 | B1 | 1 x 0.42 | 1 x 0.42 | 4 x 0.90 | 4 x 0.90 |
 
-The finger counts are unchanged, so the cell stays 11 sites wide and the range cost no area. The total gate width drops from 11.70 um to 11.10 um. The narrower A p devices pay for the previous worst point of the range, 3 fF at 20 ps on the A1 arc, where the rise is the fast edge and a narrower device slows it. At that point the study's figure drops from 18.74 % to 13.21 %, and signoff's from 16.17 % to 10.23 %. At the bench's point the A1 skew in the study drops from 8.23 % to 3.45 %. Narrower A p devices also slow the rise at 150 ps, where the rise is the slow edge, so the 150 ps points now hold the figure back.
+The finger counts are unchanged, so the cell stays 11 sites wide and the range cost no area. The total gate width drops from 11.70 um to 11.10 um. The narrower A p devices pay for the previous worst point of the range, 3 fF at 20 ps on the A1 arc, where the rise is the fast edge and a narrower device slows it. At that point the study's figure drops from 18.74 % to 13.21 %, and on the bench before commit a8a18a8 signoff's drops from 16.17 % to 10.23 %. At the bench's point the A1 skew in the study drops from 8.23 % to 3.45 %. Narrower A p devices also slow the rise at 150 ps, where the rise is the slow edge, so the 150 ps points now hold the figure back.
 
 ### Where the range is not met
 
-aoi21_1 is a single stage, so each edge of an arc is one network switching Y. Four of the five failing points are at the slowest input slew, 150 ps. After extraction the rise is the slow edge there on every arc at every load, and B1 rises in 109.0 ps and falls in 95.2 ps at 3 fF (13.56 %), and A2 reads 10.44 % to 10.75 % from 6 fF to 15 fF. The study's plain check finds the same points over 10 %, with B1 rising in 92.5 ps and falling in 81.0 ps at 3 fF (13.30 %).
+aoi21_1 is a single stage, so each edge of an arc is one network switching Y. The drawn cell fails at the four points of the slowest input slew, 150 ps. After extraction the rise is the slow edge there on every arc at every load. A2 rises in 136.2 ps and falls in 117.0 ps at 3 fF (15.14 %) and reads 13.08 % to 14.16 % from 6 fF to 15 fF, and B1 reads 13.56 % at 3 fF. On the bench before commit a8a18a8 the study's plain check finds these four points and 3 fF at 20 ps over 10 %, with B1 rising in 92.5 ps and falling in 81.0 ps at 3 fF (13.30 %).
 
 A rising output starts with a falling input, and the hvt p devices conduct only once that input has come down past their threshold. A slow ramp gets there late, and at a small load the output edge itself is short, so the late start is a large share of the delay. The n devices have the standard threshold and start the fall earlier in a rising ramp. The rise also runs through two p devices in series, an A device and B1.
 
-The fifth point, 3 fF at 20 ps, has the other sign. There A1 falls slower than it rises, in 72.4 ps against 65.3 ps after extraction (10.23 %) and in 60.1 ps against 52.7 ps in the study (13.21 %). Its fall runs through both devices of the n stack. Wider p devices speed the rise at every slew, so widening them for the 150 ps points also widens the gap at 20 ps. Within the grid no candidate reads below 13.07 % over the range.
+At 3 fF and 20 ps the skew has the other sign, and A1 falls slower than it rises. Its fall runs through both devices of the n stack. In the study it falls in 60.1 ps and rises in 52.7 ps (13.21 %). After extraction it falls in 72.4 ps and rises in 65.3 ps after the short hold, which the bench before commit a8a18a8 read as 10.23 %. From the settled state it rises in 69.5 ps, so the present bench reads 4.06 % on A1 there. Wider p devices speed the rise at every slew, so widening them for the 150 ps points also widens the gap at 20 ps. Within the grid no candidate reads below 13.07 % over the range.
 
-The row skew_range_aoi21_1 is therefore not met, and it stands in signoff's pending list with this reason. The row skew_aoi21_1 at 50 ps and 6 fF is met, at 4.07 % after extraction.
+The row skew_range_aoi21_1 is therefore not met, and it stands in signoff's pending list with this reason. The row skew_aoi21_1 at 50 ps and 6 fF is met, at 5.69 % after extraction (A2 to Y).
 
 ## Layout
 
@@ -107,32 +109,36 @@ The new widths keep the columns, the islands, the straps and the pin landings of
 
 ## Skew after extraction
 
-signoff runs `benches/skew.sp` at tt on the netlist that `signoff extract` writes from the drawn cell (Magic, wiring capacitance only). The figures below come from `signoff run signoff/wamul.toml` on the new sizes, read from the bench's log of each point under `build/signoff/wamul/spec/skew/` (`tt` for the bench's point and `tt_cload_LOAD_ramp_RAMP` for the range). At the bench's point, 50 ps and 6 fF, all three arcs are within the specification's 10 %.
+signoff runs `benches/skew.sp` at tt on the netlist that `signoff extract` writes from the drawn cell (Magic, wiring capacitance only). The bench takes each input edge twice, once from the settled state (the DC operating point) and once 1.3 ns after the opposite edge, and keeps the slower of the two. The figures below come from `signoff sim signoff/wamul.toml skew --corner tt` on commit a8a18a8, read from the bench's log of each point, which it writes under `build/signoff/wamul.sim.skew/spec/skew/` (`tt` for the bench's point and `tt_cload_LOAD_ramp_RAMP` for the range). At the bench's point, 50 ps and 6 fF, all three arcs are within the specification's 10 %.
 
 | arc | tplh (ps) | tphl (ps) | skew (%) |
 |---|---|---|---|
-| A1 to Y | 93.8 | 96.3 | 2.54 |
-| A2 to Y | 105.0 | 103.2 | 1.75 |
+| A1 to Y | 98.2 | 96.3 | 2.03 |
+| A2 to Y | 109.2 | 103.2 | 5.69 |
 | B1 to Y | 84.4 | 81.0 | 4.07 |
+
+The row skew_aoi21_1 is met at 5.69 % (A2 to Y).
 
 Over the range the worst arc at each point reads as follows.
 
 | load, slew | worst arc | tplh (ps) | tphl (ps) | skew (%) |
 |---|---|---|---|---|
-| 3 fF, 20 ps | A1 to Y | 65.3 | 72.4 | 10.23 |
-| 6 fF, 20 ps | A1 to Y | 80.8 | 86.7 | 7.00 |
-| 10 fF, 20 ps | A1 to Y | 101.1 | 105.2 | 3.95 |
-| 15 fF, 20 ps | A2 to Y | 136.9 | 134.9 | 1.50 |
+| 3 fF, 20 ps | B1 to Y | 57.3 | 54.9 | 4.18 |
+| 6 fF, 20 ps | A1 to Y | 85.0 | 86.7 | 1.93 |
+| 10 fF, 20 ps | A2 to Y | 115.8 | 112.3 | 3.10 |
+| 15 fF, 20 ps | A2 to Y | 141.0 | 134.9 | 4.44 |
 | 3 fF, 50 ps | B1 to Y | 68.7 | 63.9 | 7.24 |
-| 6 fF, 50 ps | B1 to Y | 84.4 | 81.0 | 4.07 |
-| 10 fF, 50 ps | A2 to Y | 125.4 | 121.7 | 2.96 |
-| 15 fF, 50 ps | A2 to Y | 150.6 | 144.4 | 4.20 |
-| 3 fF, 150 ps | B1 to Y | 109.0 | 95.2 | 13.56 |
-| 6 fF, 150 ps | A2 to Y | 146.7 | 131.8 | 10.75 |
-| 10 fF, 150 ps | A2 to Y | 167.2 | 150.5 | 10.51 |
-| 15 fF, 150 ps | A2 to Y | 192.4 | 173.3 | 10.44 |
+| 6 fF, 50 ps | A2 to Y | 109.2 | 103.2 | 5.69 |
+| 10 fF, 50 ps | A2 to Y | 129.6 | 121.7 | 6.29 |
+| 15 fF, 50 ps | A2 to Y | 154.8 | 144.4 | 7.01 |
+| 3 fF, 150 ps | A2 to Y | 136.2 | 117.0 | 15.14 |
+| 6 fF, 150 ps | A2 to Y | 151.8 | 131.8 | 14.16 |
+| 10 fF, 150 ps | A2 to Y | 172.3 | 150.5 | 13.52 |
+| 15 fF, 150 ps | A2 to Y | 197.6 | 173.3 | 13.08 |
 
-The worst is 13.56 % at 3 fF and 150 ps (B1 to Y), and 5 of the 12 points are over the specification's 10 %. The table gives only the worst arc. At 3 fF and 150 ps A2 to Y is over as well, at 11.24 %. With the previous sizes, signoff's run on commit 50c0b79 read 16.17 % at 3 fF and 20 ps, with 4 of 12 points over 10 %. The worst point is 2.61 points lower, but one more point is over the limit. Against the study's plain check, the extracted cell reads 0.26 points higher at 3 fF and 150 ps and 2.98 points lower at 3 fF and 20 ps.
+The worst is 15.14 % at 3 fF and 150 ps (A2 to Y), and 4 of the 12 points are over the specification's 10 %, the four at 150 ps. The table gives only the worst arc. At 3 fF and 150 ps B1 to Y is over as well, at 13.56 %.
+
+Every rise of an A arc is 4.0 to 6.1 ps slower from the settled state than after the short hold, and the two histories of every other edge differ by at most 2.1 ps. While Y is low, p1 follows it down through the p device of B1 and sinks further on leakage, so the falling A input must charge it from a lower level. This takes 3 fF at 20 ps below 10 % and puts the 150 ps points further over. On the bench before commit a8a18a8, signoff's run on commit 50c0b79 read the previous sizes at 16.17 % at 3 fF and 20 ps, with 4 of 12 points over 10 %.
 
 ## Characterised figures
 
@@ -146,7 +152,7 @@ from the Liberty that `wamul char aoi21_1 --corners tt,ss --out build --workers 
 
 The previous sizes are characterised by the same wamul char as the new sizes, so both sets of rows book energy by the same rule. To rebuild their Liberty, make a git worktree of commit 50c0b79 and copy this checkout's `wamul/char/*.py` and `wamul/cells/kit.py` into it. From the worktree, run this checkout's `.venv/bin/python -m wamul.cli cell nand2_1 aoi21_1 mfa_1 ama1_1 ama4_1 --out build`, which draws the cells with the worktree's own layout sources, and then `.venv/bin/python -m wamul.cli char nand2_1 aoi21_1 mfa_1 ama1_1 ama4_1 --corners tt,ss --out FOLDER --workers 4`, which characterises the netlists that `signoff extract` writes from those layouts. Copy `FOLDER/liberty/tt/` and `FOLDER/liberty/ss/` into `build/previous/liberty/`.
 
-At tt the Liberty gives the falls of signoff's skew bench after extraction at 50 ps and 6 fF within 0.1 ps, and the B1 rise as well (84.3 ps against 84.4 ps). The rises of A1 and A2 are 1.5 ps and 1.4 ps slower than the bench's (95.3 ps against 93.8 ps on A1). A1 falls slower than it rises on the bench, so the slower rise brings its Liberty skew down to 0.93 % against the 2.54 % that signoff judges, and A2 goes up to 3.15 % against 1.75 %. The worst arc in the Liberty is B1 at 4.04 %. The rise depends on how long the input was high before it falls. While Y is low, p1 follows it down through the p device of B1, and it sinks further the longer it stays there. The skew bench lowers the input 1.38 ns after raising it, and wamul char about 8 ns after, so the Liberty holds the settled and slower rise. No separate run at the two settling times was made on the new sizes. The figure held to the specification's 10 % is the skew bench's.
+At tt the Liberty gives the falls of signoff's skew bench after extraction at 50 ps and 6 fF within 0.1 ps, and the B1 rise as well (84.3 ps against 84.4 ps). The rise of an A arc depends on how long the input was high before it falls (see Skew after extraction). wamul char lowers the input about 8 ns after raising it, and the Liberty's A rises lie between the bench's two histories. A1 rises in 95.3 ps, where the bench reads 93.8 ps after the short hold and 98.2 ps from the settled state, and A2 in 106.4 ps against 105.0 ps and 109.2 ps. The bench keeps the slower rise, so the Liberty reads 0.93 % on A1 and 3.15 % on A2 against the 2.03 % and 5.69 % that signoff judges. The worst arc in the Liberty is B1 at 4.04 %. The figure held to the specification's 10 % is the skew bench's.
 
 Against the previous sizes, the narrower A p devices slow the A1 rise from 91.6 ps to 95.3 ps and the A2 rise from 102.0 ps to 106.4 ps. The B1 rise runs through the same devices and slows from 80.7 ps to 84.3 ps, while no fall moves by more than 1.2 ps. At ss (1.60 V, 100 C) every arc falls slower than it rises, and the skew is 22.68 % on A1, 20.20 % on A2 and 9.66 % on B1, against 28.41 %, 26.14 % and 14.34 % with the previous sizes. The specification sets the skew target at tt only, so you should expect this spread in a slow-corner timing run. The narrower devices also lower the input capacitance at tt of A1 from 5.17 fF to 4.89 fF and of A2 from 4.97 fF to 4.69 fF, and the energy of those arcs by 0.6 fJ to 0.7 fJ. Leakage stays at 5.49 pW at tt.
 

@@ -32,6 +32,8 @@ wamul size aoi22_1
 
 This command made every figure of this section, except those of the first grid, which are named as such. It writes each ngspice run under `build/sizing/aoi22_1/` and its table to `build/sizing/aoi22_1/table.md`. Sizes are given as fingers x finger width in um.
 
+The study ran on the skew bench as it was before commit a8a18a8. That bench took every falling-input edge 1.3 ns after the rising one and none from the settled state, so `wamul size aoi22_1` on this checkout gives other figures. The figures of the drawn cell on the present bench are given under Skew after extraction.
+
 ### Candidates and pick
 
 Every rise runs through an A device and a B device in series, and every fall through one of the n stacks, so each input takes 2 p fingers and 1 n finger. The two pairs are not alike. On the A arcs, with the B devices on, Y falls together with p1, which carries the drains of eight p fingers. On the B arcs the B device that switches cuts p1 off, so p1 stays high and the fall discharges Y alone. A first grid of this study, with every n device at 0.42 um and each pair's p fingers at 0.75 to 1.00 um (36 candidates, in a run of `wamul size aoi22_1` before the grid took its present form), read 26.49 % at best over the range. Its pick rose in 79.4 ps and fell in 103.7 ps on A1 at 3 fF and 20 ps. The grid was therefore widened to let the A stack take wider n devices than the B stack.
@@ -75,15 +77,47 @@ The pick is in `cells/aoi22_1.cdl` and `wamul/cells/sizes.py`: A1 and A2 at 1 x 
 | 10 fF, 150 ps | B2 | 193.8 (101) | 178.1 (101) | 8.47 | 82.41 |
 | 15 fF, 150 ps | A2 | 266.5 (110) | 248.5 (100) | 7.01 | 84.76 |
 
-The drawn cell reads 7.12 % at the bench's point and 15.62 % at its worst point, 3 fF and 150 ps on the B2 arc, with 5 of the 12 points over 10 %. The kit cell reads 81.30 % to 99.87 %. `signoff run signoff/wamul.toml` runs the same bench on the netlist that `signoff extract` writes, at the bench's point and at the points of the range. Its run on commit b70191c read aoi22_1 at 7.12 % at the bench's point, 15.61 % at 3 fF and 20 ps and 15.62 % at 3 fF and 150 ps, as the table gives.
+In the study the drawn pick reads 7.12 % at the bench's point and 15.62 % at 3 fF and 150 ps on the B2 arc, with 5 of the 12 points over 10 %. The kit cell reads 81.30 % to 99.87 %. `signoff run signoff/wamul.toml` runs the same bench on the netlist that `signoff extract` writes, at the bench's point and at the points of the range. On the bench before commit a8a18a8, its run on commit b70191c read aoi22_1 at 7.12 % at the bench's point, 15.61 % at 3 fF and 20 ps and 15.62 % at 3 fF and 150 ps, as the table gives.
 
 ### Where the range is not met
 
-The failing points lie at 3 fF and 6 fF and pull in opposite directions. At 20 ps and 50 ps A1 falls slower than it rises, because its fall takes p1 down with Y through the B devices. At 150 ps B2 rises slower than it falls: the hvt p devices turn on only once the slow input has come down past their threshold, and the rise runs through two of them in series. Wider A n devices speed the A falls, and wider B p fingers speed the B rises, but the B p fingers are at the 1.00 um that the row holds, and at 0.60 um the A n devices overshoot and A2 reads 11.79 % at the bench's point (candidate 26).
+On the present bench the drawn cell fails at 150 ps, at 3, 6 and 15 fF (see Skew after extraction). There the rise is the slow edge: the hvt p devices turn on only once the slow input has come down past their threshold, and the rise runs through two of them in series. B2 holds 3 fF and 6 fF back, and A2 15 fF. Wider B p fingers would speed the B rises, but they are at the 1.00 um that the row holds.
+
+On the study's bench the failing points lay at 3 fF and 6 fF and pulled in opposite directions. At 20 ps and 50 ps A1 fell slower than it rose, because its fall takes p1 down with Y through the B devices. Wider A n devices speed the A falls, but at 0.60 um they overshoot and A2 reads 11.79 % at the bench's point (candidate 26). From the settled state the A rises are slower, which brings those points within 10 % on the present bench.
 
 ## Layout
 
 The layout source is `wamul/cells/aoi22_1.py`. The p row is one diffusion under eight columns, A2 A2 A1 A1 B1 B1 B2 B2, whose regions run p1, VPWR, p1, VPWR, p1, Y, p1, Y and p1. Each input's two fingers are joined by one poly bar with one contact and one pin. The five p1 regions are strapped on met1 at y = 2.085 um, which the LEF gives as an obstruction. On the n side the A stack (VGND, A2, n1, A1, Y) sits under the second and the third column and the B stack (Y, B1, n2, B2, VGND) under the sixth and the seventh. n1 and n2 have no contacts, and the gates of each stack stand 0.475 um apart rather than 0.42 um, because Magic's poly.7 flags the stepped n region between two gates of different n widths in the narrower gap. The two Y drains are joined on li1 along the bottom, and Y rises between the A1 and B1 landings to a strap under the p row. The pins are on li1 at (0.69, 1.19) for A2, (1.61, 1.19) for A1, (2.53, 1.19) for B1, (3.45, 1.19) for B2 and (2.07, 0.51) for Y.
+
+## Skew after extraction
+
+The skew bench takes each input edge twice, once from the settled state (the DC operating point) and once 1.3 ns after the opposite edge, and keeps the slower of the two. The figures below come from the aoi22_1 section of `benches/skew.sp` on commit a8a18a8, run on the netlist that `signoff extract` writes from the drawn cell at the bench's point and at the study's 12 points by a one-off script, which is not committed. At the bench's point, 50 ps and 6 fF, all four arcs are within 10 %. The side state of each edge is given as the levels of the other inputs (A2 B1 B2 for A1, and so on).
+
+| arc | tplh (ps, side) | tphl (ps, side) | skew (%) |
+|---|---|---|---|
+| A1 to Y | 145.4 (110) | 148.6 (100) | 2.16 |
+| A2 to Y | 152.9 (110) | 151.3 (100) | 1.11 |
+| B1 to Y | 111.6 (101) | 112.5 (101) | 0.82 |
+| B2 to Y | 117.7 (101) | 115.2 (101) | 2.22 |
+
+Over the range the worst arc at each point reads as follows.
+
+| load, slew | worst arc | tplh (ps, side) | tphl (ps, side) | skew (%) |
+|---|---|---|---|---|
+| 3 fF, 20 ps | A1 | 105.5 (110) | 115.4 (100) | 8.92 |
+| 6 fF, 20 ps | A1 | 131.9 (110) | 138.7 (100) | 5.01 |
+| 10 fF, 20 ps | B1 | 135.0 (101) | 138.5 (101) | 2.52 |
+| 15 fF, 20 ps | A2 | 217.3 (110) | 210.4 (100) | 3.22 |
+| 3 fF, 50 ps | A1 | 118.8 (110) | 125.1 (100) | 5.19 |
+| 6 fF, 50 ps | B2 | 117.7 (101) | 115.2 (101) | 2.22 |
+| 10 fF, 50 ps | A2 | 187.8 (110) | 181.8 (100) | 3.29 |
+| 15 fF, 50 ps | A2 | 231.3 (110) | 219.3 (100) | 5.30 |
+| 3 fF, 150 ps | B2 | 132.8 (101) | 113.5 (101) | 15.62 |
+| 6 fF, 150 ps | B2 | 158.8 (101) | 141.8 (101) | 11.32 |
+| 10 fF, 150 ps | A2 | 231.7 (110) | 210.7 (100) | 9.47 |
+| 15 fF, 150 ps | A2 | 275.2 (110) | 248.5 (100) | 10.20 |
+
+The drawn cell reads 2.22 % at the bench's point and 15.62 % at its worst point, 3 fF and 150 ps on the B2 arc, with 3 of the 12 points over 10 %, all at 150 ps. Every rise of an A arc is 6.9 to 8.6 ps slower from the settled state than after the short hold, and the two histories of every other edge differ by at most 1.1 ps. Through the B p devices that are on, p1 follows the low Y and drifts on leakage, so a falling A input must charge it from a lower level. This brings the 20 ps and 50 ps points, where A1 falls slower than it rises, within 10 %, and takes 15 fF at 150 ps, where A2 rises slower than it falls, to 10.20 %.
 
 ## Characterised figures
 

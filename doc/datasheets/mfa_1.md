@@ -42,6 +42,8 @@ wamul size mfa_1
 
 This command made every figure of this section. It writes each ngspice run under `build/sizing/mfa_1/` and its tables to `build/sizing/mfa_1/table.md`. The run given here took 49 minutes.
 
+The study ran on the skew bench as it was before commit a8a18a8. That bench took every falling-input edge 1.3 ns after the rising one and none from the settled state, so `wamul size mfa_1` on this checkout gives other figures. The figures of the drawn cell on the present bench are given under Skew after extraction.
+
 ### Search
 
 The study judges a candidate by its worst skew over the range rather than at the bench's point alone. It searches the free widths in rounds, starting from the committed sizes. Each round simulates the current point and one probe of each free width, fits a linear model of every side state's delay to the widths, and simulates the best points of the model within four trust regions. A pass runs at most six rounds and stops early when a round gains less than 0.1 points. To keep the search fast, every candidate runs only at the bench's point and at the four corners of the range (3 fF and 15 fF at 20 ps and 150 ps), with the time step capped at 5 ps and up to six candidates in one ngspice run. Its score is the worst skew over those five points, plus 4 points for each point of skew past 5 % at the bench's point, because skew_mfa_1 must stay met.
@@ -55,7 +57,7 @@ The first pass simulates the plain schematic, which has no junction areas and no
 | 1 | no parasitics | 144 | 140, and 10 for the check | 115 | 16.24 | 25.24 | 15 fF, 20 ps (B to COUT) | 10 of 12 |
 | 2 | the parasitics of the pass 1 pick | 140 | 140 | 139 | 15.88 | 21.39 | 15 fF, 150 ps (A to SUM negative sense) | 9 of 12 |
 
-Drawn and extracted, the pick of pass 2 reads 21.38 % at 15 fF, 20 ps (B to COUT) with 9 of 12 points over 10 %, and 5.05 % at the bench's point. It differs from its annotated figures by at most 0.13 points on any arc at any point, so the study ended after the second pass, and this pick is the chosen size. The figures that signoff reads on the committed layout are given under Skew after extraction.
+Drawn and extracted, the pick of pass 2 reads 21.38 % at 15 fF, 20 ps (B to COUT) with 9 of 12 points over 10 %, and 5.05 % at the bench's point. It differs from its annotated figures by at most 0.13 points on any arc at any point, so the study ended after the second pass, and this pick is the chosen size.
 
 ### Chosen size
 
@@ -154,42 +156,44 @@ The new widths keep the columns, the regions, the straps and the pin landings of
 
 ## Skew after extraction
 
-signoff runs `benches/skew.sp` at tt on the netlist that `signoff extract` writes from the drawn cell. The figures below come from `signoff run signoff/wamul.toml` on the new sizes, read from the bench's log of each point under `build/signoff/wamul/spec/skew/` (`tt` for the bench's point and `tt_cload_LOAD_ramp_RAMP` for the range). The bench also holds the other cells of the library, which share its transient, so these figures differ from the drawn figures of the study by less than 0.01 points.
+signoff runs `benches/skew.sp` at tt on the netlist that `signoff extract` writes from the drawn cell. The bench takes each input edge twice, once from the settled state (the DC operating point) and once 1.3 ns after the opposite edge, and keeps the slower of the two. The figures below come from `signoff sim signoff/wamul.toml skew --corner tt` on commit a8a18a8, read from the bench's log of each point, which it writes under `build/signoff/wamul.sim.skew/spec/skew/` (`tt` for the bench's point and `tt_cload_LOAD_ramp_RAMP` for the range).
 
 At the bench's point, 50 ps and 6 fF, every arc is within the specification's 10 %.
 
 | arc | tplh (ps) | tphl (ps) | skew (%) |
 |---|---|---|---|
-| A to COUT | 262.8 | 272.8 | 3.73 |
-| A to SUM positive sense | 332.3 | 349.2 | 4.95 |
-| A to SUM negative sense | 490.3 | 466.8 | 4.90 |
-| B to COUT | 264.3 | 277.9 | 5.02 |
-| B to SUM positive sense | 335.8 | 345.9 | 2.97 |
-| B to SUM negative sense | 499.4 | 475.7 | 4.86 |
-| CIN to COUT | 254.3 | 263.4 | 3.51 |
-| CIN to SUM positive sense | 341.9 | 359.6 | 5.04 |
-| CIN to SUM negative sense | 486.4 | 467.0 | 4.07 |
+| A to COUT | 262.8 | 288.5 | 9.31 |
+| A to SUM positive sense | 332.3 | 359.1 | 7.73 |
+| A to SUM negative sense | 513.7 | 466.8 | 9.55 |
+| B to COUT | 264.3 | 283.4 | 6.97 |
+| B to SUM positive sense | 335.8 | 355.5 | 5.70 |
+| B to SUM negative sense | 509.1 | 475.7 | 6.77 |
+| CIN to COUT | 254.3 | 265.6 | 4.35 |
+| CIN to SUM positive sense | 341.9 | 366.9 | 7.05 |
+| CIN to SUM negative sense | 493.0 | 467.0 | 5.41 |
 
-The worst arc is CIN to SUM in positive sense at 5.04 %, so the row skew_mfa_1 is met. The previous sizes read 3.14 % there, on A to SUM in negative sense. `tests/test_parasitics.py` holds the worst arc of the drawn layout to the study's 5.05 % within 0.01 points, so a change to the layout source that moves it fails until the study is run again.
+The worst arc is A to SUM in negative sense at 9.55 %, so the row skew_mfa_1 is met, with 0.45 points to spare. Every edge that follows a falling input is slower from the settled state than after the short hold, here by 2.2 ps (COUT falling from CIN) to 23.4 ps (SUM rising from A in negative sense). With the inputs held, a node between series devices follows the output and drifts on leakage, and the edge that must pull it back takes longer. After the short hold alone, as the bench before commit a8a18a8 took these edges, the worst arc reads 5.04 % (CIN to SUM in positive sense). On that bench, signoff's run on commit 50c0b79 read the previous sizes at 3.14 %, on A to SUM in negative sense.
+
+`tests/test_parasitics.py` runs the bench's mfa_1 cards on the drawn layout and holds its worst arc to 9.55 % within 0.01 points, so a change to the layout source that moves it fails until this section is brought up to date.
 
 Over the range the worst arc at each point reads as follows.
 
 | load, slew | worst arc | tplh (ps) | tphl (ps) | skew (%) |
 |---|---|---|---|---|
-| 3 fF, 20 ps | CIN to SUM positive sense | 276.9 | 326.5 | 16.43 |
-| 6 fF, 20 ps | A to SUM positive sense | 322.6 | 339.2 | 5.00 |
-| 10 fF, 20 ps | A to SUM negative sense | 542.5 | 481.2 | 11.98 |
-| 15 fF, 20 ps | B to COUT | 390.7 | 315.3 | 21.38 |
-| 3 fF, 50 ps | B to COUT | 217.4 | 256.2 | 16.40 |
-| 6 fF, 50 ps | CIN to SUM positive sense | 341.9 | 359.6 | 5.04 |
-| 10 fF, 50 ps | A to SUM negative sense | 555.6 | 491.7 | 12.20 |
-| 15 fF, 50 ps | A to SUM negative sense | 637.4 | 518.1 | 20.65 |
-| 3 fF, 150 ps | CIN to SUM positive sense | 306.8 | 371.5 | 19.09 |
-| 6 fF, 150 ps | CIN to SUM positive sense | 363.6 | 395.3 | 8.35 |
-| 10 fF, 150 ps | A to SUM negative sense | 597.6 | 522.0 | 13.51 |
-| 15 fF, 150 ps | A to SUM negative sense | 679.5 | 548.4 | 21.35 |
+| 3 fF, 20 ps | A to COUT | 205.4 | 251.7 | 20.26 |
+| 6 fF, 20 ps | A to SUM negative sense | 502.5 | 456.3 | 9.63 |
+| 10 fF, 20 ps | A to SUM negative sense | 567.7 | 481.2 | 16.51 |
+| 15 fF, 20 ps | A to SUM negative sense | 649.6 | 507.6 | 24.55 |
+| 3 fF, 50 ps | A to COUT | 215.9 | 262.7 | 19.58 |
+| 6 fF, 50 ps | A to SUM negative sense | 513.7 | 466.8 | 9.55 |
+| 10 fF, 50 ps | A to SUM negative sense | 578.9 | 491.7 | 16.30 |
+| 15 fF, 50 ps | A to SUM negative sense | 660.8 | 518.1 | 24.21 |
+| 3 fF, 150 ps | B to COUT | 246.7 | 302.3 | 20.26 |
+| 6 fF, 150 ps | A to SUM negative sense | 553.9 | 497.2 | 10.80 |
+| 10 fF, 150 ps | A to SUM negative sense | 619.2 | 522.0 | 17.03 |
+| 15 fF, 150 ps | A to SUM negative sense | 701.1 | 548.4 | 24.44 |
 
-The worst is 21.38 % at 15 fF and 20 ps (B to COUT). Nine of the 12 points are over the specification's 10 %, namely every point at 3, 10 and 15 fF. With the previous sizes, signoff's run on commit 50c0b79 read 26.95 % at 15 fF and 20 ps, also with 9 of 12 points over 10 %. The new sizes lower the worst point by 5.57 points but leave as many points over the limit. The row skew_range_mfa_1 is therefore not met, and it stands in signoff's pending list with the reason given under Stages of the drawn pick.
+The worst is 24.55 % at 15 fF and 20 ps (A to SUM in negative sense). Ten of the 12 points are over the specification's 10 %, every point but 6 fF at 20 ps and 50 ps. At 3 fF COUT falls late, and at 10 fF and 15 fF SUM rises late from A in negative sense. On the bench before commit a8a18a8 the study's drawn pick read 21.38 % at 15 fF and 20 ps with 9 of 12 points over 10 %, and signoff's run on commit 50c0b79 read the previous sizes at 26.95 % at the same point, also with 9 of 12 points over. The row skew_range_mfa_1 is therefore not met, and it stands in signoff's pending list with the reason given under Stages of the drawn pick.
 
 ## Characterised figures
 
@@ -203,7 +207,7 @@ from the Liberty that `wamul char mfa_1 --corners tt,ss --out build` had written
 
 The previous sizes are characterised by the same wamul char as the new sizes, so both sets of rows book energy by the same rule. To rebuild their Liberty, make a git worktree of commit 50c0b79 and copy this checkout's `wamul/char/*.py` and `wamul/cells/kit.py` into it. From the worktree, run this checkout's `.venv/bin/python -m wamul.cli cell nand2_1 aoi21_1 mfa_1 ama1_1 ama4_1 --out build`, which draws the cells with the worktree's own layout sources, and then `.venv/bin/python -m wamul.cli char nand2_1 aoi21_1 mfa_1 ama1_1 ama4_1 --corners tt,ss --out FOLDER --workers 4`, which characterises the netlists that `signoff extract` writes from those layouts. Copy `FOLDER/liberty/tt/` and `FOLDER/liberty/ss/` into `build/previous/liberty/`.
 
-At tt the Liberty gives every COUT edge and every positive SUM edge within 2.9 ps of signoff's skew bench at 50 ps and 6 fF, and the falls of the negative SUM arcs within 1.1 ps. The rises of the negative SUM arcs are 6.6 to 9.3 ps slower than the bench's (499.6 ps against 490.3 ps on A). The Liberty therefore reads 5.29 % to 6.55 % on those arcs against the bench's 4.07 % to 4.90 %, and its worst arc is A to SUM in negative sense at 6.55 %. As on aoi21_1, the rise depends on how long the inputs held their levels before the edge. The skew bench lowers the input 1.38 ns after raising it, and wamul char 8 ns after. No separate run at the two settling times was made on the new sizes. The figure held to the specification's 10 % is the bench's.
+At tt the Liberty gives every edge that follows a rising input within 1.1 ps of signoff's skew bench at 50 ps and 6 fF. The edges that follow a falling input depend on how long the inputs held their levels before the edge (see Skew after extraction). wamul char lowers the input 8 ns after raising it, and its edges lie between the bench's two histories, or in one case 0.4 ps past the slower one (SUM rising from CIN in negative sense). SUM rises from A in negative sense in 499.6 ps, for example, where the bench reads 490.3 ps after the short hold and 513.7 ps from the settled state. The bench keeps the slower history, so the Liberty's falling-input edges are up to 14.1 ps faster than the bench's. The Liberty's worst arc is A to SUM in negative sense at 6.55 %, against the bench's 9.55 % on the same arc. The figure held to the specification's 10 % is the bench's.
 
 Against the previous sizes at tt, COUT rises 10.9 to 13.0 ps faster and falls within 2.1 ps of before. The positive SUM arcs rise 18.5 to 20.3 ps faster and fall 4.0 to 9.6 ps faster. The negative SUM arcs fall 6.4 to 7.9 ps faster and rise 2.3 to 5.7 ps slower, and the slowest edge, SUM rising from B in negative sense, goes from 500.3 ps to 506.0 ps. The worst skew in the Liberty at tt goes from 4.74 % to 6.55 %, on the same arc. At ss (1.60 V, 100 C) the previous sizes read 9.86 % to 11.18 % on B to COUT and on the three positive SUM arcs, and the new sizes read at most 5.81 % (B to SUM in positive sense). The specification sets the skew target at tt only. The energy per arc moves little. At tt B to COUT drops by 2.19 fJ (34.83 fJ against 37.02 fJ), and every other arc stays within 0.46 fJ of before. At ss every arc is within 0.62 fJ of before. The input capacitance follows the gate width on each input. It drops on CIN from 6.33 fF to 6.05 fF at tt and on B from 8.46 fF to 8.38 fF, and A, whose gate width is unchanged, stays within 0.02 fF (7.79 fF against 7.77 fF). Leakage drops from 9.17 pW to 8.76 pW at tt and rises from 23.69 pW to 25.58 pW at ss.
 

@@ -33,6 +33,8 @@ wamul size nand2_1
 
 This command made every figure of this section. It writes each ngspice run under `build/sizing/nand2_1/` and its table to `build/sizing/nand2_1/table.md`. Slews below are from 20 % to 80 %.
 
+The study ran on the skew bench as it was before commit a8a18a8. That bench took every falling-input edge 1.3 ns after the rising one and none from the settled state, so `wamul size nand2_1` on this checkout can give other figures. The chosen sizes, as the study builds them, read the same 4.69 % at the bench's point and 24.85 % at 3 fF and 150 ps on the present bench.
+
 ### Candidates
 
 The layout source draws every device of nand2_1 as one finger, so the study searches a fixed grid of widths only. The two n-channel devices form the series stack and share one width of 0.42, 0.45 or 0.50 um. The p-channel device of each input takes one of 0.70, 0.75, 0.80, 0.85, 0.90 and 0.96 um, which gives 108 candidates.
@@ -100,7 +102,7 @@ Both p devices hang from the top edge of the p diffusion, 0.85 um deep under A a
 
 ## Skew after extraction
 
-signoff runs `benches/skew.sp` at tt on the netlist that `signoff extract` writes from the drawn cell. The figures below come from `signoff run signoff/wamul.toml` on the new sizes, read from the bench's log of each point under `build/signoff/wamul/spec/skew/` (`tt` for the bench's point and `tt_cload_LOAD_ramp_RAMP` for the range). At the bench's point, 50 ps and 6 fF, both arcs are within the specification's 10 %.
+signoff runs `benches/skew.sp` at tt on the netlist that `signoff extract` writes from the drawn cell. The bench takes each input edge twice, once from the settled state (the DC operating point) and once 1.3 ns after the opposite edge, and keeps the slower of the two. The figures below come from `signoff sim signoff/wamul.toml skew --corner tt` on commit a8a18a8, read from the bench's log of each point, which it writes under `build/signoff/wamul.sim.skew/spec/skew/` (`tt` for the bench's point and `tt_cload_LOAD_ramp_RAMP` for the range). At the bench's point, 50 ps and 6 fF, both arcs are within the specification's 10 %.
 
 | arc | tplh (ps) | tphl (ps) | skew (%) |
 |---|---|---|---|
@@ -124,7 +126,9 @@ Over the range the worst arc at each point reads as follows.
 | 10 fF, 150 ps | A to Y | 175.1 | 160.4 | 8.77 |
 | 15 fF, 150 ps | A to Y | 218.7 | 204.0 | 6.93 |
 
-The worst is 21.12 % at 3 fF and 150 ps (B to Y), and 2 of the 12 points are over the specification's 10 %. The table gives only the worst arc. At both failing points A to Y is over as well, at 16.72 % at 3 fF and 11.12 % at 6 fF. Of the points that pass, 15 fF at 20 ps comes nearest to the limit. The extracted figure at the worst point lies between the study's plain check (24.85 %) and its check with 1 fF on Y (19.03 %). With the previous sizes, signoff's run on commit 50c0b79 read 23.87 % at 3 fF and 150 ps, with 3 of 12 points over 10 %.
+The worst is 21.12 % at 3 fF and 150 ps (B to Y), and 2 of the 12 points are over the specification's 10 %. The table gives only the worst arc. At both failing points A to Y is over as well, at 16.72 % at 3 fF and 11.12 % at 6 fF. Of the points that pass, 15 fF at 20 ps comes nearest to the limit. The extracted figure at the worst point lies between the study's plain check (24.85 %) and its check with 1 fF on Y (19.03 %).
+
+On nand2_1 an edge that follows a falling input is as fast from the settled state as after the short hold, within 0.001 ps at every point, so the bench before commit a8a18a8 gives these same figures. On that bench, signoff's run on commit 50c0b79 read the previous sizes at 23.87 % at 3 fF and 150 ps, with 3 of 12 points over 10 %.
 
 ## Characterised figures
 

@@ -33,6 +33,8 @@ wamul size nand2_2
 
 This command made every figure of this section. It writes each ngspice run under `build/sizing/nand2_2/` and its table to `build/sizing/nand2_2/table.md`. Sizes are given as fingers x finger width in um.
 
+The study ran on the skew bench as it was before commit a8a18a8. That bench took every falling-input edge 1.3 ns after the rising one and none from the settled state, so `wamul size nand2_2` on this checkout can give other figures. The figures of the drawn cell on the present bench are given under Skew after extraction.
+
 ### Candidates and pick
 
 The layout source draws each input with 2 n-channel and 2 p-channel fingers. The n-channel stack shares one width of 0.42, 0.45 or 0.50 um, and the p-channel fingers of A and of B each take one of 0.75, 0.80, 0.85, 0.90, 0.95 and 1.00 um, which gives 108 candidates. The layout source draws all of them. Each runs at the bench's point and at the 12 points of the range with one device per finger.
@@ -74,7 +76,7 @@ The pick is in `cells/nand2_2.cdl` and `wamul/cells/sizes.py`: A and B at 2 x 0.
 | 20 fF, 150 ps | A | 167.5 | 158.0 | 5.83 | 37.20 |
 | 30 fF, 150 ps | A | 208.6 | 201.6 | 3.42 | 35.63 |
 
-The drawn cell reads 2.97 % at the bench's point and 18.75 % at its worst point, 6 fF and 150 ps on the B arc, with 5 of the 12 points over 10 %. The kit cell reads 49.93 % at its worst and is over 10 % at every point. `signoff run signoff/wamul.toml` runs the same bench on the netlist that `signoff extract` writes, at the bench's point and at the specification's range points, whose loads are not doubled. Its run on commit b70191c read nand2_2 at 2.97 % at the bench's point (A 63.5 ps rise, 61.6 ps fall), as the table gives, and 24.61 % at 3 fF and 150 ps, a point below nand2_2's range.
+In the study the drawn pick reads 2.97 % at the bench's point and 18.75 % at 6 fF and 150 ps on the B arc, with 5 of the 12 points over 10 %. The kit cell reads 49.93 % at its worst and is over 10 % at every point. `signoff run signoff/wamul.toml` runs the same bench on the netlist that `signoff extract` writes, at the bench's point and at the specification's range points, whose loads are not doubled. On the bench before commit a8a18a8, its run on commit b70191c read nand2_2 at 2.97 % at the bench's point (A 63.5 ps rise, 61.6 ps fall), as the table gives, and 24.61 % at 3 fF and 150 ps, a point below nand2_2's range.
 
 ### Where the range is not met
 
@@ -83,6 +85,17 @@ The points over 10 % lie at the two ends of the range. At 150 ps and the light l
 ## Layout
 
 The layout source is `wamul/cells/nand2_2.py`. The four columns run A A B B at a pitch of 0.42 um, so each input's two fingers share a poly bar with one contact and one pin. On the n side the regions are n1, Y, n1, VGND and n1: the A fingers share the Y drain, the B fingers share the VGND source, and the three n1 regions are joined on a met1 strap at y = 0.615 um, which the LEF gives as an obstruction. On the p side the regions alternate VPWR and Y. Y rises on li1 from the n drain between the A fingers to the p drain above it and runs along a strap under the p row to the p drain between the B fingers. The Y drains of the p row take two contacts each, because a third brings their li1 within li.3 of the VPWR rail at 0.98 um and wider. The pins are on li1 at (0.23, 1.19) for A, (0.69, 1.19) for Y and (1.61, 1.19) for B.
+
+## Skew after extraction
+
+The skew bench takes each input edge twice, once from the settled state (the DC operating point) and once 1.3 ns after the opposite edge, and keeps the slower of the two. The figures below come from the nand2_2 section of `benches/skew.sp` on commit a8a18a8, run on the netlist that `signoff extract` writes from the drawn cell at the bench's point and at the study's 12 points (loads doubled) by a one-off script, which is not committed. At the bench's point, 50 ps and 6 fF, both arcs are within 10 %.
+
+| arc | tplh (ps) | tphl (ps) | skew (%) |
+|---|---|---|---|
+| A to Y | 63.5 | 61.6 | 2.97 |
+| B to Y | 67.3 | 67.7 | 0.50 |
+
+An edge that follows a falling input is as fast from the settled state as after the short hold, within 0.001 ps. Over the range the drawn cell therefore reads as the study's drawn pick in the table under The drawn pick over the range, with the same worst arc and the same delays at every point, and skews within 0.01 points of it (10.95 % at 12 fF and 20 ps, 10.60 % at 12 fF and 150 ps). It reads 18.75 % at its worst point, 6 fF and 150 ps on the B arc, with 5 of the 12 points over 10 %.
 
 ## Characterised figures
 

@@ -33,6 +33,8 @@ wamul size nor2_1
 
 This command made every figure of this section. It writes each ngspice run under `build/sizing/nor2_1/` and its table to `build/sizing/nor2_1/table.md`. Sizes are given as fingers x finger width in um.
 
+The study ran on the skew bench as it was before commit a8a18a8. That bench took every falling-input edge 1.3 ns after the rising one and none from the settled state, so `wamul size nor2_1` on this checkout gives other figures. The figures of the drawn cell on the present bench are given under Skew after extraction.
+
 ### Candidates and pick
 
 DR24 of the design review estimated four p fingers a device from aoi21_1's B1. The layout source draws 3 or 4, the same count for A and B, because the two devices form one series stack. Each n device is one finger of 0.42 um, and the p fingers of A and of B each take one of 0.75, 0.80, 0.85, 0.90, 0.95 and 1.00 um, which gives 72 candidates. The layout source draws all of them. Each runs at the bench's point and at the 12 points of the range with one device per finger.
@@ -76,15 +78,43 @@ The pick is in `cells/nor2_1.cdl` and `wamul/cells/sizes.py`: A and B at 1 x 0.4
 | 10 fF, 150 ps | B | 141.9 | 131.9 | 7.31 | 88.29 |
 | 15 fF, 150 ps | B | 172.2 | 158.7 | 8.18 | 94.80 |
 
-The drawn cell reads 3.33 % at the bench's point and 11.84 % at its worst point, 3 fF and 20 ps on the A arc, the only point over 10 %. The kit cell rises two to four times as slowly as it falls and reads 84.00 % to 122.63 %. `signoff run signoff/wamul.toml` runs the same bench on the netlist that `signoff extract` writes, at the bench's point and at the points of the range. Its run on commit b70191c read nor2_1 at 3.32 % at the bench's point and 11.84 % at 3 fF and 20 ps, as the table gives.
+In the study the drawn pick reads 3.33 % at the bench's point and 11.84 % at 3 fF and 20 ps on the A arc, the only point over 10 %. The kit cell rises two to four times as slowly as it falls and reads 84.00 % to 122.63 %. `signoff run signoff/wamul.toml` runs the same bench on the netlist that `signoff extract` writes, at the bench's point and at the points of the range. On the bench before commit a8a18a8, its run on commit b70191c read nor2_1 at 3.32 % at the bench's point and 11.84 % at 3 fF and 20 ps, as the table gives.
 
-### Where the range is not met
+### The study's worst point
 
-At 3 fF and 20 ps A falls in 70.0 ps and rises in 62.2 ps. The fall runs through one n device of 0.42 um, the narrowest that has a model, so it can't be made faster, and a slower rise through narrower A fingers would move the 150 ps points of the B arc, where the rise is the slow edge, past 10 %. The drawn cell reads 1.21 points lower there than the plain schematic, because its wiring adds load on Y, which lowers that point as the check above shows.
+On the study's bench, at 3 fF and 20 ps A falls in 70.0 ps and rises in 62.2 ps. The fall runs through one n device of 0.42 um, the narrowest that has a model, so it can't be made faster, and a slower rise through narrower A fingers would move the 150 ps points of the B arc, where the rise is the slow edge, past 10 %. The drawn cell reads 1.21 points lower there than the plain schematic, because its wiring adds load on Y, which lowers that point as the check above shows. On the present bench A rises more slowly from the settled state, and the drawn cell holds 10 % at all 12 points (see Skew after extraction).
 
 ## Layout
 
 The layout source is `wamul/cells/nor2_1.py`. The p row is one diffusion under six columns, A A A B B B, whose regions run VPWR, p1, VPWR, p1, Y, p1 and Y. The fingers of each input are joined by one poly bar with one contact and one pin. The p1 regions are strapped on met1 at y = 2.085 um, which the LEF gives as an obstruction, so the pull-up current of each finger pair passes through that strap. The gap between the A and the B fingers is 0.27 um where both inputs have the same n width and 0.33 um where they differ, because Magic's poly.7 flags the stepped n region in the narrower gap. The two n devices form one island under the last A and the first B column, with their VGND sources tied to the rail and their shared drain on Y. Y rises on li1 to a strap under the p row that joins the two p Y regions. The pins are on li1 at (1.15, 1.19) for A, (2.07, 1.19) for B and (1.61, 0.51) for Y.
+
+## Skew after extraction
+
+The skew bench takes each input edge twice, once from the settled state (the DC operating point) and once 1.3 ns after the opposite edge, and keeps the slower of the two. The figures below come from the nor2_1 section of `benches/skew.sp` on commit a8a18a8, run on the netlist that `signoff extract` writes from the drawn cell at the bench's point and at the study's 12 points by a one-off script, which is not committed. At the bench's point, 50 ps and 6 fF, both arcs are within 10 %. Each arc has one side state, the other input at 0.
+
+| arc | tplh (ps) | tphl (ps) | skew (%) |
+|---|---|---|---|
+| A to Y | 97.0 | 97.0 | 0.05 |
+| B to Y | 76.9 | 74.9 | 2.61 |
+
+Over the range the worst arc at each point reads as follows.
+
+| load, slew | worst arc | tplh (ps) | tphl (ps) | skew (%) |
+|---|---|---|---|---|
+| 3 fF, 20 ps | A | 65.1 | 70.0 | 7.25 |
+| 6 fF, 20 ps | A | 83.4 | 86.6 | 3.75 |
+| 10 fF, 20 ps | B | 90.0 | 86.7 | 3.69 |
+| 15 fF, 20 ps | B | 120.2 | 113.0 | 6.20 |
+| 3 fF, 50 ps | A | 78.7 | 80.3 | 2.01 |
+| 6 fF, 50 ps | B | 76.9 | 74.9 | 2.61 |
+| 10 fF, 50 ps | B | 101.4 | 96.8 | 4.69 |
+| 15 fF, 50 ps | B | 131.8 | 123.4 | 6.56 |
+| 3 fF, 150 ps | B | 95.7 | 87.6 | 8.86 |
+| 6 fF, 150 ps | B | 117.6 | 108.9 | 7.64 |
+| 10 fF, 150 ps | B | 141.9 | 131.9 | 7.31 |
+| 15 fF, 150 ps | B | 172.2 | 158.7 | 8.18 |
+
+The drawn cell reads 2.61 % at the bench's point and 8.86 % at its worst point, 3 fF and 150 ps on the B arc, so it holds 10 % at all 12 points. The rise of the A arc is 2.9 to 4.5 ps slower from the settled state than after the short hold, and the two histories of every other edge agree. While A is high, p1 follows the low Y through the B fingers and drifts on leakage, so the falling A must charge it from a lower level. This takes 3 fF at 20 ps, where the A arc falls slower than it rises, from the 11.84 % of the study's drawn pick down to 7.25 %.
 
 ## Characterised figures
 

@@ -33,6 +33,8 @@ wamul size oai21_1
 
 This command made every figure of this section. It writes each ngspice run under `build/sizing/oai21_1/` and its table to `build/sizing/oai21_1/table.md`. Sizes are given as fingers x finger width in um.
 
+The study ran on the skew bench as it was before commit a8a18a8. That bench took every falling-input edge 1.3 ns after the rising one and none from the settled state, so `wamul size oai21_1` on this checkout gives other figures. The figures of the drawn cell on the present bench are given under Skew after extraction.
+
 ### Candidates and pick
 
 The rise of the A arcs runs through the two p devices of A1 and A2 in series, so each of them takes 2 fingers, and the fall of every arc runs through two n devices in series. Every n device is one finger of 0.42 um. The p fingers of A1 and of A2 each take 0.80, 0.90 or 1.00 um, and B1 takes one finger of 0.60, 0.70, 0.80, 0.90 or 1.00 um or two of 0.60 um, which gives 54 candidates. The layout source draws all of them. Each runs at the bench's point and at the 12 points of the range with one device per finger.
@@ -75,7 +77,7 @@ The pick is in `cells/oai21_1.cdl` and `wamul/cells/sizes.py`: every n device at
 | 10 fF, 150 ps | A2 | 191.0 (01) | 174.8 (01) | 8.89 | 76.95 |
 | 15 fF, 150 ps | B1 | 254.9 (10) | 234.8 (10) | 8.22 | 80.58 |
 
-The drawn cell reads 5.86 % at the bench's point and 16.97 % at its worst point, 3 fF and 20 ps on the B1 arc, with 4 of the 12 points over 10 %. The kit cell rises about twice as slowly as it falls and reads 74.25 % to 92.81 %. `signoff run signoff/wamul.toml` runs the same bench on the netlist that `signoff extract` writes, at the bench's point and at the points of the range. Its run on commit b70191c read oai21_1 at 5.86 % at the bench's point and 16.97 % at 3 fF and 20 ps, as the table gives.
+In the study the drawn pick reads 5.86 % at the bench's point and 16.97 % at 3 fF and 20 ps on the B1 arc, with 4 of the 12 points over 10 %. The kit cell rises about twice as slowly as it falls and reads 74.25 % to 92.81 %. `signoff run signoff/wamul.toml` runs the same bench on the netlist that `signoff extract` writes, at the bench's point and at the points of the range. On the bench before commit a8a18a8, its run on commit b70191c read oai21_1 at 5.86 % at the bench's point and 16.97 % at 3 fF and 20 ps, as the table gives.
 
 ### Where the range is not met
 
@@ -84,6 +86,35 @@ The failing points lie at 3 fF, and at 6 fF for the slowest slew. At 20 ps and 5
 ## Layout
 
 The layout source is `wamul/cells/oai21_1.py`. The p row is one diffusion under five columns, A1 A1 B1 A2 A2, whose regions run VPWR, p1, VPWR, Y, p1 and Y. The A1 pair folds about a shared VPWR region and the A2 pair about a shared Y region, rather than into two mirrored copies of the stack, so that each input's two fingers lie side by side on one poly bar. The two p1 regions are strapped on met1 at y 2.11 to 2.34 um. On the n side the devices of A1 and B1 form one island (VGND, A1, n1, B1, Y) under the first and the third column, with n1 running on under the second, and A2 sits alone under the fifth. The two n1 regions are strapped on met1 at y 0.38 to 0.61 um. Both straps appear as obstructions in the LEF. Y climbs on li1 from its n contact beside B1 and runs under the p contacts of both Y regions. The layout source also draws B1 with two fingers, which joins them on met1 and takes 7 sites. The pins are on li1 at (0.69, 1.19) for A1, (1.15, 1.19) for B1, (2.07, 1.19) for A2 and (2.53, 1.87) for Y.
+
+## Skew after extraction
+
+The skew bench takes each input edge twice, once from the settled state (the DC operating point) and once 1.3 ns after the opposite edge, and keeps the slower of the two. The figures below come from the oai21_1 section of `benches/skew.sp` on commit a8a18a8, run on the netlist that `signoff extract` writes from the drawn cell at the bench's point and at the study's 12 points by a one-off script, which is not committed. At the bench's point, 50 ps and 6 fF, all three arcs are within 10 %. The side state of each edge is given as the levels of the other inputs (A2 B1 for A1, A1 B1 for A2 and A1 A2 for B1).
+
+| arc | tplh (ps, side) | tphl (ps, side) | skew (%) |
+|---|---|---|---|
+| A1 to Y | 128.8 (01) | 133.8 (01) | 3.81 |
+| A2 to Y | 113.2 (01) | 111.2 (01) | 1.79 |
+| B1 to Y | 114.9 (10) | 119.9 (10) | 4.22 |
+
+Over the range the worst arc at each point reads as follows.
+
+| load, slew | worst arc | tplh (ps, side) | tphl (ps, side) | skew (%) |
+|---|---|---|---|---|
+| 3 fF, 20 ps | B1 | 69.8 (10) | 82.3 (10) | 16.39 |
+| 6 fF, 20 ps | A1 | 115.2 (01) | 124.4 (01) | 7.67 |
+| 10 fF, 20 ps | A1 | 151.0 (01) | 160.0 (01) | 5.79 |
+| 15 fF, 20 ps | A1 | 195.4 (01) | 204.0 (01) | 4.28 |
+| 3 fF, 50 ps | B1 | 82.8 (10) | 92.5 (10) | 11.12 |
+| 6 fF, 50 ps | B1 | 114.9 (10) | 119.9 (10) | 4.22 |
+| 10 fF, 50 ps | A1 | 164.6 (01) | 169.5 (01) | 2.92 |
+| 15 fF, 50 ps | B1 | 210.0 (10) | 199.6 (10) | 5.04 |
+| 3 fF, 150 ps | A2 | 127.8 (01) | 110.2 (01) | 14.79 |
+| 6 fF, 150 ps | A2 | 155.0 (01) | 138.7 (01) | 11.08 |
+| 10 fF, 150 ps | A2 | 191.0 (01) | 174.8 (01) | 8.89 |
+| 15 fF, 150 ps | B1 | 255.5 (10) | 234.8 (10) | 8.45 |
+
+The drawn cell reads 4.22 % at the bench's point and 16.39 % at its worst point, 3 fF and 20 ps on the B1 arc, with 4 of the 12 points over 10 %, the same four as in the study (3 fF at every slew and 6 fF at 150 ps). The rise of the A1 arc is 2.2 to 3.4 ps slower from the settled state than after the short hold, and that of B1 0.4 to 0.6 ps. While A1 is high, p1 follows the low Y through the A2 fingers and drifts on leakage, so the falling A1 must charge it from a lower level. This brings A1 at the bench's point from the study's 5.86 % down to 3.81 %, and B1 at 3 fF and 20 ps from 16.97 % down to 16.39 %.
 
 ## Characterised figures
 
