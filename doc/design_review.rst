@@ -149,7 +149,7 @@ This review worked cases through the approximate adders with their faults and th
 Second review
 -------------
 
-SR1 was found by reading the plan and the specification, SR2 by re-simulating table entries with a 1 ps step.
+SR1 was found by reading the plan and the specification, SR2 by re-simulating table entries with a 1 ps step, SR3 by holding the inputs before each edge.
 
 .. list-table::
    :header-rows: 1
@@ -170,6 +170,11 @@ SR1 was found by reading the plan and the specification, SR2 by re-simulating ta
      - serious
      - Points forced from each input edge onward.
      - ``tests/test_slow_slew_tables.py``, ``tests/test_grid_step.py``
+   * - SR3
+     - The skew bench took every falling-input edge 1.3 ns after the rise. From the settled state, ama1_1 read 12.08 %.
+     - serious
+     - Each edge from both histories. Resized ama1_1 to 10.01 %, unmet.
+     - ``tests/test_skew_bench.py``, ``signoff/pending``
 
 Review of the two-pass sizing study
 -----------------------------------

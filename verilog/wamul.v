@@ -34,12 +34,12 @@ module ama1_1 (A, B, CIN, COUT, SUM);
   assign SUM = (A & B & CIN) | (~A & ~B & CIN);
 
   specify
-    (A => COUT) = (0.207, 0.217);
-    (B => COUT) = (0.225, 0.247);
-    (CIN => COUT) = (0.212, 0.224);
-    (A => SUM) = (0.307, 0.303);
-    (B => SUM) = (0.333, 0.300);
-    (CIN => SUM) = (0.264, 0.257);
+    (A => COUT) = (0.205, 0.212);
+    (B => COUT) = (0.223, 0.243);
+    (CIN => COUT) = (0.210, 0.221);
+    (A => SUM) = (0.321, 0.321);
+    (B => SUM) = (0.346, 0.314);
+    (CIN => SUM) = (0.277, 0.295);
   endspecify
 endmodule
 
