@@ -5,15 +5,16 @@
 
 import sys
 
-from wamul.char.sizing import CELLS, timing_arcs
+from wamul.char.sizing import CELLS, HISTORIES, timing_arcs
 
-# Each arc and side state runs twice. In the first instance the switching input rises from the
-# settled state and falls after a short hold, in the second it falls from the settled state and
-# rises after the same hold. The hold is the pulse's 1.3 ns at its top or bottom.
-HISTORIES = {
-    "r": ("pulse(0 {vdd} 0.2n {ramp} {ramp} 1.3n 10n)", "rises from the settled state and falls after 1.3 ns"),
-    "f": ("pulse({vdd} 0 0.2n {ramp} {ramp} 1.3n 10n)", "falls from the settled state and rises after 1.3 ns"),
-}
+# Each arc and side state runs twice, once for each of the sizing study's histories. In the first
+# instance the switching input rises from the settled state and falls after a short hold, in the
+# second it falls from the settled state and rises after the same hold. The hold is the pulse's
+# 1.3 ns at its top or bottom.
+PULSES = dict(zip(HISTORIES, (
+    ("pulse(0 {vdd} 0.2n {ramp} {ramp} 1.3n 10n)", "rises from the settled state and falls after 1.3 ns"),
+    ("pulse({vdd} 0 0.2n {ramp} {ramp} 1.3n 10n)", "falls from the settled state and rises after 1.3 ns"),
+), strict=True))
 
 
 def nested_max(names):
@@ -39,7 +40,7 @@ def section(name):
         for state in arc.states:
             stem = f"{name}_{arc.name}_s{state}"
             levels = dict(zip(others, state))
-            for history, (pulse, words) in HISTORIES.items():
+            for history, (pulse, words) in PULSES.items():
                 instance = f"{stem}_{history}"
                 lines.append(f"* {name}, arc {arc.label}, {side_words(others, state)}, {arc.pin} {words}")
 
@@ -70,7 +71,8 @@ def section(name):
             # each edge at its slower history
             lines.append(f"* {name}, arc {arc.label}, {side_words(others, state)}, each edge at its slower history")
             for edge in ("tplh", "tphl"):
-                lines.append(f".meas tran {stem}_{edge} param='max({stem}_r_{edge},{stem}_f_{edge})'")
+                slower = ",".join(f"{stem}_{history}_{edge}" for history in HISTORIES)
+                lines.append(f".meas tran {stem}_{edge} param='max({slower})'")
             lines.append("")
 
     # each edge at its slowest side state, then the worst arc
