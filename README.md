@@ -63,6 +63,7 @@ Every generator writes under `build/`, and each file has one writer: `wamul cell
 | corners | tt (1.80 V, 25 C) and ss (1.60 V, 100 C); ff (1.95 V, -40 C) on request |
 | thresholds | 50 % for delay, 20 % to 80 % for slew, slew derate 1.0 |
 | input edge | a straight ramp of the slew divided by 0.6 |
+| input history | each rising input edge starts from the settled state and each falling edge follows 8 ns after it. A node inside a series stack drifts on leakage while the inputs hold, so after a longer hold the edge that a falling input causes can be slower than the tables in every cell except nand2_1 and nand2_2 |
 | input slews | 0.01, 0.025, 0.05, 0.1, 0.25, 0.6 and 1.5 ns |
 | loads of a drive-1 cell | 0.0005, 0.002, 0.006, 0.012, 0.025, 0.05 and 0.1 pF, scaled by the drive |
 | timing groups | one per input, output and sense; each point is the slowest side state that gives that sense |

@@ -152,7 +152,7 @@ from the Liberty that `wamul char aoi21_1 --corners tt,ss --out build --workers 
 
 The previous sizes are characterised by the same wamul char as the new sizes, so both sets of rows book energy by the same rule. To rebuild their Liberty, make a git worktree of commit 50c0b79 and copy this checkout's `wamul/char/*.py` and `wamul/cells/kit.py` into it. From the worktree, run this checkout's `.venv/bin/python -m wamul.cli cell nand2_1 aoi21_1 mfa_1 ama1_1 ama4_1 --out build`, which draws the cells with the worktree's own layout sources, and then `.venv/bin/python -m wamul.cli char nand2_1 aoi21_1 mfa_1 ama1_1 ama4_1 --corners tt,ss --out FOLDER --workers 4`, which characterises the netlists that `signoff extract` writes from those layouts. Copy `FOLDER/liberty/tt/` and `FOLDER/liberty/ss/` into `build/previous/liberty/`.
 
-At tt the Liberty gives the falls of signoff's skew bench after extraction at 50 ps and 6 fF within 0.1 ps, and the B1 rise as well (84.3 ps against 84.4 ps). The rise of an A arc depends on how long the input was high before it falls (see Skew after extraction). wamul char lowers the input about 8 ns after raising it, and the Liberty's A rises lie between the bench's two histories. A1 rises in 95.3 ps, where the bench reads 93.8 ps after the short hold and 98.2 ps from the settled state, and A2 in 106.4 ps against 105.0 ps and 109.2 ps. The bench keeps the slower rise, so the Liberty reads 0.93 % on A1 and 3.15 % on A2 against the 2.03 % and 5.69 % that signoff judges. The worst arc in the Liberty is B1 at 4.04 %. The figure held to the specification's 10 % is the skew bench's.
+At tt the Liberty gives the falls of signoff's skew bench after extraction at 50 ps and 6 fF within 0.1 ps, and the B1 rise as well (84.3 ps against 84.4 ps). The rise of an A arc depends on how long the input was high before it falls (see Skew after extraction). wamul char lowers the input about 8 ns after raising it, so the Liberty holds a slower rise than the bench after its short hold, and a rise after a longer hold is slower still. A1 rises in 95.3 ps, where the bench reads 93.8 ps after the short hold and 98.2 ps from the settled state, and A2 in 106.4 ps against 105.0 ps and 109.2 ps. The bench keeps the slower rise, so the Liberty reads 0.93 % on A1 and 3.15 % on A2 against the 2.03 % and 5.69 % that signoff judges. The worst arc in the Liberty is B1 at 4.04 %. The figure held to the specification's 10 % is the skew bench's.
 
 Against the previous sizes, the narrower A p devices slow the A1 rise from 91.6 ps to 95.3 ps and the A2 rise from 102.0 ps to 106.4 ps. The B1 rise runs through the same devices and slows from 80.7 ps to 84.3 ps, while no fall moves by more than 1.2 ps. At ss (1.60 V, 100 C) every arc falls slower than it rises, and the skew is 22.68 % on A1, 20.20 % on A2 and 9.66 % on B1, against 28.41 %, 26.14 % and 14.34 % with the previous sizes. The specification sets the skew target at tt only, so you should expect this spread in a slow-corner timing run. The narrower devices also lower the input capacitance at tt of A1 from 5.17 fF to 4.89 fF and of A2 from 4.97 fF to 4.69 fF, and the energy of those arcs by 0.6 fJ to 0.7 fJ. Leakage stays at 5.49 pW at tt.
 
