@@ -9,7 +9,7 @@ from wamul.geometry.layers import LayerError
 from wamul.geometry.rules import RULE_LIST
 from wamul.geometry.shapes import GRID_NM, Cell, RuleError, nm
 
-CORE_KINDS = ("width", "exact", "spacing", "enclosure", "separation", "area", "endcap")
+CORE_KINDS = ("width", "exact", "spacing", "enclosure", "separation", "area", "endcap", "source")
 KNOWN_KINDS = CORE_KINDS + ("device",)
 
 # room in nm on the sides that a case leaves free
@@ -232,8 +232,8 @@ def test_area(say, rule):
 
 def gate(rule, endcap):
     """An upright poly line across a diffusion, running past it by endcap nm."""
-    diff = (0, 500, 600, 920)
-    poly = (225, 500 - endcap, 375, 920 + endcap)
+    diff = (0, 500, 650, 920)
+    poly = (250, 500 - endcap, 400, 920 + endcap)
     return [("diff", diff), (rule.layer, poly)]
 
 
@@ -242,6 +242,35 @@ def test_endcap(say, rule):
     endcap = nm(rule.value)
     refused(say, rule, f"{rule.layer} {endcap - GRID_NM} nm past {rule.other}", gate(rule, endcap - GRID_NM))
     accepted(say, rule, f"{rule.layer} {endcap} nm past {rule.other}", gate(rule, endcap))
+
+
+# check the diffusion past a gate, plain and where it steps down to a narrower width
+
+def source_drain(rule, left, right, step=None):
+    """An upright gate over a diffusion that runs left and right nm past it.
+
+    With step = (side, depth), the diffusion on that side drops to half its height depth nm from the gate."""
+    x1, x2 = 1000, 1150
+    shapes = [(rule.other, (x1, 370, x2, 1630)), ("diff", (x1, 500, x2, 1500))]
+    for side, (start, end) in {"left": (x1 - left, x1), "right": (x2, x2 + right)}.items():
+        if step and step[0] == side:
+            near = (x1 - step[1], x1) if side == "left" else (x2, x2 + step[1])
+            shapes += [("diff", (near[0], 500, near[1], 1500)), ("diff", (start, 500, end, 1000))]
+        else:
+            shapes.append(("diff", (start, 500, end, 1500)))
+    return shapes
+
+
+@pytest.mark.parametrize("side", ["left", "right"])
+@pytest.mark.parametrize("rule", rules_of("source"), ids=lambda rule: rule.name)
+def test_source_drain(say, rule, side):
+    length = nm(rule.value)
+    short = {"left": length, "right": length, side: length - GRID_NM}
+    refused(say, rule, f"diff {length - GRID_NM} nm {side} of the gate", source_drain(rule, short["left"], short["right"]))
+    refused(say, rule, f"diff stepping {length - GRID_NM} nm {side} of the gate",
+            source_drain(rule, 600, 600, (side, length - GRID_NM)))
+    accepted(say, rule, f"diff {length} nm on both sides", source_drain(rule, length, length))
+    accepted(say, rule, f"diff stepping {length} nm {side} of the gate", source_drain(rule, 600, 600, (side, length)))
 
 
 # check the finger width

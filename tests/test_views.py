@@ -26,7 +26,7 @@ def project_with(schematic, tmp_path):
     ("nand2_1_narrow.cdl", "model.w"),
     ("nand2_1_port_order.cdl", "ports are B A"),
     ("nand2_1_unknown_device.cdl", "unknown device sky130_fd_pr__pfet_01v8_lvt"),
-    ("nand2_1_wide_p.cdl", "the layout draws 1 x 0.850 um"),
+    ("nand2_1_wide_p.cdl", "the layout draws 1 x 0.960 um"),
     ("nand2_1_three_devices.cdl", "3 transistors, not 4"),
 ])
 def test_bad_schematic_refused(say, schematic, message, tmp_path):
@@ -51,7 +51,7 @@ def pins(lines):
 
 # Expected gate areas, written out as L = 0.15 um times the n and p widths that each input drives
 GATE_AREA = {
-    "nand2_1": {"A": 0.15 * (0.42 + 0.85), "B": 0.15 * (0.42 + 0.96)},
+    "nand2_1": {"A": 0.15 * (0.42 + 0.96), "B": 0.15 * (0.42 + 0.96)},
     "aoi21_1": {"A1": 0.15 * (2 * 0.42 + 3 * 0.90), "A2": 0.15 * (2 * 0.42 + 3 * 0.90), "B1": 0.15 * (0.42 + 4 * 0.90)},
 }
 

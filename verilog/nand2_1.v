@@ -12,7 +12,7 @@ module nand2_1 (A, B, Y);
   assign Y = ~(A & B);
 
   specify
-    (A => Y) = (0.095, 0.091);
+    (A => Y) = (0.087, 0.091);
     (B => Y) = (0.093, 0.094);
   endspecify
 endmodule

@@ -1,7 +1,7 @@
 # aoi22_1 layout
 
-from .devices import (CONTACT, PITCH, Gate, diffusion, gate_lines, pin, poly_contact, round_grid, template,
-                      tie_and_strap, tie_to_rail, track_x)
+from .devices import (CONTACT, GAP, PITCH, STEPPED_GAP, Gate, diffusion, gate_lines, pin, poly_contact, round_grid,
+                      template, tie_and_strap, tie_to_rail, track_x)
 
 SITES = 9
 FIRST = 0.47
@@ -19,11 +19,13 @@ BARS = {"A2": (0, 1), "A1": (2, 3), "B1": (4, 5), "B2": (6, 7)}
 PIN_TRACKS = {"A2": 1, "A1": 3, "B1": 5, "B2": 7}
 
 
-# Space the two gates of each n stack wider than the contacted pitch. Their bare middle node
-# steps where the widths differ, and Magic wants 0.25 um of diffusion past the wider gate.
+# Space the two gates of each n stack wider than the contacted pitch, since their bare middle
+# node steps where the widths differ. The p1 region between the A and B fingers is widened
+# for the step of the p diffusion from the A width to the B width.
 def column(index):
     wide = sum(1 for columns, _ in N_ISLANDS if index >= columns[-1])
-    return round_grid(FIRST + index * PITCH + wide * (STACK_PITCH - PITCH))
+    stepped = STEPPED_GAP - GAP if index >= P_ORDER.index("B1") else 0.0
+    return round_grid(FIRST + index * PITCH + wide * (STACK_PITCH - PITCH) + stepped)
 
 
 def build(sizes):

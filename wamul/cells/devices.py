@@ -31,6 +31,10 @@ END_REGION = round(value("licon.5a") + CONTACT + value("licon.11a"), 3)
 GAP = round(2 * value("licon.11a") + CONTACT, 3)
 PITCH = round(value("poly.1a") + GAP, 3)
 
+# a region between gates of different widths, whose diffusion steps poly.4 from the narrower
+# gate and must still run poly.7 past the wider one
+STEPPED_GAP = round(value("poly.4") + value("poly.7"), 3)
+
 
 def round_grid(x):
     return round(x * 200) / 200
@@ -156,6 +160,7 @@ def diffusion(cell, side, gates, contacted):
 
 def _stepped_region(cell, region, index, widths):
     # Keep the step back from the narrower gate so that its poly does not run beside the wider diffusion.
+    # The region must be STEPPED_GAP wide for the diffusion to run poly.7 past the wider gate.
     left_width, right_width = widths[index - 1], widths[index]
     step = value("poly.4")
     low = min(left_width, right_width)

@@ -1,7 +1,7 @@
 # nand2_2 layout
 
-from .devices import (CONTACT, HEIGHT, PITCH, Gate, diffusion, gate_lines, pin, poly_contact, round_grid, strap,
-                      template, tie_to_rail)
+from .devices import (CONTACT, GAP, HEIGHT, PITCH, STEPPED_GAP, Gate, diffusion, gate_lines, pin, poly_contact,
+                      round_grid, strap, template, tie_to_rail)
 
 SITES = 5
 FINGERS = 2
@@ -16,8 +16,10 @@ Y_STRAP = (1.495, 1.665)
 N1_STRAP = 0.615
 
 
+# Widen the VPWR region between the A and B fingers, where the p diffusion steps if A and B differ in width.
 def column(index):
-    return round_grid(FIRST + index * PITCH)
+    widening = STEPPED_GAP - GAP if index >= FINGERS else 0.0
+    return round_grid(FIRST + index * PITCH + widening)
 
 
 def build(sizes):

@@ -10,13 +10,18 @@ from .row import HIGH_MCON, HIGH_MET1, LOW_MCON, LOW_MET1
 # A2 pairs each fold their half of the series stack about a shared VPWR or Y region.
 P_ORDER = ["A1", "A1", "B1", "A2", "A2", "B1"]
 P_NETS = ["VPWR", "p1", "VPWR", "Y", "p1", "Y", "VPWR"]
-COLUMNS = [0.395, 0.815, 1.275, 1.795, 2.215, 2.635]
+COLUMNS = [0.395, 0.815, 1.29, 1.795, 2.215, 2.635]
 SITES = {1: 6, 2: 7}
 
 # The n devices sit under columns 0, 2 and 4. The first island runs its n1 region under
 # the short A1 column 1, so that an A1 and B1 width step has room; A2 stands alone, and
 # the region after B1 is wide enough to hold the islands 0.27 um apart.
 N_ISLANDS = [([0, 2], ["VGND", "n1", "Y"]), ([4], ["n1", "VGND"])]
+
+# The VPWR region between A1 and B1 is poly.4 + poly.7 wide for the step of the p diffusion
+# between them. B1's n device stays 0.015 um left of its p device, its poly jogging inside
+# the contact pad, so that the first island still ends 0.27 um from the second.
+N_COLUMNS = {2: 1.275}
 
 # Contact rows, bottom of each licon. Y and p1 sit 0.04 um under the VPWR rows so that
 # their li1 ends 0.17 um clear of the rail, which VPWR joins.
@@ -97,22 +102,27 @@ def draw(sizes):
     # draw the n islands with one contact low in each region
     n_regions = []
     for columns, island_nets in N_ISLANDS:
-        gates = [Gate(order[index], xs[index], sizes[order[index]]["wn"], 0) for index in columns]
+        gates = [Gate(order[index], N_COLUMNS.get(index, xs[index]), sizes[order[index]]["wn"], 0)
+                 for index in columns]
         regions = diffusion(cell, "n", gates, [False] * len(island_nets))
         for region in regions:
             contacts(cell, region, [N_ROW])
         n_regions += list(zip(island_nets, regions))
 
-    # draw gate lines, full height over the n devices
+    # draw gate lines, full height over the n devices, in two pieces where an n device is offset
     n_columns = {index for columns, _ in N_ISLANDS for index in columns}
-    gate_lines(cell, xs, ["full" if index in n_columns else "p" for index in range(count)])
+    for index, x in enumerate(xs):
+        if index in N_COLUMNS:
+            gate_lines(cell, [x, N_COLUMNS[index]], ["p", "n"])
+        else:
+            gate_lines(cell, [x], ["full" if index in n_columns else "p"])
 
     # Land A1 and A2 on their poly bars and each B1 column on its own contact. The first B1
-    # contact sits 0.04 um left of its column to keep its li1 0.17 um clear of the Y climb.
+    # contact sits 0.055 um left of its column to keep its li1 0.17 um clear of the Y climb.
     poly_contact(cell, xs[0:2], A1_CONTACT, (A1_CONTACT - 0.08, A1_CONTACT + CONTACT + 0.08))
     poly_contact(cell, xs[3:5], A2_CONTACT, (A2_CONTACT, A2_CONTACT + CONTACT))
     cell.rect("li1", A2_CONTACT, LANDING_BOTTOM, A2_CONTACT + CONTACT, LANDING[1])
-    b1_contacts = [round_grid(xs[2] - 0.04), round_grid(xs[-1] - 0.01)][:b1_fingers]
+    b1_contacts = [round_grid(xs[2] - 0.055), round_grid(xs[-1] - 0.01)][:b1_fingers]
     bottom = B1_LINK if b1_fingers == 2 else LANDING_BOTTOM
     for index, x in zip((2, 5), b1_contacts):
         poly_contact(cell, [xs[index]], x, (x, x + CONTACT))

@@ -5,7 +5,7 @@
 # cell's datasheet explains the choice.
 SIZES = {
     "nand2_1": {
-        "A": {"fn": 1, "wn": 0.42, "fp": 1, "wp": 0.85},
+        "A": {"fn": 1, "wn": 0.42, "fp": 1, "wp": 0.96},
         "B": {"fn": 1, "wn": 0.42, "fp": 1, "wp": 0.96},
     },
     "aoi21_1": {

@@ -78,7 +78,7 @@ RULE_LIST = [
          text="n diffusion to nwell spacing"),
     Rule("li.6", "area", "li1", 0.0561, text="li1 area"),
     Rule("m1.6", "area", "met1", 0.083, text="met1 area"),
-    Rule("poly.7", "device", "diff", 0.25, text="diff extension past gate"),
+    Rule("poly.7", "source", "diff", 0.25, other="poly", text="diff extension past gate"),
     Rule("poly.8", "endcap", "poly", 0.13, other="diff", text="poly extension past diff"),
     Rule("licon.11a", "device", "licon1", 0.05, text="diff licon to gate spacing in standard cells"),
     Rule("model.w", "device", "diff", 0.42, text="finger width with a model in libs.tech/combined"),

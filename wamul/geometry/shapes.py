@@ -288,8 +288,25 @@ def _endcap(cell, rule):
             raise RuleError(f"{rule.name}: {rule.text} under {rule.value} um at {poly}")
 
 
+def _source(cell, rule):
+    # Gates are drawn upright, so the diffusion must run on left and right of each gate over its
+    # whole height, including where a wider diffusion steps back to a narrower one.
+    limit = nm(rule.value)
+    diffs = cell.boxes(rule.layer)
+    for poly in cell.boxes(rule.other):
+        for diff in diffs:
+            if not poly.overlaps(diff):
+                continue
+            y1, y2 = max(poly.y1, diff.y1), min(poly.y2, diff.y2)
+            for side in (Box(poly.x1 - limit, y1, poly.x1, y2), Box(poly.x2, y1, poly.x2 + limit, y2)):
+                if not covered(side, diffs):
+                    raise RuleError(f"{rule.name}: {rule.text} under {rule.value} um beside the gate at {poly} "
+                                    f"from y {y1 / 1000:.3f} to {y2 / 1000:.3f} um")
+
+
 _RELATIONAL = {
     "endcap": _endcap,
+    "source": _source,
     "spacing": _spacing,
     "enclosure": _enclosure,
     "separation": _separation,
