@@ -34,7 +34,7 @@ First review
      - A width change committed without re-characterising passes a rebuilt check that compares a view regenerated in place with itself.
      - serious
      - Every generator writes under ``build/``. ``make views`` copies into ``lef/``, ``liberty/`` and ``verilog/``, and [[rebuilt]] pairs each committed file with its build copy. CI never writes the committed views.
-     - [[rebuilt]] for LEF, Liberty (merged and per cell, tt and ss) and Verilog. The fault entry rebuilt_width narrows the A p-channel device of nand2_1 from 0.90 to 0.80 um in the layout source and the CDL, rebuilds that cell's views with ``make char lib``, and is caught by rebuilt on the committed Liberty.
+     - [[rebuilt]] for LEF, Liberty (merged and per cell, tt and ss) and Verilog. The fault entry rebuilt_width narrows both p-channel devices of nand2_1 from 0.96 to 0.90 um in the layout source and the CDL, rebuilds that cell's views with ``make char lib``, and is caught by rebuilt on the committed Liberty.
    * - DR5
      - An nfet of 0.36 um at L 0.15 um stops ngspice with "could not find a valid modelname", and Magic names a narrower device special_nfet_01v8, which has no model.
      - serious
@@ -285,3 +285,21 @@ The adders had been balanced at the bench's point (50 ps, 6 fF) by skewing each 
      - minor
      - As RS4: the search keeps the committed finger counts, so no site is spent on the inverters.
      - The pick tables in each adder's study.
+
+Front-end rules of the kit's deck
+---------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - FE1
+     - A contacted p region 0.27 um long between fingers of 0.85 and 0.96 um stepped 0.075 um from the narrower gate, 0.195 um past the wider: poly.7 in nand2_1, nand2_2, oai21_1 and aoi22_1, which signoff's drc passed.
+     - serious
+     - ``Cell.check`` holds 0.25 um of diffusion beside every gate. Stepped regions are 0.325 um long, and nand2_1's p devices are both 0.96 um.
+     - ``tests/test_rules.py`` (0.245 and 0.25 um, plain and stepped, both sides) and ``tests/test_feol.py`` (the kit's deck with FEOL on, on every cell, two abutted rows and the routed block).

@@ -48,12 +48,12 @@ def rules(found):
 
 @pytest.mark.parametrize("side", ["left", "right"])
 def test_source_drain_length(say, side, tmp_path):
-    short = {"left": 0.26, "right": 0.26, side: 0.245}
+    short = {"left": 0.25, "right": 0.25, side: 0.245}
     found = feol.check(gate_case(tmp_path / "short.gds", short["left"], short["right"]), tmp_path)
     say(f"0.245 um of diffusion {side} of the gate: {feol.summary(found)}")
     assert rules(found) == ["poly.7"]
-    found = feol.check(gate_case(tmp_path / "enough.gds", 0.26, 0.26), tmp_path)
-    say(f"0.26 um on both sides: {feol.summary(found) or 'clean'}")
+    found = feol.check(gate_case(tmp_path / "enough.gds", 0.25, 0.25), tmp_path)
+    say(f"0.25 um on both sides: {feol.summary(found) or 'clean'}")
     assert found == []
 
 

@@ -89,10 +89,10 @@ def test_datasheet_table_refused_when_missing(say, tmp_path, monkeypatch):
 
 # worst point of each drawn cell over its range, as its datasheet gives it
 DRAWN_WORST = {
-    "nand2_2": (BenchPoint("250p", "6f"), "B", 18.75),
+    "nand2_2": (BenchPoint("250p", "6f"), "B", 18.67),
     "nor2_1": (BenchPoint("250p", "3f"), "B", 8.86),
-    "oai21_1": (BenchPoint("33.33p", "3f"), "B1", 16.39),
-    "aoi22_1": (BenchPoint("250p", "3f"), "B2", 15.62),
+    "oai21_1": (BenchPoint("33.33p", "3f"), "B1", 16.40),
+    "aoi22_1": (BenchPoint("250p", "3f"), "B2", 15.52),
 }
 
 

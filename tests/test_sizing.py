@@ -14,7 +14,7 @@ ROOT = Path(__file__).resolve().parents[1]
 
 # Worst skew of the chosen sizes as the study builds them (one device per finger), in percent, at
 # the bench's point and at 3 fF and 150 ps on the bench as it is now, as each datasheet gives it
-NAND2_TABLE_PCT = (4.69, 24.85)
+NAND2_TABLE_PCT = (3.94, 24.68)
 AOI21_TABLE_PCT = (5.18, 15.54)
 
 

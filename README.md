@@ -38,6 +38,7 @@ Nine cells of release 1 are built. Each has a schematic in `cells/`, a layout so
 | `wamul char KITCELL --corners tt,ss --out build/study` | the same for a cell of the kit's fixed set (for example sky130_fd_sc_hd__fa_1), into `build/study/liberty/CORNER/KITCELL.lib` and the merged `build/study/liberty/kit_CORNER.lib`; kit cells never go into `liberty/` |
 | `wamul lib --build build` | merges the views into `build/lef/wamul.lef`, `build/liberty/wamul_CORNER.lib` and `build/verilog/wamul.v`, and writes each cell's Verilog model with a specify block taken from the tt Liberty |
 | `wamul check [CELL ...]` | redraws every built cell whose GDS is missing or older than its sources, runs signoff's drawn checks (drc, abutment, lvs, pex, lef, original) and passes its verdict on unchanged; with cell names it ends with each named cell's own items, the shared abutment rows and a one-line count of them |
+| `python -m wamul.geometry.feol GDS ...` | runs the front-end rules of the kit's KLayout deck on each GDS file and prints each file's violations by rule, or clean; it exits non-zero on any violation or on a file, tool or report it can't read |
 | `wamul size CELL` | runs the sizing study of CELL at tt over the loads and slews of its skew_range row (nand2_2, nor2_1, oai21_1 and aoi22_1 have none and take the central cells' points with the loads scaled by the drive); it draws and extracts the pick and runs it over the same points, beside the kit cell where it has one. For the adders it also repeats the study on each pick's parasitics and splits each arc at the output inverters |
 | `wamul metrics VARIANT` | prints the error metrics of the array variant EE, EM1 or EM4 from the Python model |
 | `wamul block VARIANT` | the study run of the array variant ee, em1 or em4: routes the library's array and the same array from kit cells with one flow, characterises the kit cells, proves, times and measures both, and writes `doc/study_VARIANT.md` (see the block's guide) |
@@ -108,6 +109,12 @@ The adder functions come from `wamul/model/truth_tables.toml`, the transcription
 
 An unknown variant stops the command with exit code 2 and lists the known ones. A truth-table file that is missing or garbled stops it with exit code 1 and a message that names the file. `benches/metrics_benchmark.py` times the exhaustive EM1 run on one core and exits non-zero if it takes 2 s or more.
 
+## Front-end rules
+
+signoff's drc check does not hold the source and drain rule poly.7 (0.25 um of diffusion past a gate) where a diffusion steps to a narrower width: it passed cells whose shared p drain stepped 0.195 um past the wider gate. The kit's own deck, `libs.tech/klayout/drc/sky130A.lydrc`, holds poly.7 among its front-end rules, which it runs only with its FEOL switch on. `wamul.geometry.feol` writes a copy of that deck with the front-end rules on and the back-end rules off into a temporary folder outside the project, runs it in KLayout and reads the report. A report without a poly.7 category, a missing or garbled GDS or report, or a KLayout failure stops the check.
+
+`tests/test_feol.py` runs it in CI on every built cell, on two abutted rows that hold every cell as drawn, mirrored and flipped, and on the routed library block, and each must be clean. It also holds a 0.15 um gate with 0.245 um and 0.25 um of diffusion on each side, plain and stepping to a narrower width, to the deck's verdict. The layout sources keep the same rule: a region between two devices of different widths is at least 0.325 um long, poly.4 from the narrower gate and poly.7 past the wider one, and `Cell.check` refuses any gate with less than 0.25 um of diffusion beside it.
+
 ## The library block
 
 The library block, `wamul_lib_block`, holds the EM1 and EM4 arrays side by side on shared operand ports, placed and routed from the library's cells. `doc/block.md` gives the mapping of the array onto the cells, the cell counts of each variant and the flow's settings. signoff's routed check judges its DRC and LVS, and CI proves both arrays over every operand pair.
@@ -118,7 +125,7 @@ signoff's faults check applies each patch of `tests/faults/` to a copy of the pr
 
 | fault | patch | build | must fail |
 |---|---|---|---|
-| rebuilt_width | nand2_1's A p-channel width narrowed in the layout source and the CDL | `make char lib CELLS=nand2_1` | rebuilt, because the committed Liberty is stale |
+| rebuilt_width | nand2_1's p-channel widths narrowed in the layout source and the CDL | `make char lib CELLS=nand2_1` | rebuilt, because the committed Liberty is stale |
 | ama4_swap_a_cin | A and CIN of ama4_1 exchanged in its CDL and its layout source | `make cells` | logic, because COUT then follows CIN |
 | truth_table_row_flip_logic | COUT of AMA4 row 010 flipped in the truth table | `make lib views` | logic, because the regenerated Verilog and Liberty functions no longer match the transistors |
 | truth_table_row_flip_count | the same flip | none (the table test is the command) | the table test, which counts COUT errors apart from SUM errors |

@@ -111,13 +111,13 @@ The adders reach their inputs on met1 inside the cell, so the LEF pins of those 
 
 ## Results
 
-`make prove` printed these figures in a run on commit d491cf4 on 8 cores, after `make block` had routed the block on 4. The proof simulated all 65536 operand pairs of each array, and every product equalled the Python model's, so the metrics are those of `wamul metrics VARIANT --exhaustive`.
+`make prove` printed these figures in a run on the sources of commit 31cf7a4 on 8 cores, after `make block` had routed the block on 4. The proof simulated all 65536 operand pairs of each array, and every product equalled the Python model's, so the metrics are those of `wamul metrics VARIANT --exhaustive`.
 
 | figure | EM1 | EM4 |
 |---|---|---|
 | ER, MED, NMED, MRED | 0.961, 247.4, 3.80e-3, 8.77e-2 | 0.961, 101.4, 1.56e-3, 3.37e-2 |
-| worst path at tt | 7.843 ns, b[0] to p_em1[14], 23 stages | 6.971 ns, b[1] to p_em4[14], 33 stages |
-| worst path at ss | 13.054 ns, b[0] to p_em1[14], 23 stages | 11.510 ns, b[0] to p_em4[14], 33 stages |
+| worst path at tt | 7.813 ns, b[0] to p_em1[14], 23 stages | 6.938 ns, b[0] to p_em4[14], 33 stages |
+| worst path at ss | 13.021 ns, b[0] to p_em1[14], 23 stages | 11.492 ns, b[0] to p_em4[14], 33 stages |
 
 Every cell of these paths is timed from the library's own Liberty of the corner. The ss run reads the same SPEF as the tt run, which was extracted at typical RC. With the earlier mapping (partial products of aoi21_1 with tied inputs, half adders of three aoi21_1), the CI run of commit 3b2deae read 8.604 ns (EM1) and 8.110 ns (EM4) at tt and 14.285 ns and 13.275 ns at ss.
 
@@ -126,7 +126,7 @@ Every cell of these paths is timed from the library's own Liberty of the corner.
 | die | 140 by 140 um (19600 um²) |
 | core | 13988.4 um² |
 | library cells | 310, 3723.6 um², 26.6 % of the core |
-| kit cells | 180 taps and 1452 fills |
+| kit cells | 180 taps and 1441 fills |
 
 ## The study run
 

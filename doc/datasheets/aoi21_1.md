@@ -42,6 +42,8 @@ The layout source draws A1 and A2 with 2 n-channel and 3 p-channel fingers each,
 
 The study asks the layout source to draw each candidate and sets aside the 8 that it refuses. These are the candidates with the B1 p fingers at 0.65 um. At that width the li1 that brings Y up a B1 drain comes within 0.140 um of the VPWR rail, under the 0.17 um of li.3.
 
+The study ran when the layout source refused only those 8. On this checkout the layout source also refuses 46 others by poly.7, every remaining candidate whose p fingers differ in width where A1 meets B1 or B1 meets A2. At each of these meetings the two fingers share a p1 region 0.27 um long, so the p diffusion would step within 0.25 um of the wider gate. `wamul size aoi21_1` on this checkout therefore compares only two candidates, the pick (A1 and A2 n at 2 x 0.42 um, every p finger at 0.90 um) and the same p widths with the 0.50 um stack, and numbers them afresh. The rest of this section describes the study's run of 48 candidates. Every candidate of its table except the pick is among those that the layout source refuses on this checkout (candidates 9, 10, 20, 3, 5, 22 and 47).
+
 The remaining 48 candidates run at the bench's point and at the 12 points of the range with one device per finger, as the extracted netlist has them. The models are binned by width, so a folded device does not behave like one transistor of its total width. The table gives the best candidates, the previous sizes (candidate 22) and the best candidate with the wider stack. The A1, A2 and B1 columns give the skew of each arc at the bench's point, and the gate width is the sum over all fingers.
 
 | # | A1, A2 n | A1 p | A2 p | B1 p | gate width (um) | A1 skew (%) | A2 skew (%) | B1 skew (%) | worst over the range (%) | at |

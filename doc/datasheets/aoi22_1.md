@@ -60,7 +60,7 @@ The pick is in `cells/aoi22_1.cdl` and `wamul/cells/sizes.py`: A1 and A2 at 1 x 
 
 ### The drawn pick over the range
 
-`wamul size` then draws the pick, has `signoff extract` write its netlist and runs that netlist on the same bench. The kit cell runs on the same bench from the kit's own netlist.
+`wamul size` then draws the pick, has `signoff extract` write its netlist and runs that netlist on the same bench. The kit cell runs on the same bench from the kit's own netlist. The study drew the layout as it was before commit 31cf7a4, which had the B columns 0.055 um further left, and the figures of the present layout are given under Skew after extraction.
 
 | load, slew | worst arc | tplh (ps, side) | tphl (ps, side) | aoi22_1 skew (%) | sky130_fd_sc_hd__a22oi_1, its worst arc (%) |
 |---|---|---|---|---|---|
@@ -87,47 +87,47 @@ On the study's bench the failing points lay at 3 fF and 6 fF and pulled in oppos
 
 ## Layout
 
-The layout source is `wamul/cells/aoi22_1.py`. The p row is one diffusion under eight columns, A2 A2 A1 A1 B1 B1 B2 B2, whose regions run p1, VPWR, p1, VPWR, p1, Y, p1, Y and p1. Each input's two fingers are joined by one poly bar with one contact and one pin. The five p1 regions are strapped on met1 at y = 2.085 um, which the LEF gives as an obstruction. On the n side the A stack (VGND, A2, n1, A1, Y) sits under the second and the third column and the B stack (Y, B1, n2, B2, VGND) under the sixth and the seventh. n1 and n2 have no contacts, and the gates of each stack stand 0.475 um apart rather than 0.42 um, because Magic's poly.7 flags the stepped n region between two gates of different n widths in the narrower gap. The two Y drains are joined on li1 along the bottom, and Y rises between the A1 and B1 landings to a strap under the p row. The pins are on li1 at (0.69, 1.19) for A2, (1.61, 1.19) for A1, (2.53, 1.19) for B1, (3.45, 1.19) for B2 and (2.07, 0.51) for Y.
+The layout source is `wamul/cells/aoi22_1.py`. The p row is one diffusion under eight columns, A2 A2 A1 A1 B1 B1 B2 B2, whose regions run p1, VPWR, p1, VPWR, p1, Y, p1, Y and p1. The columns stand at x = 0.47, 0.89, 1.365, 1.785, 2.26, 2.68, 3.155 and 3.575 um. The p1 region between A1 and B1, where the p diffusion steps between the A width of 0.80 um and the B width of 1.00 um, is 0.325 um long rather than the 0.27 um of a contacted region between fingers of one width. A region between fingers of different widths must be that long, because the step must stand poly.4 (0.075 um) clear of the narrower gate and the wider diffusion must still run poly.7 (0.25 um) past the wider gate. Each input's two fingers are joined by one poly bar with one contact and one pin. The five p1 regions are strapped on met1 at y = 2.085 um, which the LEF gives as an obstruction. On the n side the A stack (VGND, A2, n1, A1, Y) sits under the second and the third column and the B stack (Y, B1, n2, B2, VGND) under the sixth and the seventh. n1 and n2 have no contacts, and the gates of each stack stand 0.475 um apart rather than 0.42 um, because Magic's poly.7 flags the stepped n region between two gates of different n widths in the narrower gap. The two Y drains are joined on li1 along the bottom, and Y rises between the A1 and B1 landings to a strap under the p row. The pins are on li1 at (0.69, 1.19) for A2, (1.61, 1.19) for A1, (2.53, 1.19) for B1, (3.45, 1.19) for B2 and (2.07, 0.51) for Y.
 
 ## Skew after extraction
 
-The skew bench takes each input edge twice, once from the settled state (the DC operating point) and once 1.3 ns after the opposite edge, and keeps the slower of the two. The figures below come from the aoi22_1 section of `benches/skew.sp` on commit a8a18a8, run on the netlist that `signoff extract` writes from the drawn cell at the bench's point and at the study's 12 points by a one-off script, which is not committed. At the bench's point, 50 ps and 6 fF, all four arcs are within 10 %. The side state of each edge is given as the levels of the other inputs (A2 B1 B2 for A1, and so on).
+The skew bench takes each input edge twice, once from the settled state (the DC operating point) and once 1.3 ns after the opposite edge, and keeps the slower of the two. The figures below come from the aoi22_1 section of `benches/skew.sp`, run by a one-off script, which is not committed, on the netlist that `signoff extract` writes from the drawn cell of commit 31cf7a4 (`build/extracted/aoi22_1.spice`, written by `make char`), at the bench's point and at the study's 12 points. At the bench's point, 50 ps and 6 fF, all four arcs are within 10 %. The side state of each edge is given as the levels of the other inputs (A2 B1 B2 for A1, and so on).
 
 | arc | tplh (ps, side) | tphl (ps, side) | skew (%) |
 |---|---|---|---|
-| A1 to Y | 145.4 (110) | 148.6 (100) | 2.16 |
-| A2 to Y | 152.9 (110) | 151.3 (100) | 1.11 |
-| B1 to Y | 111.6 (101) | 112.5 (101) | 0.82 |
-| B2 to Y | 117.7 (101) | 115.2 (101) | 2.22 |
+| A1 to Y | 145.7 (110) | 148.9 (100) | 2.14 |
+| A2 to Y | 153.3 (110) | 151.6 (100) | 1.12 |
+| B1 to Y | 111.7 (101) | 112.7 (101) | 0.89 |
+| B2 to Y | 117.9 (101) | 115.3 (101) | 2.14 |
 
 Over the range the worst arc at each point reads as follows.
 
 | load, slew | worst arc | tplh (ps, side) | tphl (ps, side) | skew (%) |
 |---|---|---|---|---|
-| 3 fF, 20 ps | A1 | 105.5 (110) | 115.4 (100) | 8.92 |
-| 6 fF, 20 ps | A1 | 131.9 (110) | 138.7 (100) | 5.01 |
-| 10 fF, 20 ps | B1 | 135.0 (101) | 138.5 (101) | 2.52 |
-| 15 fF, 20 ps | A2 | 217.3 (110) | 210.4 (100) | 3.22 |
-| 3 fF, 50 ps | A1 | 118.8 (110) | 125.1 (100) | 5.19 |
-| 6 fF, 50 ps | B2 | 117.7 (101) | 115.2 (101) | 2.22 |
-| 10 fF, 50 ps | A2 | 187.8 (110) | 181.8 (100) | 3.29 |
-| 15 fF, 50 ps | A2 | 231.3 (110) | 219.3 (100) | 5.30 |
-| 3 fF, 150 ps | B2 | 132.8 (101) | 113.5 (101) | 15.62 |
-| 6 fF, 150 ps | B2 | 158.8 (101) | 141.8 (101) | 11.32 |
-| 10 fF, 150 ps | A2 | 231.7 (110) | 210.7 (100) | 9.47 |
-| 15 fF, 150 ps | A2 | 275.2 (110) | 248.5 (100) | 10.20 |
+| 3 fF, 20 ps | A1 | 105.9 (110) | 115.7 (100) | 8.87 |
+| 6 fF, 20 ps | A1 | 132.3 (110) | 139.0 (100) | 4.98 |
+| 10 fF, 20 ps | B1 | 135.1 (101) | 138.6 (101) | 2.58 |
+| 15 fF, 20 ps | A2 | 217.6 (110) | 210.7 (100) | 3.22 |
+| 3 fF, 50 ps | A1 | 119.1 (110) | 125.4 (100) | 5.15 |
+| 6 fF, 50 ps | B2 | 117.8 (101) | 115.3 (101) | 2.14 |
+| 10 fF, 50 ps | A2 | 188.2 (110) | 182.1 (100) | 3.29 |
+| 15 fF, 50 ps | A2 | 231.6 (110) | 219.7 (100) | 5.30 |
+| 3 fF, 150 ps | B2 | 132.9 (101) | 113.7 (101) | 15.52 |
+| 6 fF, 150 ps | B2 | 158.9 (101) | 142.0 (101) | 11.25 |
+| 10 fF, 150 ps | A2 | 232.1 (110) | 211.1 (100) | 9.47 |
+| 15 fF, 150 ps | A2 | 275.6 (110) | 248.8 (100) | 10.20 |
 
-The drawn cell reads 2.22 % at the bench's point and 15.62 % at its worst point, 3 fF and 150 ps on the B2 arc, with 3 of the 12 points over 10 %, all at 150 ps. Every rise of an A arc is 6.9 to 8.6 ps slower from the settled state than after the short hold, and the two histories of every other edge differ by at most 1.1 ps. Through the B p devices that are on, p1 follows the low Y and drifts on leakage, so a falling A input must charge it from a lower level. This brings the 20 ps and 50 ps points, where A1 falls slower than it rises, within 10 %, and takes 15 fF at 150 ps, where A2 rises slower than it falls, to 10.20 %.
+The drawn cell reads 2.14 % at the bench's point and 15.52 % at its worst point, 3 fF and 150 ps on the B2 arc, with 3 of the 12 points over 10 %, all at 150 ps. Every rise of an A arc is 6.9 to 8.7 ps slower from the settled state than after the short hold, and the two histories of every other edge differ by at most 1.1 ps. Through the B p devices that are on, p1 follows the low Y and drifts on leakage, so a falling A input must charge it from a lower level. This brings the 20 ps and 50 ps points, where A1 falls slower than it rises, within 10 %, and takes 15 fF at 150 ps, where A2 rises slower than it falls, to 10.20 %.
 
 ## Characterised figures
 
-The tables below are generated. wamul datasheet printed them in the run given in their first paragraph, from the Liberty that `make char` (`wamul char` on every built cell with `--corners tt,ss --out build`) had written into `build/liberty/`.
+The tables below are generated. wamul datasheet printed them in the run given in their first paragraph, from the Liberty that `make char WORKERS=7` (`wamul char` on every built cell with `--corners tt,ss --out build --workers 7`) had written into `build/liberty/` from the sources of commit 31cf7a4.
 
-At tt the Liberty gives aoi22_1 0.86 % to 5.42 % of skew, where the kit cell rises 2.4 to 2.7 times as slowly as it falls and reads 81.29 % to 92.55 %. aoi22_1's rises are 0.56 to 0.65 times the kit cell's, and its falls 1.5 to 1.6 times, for 1.15 to 1.31 times the input capacitance. The A arcs cost more energy than the kit cell's (26.78 fJ and 28.73 fJ against 20.74 fJ and 23.29 fJ), because their edges charge and discharge p1 with Y, and the B arcs a little less. At ss the fall is the slower edge on every arc, with 18.28 % to 21.28 % of skew.
+At tt the Liberty gives aoi22_1 0.93 % to 5.44 % of skew, where the kit cell rises 2.4 to 2.7 times as slowly as it falls and reads 81.29 % to 92.55 %. aoi22_1's rises are 0.56 to 0.65 times the kit cell's, and its falls 1.5 to 1.6 times, for 1.15 to 1.31 times the input capacitance. The A arcs cost more energy than the kit cell's (26.90 fJ and 28.86 fJ against 20.74 fJ and 23.29 fJ), because their edges charge and discharge p1 with Y, and the B arcs a little less. At ss the fall is the slower edge on every arc, with 18.31 % to 21.34 % of skew.
 
 ### aoi22_1 and sky130_fd_sc_hd__a22oi_1
 
-Generated by wamul datasheet (`python -m wamul.char.datasheet aoi22_1 --build build --extract --workers 4`) from build/liberty/tt/aoi22_1.lib, build/liberty/ss/aoi22_1.lib and the kit's extracted netlist build/extracted/sky130_fd_sc_hd__a22oi_1.spice. Run the command again rather than edit these tables. The kit cell's figures come from the testbench of wamul char, one run per side state at 50 ps and 6 fF, and never from the kit's Liberty.
+Generated by wamul datasheet (`python -m wamul.char.datasheet aoi22_1 --build build --extract --workers 2`) from build/liberty/tt/aoi22_1.lib, build/liberty/ss/aoi22_1.lib and the kit's extracted netlist build/extracted/sky130_fd_sc_hd__a22oi_1.spice. Run the command again rather than edit these tables. The kit cell's figures come from the testbench of wamul char, one run per side state at 50 ps and 6 fF, and never from the kit's Liberty.
 
 | cell | width (sites) | width (um) | area (um²) |
 |---|---|---|---|
@@ -138,39 +138,39 @@ Delays are taken at 50 ps input slew (20 % to 80 %) and 6 fF load. Each edge is 
 
 | arc | corner | cell | rise (ps) | fall (ps) | skew (%) | energy (fJ) |
 |---|---|---|---|---|---|---|
-| A1 to Y | tt | aoi22_1 | 140.6 | 148.5 | 5.42 | 26.78 |
+| A1 to Y | tt | aoi22_1 | 140.9 | 148.8 | 5.44 | 26.90 |
 | A1 to Y | tt | sky130_fd_sc_hd__a22oi_1 | 215.5 | 90.9 | 81.29 | 20.74 |
-| A1 to Y | ss | aoi22_1 | 199.2 | 245.6 | 20.88 | 21.95 |
+| A1 to Y | ss | aoi22_1 | 199.6 | 246.2 | 20.90 | 22.06 |
 | A1 to Y | ss | sky130_fd_sc_hd__a22oi_1 | 310.3 | 142.9 | 73.91 | 17.15 |
-| A2 to Y | tt | aoi22_1 | 148.2 | 151.2 | 2.00 | 28.73 |
+| A2 to Y | tt | aoi22_1 | 148.5 | 151.5 | 2.01 | 28.86 |
 | A2 to Y | tt | sky130_fd_sc_hd__a22oi_1 | 233.9 | 93.7 | 85.56 | 23.29 |
-| A2 to Y | ss | aoi22_1 | 210.0 | 252.2 | 18.28 | 23.45 |
+| A2 to Y | ss | aoi22_1 | 210.4 | 252.8 | 18.31 | 23.56 |
 | A2 to Y | ss | sky130_fd_sc_hd__a22oi_1 | 336.9 | 149.4 | 77.11 | 19.14 |
-| B1 to Y | tt | aoi22_1 | 111.6 | 112.5 | 0.86 | 15.06 |
+| B1 to Y | tt | aoi22_1 | 111.6 | 112.7 | 0.93 | 15.11 |
 | B1 to Y | tt | sky130_fd_sc_hd__a22oi_1 | 193.6 | 75.1 | 88.23 | 15.71 |
-| B1 to Y | ss | aoi22_1 | 157.3 | 194.8 | 21.28 | 12.51 |
+| B1 to Y | ss | aoi22_1 | 157.4 | 195.0 | 21.34 | 12.56 |
 | B1 to Y | ss | sky130_fd_sc_hd__a22oi_1 | 279.2 | 115.9 | 82.65 | 13.03 |
-| B2 to Y | tt | aoi22_1 | 117.7 | 115.2 | 2.14 | 16.69 |
+| B2 to Y | tt | aoi22_1 | 117.8 | 115.3 | 2.08 | 16.74 |
 | B2 to Y | tt | sky130_fd_sc_hd__a22oi_1 | 211.6 | 77.7 | 92.55 | 18.26 |
-| B2 to Y | ss | aoi22_1 | 165.8 | 201.9 | 19.60 | 13.73 |
+| B2 to Y | ss | aoi22_1 | 166.0 | 202.2 | 19.67 | 13.78 |
 | B2 to Y | ss | sky130_fd_sc_hd__a22oi_1 | 305.0 | 122.2 | 85.57 | 15.02 |
 
 Input capacitance is the larger of the rising and the falling input's charge divided by VDD, taken over the simulated side states.
 
 | pin | corner | aoi22_1 (fF) | sky130_fd_sc_hd__a22oi_1 (fF) |
 |---|---|---|---|
-| A1 | tt | 2.96 | 2.53 |
-| A1 | ss | 2.90 | 2.48 |
+| A1 | tt | 2.95 | 2.53 |
+| A1 | ss | 2.89 | 2.48 |
 | A2 | tt | 2.83 | 2.46 |
 | A2 | ss | 2.77 | 2.41 |
 | B1 | tt | 3.34 | 2.54 |
-| B1 | ss | 3.29 | 2.49 |
+| B1 | ss | 3.28 | 2.49 |
 | B2 | tt | 3.20 | 2.44 |
-| B2 | ss | 3.13 | 2.39 |
+| B2 | ss | 3.14 | 2.39 |
 
 Leakage is the mean over every input state.
 
 | corner | aoi22_1 (pW) | sky130_fd_sc_hd__a22oi_1 (pW) |
 |---|---|---|
 | tt | 3.55 | 1.90 |
-| ss | 6.95 | 9.67 |
+| ss | 6.99 | 9.67 |

@@ -59,7 +59,7 @@ The pick is in `cells/nand2_2.cdl` and `wamul/cells/sizes.py`: A and B at 2 x 0.
 
 ### The drawn pick over the range
 
-`wamul size` then draws the pick, has `signoff extract` write its netlist and runs that netlist on the same bench. The kit cell runs on the same bench from the kit's own netlist.
+`wamul size` then draws the pick, has `signoff extract` write its netlist and runs that netlist on the same bench. The kit cell runs on the same bench from the kit's own netlist. The study drew the layout as it was before commit 31cf7a4, which had the B columns 0.055 um further left, and the figures of the present layout are given under Skew after extraction.
 
 | load, slew | worst arc | tplh (ps) | tphl (ps) | nand2_2 skew (%) | sky130_fd_sc_hd__nand2_2, its worst arc (%) |
 |---|---|---|---|---|---|
@@ -84,28 +84,45 @@ The points over 10 % lie at the two ends of the range. At 150 ps and the light l
 
 ## Layout
 
-The layout source is `wamul/cells/nand2_2.py`. The four columns run A A B B at a pitch of 0.42 um, so each input's two fingers share a poly bar with one contact and one pin. On the n side the regions are n1, Y, n1, VGND and n1: the A fingers share the Y drain, the B fingers share the VGND source, and the three n1 regions are joined on a met1 strap at y = 0.615 um, which the LEF gives as an obstruction. On the p side the regions alternate VPWR and Y. Y rises on li1 from the n drain between the A fingers to the p drain above it and runs along a strap under the p row to the p drain between the B fingers. The Y drains of the p row take two contacts each, because a third brings their li1 within li.3 of the VPWR rail at 0.98 um and wider. The pins are on li1 at (0.23, 1.19) for A, (0.69, 1.19) for Y and (1.61, 1.19) for B.
+The layout source is `wamul/cells/nand2_2.py`. The four columns run A A B B at x = 0.405, 0.825, 1.300 and 1.720 um, and each input's two fingers, 0.42 um apart, share a poly bar with one contact and one pin. The VPWR region between the A and B fingers, where the p diffusion steps between A's 0.90 um and B's 1.00 um, is 0.325 um long rather than the 0.27 um of a contacted region between fingers of one width. A region between fingers of different widths must be that long, because the step must stand poly.4 (0.075 um) clear of the narrower gate and the wider diffusion must still run poly.7 (0.25 um) past the wider gate. On the n side the regions are n1, Y, n1, VGND and n1: the A fingers share the Y drain, the B fingers share the VGND source, and the three n1 regions are joined on a met1 strap at y = 0.615 um, which the LEF gives as an obstruction. On the p side the regions alternate VPWR and Y. Y rises on li1 from the n drain between the A fingers to the p drain above it and runs along a strap under the p row to the p drain between the B fingers. The Y drains of the p row take two contacts each, because a third brings their li1 within li.3 of the VPWR rail at 0.98 um and wider. The pins are on li1 at (0.23, 1.19) for A, (0.69, 1.19) for Y and (1.61, 1.19) for B.
 
 ## Skew after extraction
 
-The skew bench takes each input edge twice, once from the settled state (the DC operating point) and once 1.3 ns after the opposite edge, and keeps the slower of the two. The figures below come from the nand2_2 section of `benches/skew.sp` on commit a8a18a8, run on the netlist that `signoff extract` writes from the drawn cell at the bench's point and at the study's 12 points (loads doubled) by a one-off script, which is not committed. At the bench's point, 50 ps and 6 fF, both arcs are within 10 %.
+The skew bench takes each input edge twice, once from the settled state (the DC operating point) and once 1.3 ns after the opposite edge, and keeps the slower of the two. The figures below come from the nand2_2 section of `benches/skew.sp`, run by a one-off script, which is not committed, on the netlist that `signoff extract` writes from the drawn cell of commit 31cf7a4 (`build/extracted/nand2_2.spice`, written by `make char`), at the bench's point and at the study's 12 points (loads doubled). At the bench's point, 50 ps and 6 fF, both arcs are within 10 %.
 
 | arc | tplh (ps) | tphl (ps) | skew (%) |
 |---|---|---|---|
-| A to Y | 63.5 | 61.6 | 2.97 |
-| B to Y | 67.3 | 67.7 | 0.50 |
+| A to Y | 63.5 | 61.6 | 3.00 |
+| B to Y | 67.5 | 67.8 | 0.55 |
 
-An edge that follows a falling input is as fast from the settled state as after the short hold, within 0.001 ps. Over the range the drawn cell therefore reads as the study's drawn pick in the table under The drawn pick over the range, with the same worst arc and the same delays at every point, and skews within 0.01 points of it (10.95 % at 12 fF and 20 ps, 10.60 % at 12 fF and 150 ps). It reads 18.75 % at its worst point, 6 fF and 150 ps on the B arc, with 5 of the 12 points over 10 %.
+Over the range the worst arc at each point reads as follows.
+
+| load, slew | worst arc | tplh (ps) | tphl (ps) | skew (%) |
+|---|---|---|---|---|
+| 6 fF, 20 ps | B | 54.0 | 59.0 | 8.96 |
+| 12 fF, 20 ps | B | 76.5 | 85.4 | 10.93 |
+| 20 fF, 20 ps | B | 106.3 | 120.2 | 12.29 |
+| 30 fF, 20 ps | B | 143.3 | 163.6 | 13.23 |
+| 6 fF, 50 ps | A | 63.5 | 61.6 | 3.00 |
+| 12 fF, 50 ps | B | 90.2 | 94.5 | 4.69 |
+| 20 fF, 50 ps | B | 120.0 | 129.5 | 7.63 |
+| 30 fF, 50 ps | B | 157.1 | 173.0 | 9.67 |
+| 6 fF, 150 ps | B | 113.0 | 93.7 | 18.67 |
+| 12 fF, 150 ps | B | 136.5 | 122.8 | 10.56 |
+| 20 fF, 150 ps | A | 167.5 | 158.0 | 5.84 |
+| 30 fF, 150 ps | A | 208.6 | 201.6 | 3.43 |
+
+The drawn cell reads 3.00 % at the bench's point and 18.67 % at its worst point, 6 fF and 150 ps on the B arc, with 5 of the 12 points over 10 % (12, 20 and 30 fF at 20 ps, 6 and 12 fF at 150 ps). An edge that follows a falling input is as fast from the settled state as after the short hold, within 0.001 ps, so the present bench reads the cell as the study's bench did. The worst arc at each point is the one of the study's drawn pick, and each delay is within 0.2 ps of the table under The drawn pick over the range.
 
 ## Characterised figures
 
-The tables below are generated. wamul datasheet printed them in the run given in their first paragraph, from the Liberty that `make char` (`wamul char` on every built cell with `--corners tt,ss --out build`) had written into `build/liberty/`. The kit cell runs on the testbench of wamul char at the same point, 50 ps and 12 fF, which is the skew point of the Liberty scaled by the drive.
+The tables below are generated. wamul datasheet printed them in the run given in their first paragraph, from the Liberty that `make char WORKERS=7` (`wamul char` on every built cell with `--corners tt,ss --out build --workers 7`) had written into `build/liberty/` from the sources of commit 31cf7a4. The kit cell runs on the testbench of wamul char at the same point, 50 ps and 12 fF, which is the skew point of the Liberty scaled by the drive.
 
-At tt and 12 fF the Liberty gives nand2_2 0.43 % of skew on A and 4.69 % on B, where the kit cell reads 28.90 % and 33.74 %, because its fall is the faster edge by 22 to 28 ps. nand2_2 gets there with less input capacitance (3.86 fF and 3.92 fF against 4.82 fF and 4.70 fF) and less energy per edge (11.13 fJ and 15.78 fJ against 13.78 fJ and 20.42 fJ). At ss (1.60 V, 100 C) nand2_2's fall is the slower edge, and the skew rises to 24.07 % and 31.77 %, where the kit cell reads 15.29 % and 18.07 %. The specification sets the skew target at tt only, so you should expect this spread in a slow-corner timing run.
+At tt and 12 fF the Liberty gives nand2_2 0.44 % of skew on A and 4.71 % on B, where the kit cell reads 28.90 % and 33.74 %, because its fall is the faster edge by 22 to 28 ps. nand2_2 gets there with less input capacitance (3.85 fF and 3.91 fF against 4.82 fF and 4.70 fF) and less energy per edge (11.14 fJ and 15.87 fJ against 13.78 fJ and 20.42 fJ). At ss (1.60 V, 100 C) nand2_2's fall is the slower edge, and the skew rises to 24.05 % and 31.79 %, where the kit cell reads 15.29 % and 18.07 %. The specification sets the skew target at tt only, so you should expect this spread in a slow-corner timing run.
 
 ### nand2_2 and sky130_fd_sc_hd__nand2_2
 
-Generated by wamul datasheet (`python -m wamul.char.datasheet nand2_2 --build build --extract --workers 4`) from build/liberty/tt/nand2_2.lib, build/liberty/ss/nand2_2.lib and the kit's extracted netlist build/extracted/sky130_fd_sc_hd__nand2_2.spice. Run the command again rather than edit these tables. The kit cell's figures come from the testbench of wamul char, one run per side state at 50 ps and 12 fF, and never from the kit's Liberty.
+Generated by wamul datasheet (`python -m wamul.char.datasheet nand2_2 --build build --extract --workers 2`) from build/liberty/tt/nand2_2.lib, build/liberty/ss/nand2_2.lib and the kit's extracted netlist build/extracted/sky130_fd_sc_hd__nand2_2.spice. Run the command again rather than edit these tables. The kit cell's figures come from the testbench of wamul char, one run per side state at 50 ps and 12 fF, and never from the kit's Liberty.
 
 | cell | width (sites) | width (um) | area (um²) |
 |---|---|---|---|
@@ -116,27 +133,27 @@ Delays are taken at 50 ps input slew (20 % to 80 %) and 12 fF load. Each edge is
 
 | arc | corner | cell | rise (ps) | fall (ps) | skew (%) | energy (fJ) |
 |---|---|---|---|---|---|---|
-| A to Y | tt | nand2_2 | 88.6 | 88.2 | 0.43 | 11.13 |
+| A to Y | tt | nand2_2 | 88.6 | 88.2 | 0.44 | 11.14 |
 | A to Y | tt | sky130_fd_sc_hd__nand2_2 | 86.2 | 64.4 | 28.90 | 13.78 |
-| A to Y | ss | nand2_2 | 117.0 | 149.0 | 24.07 | 9.39 |
+| A to Y | ss | nand2_2 | 117.0 | 149.0 | 24.05 | 9.40 |
 | A to Y | ss | sky130_fd_sc_hd__nand2_2 | 113.9 | 97.7 | 15.29 | 11.72 |
-| B to Y | tt | nand2_2 | 90.0 | 94.3 | 4.69 | 15.78 |
+| B to Y | tt | nand2_2 | 90.1 | 94.5 | 4.71 | 15.87 |
 | B to Y | tt | sky130_fd_sc_hd__nand2_2 | 97.1 | 69.1 | 33.74 | 20.42 |
-| B to Y | ss | nand2_2 | 117.8 | 162.3 | 31.77 | 12.97 |
+| B to Y | ss | nand2_2 | 118.0 | 162.6 | 31.79 | 13.05 |
 | B to Y | ss | sky130_fd_sc_hd__nand2_2 | 128.6 | 107.3 | 18.07 | 16.92 |
 
 Input capacitance is the larger of the rising and the falling input's charge divided by VDD, taken over the simulated side states.
 
 | pin | corner | nand2_2 (fF) | sky130_fd_sc_hd__nand2_2 (fF) |
 |---|---|---|---|
-| A | tt | 3.86 | 4.82 |
+| A | tt | 3.85 | 4.82 |
 | A | ss | 3.76 | 4.72 |
-| B | tt | 3.92 | 4.70 |
-| B | ss | 3.82 | 4.60 |
+| B | tt | 3.91 | 4.70 |
+| B | ss | 3.81 | 4.60 |
 
 Leakage is the mean over every input state.
 
 | corner | nand2_2 (pW) | sky130_fd_sc_hd__nand2_2 (pW) |
 |---|---|---|
 | tt | 2.75 | 2.91 |
-| ss | 3.68 | 8.87 |
+| ss | 3.74 | 8.87 |

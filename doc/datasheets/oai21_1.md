@@ -37,7 +37,7 @@ The study ran on the skew bench as it was before commit a8a18a8. That bench took
 
 ### Candidates and pick
 
-The rise of the A arcs runs through the two p devices of A1 and A2 in series, so each of them takes 2 fingers, and the fall of every arc runs through two n devices in series. Every n device is one finger of 0.42 um. The p fingers of A1 and of A2 each take 0.80, 0.90 or 1.00 um, and B1 takes one finger of 0.60, 0.70, 0.80, 0.90 or 1.00 um or two of 0.60 um, which gives 54 candidates. The layout source draws all of them. Each runs at the bench's point and at the 12 points of the range with one device per finger.
+The rise of the A arcs runs through the two p devices of A1 and A2 in series, so each of them takes 2 fingers, and the fall of every arc runs through two n devices in series. Every n device is one finger of 0.42 um. The p fingers of A1 and of A2 each take 0.80, 0.90 or 1.00 um, and B1 takes one finger of 0.60, 0.70, 0.80, 0.90 or 1.00 um or two of 0.60 um, which gives 54 candidates. The study ran when the layout source drew all of them. Each runs at the bench's point and at the 12 points of the range with one device per finger. On this checkout the layout source refuses the 9 candidates with two B1 fingers. There the second A2 finger (0.80 to 1.00 um) and the second B1 finger (0.60 um) share a region 0.27 um long, so the p diffusion would step within 0.25 um of the A2 finger (poly.7). `wamul size oai21_1` sets these 9 aside, candidate 5 of the table among them, and numbers the other 45 afresh. The pick has one B1 finger and is drawn.
 
 | # | A1 p | A2 p | B1 p | sites | A1 skew (%) | A2 skew (%) | B1 skew (%) | worst over the range (%) | at |
 |---|---|---|---|---|---|---|---|---|---|
@@ -60,7 +60,7 @@ The pick is in `cells/oai21_1.cdl` and `wamul/cells/sizes.py`: every n device at
 
 ### The drawn pick over the range
 
-`wamul size` then draws the pick, has `signoff extract` write its netlist and runs that netlist on the same bench. The kit cell runs on the same bench from the kit's own netlist.
+`wamul size` then draws the pick, has `signoff extract` write its netlist and runs that netlist on the same bench. The kit cell runs on the same bench from the kit's own netlist. The study drew the layout as it was before commit 31cf7a4, with B1's p device 0.015 um further left. The figures of the present layout are given under Skew after extraction.
 
 | load, slew | worst arc | tplh (ps, side) | tphl (ps, side) | oai21_1 skew (%) | sky130_fd_sc_hd__o21ai_1, its worst arc (%) |
 |---|---|---|---|---|---|
@@ -85,46 +85,46 @@ The failing points lie at 3 fF, and at 6 fF for the slowest slew. At 20 ps and 5
 
 ## Layout
 
-The layout source is `wamul/cells/oai21_1.py`. The p row is one diffusion under five columns, A1 A1 B1 A2 A2, whose regions run VPWR, p1, VPWR, Y, p1 and Y. The A1 pair folds about a shared VPWR region and the A2 pair about a shared Y region, rather than into two mirrored copies of the stack, so that each input's two fingers lie side by side on one poly bar. The two p1 regions are strapped on met1 at y 2.11 to 2.34 um. On the n side the devices of A1 and B1 form one island (VGND, A1, n1, B1, Y) under the first and the third column, with n1 running on under the second, and A2 sits alone under the fifth. The two n1 regions are strapped on met1 at y 0.38 to 0.61 um. Both straps appear as obstructions in the LEF. Y climbs on li1 from its n contact beside B1 and runs under the p contacts of both Y regions. The layout source also draws B1 with two fingers, which joins them on met1 and takes 7 sites. The pins are on li1 at (0.69, 1.19) for A1, (1.15, 1.19) for B1, (2.07, 1.19) for A2 and (2.53, 1.87) for Y.
+The layout source is `wamul/cells/oai21_1.py`. The p row is one diffusion under five columns, A1 A1 B1 A2 A2, whose regions run VPWR, p1, VPWR, Y, p1 and Y. The A1 pair folds about a shared VPWR region and the A2 pair about a shared Y region, rather than into two mirrored copies of the stack, so that each input's two fingers lie side by side on one poly bar. The VPWR region between A1 and B1 is 0.325 um long, because the diffusion steps there from the 0.90 um of A1 to the 0.70 um of B1. The step must lie 0.075 um from the narrower gate (poly.4), and the diffusion must still run 0.25 um past the wider gate (poly.7). B1's p device therefore lies at x 1.29 to 1.44 um. The two p1 regions are strapped on met1 at y 2.11 to 2.34 um. On the n side the devices of A1 and B1 form one island (VGND, A1, n1, B1, Y) under the first and the third column, with n1 running on under the second, and A2 sits alone under the fifth. B1's n device lies at x 1.275 to 1.425 um, 0.015 um left of its p device, so that the first island ends 0.27 um from the second. The two parts of B1's gate are joined through the poly pad of its contact, which sits at x 1.235 um. The two n1 regions are strapped on met1 at y 0.38 to 0.61 um. Both straps appear as obstructions in the LEF. Y climbs on li1 from its n contact beside B1 and runs under the p contacts of both Y regions. The layout source also draws B1 with two fingers, which joins them on met1 and takes 7 sites. It draws them only where the second A2 finger and the second B1 finger have the same width, because the Y region between them is 0.27 um long and leaves no room for a step. The pins are on li1 at (0.69, 1.19) for A1, (1.15, 1.19) for B1, (2.07, 1.19) for A2 and (2.53, 1.87) for Y.
 
 ## Skew after extraction
 
-The skew bench takes each input edge twice, once from the settled state (the DC operating point) and once 1.3 ns after the opposite edge, and keeps the slower of the two. The figures below come from the oai21_1 section of `benches/skew.sp` on commit a8a18a8, run on the netlist that `signoff extract` writes from the drawn cell at the bench's point and at the study's 12 points by a one-off script, which is not committed. At the bench's point, 50 ps and 6 fF, all three arcs are within 10 %. The side state of each edge is given as the levels of the other inputs (A2 B1 for A1, A1 B1 for A2 and A1 A2 for B1).
+The skew bench takes each input edge twice, once from the settled state (the DC operating point) and once 1.3 ns after the opposite edge, and keeps the slower of the two. The figures below come from the oai21_1 section of `benches/skew.sp` on commit 31cf7a4, run at the bench's point and at the study's 12 points by a one-off script, which is not committed. The script ran the netlist that `signoff extract` writes from the drawn cell of commit 31cf7a4, which `make char` leaves in `build/extracted/oai21_1.spice`. At the bench's point, 50 ps and 6 fF, all three arcs are within 10 %. The side state of each edge is given as the levels of the other inputs (A2 B1 for A1, A1 B1 for A2 and A1 A2 for B1).
 
 | arc | tplh (ps, side) | tphl (ps, side) | skew (%) |
 |---|---|---|---|
-| A1 to Y | 128.8 (01) | 133.8 (01) | 3.81 |
-| A2 to Y | 113.2 (01) | 111.2 (01) | 1.79 |
-| B1 to Y | 114.9 (10) | 119.9 (10) | 4.22 |
+| A1 to Y | 128.7 (01) | 133.7 (01) | 3.80 |
+| A2 to Y | 113.2 (01) | 111.1 (01) | 1.80 |
+| B1 to Y | 114.8 (10) | 119.8 (10) | 4.22 |
 
 Over the range the worst arc at each point reads as follows.
 
 | load, slew | worst arc | tplh (ps, side) | tphl (ps, side) | skew (%) |
 |---|---|---|---|---|
-| 3 fF, 20 ps | B1 | 69.8 (10) | 82.3 (10) | 16.39 |
-| 6 fF, 20 ps | A1 | 115.2 (01) | 124.4 (01) | 7.67 |
-| 10 fF, 20 ps | A1 | 151.0 (01) | 160.0 (01) | 5.79 |
-| 15 fF, 20 ps | A1 | 195.4 (01) | 204.0 (01) | 4.28 |
-| 3 fF, 50 ps | B1 | 82.8 (10) | 92.5 (10) | 11.12 |
-| 6 fF, 50 ps | B1 | 114.9 (10) | 119.9 (10) | 4.22 |
-| 10 fF, 50 ps | A1 | 164.6 (01) | 169.5 (01) | 2.92 |
-| 15 fF, 50 ps | B1 | 210.0 (10) | 199.6 (10) | 5.04 |
-| 3 fF, 150 ps | A2 | 127.8 (01) | 110.2 (01) | 14.79 |
-| 6 fF, 150 ps | A2 | 155.0 (01) | 138.7 (01) | 11.08 |
-| 10 fF, 150 ps | A2 | 191.0 (01) | 174.8 (01) | 8.89 |
-| 15 fF, 150 ps | B1 | 255.5 (10) | 234.8 (10) | 8.45 |
+| 3 fF, 20 ps | B1 | 69.7 (10) | 82.2 (10) | 16.40 |
+| 6 fF, 20 ps | A1 | 115.2 (01) | 124.3 (01) | 7.66 |
+| 10 fF, 20 ps | A1 | 150.9 (01) | 159.9 (01) | 5.79 |
+| 15 fF, 20 ps | A1 | 195.4 (01) | 203.9 (01) | 4.28 |
+| 3 fF, 50 ps | B1 | 82.7 (10) | 92.4 (10) | 11.13 |
+| 6 fF, 50 ps | B1 | 114.8 (10) | 119.8 (10) | 4.22 |
+| 10 fF, 50 ps | A1 | 164.6 (01) | 169.4 (01) | 2.91 |
+| 15 fF, 50 ps | B1 | 209.9 (10) | 199.6 (10) | 5.04 |
+| 3 fF, 150 ps | A2 | 127.7 (01) | 110.1 (01) | 14.82 |
+| 6 fF, 150 ps | A2 | 154.9 (01) | 138.6 (01) | 11.10 |
+| 10 fF, 150 ps | A2 | 191.0 (01) | 174.7 (01) | 8.90 |
+| 15 fF, 150 ps | B1 | 255.4 (10) | 234.7 (10) | 8.45 |
 
-The drawn cell reads 4.22 % at the bench's point and 16.39 % at its worst point, 3 fF and 20 ps on the B1 arc, with 4 of the 12 points over 10 %, the same four as in the study (3 fF at every slew and 6 fF at 150 ps). The rise of the A1 arc is 2.2 to 3.4 ps slower from the settled state than after the short hold, and that of B1 0.4 to 0.6 ps. While A1 is high, p1 follows the low Y through the A2 fingers and drifts on leakage, so the falling A1 must charge it from a lower level. This brings A1 at the bench's point from the study's 5.86 % down to 3.81 %, and B1 at 3 fF and 20 ps from 16.97 % down to 16.39 %.
+The drawn cell reads 4.22 % at the bench's point and 16.40 % at its worst point, 3 fF and 20 ps on the B1 arc, with 4 of the 12 points over 10 %, the same four as in the study (3 fF at every slew and 6 fF at 150 ps). The rise of the A1 arc is 2.2 to 3.4 ps slower from the settled state than after the short hold, and that of B1 0.4 to 0.6 ps. While A1 is high, p1 follows the low Y through the A2 fingers and drifts on leakage, so the falling A1 must charge it from a lower level. This brings A1 at the bench's point from the study's 5.86 % down to 3.80 %, and B1 at 3 fF and 20 ps from 16.97 % down to 16.40 %.
 
 ## Characterised figures
 
-The tables below are generated. wamul datasheet printed them in the run given in their first paragraph, from the Liberty that `make char` (`wamul char` on every built cell with `--corners tt,ss --out build`) had written into `build/liberty/`.
+The tables below are generated. wamul datasheet printed them in the run given in their first paragraph, from the Liberty that `make char WORKERS=7` (`wamul char` on every built cell with `--corners tt,ss --out build --workers 7`) had written into `build/liberty/` from the sources of commit 31cf7a4.
 
-At tt the Liberty gives oai21_1 1.74 % to 5.08 % of skew, where the kit cell reads 83.52 % and 84.96 % on the A arcs and 43.88 % on B1. oai21_1's A rises are 0.62 to 0.66 times the kit cell's, and its A falls 1.5 to 1.7 times. Its input capacitance is within 0.6 fF of the kit cell's, lower on B1. At ss the fall is the slower edge on every arc, with 19.88 % to 27.76 % of skew.
+At tt the Liberty gives oai21_1 1.76 % to 5.08 % of skew, where the kit cell reads 83.52 % and 84.96 % on the A arcs and 43.88 % on B1. oai21_1's A rises are 0.62 to 0.66 times the kit cell's, and its A falls 1.5 to 1.7 times. Its input capacitance is within 0.6 fF of the kit cell's, lower on B1. At ss the fall is the slower edge on every arc, with 19.86 % to 27.75 % of skew.
 
 ### oai21_1 and sky130_fd_sc_hd__o21ai_1
 
-Generated by wamul datasheet (`python -m wamul.char.datasheet oai21_1 --build build --extract --workers 4`) from build/liberty/tt/oai21_1.lib, build/liberty/ss/oai21_1.lib and the kit's extracted netlist build/extracted/sky130_fd_sc_hd__o21ai_1.spice. Run the command again rather than edit these tables. The kit cell's figures come from the testbench of wamul char, one run per side state at 50 ps and 6 fF, and never from the kit's Liberty.
+Generated by wamul datasheet (`python -m wamul.char.datasheet oai21_1 --build build --extract --workers 2`) from build/liberty/tt/oai21_1.lib, build/liberty/ss/oai21_1.lib and the kit's extracted netlist build/extracted/sky130_fd_sc_hd__o21ai_1.spice. Run the command again rather than edit these tables. The kit cell's figures come from the testbench of wamul char, one run per side state at 50 ps and 6 fF, and never from the kit's Liberty.
 
 | cell | width (sites) | width (um) | area (um²) |
 |---|---|---|---|
@@ -135,17 +135,17 @@ Delays are taken at 50 ps input slew (20 % to 80 %) and 6 fF load. Each edge is 
 
 | arc | corner | cell | rise (ps) | fall (ps) | skew (%) | energy (fJ) |
 |---|---|---|---|---|---|---|
-| A1 to Y | tt | oai21_1 | 127.1 | 133.7 | 5.08 | 18.59 |
+| A1 to Y | tt | oai21_1 | 127.0 | 133.7 | 5.08 | 18.56 |
 | A1 to Y | tt | sky130_fd_sc_hd__o21ai_1 | 193.5 | 79.5 | 83.52 | 15.07 |
-| A1 to Y | ss | oai21_1 | 177.6 | 234.9 | 27.76 | 15.15 |
+| A1 to Y | ss | oai21_1 | 177.5 | 234.7 | 27.75 | 15.12 |
 | A1 to Y | ss | sky130_fd_sc_hd__o21ai_1 | 276.8 | 124.6 | 75.81 | 12.38 |
-| A2 to Y | tt | oai21_1 | 113.1 | 111.2 | 1.74 | 12.63 |
+| A2 to Y | tt | oai21_1 | 113.1 | 111.1 | 1.76 | 12.60 |
 | A2 to Y | tt | sky130_fd_sc_hd__o21ai_1 | 182.4 | 73.6 | 84.96 | 12.12 |
-| A2 to Y | ss | oai21_1 | 158.0 | 192.9 | 19.88 | 10.42 |
+| A2 to Y | ss | oai21_1 | 157.9 | 192.7 | 19.86 | 10.39 |
 | A2 to Y | ss | sky130_fd_sc_hd__o21ai_1 | 261.6 | 114.7 | 78.10 | 10.05 |
-| B1 to Y | tt | oai21_1 | 114.7 | 119.8 | 4.40 | 14.51 |
+| B1 to Y | tt | oai21_1 | 114.6 | 119.7 | 4.40 | 14.48 |
 | B1 to Y | tt | sky130_fd_sc_hd__o21ai_1 | 113.6 | 72.7 | 43.88 | 10.83 |
-| B1 to Y | ss | oai21_1 | 157.5 | 207.1 | 27.25 | 11.87 |
+| B1 to Y | ss | oai21_1 | 157.3 | 207.0 | 27.26 | 11.85 |
 | B1 to Y | ss | sky130_fd_sc_hd__o21ai_1 | 156.8 | 111.5 | 33.81 | 9.02 |
 
 Input capacitance is the larger of the rising and the falling input's charge divided by VDD, taken over the simulated side states.
@@ -164,4 +164,4 @@ Leakage is the mean over every input state.
 | corner | oai21_1 (pW) | sky130_fd_sc_hd__o21ai_1 (pW) |
 |---|---|---|
 | tt | 2.36 | 1.79 |
-| ss | 4.41 | 6.08 |
+| ss | 4.39 | 6.08 |
