@@ -82,6 +82,19 @@ def test_garbled_layout_fails(say, tmp_path):
     say(f"garbled GDS: {caught.value}")
 
 
+def test_missing_klayout_fails(monkeypatch, tmp_path):
+    case = gate_case(tmp_path / "case.gds", 0.25, 0.25)
+    monkeypatch.setenv("PATH", str(tmp_path / "empty"))
+    with pytest.raises(FeolError, match="klayout is not on the PATH"):
+        feol.check(case, tmp_path)
+
+
+def test_run_past_its_polls_fails(say, tmp_path):
+    with pytest.raises(FeolError, match="still ran after 0 polls") as caught:
+        feol.check(gate_case(tmp_path / "case.gds", 0.25, 0.25), tmp_path, polls=0)
+    say(f"no poll left: {caught.value}")
+
+
 def test_missing_kit_fails(monkeypatch, tmp_path):
     monkeypatch.setenv("PDK_ROOT", str(tmp_path / "nokit"))
     with pytest.raises(FeolError, match="missing"):

@@ -2,20 +2,23 @@
 
 import os
 import re
-import shutil
-import subprocess
 import sys
 import tempfile
 import xml.etree.ElementTree as ElementTree
 from dataclasses import dataclass
 from pathlib import Path
 
+from ..block.tools import run_tool
+
 KIT_DECK = "sky130A/libs.tech/klayout/drc/sky130A.lydrc"
 
 # The kit's deck runs its back-end rules only unless its FEOL switch is set, and signoff's
-# KLayout deck has no poly.7 at all. The run copy turns the front-end rules on and the
-# back-end ones off, which signoff already judges.
+# drc check passed layouts that break poly.7. The run copy turns the front-end rules on and
+# the back-end ones off, which signoff already judges.
 SWITCHES = {"FEOL": "true", "BEOL": "false"}
+
+# one-second polls of a KLayout run; the routed library block takes about a minute
+POLLS = 900
 
 # A rule that every run must list, so that a deck which lost it can't read as clean.
 REQUIRED = "poly.7"
@@ -56,10 +59,7 @@ def run_deck(source, folder):
 
 
 def command(deck, gds, report):
-    klayout = shutil.which("klayout")
-    if klayout is None:
-        raise FeolError("klayout is not on PATH")
-    return [klayout, "-b", "-r", str(deck), "-rd", f"input={Path(gds).resolve()}",
+    return ["klayout", "-b", "-r", str(Path(deck).resolve()), "-rd", f"input={Path(gds).resolve()}",
             "-rd", f"report={Path(report).resolve()}"]
 
 
@@ -88,15 +88,14 @@ def violations(report):
     return found
 
 
-def check(gds, folder):
+def check(gds, folder, polls=POLLS):
     """Run the front-end rules over a GDS file in folder and return what they find."""
     if not Path(gds).is_file():
         raise FeolError(f"{gds}: no layout")
     deck = run_deck(kit_deck(), folder)
     report = Path(folder) / f"{Path(gds).stem}.lyrdb"
-    result = subprocess.run(command(deck, gds, report), stdin=subprocess.DEVNULL, capture_output=True, text=True)
-    if result.returncode != 0:
-        raise FeolError(f"klayout stopped with exit code {result.returncode} on {gds}: {result.stderr.strip()[-400:]}")
+    report.unlink(missing_ok=True)
+    run_tool(command(deck, gds, report), folder, f"{Path(gds).stem}_feol.log", polls, FeolError)
     return violations(report)
 
 

@@ -111,7 +111,7 @@ An unknown variant stops the command with exit code 2 and lists the known ones. 
 
 ## Front-end rules
 
-signoff's drc check does not hold the source and drain rule poly.7 (0.25 um of diffusion past a gate) where a diffusion steps to a narrower width: it passed cells whose shared p drain stepped 0.195 um past the wider gate. The kit's own deck, `libs.tech/klayout/drc/sky130A.lydrc`, holds poly.7 among its front-end rules, which it runs only with its FEOL switch on. `wamul.geometry.feol` writes a copy of that deck with the front-end rules on and the back-end rules off into a temporary folder outside the project, runs it in KLayout and reads the report. A report without a poly.7 category, a missing or garbled GDS or report, or a KLayout failure stops the check.
+signoff's drc check does not hold the source and drain rule poly.7 (0.25 um of diffusion past a gate) where a diffusion steps to a narrower width: it passed cells whose shared p drain stepped 0.195 um past the wider gate. The kit's own deck, `libs.tech/klayout/drc/sky130A.lydrc`, holds poly.7 among its front-end rules, which it runs only with its FEOL switch on. `wamul.geometry.feol` writes a copy of that deck with the front-end rules on and the back-end rules off into a temporary folder outside the project, runs it in KLayout and reads the report. A report without a poly.7 category, a missing or garbled GDS or report, a KLayout failure, or a run still going after 900 one-second polls stops the check.
 
 `tests/test_feol.py` runs it in CI on every built cell, on two abutted rows that hold every cell as drawn, mirrored and flipped, and on the routed library block, and each must be clean. It also holds a 0.15 um gate with 0.245 um and 0.25 um of diffusion on each side, plain and stepping to a narrower width, to the deck's verdict. The layout sources keep the same rule: a region between two devices of different widths is at least 0.325 um long, poly.4 from the narrower gate and poly.7 past the wider one, and `Cell.check` refuses any gate with less than 0.25 um of diffusion beside it.
 
